@@ -1,0 +1,40 @@
+# caelum-bridge
+
+PYTHON ?= python3
+CORNER ?= typical
+
+.PHONY: all build test tables divider-study codes plots blocks lane signoff clean
+
+all: build test
+
+build:
+	$(PYTHON) -m compileall -q measure model benches design
+	$(PYTHON) -m model.channel --spice build/channel.spice
+
+test:
+	$(PYTHON) -m pytest tests -q
+
+tables:
+	$(PYTHON) design/tables.py
+
+divider-study:
+	$(PYTHON) design/divider_study.py
+
+codes:
+	$(PYTHON) design/choose_codes.py
+
+plots:
+	$(PYTHON) -m model.plot_channel
+	$(PYTHON) design/plot_eye.py
+
+blocks:
+	signoff sim signoff/lane.toml blocks --corner $(CORNER)
+
+lane:
+	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+signoff:
+	signoff run signoff/lane.toml
+
+clean:
+	rm -rf build

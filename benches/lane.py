@@ -1,0 +1,221 @@
+#!/usr/bin/env python3
+"""Lane and block benches"""
+
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import numpy as np
+
+from benches import lane_deck
+from benches.lane_deck import UI, WORD, Stimulus, Timing
+from measure import bits, edges, energy, eye, prbs, retloss, skew, spice, waves
+from model import channel
+
+PREAMBLE_WORDS = 2
+PRBS_WORDS = 17
+FLUSH_WORDS = 4
+NEIGHBOUR_PHASES = (42, 85)
+VREF_CODE = 53
+UNIT_DECKS = ("cml_clkbuf", "cml_div2", "cmos_div2", "rst_sync", "cml2cmos", "cml_mux2", "ser_cmos8to2",
+              "handoff", "tx_predrv", "tx_driver", "rx_term", "rx_vref", "rx_clkref", "rx_preamp", "rx_limit",
+              "rx_threshold", "rx_clkbuf", "rx_dbuf", "rx_skew", "rx_slicer", "des2to8")
+RETURN_LOSS = {"return_loss_tx": "tx_return_loss_db", "return_loss_rx": "rx_return_loss_db"}
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def codes():
+    """Impedance codes from the typical DC sweep, and the reference code."""
+    with open(ROOT / "benches" / "codes.toml", "rb") as handle:
+        table = tomllib.load(handle)
+    return {"pu": int(table["pu"]), "pd": int(table["pd"]), "t": int(table["t"]), "vref": VREF_CODE}
+
+
+def code_params(table):
+    return (f".param pu_code={table['pu']} pd_code={table['pd']} t_code={table['t']} "
+            f"vref_code={table['vref']}\n")
+
+
+def run_unit_decks(header, netlist, workdir, table):
+    """Every block's own deck, with the codes in use."""
+    for name in UNIT_DECKS:
+        deck = ROOT / "benches" / f"{name}.sp"
+        figures = spice.run(deck.read_text(), workdir / name, name, header, netlist, code_params(table))
+        for key, value in figures.items():
+            report(key, value)
+    for name, figure in RETURN_LOSS.items():
+        deck = ROOT / "benches" / f"{name}.sp"
+        folder = workdir / name
+        spice.run(deck.read_text(), folder, name, header, netlist, code_params(table))
+        report(figure, retloss.worst_db(folder / f"{name}.txt", fmax=2e9))
+
+
+def duty_and_frequency(time, values, level, start):
+    rises = edges.crossings(time, values, level, "rise")
+    falls = edges.crossings(time, values, level, "fall")
+    rises = rises[rises > start]
+    falls = falls[falls > rises[0]]
+    periods = np.diff(rises)
+    high = falls[:len(rises) - 1] - rises[:len(falls[:len(rises) - 1])]
+    return 1 / periods.mean(), 100 * high.mean() / periods.mean()
+
+
+def run_launch(header, netlist, workdir, table, vdd, vddq):
+    """Transmitter alone: ck250 phase, launch grid, launch offset and pad edge."""
+    text, timing = lane_deck.launch_deck("transmitter launch", table)
+    spice.run(text, workdir / "launch", "launch", header, netlist)
+    data = waves.read(workdir / "launch" / "launch.txt")
+    time = data["time"]
+    settled = timing.reset_release + 12e-9
+
+    frequency, duty = duty_and_frequency(time, data["v(ck250)"], vdd / 2, settled)
+    report("ck250_freq_mhz", frequency / 1e6)
+    report("ck250_duty_pct", duty)
+
+    ck250 = edges.crossings(time, data["v(ck250)"], vdd / 2, "rise")
+    ck250 = ck250[ck250 > timing.reset_release]
+    if len(ck250) < 2:
+        raise ValueError("ck250 does not run after reset release")
+
+    data_pad = edges.crossings(time, data["v(txpad)"], vddq / 4, "both")
+    clock_pad = edges.crossings(time, data["v(txpadc)"], vddq / 4, "both")
+    data_pad = data_pad[data_pad > settled]
+    clock_pad = clock_pad[clock_pad > settled]
+    launch = skew.launch_offset(data_pad, clock_pad, UI)
+    report("launch_offset_ps", launch["mean_s"] * 1e12)
+    report("launch_offset_err_ps", abs(launch["mean_s"] - UI / 2) * 1e12)
+
+    rise, fall = edges.edge_time(time, data["v(txpad)"], 0.1 * vddq / 2, 0.9 * vddq / 2)
+    report("tx_pad_edge_ps", max(rise[rise > 0].max(), fall[fall > 0].max()) * 1e12)
+
+    grid = float(np.angle(np.exp(2j * np.pi * data_pad / UI).mean()) / (2 * np.pi) * UI) % UI
+    return Timing(reset_release=timing.reset_release, ck250_first_rise=float(ck250[0]), tx_grid=grid)
+
+
+def run_receive(header, netlist, workdir, table, vdd):
+    """Receiver alone: pad-to-slicer delay of data against clock."""
+    text = lane_deck.receive_deck("receiver skew", table)
+    spice.run(text, workdir / "receive", "receive", header, netlist)
+    data = waves.read(workdir / "receive" / "receive.txt")
+    time = data["time"]
+    start = 8e-9
+    pad = edges.crossings(time, data["v(rxpad)"], float(np.mean(data["v(vref)"])), "rise")
+    padc = edges.crossings(time, data["v(rxpadc)"], float(np.mean(data["v(cref)"])), "rise")
+    slicer_data = edges.crossings(time, data["v(sl)"] - data["v(slb)"], 0.0, "rise")
+    slicer_clock = edges.crossings(time, data["v(ckrx)"], vdd / 2, "rise")
+    data_delay = skew.delay(pad[pad > start], slicer_data)
+    clock_delay = skew.delay(padc[padc > start], slicer_clock)
+    report("rx_data_delay_ps", data_delay * 1e12)
+    report("rx_clock_delay_ps", clock_delay * 1e12)
+    report("rx_pad_to_slicer_skew_ps", abs(data_delay - clock_delay) * 1e12)
+
+
+def stimulus(timing, stop):
+    """Victim words and neighbour bits: preamble, PRBS7, flush."""
+    words = PREAMBLE_WORDS + PRBS_WORDS + FLUSH_WORDS
+    preamble = [1, 1, 0, 0] * (2 * PREAMBLE_WORDS)
+    sequence = prbs.prbs7(8 * (PRBS_WORDS + FLUSH_WORDS)).tolist()
+    victim = preamble + sequence
+    count = int(stop / UI) + 4
+    period = prbs.prbs7(127).tolist()
+    neighbours = [[period[(k + phase) % 127] for k in range(count)] for phase in NEIGHBOUR_PHASES]
+    return Stimulus(victim, *neighbours), words
+
+
+def run_lane(header, netlist, workdir, table, timing, corner):
+    """The whole transistor lane and its figures."""
+    vdd, vddq = corner["vdd"], corner["vddq"]
+    timing.stop = timing.ck250_first_rise + (PREAMBLE_WORDS + PRBS_WORDS + 3) * WORD
+    sent, words = stimulus(timing, timing.stop)
+    folder = workdir / "lane"
+    folder.mkdir(parents=True, exist_ok=True)
+    channel.write_channels(folder / "channel.spice")
+    text = lane_deck.lane_deck("transistor lane", table, sent, timing, "channel.spice", words)
+    spice.run(text, folder, "lane", header, netlist)
+    data = waves.read(folder / "lane.txt")
+    time = data["time"]
+
+    # received words on ck250r
+    strobes = edges.crossings(time, data["v(ck250r)"], vdd / 2, "rise")
+    strobes = strobes[strobes > timing.reset_release + 10e-9]
+    captured = np.array([[bits.sample(time, data[f"v(r{n})"], [t], vdd / 2)[0] for n in range(8)]
+                         for t in strobes])
+    received = bits.words_to_stream(captured)
+    pattern = np.array(sent.victim[8 * PREAMBLE_WORDS:8 * PREAMBLE_WORDS + 127])
+    result = bits.align_and_compare(received, pattern, max_offset=len(received) - 127)
+    report("bit_errors", result["errors"])
+    report("bits_compared", result["compared"])
+
+    # launch grid of the PRBS at the transmit pad
+    first_prbs = timing.tx_grid + UI * np.ceil((timing.ck250_first_rise - timing.tx_grid) / UI)
+    tx_cross = edges.crossings(time, data["v(txpad)"], vddq / 4, "both")
+    tx_instants = tx_cross[tx_cross > timing.ck250_first_rise]
+    report("startup_bits", first_prbs / UI)
+
+    # eye at the receive pad, bits found by sampling the pad at its own centre
+    vref = float(np.mean(data["v(vref)"]))
+    rx_cross = edges.crossings(time, data["v(rxpad)"], vref, "both")
+    rx_cross = rx_cross[rx_cross > timing.ck250_first_rise]
+    phase = float(np.angle(np.exp(2j * np.pi * rx_cross / UI).mean()) / (2 * np.pi) * UI) % UI
+    start = phase + UI * np.ceil((timing.ck250_first_rise + 8 * WORD - phase) / UI)
+    count = int((time[-1] - start) / UI) - 1
+    centres = start + UI * (np.arange(count) + 0.5)
+    pad_bits = bits.sample(time, data["v(rxpad)"], centres, vref)
+    at_pad = bits.align_and_compare(pad_bits, pattern, max_offset=len(pad_bits) - 127)
+    first = at_pad["offset"]
+    window = slice(first, first + 127)
+    t0 = start + first * UI
+    mask = (time >= t0 - UI) & (time <= t0 + 128 * UI)
+    opening = eye.measure(time[mask], data["v(rxpad)"][mask], UI, t0, pad_bits[window], vref)
+    report("eye_height_mv", opening["height_v"] * 1e3)
+    report("eye_width_ui", opening["width_ui"])
+
+    # slicer clock edges against the data eye at the slicer inputs
+    differential = data["v(sl)"] - data["v(slb)"]
+    settled = timing.ck250_first_rise + 4 * WORD
+    crossings = edges.crossings(time, differential, 0.0, "both")
+    crossings = crossings[crossings > settled]
+    worst = 0.0
+    for clock in ("v(ckrx)", "v(ckrxb)"):
+        rises = edges.crossings(time, data[clock], vdd / 2, "rise")
+        offset = skew.clock_offset(crossings, rises[rises > settled], UI)
+        report(f"clock_offset_{clock[2:-1]}_ps", offset["offset_s"] * 1e12)
+        worst = max(worst, abs(offset["offset_s"]))
+    report("clock_offset_ps", worst * 1e12)
+
+    # energy over the PRBS window: one data wire and a sixteenth of the clock path
+    t_start, t_stop = tx_instants[0], tx_instants[0] + 127 * UI
+    domains = {net: (vdd if value == "vdd" else vddq, data[f"i(v{net})"],
+                     1.0 if net in lane_deck.DATA_SUPPLIES else 1 / 16)
+               for net, value in lane_deck.SUPPLIES.items()}
+    report("energy_pj_per_bit", energy.per_bit(time, domains, t_start, t_stop, 127) * 1e12)
+
+
+def main(mode):
+    header, netlist, name, workdir = spice.environment()
+    corner = spice.corner_values(name)
+    corner["vdd"] = float(corner["vdd"])
+    table = codes()
+    print(f"{mode} at {name}: codes pu {table['pu']} pd {table['pd']} t {table['t']} vref {table['vref']}",
+          flush=True)
+    if mode == "blocks":
+        run_unit_decks(header, netlist, workdir, table)
+        run_receive(header, netlist, workdir, table, corner["vdd"])
+    timing = run_launch(header, netlist, workdir, table, corner["vdd"], corner["vddq"])
+    if mode == "lane":
+        run_lane(header, netlist, workdir, table, timing, corner)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in ("blocks", "lane"):
+        sys.exit("usage: lane.py blocks|lane")
+    try:
+        main(sys.argv[1])
+    except (spice.SimulationError, ValueError, FileNotFoundError, KeyError) as error:
+        sys.exit(f"lane.py {sys.argv[1]}: {error}")

@@ -1,0 +1,139 @@
+Design review
+=============
+
+The architecture was reviewed by reading and hand calculation before any circuit was drawn, and a second
+reading of the plan added three cases (R1 to R3). Each row gives the failing case, its severity, the fix
+that the design carries, the run or test that covers it, and whether that cover is in place now. A cover
+marked pending waits for a part that is not built yet, and the same item stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - The PMOS-input preamplifier sits near 0.3 V while a CMOS delay switches near 0.6 V, so the data
+       delay never toggles and half the bits are wrong.
+     - serious
+     - ``rx_limit`` decides on the preamplifier's differential output and drives the CMOS delay, on
+       both the data and the clock wire.
+     - PRBS rows; blocks figure ``rx_threshold_err_mv`` (decision threshold against vref, within 5 mV)
+     - in place
+   * - 2
+     - The preamplifier's delay was left out of the clock-to-data match, so the clock reached the
+       slicers 55 to 106 ps early.
+     - serious
+     - Both wires pass identical ``rx_preamp`` and ``rx_limit`` cells, and ``rx_dbuf`` matches
+       ``rx_clkbuf`` alone.
+     - ``clock_edge_offset`` at every corner; blocks figure ``rx_pad_to_slicer_skew_ps``
+     - in place
+   * - 3
+     - ``cml_div2`` swings only 0.55 V below vdd, which never takes a static gate through its trip
+       point, so nothing after it toggles.
+     - serious
+     - A ``cml2cmos`` on each of the divider's I and Q outputs.
+     - PRBS rows; blocks figures ``ck250_freq_mhz`` and ``ck250_duty_pct`` from the transistor chain
+     - in place
+   * - 4
+     - q0 and q1 changed on one ck500 edge but were used on opposite ck1g phases, leaving about 200 ps
+       for the spread of the CMOS launch delay.
+     - serious
+     - The two 4:2 muxes run on ck500 I and Q, so q0 and q1 change 500 ps apart and each has a 700 ps
+       window.
+     - blocks figures ``handoff_setup_ps`` and ``handoff_hold_ps`` at every corner; PRBS rows
+     - in place
+   * - 5
+     - The I clock buffer drove about 480 fF a side and the Q buffer about 20 fF, so the forwarded
+       clock left 44 to 60 ps early.
+     - serious
+     - The Q buffer is a second ``cml_clkbuf`` with the clock mux, 16 replica mux clock inputs and a
+       dummy spine.
+     - blocks figure ``launch_offset_err_ps`` (250 ps within 10 ps); ``clock_edge_offset``
+     - in place
+   * - 6
+     - The 40 to 160 mV reference could not reach both edges of the zero-error range, and above the top
+       edge the slicer returns all zeros, the lock-up state of PRBS7.
+     - serious
+     - ``rx_vref`` spans 0 to 0.6 vddq in 7 bits; the checker refuses an all-zero seed and counts seven
+       zeros in a row as an error; an error-free end code is an error.
+     - logic bench cases with an eye wider than the DAC and with all-zero input
+     - pending (logic)
+   * - 7
+     - A sequencer state that resets the dividers stops its own clock, so its time-out never fires.
+     - serious
+     - Dividers are reset only by the external reset, released on ck1g (or ckrx) by ``rst_sync``; the
+       logic waits 16 clk125 cycles.
+     - the lane's start-up from reset (in place); logic bench case with a stopped clk125 (pending)
+     - partly pending
+   * - 8
+     - The pull-up was trimmed against the calibrated pull-down, stacking both errors to 14 to 16%.
+     - serious
+     - Every leg is compared with the off-die resistor in one step, with pin swap and a 7-bit sum.
+     - ``driver_pullup_z``, ``driver_pulldown_z``, ``termination_z`` and their mismatch rows
+     - pending (zcal and logic)
+   * - 9
+     - A StrongARM comparator at 0.19 to 0.21 V common mode is in weak inversion, so calibration
+       decisions are random.
+     - serious
+     - The comparator is the receiver's own front end, with the swap at the preamplifier inputs.
+     - zcal figures of comparator offset and resolution
+     - pending (zcal)
+   * - 10
+     - With 80 ps edges the peak-distortion eye at slow is 58 to 84 mV against 80 mV.
+     - serious
+     - ``tx_predrv`` holds the pad edge at 150 to 200 ps, calibration within 6%, neighbours on the
+       victim's UI grid, ground wires beside the clock wire.
+     - ``eye_height_slow``, ``model_eye_height_slow``; blocks figure ``tx_pad_edge_ps``
+     - partly pending (model)
+   * - 11
+     - The clock-edge budget left out the duty-cycle error of ``cml2cmos``, ``rx_limit`` and the tree.
+     - serious
+     - 4 ps each for the three, 44 ps in all against 50 ps.
+     - ``clock_edge_offset`` at every corner
+     - in place
+   * - 12
+     - At slow the pull-up's overdrive is 0.4 to 0.55 V, not 0.8 V, and -40 C was not simulated with
+       slow devices.
+     - moderate
+     - rppd on the rail side, switches sized at Vgs = vdd - vddq/2 with Vsb = vddq/2, and the
+       slow_cold corner.
+     - ``driver_pullup_z`` at slow and slow_cold with the code printed
+     - pending (calibration)
+   * - 13
+     - A whole run is about 115 CPU minutes, so the 30 minute aim holds on 8 cores only if each bench
+       keeps to its budget.
+     - moderate
+     - Bench costs are budgets; the lane holds 190 simulated bits.
+     - the CI wall time recorded in the README
+     - in place
+   * - R1
+     - The receive dividers leave reset apart from the transmit ones, so a word can arrive shifted by
+       any number of bits while the self-seeded PRBS7 checker still counts no errors (127 and 16 share
+       no factor).
+     - serious
+     - After the reference search, a framing word whose 16 rotations all differ (0x00FF) is sent and
+       ``rx_gearbox`` slips bits until it matches; the logic bench checks mission words from every
+       divider phase.
+     - logic bench, mission words at every receive divider phase
+     - pending (logic)
+   * - R2
+     - One sequencer cannot reach both dies, and with two sequencers the transmitter may leave PRBS7
+       before a late receiver has trained.
+     - serious
+     - Each die has its own ``zcal`` and sequencer; the transmitter holds PRBS7 until its register port
+       is told to proceed after the host reads the receiver's done bit.
+     - logic bench with two instances and staggered resets
+     - pending (logic)
+   * - R3
+     - The clock wire's ``rx_preamp`` is referenced to its own mean, so its offset (up to 25 mV at
+       3 sigma) stays untrimmed and moves the slicer edges by up to 53 ps at slow.
+     - serious
+     - A trim code for the clock receiver, set at bring-up so that ckrx and ckrxb average equal, with
+       the remaining error in the clock budget.
+     - ``clock_edge_offset`` under mismatch (offsets bench)
+     - pending (trim and offsets bench)

@@ -1,0 +1,115 @@
+"""Clock and data timing"""
+
+import math
+
+import numpy as np
+
+MINIMUM_EDGES = 4
+MINIMUM_CONCENTRATION = 0.5
+
+
+def clock_offset(data_crossings, clock_edges, ui):
+    """Offset of each clock edge from the data eye centre.
+
+    The data crossings are folded modulo ui and the eye centre lies half a UI after their
+    circular mean. Each clock edge is compared with the nearest centre, positive when the
+    clock is late. Returns dict(offset_s, worst_s, centre_s): the mean signed offset, the
+    largest magnitude, and the centre's phase within the UI.
+    """
+    ui = _positive(ui, "ui")
+    data = _times(data_crossings, "data crossings")
+    clock = _times(clock_edges, "clock edges")
+
+    # find the crossings' circular mean
+    angle = 2 * np.pi * np.mod(data, ui) / ui
+    resultant = np.mean(np.exp(1j * angle))
+    if abs(resultant) < MINIMUM_CONCENTRATION:
+        raise ValueError(f"the data crossings spread over the whole UI (mean resultant length "
+                         f"{abs(resultant):.2f}), so the eye has no centre")
+    mean_phase = np.mod(np.angle(resultant) / (2 * np.pi) * ui, ui)
+    centre = np.mod(mean_phase + ui / 2, ui)
+
+    # wrap each clock edge to the nearest centre
+    offsets = np.mod(clock - centre + ui / 2, ui) - ui / 2
+    return {"offset_s": float(offsets.mean()), "worst_s": float(np.abs(offsets).max()),
+            "centre_s": float(centre)}
+
+
+def launch_offset(data_edges, clock_edges, ui):
+    """Delay from each data edge to the next clock edge, as dict(mean_s, spread_s).
+
+    spread_s is the largest delay minus the smallest. Data edges after the last clock edge are
+    left out. A data edge with no clock edge within one UI means the clock has a gap, which raises.
+    """
+    ui = _positive(ui, "ui")
+    data = _times(data_edges, "data edges")
+    clock = _times(clock_edges, "clock edges")
+
+    data = data[data <= clock[-1]]
+    following = clock[np.searchsorted(clock, data, side="left")]
+    delays = following - data
+    late = delays > ui
+    if np.any(late):
+        raise ValueError(f"no clock edge within one UI ({ui:.4g} s) after the data edge at "
+                         f"{data[late][0]:.6g} s")
+    if delays.size < MINIMUM_EDGES:
+        raise ValueError(f"{delays.size} data edges are followed by a clock edge, "
+                         f"at least {MINIMUM_EDGES} are needed")
+    return {"mean_s": float(delays.mean()), "spread_s": float(delays.max() - delays.min())}
+
+
+def delay(in_edges, out_edges):
+    """Mean delay of each out edge after its own in edge.
+
+    Each in edge owns the first out edge at or after it, which must come before the next in
+    edge, so the delay must be shorter than the spacing of the in edges. Only the last in edge
+    may go without an out edge (the waveform can end first). An out edge that no in edge owns
+    raises, because it means a glitch or a missing in edge.
+    """
+    inputs = _times(in_edges, "in edges", minimum=1)
+    outputs = _times(out_edges, "out edges", minimum=1)
+
+    # pair each in edge with its out edge
+    owned = np.searchsorted(outputs, inputs, side="left")
+    delays = []
+    for number, (moment, index) in enumerate(zip(inputs, owned)):
+        last = number == inputs.size - 1
+        if index == outputs.size:
+            if last:
+                break
+            raise ValueError(f"the in edge at {moment:.6g} s has no out edge")
+        if not last and outputs[index] >= inputs[number + 1]:
+            raise ValueError(f"the in edge at {moment:.6g} s has no out edge before the next "
+                             f"in edge at {inputs[number + 1]:.6g} s")
+        delays.append(outputs[index] - moment)
+
+    # refuse unclaimed out edges
+    claimed = np.zeros(outputs.size, dtype=bool)
+    claimed[owned[:len(delays)]] = True
+    if not claimed.all():
+        stray = outputs[~claimed][0]
+        raise ValueError(f"the out edge at {stray:.6g} s belongs to no in edge")
+    return float(np.mean(delays))
+
+
+def _times(values, label, minimum=MINIMUM_EDGES):
+    try:
+        times = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{label} are ragged or not numbers") from None
+    if times.ndim != 1:
+        raise ValueError(f"{label} must be a one-dimensional sequence, not shape {times.shape}")
+    if times.size < minimum:
+        raise ValueError(f"{times.size} {label}, at least {minimum} are needed")
+    if not np.all(np.isfinite(times)):
+        raise ValueError(f"{label} hold NaN or infinity")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError(f"{label} must be in increasing time order")
+    return times
+
+
+def _positive(value, label):
+    value = float(value)
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{label} must be a positive number, not {value}")
+    return value

@@ -1,0 +1,148 @@
+"""ngspice deck runner"""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FAILED_MEASURE = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\w+)\s.*failed!", re.IGNORECASE)
+FATAL = ("timestep too small", "simulation interrupted", "no such vector", "unknown subckt",
+         "could not find", "error on line", "fatal")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    """Corners of the project's limits, by name."""
+    with open(ROOT / "signoff" / "lane.limits.toml", "rb") as handle:
+        limits = tomllib.load(handle)
+    return {corner["name"]: corner for corner in limits["corner"]}
+
+
+def corner_header(name, seed=1):
+    """Kit header for a corner, for runs outside signoff."""
+    corner = corners()[name]
+    models = os.path.expandvars(MODELS)
+    process = corner["process"]
+    lines = [f"* {name}",
+             f".lib {models}/cornerMOSlv.lib mos_{process}",
+             f".lib {models}/cornerMOShv.lib mos_{process}",
+             f".lib {models}/cornerRES.lib res_{corner.get('res', 'typ')}",
+             f".lib {models}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
+             f".lib {models}/cornerHBT.lib hbt_{corner.get('hbt', 'typ')}",
+             f".lib {models}/cornerDIO.lib dio_{process}",
+             f".include {models}/sg13g2_bondpad.lib",
+             f".option seed={seed}",
+             f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}"]
+    for key, value in corner.get("params", {}).items():
+        lines.append(f".param {key}={value}")
+    return "\n".join(lines) + "\n"
+
+
+def corner_values(name):
+    """Supply, temperature and parameters of a corner as one dict."""
+    corner = corners()[name]
+    values = {"vdd": corner["vdd"], "temp": corner["temp"], "process": corner["process"]}
+    values.update(corner.get("params", {}))
+    return values
+
+
+def all_cells_netlist(path):
+    """Every cell of cells/ in one file, for runs outside signoff."""
+    text = [f"* cells of {ROOT / 'cells'}\n"]
+    for cell in sorted((ROOT / "cells").glob("*.spice")):
+        text.append(cell.read_text())
+        text.append("\n")
+    Path(path).write_text("".join(text))
+    return Path(path)
+
+
+def environment():
+    """Header and netlist from signoff, or made here for the typical corner."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    corner = os.environ.get("SIGNOFF_CORNER", "typical")
+    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "dev" / corner))
+    workdir.mkdir(parents=True, exist_ok=True)
+    if not header:
+        header = workdir / "header.spice"
+        header.write_text(corner_header(corner))
+    if not netlist:
+        netlist = all_cells_netlist(workdir / "cells.spice")
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        os.environ["SPICE_USERINIT_DIR"] = str(spice_init(workdir.parent / "spiceinit"))
+    return Path(header), Path(netlist), corner, workdir
+
+
+def spice_init(folder):
+    """ngspice start-up file that loads the kit's compact models on one thread."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = Path(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def compose(deck_text, header, netlist, extra=""):
+    """Deck with the kit header and the cells placed after its title line."""
+    title, _, body = deck_text.partition("\n")
+    return f"{title}\n.include {header}\n.include {netlist}\n{extra}{body}"
+
+
+def parse_figures(log, may_fail=()):
+    """Figures printed as 'name = number'; a failed measure or error raises."""
+    figures = {}
+    for line in log.splitlines():
+        failed = FAILED_MEASURE.match(line)
+        if failed and failed.group(1).lower() not in {name.lower() for name in may_fail}:
+            raise SimulationError(f"measure {failed.group(1)} failed")
+        lowered = line.lower()
+        if any(word in lowered for word in FATAL):
+            raise SimulationError(line.strip())
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def run(deck_text, workdir, name, header, netlist, extra="", may_fail=(), timeout=1800):
+    """Run one deck in workdir and return its figures."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / f"{name}.sp"
+    deck.write_text(compose(deck_text, header, netlist, extra))
+    print(f"running {name} in {workdir}", flush=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
+                            text=True, timeout=timeout)
+    log = result.stdout + result.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {workdir / name}.log")
+    try:
+        return parse_figures(log, may_fail)
+    except SimulationError as error:
+        raise SimulationError(f"{name}: {error}, see {workdir / name}.log") from None
+
+
+def run_file(deck_path, workdir=None, header=None, netlist=None, extra="", may_fail=()):
+    """Run a committed deck with signoff's header and cells, or the typical ones."""
+    env_header, env_netlist, corner, env_workdir = environment()
+    deck_path = Path(deck_path)
+    return run(deck_path.read_text(), workdir or env_workdir, deck_path.stem,
+               header or env_header, netlist or env_netlist, extra, may_fail)
+
+
+if __name__ == "__main__":
+    import sys
+    for path in sys.argv[1:]:
+        for key, value in run_file(path).items():
+            print(f"{key} = {value:.6g}")

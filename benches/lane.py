@@ -19,7 +19,7 @@ PREAMBLE_WORDS = 2
 PRBS_WORDS = 17
 FLUSH_WORDS = 4
 NEIGHBOUR_PHASES = (42, 85)
-VREF_CODE = 53
+VREF_CODE = 36
 UNIT_DECKS = ("cml_clkbuf", "cml_div2", "cmos_div2", "rst_sync", "cml2cmos", "cml_mux2", "ser_cmos8to2",
               "handoff", "tx_predrv", "tx_driver", "rx_term", "rx_vref", "rx_clkref", "rx_preamp", "rx_limit",
               "rx_threshold", "rx_clkbuf", "rx_dbuf", "rx_skew", "rx_slicer", "des2to8")
@@ -91,8 +91,10 @@ def run_launch(header, netlist, workdir, table, vdd, vddq):
     report("launch_offset_ps", launch["mean_s"] * 1e12)
     report("launch_offset_err_ps", abs(launch["mean_s"] - UI / 2) * 1e12)
 
-    rise, fall = edges.edge_time(time, data["v(txpad)"], 0.1 * vddq / 2, 0.9 * vddq / 2)
-    report("tx_pad_edge_ps", max(rise[rise > 0].max(), fall[fall > 0].max()) * 1e12)
+    pad = data["v(txpad)"][time > settled]
+    low, high = np.percentile(pad, 2), np.percentile(pad, 98)
+    rise, fall = edges.edge_time(time[time > settled], pad, low, high)
+    report("tx_pad_edge_ps", max(rise.max(), fall.max()) * 1e12)
 
     grid = float(np.angle(np.exp(2j * np.pi * data_pad / UI).mean()) / (2 * np.pi) * UI) % UI
     return Timing(reset_release=timing.reset_release, ck250_first_rise=float(ck250[0]), tx_grid=grid)
@@ -138,63 +140,67 @@ def run_lane(header, netlist, workdir, table, timing, corner):
     channel.write_channels(folder / "channel.spice")
     text = lane_deck.lane_deck("transistor lane", table, sent, timing, "channel.spice", words)
     spice.run(text, folder, "lane", header, netlist)
-    data = waves.read(folder / "lane.txt")
-    time = data["time"]
+    measure_lane(waves.read(folder / "lane.txt"), sent, timing, vdd, vddq)
 
-    # received words on ck250r
+
+def measure_lane(data, sent, timing, vdd, vddq):
+    """Lane figures from its waveforms."""
+    time = data["time"]
+    first = 8 * PREAMBLE_WORDS
+
+    # received words on ck250r, inside their stable window
     strobes = edges.crossings(time, data["v(ck250r)"], vdd / 2, "rise")
-    strobes = strobes[strobes > timing.reset_release + 10e-9]
-    captured = np.array([[bits.sample(time, data[f"v(r{n})"], [t], vdd / 2)[0] for n in range(8)]
-                         for t in strobes])
+    strobes = strobes[strobes > timing.reset_release]
+    captured = np.array([[bits.sample(time, data[f"v(r{n})"], [instant], vdd / 2)[0] for n in range(8)]
+                         for instant in strobes])
     received = bits.words_to_stream(captured)
-    pattern = np.array(sent.victim[8 * PREAMBLE_WORDS:8 * PREAMBLE_WORDS + 127])
-    result = bits.align_and_compare(received, pattern, max_offset=len(received) - 127)
+    result = bits.locate(received, sent.victim, first, 127)
     report("bit_errors", result["errors"])
     report("bits_compared", result["compared"])
 
-    # launch grid of the PRBS at the transmit pad
-    first_prbs = timing.tx_grid + UI * np.ceil((timing.ck250_first_rise - timing.tx_grid) / UI)
-    tx_cross = edges.crossings(time, data["v(txpad)"], vddq / 4, "both")
-    tx_instants = tx_cross[tx_cross > timing.ck250_first_rise]
-    report("startup_bits", first_prbs / UI)
+    # the PRBS at the transmit pad, for the start-up count and the energy window
+    tx_start, _ = pad_window(time, data["v(txpad)"], vddq / 4, sent.victim, first, timing)
+    report("startup_bits", tx_start / UI)
 
-    # eye at the receive pad, bits found by sampling the pad at its own centre
-    vref = float(np.mean(data["v(vref)"]))
-    rx_cross = edges.crossings(time, data["v(rxpad)"], vref, "both")
-    rx_cross = rx_cross[rx_cross > timing.ck250_first_rise]
-    phase = float(np.angle(np.exp(2j * np.pi * rx_cross / UI).mean()) / (2 * np.pi) * UI) % UI
-    start = phase + UI * np.ceil((timing.ck250_first_rise + 8 * WORD - phase) / UI)
-    count = int((time[-1] - start) / UI) - 1
-    centres = start + UI * (np.arange(count) + 0.5)
-    pad_bits = bits.sample(time, data["v(rxpad)"], centres, vref)
-    at_pad = bits.align_and_compare(pad_bits, pattern, max_offset=len(pad_bits) - 127)
-    first = at_pad["offset"]
-    window = slice(first, first + 127)
-    t0 = start + first * UI
-    mask = (time >= t0 - UI) & (time <= t0 + 128 * UI)
-    opening = eye.measure(time[mask], data["v(rxpad)"][mask], UI, t0, pad_bits[window], vref)
+    # eye at the receive pad over the same 127 bits
+    vref = float(np.mean(data["v(vref)"][time > timing.ck250_first_rise]))
+    rx_start, pad_bits = pad_window(time, data["v(rxpad)"], vref, sent.victim, first, timing)
+    mask = (time >= rx_start - UI) & (time <= rx_start + 128 * UI)
+    opening = eye.measure(time[mask], data["v(rxpad)"][mask], UI, rx_start, pad_bits, vref)
     report("eye_height_mv", opening["height_v"] * 1e3)
     report("eye_width_ui", opening["width_ui"])
 
-    # slicer clock edges against the data eye at the slicer inputs
+    # slicer clock edges against the data eye at the slicer inputs, over the compared bits
     differential = data["v(sl)"] - data["v(slb)"]
-    settled = timing.ck250_first_rise + 4 * WORD
+    window = (rx_start, rx_start + 127 * UI + 1e-9)
     crossings = edges.crossings(time, differential, 0.0, "both")
-    crossings = crossings[crossings > settled]
+    crossings = crossings[(crossings > window[0]) & (crossings < window[1])]
     worst = 0.0
-    for clock in ("v(ckrx)", "v(ckrxb)"):
-        rises = edges.crossings(time, data[clock], vdd / 2, "rise")
-        offset = skew.clock_offset(crossings, rises[rises > settled], UI)
-        report(f"clock_offset_{clock[2:-1]}_ps", offset["offset_s"] * 1e12)
+    for clock in ("ckrx", "ckrxb"):
+        rises = edges.crossings(time, data[f"v({clock})"], vdd / 2, "rise")
+        rises = rises[(rises > window[0]) & (rises < window[1])]
+        offset = skew.clock_offset(crossings, rises, UI)
+        report(f"clock_offset_{clock}_ps", offset["offset_s"] * 1e12)
         worst = max(worst, abs(offset["offset_s"]))
     report("clock_offset_ps", worst * 1e12)
 
-    # energy over the PRBS window: one data wire and a sixteenth of the clock path
-    t_start, t_stop = tx_instants[0], tx_instants[0] + 127 * UI
-    domains = {net: (vdd if value == "vdd" else vddq, data[f"i(v{net})"],
-                     1.0 if net in lane_deck.DATA_SUPPLIES else 1 / 16)
-               for net, value in lane_deck.SUPPLIES.items()}
-    report("energy_pj_per_bit", energy.per_bit(time, domains, t_start, t_stop, 127) * 1e12)
+    # energy over the PRBS at the transmit pad: one data wire and a sixteenth of the clock path
+    shares = {**{net: 1.0 for net in lane_deck.DATA_SUPPLIES}, **{net: 1 / 16 for net in lane_deck.CLOCK_SUPPLIES}}
+    domains = {net: (vdd if lane_deck.SUPPLIES[net] == "vdd" else vddq, data[f"i(v{net})"], share)
+               for net, share in shares.items()}
+    report("energy_pj_per_bit", energy.per_bit(time, domains, tx_start, tx_start + 127 * UI, 127) * 1e12)
+
+
+def pad_window(time, values, threshold, sent, first, timing):
+    """Start of the compared bits at a pad, and those bits, found by sampling at the pad's own centres."""
+    crossings = edges.crossings(time, values, threshold, "both")
+    crossings = crossings[crossings > timing.reset_release]
+    phase = float(np.angle(np.exp(2j * np.pi * crossings / UI).mean()) / (2 * np.pi) * UI) % UI
+    boundaries = phase + UI * np.arange(np.ceil((timing.reset_release - phase) / UI), (time[-1] - phase) // UI - 1)
+    decisions = bits.sample(time, values, boundaries + UI / 2, threshold)
+    located = bits.locate(decisions, sent, first, 127)
+    window = np.asarray(sent[first:first + 127])
+    return float(boundaries[located["start"]]), window
 
 
 def main(mode):

@@ -107,8 +107,12 @@ def transmitter(codes, data_source=True):
         "xckbi ckip ckin ck1i_p ck1i_n vdd_txc vss cml_clkbuf",
         "xckbq ckqp ckqn ck1q_p ck1q_n vdd_txc vss cml_clkbuf",
     ]
-    lines += [f"xldi{n} ck1i_p ck1i_n vdd_txc vss cml_ckload" for n in range(REPLICAS)]
-    lines += [f"xldq{n} ck1q_p ck1q_n vdd_txc vss cml_ckload" for n in range(REPLICAS + 1)]
+    lines += [
+        "* the other 15 data muxes' clock inputs draw from their own wires' supply, so they stay out of",
+        "* this wire's energy; the Q buffer's 16 dummies are clock-path power",
+        f"xldi ck1i_p ck1i_n vdd_rep vss cml_ckload mult={REPLICAS}",
+        f"xldq ck1q_p ck1q_n vdd_txc vss cml_ckload mult={REPLICAS + 1}",
+    ]
     lines += [
         "* reset release on a CMOS copy of ck1g",
         "xc2crs ck1i_p ck1i_n ckrs ckrsb vdd_txc vss cml2cmos",
@@ -145,7 +149,7 @@ def receiver(codes):
         "* data wire",
         "xpadrx rxpad vdd_rxd vss pad_esd",
         f"xterm rxpad {term} vdd_rxd vss rx_term",
-        f"xvref {vref} vref vddq_r vss rx_vref",
+        f"xvref {vref} vref vddq_r vdd_rxd vss rx_vref",
         "xpa rxpad vref pa_p pa_n vdd_rxd vss rx_preamp",
         "xlim pa_p pa_n lo lob vdd_rxd vss rx_limit",
         "xdbuf lo lob sl slb vdd_rxd vss rx_dbuf",
@@ -160,9 +164,12 @@ def receiver(codes):
         "xlimc pc_p pc_n lc lcb vdd_rxc vss rx_limit",
         "xtree lc lcb ckrx ckrxb vdd_rxc vss rx_clkbuf",
     ]
-    lines += [f"xlde{n} ckrx vdd_rxc vss rx_ckload" for n in range(REPLICAS)]
-    lines += [f"xldo{n} ckrxb vdd_rxc vss rx_ckload" for n in range(REPLICAS)]
-    lines += [f"xldd{n} ckrx ck500r ck250r vdd_rxc vss des_ckload" for n in range(REPLICAS)]
+    lines += [
+        "* the other 15 wires' slicer and deserialiser clock inputs, one instance each",
+        f"xlde ckrx vdd_rep vss rx_ckload mult={REPLICAS}",
+        f"xldo ckrxb vdd_rep vss rx_ckload mult={REPLICAS}",
+        f"xldd ckrx ck500r ck250r vdd_rep vss des_ckload mult={REPLICAS}",
+    ]
     lines += [
         "* receive reset release and dividers on ckrx",
         "xrstrx ckrx rstin rst_rx vdd_rxc vss rst_sync",
@@ -174,7 +181,7 @@ def receiver(codes):
 
 
 SUPPLIES = {"vdd_txc": "vdd", "vdd_txd": "vdd", "vddq_d": "vddq", "vddq_c": "vddq",
-            "vdd_rxd": "vdd", "vdd_rxc": "vdd", "vddq_r": "vddq"}
+            "vdd_rxd": "vdd", "vdd_rxc": "vdd", "vddq_r": "vddq", "vdd_rep": "vdd"}
 DATA_SUPPLIES = ("vdd_txd", "vddq_d", "vdd_rxd", "vddq_r")
 CLOCK_SUPPLIES = ("vdd_txc", "vddq_c", "vdd_rxc")
 
@@ -187,13 +194,13 @@ def supplies():
     return lines
 
 
-def save_and_run(vectors, stop, step, datafile):
+def save_and_run(vectors, stop, step, datafile, max_step=25e-12):
     """Control block: transient, then the waveforms the measurements need."""
     names = " ".join(vectors)
     return [".control",
             "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
             f"save {names}",
-            f"tran {step:.3e} {stop:.4e}",
+            f"tran {step:.3e} {stop:.4e} 0 {max_step:.3e}",
             f"wrdata {datafile} {names}",
             ".endc"]
 
@@ -252,8 +259,6 @@ def receive_deck(title, codes, stop=20e-9, release=3e-9):
         lines.append(f"v{pad} {pad}_s 0 pulse(0 {{vddq}} 0.5n 175p 175p 325p 1n)")
         lines.append(f"r{pad} {pad}_s {pad} 50")
     lines += receiver(codes)
-    lines += ["* the transmit supplies are idle here", "rtxc vdd_txc 0 1meg", "rtxd vdd_txd 0 1meg",
-              "rqd vddq_d 0 1meg", "rqc vddq_c 0 1meg"]
     vectors = ["v(rxpad)", "v(rxpadc)", "v(vref)", "v(cref)", "v(sl)", "v(slb)", "v(ckrx)", "v(ckrxb)"]
     lines += save_and_run(vectors, stop, 1e-12, "receive.txt")
     lines.append(".end")

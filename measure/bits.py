@@ -98,3 +98,33 @@ def _binary(bits, label, ndim=1):
     if not np.all(good):
         raise ValueError(f"{label} must be 0 or 1, found {np.unique(bits[~good])[:5].tolist()}")
     return bits.astype(np.uint8)
+
+
+def locate(received, sent, first, count):
+    """Find sent[first:first + count] in received at its best lag and count the errors there.
+
+    The sent stream is the whole transmitted sequence (start-up bits included, not repeated),
+    and received is every bit captured, earliest first. Returns dict(errors, compared, start),
+    where received[start:start + count] are the bits compared. A best lag that is not unique
+    is refused, because then the comparison says nothing about which bits arrived.
+    """
+    received = _binary(received, "received bits")
+    sent = _binary(sent, "sent bits")
+    if not (isinstance(count, (int, np.integer)) and count >= MINIMUM_BITS):
+        raise ValueError(f"count must be a whole number of at least {MINIMUM_BITS}, not {count!r}")
+    if not (isinstance(first, (int, np.integer)) and 0 <= first and first + count <= sent.size):
+        raise ValueError(f"bits {first}..{first + count} do not lie inside the {sent.size} sent bits")
+    window = sent[first:first + count]
+    if np.all(window == window[0]):
+        raise ValueError(f"the compared bits are all {window[0]}s, so any alignment matches")
+    if received.size < count:
+        raise ValueError(f"{received.size} received bits cannot hold the {count} bits to compare")
+
+    # errors at every start
+    starts = np.arange(received.size - count + 1)
+    errors = np.array([np.count_nonzero(received[start:start + count] != window) for start in starts])
+    best = int(errors.min())
+    ties = starts[errors == best]
+    if ties.size > 1:
+        raise ValueError(f"the best alignment ({best} errors) is not unique: starts {ties[:4].tolist()}")
+    return {"errors": best, "compared": count, "start": int(ties[0])}

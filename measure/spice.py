@@ -11,7 +11,8 @@ MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILED_MEASURE = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\w+)\s.*failed!", re.IGNORECASE)
 FATAL = ("timestep too small", "simulation interrupted", "no such vector", "unknown subckt",
-         "could not find", "error on line", "fatal")
+         "could not find", "error on line", "fatal", "no such variable", "is not available or has zero length",
+         "mismatch of .subckt")
 
 
 class SimulationError(RuntimeError):
@@ -93,9 +94,15 @@ def spice_init(folder):
 
 
 def compose(deck_text, header, netlist, extra=""):
-    """Deck with the kit header and the cells placed after its title line."""
+    """Deck with the kit header and the cells after its title line, and extra lines last.
+
+    Extra lines go just before .end, because a later .param overrides an earlier one.
+    """
     title, _, body = deck_text.partition("\n")
-    return f"{title}\n.include {header}\n.include {netlist}\n{extra}{body}"
+    lines = body.rstrip().splitlines()
+    if lines and lines[-1].strip().lower() == ".end":
+        lines.pop()
+    return f"{title}\n.include {header}\n.include {netlist}\n" + "\n".join(lines) + f"\n{extra}.end\n"
 
 
 def parse_figures(log, may_fail=()):

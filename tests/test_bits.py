@@ -179,3 +179,33 @@ def test_words_bad_input():
         bits.words_to_stream(np.zeros(8))
     with pytest.raises(ValueError, match="order"):
         bits.words_to_stream(np.zeros((2, 8)), "reverse")
+
+
+def test_locate_finds_the_lag_and_counts_errors():
+    print("locate: 127 PRBS bits after a preamble, delayed by 11 captured bits, two of them flipped")
+    preamble = [1, 1, 0, 0] * 4
+    sequence = list(prbs.prbs7(140))
+    sent = preamble + sequence
+    received = np.array([0, 1] * 10 + sent[:-5], dtype=np.uint8)[9:]
+    received[11 + 16 + 40] ^= 1
+    received[11 + 16 + 90] ^= 1
+    result = bits.locate(received, sent, first=16, count=127)
+    assert result == {"errors": 2, "compared": 127, "start": 11 + 16}
+
+
+def test_locate_refuses_short_or_garbled_input():
+    print("locate: too few received bits, bad values, a window outside the sent bits")
+    sent = [1, 1, 0, 0] * 4 + list(prbs.prbs7(127))
+    with pytest.raises(ValueError, match="cannot hold"):
+        bits.locate(np.ones(100, dtype=np.uint8), sent, 16, 127)
+    with pytest.raises(ValueError):
+        bits.locate(np.array([0, 1, 2] * 60), sent, 16, 127)
+    with pytest.raises(ValueError, match="inside"):
+        bits.locate(np.zeros(300, dtype=np.uint8), sent, 100, 127)
+
+
+def test_locate_refuses_an_ambiguous_window():
+    print("locate: a window that repeats inside the capture has no single lag")
+    sent = [0, 1] * 40
+    with pytest.raises(ValueError, match="not unique"):
+        bits.locate(np.array([0, 1] * 40, dtype=np.uint8), sent, 0, 20)

@@ -1,0 +1,51 @@
+CML clock buffer at 1 GHz with the I-side load
+* supplies
+vblock vdd_b 0 {vdd}
+vload vdd 0 {vdd}
+vgnd vss 0 0
+
+* clock from 50 ohm, 50 ps edges
+vckp srcp 0 pulse({vdd-0.55} {vdd} 0.2n 50p 50p 450p 1n)
+vckn srcn 0 pulse({vdd} {vdd-0.55} 0.2n 50p 50p 450p 1n)
+rckp srcp inp 50
+rckn srcn inn 50
+
+xdut inp inn ckp ckn vdd_b vss cml_clkbuf
+
+* divider with its converters and the data mux, held in reset and at a fixed word
+xdiv ckp ckn vdd dip din dqp dqn vdd vss cml_div2
+xc2ci dip din ck500i ck500ib vdd vss cml2cmos
+xc2cq dqp dqn ck500q ck500qb vdd vss cml2cmos
+xmux vdd vss ckp ckn mxp mxn vdd vss cml_mux2
+
+* 15 replica mux clock inputs
+* cml_ckload is not in cells/ yet, so its input devices stand in: the clock pairs of
+* cml_mux2 (three 8u gates a side) on a shared source, 15 in parallel.
+xldp vdd ckp ldtail vss sg13_lv_nmos w=24u l=0.13u ng=4 m=15 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xldn vdd ckn ldtail vss sg13_lv_nmos w=24u l=0.13u ng=4 m=15 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+ildtail ldtail vss 7.5m
+
+* converter for the reset flops
+xc2c ckp ckn ckrs ckrsb vdd vss cml2cmos
+
+.control
+tran 1p 10n
+let mid = v(vdd)[0] - 0.275
+let diff = v(ckp) - v(ckn)
+meas tran high max v(ckp) from=5n to=10n
+meas tran low min v(ckp) from=5n to=10n
+meas tran rise1 trig at=0 targ diff val=0 rise=6
+meas tran fall1 trig at=0 targ diff val=0 fall=6
+meas tran rise2 trig at=0 targ diff val=0 rise=7
+meas tran supply avg i(vblock) from=5n to=10n
+meas tran tin trig at=0 targ v(inp) val=$&mid rise=6
+let swing = 1000 * (high - low)
+let duty = 100 * (fall1 - rise1) / (rise2 - rise1)
+let delay = 1e12 * (rise1 - tin)
+let current = -1000 * supply
+echo "cml_clkbuf_swing_mv = $&swing"
+echo "cml_clkbuf_duty_pct = $&duty"
+echo "cml_clkbuf_delay_ps = $&delay"
+echo "cml_clkbuf_supply_ma = $&current"
+.endc
+.end

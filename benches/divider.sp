@@ -1,0 +1,65 @@
+CML divider behind its clock buffer, input frequency swept
+* supplies
+vload vdd 0 {vdd}
+vgnd vss 0 0
+
+* ck1g I from 50 ohm, 50 ps edges, at fghz
+.param fghz=1.0
+vckp srcp 0 pulse({vdd-0.55} {vdd} 0.2n 50p 50p {0.5n/fghz-50p} {1n/fghz})
+vckn srcn 0 pulse({vdd} {vdd-0.55} 0.2n 50p 50p {0.5n/fghz-50p} {1n/fghz})
+rckp srcp inp 50
+rckn srcn inn 50
+
+* reset from 100 ohm, released at 1.5 ns
+vrst rsrc 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0)
+rrst rsrc rst 100
+
+* clock buffer and its load
+xbuf inp inn ckp ckn vdd vss cml_clkbuf
+xmux vdd vss ckp ckn mxp mxn vdd vss cml_mux2
+xc2crs ckp ckn ckrs ckrsb vdd vss cml2cmos
+
+* 15 replica mux clock inputs
+* cml_ckload is not in cells/ yet, so its input devices stand in: the clock pairs of
+* cml_mux2 (three 8u gates a side) on a shared source, 15 in parallel.
+xldp vdd ckp ldtail vss sg13_lv_nmos w=24u l=0.13u ng=4 m=15 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xldn vdd ckn ldtail vss sg13_lv_nmos w=24u l=0.13u ng=4 m=15 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+ildtail ldtail vss 7.5m
+
+* divider and its converters
+xdut ckp ckn rst ip in qp qn vdd vss cml_div2
+xc2ci ip in ck500i ck500ib vdd vss cml2cmos
+xc2cq qp qn ck500q ck500qb vdd vss cml2cmos
+
+.control
+* Each frequency runs 6 settling and 15 counted input periods. The divider passes when I crosses
+* +0.2 V rising and -0.2 V falling 7 or 8 times each in the count; fmax_ghz is the highest
+* frequency below which every listed one passes.
+set fmax = 0
+set failed = 0
+foreach f 1.0 1.5 2.0 2.5 3.0 3.5 4.0
+  alterparam fghz=$f
+  reset
+  let per = 1e-9 / $f
+  let start = 2n + 6 * per
+  let stop = start + 15 * per
+  let step = per / 40
+  tran $&step $&stop 0 $&step
+  let out = v(ip) - v(in)
+  let high = out gt 0.2
+  let low = out lt -0.2
+  let last = length(out) - 1
+  let before = length(out) - 2
+  let window = time[1,$&last] gt start
+  let ups = mean((high[1,$&last] gt high[0,$&before]) * window) * last
+  let downs = mean((low[1,$&last] gt low[0,$&before]) * window) * last
+  let good = (abs(ups - 7.5) lt 0.6) * (abs(downs - 7.5) lt 0.6) * ($failed eq 0)
+  if good
+    set fmax = $f
+  else
+    set failed = 1
+  end
+end
+echo "fmax_ghz = $fmax"
+.endc
+.end

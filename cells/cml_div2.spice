@@ -1,0 +1,67 @@
+* CML divide-by-two
+
+.subckt cml_div2_bias bias vdd vss
+* replica of one conducting branch at a quarter of the tail current
+* The loop sets its low level to 0.48 vdd, so the swing follows vdd (0.58 to 0.75 V per side over the corners).
+xrrep vdd rep vss rppd w=1u l=52.7u b=0
+xmrs rep vdd rsense vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmrc rsense vdd rtail vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmrt rtail bias vss vss sg13_lv_nmos w=1.3u l=0.5u as=0.442p ad=0.442p ps=3.28u pd=3.28u
+
+* swing target, 0.52 of vdd
+xrtop vdd target vss rppd w=0.5u l=65u b=0
+xrbot target vss vss rppd w=0.5u l=60u b=0
+
+* error amplifier, about 10 uA, L 0.5u for gain
+xma1 amirror rep asource vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xma2 bias target asource vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp1 amirror amirror vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp2 bias amirror vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xras asource vss vss rppd w=0.5u l=24.8u b=0
+
+* dominant pole, 100 fF
+xcb bias vss cap_cmim w=8u l=8u
+.ends cml_div2_bias
+
+.subckt cml_div2_latch dp dn cks ckh qp qn force bias vdd vss
+* loads, 3.4 kohm
+xrp vdd qn vss rppd w=1u l=13u b=0
+xrn vdd qp vss rppd w=1u l=13u b=0
+
+* sense pair, 2u switches fully over at 0.55 V
+xmsp qn dp sense vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsn qp dn sense vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* hold pair, as the sense pair
+xmhp qn qp hold vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmhn qp qn hold vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* clock pair, as the sense pair
+xmcs sense cks tail vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmch hold ckh tail vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* force, twice the clock pair so that it takes the tail from either clock branch
+xmf qp force tail vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmfd qn vss tail vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* tail, 0.2 mA at typical (0.16 mA at slow) from the divider study, L 0.5u for output resistance
+xmt tail bias vss vss sg13_lv_nmos w=5.2u l=0.5u as=1.768p ad=1.768p ps=11.08u pd=11.08u
+.ends cml_div2_latch
+
+.subckt cml_div2 ckp ckn rst i_p i_n q_p q_n vdd vss
+xbias bias vdd vss cml_div2_bias
+
+* master transparent on ckp, slave on ckn, crossed feedback
+xmaster q_n q_p ckp ckn i_p i_n vss bias vdd vss cml_div2_latch
+xslave i_p i_n ckn ckp q_p q_n rst bias vdd vss cml_div2_latch
+
+* While rst is high the slave's tail flows through q_p, so the slave holds 0 and the master 1.
+* Release rst while ckp is high or early in ckn high (0.4 and 0.8 ns after a ckp rise are
+* tested); i then falls on the next ckp rise.
+
+* wires to the converters, 25 um each
+cw_ip i_p vss 5f
+cw_in i_n vss 5f
+cw_qp q_p vss 5f
+cw_qn q_n vss 5f
+.ends cml_div2

@@ -1,0 +1,76 @@
+* receiver limiter to CMOS
+.subckt rx_limit inp inn out outb vdd vss
+
+* bias branch
+xrbias pbias vss vss rppd w=1u l=48u b=0 $ about 50 uA reference
+xmbias pbias pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ L 0.5u mirror reference
+xmcopy nref pbias vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ quarter copy, 12 uA for the feedback amplifier
+xmnref nref nref vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NMOS reference for the amplifier tail
+
+* input pair, 200 uA tail
+xmtail tail pbias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ x4 mirror, 200 uA
+xminp fall inp tail vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ gm/ID 8.3 at 17 uA/um (typical table), L 0.13u for speed, bulk on vdd to keep the well off the tail
+xminn rise inn tail vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ matches xminp
+
+* half-tail sinks
+xmsinkr rise nbias vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ 100 uA at a gate voltage near the amplifier's balanced output
+xmsinkf fall nbias vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ matches xmsinkr
+
+* Load each node with a self-biased inverter and a half-strength inverter from the other node.
+* The differential gain is three times the common-mode gain, and the pair never latches.
+xmlpr rise rise vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ sets the load conductance
+xmlnr rise rise vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ P/N 2:1, the ratio of the first inverters
+xmlpf fall fall vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ matches xmlpr
+xmlnf fall fall vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ matches xmlnr
+xmxpr rise fall vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ half of the self load, more swing bent the crossing
+xmxnr rise fall vss vss sg13_lv_nmos w=0.375u l=0.13u ng=1 as=0.1275p ad=0.1275p ps=1.43u pd=1.43u $ half of the self load
+xmxpf fall rise vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ matches xmxpr
+xmxnf fall rise vss vss sg13_lv_nmos w=0.375u l=0.13u ng=1 as=0.1275p ad=0.1275p ps=1.43u pd=1.43u $ matches xmxnr
+
+* balanced half-circuit replica
+* A loop sets the sink gates so that the replica node sits at the trip point of the first
+* inverters. The main nodes then cross exactly there, whatever their swing does between edges.
+* Every device is a copy of one side, because narrower load devices put the replica 20 mV off.
+* The 6u input pair keeps the load on the preamplifier, replica included, below that of an 8u pair.
+xmrtail rtail pbias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 100 uA, one side of the tail
+xmrinp balance inp rtail vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ half of xminp, drains joined, so the replica sees the input common mode
+xmrinn balance inn rtail vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ half of xminn
+xmrsink balance nbias vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ as xmsinkr
+xmrlp balance balance vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as xmlpr
+xmrln balance balance vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ as xmlnr
+xmrxp balance balance vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ as xmxpr
+xmrxn balance balance vss vss sg13_lv_nmos w=0.375u l=0.13u ng=1 as=0.1275p ad=0.1275p ps=1.43u pd=1.43u $ as xmxnr
+
+* trip point and loop amplifier
+xmtripp vtrip vtrip vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half-size replica of the first inverter, self-biased
+xmtripn vtrip vtrip vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ P/N 2:1
+xmatail atail nref vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 12 uA
+xmasense amirror balance atail vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ L 1u for gain and low offset
+xmatrip nbias vtrip atail vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xmasense
+xmamirror amirror amirror vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror load
+xmaout nbias amirror vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xmamirror
+xccm nbias vss cap_cmim w=14u l=14u $ 300 fF, dominant pole of the loop
+
+* first inverters
+xmp1r midb rise vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ P/N 2:1, trip point equal to the load inverters
+xmn1r midb rise vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ P/N 2:1
+xmp1f mid fall vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xmp1r
+xmn1f mid fall vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xmn1r
+
+* output drivers
+* Each output is driven half from its own path and half from the other path through one more
+* inverter. The two paths err in opposite directions, so their average cancels about half
+* of the duty-cycle error that the trip point and the inverters add.
+xmp3 out midb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half of fan-out 2 into a 2u/1u inverter and its wire
+xmn3 out midb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ P/N 2:1
+xmp3b outb mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xmp3
+xmn3b outb mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xmn3
+xmpx midx mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as the first inverters
+xmnx midx mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ P/N 2:1
+xmpxb midbx midb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xmpx
+xmnxb midbx midb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xmnx
+xmp4 out midx vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ other half of the out driver
+xmn4 out midx vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ P/N 2:1
+xmp4b outb midbx vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xmp4
+xmn4b outb midbx vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xmn4
+.ends rx_limit

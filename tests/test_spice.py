@@ -1,0 +1,43 @@
+"""Deck runner: figures and failures from an ngspice log"""
+
+import pytest
+
+from measure import spice
+
+LOG = """
+Circuit: test
+tpd                 =  2.257080e-11 targ=  1.325708e-10 trig=  1.100000e-10
+swing_mv = 550.5
+Total analysis time (seconds) = 0.06
+"""
+
+
+def test_reads_echoed_figures_only():
+    print("echoed 'name = number' lines are figures; measure lines with targ= are not")
+    figures = spice.parse_figures(LOG)
+    assert figures == {"swing_mv": 550.5}
+
+
+def test_failed_measure_raises():
+    log = LOG + " meas tran tx when v(a)=2 rise=1 failed!\n"
+    with pytest.raises(spice.SimulationError, match="tx"):
+        spice.parse_figures(log)
+
+
+def test_expected_failure_is_allowed():
+    log = LOG + " meas tran tx when v(a)=2 rise=1 failed!\n"
+    assert spice.parse_figures(log, may_fail=("tx",)) == {"swing_mv": 550.5}
+
+
+def test_lost_vector_raises():
+    log = LOG + "Warning from checkvalid: vector ty is not available or has zero length.\n"
+    with pytest.raises(spice.SimulationError):
+        spice.parse_figures(log)
+
+
+def test_extra_lines_go_before_end():
+    print("a later .param wins in ngspice, so code parameters go last")
+    deck = spice.compose("title\n.param a=1\n.end\n", "h.spice", "n.spice", ".param a=2\n")
+    lines = deck.splitlines()
+    assert lines[:3] == ["title", ".include h.spice", ".include n.spice"]
+    assert lines[-2:] == [".param a=2", ".end"]

@@ -18,9 +18,7 @@ rrst rsrc rst 100
 * clock buffer with the rest of its load
 xbuf inp inn ckp ckn vdd vss cml_clkbuf
 xmux vdd vss ckp ckn mxp mxn vdd vss cml_mux2
-xldp vdd ckp ldtail vss sg13_lv_nmos w=24u l=0.13u ng=4 m=15 as=6.36p ad=4.56p ps=38.12u pd=25.52u
-xldn vdd ckn ldtail vss sg13_lv_nmos w=24u l=0.13u ng=4 m=15 as=6.36p ad=4.56p ps=38.12u pd=25.52u
-ildtail ldtail vss 7.5m
+xld ckp ckn vdd vss cml_ckload mult=15
 
 xdut ckp ckn rst ip in qp qn vdd_b vss cml_div2
 

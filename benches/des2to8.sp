@@ -1,31 +1,47 @@
 des2to8 testbench
-* Bench clocks stand in for cmos_div2: ck500r rises 100 ps after ckrx, ck250r 100 ps after ck500r.
-* Slicer outputs change 120 ps after their clock. de carries bit 2m = (m mod 3 = 0) and do carries
-* bit 2m+1 = (m mod 5 < 2), so every word differs and any swap of order shows.
+* The receive clock chain is the lane's own: rst_sync releases three cmos_div2 stages on ckrx, so
+* ck500r and ck250r keep their real delay after ckrx at every corner. Two rx_slicers make de on
+* ckrx and do on ckrxb. The even slicer sees E(m) = (m mod 3 = 1) at the m-th ckrx rise and the odd
+* slicer O(m) = (m mod 5 = 1 or 2) at the m-th fall, so the stream is E(0) O(0) E(1) O(1) ...
 
 * supplies
 vvdd vdd 0 {vdd}
 vdes vdes 0 {vdd}
 
-* clocks and reset
-vckrx ckrxs 0 pulse(0 {vdd} 0.22n 60p 60p 0.44n 1n)
-vck500 ck500s 0 pulse(0 {vdd} 0.32n 60p 60p 0.94n 2n)
-vck250 ck250s 0 pulse(0 {vdd} 0.42n 60p 60p 1.94n 4n)
-vrst rsts 0 pwl(0 {vdd} 2.3n {vdd} 2.4n 0)
-rckrx ckrxs ckrx 100
-rck500 ck500s ck500r 100
-rck250 ck250s ck250r 100
-rrst rsts rst 1k
+* ckrx and ckrxb from the clock tree, 60 ps edges through 50 ohm, ckrx rising at 0.5 ns + m ns
+vckrx ckrxs 0 pulse(0 {vdd} 0.5n 60p 60p 0.44n 1n)
+vckrxb ckrxbs 0 pulse({vdd} 0 0.5n 60p 60p 0.44n 1n)
+rckrx ckrxs ckrx 50
+rckrxb ckrxbs ckrxb 50
 
-* slicer outputs
-vde des 0 pulse(0 {vdd} 0.345n 50p 50p 0.95n 3n)
-vdo dos 0 pulse(0 {vdd} 0.845n 50p 50p 1.95n 5n)
-rde des de 200
-rdo dos do 200
+* reset from 100 ohm, released at 3.2 ns between ckrx edges
+vrst rsts 0 pwl(0 {vdd} 3.15n {vdd} 3.25n 0)
+rrst rsts rstin 100
+
+* receive reset release and dividers, with the other 15 wires' deserialiser clock loads
+xsync ckrx rstin rst vdd 0 rst_sync
+xdiv500 ckrx rst ck500r ck500rb vdd 0 cmos_div2
+xdiv250 ck500r rst ck250r ck250rb vdd 0 cmos_div2
+xdiv125 ck250r rst ck125r ck125rb vdd 0 cmos_div2
+xdesload ckrx ck500r ck250r vdd 0 des_ckload mult=15
+cw_ck500r ck500r 0 40f
+cw_ck250r ck250r 0 40f
+
+* slicer data, full swing through 200 ohm, changing midway between the slicer's own clock edges
+vep eps 0 pulse(0 {vdd} 1.0n 50p 50p 0.95n 3n)
+ven ens 0 pulse({vdd} 0 1.0n 50p 50p 0.95n 3n)
+vop ops 0 pulse(0 {vdd} 1.5n 50p 50p 1.95n 5n)
+von ons 0 pulse({vdd} 0 1.5n 50p 50p 1.95n 5n)
+rep eps ep 200
+ren ens en 200
+rop ops op 200
+ron ons on 200
+xsle ep en ckrx de deb vdd 0 rx_slicer
+xslo op on ckrxb do dob vdd 0 rx_slicer
 cw_de de 0 10f
 cw_do do 0 10f
 
-* device under test and its word wires
+* device under test and its word wires, 50 um each
 xdes de do ckrx ck500r ck250r rst q0 q1 q2 q3 q4 q5 q6 q7 vdes 0 des2to8
 cw_q0 q0 0 10f
 cw_q1 q1 0 10f
@@ -47,58 +63,105 @@ xg6 vdd q6 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xg7 vdd q7 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 .control
-tran 1p 21n
+tran 1p 40n
 let half = v(vdd)[0]/2
 
-* time the word against ck250r falling
-meas tran fall_q0 trig v(ck250r) val=$&half fall=3 targ v(q0) val=$&half td=10n fall=1
-meas tran rise_q3 trig v(ck250r) val=$&half fall=3 targ v(q3) val=$&half td=10n rise=1
-meas tran fall_q2 trig v(ck250r) val=$&half fall=4 targ v(q2) val=$&half td=14n fall=1
-meas tran rise_q7 trig v(ck250r) val=$&half fall=4 targ v(q7) val=$&half td=14n rise=1
-let tcq = max(fall_q0, rise_q3)
-let tcq = max(tcq, fall_q2)
-let tcq = max(tcq, rise_q7)*1e12
-
-* supply current
-meas tran supply avg i(vdes) from=4.45n to=20.45n
-let supply_ua = -supply*1e6
-
-* check the reset word
-meas tran cleared0 max v(q0) from=1.5n to=2.3n
-meas tran cleared7 max v(q7) from=1.5n to=2.3n
+* check the cleared word before the release
+meas tran cleared0 max v(q0) from=1.5n to=3.2n
+meas tran cleared7 max v(q7) from=1.5n to=3.2n
 let reset_mv = max(cleared0, cleared7)*1e3
 echo "des2to8_reset_level_mv = $&reset_mv"
-echo "des2to8_ck250r_fall_to_q_ps = $&tcq"
-echo "des2to8_supply_ua = $&supply_ua"
-set threshold = "$&half"
 
-* compare four words with the pattern at ck250r rising
-* linearize opens a new plot, so the threshold is carried over as a variable
+* supply current over three words
+meas tran supply avg i(vdes) from=16n to=28n
+let supply_ua = -supply*1e6
+echo "des2to8_supply_ua = $&supply_ua"
+
+* find the first strobe and a ck250r fall to time the word against
+* Each ckrx rise is named by its count m from the first one at 0.53 ns.
+meas tran tstrobe when v(ck250r)=$&half rise=1 td=12n
+meas tran tfall when v(ck250r)=$&half fall=1 td=20n
+let first = floor(tstrobe*1e9 - 0.53)
+set threshold = "$&half"
+set strobe = "$&tstrobe"
+set falltime = "$&tfall"
+set firstrise = "$&first"
+
+* sample six words at ck250r rising, 4 ns apart
+* linearize opens a new plot, so the values above are carried over as variables.
 linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 let half = $threshold
-let errors = 0
-let j = 1
-while j lt 5
-  let index = floor((4.45 + 4*j)*1000 + 0.5)
-  let i = 0
-  foreach out q0 q1 q2 q3 q4 q5 q6 q7
-    let k = 8*j - 7 + i
-    let m = floor(k/2)
-    if k % 2
-      let want = (m % 5) lt 2
-    else
-      let want = (m % 3) eq 0
-    end
-    let got = v($out)[index] gt half
-    if got ne want
-      let errors = errors + 1
-    end
-    let i = i + 1
-  end
-  let j = j + 1
+let tstrobe = $strobe
+let tfall = $falltime
+let first = $firstrise
+let step = time[1] - time[0]
+let got = vector(48)
+let word = 0
+while word lt 6
+  let index = floor((tstrobe + word*4n - time[0])/step + 0.5)
+  let got[8*word] = v(q0)[index] gt half
+  let got[8*word + 1] = v(q1)[index] gt half
+  let got[8*word + 2] = v(q2)[index] gt half
+  let got[8*word + 3] = v(q3)[index] gt half
+  let got[8*word + 4] = v(q4)[index] gt half
+  let got[8*word + 5] = v(q5)[index] gt half
+  let got[8*word + 6] = v(q6)[index] gt half
+  let got[8*word + 7] = v(q7)[index] gt half
+  let word = word + 1
 end
 
-echo "des2to8_bit_errors = $&errors"
-echo "des2to8_bits_checked = 32"
+* compare with the stream at every pair offset within the 15-pair period
+* Word w holds O(m-1) E(m) O(m) E(m+1) ... with m = offset + 4w.
+let best = 48
+let best_offset = -1
+let offset = 0
+while offset lt 15
+  let errors = 0
+  let word = 0
+  while word lt 6
+    let j = 0
+    while j lt 4
+      let m = offset + 4*word + j
+      let want_odd = ((m + 14) % 5 eq 1) or ((m + 14) % 5 eq 2)
+      let want_even = (m % 3) eq 1
+      if got[8*word + 2*j] ne want_odd
+        let errors = errors + 1
+      end
+      if got[8*word + 2*j + 1] ne want_even
+        let errors = errors + 1
+      end
+      let j = j + 1
+    end
+    let word = word + 1
+  end
+  if errors lt best
+    let best = errors
+    let best_offset = offset
+  end
+  let offset = offset + 1
+end
+let lag = (first - best_offset) % 15
+echo "des2to8_bit_errors = $&best"
+echo "des2to8_bits_checked = 48"
+echo "des2to8_latency_pairs = $&lag"
+
+* time the word against ck250r falling, the last bit to move within 2 ns, at 5 ps steps
+let start = floor((tfall - time[0])/step + 0.5)
+let stride = floor(5p/step + 0.5)
+let stop = start + floor(2n/step)
+let tcq = 0
+foreach out q0 q1 q2 q3 q4 q5 q6 q7
+  let before = v($out)[start] gt half
+  let k = start
+  while k lt stop
+    if (v($out)[k] gt half) ne before
+      let tcq = max(tcq, (k - start)*step)
+      let k = stop
+    end
+    let k = k + stride
+  end
+end
+let tcq_ps = tcq*1e12
+echo "des2to8_ck250r_fall_to_q_ps = $&tcq_ps"
 .endc
 .end

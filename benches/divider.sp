@@ -20,11 +20,7 @@ xmux vdd vss ckp ckn mxp mxn vdd vss cml_mux2
 xc2crs ckp ckn ckrs ckrsb vdd vss cml2cmos
 
 * 15 replica mux clock inputs
-* cml_ckload is not in cells/ yet, so its input devices stand in: the clock pairs of
-* cml_mux2 (three 8u gates a side) on a shared source, 15 in parallel.
-xldp vdd ckp ldtail vss sg13_lv_nmos w=24u l=0.13u ng=4 m=15 as=6.36p ad=4.56p ps=38.12u pd=25.52u
-xldn vdd ckn ldtail vss sg13_lv_nmos w=24u l=0.13u ng=4 m=15 as=6.36p ad=4.56p ps=38.12u pd=25.52u
-ildtail ldtail vss 7.5m
+xld ckp ckn vdd vss cml_ckload mult=15
 
 * divider and its converters
 xdut ckp ckn rst ip in qp qn vdd vss cml_div2

@@ -19,7 +19,9 @@ PREAMBLE_WORDS = 2
 PRBS_WORDS = 17
 FLUSH_WORDS = 4
 NEIGHBOUR_PHASES = (42, 85)
+# mid-level of the received swing at typical, about 150 mV after the channel's DC loss
 VREF_CODE = 36
+VREF_FULL_SCALE = 0.6
 UNIT_DECKS = ("cml_clkbuf", "cml_div2", "cmos_div2", "rst_sync", "cml2cmos", "cml_mux2", "ser_cmos8to2",
               "handoff", "tx_predrv", "tx_driver", "rx_term", "rx_vref", "rx_clkref", "rx_preamp", "rx_limit",
               "rx_threshold", "rx_clkbuf", "rx_dbuf", "rx_skew", "rx_slicer", "des2to8")
@@ -67,7 +69,7 @@ def duty_and_frequency(time, values, level, start):
 
 
 def run_launch(header, netlist, workdir, table, vdd, vddq):
-    """Transmitter alone: ck250 phase, launch grid, launch offset and pad edge."""
+    """Transmitter alone: ck250 phase, launch grid and launch offset."""
     text, timing = lane_deck.launch_deck("transmitter launch", table)
     spice.run(text, workdir / "launch", "launch", header, netlist)
     data = waves.read(workdir / "launch" / "launch.txt")
@@ -91,28 +93,26 @@ def run_launch(header, netlist, workdir, table, vdd, vddq):
     report("launch_offset_ps", launch["mean_s"] * 1e12)
     report("launch_offset_err_ps", abs(launch["mean_s"] - UI / 2) * 1e12)
 
-    pad = data["v(txpad)"][time > settled]
-    low, high = np.percentile(pad, 2), np.percentile(pad, 98)
-    rise, fall = edges.edge_time(time[time > settled], pad, low, high)
-    report("tx_pad_edge_ps", max(rise.max(), fall.max()) * 1e12)
 
     grid = float(np.angle(np.exp(2j * np.pi * data_pad / UI).mean()) / (2 * np.pi) * UI) % UI
     return Timing(reset_release=timing.reset_release, ck250_first_rise=float(ck250[0]), tx_grid=grid)
 
 
-def run_receive(header, netlist, workdir, table, vdd):
+def run_receive(header, netlist, workdir, table, vdd, vddq):
     """Receiver alone: pad-to-slicer delay of data against clock."""
-    text = lane_deck.receive_deck("receiver skew", table)
+    vref = VREF_FULL_SCALE * vddq * table["vref"] / 127
+    text = lane_deck.receive_deck("receiver skew", table, 2 * vref)
     spice.run(text, workdir / "receive", "receive", header, netlist)
     data = waves.read(workdir / "receive" / "receive.txt")
     time = data["time"]
-    start = 8e-9
+    start = 25e-9
     pad = edges.crossings(time, data["v(rxpad)"], float(np.mean(data["v(vref)"])), "rise")
     padc = edges.crossings(time, data["v(rxpadc)"], float(np.mean(data["v(cref)"])), "rise")
     slicer_data = edges.crossings(time, data["v(sl)"] - data["v(slb)"], 0.0, "rise")
     slicer_clock = edges.crossings(time, data["v(ckrx)"], vdd / 2, "rise")
-    data_delay = skew.delay(pad[pad > start], slicer_data)
-    clock_delay = skew.delay(padc[padc > start], slicer_clock)
+    pad, padc = pad[pad > start][:-1], padc[padc > start][:-1]
+    data_delay = skew.delay(pad, slicer_data[(slicer_data > pad[0]) & (slicer_data < pad[-1] + 1e-9)])
+    clock_delay = skew.delay(padc, slicer_clock[(slicer_clock > padc[0]) & (slicer_clock < padc[-1] + 1e-9)])
     report("rx_data_delay_ps", data_delay * 1e12)
     report("rx_clock_delay_ps", clock_delay * 1e12)
     report("rx_pad_to_slicer_skew_ps", abs(data_delay - clock_delay) * 1e12)
@@ -212,7 +212,7 @@ def main(mode):
           flush=True)
     if mode == "blocks":
         run_unit_decks(header, netlist, workdir, table)
-        run_receive(header, netlist, workdir, table, corner["vdd"])
+        run_receive(header, netlist, workdir, table, corner["vdd"], corner["vddq"])
     timing = run_launch(header, netlist, workdir, table, corner["vdd"], corner["vddq"])
     if mode == "lane":
         run_lane(header, netlist, workdir, table, timing, corner)

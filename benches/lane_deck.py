@@ -249,14 +249,14 @@ def launch_deck(title, codes, stop=30e-9, release=5e-9):
     return "\n".join(lines) + "\n", timing
 
 
-def receive_deck(title, codes, stop=20e-9, release=3e-9):
+def receive_deck(title, codes, high, stop=40e-9, release=3e-9):
     """Receiver alone, both pads fed the same bench edges: pad-to-slicer skew of data and clock."""
     lines = [title]
     lines += supplies()
     lines += reset_source("rstin", release)
-    lines += ["* the same 1 GHz square wave of 0 to 0.2 V at both pads, through 50 ohm"]
+    lines += ["* the same 1 GHz square wave at both pads through 50 ohm, centred on the data reference"]
     for pad in ("rxpad", "rxpadc"):
-        lines.append(f"v{pad} {pad}_s 0 pulse(0 {{vddq}} 0.5n 175p 175p 325p 1n)")
+        lines.append(f"v{pad} {pad}_s 0 pulse(0 {2 * high:.4f} 0.5n 175p 175p 325p 1n)")
         lines.append(f"r{pad} {pad}_s {pad} 50")
     lines += receiver(codes)
     vectors = ["v(rxpad)", "v(rxpadc)", "v(vref)", "v(cref)", "v(sl)", "v(slb)", "v(ckrx)", "v(ckrxb)"]

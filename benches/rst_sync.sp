@@ -14,6 +14,14 @@ rrst rsrc rstin 100
 
 xdut ck rstin rst vdd_b vss rst_sync
 
+* second copy with rstin asserted and released while ck is high
+vrst2 rsrc2 0 pwl(0 0 3.7n 0 3.8n {vdd} 10.67n {vdd} 10.77n 0)
+rrst2 rsrc2 rstin2 100
+xdut2 ck rstin2 rst2 vdd vss rst_sync
+xd2a vss rst2 h250 h250b vdd vss cmos_div2
+xd2b vss rst2 h125 h125b vdd vss cmos_div2
+cw_rst2 rst2 vss 40f
+
 * the three dividers it resets and 200 um of wire
 xdiv vdd vdd rst dip din dqp dqn vdd vss cml_div2
 xd250 vss rst c250 c250b vdd vss cmos_div2
@@ -33,9 +41,17 @@ let assert = 1e12 * (tout - tin)
 let edge = 1 + floor((tclear - tck) / 1n)
 let release = 1e12 * (tclear - tck - (edge - 1) * 1n)
 let current = -1e6 * supply
+meas tran tin2 trig at=0 targ v(rstin2) val=$&half rise=1
+meas tran tout2 trig at=0 targ v(rst2) val=$&half rise=1 td=3.7n
+meas tran tclear2 trig at=0 targ v(rst2) val=$&half fall=1 td=10.67n
+meas tran tck2 trig at=0 targ v(ck) val=$&half rise=1 td=10.72n
+let assert2 = 1e12 * (tout2 - tin2)
+let edge2 = 1 + floor((tclear2 - tck2) / 1n)
 echo "rst_sync_assert_ps = $&assert"
 echo "rst_sync_release_edge = $&edge"
 echo "rst_sync_ck_to_rst_ps = $&release"
 echo "rst_sync_supply_ua = $&current"
+echo "rst_sync_assert_ck_high_ps = $&assert2"
+echo "rst_sync_release_edge_ck_high = $&edge2"
 .endc
 .end

@@ -1,6 +1,6 @@
 rx_dbuf testbench
 * A 1010 pattern at 2 Gb/s drives the delay into both slicers' data inputs. The slicer clocks
-* are bench sources placed mid-eye at the typical corner.
+* are bench sources, late enough in each bit that their kickback misses the data edges.
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -25,8 +25,8 @@ xobn inb midb 0 0 sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2
 xdbuf in inb out outb vdata 0 rx_dbuf
 
 * both slicers on bench clocks
-vck cks 0 pulse(0 {vdd} 0.63n 80p 80p 0.42n 1n)
-vckb ckbs 0 pulse({vdd} 0 0.63n 80p 80p 0.42n 1n)
+vck cks 0 pulse(0 {vdd} 0.7n 80p 80p 0.42n 1n)
+vckb ckbs 0 pulse({vdd} 0 0.7n 80p 80p 0.42n 1n)
 rck cks ck 50
 rckb ckbs ckb 50
 xslice_e out outb ck de deb vdd 0 rx_slicer

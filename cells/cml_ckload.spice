@@ -5,7 +5,7 @@
 * tail device, as in cml_mux2
 .param tail_w=16u tail_l=0.5u
 
-xbias bias vdd vss cml_mux2_bias tail_w={tail_w} tail_l={tail_l} mult={mult}
+xbias bias vdd vss cml_bias tail_w={tail_w} tail_l={tail_l} mult={mult}
 
 * clock pairs of latch 0, latch 1 and the selector, in the cml_mux2 phases
 xpair0 ckn ckp bias vdd vss cml_ckload_pair tail_w={tail_w} tail_l={tail_l} mult={mult}

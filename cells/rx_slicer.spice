@@ -2,7 +2,7 @@
 .subckt rx_slicer inp inn ck q qb vdd vss
 
 * evaluate on ck high
-xtail tail ck vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ widest device in the discharge stack, the main lever on clock to q
+xtail tail ck vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ widest device in the discharge stack, the main lever on clock to q
 xinp xp inp tail vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ half the tail, full-swing gate so no gm/ID target
 xinn xn inn tail vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ matches xinp
 
@@ -13,17 +13,19 @@ xpcrossp an ap vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd
 xpcrossn ap an vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ matches xpcrossp
 
 * precharge on ck low
-xprean an ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ recharges an well within the 500 ps low phase
-xpreap ap ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ matches xprean
-xprexp xp ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clears the last decision from xp
-xprexn xn ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches xprexp
+* Data may change 250 ps before the next decision, while these devices still hold the node
+* up. Weaker devices left an at 1.07 V at slow_cold and cost 40 ps of clock to q.
+xprean an ck vdd vdd sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ full precharge of an before the next edge at slow_cold
+xpreap ap ck vdd vdd sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ matches xprean
+xprexp xp ck vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clears the last decision from xp, and the tail through the input device
+xprexn xn ck vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xprexp
 
 * invert the latch nodes
 * The inverters are skewed to a high trip point so that their outputs rise while an or ap
 * is still falling, which shortened clock to q by about 15 ps at slow in the sizing runs.
-xinvanp anb an vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ trip point near 0.75 V
+xinvanp anb an vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ trip point near 0.75 V at typical, 0.45 V at slow_cold
 xinvann anb an vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ only clears anb in precharge
-xinvapp apb ap vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ trip point near 0.75 V
+xinvapp apb ap vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ matches xinvanp
 xinvapn apb ap vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ only clears apb in precharge
 
 * drive the outputs

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import time
 import tomllib
 from pathlib import Path
 
@@ -121,15 +122,16 @@ def parse_figures(log, may_fail=()):
     return figures
 
 
-def run(deck_text, workdir, name, header, netlist, extra="", may_fail=(), timeout=1800):
+def run(deck_text, workdir, name, header, netlist, extra="", may_fail=()):
     """Run one deck in workdir and return its figures."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / f"{name}.sp"
     deck.write_text(compose(deck_text, header, netlist, extra))
     print(f"running {name} in {workdir}", flush=True)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
-                            text=True, timeout=timeout)
+    started = time.monotonic()
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
+    print(f"finished {name} in {time.monotonic() - started:.0f} s", flush=True)
     log = result.stdout + result.stderr
     (workdir / f"{name}.log").write_text(log)
     if result.returncode != 0:

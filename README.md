@@ -62,7 +62,38 @@ configuration in `signoff/`, and prints `signoff/pending`. CI_WALL_TIME
 
 ## Design
 
-DESIGN_SECTION
+The serialiser follows the hybrid multiplexer method of Shinmyo, Hashimoto and Onodera ("Design and
+Measurement of 6.4 Gbps 8:1 Multiplexer in 0.18 um CMOS Process", sections II and III). The project's own
+divider study (`doc/divider_study.md`, plot `doc/img/divider_study.png`) sweeps the highest frequency that
+`cmos_div2` and `cml_div2` divide against their supply current on SG13G2 at typical and slow. From it the CML
+tail is set at 0.20 mA a latch (0.16 mA at slow), which divides 4.0 GHz at slow as a schematic against the
+1.5 GHz that the specification asks of the extracted divider. Static CMOS divides 2.0 GHz at slow, so it serves
+every stage at 500 MHz and below with a margin of four, and the first divide-by-two of the 1 GHz clock, the final
+2:1 mux and the clock buffers stay CML.
+
+The driver is a source-series-terminated N-over-N stage on the 0.4 V rail. Each leg is an always-on base of
+85 units and seven binary code segments of 1 to 64 units, each an rppd resistor in series with an NMOS switch, so
+that a code covers about 76 to 31 ohm in 0.75% steps. The pull-up switches turn on in four groups from a tapered
+ladder to shape the pad edge. The receiver terminates to ground in the same rppd segments. Until the
+calibration logic exists, one code set chosen at typical by a DC sweep of the legs (`design/choose_codes.py`,
+written to `benches/codes.toml`) is used at every corner, so the impedance rows hold only at typical.
+
+The forwarded clock is a copy of the data path: its `cml_mux2` has its inputs tied to 1 and 0 and runs on the
+Q phase through a second `cml_clkbuf` with the same load, so the clock leaves 250 ps after each data edge. On
+the receive die both wires pass identical `rx_preamp` and `rx_limit` cells, and `rx_dbuf` copies the stages of
+`rx_clkbuf` at the same fan-out, so the insertion delays cancel. The data reference comes from `rx_vref`, a
+7-bit rppd string; it has a vdd port beside the ports of the architecture's table, because its decoder needs the
+complements of the code bits. The lane uses vref code 36 (68 mV), the mid-level of the received swing at
+typical, until the reference search exists.
+
+Replica loads (`cml_ckload`, `rx_ckload`, `des_ckload`) stand for the other 15 wires on each clock tree. Each
+is one instance with a `mult` parameter that multiplies every device, which loads the tree exactly as 15 copies
+do at a fifteenth of the simulation cost. The replicas of the other wires' muxes draw from their own supply in
+the lane, so that their current stays out of this wire's energy; the 16 dummies on the Q buffer count as clock
+path.
+
+Every design failure met on the way has a short note in `doc/failures/`, and `doc/design_review.rst` holds the
+design review with the run or test that covers each finding.
 
 ## Layout of the repository
 

@@ -144,51 +144,59 @@ def run_lane(header, netlist, workdir, table, timing, corner):
 
 
 def measure_lane(data, sent, timing, vdd, vddq):
-    """Lane figures from its waveforms."""
+    """Lane figures from its waveforms; a figure that cannot be measured is left out and named."""
     time = data["time"]
     first = 8 * PREAMBLE_WORDS
+    window = {}
 
-    # received words on ck250r, inside their stable window
-    strobes = edges.crossings(time, data["v(ck250r)"], vdd / 2, "rise")
-    strobes = strobes[strobes > timing.reset_release]
-    captured = np.array([[bits.sample(time, data[f"v(r{n})"], [instant], vdd / 2)[0] for n in range(8)]
-                         for instant in strobes])
-    received = bits.words_to_stream(captured)
-    result = bits.locate(received, sent.victim, first, 127)
-    report("bit_errors", result["errors"])
-    report("bits_compared", result["compared"])
+    def received_bits():
+        strobes = edges.crossings(time, data["v(ck250r)"], vdd / 2, "rise")
+        strobes = strobes[strobes > timing.reset_release]
+        captured = np.array([[bits.sample(time, data[f"v(r{n})"], [instant], vdd / 2)[0] for n in range(8)]
+                             for instant in strobes])
+        result = bits.locate(bits.words_to_stream(captured), sent.victim, first, 127)
+        report("bit_errors", result["errors"])
+        report("bits_compared", result["compared"])
 
-    # the PRBS at the transmit pad, for the start-up count and the energy window
-    tx_start, _ = pad_window(time, data["v(txpad)"], vddq / 4, sent.victim, first, timing)
-    report("startup_bits", tx_start / UI)
+    def transmit_window():
+        window["tx"], _ = pad_window(time, data["v(txpad)"], vddq / 4, sent.victim, first, timing)
+        report("startup_bits", window["tx"] / UI)
 
-    # eye at the receive pad over the same 127 bits
-    vref = float(np.mean(data["v(vref)"][time > timing.ck250_first_rise]))
-    rx_start, pad_bits = pad_window(time, data["v(rxpad)"], vref, sent.victim, first, timing)
-    mask = (time >= rx_start - UI) & (time <= rx_start + 128 * UI)
-    opening = eye.measure(time[mask], data["v(rxpad)"][mask], UI, rx_start, pad_bits, vref)
-    report("eye_height_mv", opening["height_v"] * 1e3)
-    report("eye_width_ui", opening["width_ui"])
+    def pad_eye():
+        vref = float(np.mean(data["v(vref)"][time > timing.ck250_first_rise]))
+        start, pad_bits = pad_window(time, data["v(rxpad)"], vref, sent.victim, first, timing)
+        window["rx"] = start
+        mask = (time >= start - UI) & (time <= start + 128 * UI)
+        opening = eye.measure(time[mask], data["v(rxpad)"][mask], UI, start, pad_bits, vref)
+        report("eye_height_mv", opening["height_v"] * 1e3)
+        report("eye_width_ui", opening["width_ui"])
 
-    # slicer clock edges against the data eye at the slicer inputs, over the compared bits
-    differential = data["v(sl)"] - data["v(slb)"]
-    window = (rx_start, rx_start + 127 * UI + 1e-9)
-    crossings = edges.crossings(time, differential, 0.0, "both")
-    crossings = crossings[(crossings > window[0]) & (crossings < window[1])]
-    worst = 0.0
-    for clock in ("ckrx", "ckrxb"):
-        rises = edges.crossings(time, data[f"v({clock})"], vdd / 2, "rise")
-        rises = rises[(rises > window[0]) & (rises < window[1])]
-        offset = skew.clock_offset(crossings, rises, UI)
-        report(f"clock_offset_{clock}_ps", offset["offset_s"] * 1e12)
-        worst = max(worst, abs(offset["offset_s"]))
-    report("clock_offset_ps", worst * 1e12)
+    def clock_edges():
+        start, stop = window["rx"], window["rx"] + 127 * UI + 1e-9
+        crossings = edges.crossings(time, data["v(sl)"] - data["v(slb)"], 0.0, "both")
+        crossings = crossings[(crossings > start) & (crossings < stop)]
+        worst = 0.0
+        for clock in ("ckrx", "ckrxb"):
+            rises = edges.crossings(time, data[f"v({clock})"], vdd / 2, "rise")
+            offset = skew.clock_offset(crossings, rises[(rises > start) & (rises < stop)], UI)
+            report(f"clock_offset_{clock}_ps", offset["offset_s"] * 1e12)
+            worst = max(worst, abs(offset["offset_s"]))
+        report("clock_offset_ps", worst * 1e12)
 
-    # energy over the PRBS at the transmit pad: one data wire and a sixteenth of the clock path
-    shares = {**{net: 1.0 for net in lane_deck.DATA_SUPPLIES}, **{net: 1 / 16 for net in lane_deck.CLOCK_SUPPLIES}}
-    domains = {net: (vdd if lane_deck.SUPPLIES[net] == "vdd" else vddq, data[f"i(v{net})"], share)
-               for net, share in shares.items()}
-    report("energy_pj_per_bit", energy.per_bit(time, domains, tx_start, tx_start + 127 * UI, 127) * 1e12)
+    def supply_energy():
+        shares = {**{net: 1.0 for net in lane_deck.DATA_SUPPLIES},
+                  **{net: 1 / 16 for net in lane_deck.CLOCK_SUPPLIES}}
+        domains = {net: (vdd if lane_deck.SUPPLIES[net] == "vdd" else vddq, data[f"i(v{net})"], share)
+                   for net, share in shares.items()}
+        start = window["tx"]
+        report("energy_pj_per_bit", energy.per_bit(time, domains, start, start + 127 * UI, 127) * 1e12)
+
+    # each group stands alone, so that one closed measurement does not hide the others
+    for group in (received_bits, transmit_window, pad_eye, clock_edges, supply_energy):
+        try:
+            group()
+        except (ValueError, KeyError) as error:
+            print(f"not measured ({group.__name__}): {error}", flush=True)
 
 
 def pad_window(time, values, threshold, sent, first, timing):

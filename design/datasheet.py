@@ -2,13 +2,15 @@
 """Datasheet tables from a signoff run"""
 
 import argparse
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+sys.path.insert(0, str(ROOT))
+
+from measure.spice import FIGURE  # noqa: E402
+
 CORNERS = ("typical", "slow", "slow_cold", "fast")
 
 SECTIONS = {
@@ -80,7 +82,7 @@ def collect(run):
 
 def cell(value):
     if value is None:
-        return "not run"
+        return "not measured"
     if abs(value) >= 100 or value == int(value):
         return f"{value:.0f}"
     return f"{value:.3g}"

@@ -67,9 +67,9 @@ Measurement of 6.4 Gbps 8:1 Multiplexer in 0.18 um CMOS Process", sections II an
 divider study (`doc/divider_study.md`, plot `doc/img/divider_study.png`) sweeps the highest frequency that
 `cmos_div2` and `cml_div2` divide against their supply current on SG13G2 at typical and slow. From it the CML
 tail is set at 0.20 mA a latch (0.16 mA at slow), which divides 4.0 GHz at slow as a schematic against the
-1.5 GHz that the specification asks of the extracted divider. Static CMOS divides 2.0 GHz at slow, so it serves
-every stage at 500 MHz and below with a margin of four, and the first divide-by-two of the 1 GHz clock, the final
-2:1 mux and the clock buffers stay CML.
+1.5 GHz that the specification asks of the extracted divider. Static CMOS divides 1.5 to 2.0 GHz at slow, so
+it serves every stage at 500 MHz and below with a margin of three, but not the first divide-by-two with the
+margin that the CML tail is given; that divider, the final 2:1 mux and the clock buffers stay CML.
 
 The driver is a source-series-terminated N-over-N stage on the 0.4 V rail. Each leg is an always-on base of
 85 units and seven binary code segments of 1 to 64 units, each an rppd resistor in series with an NMOS switch, so

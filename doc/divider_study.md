@@ -45,6 +45,10 @@ The divider row of the specification asks for 1.5 GHz at the slow corner once th
 
 Static CMOS serves every divider at 500 MHz and below with a margin of four or more (fmax 2.0 GHz at slow against the 500 MHz of ck500). At 1 GHz the toggle test alone does not rule static CMOS out: cmos_div2 still divides 2.0 GHz at slow, twice the 1 GHz that the first divider sees, and fails at 2.5 GHz. It is ruled out by the divider row. Held to the same factor of two over 1.5 GHz that sets the CML current, a static divider would have to reach 3 GHz at slow, and doubling every width of cmos_div2 leaves it at 2.0 GHz, because its own gate delays and not its load set the limit. The first divide-by-two therefore stays CML, at about four times the current that a static divider would draw at 1 GHz. Its I and Q outputs also come 500 ps apart from the two edges of ck1g, which a single static divider does not give.
 
+The CMOS curve was made with the first cmos_div2 of 32 transistors. The present cell has 24 and a faster
+output stage; a short run of its own deck at slow and slow_cold divides 1.5 GHz and fails at 2 GHz, so its
+margin at 500 MHz is three rather than four. Rerun `make divider-study` to renew the curve.
+
 ## Divider deck
 
 benches/divider.sp is the deck that signoff runs at the slow corner. It drives cml_div2 from cml_clkbuf, which carries its spine and the data mux, 15 mux clock input replicas and the reset converter, and it sweeps 1.0, 1.5, 2.0, 2.5, 3.0, 3.5 and 4.0 GHz with the same counting rule as the study. It prints one figure, `fmax_ghz`. It takes about 30 CPU seconds.

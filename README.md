@@ -22,7 +22,32 @@ one data wire and the whole forwarded clock path, with the two neighbouring wire
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no layout yet) in one CI run of `signoff run signoff/lane.toml`
+on commit 5935818; `doc/datasheet.md` holds the block figures of the same run at every corner. The lane
+simulates 127 PRBS7 bits a corner with both neighbours switching, which proves no low error rate.
+
+| Figure | Limit | typical | slow | slow_cold | fast | Source |
+|---|---|---|---|---|---|---|
+| PRBS7 errors in 127 bits | 0 | 0 | 2 | 0 | 0 | schematic, lane |
+| Eye height at the receive pad | at least 80 mV at slow | 141 mV | 127 mV | 122 mV | 149 mV | schematic, lane |
+| Eye width at the receive pad | at least 0.6 UI at slow | 0.80 UI | 0.80 UI | 0.80 UI | 0.81 UI | schematic, lane |
+| Slicer clock from the eye centre, worst slicer | at most 50 ps | 19.6 ps | not measured | 17.3 ps | 18.8 ps | schematic, lane |
+| Energy, one wire and a sixteenth of the clock path | at most 15 pJ/bit at typical | 4.6 pJ/bit | 3.6 | 3.6 | 5.8 | schematic, lane |
+| Driver pull-up, typical code | 45 to 55 ohm | 50.1 ohm | 67.5 | 66.5 | 40.6 | schematic, blocks |
+| Driver pull-down, typical code | 45 to 55 ohm | 50.0 ohm | 63.0 | 58.4 | 42.3 | schematic, blocks |
+| Termination, typical code | 45 to 55 ohm | 50.0 ohm | 61.7 | 56.2 | 43.1 | schematic, blocks |
+| Return loss, transmit pad to 2 GHz | at least 12 dB | 12.8 dB | 13.6 | 13.6 | 11.7 | schematic, blocks |
+| Return loss, receive pad to 2 GHz | at least 12 dB | 13.5 dB | 12.9 | 13.5 | 13.0 | schematic, blocks |
+| cml_div2 highest input frequency | at least 1.5 GHz at slow, extracted | | 3.0 GHz | | | schematic, divider deck |
+
+The slow corner and the impedance rows are open. Every corner uses the one code set chosen at typical, because
+the calibration logic and `zcal` are not built, and at slow the receive data path spreads the crossings at the
+slicer inputs over about 300 ps, so the odd slicer misses two bits. The link model, the logic, the layout and the
+mismatch benches are not built yet. `signoff/pending` lists each open item with its reason.
+
+![Eye at the receive pad, typical corner](doc/img/eye_typical.png)
+
+The eye above is the receive pad at typical in the same CI run (schematic), drawn by `design/plot_eye.py`.
 
 Schematic means the transistor netlists of `cells/` with estimated wire loads and no layout. Model means the
 project's own Python model. Each figure names the run that made it; a short run proves no low error rate, so the
@@ -48,7 +73,8 @@ make test
 ```
 
 `bash .ci/run` installs the Python packages, builds, runs the tests and then `signoff run` on every
-configuration in `signoff/`, and prints `signoff/pending`. CI_WALL_TIME
+configuration in `signoff/`, and prints `signoff/pending`. The whole CI run took 10 minutes 13 seconds of wall time on 8 cores (69 CPU minutes),
+of which the lane benches take 6 to 9 CPU minutes a corner.
 
 | Target | What it does |
 |---|---|

@@ -58,16 +58,6 @@ def run_unit_decks(header, netlist, workdir, table):
         report(figure, retloss.worst_db(folder / f"{name}.txt", fmax=2e9))
 
 
-def duty_and_frequency(time, values, level, start):
-    rises = edges.crossings(time, values, level, "rise")
-    falls = edges.crossings(time, values, level, "fall")
-    rises = rises[rises > start]
-    falls = falls[falls > rises[0]]
-    periods = np.diff(rises)
-    high = falls[:len(rises) - 1] - rises[:len(falls[:len(rises) - 1])]
-    return 1 / periods.mean(), 100 * high.mean() / periods.mean()
-
-
 def run_launch(header, netlist, workdir, table, vdd, vddq):
     """Transmitter alone: ck250 phase, launch grid and launch offset."""
     text, timing = lane_deck.launch_deck("transmitter launch", table)
@@ -76,7 +66,7 @@ def run_launch(header, netlist, workdir, table, vdd, vddq):
     time = data["time"]
     settled = timing.reset_release + 12e-9
 
-    frequency, duty = duty_and_frequency(time, data["v(ck250)"], vdd / 2, settled)
+    frequency, duty = edges.duty_cycle(time, data["v(ck250)"], vdd / 2, settled)
     report("ck250_freq_mhz", frequency / 1e6)
     report("ck250_duty_pct", duty)
 
@@ -92,7 +82,6 @@ def run_launch(header, netlist, workdir, table, vdd, vddq):
     launch = skew.launch_offset(data_pad, clock_pad, UI)
     report("launch_offset_ps", launch["mean_s"] * 1e12)
     report("launch_offset_err_ps", abs(launch["mean_s"] - UI / 2) * 1e12)
-
 
     grid = float(np.angle(np.exp(2j * np.pi * data_pad / UI).mean()) / (2 * np.pi) * UI) % UI
     return Timing(reset_release=timing.reset_release, ck250_first_rise=float(ck250[0]), tx_grid=grid)

@@ -86,3 +86,25 @@ def _finite(value, label):
     if not math.isfinite(value):
         raise ValueError(f"{label} must be a finite number, not {value}")
     return value
+
+
+def duty_cycle(time, values, level, start):
+    """Frequency in Hz and duty cycle in percent of a clock after start, from whole periods.
+
+    Each period runs from one rising crossing to the next, and its high time from that rise to
+    the fall between them.
+    """
+    rises = crossings(time, values, level, "rise")
+    falls = crossings(time, values, level, "fall")
+    rises = rises[rises > start]
+    if rises.size < 3:
+        raise ValueError(f"{rises.size} rising crossings after {start:.6g} s, at least 3 are needed")
+    periods = np.diff(rises)
+    highs = []
+    for rise, following in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > rise) & (falls < following)]
+        if inside.size != 1:
+            raise ValueError(f"{inside.size} falling crossings between rises at {rise:.6g} s and "
+                             f"{following:.6g} s, exactly one is needed")
+        highs.append(inside[0] - rise)
+    return 1 / periods.mean(), 100 * float(np.mean(highs)) / periods.mean()

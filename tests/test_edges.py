@@ -132,3 +132,23 @@ def test_edge_time_swapped_levels():
     time, values = trapezoid(100 * PS, 100 * PS)
     with pytest.raises(ValueError, match="above"):
         edges.edge_time(time, values, 1.2, 0.0)
+
+
+def test_duty_cycle_of_a_known_clock():
+    print("duty_cycle: 250 MHz at 30% high, both ways round")
+    time = np.arange(0, 40e-9, 1e-12)
+    phase = (time % 4e-9) / 4e-9
+    high = np.where(phase < 0.3, 1.2, 0.0)
+    frequency, duty = edges.duty_cycle(time, high, 0.6, 1e-9)
+    assert frequency == pytest.approx(250e6, rel=1e-3)
+    assert duty == pytest.approx(30, abs=0.1)
+    frequency, duty = edges.duty_cycle(time, 1.2 - high, 0.6, 1e-9)
+    assert duty == pytest.approx(70, abs=0.1)
+
+
+def test_duty_cycle_refuses_a_stopped_clock():
+    print("duty_cycle: a clock that stops after two edges is refused")
+    time = np.arange(0, 40e-9, 1e-12)
+    stopped = np.where(time < 5e-9, (time % 4e-9 < 2e-9) * 1.2, 0.0)
+    with pytest.raises(ValueError, match="rising crossings"):
+        edges.duty_cycle(time, stopped, 0.6, 0.0)

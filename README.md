@@ -22,8 +22,8 @@ one data wire and the whole forwarded clock path, with the two neighbouring wire
 
 ## Results
 
-All figures below come from the schematic (no layout yet) in one CI run of `signoff run signoff/lane.toml`
-on commit 5935818; `doc/datasheet.md` holds the block figures of the same run at every corner. The lane
+All figures below come from the schematic (no layout yet) in the CI run of `signoff run signoff/lane.toml`
+on commit a20cd86 (an earlier run on 5935818 gave the same figures); `doc/datasheet.md` holds the block figures of the same run at every corner. The lane
 simulates 127 PRBS7 bits a corner with both neighbours switching, which proves no low error rate.
 
 | Figure | Limit | typical | slow | slow_cold | fast | Source |
@@ -73,8 +73,8 @@ make test
 ```
 
 `bash .ci/run` installs the Python packages, builds, runs the tests and then `signoff run` on every
-configuration in `signoff/`, and prints `signoff/pending`. The whole CI run took 10 minutes 13 seconds of wall time on 8 cores (69 CPU minutes),
-of which the lane benches take 6 to 9 CPU minutes a corner.
+configuration in `signoff/`, and prints `signoff/pending`. The whole CI run on commit a20cd86 took 14 minutes 26 seconds of wall time on 8 cores (an earlier run of the
+same benches took 10 minutes 13 seconds and 69 CPU minutes); the lane benches take 6 to 9 CPU minutes a corner.
 
 | Target | What it does |
 |---|---|

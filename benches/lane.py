@@ -83,7 +83,7 @@ def run_launch(header, netlist, workdir, table, vdd, vddq):
     report("launch_offset_ps", launch["mean_s"] * 1e12)
     report("launch_offset_err_ps", abs(launch["mean_s"] - UI / 2) * 1e12)
 
-    grid = float(np.angle(np.exp(2j * np.pi * data_pad / UI).mean()) / (2 * np.pi) * UI) % UI
+    grid = edges.phase(data_pad, UI)
     return Timing(reset_release=timing.reset_release, ck250_first_rise=float(ck250[0]), tx_grid=grid)
 
 
@@ -192,7 +192,7 @@ def pad_window(time, values, threshold, sent, first, timing):
     """Start of the compared bits at a pad, and those bits, found by sampling at the pad's own centres."""
     crossings = edges.crossings(time, values, threshold, "both")
     crossings = crossings[crossings > timing.reset_release]
-    phase = float(np.angle(np.exp(2j * np.pi * crossings / UI).mean()) / (2 * np.pi) * UI) % UI
+    phase = edges.phase(crossings, UI)
     boundaries = phase + UI * np.arange(np.ceil((timing.reset_release - phase) / UI), (time[-1] - phase) // UI - 1)
     decisions = bits.sample(time, values, boundaries + UI / 2, threshold)
     located = bits.locate(decisions, sent, first, 127)

@@ -35,7 +35,7 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(CODE_BITS)]
 
 
-def tie(name, bits, high, low="vss"):
+def tie(bits, high, low="vss"):
     """Nets of a static code, tied to a supply."""
     return " ".join(high if bit else low for bit in bits)
 
@@ -55,7 +55,7 @@ def pwl_bits(bits, start, period, edge, low, high):
     return " ".join(text)
 
 
-def clock_sources(vdd):
+def clock_sources():
     """Bench ck1g I and Q, CML levels, through 50 ohm with real edges."""
     low = f"{{vdd-0.55}}"
     high = "{vdd}"
@@ -96,12 +96,12 @@ def neighbour_sources(stimulus, timing):
     return lines
 
 
-def transmitter(codes, data_source=True):
+def transmitter(codes):
     """Transmit die: clock chain, serialiser, data and clock wires up to the pads."""
-    pu = tie("pu", code_bits(codes["pu"]), "vdd_txd")
-    pd = tie("pd", code_bits(codes["pd"]), "vdd_txd")
-    puc = tie("pu", code_bits(codes["pu"]), "vdd_txc")
-    pdc = tie("pd", code_bits(codes["pd"]), "vdd_txc")
+    pu = tie(code_bits(codes["pu"]), "vdd_txd")
+    pd = tie(code_bits(codes["pd"]), "vdd_txd")
+    puc = tie(code_bits(codes["pu"]), "vdd_txc")
+    pdc = tie(code_bits(codes["pd"]), "vdd_txc")
     lines = [
         "* transmit clock buffers, I with the divider and 16 mux clock inputs, Q with the clock mux and dummies",
         "xckbi ckip ckin ck1i_p ck1i_n vdd_txc vss cml_clkbuf",
@@ -142,9 +142,9 @@ def transmitter(codes, data_source=True):
 
 def receiver(codes):
     """Receive die: both pads, front ends, clock tree, slicers and deserialiser."""
-    term = tie("t", code_bits(codes["t"]), "vdd_rxd")
-    termc = tie("t", code_bits(codes["t"]), "vdd_rxc")
-    vref = tie("v", code_bits(codes["vref"]), "vdd_rxd")
+    term = tie(code_bits(codes["t"]), "vdd_rxd")
+    termc = tie(code_bits(codes["t"]), "vdd_rxc")
+    vref = tie(code_bits(codes["vref"]), "vdd_rxd")
     lines = [
         "* data wire",
         "xpadrx rxpad vdd_rxd vss pad_esd",
@@ -209,7 +209,7 @@ def lane_deck(title, codes, stimulus, timing, channel_file, words):
     """Whole transistor lane: victim and clock wires, both dies, neighbours as bench sources."""
     lines = [title, f".include {channel_file}"]
     lines += supplies()
-    lines += clock_sources("vdd")
+    lines += clock_sources()
     lines += reset_source("rstin", timing.reset_release)
     lines += word_sources(stimulus.victim, timing, words)
     lines += transmitter(codes)
@@ -233,7 +233,7 @@ def launch_deck(title, codes, stop=30e-9, release=5e-9):
     pattern = [0, 1] * 4
     lines = [title]
     lines += supplies()
-    lines += clock_sources("vdd")
+    lines += clock_sources()
     lines += reset_source("rstin", release)
     lines += ["* static word 01010101, so that the data wire toggles every UI"]
     for lane_bit, bit in enumerate(pattern):

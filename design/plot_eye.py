@@ -36,7 +36,7 @@ def main():
     grid = np.arange(args.skip, time[-1], step)
     values = np.interp(grid, time, pad)
     crossings = edges.crossings(grid, values, vref, "both")
-    phase = float(np.angle(np.exp(2j * np.pi * crossings / UI).mean()) / (2 * np.pi) * UI) % UI
+    phase = edges.phase(crossings, UI)
     start = phase + UI * np.ceil((args.skip - phase) / UI) - UI / 2
     span = int(2 * UI / step)
     first = int(round((start - args.skip) / step))

@@ -108,3 +108,14 @@ def duty_cycle(time, values, level, start):
                              f"{following:.6g} s, exactly one is needed")
         highs.append(inside[0] - rise)
     return 1 / periods.mean(), 100 * float(np.mean(highs)) / periods.mean()
+
+
+def phase(instants, period):
+    """Circular mean of instants modulo period, in seconds from 0 to period."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.size == 0 or not np.all(np.isfinite(instants)):
+        raise ValueError("phase needs at least one finite instant")
+    if not (math.isfinite(period) and period > 0):
+        raise ValueError(f"period must be a positive number, not {period}")
+    angle = np.angle(np.exp(2j * np.pi * instants / period).mean())
+    return float(angle / (2 * np.pi) * period) % period

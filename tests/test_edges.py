@@ -152,3 +152,14 @@ def test_duty_cycle_refuses_a_stopped_clock():
     stopped = np.where(time < 5e-9, (time % 4e-9 < 2e-9) * 1.2, 0.0)
     with pytest.raises(ValueError, match="rising crossings"):
         edges.duty_cycle(time, stopped, 0.6, 0.0)
+
+
+def test_phase_wraps_around_the_period():
+    print("phase: instants either side of a UI boundary average to the boundary, not to mid-UI")
+    ui = 500 * PS
+    instants = np.array([3 * ui - 10 * PS, 7 * ui + 10 * PS, 11 * ui - 10 * PS, 12 * ui + 10 * PS])
+    centre = edges.phase(instants, ui)
+    assert min(centre, ui - centre) < 1e-15
+    assert edges.phase(instants + 120 * PS, ui) == pytest.approx(120 * PS, abs=1e-15)
+    with pytest.raises(ValueError):
+        edges.phase([], ui)

@@ -3,13 +3,23 @@
 PYTHON ?= python3
 CORNER ?= typical
 
-.PHONY: all build test tables divider-study codes plots blocks lane signoff clean
+.PHONY: all build logic test tables divider-study codes plots blocks lane signoff clean
 
 all: build test
 
-build:
+build: logic
 	$(PYTHON) -m compileall -q measure model benches design
 	$(PYTHON) -m model.channel --spice build/channel.spice
+
+RTL = $(wildcard rtl/*.sv)
+
+logic: build/logic/train
+
+build/logic/train: $(RTL) rtl/bench/train_tb.sv
+	verilator --binary --timing -j 2 -Wno-fatal -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL -Wno-WIDTHTRUNC \
+		-Wno-ZERODLY --timescale 1ns/1ps --top-module train_tb -Mdir build/logic/obj -o train \
+		rtl/bench/train_tb.sv $(RTL)
+	cp build/logic/obj/train $@
 
 test:
 	$(PYTHON) -m pytest tests -q

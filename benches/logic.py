@@ -316,6 +316,32 @@ def stopped_clock_cases(bench, ideal):
                                                  "end_time_us"))
 
 
+def bad_table_case(bench, ideal):
+    """A missing or garbled table stops the program with a non-zero exit before any reset."""
+    case = "bad_tables"
+    missing = bench.workdir / "tables" / "missing"
+    garbled = bench.workdir / "tables" / "garbled"
+    for folder in (missing, garbled):
+        folder.mkdir(parents=True, exist_ok=True)
+        for name in TABLE_FILES:
+            (folder / name).write_text((Path(ideal) / name).read_text())
+    (missing / "cktrim.hex").unlink()
+    lines = (garbled / "vref_mask.hex").read_text().splitlines()
+    lines[5] = lines[5][:20] + "zz" + lines[5][22:]
+    (garbled / "vref_mask.hex").write_text("\n".join(lines) + "\n")
+    good = True
+    refused = 0
+    for folder in (missing, garbled):
+        name = f"{case}_{folder.name}"
+        code, figures = bench.run(["+tables=" + str(folder)], name)
+        log = (bench.workdir / f"{name}.log").read_text()
+        ok = code != 0 and "table error" in log and "pu_code" not in figures
+        good &= bench.check(case, f"{folder.name} table refused (exit {code})", ok)
+        refused += int(ok)
+    bench.report(f"case_{case}_refused", refused)
+    finish_case(bench, case, good, {}, ())
+
+
 def reset_test(bench):
     """Icarus: every output of phy_ctrl known in reset and after it."""
     rtl = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
@@ -355,6 +381,7 @@ def main():
     stagger_cases(bench, ideal, expected)
     framing_case(bench, ideal)
     stopped_clock_cases(bench, ideal)
+    bad_table_case(bench, ideal)
     reset_test(bench)
 
     bench.report("cases", bench.cases)

@@ -145,7 +145,7 @@ module train_tb;
     string text;
     fd = $fopen(name, "r");
     if (fd == 0) begin
-      $display("table_error = 1 missing %s", name);
+      $display("table error: missing %s", name);
       return 0;
     end
     lines = 0;
@@ -154,7 +154,7 @@ module train_tb;
       if (status == 0 || text.len() == 0 || text == "\n") continue;
       if (text.len() >= 2 && text.substr(0, 1) == "//") continue;
       if ($sscanf(text, "%h", value) != 1 || value < 0 || value > 1 || lines >= count) begin
-        $display("table_error = 1 garbled %s line %0d", name, lines + 1);
+        $display("table error: garbled %s line %0d", name, lines + 1);
         $fclose(fd);
         return 0;
       end
@@ -164,7 +164,7 @@ module train_tb;
     end
     $fclose(fd);
     if (lines != count) begin
-      $display("table_error = 1 %s has %0d lines, not %0d", name, lines, count);
+      $display("table error: %s has %0d lines, not %0d", name, lines, count);
       return 0;
     end
     return 1;
@@ -176,7 +176,7 @@ module train_tb;
     string text;
     fd = $fopen(name, "r");
     if (fd == 0) begin
-      $display("table_error = 1 missing %s", name);
+      $display("table error: missing %s", name);
       return 0;
     end
     lines = 0;
@@ -192,7 +192,7 @@ module train_tb;
         else if (c != "\n" && c != "\r" && c != " ") digits = 999;
       end
       if (digits != 32 || $sscanf(text, "%h", value) != 1 || value[127] || lines >= 128) begin
-        $display("table_error = 1 garbled %s line %0d", name, lines + 1);
+        $display("table error: garbled %s line %0d", name, lines + 1);
         $fclose(fd);
         return 0;
       end
@@ -201,7 +201,7 @@ module train_tb;
     end
     $fclose(fd);
     if (lines != 128) begin
-      $display("table_error = 1 %s has %0d lines, not 128", name, lines);
+      $display("table error: %s has %0d lines, not 128", name, lines);
       return 0;
     end
     return 1;
@@ -329,7 +329,6 @@ module train_tb;
       for (int i = 0; i < 128; i++) eye_mask[i] = '0;
     end
     if (failed_tables != 0) begin
-      $display("sequencer_error = 0");
       $fatal(2, "tables: %0d unreadable", failed_tables);
     end
 

@@ -258,7 +258,7 @@ module train_tb;
   assign trace_t  = (state_b == 4'd3) ? replica_b : t_b;
   logic [40:0] traced = '1;
   always @(posedge clk125_b) begin
-    if (trace_fd != 0 && {state_b, trace_pu, trace_pd, trace_t, vref_b[6:0], trim_b, 4'd0} != traced) begin
+    if (trace_fd != 0 && die_b.rst125_n && {state_b, trace_pu, trace_pd, trace_t, vref_b[6:0], trim_b, 4'd0} != traced) begin
       traced <= {state_b, trace_pu, trace_pd, trace_t, vref_b[6:0], trim_b, 4'd0};
       $fwrite(trace_fd, "%.3f,%0d,%0d,%0d,%0d,%0d,%0d\n", $realtime / 1000.0, state_b, trace_pu,
               trace_pd, trace_t, vref_b[6:0], trim_b);

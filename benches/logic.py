@@ -109,6 +109,16 @@ def reference_vref(masks, all_zero=False):
     return best_start + (best_length - 1) // 2, "ok"
 
 
+def wire_spread(wire):
+    """Codes by which the bench moves a wire's eye under +wire_spread."""
+    return (wire % 5) * 3 - 6
+
+
+def shifted_masks(masks, shift):
+    """The masks of an eye moved up by shift codes, the end rows held beyond the range."""
+    return [masks[min(max(code - shift, 0), 127)] for code in range(128)]
+
+
 def reference_codes(folder, zcal_only=False):
     """The codes that the logic must find on one table folder."""
     folder = Path(folder)
@@ -171,8 +181,12 @@ def own_tables(workdir, name):
     return logic_tables.write_case(Path(workdir) / "tables" / name, name)
 
 
-def check_codes(bench, case, figures, expected, prefix=""):
+def check_codes(bench, case, figures, expected, prefix="", per_wire=None):
     good = True
+    if per_wire is not None:
+        wires = [figures.get(f"vref_code_w{w}") for w in range(WIRES)]
+        good &= bench.check(case, f"vref codes {wires} against {per_wire}", wires == per_wire)
+        expected = {key: value for key, value in expected.items() if key != "vref_code"}
     for key in ("pu_code", "pd_code", "t_code", "trim_code"):
         if key in expected:
             good &= bench.check(case, f"{key} {figures.get(prefix + key)} against {expected[key]}",
@@ -279,6 +293,19 @@ def stagger_cases(bench, ideal, expected):
         finish_case(bench, case, good, figures, ("train_time_us", "vref_code", "end_time_us"))
 
 
+def spread_case(bench, ideal, expected):
+    """Each wire's eye moved by its own number of codes: every wire must find its own middle."""
+    case = "wire_spread"
+    code, figures = bench.run(["+tables=" + str(ideal), "+wire_spread"], case)
+    masks = read_masks(Path(ideal) / "vref_mask.hex")
+    per_wire = [reference_vref(shifted_masks(masks, wire_spread(w)))[0] for w in range(WIRES)]
+    good = check_mission(bench, case, code, figures)
+    good &= check_codes(bench, case, figures, expected, per_wire=per_wire)
+    for w in (0, 4):
+        bench.report(f"case_{case}_vref_code_w{w}", figures.get(f"vref_code_w{w}", -1))
+    finish_case(bench, case, good, figures, ())
+
+
 def framing_case(bench, ideal):
     case = "framing"
     jobs = [(f"framing_phase{phase}", ["+tables=" + str(ideal), f"+rx_phase={phase}"]) for phase in range(16)]
@@ -379,6 +406,7 @@ def main():
     zcal_only_case(bench, sets[0][1])
     failing_cases(bench, ideal)
     stagger_cases(bench, ideal, expected)
+    spread_case(bench, ideal, expected)
     framing_case(bench, ideal)
     stopped_clock_cases(bench, ideal)
     bad_table_case(bench, ideal)

@@ -110,3 +110,14 @@ def test_reference_vref_fails_on_a_clean_end_code():
 def test_reference_vref_fails_with_no_clean_code():
     assert logic.reference_vref(masks_with_clean([])) == (None, "no_range")
     assert logic.reference_vref(masks_with_clean(range(20, 90)), all_zero=True) == (None, "no_range")
+
+
+def test_shifted_masks_move_the_eye_up_and_down():
+    masks = masks_with_clean(range(20, 91))
+    assert logic.reference_vref(logic.shifted_masks(masks, 6)) == (61, "ok")
+    assert logic.reference_vref(logic.shifted_masks(masks, -6)) == (49, "ok")
+
+
+def test_wire_spread_covers_both_signs():
+    shifts = {logic.wire_spread(w) for w in range(16)}
+    assert min(shifts) == -6 and max(shifts) == 6

@@ -9,6 +9,7 @@ module train_tb;
   // Options
   string tables, trace_name;
   int    zcal_only, all_zero, stop_clk125, stagger_ns, late_die, rx_phase, stall_b_ns;
+  int    wire_shift [0:15];
   int    trace_fd;
 
   // Tables
@@ -111,7 +112,7 @@ module train_tb;
         logic sent, received;
         logic [6:0] code;
         sent     = tx_beats_a[w*8 + i];
-        code     = vref_b[w*7 +: 7];
+        code     = shifted_code(vref_b[w*7 +: 7], wire_shift[w]);
         received = sent;
         if (sent_history[w] != 7'd0 && eye_mask[code][period_index[sent_history[w]]])
           received = ~sent;
@@ -122,6 +123,15 @@ module train_tb;
       end
     end
   end
+
+  // Move a wire's eye by whole codes, holding the end rows beyond the range
+  function automatic logic [6:0] shifted_code(input logic [6:0] code, input int shift);
+    int moved;
+    moved = int'(code) - shift;
+    if (moved < 0) moved = 0;
+    if (moved > 127) moved = 127;
+    return 7'(moved);
+  endfunction
 
   always @(posedge clk250r_b)
     for (int w = 0; w < WIRES; w++)
@@ -301,6 +311,8 @@ module train_tb;
     if (!$value$plusargs("rx_phase=%d", rx_phase)) rx_phase = 0;
     if (!$value$plusargs("stall_b_us=%d", stall_b_ns)) stall_b_ns = 0;
     stall_b_ns = stall_b_ns * 1000;
+    for (int w = 0; w < WIRES; w++)
+      wire_shift[w] = $test$plusargs("wire_spread") ? (w % 5) * 3 - 6 : 0;
     bit_offset = 8 - rx_phase % 8;
     phase_high = rx_phase >= 8;
     trace_fd = 0;

@@ -118,7 +118,7 @@ It prints `pu_code`, `pd_code`, `t_code`, `vref_code`, `trim_code`, `cal_time_us
 `train_time_us` of die B and `sequencer_error`, and exits non-zero when a die ends in its error state, the
 host times out, a mission word is wrong or a table is missing or garbled. The bench's own options are
 `+stagger_us=N +late=0|1` (die A or B leaves reset N us late), `+rx_phase=0..15` (receive divider phase),
-`+all_zero` (the received bits held at zero), `+stop_clk125` (A's reset returns at 3 us and stays, so its
+`+all_zero` (the received bits held at zero), `+wire_spread` (wire w's eye moved by 3 (w mod 5) - 6 codes), `+stop_clk125` (A's reset returns at 3 us and stays, so its
 clk125 stops) and `+stall_b_us=N` (B's clk125 stops at N us with no reset).
 
 ## Logic bench
@@ -138,13 +138,15 @@ percent, and an eye built from PRBS7 with two post-cursors.
 | eye wider than the range | error in the reference search, cause an end code error-free |
 | all-zero input | error in the reference search, cause no error-free code |
 | dies 100 us apart, either order | both dies reach mission, codes equal the reference |
+| wire spread | each wire's eye moved by -6 to +6 codes, each wire finds its own middle |
 | framing | mission words unshifted from all 16 receive divider phases, 16 distinct slip offsets |
 | clk125 stopped in reset | A held in reset with safe codes, B's wait times out |
 | clk125 stopped in the search | A's PRBS7 state times out |
 | bad tables | a missing and a garbled table stop the program |
 
-The run of `benches/logic.py` on the bench's own tables (no model tables existed) passed every case,
-with 0 failures and 0 unknown outputs of the 1110 output bits checked in the reset test.
+The run of `benches/logic.py` on the bench's own tables (no model tables existed yet) passed all 14 cases,
+with 0 failures and 0 unknown outputs of the 1110 output bits checked in the reset test. No model
+table set has been run.
 
 | Table set | pu | pd | t | vref | trim | Calibration | To mission |
 |---|---|---|---|---|---|---|---|

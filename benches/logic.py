@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Logic bench"""
 
+import argparse
 import os
 import re
 import subprocess
@@ -161,16 +162,16 @@ class Bench:
         return result.returncode, figures
 
 
-def table_sets(workdir):
+def table_sets(workdir, model):
     """Model tables where they exist, else the bench's own sets."""
-    model = ROOT / "model" / "tables"
+    model = Path(model).resolve()
     found = [(corner, model / corner) for corner in CORNERS if (model / corner).is_dir()]
     if found:
         missing = [corner for corner in CORNERS if not (model / corner).is_dir()]
-        print(f"progress: training on the model's tables of {', '.join(c for c, _ in found)}"
+        print(f"progress: training on the model's tables in {model} of {', '.join(c for c, _ in found)}"
               + (f"; no model tables for {', '.join(missing)}" if missing else ""), flush=True)
         return found, len(missing)
-    print("progress: model/tables/ holds no corner yet, so training runs on the bench's own tables "
+    print(f"progress: {model} holds no corner yet, so training runs on the bench's own tables "
           f"({', '.join(OWN_SETS)}) from tests/cases/logic_tables.py", flush=True)
     return [(name, own_tables(workdir, name)) for name in OWN_SETS], len(CORNERS)
 
@@ -388,7 +389,11 @@ def reset_test(bench):
 
 
 def main():
-    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "run"))
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--tables", default=str(ROOT / "model" / "tables"),
+                        help="folder of the model's corner folders")
+    args = parser.parse_args()
+    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "run")).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     print("progress: building build/logic/train", flush=True)
     built = subprocess.run(["make", "-s", "-C", str(ROOT), "logic"], capture_output=True, text=True)
@@ -396,7 +401,7 @@ def main():
         raise RuntimeError(f"make logic failed:\n{built.stdout}{built.stderr}")
 
     bench = Bench(workdir)
-    sets, missing = table_sets(workdir)
+    sets, missing = table_sets(workdir, args.tables)
     bench.report("model_table_sets", len(sets) if missing < len(CORNERS) else 0)
     bench.report("model_table_sets_missing", missing)
     training_cases(bench, sets)

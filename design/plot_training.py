@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ("time_us", "state", "pu_code", "pd_code", "t_code", "vref_code", "trim_code")
 STATES = {1: "pull-up", 2: "pull-down", 3: "termination", 4: "trim", 7: "wait", 8: "reference",
           9: "framing", 10: "mission", 15: "error"}
-DEFAULT = ROOT / "build/logic/run/trace_ideal.csv"
+DEFAULT = ROOT / "build/logic/run/trace_typical.csv"
 
 
 def read_trace(path):
@@ -54,7 +54,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("trace", nargs="?", default=str(DEFAULT))
     parser.add_argument("--out", default=str(ROOT / "doc/img/training_trace.png"))
-    parser.add_argument("--title", default="Bring-up of the receiving die, logic bench, own ideal tables")
+    parser.add_argument("--title", default="Bring-up of the receiving die, logic bench on the model's typical tables")
     args = parser.parse_args()
 
     import matplotlib

@@ -144,20 +144,35 @@ percent, and an eye built from PRBS7 with two post-cursors.
 | clk125 stopped in the search | A's PRBS7 state times out |
 | bad tables | a missing and a garbled table stop the program |
 
-The run of `benches/logic.py` on the bench's own tables (no model tables existed yet) passed all 14 cases,
-with 0 failures and 0 unknown outputs of the 1110 output bits checked in the reset test. No model
-table set has been run.
+`python3 benches/logic.py --tables DIR` takes the corner folders from DIR in place of `model/tables`.
+
+Two runs of the bench are recorded here, both passing every case with 0 failures and 0 unknown outputs of
+the 1110 output bits checked in the reset test. The first used `--tables` on a copy of the model's tables
+generated from the cells of commit ab63c2e, before those tables were in `model/tables` of this branch
+(16 cases). Its codes equal those that the model's own summaries imply at every corner.
+
+| Corner | pu | pd | t | vref | trim | Calibration | To mission |
+|---|---|---|---|---|---|---|---|
+| typical | 46 | 43 | 42 | 41 | 11 | 4.52 us | 51.5 us |
+| slow | 90 | 75 | 70 | 42 | 4 | 4.52 us | 51.5 us |
+| slow_cold | 88 | 64 | 57 | 42 | 9 | 4.52 us | 51.5 us |
+| fast | 22 | 24 | 25 | 40 | 17 | 4.52 us | 51.5 us |
+
+The second ran without model tables, so it trained on the bench's own sets (14 cases).
 
 | Table set | pu | pd | t | vref | trim | Calibration | To mission |
 |---|---|---|---|---|---|---|---|
 | own ideal | 50 | 50 | 50 | 53 | 13 | 4.52 us | 51.5 us |
 | own offset | 61 | 41 | 54 | 60 | 21 | 4.52 us | 51.5 us |
 
+Calibration and training take the same time at every corner because every search runs a fixed number of
+steps. These are logic bench figures on model tables, not transistor runs.
+
 ![Training trace](img/training_trace.png)
 
-The trace above is die B in `build/logic/train +tables=DIR +trace=FILE` on the own ideal tables, drawn by
-`design/plot_training.py`. It is the logic bench, not a transistor or model run. While a leg is
-searched its line shows the replica code.
+The trace above is die B in the first run's typical case (`+trace` of `build/logic/train` on the model's
+typical tables of cells ab63c2e), drawn by `design/plot_training.py`. While a leg is searched its line
+shows the replica code.
 
 ## Reset test
 

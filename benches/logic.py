@@ -20,7 +20,7 @@ SAFE = {"pu_code": 64, "pd_code": 64, "t_code": 64, "trim_code": 16, "vref_code"
 MISSION_WORDS = 64
 
 # Sequencer states and error causes of bringup_seq
-CAL_PU, RX_WAIT, RX_VREF, TX_PRBS, MISSION = 1, 7, 8, 5, 10
+CAL_PU, TRIM, RX_WAIT, RX_VREF, TX_PRBS, MISSION = 1, 4, 7, 8, 5, 10
 TIMEOUT, STUCK, NO_RANGE, END_CLEAN = 1, 2, 3, 4
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -270,6 +270,8 @@ def failing_cases(bench, ideal):
         ("cal_open", ["+tables=" + str(own_tables(bench.workdir, "open"))], CAL_PU, STUCK),
         ("cal_short", ["+tables=" + str(own_tables(bench.workdir, "short"))], CAL_PU, STUCK),
         ("eye_wide", ["+tables=" + str(own_tables(bench.workdir, "eye_low"))], RX_VREF, END_CLEAN),
+        ("eye_whole_range", ["+tables=" + str(own_tables(bench.workdir, "eye_whole"))], RX_VREF, END_CLEAN),
+        ("trim_stuck", ["+tables=" + str(own_tables(bench.workdir, "trim_high"))], TRIM, STUCK),
         ("all_zero", ["+tables=" + str(ideal), "+all_zero"], RX_VREF, NO_RANGE),
     ]
     with ThreadPoolExecutor(max_workers=2) as pool:

@@ -51,6 +51,14 @@ def test_shifted_eye_reaches_code_zero():
     assert logic.reference_vref(logic_tables.eye_mask(0.19, -0.045))[1] == "end_clean"
 
 
+def test_whole_eye_is_clean_at_every_code():
+    assert all(mask == 0 for mask in logic_tables.eye_mask(0.45, -0.1))
+
+
+def test_trim_beyond_the_range_sticks_high():
+    assert logic.search(logic_tables.trim_decisions(40.0), 5, False) == (31, True)
+
+
 def test_top_codes_see_every_one_wrong():
     # Above the eye the slicer returns all zeros, so the mask is the pattern's own ones
     masks = logic_tables.eye_mask(0.19, 0.005)

@@ -28,6 +28,10 @@ CASES = {
               "shift": 0.005, "resistor": "short"},
     "eye_low": {"offsets": (0.03, -0.02, 0.01), "resistors": (0.0, 0.0, 0.0), "trim": 13.4, "swing": 0.19,
                 "shift": -0.045},
+    "eye_whole": {"offsets": (0.03, -0.02, 0.01), "resistors": (0.0, 0.0, 0.0), "trim": 13.4, "swing": 0.45,
+                  "shift": -0.1},
+    "trim_high": {"offsets": (0.03, -0.02, 0.01), "resistors": (0.0, 0.0, 0.0), "trim": 40.0, "swing": 0.19,
+                  "shift": 0.005},
 }
 
 

@@ -135,7 +135,8 @@ percent, and an eye built from PRBS7 with two post-cursors.
 | train on each table set | codes equal the reference on all 16 wires, 64 mission words unshifted |
 | zcal only | the three impedance searches alone |
 | resistor open, resistor short | error in the pull-up state, cause stuck, every code safe, transmitter quiet |
-| eye wider than the range | error in the reference search, cause an end code error-free |
+| eye wider than the range | error in the reference search, cause an end code error-free, once with code 0 clean and once with every code clean |
+| trim stuck | a duty comparator that asks for a higher code at every code ends the trim in the error state |
 | all-zero input | error in the reference search, cause no error-free code |
 | dies 100 us apart, either order | both dies reach mission, codes equal the reference |
 | wire spread | each wire's eye moved by -6 to +6 codes, each wire finds its own middle |
@@ -149,7 +150,7 @@ percent, and an eye built from PRBS7 with two post-cursors.
 Two runs of the bench are recorded here, both passing every case with 0 failures and 0 unknown outputs of
 the 1110 output bits checked in the reset test. The first used `--tables` on a copy of the model's tables
 generated from the cells of commit ab63c2e, before those tables were in `model/tables` of this branch
-(16 cases). Its codes equal those that the model's own summaries imply at every corner.
+(18 cases). Its codes equal those that the model's own summaries imply at every corner.
 
 | Corner | pu | pd | t | vref | trim | Calibration | To mission |
 |---|---|---|---|---|---|---|---|
@@ -158,7 +159,7 @@ generated from the cells of commit ab63c2e, before those tables were in `model/t
 | slow_cold | 88 | 64 | 57 | 42 | 9 | 4.52 us | 51.5 us |
 | fast | 22 | 24 | 25 | 40 | 17 | 4.52 us | 51.5 us |
 
-The second ran without model tables, so it trained on the bench's own sets (14 cases).
+The second ran without model tables, so it trained on the bench's own sets (16 cases).
 
 | Table set | pu | pd | t | vref | trim | Calibration | To mission |
 |---|---|---|---|---|---|---|---|

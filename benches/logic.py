@@ -138,7 +138,6 @@ class Bench:
         self.workdir = Path(workdir)
         self.failures = 0
         self.cases = 0
-        self.lines = []
 
     def report(self, name, value):
         text = f"{value:.6g}" if isinstance(value, float) else f"{value}"

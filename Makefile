@@ -16,6 +16,7 @@ RTL = $(wildcard rtl/*.sv)
 logic: build/logic/train
 
 build/logic/train: $(RTL) rtl/bench/train_tb.sv
+	mkdir -p build/logic
 	verilator --binary --timing -j 2 -Wno-fatal -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL -Wno-WIDTHTRUNC \
 		-Wno-ZERODLY --timescale 1ns/1ps --top-module train_tb -Mdir build/logic/obj -o train \
 		rtl/bench/train_tb.sv $(RTL)

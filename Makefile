@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= typical
 
-.PHONY: all build test tables divider-study codes plots blocks lane signoff clean
+.PHONY: all build test tables divider-study codes plots blocks lane signoff clean model-tables bathtub
 
 all: build test
 
@@ -26,6 +26,12 @@ codes:
 plots:
 	$(PYTHON) -m model.plot_channel
 	$(PYTHON) design/plot_eye.py
+
+model-tables:
+	for corner in typical slow slow_cold fast; do $(PYTHON) -m model.tables $$corner || exit 1; done
+
+bathtub:
+	$(PYTHON) -m model.plot_bathtub --corner slow
 
 blocks:
 	signoff sim signoff/lane.toml blocks --corner $(CORNER)

@@ -178,12 +178,17 @@ def pattern_eye(inputs, codes, sent, timing, victim_start, threshold, first=16):
     reset_release, stop, edge), victim_start the transmit-pad boundary of victim bit 0 and threshold
     the reference voltage that the lane used.
     """
-    response = responses(inputs, codes, timing.edge)
+    return response_eye(responses(inputs, codes, timing.edge), sent, timing, victim_start, threshold, first)
+
+
+def response_eye(response, sent, timing, victim_start, threshold, first=16):
+    """Pattern waveform and eye of the lane's bits through given step responses."""
     time = np.arange(0.0, timing.stop, STEP)
     values = waveform(response, time, sent.victim, victim_start,
                       (sent.neighbour_a, sent.neighbour_b), timing.tx_grid)
     start, pad_bits = pad_window(time, values, threshold, sent.victim, first, timing.reset_release)
-    mask = (time >= start - UI) & (time <= start + 128 * UI)
+    # strictly below 128 UIs, so a grid point on the last boundary adds no 128th UI
+    mask = (time >= start - UI) & (time < start + 128 * UI)
     opening = eye.measure(time[mask], values[mask], UI, start, pad_bits, threshold)
     return {"time": time, "values": values, "height_mv": opening["height_v"] * 1e3,
             "width_ui": opening["width_ui"], "centre_s": opening["centre_s"], "start_s": start}
@@ -337,3 +342,13 @@ def report(inputs, codes, rj_ps=RJ_PS, noise_mv=NOISE_MV):
             "model_eye_width_1e12_ui": statistical_width(worst, rate),
             "model_rj_ps": rj_ps,
             "model_noise_mv": noise_mv}
+
+
+def compare_lane(inputs, codes, sent, timing, victim_start, threshold, transistor_height_mv, transistor_width_ui,
+                 first=16):
+    """Pattern eye of the lane's own bits on the model, and its agreement with the transistor pad eye."""
+    model_eye = pattern_eye(inputs, codes, sent, timing, victim_start, threshold, first)
+    figures = {"model_pattern_eye_height_mv": model_eye["height_mv"],
+               "model_pattern_eye_width_ui": model_eye["width_ui"]}
+    figures.update(agreement(model_eye, transistor_height_mv, transistor_width_ui))
+    return figures

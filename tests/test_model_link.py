@@ -185,3 +185,27 @@ def test_agreement_refuses_a_closed_transistor_eye():
         link.agreement({"height_mv": 80.0, "width_ui": 0.6}, 0.0, 0.7)
     with pytest.raises(ValueError):
         link.agreement({"height_mv": 80.0, "width_ui": 0.6}, 100.0, float("nan"))
+
+
+def test_pattern_eye_of_the_lane_bits():
+    from benches.lane_deck import Stimulus, Timing
+    from measure import prbs
+
+    victim = [1, 1, 0, 0] * 4 + prbs.prbs7(168).tolist()
+    quiet = [0] * 200
+    timing = Timing(reset_release=5e-9, ck250_first_rise=12e-9, tx_grid=0.1e-9, stop=100e-9)
+    sent = Stimulus(victim, quiet, quiet)
+    response = square_response(0.1, 0.8)
+    result = link.response_eye(response, sent, timing, 8.1e-9, 0.05)
+    print(f"lane bits through a two-tap channel: {result['height_mv']:.2f} mV (expected 60), "
+          f"{result['width_ui']:.2f} UI")
+    assert result["height_mv"] == pytest.approx(60.0, abs=1.0)
+    assert result["width_ui"] > 0.95
+    assert result["start_s"] == pytest.approx(8.1e-9 + 16 * UI, abs=0.1 * UI)
+
+    # PRBS7 holds every pattern of a one-UI memory, so its eye is the worst case
+    ramped = square_response(0.1, 0.8, ramp=100e-12)
+    pattern = link.response_eye(ramped, sent, timing, 8.1e-9, 0.05)
+    worst = link.worst_case(ramped)
+    print(f"with 100 ps edges: pattern eye {pattern['height_mv']:.2f} mV, worst case {worst['height_mv']:.2f} mV")
+    assert pattern["height_mv"] == pytest.approx(worst["height_mv"], abs=1.0)

@@ -1,0 +1,98 @@
+# Link model
+
+The link model predicts the receive-pad waveform of the data wire from pulse responses, in NumPy. The driver is a
+Thevenin source whose resistance is the mean of the pull-up and pull-down impedances at their codes and whose
+edges are the pad edges of the transistor driver. It drives the coupled channel network of `model/channel.py`
+(the scikit-rf network of the same RLGC ladder that the lane simulates) through the transmit pad's capacitance,
+and the far end is loaded by the termination and the receive pad's capacitance. The two neighbours are 50 ohm
+sources with the lane's 175 ps edges, as in the lane. Each transfer is solved in the frequency domain from the
+port admittances and turned into step responses by an inverse FFT (2.5 ps steps, 20 ns span). A bit pattern is
+the sum of the rising and falling step responses at its transitions, so the rise and fall of the driver keep
+their own shapes and delays.
+
+Every input is measured at the corner in use by short ngspice decks that `model/inputs.py` writes and runs
+through `measure/spice.py`. They take about 30 CPU seconds a corner.
+
+| Input | Deck | How it is measured |
+|---|---|---|
+| Pull-up, pull-down and termination impedance at every code | `legs` | operating points of each leg with the pad forced, pull-up (vddq - V)/I and pull-down V/I at vddq/2, termination V/I at vddq/4; codes 0 and each bit alone give every code by superposition of the independent segments, and codes 42, 85 and 127 must agree with the sum within 0.2% |
+| rx_vref level at every code | `legs` | eleven codes from 0 to 127, interpolated between |
+| Pad capacitance, both pads | `pads` | imaginary part of the pad admittance at 1 GHz, driver held high and held low, receiver with termination and preamplifier |
+| Pad edge and its shape | `edge` | tx_predrv, tx_driver and pad_esd into 50 ohm, first rising and falling edge after seven equal bits |
+| Receiver offset and sensitivity | `front_end` | DC sweep of the pad through rx_preamp and rx_limit against rx_vref, trip point against the reference and the 10-90% input span of the output |
+| Receiver delay spread (aperture) | `front_end` | delay from the pad crossing the reference to the rx_limit output at 75 mV and 25 mV overdrive, largest minus smallest of the four delays |
+| Receiver duty error | `front_end` | high half-period minus low half-period of the rx_limit output for a 1 GHz square wave at 75 mV overdrive |
+
+Note that the measured pad capacitance is 0.54 to 0.89 pF, not the 200 fF of pad_esd alone, because the
+switches of the driver and termination segments add their junction and gate capacitance at the pad. The
+model uses the measured values.
+
+## Eyes
+
+The model gives three eyes at the receive pad.
+
+| Eye | Function | What it shows |
+|---|---|---|
+| Pattern eye | `link.pattern_eye`, `link.compare_lane` | the exact bits of the transistor lane (victim and both neighbours on their own timing), measured by `measure/eye.py` with the lane's own window search and reference, and its difference from the transistor eye in percent |
+| Worst case | `link.worst_case` | peak distortion over every pattern of 15 bits around the cursor (2 after, 12 before), each neighbour at its worst pattern and at its worst skew of -50 to +50 ps from the victim's grid; the threshold is the middle of the widest opening |
+| Statistical | `link.bit_error_rate` | error rate against phase at that threshold, every victim pattern equally likely, neighbours at their worst, Gaussian noise and random jitter (through each pattern's slope), less half the receiver's sensitivity and widened by the receiver's delay spread |
+
+The statistical eye is an estimate. It assumes 2 ps rms of random jitter and 2 mV rms of noise at the pad,
+which no simulation here measures, because ngspice's devices are silent in transient. The figure it prints,
+`model_eye_width_1e12_ui`, is the width at an error rate of 1e-12, and `model_rj_ps` and `model_noise_mv` are
+printed beside it.
+
+![Model bathtub at slow](img/bathtub_slow.png)
+
+The bathtub above is the statistical eye at slow (model, `python3 -m model.plot_bathtub --corner slow` on
+commit ab63c2e). The blue curve is the pad alone and the red one includes the receiver's 122 ps delay spread,
+which takes most of the width.
+
+## Tables for the logic
+
+`python3 -m model.tables CORNER` measures the inputs at the corner outside signoff and writes the logic bench's
+tables into `model/tables/CORNER/`, in the formats of the interface between the model and the logic.
+`make model-tables` does so at all four corners.
+
+The zcal tables compare each leg's replica at the code 2 * code6 with the off-die resistor, 50 ohm times
+(1 + rext_pct/100). The pull-up replica drives the resistor against vddq/2. The pull-down and termination
+replicas are compared through a mirror at vddq/2 and vddq/4. The comparator is given an offset of 10 mV,
+which moves the swap = 0 and swap = 1 decisions apart so that the logic's two searches must cancel it.
+`vref_mask.hex` marks the PRBS7 bits that the slicer decides wrongly at each reference code, from the model's
+periodic PRBS7 waveform (neighbours on the same sequence shifted by 42 and 85 bits) sampled at the centre of
+its eye, with the receiver's measured offset and sensitivity. `cktrim.hex` follows a linear model of the
+clock receiver's duty error. The error at the middle code 16 is the measured rx_limit duty error, and each
+code step moves it by 2 ps, so the trim covers about 32 ps either way.
+
+## Figures at each corner
+
+The figures below are model figures from `python3 -m model.tables CORNER` on commit ab63c2e, at the codes that
+the tables imply.
+
+| Figure | typical | slow | slow_cold | fast |
+|---|---|---|---|---|
+| Codes pu, pd, t | 46, 43, 42 | 90, 75, 70 | 88, 64, 57 | 22, 24, 25 |
+| Impedances at those codes (ohm) | 50.1, 50.4, 50.4 | 50.6, 50.8, 50.9 | 50.3, 50.6, 50.7 | 49.7, 50.1, 50.1 |
+| Reference code (error-free codes) | 41 (6 to 76) | 42 (7 to 77) | 42 (8 to 76) | 40 (4 to 76) |
+| Clock trim code | 11 | 4 | 9 | 17 |
+| Pad edge rise, fall (ps) | 159, 175 | 207, 210 | 221, 219 | 141, 154 |
+| Receiver delay spread (ps) | 88 | 122 | 156 | 100 |
+| Worst-case eye height `model_eye_height_mv` | 136.7 mV | 127.3 mV | 126.2 mV | 145.3 mV |
+| Worst-case eye width `model_eye_width_ui` | 0.86 UI | 0.86 UI | 0.83 UI | 0.85 UI |
+| Width at 1e-12 `model_eye_width_1e12_ui` (estimate) | 0.58 UI | 0.49 UI | 0.41 UI | 0.55 UI |
+
+At typical the model's pattern eye of the lane's own bits is 141.8 mV and 0.825 UI against the schematic's
+140.8 mV and 0.795 UI, 0.7% and 3.8% apart (`python3 -m model.compare_lane typical` on the waveforms of
+`signoff sim signoff/lane.toml lane --corner typical`, commit ab63c2e, codes of `benches/codes.toml`).
+
+## Calls for the benches
+
+| Call | Returns |
+|---|---|
+| `inputs.measure(header, netlist, workdir, corner, codes=None)` | the measured inputs as a plain dict; `corner` holds vdd, vddq, rext_pct, temp and process, and `codes` the operating point (pu, pd, t and vref) |
+| `link.report(inputs, codes)` | `model_eye_height_mv`, `model_eye_width_ui`, `model_eye_width_1e12_ui`, `model_rj_ps` and `model_noise_mv` at the given impedance codes |
+| `link.compare_lane(inputs, codes, sent, timing, victim_start, threshold, height_mv, width_ui)` | the pattern eye of the lane's `Stimulus` and `Timing`, and `eye_height_model_err_pct` and `eye_width_model_err_pct` against the transistor eye |
+| `tables.build(inputs)`, `tables.write(built, folder)` | the five tables of one corner and the codes that the logic's searches reach on them |
+
+`victim_start` is the transmit-pad boundary of the victim's first bit, which is the lane's transmit window
+less 16 UI, and `threshold` is the lane's mean reference voltage.

@@ -20,12 +20,14 @@ EDGE_MAX_STEP = 4e-12
 # driver input: three zeros, seven ones, seven zeros, one one
 EDGE_PATTERN = [0] * 3 + [1] * 7 + [0] * 7 + [1]
 EDGE_START = 1e-9
-# receive front end: square waves at two overdrives, 8 ns each
+# receive front end: a 1 GHz square wave for the duty error, then a pattern of long runs and
+# isolated bits at the pad as the model predicts it, for the delay spread
 FRONT_END_LARGE_MV = 75.0
-FRONT_END_SMALL_MV = 25.0
 FRONT_END_PERIOD = 1e-9
 FRONT_END_SECTION = 3e-9
 FRONT_END_EDGE = 175e-12
+FRONT_END_PATTERN = [0] * 5 + [1, 0] + [1] * 4 + [0, 1, 0]
+FRONT_END_SAMPLE = 10e-12
 
 
 def code_bits(code):
@@ -70,8 +72,9 @@ def legs_deck(vdd, leg_codes=BASIS_CODES + CHECK_CODES, vref_codes=VREF_CODES):
     Pull-down is V/I and pull-up (vddq - V)/I at vddq/2, the termination V/I at vddq/4. Each leg
     prints its current, so that the codes between can be built by superposition.
     """
-    if len(leg_codes) != len(vref_codes):
-        raise ValueError("the leg and reference code lists must have one entry a step")
+    if len(vref_codes) > len(leg_codes):
+        raise ValueError("the reference codes need a leg code each")
+    vref_codes = list(vref_codes) + [None] * (len(leg_codes) - len(vref_codes))
     lines = ["Leg and reference sweep",
              "vdd vdd 0 {vdd}",
              "vddq vddq 0 {vddq}"]
@@ -94,17 +97,22 @@ def legs_deck(vdd, leg_codes=BASIS_CODES + CHECK_CODES, vref_codes=VREF_CODES):
         for prefix in ("pu", "pd", "t"):
             for bit, level in enumerate(code_bits(code)):
                 lines.append(f"alter v{prefix}{bit} dc = {level * vdd:g}")
-        for bit, level in enumerate(code_bits(vref_code)):
+        for bit, level in enumerate(code_bits(vref_code or 0)):
             lines.append(f"alter vv{bit} dc = {level * vdd:g}")
         lines.append("op")
         for name, expression in measures:
             lines.append(f"let {name} = {expression}")
             lines.append(f'echo "{name}_current_{code} = $&{name}"')
-        lines.append("let vref = v(vref)")
-        lines.append(f'echo "vref_{vref_code} = $&vref"')
+        if vref_code is not None:
+            lines.append("let vref = v(vref)")
+            lines.append(f'echo "vref_{vref_code} = $&vref"')
         lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+class SuperpositionError(ValueError):
+    pass
 
 
 def _figure(figures, key):
@@ -127,6 +135,12 @@ def sweep_tables(figures, vddq, leg_codes=BASIS_CODES + CHECK_CODES, vref_codes=
     codes = np.arange(CODES)
     tables = {}
     for name, voltage in volts.items():
+        if all(f"{name}_current_{code}" in figures for code in codes):
+            currents = np.array([_figure(figures, f"{name}_current_{code}") for code in codes])
+            if np.any(currents <= 0):
+                raise ValueError(f"{name} draws no current at some code")
+            tables[name] = voltage / currents
+            continue
         base = _figure(figures, f"{name}_current_0")
         increments = [_figure(figures, f"{name}_current_{1 << bit}") - base for bit in range(BITS)]
         currents = base + sum(((codes >> bit) & 1) * increments[bit] for bit in range(BITS))
@@ -136,7 +150,7 @@ def sweep_tables(figures, vddq, leg_codes=BASIS_CODES + CHECK_CODES, vref_codes=
             measured = _figure(figures, f"{name}_current_{code}")
             error = abs(currents[code] / measured - 1)
             if error > SUPERPOSITION_TOLERANCE:
-                raise ValueError(f"{name} at code {code}: {measured:.4e} A measured, {currents[code]:.4e} A "
+                raise SuperpositionError(f"{name} at code {code}: {measured:.4e} A measured, {currents[code]:.4e} A "
                                  f"from its segments ({error:.2%} apart), so the segments are not independent")
         if np.any(currents <= 0):
             raise ValueError(f"{name} draws no current at some code")
@@ -219,29 +233,29 @@ def edge_deck(codes, vdd):
     return "\n".join(lines) + "\n"
 
 
-def front_end_deck(codes, vdd, reference):
-    """rx_preamp and rx_limit behind a 50 ohm pad at two overdrives, and a DC sweep of the threshold.
+def front_end_deck(codes, vdd, reference, pattern_time=(), pattern_values=()):
+    """rx_preamp and rx_limit behind a 50 ohm pad: a square wave, then a pad waveform; and a DC sweep of the threshold.
 
-    The transient feeds a quiet reference through 1k and 1 pF and loads the limiter with an
-    inverter pair, as the rx_limit deck does, because rx_vref's decoder and rx_dbuf would triple
-    the run time and the delay spread is made in the front end.
+    The pad waveform (pattern_time from 0, pattern_values in volts) follows the square wave. The
+    transient feeds a quiet reference through 1k and 1 pF and loads the limiter with an inverter
+    pair, as the rx_limit deck does, because rx_vref's decoder and rx_dbuf would triple the run
+    time and the delay spread is made in the front end.
     """
-    large, small = FRONT_END_LARGE_MV / 1e3, FRONT_END_SMALL_MV / 1e3
+    large = FRONT_END_LARGE_MV / 1e3
     half = FRONT_END_PERIOD / 2
-    points = ["0 0"]
-    for section, amplitude in enumerate((large, small)):
-        for cycle in range(int(round(FRONT_END_SECTION / FRONT_END_PERIOD))):
-            begin = section * FRONT_END_SECTION + cycle * FRONT_END_PERIOD
-            low, high = 2 * (reference - amplitude), 2 * (reference + amplitude)
-            points += [f"{begin + 0.1e-9:.5e} {low:.5f}",
-                       f"{begin + 0.1e-9 + FRONT_END_EDGE / 0.8:.5e} {high:.5f}",
-                       f"{begin + 0.1e-9 + half:.5e} {high:.5f}",
-                       f"{begin + 0.1e-9 + half + FRONT_END_EDGE / 0.8:.5e} {low:.5f}"]
-    stop = 2 * FRONT_END_SECTION + FRONT_END_PERIOD / 2
-    lines = ["Receive front end: threshold, gain and delay against overdrive",
+    points = [(0.0, 2 * (reference - large))]
+    for cycle in range(int(round(FRONT_END_SECTION / FRONT_END_PERIOD))):
+        begin = cycle * FRONT_END_PERIOD
+        low, high = 2 * (reference - large), 2 * (reference + large)
+        points += [(begin + 0.1e-9, low), (begin + 0.1e-9 + FRONT_END_EDGE / 0.8, high),
+                   (begin + 0.1e-9 + half, high), (begin + 0.1e-9 + half + FRONT_END_EDGE / 0.8, low)]
+    for instant, value in zip(pattern_time, pattern_values):
+        points.append((FRONT_END_SECTION + FRONT_END_PERIOD / 2 + instant, 2 * value))
+    stop = points[-1][0] + FRONT_END_PERIOD / 2
+    lines = ["Receive front end: threshold, duty error and delay spread",
              "vdd vdd 0 {vdd}",
              "vddq vddq 0 {vddq}"]
-    lines += [f"vsource source 0 pwl({' '.join(points)})",
+    lines += [f"vsource source 0 pwl({' '.join(f'{instant:.5e} {value:.5f}' for instant, value in points)})",
               "rsource source pad 50",
               "rterm pad 0 50",
               "xpad pad vdd 0 pad_esd",
@@ -270,6 +284,16 @@ def front_end_deck(codes, vdd, reference):
               "wrdata front_end.txt v(pad) v(vref) v(out) v(outb)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def pattern_pad_waveform(partial, codes):
+    """The model's receive-pad waveform of FRONT_END_PATTERN, neighbours quiet, from 0 in FRONT_END_SAMPLE steps."""
+    from model import link
+
+    response = link.responses(partial, codes)
+    time = np.arange(0.0, len(FRONT_END_PATTERN) * UI, FRONT_END_SAMPLE)
+    values = link.waveform(response, time, FRONT_END_PATTERN, 0.0)
+    return time, values
 
 
 def sweep_columns(path):
@@ -350,27 +374,24 @@ def front_end_figures(threshold_data, front_data, vdd):
     result = {"rx_offset_mv": (trip - reference) * 1e3,
               "rx_sensitivity_mv": abs(ninety - ten) * 1e3}
 
-    # delay from the pad crossing vref to the limiter output crossing vdd/2
-    delays = []
-    for section in range(2):
-        begin = section * FRONT_END_SECTION + FRONT_END_PERIOD
-        end = (section + 1) * FRONT_END_SECTION
-        for direction in ("rise", "fall"):
-            pads = edges.crossings(time, pad_t - vref_t, 0.0, direction)
-            pads = pads[(pads > begin) & (pads < end)]
-            outs = edges.crossings(time, out_t, vdd / 2, direction)
-            if len(pads) < 2:
-                raise ValueError(f"the front-end pad does not cross the reference in section {section}")
-            section_delays = []
-            for instant in pads:
-                later = outs[outs > instant]
-                if len(later) == 0 or later[0] - instant > FRONT_END_PERIOD:
-                    raise ValueError(f"the limiter misses a {direction} edge at {FRONT_END_SMALL_MV if section else FRONT_END_LARGE_MV:g} mV overdrive")
-                section_delays.append(later[0] - instant)
-            delays.append(float(np.mean(section_delays)))
-    result["rx_delay_rise_large_ps"], result["rx_delay_fall_large_ps"] = (value * 1e12 for value in delays[:2])
-    result["rx_delay_rise_small_ps"], result["rx_delay_fall_small_ps"] = (value * 1e12 for value in delays[2:])
-    result["rx_aperture_ps"] = (max(delays) - min(delays)) * 1e12
+    # delay from each pad crossing of the reference to the limiter output crossing vdd/2
+    delays = {"rise": [], "fall": []}
+    begin = FRONT_END_SECTION + FRONT_END_PERIOD / 2
+    for direction in ("rise", "fall"):
+        pads = edges.crossings(time, pad_t - vref_t, 0.0, direction)
+        pads = pads[(pads > begin) & (pads < time[-1] - FRONT_END_PERIOD / 2)]
+        outs = edges.crossings(time, out_t, vdd / 2, direction)
+        for instant in pads:
+            later = outs[outs > instant]
+            if len(later) == 0 or later[0] - instant > FRONT_END_PERIOD:
+                raise ValueError(f"the limiter misses the {direction} pad edge at {instant * 1e9:.2f} ns")
+            delays[direction].append(later[0] - instant)
+    if min(len(values) for values in delays.values()) < 3:
+        raise ValueError("the front-end pattern crosses the reference fewer than three times each way")
+    every = delays["rise"] + delays["fall"]
+    result["rx_delay_rise_ps"] = float(np.mean(delays["rise"])) * 1e12
+    result["rx_delay_fall_ps"] = float(np.mean(delays["fall"])) * 1e12
+    result["rx_aperture_ps"] = (max(every) - min(every)) * 1e12
 
     # duty error of the output at the large overdrive, high half-period minus low half-period
     begin, end = FRONT_END_PERIOD / 2, FRONT_END_SECTION + FRONT_END_PERIOD / 2
@@ -428,7 +449,13 @@ def measure(header, netlist, workdir, corner, codes=None):
 
     # sweep every code of every leg and of rx_vref
     figures = spice.run(legs_deck(vdd), workdir / "legs", "legs", header, netlist)
-    tables = sweep_tables(figures, vddq)
+    try:
+        tables = sweep_tables(figures, vddq)
+    except SuperpositionError as error:
+        print(f"{error}; sweeping all {CODES} codes instead", flush=True)
+        figures = spice.run(legs_deck(vdd, tuple(range(CODES))), workdir / "legs_full", "legs_full",
+                            header, netlist)
+        tables = sweep_tables(figures, vddq)
     result["tables"] = tables
     for leg in LEGS:
         values = tables[LEG_FIGURES[leg]]
@@ -461,7 +488,10 @@ def measure(header, netlist, workdir, corner, codes=None):
 
     # receive front end
     folder = workdir / "front_end"
-    spice.run(front_end_deck(chosen, vdd, rx_high / 2), folder, "front_end", header, netlist)
+    result.update({"tables": tables, "vddq": vddq})
+    pattern_time, pattern_values = pattern_pad_waveform(result, chosen)
+    spice.run(front_end_deck(chosen, vdd, rx_high / 2, pattern_time, pattern_values), folder, "front_end",
+              header, netlist)
     threshold = sweep_columns(folder / "threshold.txt")
     front = waves.read(folder / "front_end.txt")
     threshold_columns = [None] + [threshold[name] for name in ("v(pads)", "v(outs)", "v(outbs)", "v(vrefs)")]

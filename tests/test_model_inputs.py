@@ -80,28 +80,52 @@ def test_edge_shapes_refuse_a_dead_driver():
         inputs.edge_shapes(time, source, np.full_like(time, 0.01), 1.2)
 
 
+def front_end_waveforms(reference, vdd, delays):
+    """A square wave, then a pattern whose output follows each pad edge after its own delay."""
+    step = 1e-12
+    time = np.arange(0, inputs.FRONT_END_SECTION + inputs.FRONT_END_PERIOD / 2
+                     + (len(inputs.FRONT_END_PATTERN) + 1) * inputs.UI, step)
+    pad = np.zeros_like(time)
+    out = np.zeros_like(time)
+    for cycle in range(3):
+        begin = cycle * inputs.FRONT_END_PERIOD + 0.2e-9
+        pad[(time >= begin) & (time < begin + inputs.FRONT_END_PERIOD / 2)] = 1.0
+        out[(time >= begin + 300e-12) & (time < begin + inputs.FRONT_END_PERIOD / 2 + 300e-12)] = 1.0
+    start = inputs.FRONT_END_SECTION + inputs.FRONT_END_PERIOD / 2
+    level = 0
+    for index, bit in enumerate(inputs.FRONT_END_PATTERN):
+        if bit != level:
+            instant = start + index * inputs.UI
+            delay = delays[len([1 for value in np.diff(inputs.FRONT_END_PATTERN[:index + 1]) if value])
+                           % len(delays)]
+            pad[time >= instant] = bit
+            out[time >= instant + delay] = bit
+            level = bit
+    return [time, reference + 0.05 * (pad - 0.5), np.full_like(time, reference), vdd * out, None]
+
+
 def test_front_end_offset_sign_and_delay_spread():
     vdd, reference = 1.2, 0.075
     pad = np.linspace(reference - 0.02, reference + 0.02, 81)
     for offset in (-3e-3, 3e-3):
         out = vdd / (1 + np.exp(-(pad - reference - offset) / 0.5e-3))
         sweep = [None, pad, out, vdd - out, np.full_like(pad, reference)]
-        time = np.arange(0, 2 * inputs.FRONT_END_SECTION + inputs.FRONT_END_PERIOD / 2, 1e-12)
-        square = np.zeros_like(time)
-        delayed = np.zeros_like(time)
-        for section, delay in ((0, 300e-12), (1, 400e-12)):
-            for cycle in range(3):
-                begin = section * inputs.FRONT_END_SECTION + cycle * inputs.FRONT_END_PERIOD + 0.2e-9
-                high = (time >= begin) & (time < begin + inputs.FRONT_END_PERIOD / 2)
-                square[high] = 1.0
-                delayed[(time >= begin + delay) & (time < begin + inputs.FRONT_END_PERIOD / 2 + delay)] = 1.0
-        front = [time, reference + 0.05 * (square - 0.5), np.full_like(time, reference), vdd * delayed, None]
+        front = front_end_waveforms(reference, vdd, (300e-12, 400e-12, 350e-12))
         figures = inputs.front_end_figures(sweep, front, vdd)
         print(f"offset {offset * 1e3:+.0f} mV: measured {figures['rx_offset_mv']:+.2f} mV, "
-              f"aperture {figures['rx_aperture_ps']:.1f} ps (expected 100)")
+              f"spread {figures['rx_aperture_ps']:.1f} ps (expected 100), duty error {figures['rx_duty_error_ps']:.1f} ps")
         assert figures["rx_offset_mv"] == pytest.approx(offset * 1e3, abs=0.3)
         assert figures["rx_aperture_ps"] == pytest.approx(100, abs=3)
         assert figures["rx_sensitivity_mv"] == pytest.approx(2 * np.log(9) * 0.5, abs=0.3)
+        assert figures["rx_duty_error_ps"] == pytest.approx(0, abs=3)
+
+
+def test_front_end_refuses_a_missed_edge():
+    front = front_end_waveforms(0.075, 1.2, (300e-12, 1.5e-9))
+    pad = np.linspace(0.055, 0.095, 81)
+    out = 1.2 / (1 + np.exp(-(pad - 0.075) / 0.5e-3))
+    with pytest.raises(ValueError, match="misses"):
+        inputs.front_end_figures([None, pad, out, 1.2 - out, np.full_like(pad, 0.075)], front, 1.2)
 
 
 @pytest.mark.parametrize("name", ["model_sweep_garbled.txt", "model_sweep_short_row.txt"])
@@ -114,3 +138,21 @@ def test_bad_sweep_files_fail(name):
 def test_missing_sweep_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         inputs.sweep_columns(tmp_path / "threshold.txt")
+
+
+def test_full_sweep_needs_no_superposition():
+    figures = segment_figures(bend=0.01)
+    for code in range(inputs.CODES):
+        for name, level in (("pullup", 0.2), ("pulldown", 0.2), ("termination", 0.1)):
+            figures[f"{name}_current_{code}"] = level * (85 + code) / 3400 * (1.01 if code % 3 else 1.0)
+    tables = inputs.sweep_tables(figures, 0.4)
+    print(f"full sweep: pull-down {tables['pulldown'][4]:.3f} ohm at code 4")
+    assert tables["pulldown"][4] == pytest.approx(3400 / 89 / 1.01)
+    assert tables["pulldown"][3] == pytest.approx(3400 / 88)
+
+
+def test_full_sweep_deck_prints_every_code():
+    deck = inputs.legs_deck(1.2, tuple(range(inputs.CODES)))
+    assert deck.count("\nop\n") == inputs.CODES
+    assert deck.count('echo "vref_') == len(inputs.VREF_CODES)
+    assert 'echo "termination_current_127 = ' in deck

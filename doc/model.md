@@ -11,7 +11,7 @@ the sum of the rising and falling step responses at its transitions, so the rise
 their own shapes and delays.
 
 Every input is measured at the corner in use by short ngspice decks that `model/inputs.py` writes and runs
-through `measure/spice.py`. They take about 30 CPU seconds a corner.
+through `measure/spice.py`. They take 30 to 45 CPU seconds a corner, most of it in the front-end transient.
 
 | Input | Deck | How it is measured |
 |---|---|---|
@@ -20,7 +20,7 @@ through `measure/spice.py`. They take about 30 CPU seconds a corner.
 | Pad capacitance, both pads | `pads` | imaginary part of the pad admittance at 1 GHz, driver held high and held low, receiver with termination and preamplifier |
 | Pad edge and its shape | `edge` | tx_predrv, tx_driver and pad_esd into 50 ohm, first rising and falling edge after seven equal bits |
 | Receiver offset and sensitivity | `front_end` | DC sweep of the pad through rx_preamp and rx_limit against rx_vref, trip point against the reference and the 10-90% input span of the output |
-| Receiver delay spread (aperture) | `front_end` | delay from the pad crossing the reference to the rx_limit output at 75 mV and 25 mV overdrive, largest minus smallest of the four delays |
+| Receiver delay spread (aperture) | `front_end` | delay from each pad crossing of the reference to the rx_limit output crossing, for a 14-bit pattern of long runs and isolated bits whose pad waveform is the model's own at the corner, largest minus smallest |
 | Receiver duty error | `front_end` | high half-period minus low half-period of the rx_limit output for a 1 GHz square wave at 75 mV overdrive |
 
 Note that the measured pad capacitance is 0.54 to 0.89 pF, not the 200 fF of pad_esd alone, because the
@@ -45,8 +45,7 @@ printed beside it.
 ![Model bathtub at slow](img/bathtub_slow.png)
 
 The bathtub above is the statistical eye at slow (model, `python3 -m model.plot_bathtub --corner slow` on
-commit ab63c2e). The blue curve is the pad alone and the red one includes the receiver's 122 ps delay spread,
-which takes most of the width.
+commit 8a505e2). The blue curve is the pad alone and the red one includes the receiver's 49 ps delay spread.
 
 ## Tables for the logic
 
@@ -66,8 +65,8 @@ code step moves it by 2 ps, so the trim covers about 32 ps either way.
 
 ## Figures at each corner
 
-The figures below are model figures from `python3 -m model.tables CORNER` on commit ab63c2e, at the codes that
-the tables imply.
+The figures below are model figures from `python3 -m model.tables CORNER` on commit 8a505e2 (whose cells are
+those of 389c499), at the codes that the tables imply.
 
 | Figure | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
@@ -76,14 +75,28 @@ the tables imply.
 | Reference code (error-free codes) | 41 (6 to 76) | 42 (7 to 77) | 42 (8 to 76) | 40 (4 to 76) |
 | Clock trim code | 11 | 4 | 9 | 17 |
 | Pad edge rise, fall (ps) | 159, 175 | 207, 210 | 221, 219 | 141, 154 |
-| Receiver delay spread (ps) | 88 | 122 | 156 | 100 |
+| Pad capacitance, transmit (driver high) and receive (pF) | 0.77, 0.75 | 0.55, 0.67 | 0.54, 0.70 | 0.89, 0.80 |
+| Receiver delay spread (ps) | 16 | 49 | 33 | 23 |
+| Receiver duty error (ps) | -9.4 | -23.9 | -13.6 | +2.2 |
 | Worst-case eye height `model_eye_height_mv` | 136.7 mV | 127.3 mV | 126.2 mV | 145.3 mV |
 | Worst-case eye width `model_eye_width_ui` | 0.86 UI | 0.86 UI | 0.83 UI | 0.85 UI |
-| Width at 1e-12 `model_eye_width_1e12_ui` (estimate) | 0.58 UI | 0.49 UI | 0.41 UI | 0.55 UI |
+| Width at 1e-12 `model_eye_width_1e12_ui` (estimate) | 0.72 UI | 0.65 UI | 0.65 UI | 0.69 UI |
 
-At typical the model's pattern eye of the lane's own bits is 141.8 mV and 0.825 UI against the schematic's
-140.8 mV and 0.795 UI, 0.7% and 3.8% apart (`python3 -m model.compare_lane typical` on the waveforms of
-`signoff sim signoff/lane.toml lane --corner typical`, commit ab63c2e, codes of `benches/codes.toml`).
+The model's pattern eye of the lane's own bits agrees with the schematic lane within 4% at the corners that
+were compared. Each comparison ran `python3 -m model.compare_lane CORNER FOLDER` on the waveforms of
+`signoff sim signoff/lane.toml lane --corner CORNER` at commit ab63c2e, with the codes of `benches/codes.toml`.
+
+| Corner | Model height | Schematic height | Difference | Model width | Schematic width | Difference |
+|---|---|---|---|---|---|---|
+| typical | 141.8 mV | 140.8 mV | 0.7% | 0.825 UI | 0.795 UI | 3.8% |
+| slow | 128.3 mV | 126.8 mV | 1.2% | 0.830 UI | 0.800 UI | 3.8% |
+
+The receiver's delay spread is where the model is weakest. The front-end deck gives 49 ps at slow, and the
+same chain with the real rx_vref and rx_dbuf gives 57 ps at the limiter output and 44 ps at the slicer inputs.
+In the slow lane run the delay from the pad crossings to the slicer-input crossings spreads by 308 ps (635 to
+822 ps rising, 831 to 944 ps falling), against 59 ps at typical. The model does not reproduce that spread, so
+its 1e-12 width at slow and its reference mask describe the pad and not the slicer inputs there, and the
+lane's two errors at slow have no counterpart in the tables.
 
 ## Calls for the benches
 

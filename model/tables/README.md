@@ -13,4 +13,4 @@ tables imply and the model figures at those codes.
 | `cktrim.hex` | 32 | clock receiver trim code | raw duty comparator output, 0 or 1 |
 | `summary.txt` | | | corner, cells commit, implied codes, inputs and model figures |
 
-The tables in this folder were generated from the cells of commit ab63c2e, which are those of 389c499.
+The tables in this folder were generated on commit 8a505e2, whose cells are those of 389c499.

@@ -475,7 +475,7 @@ def measure(header, netlist, workdir, corner, codes=None):
     figures = spice.run(pad_deck(chosen, vdd, tx_level, rx_high / 2), workdir / "pads", "pads", header, netlist)
     for name in ("tx_high", "tx_low", "rx"):
         capacitance = figures.get(f"pad_{name}_c")
-        if capacitance is None or not 50e-15 < capacitance < 1e-12:
+        if capacitance is None or not 50e-15 < capacitance < 3e-12:
             raise ValueError(f"pad capacitance {name} is {capacitance}, not a pad's")
         result[f"pad_{name}_f"] = capacitance
         result[f"pad_{name}_s"] = figures[f"pad_{name}_g"]

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import prbs, spice
+from measure import spice
 from model import inputs as model_inputs
 from model import link
 
@@ -156,10 +156,10 @@ def read_hex(path, lines, width):
 
 
 def source_commit():
-    """Commit of the cells that the tables come from, marked when cells/ has local changes."""
+    """Last commit that changed cells/, marked when cells/ has local changes."""
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
+        commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", "cells"], cwd=ROOT,
+                                capture_output=True, text=True, check=True).stdout.strip()
         changed = subprocess.run(["git", "status", "--porcelain", "cells"], cwd=ROOT, capture_output=True,
                                  text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):

@@ -209,3 +209,39 @@ def test_pattern_eye_of_the_lane_bits():
     worst = link.worst_case(ramped)
     print(f"with 100 ps edges: pattern eye {pattern['height_mv']:.2f} mV, worst case {worst['height_mv']:.2f} mV")
     assert pattern["height_mv"] == pytest.approx(worst["height_mv"], abs=1.0)
+
+
+def synthetic_inputs(impedance=50.0, pad=0.2e-12, vddq=0.4):
+    """Inputs as inputs.measure returns them, with flat 50 ohm legs and linear 150 ps edges."""
+    ramp = np.clip(np.arange(3000) * 1e-12 / 187.5e-12, 0, 1)
+    flat = np.full(128, impedance)
+    return {"tables": {"pullup": flat, "pulldown": flat, "termination": flat, "vref": np.linspace(0, 0.24, 128)},
+            "pad_tx_high_f": pad, "pad_tx_low_f": pad, "pad_rx_f": pad,
+            "edge_rise_shape": ramp, "edge_fall_shape": ramp, "edge_origin_s": 93.75e-12, "edge_step_s": 1e-12,
+            "rx_sensitivity_mv": 0.5, "rx_aperture_ps": 20.0, "rx_offset_mv": 0.0, "rx_duty_error_ps": 0.0,
+            "vddq": vddq, "rext_pct": 0.0}
+
+
+def test_long_run_settles_at_the_dc_divider():
+    inputs = synthetic_inputs()
+    codes = {"pu": 64, "pd": 64, "t": 64}
+    response = link.responses(inputs, codes)
+    expected = 0.4 * 50 / (50 + channel.TRACE.resistance * channel.LENGTH + 50)
+    print(f"received high level {response['rise'][-1] * 1e3:.2f} mV, divider gives {expected * 1e3:.2f} mV")
+    assert response["rise"][-1] == pytest.approx(expected, rel=1e-6)
+    assert response["fall"][-1] == pytest.approx(expected, rel=1e-6)
+    assert abs(response["a"][-1]) < 1e-4
+
+
+def test_report_figures():
+    figures = link.report(synthetic_inputs(), {"pu": 64, "pd": 64, "t": 64})
+    print(figures)
+    assert set(figures) == {"model_eye_height_mv", "model_eye_width_ui", "model_eye_width_1e12_ui",
+                            "model_rj_ps", "model_noise_mv"}
+    assert 80 < figures["model_eye_height_mv"] < 150
+    assert figures["model_eye_width_1e12_ui"] < figures["model_eye_width_ui"] <= 1.0
+
+    # four times the pad capacitance must cost eye
+    heavy = link.report(synthetic_inputs(pad=0.8e-12), {"pu": 64, "pd": 64, "t": 64})
+    print(f"pads of 0.8 pF: {heavy['model_eye_height_mv']:.1f} mV against {figures['model_eye_height_mv']:.1f} mV")
+    assert heavy["model_eye_height_mv"] < figures["model_eye_height_mv"]

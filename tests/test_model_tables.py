@@ -114,3 +114,20 @@ def test_bad_tables_fail(name):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         tables.read_hex(tmp_path / "zcal_pu.hex", 128, 1)
+
+
+def test_build_on_synthetic_inputs():
+    import test_model_link
+
+    measured = test_model_link.synthetic_inputs()
+    measured["tables"] = dict(measured["tables"], pullup=falling_impedances(), pulldown=falling_impedances(),
+                              termination=falling_impedances())
+    built = tables.build(measured)
+    codes = built["codes"]
+    print(f"synthetic corner: codes {codes}, clean reference codes {built['clean_codes']}")
+    nearest = int(np.argmin(np.abs(falling_impedances() - 50.0)))
+    for leg in ("pu", "pd", "t"):
+        assert abs(codes[leg] - nearest) <= 2
+    high = 0.4 * 50 / (100 + tables.link.channel.TRACE.resistance * tables.link.channel.LENGTH)
+    assert abs(built["clean_codes"][0] + built["clean_codes"][1] - 2 * high / 2 / (0.24 / 127)) < 20
+    assert codes["trim"] == 15

@@ -44,8 +44,8 @@ printed beside it.
 
 ![Model bathtub at slow](img/bathtub_slow.png)
 
-The bathtub above is the statistical eye at slow (model, `python3 -m model.plot_bathtub --corner slow` on
-commit 8a505e2). The blue curve is the pad alone and the red one includes the receiver's 49 ps delay spread.
+The bathtub above is the statistical eye at slow (model, `python3 -m model.plot_bathtub --corner slow` with
+the model of commit 971e046). The blue curve is the pad alone and the red one includes the receiver's 49 ps delay spread.
 
 ## Tables for the logic
 
@@ -65,8 +65,8 @@ code step moves it by 2 ps, so the trim covers about 32 ps either way.
 
 ## Figures at each corner
 
-The figures below are model figures from `python3 -m model.tables CORNER` on commit 8a505e2 (whose cells are
-those of 389c499), at the codes that the tables imply.
+The figures below are model figures from `python3 -m model.tables CORNER` with the model of commit 971e046 and
+the cells of 389c499, at the codes that the tables imply.
 
 | Figure | typical | slow | slow_cold | fast |
 |---|---|---|---|---|

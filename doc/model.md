@@ -15,7 +15,7 @@ through `measure/spice.py`. They take 30 to 45 CPU seconds a corner, most of it 
 
 | Input | Deck | How it is measured |
 |---|---|---|
-| Pull-up, pull-down and termination impedance at every code | `legs` | operating points of each leg with the pad forced, pull-up (vddq - V)/I and pull-down V/I at vddq/2, termination V/I at vddq/4; codes 0 and each bit alone give every code by superposition of the independent segments, and codes 42, 85 and 127 must agree with the sum within 0.2% |
+| Pull-up, pull-down and termination impedance at every code | `legs` | operating points of each leg with the pad forced, pull-up (vddq - V)/I and pull-down V/I at vddq/2, termination V/I at vddq/4. Code 0 and each bit alone give every code by superposition of the independent segments, and codes 42, 85 and 127 must agree with the sum within 0.2% (otherwise all 128 codes are swept) |
 | rx_vref level at every code | `legs` | eleven codes from 0 to 127, interpolated between |
 | Pad capacitance, both pads | `pads` | imaginary part of the pad admittance at 1 GHz, driver held high and held low, receiver with termination and preamplifier |
 | Pad edge and its shape | `edge` | tx_predrv, tx_driver and pad_esd into 50 ohm, first rising and falling edge after seven equal bits |
@@ -45,7 +45,8 @@ printed beside it.
 ![Model bathtub at slow](img/bathtub_slow.png)
 
 The bathtub above is the statistical eye at slow (model, `python3 -m model.plot_bathtub --corner slow` with
-the model of commit 971e046). The blue curve is the pad alone and the red one includes the receiver's 49 ps delay spread.
+the model of commit 971e046). The blue curve is the pad alone and the red one includes the receiver's 49 ps
+delay spread.
 
 ## Tables for the logic
 
@@ -66,7 +67,7 @@ code step moves it by 2 ps, so the trim covers about 32 ps either way.
 ## Figures at each corner
 
 The figures below are model figures from `python3 -m model.tables CORNER` with the model of commit 971e046 and
-the cells of 389c499, at the codes that the tables imply.
+the cells last changed in commit 5935818, at the codes that the tables imply.
 
 | Figure | typical | slow | slow_cold | fast |
 |---|---|---|---|---|

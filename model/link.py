@@ -18,13 +18,14 @@ NEIGHBOUR_OHM = 50.0
 NEIGHBOUR_EDGE = 175e-12
 PHASES = 100
 
-# peak distortion: cursor, 12 bits before and 2 after; neighbours within 50 ps of the grid
+# peak-distortion span and neighbour skews
 PRECURSORS = 2
 POSTCURSORS = 12
 NEIGHBOUR_SKEWS = (-50e-12, -25e-12, 0.0, 25e-12, 50e-12)
 NEIGHBOUR_SPAN = (-4, 14)
 
-# statistical eye
+# statistical eye assumptions
+# RJ and noise are stated, not measured, because ngspice's devices are silent in transient.
 TARGET_BER = 1e-12
 RJ_PS = 2.0
 NOISE_MV = 2.0

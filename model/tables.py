@@ -13,9 +13,10 @@ from model import inputs as model_inputs
 from model import link
 
 ROOT = Path(__file__).resolve().parent.parent
-# comparator offset of zcal, referred to its inputs, positive on the replica side
+# zcal comparator offset at its inputs, positive on the replica side
+# The value is assumed, since zcal is not built, and large enough to show that the swap cancels it.
 COMPARATOR_OFFSET_MV = 10.0
-# clock receiver trim: each code step moves ckrx's high time against ckrxb's by this much
+# clock receiver trim step, assumed until the trim is designed
 TRIM_STEP_PS = 2.0
 TRIM_CODES = 32
 TRIM_MIDDLE = 16

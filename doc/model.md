@@ -83,21 +83,25 @@ the cells last changed in commit 5935818, at the codes that the tables imply.
 | Worst-case eye width `model_eye_width_ui` | 0.86 UI | 0.86 UI | 0.83 UI | 0.85 UI |
 | Width at 1e-12 `model_eye_width_1e12_ui` (estimate) | 0.72 UI | 0.65 UI | 0.65 UI | 0.69 UI |
 
-The model's pattern eye of the lane's own bits agrees with the schematic lane within 4% at the corners that
-were compared. Each comparison ran `python3 -m model.compare_lane CORNER FOLDER` on the waveforms of
-`signoff sim signoff/lane.toml lane --corner CORNER` at commit ab63c2e, with the codes of `benches/codes.toml`.
+The model's pattern eye of the lane's own bits agrees with the schematic lane within 5% at every corner. Each
+comparison ran `python3 -m model.compare_lane CORNER FOLDER` on the waveforms of
+`signoff sim signoff/lane.toml lane --corner CORNER` at commit ab63c2e (cells of 5935818), with the codes of
+`benches/codes.toml`.
 
 | Corner | Model height | Schematic height | Difference | Model width | Schematic width | Difference |
 |---|---|---|---|---|---|---|
 | typical | 141.8 mV | 140.8 mV | 0.7% | 0.825 UI | 0.795 UI | 3.8% |
 | slow | 128.3 mV | 126.8 mV | 1.2% | 0.830 UI | 0.800 UI | 3.8% |
+| slow_cold | 123.8 mV | 122.3 mV | 1.2% | 0.835 UI | 0.800 UI | 4.4% |
+| fast | 148.7 mV | 148.6 mV | 0.1% | 0.840 UI | 0.805 UI | 4.3% |
 
-The receiver's delay spread is where the model is weakest. The front-end deck gives 49 ps at slow, and the
-same chain with the real rx_vref and rx_dbuf gives 57 ps at the limiter output and 44 ps at the slicer inputs.
-In the slow lane run the delay from the pad crossings to the slicer-input crossings spreads by 308 ps (635 to
-822 ps rising, 831 to 944 ps falling), against 59 ps at typical. The model does not reproduce that spread, so
-its 1e-12 width at slow and its reference mask describe the pad and not the slicer inputs there, and the
-lane's two errors at slow have no counterpart in the tables.
+The receiver's delay spread is where the model is weakest. The front-end deck gives 16, 49, 33 and 23 ps
+(typical, slow, slow_cold, fast), and at slow the same chain with the real rx_vref and rx_dbuf gives 57 ps at
+the limiter output and 44 ps at the slicer inputs. In the lane runs above, the delay from each pad crossing to
+its slicer-input crossing spreads by 59, 308, 148 and 41 ps. At slow it runs from 635 to 822 ps on rising
+edges and from 831 to 944 ps on falling edges. The front-end deck does not reproduce the spread at the slow
+corners, so the model's 1e-12 width and its reference masks describe the pad and not the slicer inputs there,
+and the lane's two errors at slow have no counterpart in the tables.
 
 ## Calls for the benches
 

@@ -16,7 +16,7 @@ PERIOD = 1e-9
 # reference levels about the middle of the received swing; the first is the locked row's
 LEVELS = (0.07, 0.04, 0.11)
 RAMP_SPAN = 4e-3
-RAMP_STEPS = 40
+RAMP_STEPS = 17
 LEAD = 2
 
 
@@ -79,17 +79,17 @@ def deck():
                   f"alterparam ref={level}",
                   "alterparam trip=0",
                   "reset",
-                  f"dc vpad {level - 0.06:.4f} {level + 0.06:.4f} 0.001",
+                  f"dc vpad {level - 0.04:.4f} {level + 0.04:.4f} 0.002",
                   f"meas dc coarse_{name} when v(dout)=v(doutb)",
-                  f"let low = coarse_{name} - 0.0015",
-                  f"let high = coarse_{name} + 0.0015",
-                  "dc vpad $&low $&high 0.00005",
+                  f"let low = coarse_{name} - 0.0025",
+                  f"let high = coarse_{name} + 0.0025",
+                  "dc vpad $&low $&high 0.0001",
                   f"meas dc level_{name} when v(dout)=v(doutb)",
                   f"let dc_{name} = level_{name} - {level}",
                   f"echo \"{name}_dc_trip = $&dc_{name}\"",
                   f"alterparam trip=$&dc_{name}",
                   "reset",
-                  f"tran 0.1n {len(levels) * PERIOD:.4e}",
+                  f"tran 0.25n {len(levels) * PERIOD:.4e}",
                   f"wrdata ramp_{name}.txt v(ck) v(q) v(pad) v(refn)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -50,14 +50,18 @@ xsetquarter setpoint selt quarter vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34
 xrbias abias vss vss rppd w=1u l=48u b=0 ; about 55 uA reference from vdd less one Vsg
 xmbias abias abias vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; L 0.5u mirror reference
 xmtail atail abias vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1:1, about 55 uA
-xmsense aout rext atail vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; high Vsg lifts the tail clear of both drains
-xmset adiode setpoint atail vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches xmsense
-xmdiode adiode adiode vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; near threshold, so adiode sits level with aout
-xmout aout adiode vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; matches xmdiode
+xmsense aout rext atail vdd sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; near weak inversion, L 2u for gain
+xmset adiode setpoint atail vdd sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; matches xmsense
+xmdiode adiode adiode vss vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; near threshold, so adiode sits level with aout, L 2u for gain
+xmout aout adiode vss vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; matches xmdiode
 xcloop aout vss cap_cmim w=26u l=26u ; 1 pF, dominant pole well below the mirror diode's
 xaoff aout selpu vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the mirror off in the pull-up step
-xmdrive pgate aout vss vss sg13_lv_nmos w=40u l=0.3u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 170 uA near threshold, keeps aout low
-xmmirror pgate pgate vdd vdd sg13_lv_pmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 1:24 of each branch
+xmdrive pgate aout vss vss sg13_lv_nmos w=96u l=2u ng=8 as=21.84p ad=18.24p ps=123.64u pd=99.04u ; six times xmdiode at four times its current, so aout sits level with adiode
+xmmirror pgate pgate vdd vdd sg13_lv_pmos w=7.5u l=0.3u as=2.55p ad=2.55p ps=15.68u pd=15.68u ; 1:32 of each branch
+* A second diode joins in the termination step, so the drive current and aout stay the same at
+* half the branch current.
+xmmirrort mirrort pgate vdd vdd sg13_lv_pmos w=7.5u l=0.3u as=2.55p ad=2.55p ps=15.68u pd=15.68u ; matches xmmirror
+xmirrorton mirrort selt pgate vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; its drop only trims the ratio
 
 * mirror, off during the pull-up step
 xgateoff pgate men vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; stops the branches' leakage into rext

@@ -13,10 +13,10 @@ import numpy as np
 from measure import edges, spice, trip, waves
 
 PERIOD = 1e-9
-# reference levels about the middle of the received swing; the first is the locked row's
+# reference levels about the middle of the received swing; the clocked ramp runs at the first
 LEVELS = (0.07, 0.04, 0.11)
-RAMP_SPAN = 4e-3
-RAMP_STEPS = 17
+RAMP_SPAN = 20e-3
+RAMP_STEPS = 41
 LEAD = 2
 
 
@@ -75,7 +75,7 @@ def deck():
              "set wr_vecnames"]
     for level in LEVELS:
         name = f"ref{round(level * 1000)}"
-        lines += [f"* DC trip at {level} V, coarse then fine, then the clocked ramp about it",
+        lines += [f"* DC trip at {level} V, coarse then fine",
                   f"alterparam ref={level}",
                   "alterparam trip=0",
                   "reset",
@@ -86,11 +86,13 @@ def deck():
                   "dc vpad $&low $&high 0.0001",
                   f"meas dc level_{name} when v(dout)=v(doutb)",
                   f"let dc_{name} = level_{name} - {level}",
-                  f"echo \"{name}_dc_trip = $&dc_{name}\"",
-                  f"alterparam trip=$&dc_{name}",
-                  "reset",
-                  f"tran 0.25n {len(levels) * PERIOD:.4e}",
-                  f"wrdata ramp_{name}.txt v(ck) v(q) v(pad) v(refn)"]
+                  f"echo \"{name}_dc_trip = $&dc_{name}\""]
+        if level == LEVELS[0]:
+            lines += ["* clocked ramp about the DC trip",
+                      f"alterparam trip=$&dc_{name}",
+                      "reset",
+                      f"tran 0.25n {len(levels) * PERIOD:.4e}",
+                      f"wrdata ramp_{name}.txt v(ck) v(q) v(pad) v(refn)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -120,16 +122,15 @@ def main():
     folder = workdir / "offsets"
     figures = spice.run(deck(), folder, "offsets", header, netlist)
 
-    # clocked offset at each reference, the DC trip beside it
+    # clocked offset at the middle reference, DC trips at all three
     for level in LEVELS:
         run = f"ref{round(level * 1000)}"
         if f"{run}_dc_trip" not in figures:
             raise ValueError(f"the deck printed no DC trip at {level} V")
-        offset, hysteresis = clocked_offset(folder / f"ramp_{run}.txt", vdd)
-        suffix = "" if level == LEVELS[0] else f"_{run}"
-        report(f"rx_offset{suffix}_mv", offset * 1e3)
         report(f"rx_offset_dc_{run}_mv", figures[f"{run}_dc_trip"] * 1e3)
-        report(f"rx_hysteresis_{run}_mv", hysteresis * 1e3)
+    offset, hysteresis = clocked_offset(folder / f"ramp_ref{round(LEVELS[0] * 1000)}.txt", vdd)
+    report("rx_offset_mv", offset * 1e3)
+    report("rx_hysteresis_mv", hysteresis * 1e3)
 
 
 if __name__ == "__main__":

@@ -178,7 +178,7 @@ def logic_codes(folder):
     """The compiled logic's three codes from the tables."""
     if not LOGIC.is_file():
         return stand_in(folder)
-    print(f"running {LOGIC.relative_to(ROOT)} +tables={folder} +zcal_only", flush=True)
+    print(f"running {LOGIC} +tables={folder} +zcal_only", flush=True)
     result = subprocess.run([str(LOGIC), f"+tables={folder}", "+zcal_only"], capture_output=True, text=True,
                             timeout=300)
     Path(folder, "train.log").write_text(result.stdout + result.stderr)

@@ -15,7 +15,7 @@ from measure import edges, spice, trip, waves
 PERIOD = 1e-9
 # reference levels about the middle of the received swing; the clocked ramp runs at the first
 LEVELS = (0.07, 0.04, 0.11)
-RAMP_SPAN = 20e-3
+RAMP_SPAN = 30e-3
 RAMP_STEPS = 41
 LEAD = 2
 

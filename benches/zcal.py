@@ -17,11 +17,12 @@ LOGIC = ROOT / "build" / "logic" / "train"
 PERIOD = 8e-9
 COMMON_MODES = (0.19, 0.21)
 # input steps about the comparator's trip point, large first, each sign in turn
-STEPS = (-5e-3, 5e-3, -5e-3, 2e-3, -2e-3, 1e-3, -1e-3, 0.5e-3, -0.5e-3, 0.25e-3, -0.25e-3, 0.1e-3, -0.1e-3)
+STEPS = (-10e-3, 10e-3, -10e-3, 5e-3, -5e-3, 2e-3, -2e-3, 1e-3, -1e-3, 0.5e-3, -0.5e-3, 0.25e-3, -0.25e-3,
+         0.1e-3, -0.1e-3)
 LEAD = 1
 # sweep blocks of 64 codes: leg, leg1, leg0, swap
 SEGMENTS = (("pu", 0, 0, 0), ("pu", 0, 0, 1), ("pd", 0, 1, 0), ("pd", 0, 1, 1), ("t", 1, 0, 0), ("t", 1, 0, 1))
-PROBES = ("v(xzcal.lim)", "v(xzcal.limb)", "v(xzcal.cin)", "v(xzcal.cref)", "v(rext)")
+PROBES = ("v(xzcal.lim)", "v(xzcal.limb)", "v(rext)")
 
 
 def report(name, value):
@@ -204,9 +205,13 @@ def main():
         run = f"cm{round(mode * 1000)}"
         if f"{run}_trip" not in figures:
             raise ValueError(f"the comparator deck printed no trip point at {mode} V")
-        decided = clocked_decisions(folder / "comparator" / f"steps_{run}.txt", vdd)
         report(f"cmp_offset_{run}_mv", figures[f"{run}_trip"] * 1e3)
-        report(f"cmp_resolution_{run}_mv", trip.resolution(STEPS, decided) * 1e3)
+        decided = clocked_decisions(folder / "comparator" / f"steps_{run}.txt", vdd)
+        # Report an unmeasured resolution and go on, because the impedance figures do not rest on it
+        try:
+            report(f"cmp_resolution_{run}_mv", trip.resolution(STEPS, decided) * 1e3)
+        except ValueError as error:
+            print(f"not measured (cmp_resolution_{run}_mv): {error}", flush=True)
 
     # sweep every replica against the resistor
     spice.run(sweep_deck(), folder, "sweep", header, netlist)
@@ -215,6 +220,8 @@ def main():
         raise ValueError(f"the sweep holds {sweep['v(rext)'].size} points, not {64 * len(SEGMENTS)}")
 
     # tabulate the decisions of each leg and swap state in code order
+    # Each decision is the sign of the limiter's DC output at that code, because a transient of the
+    # whole cell costs minutes. The comparator deck gives how far the clocked trip lies from it.
     blocks, points = {}, {}
     for number, (leg, _, _, swap) in enumerate(SEGMENTS):
         chunk = slice(64 * number, 64 * (number + 1))

@@ -20,6 +20,8 @@ COMMON_MODES = (0.19, 0.21)
 STEPS = (-10e-3, 10e-3, -10e-3, 5e-3, -5e-3, 2e-3, -2e-3, 1e-3, -1e-3, 0.5e-3, -0.5e-3, 0.25e-3, -0.25e-3,
          0.1e-3, -0.1e-3)
 LEAD = 1
+# clocked check of the cell: swept index held two clocks each, pull-up at codes 0 and 126, both swaps
+CHECKS = (0, 64, 42, 106)
 # sweep blocks of 64 codes: leg, leg1, leg0, swap
 SEGMENTS = (("pu", 0, 0, 0), ("pu", 0, 0, 1), ("pd", 0, 1, 0), ("pd", 0, 1, 1), ("t", 1, 0, 0), ("t", 1, 0, 1))
 PROBES = ("v(xzcal.lim)", "v(xzcal.limb)", "v(rext)")
@@ -48,6 +50,31 @@ def bit_expression(bit):
     return f"{{vdd}} * ({low} + {high} - 2 * {low} * {high})"
 
 
+def check_points():
+    """PWL of the swept index for the clocked check, each point held for two clocks."""
+    points = []
+    for number, index in enumerate(CHECKS):
+        start = 2 * PERIOD * number
+        points += [f"{start + 0.1e-9:.4e} {index}", f"{start + 2 * PERIOD:.4e} {index}"]
+    return "0 0 " + " ".join(points)
+
+
+def clocked_check(path, vdd, blocks):
+    """Decisions of the cell's own clocked comparator against the table at the check points."""
+    data = waves.read(path)
+    time = data["time"]
+    rises = edges.crossings(time, data["v(ck)"], vdd / 2, "rise")
+    if rises.size < 2 * len(CHECKS):
+        raise ValueError(f"{path}: {rises.size} clock edges, {2 * len(CHECKS)} needed")
+    wrong = 0
+    for number, index in enumerate(CHECKS):
+        decided = int(np.interp(rises[2 * number + 1] + 0.75 * PERIOD, time, data["v(cmp)"]) > vdd / 2)
+        leg, _, _, swap = SEGMENTS[index // 64]
+        code = (index % 64) ^ ((index % 64) >> 1)
+        wrong += decided != blocks[(leg, swap)][code]
+    return wrong
+
+
 def sweep_deck():
     """DC sweep of every leg and swap state over the 6-bit codes, taken in Gray-code order."""
     lines = ["zcal replica sweep",
@@ -56,8 +83,8 @@ def sweep_deck():
              "vvdd vdd 0 {vdd}",
              "vvddq vddq 0 {vddq}",
              "",
-             "* swept index, six blocks of 64 codes",
-             "vindex index 0 0",
+             "* swept index, six blocks of 64 codes, then the clocked check's four points",
+             f"vindex index 0 dc 0 pwl({check_points()})",
              "",
              "* code bits, leg select and swap through 1k, as the logic's flops drive them",
              "* Gray order moves one bit a point, so each operating point starts close to the last.",
@@ -70,8 +97,8 @@ def sweep_deck():
         lines.append(f"b{name} {name}s 0 v = {segment_expression(column)}")
         lines.append(f"r{name} {name}s {name} 1k")
     lines += ["",
-              "* clock held low, so the slicer stays in precharge and the limiter's output is the decision",
-              "vck cks 0 0",
+              "* 125 MHz clock through 100 ohm, low in the sweep, so the limiter's output is the decision there",
+              f"vck cks 0 dc 0 pulse(0 {{vdd}} {PERIOD / 2:.4e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})",
               "rck cks ck 100",
               "",
               "* off-die resistor",
@@ -88,6 +115,8 @@ def sweep_deck():
               "set wr_vecnames",
               f"dc vindex 0 {64 * len(SEGMENTS) - 1} 1",
               "wrdata sweep.txt " + " ".join(PROBES),
+              f"tran 0.5n {2 * PERIOD * len(CHECKS):.4e}",
+              "wrdata clocked.txt v(ck) v(cmp)",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -228,6 +257,7 @@ def main():
         limiter = sweep["v(xzcal.lim)"][chunk] - sweep["v(xzcal.limb)"][chunk]
         blocks[(leg, swap)] = zcal.gray_order(zcal.decisions(limiter, 0.0))
         points[(leg, swap)] = zcal.gray_order(sweep["v(rext)"][chunk])
+    report("cmp_clocked_errors", clocked_check(folder / "clocked.txt", vdd, blocks))
     tables = folder / "tables"
     tables.mkdir(exist_ok=True)
     for leg in zcal.LEGS:

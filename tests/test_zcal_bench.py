@@ -88,3 +88,38 @@ def test_stand_in_missing_table(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "LOGIC", tmp_path / "absent")
     with pytest.raises(FileNotFoundError):
         bench.logic_codes(tmp_path)
+
+
+def clocked_file(path, decisions, vdd=1.2):
+    """A wrdata file of clock and cmp whose cmp holds each decision from one edge to the next."""
+    time = np.arange(0, 2 * bench.PERIOD * len(bench.CHECKS), 0.1e-9)
+    clock = np.where((time % bench.PERIOD) >= bench.PERIOD / 2, vdd, 0.0)
+    slots = np.clip(((time - bench.PERIOD / 2) // bench.PERIOD).astype(int), 0, 2 * len(decisions) - 1)
+    cmp = np.array([decisions[slot // 2] * vdd for slot in slots])
+    lines = [" time v(ck) v(cmp)"] + [f" {t:.6e} {c:.6e} {o:.6e}" for t, c, o in zip(time, clock, cmp)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def check_blocks():
+    """Tables whose pull-up decides 1 at code 0 and 0 at code 63 in swap 0, the reverse in swap 1."""
+    codes = np.arange(zcal.CODES)
+    swap0 = zcal.decisions(23.5 - codes, 0.0)
+    return {("pu", 0): swap0, ("pu", 1): 1 - swap0}
+
+
+def test_clocked_check_agrees(tmp_path):
+    print("clocked_check: decisions 1 0 0 1 at codes 0 and 126 in both swaps match the table")
+    clocked_file(tmp_path / "clocked.txt", [1, 0, 0, 1])
+    assert bench.clocked_check(tmp_path / "clocked.txt", 1.2, check_blocks()) == 0
+
+
+def test_clocked_check_counts_inverted(tmp_path):
+    print("clocked_check: an inverted comparator is wrong at all four points")
+    clocked_file(tmp_path / "clocked.txt", [0, 1, 1, 0])
+    assert bench.clocked_check(tmp_path / "clocked.txt", 1.2, check_blocks()) == 4
+
+
+def test_clocked_check_missing(tmp_path):
+    print("clocked_check: a missing waveform is refused")
+    with pytest.raises(FileNotFoundError):
+        bench.clocked_check(tmp_path / "clocked.txt", 1.2, check_blocks())

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
+from benches import calibrate
 from measure import edges, spice, trip, waves, zcal
 
 LOGIC = ROOT / "build" / "logic" / "train"
@@ -199,29 +200,9 @@ def clocked_decisions(path, vdd):
     return np.array([np.interp(instant, time, data["v(q)"]) > vdd / 2 for instant in instants], dtype=int)
 
 
-def stand_in(folder):
-    """Successive approximation in Python, for use only while build/logic/train is missing."""
-    print("logic program build/logic/train is missing: the Python stand-in search was used", flush=True)
-    codes = {}
-    for leg in zcal.LEGS:
-        codes[leg], _ = zcal.search(zcal.read_hex(Path(folder) / f"zcal_{leg}.hex"))
-    return codes
-
-
 def logic_codes(folder):
     """The compiled logic's three codes from the tables."""
-    if not LOGIC.is_file():
-        return stand_in(folder)
-    print(f"running {LOGIC} +tables={folder} +zcal_only", flush=True)
-    result = subprocess.run([str(LOGIC), f"+tables={folder}", "+zcal_only"], capture_output=True, text=True,
-                            timeout=300)
-    Path(folder, "train.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"{LOGIC.name} exited {result.returncode}, see {folder}/train.log")
-    figures = spice.parse_figures(result.stdout)
-    missing = [leg for leg in zcal.LEGS if f"{leg}_code" not in figures]
-    if missing:
-        raise RuntimeError(f"{LOGIC.name} printed no {', '.join(leg + '_code' for leg in missing)}")
+    figures = calibrate.train(folder, zcal_only=True, program=LOGIC)
     return {leg: int(figures[f"{leg}_code"]) for leg in zcal.LEGS}
 
 

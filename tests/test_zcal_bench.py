@@ -75,16 +75,9 @@ def test_logic_missing_code_raises(tmp_path, monkeypatch):
         bench.logic_codes(tmp_path)
 
 
-def test_stand_in_when_program_missing(tmp_path, monkeypatch, capsys):
-    print("logic_codes: without the program the stand-in searches and says so")
+def test_missing_program_fails(tmp_path, monkeypatch):
+    print("logic_codes: without the compiled logic the bench fails")
     tables(tmp_path)
-    monkeypatch.setattr(bench, "LOGIC", tmp_path / "absent")
-    assert bench.logic_codes(tmp_path) == {"pu": 46, "pd": 46, "t": 46}
-    assert "stand-in" in capsys.readouterr().out
-
-
-def test_stand_in_missing_table(tmp_path, monkeypatch):
-    print("logic_codes: the stand-in refuses a missing table")
     monkeypatch.setattr(bench, "LOGIC", tmp_path / "absent")
     with pytest.raises(FileNotFoundError):
         bench.logic_codes(tmp_path)

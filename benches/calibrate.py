@@ -30,3 +30,23 @@ def train(folder, zcal_only=False, program=LOGIC):
     if missing:
         raise RuntimeError(f"{program.name} printed no {', '.join(missing)}")
     return figures
+
+
+def corner_codes(header, netlist, workdir, corner):
+    """Codes that the logic finds on the model of this corner, and the model's inputs at those codes.
+
+    The model's block decks run first at the codes nearest each target, the logic trains on the tables
+    built from them, and the decks run again when the logic's codes differ, so that the model and every
+    later deck see the same codes.
+    """
+    from model import inputs, tables
+
+    workdir = Path(workdir)
+    measured = inputs.measure(header, netlist, workdir / "model", corner)
+    folder = tables.write(tables.build(measured), workdir / "tables")
+    figures = train(folder)
+    codes = {code: int(figures[f"{code}_code"]) for code in CODES}
+    print("codes from the logic: " + ", ".join(f"{code} {value}" for code, value in codes.items()), flush=True)
+    if any(codes[code] != measured["codes"][code] for code in ("pu", "pd", "t", "vref")):
+        measured = inputs.measure(header, netlist, workdir / "model_at_codes", corner, codes)
+    return codes, measured, figures

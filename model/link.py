@@ -340,9 +340,12 @@ def report(inputs, codes, rj_ps=RJ_PS, noise_mv=NOISE_MV):
                           inputs["rx_sensitivity_mv"], inputs["rx_aperture_ps"])
     return {"model_eye_height_mv": worst["height_mv"],
             "model_eye_width_ui": worst["width_ui"],
-            "model_eye_width_1e12_ui": statistical_width(worst, rate),
-            "model_rj_ps": rj_ps,
-            "model_noise_mv": noise_mv}
+            "model_eye_width_1e12_ui": statistical_width(worst, rate)}
+
+
+def assumptions(rj_ps=RJ_PS, noise_mv=NOISE_MV):
+    """The statistical eye's assumed random jitter and noise, as a line to print beside its figure."""
+    return f"model estimate at 1e-12 assumes {rj_ps:g} ps rms random jitter and {noise_mv:g} mV rms noise at the pad"
 
 
 def compare_lane(inputs, codes, sent, timing, victim_start, threshold, transistor_height_mv, transistor_width_ui,

@@ -14,7 +14,8 @@ from model import link
 
 ROOT = Path(__file__).resolve().parent.parent
 # zcal comparator offset at its inputs, positive on the replica side
-# The value is assumed, since zcal is not built, and large enough to show that the swap cancels it.
+# The value is assumed: the zcal bench shows 3.3 mV sigma under mismatch, and 10 mV, about three sigma,
+# shows that the swap cancels it.
 COMPARATOR_OFFSET_MV = 10.0
 # clock receiver trim step, assumed until the trim is designed
 TRIM_STEP_PS = 2.0

@@ -236,8 +236,7 @@ def test_long_run_settles_at_the_dc_divider():
 def test_report_figures():
     figures = link.report(synthetic_inputs(), {"pu": 64, "pd": 64, "t": 64})
     print(figures)
-    assert set(figures) == {"model_eye_height_mv", "model_eye_width_ui", "model_eye_width_1e12_ui",
-                            "model_rj_ps", "model_noise_mv"}
+    assert set(figures) == {"model_eye_height_mv", "model_eye_width_ui", "model_eye_width_1e12_ui"}
     assert 80 < figures["model_eye_height_mv"] < 150
     assert figures["model_eye_width_1e12_ui"] < figures["model_eye_width_ui"] <= 1.0
 

@@ -39,8 +39,8 @@ The model gives three eyes at the receive pad.
 
 The statistical eye is an estimate. It assumes 2 ps rms of random jitter and 2 mV rms of noise at the pad,
 which no simulation here measures, because ngspice's devices are silent in transient. The figure it prints,
-`model_eye_width_1e12_ui`, is the width at an error rate of 1e-12, and `model_rj_ps` and `model_noise_mv` are
-printed beside it.
+`model_eye_width_1e12_ui`, is the width at an error rate of 1e-12, and a line beside it states the jitter and
+noise assumed.
 
 ![Model bathtub at slow](img/bathtub_slow.png)
 
@@ -108,7 +108,7 @@ and the lane's two errors at slow have no counterpart in the tables.
 | Call | Returns |
 |---|---|
 | `inputs.measure(header, netlist, workdir, corner, codes=None)` | the measured inputs as a plain dict; `corner` holds vdd, vddq, rext_pct, temp and process, and `codes` the operating point (pu, pd, t and vref) |
-| `link.report(inputs, codes)` | `model_eye_height_mv`, `model_eye_width_ui`, `model_eye_width_1e12_ui`, `model_rj_ps` and `model_noise_mv` at the given impedance codes |
+| `link.report(inputs, codes)` | `model_eye_height_mv`, `model_eye_width_ui` and `model_eye_width_1e12_ui` at the given impedance codes; `link.assumptions()` gives the line that states the jitter and noise assumed |
 | `link.compare_lane(inputs, codes, sent, timing, victim_start, threshold, height_mv, width_ui)` | the pattern eye of the lane's `Stimulus` and `Timing`, and `eye_height_model_err_pct` and `eye_width_model_err_pct` against the transistor eye |
 | `tables.build(inputs)`, `tables.write(built, folder)` | the five tables of one corner and the codes that the logic's searches reach on them |
 

@@ -61,28 +61,30 @@ marked pending waits for a part that is not built yet, and the same item stands 
      - serious
      - ``rx_vref`` spans 0 to 0.6 vddq in 7 bits; the checker refuses an all-zero seed and counts seven
        zeros in a row as an error; an error-free end code is an error.
-     - logic bench cases with an eye wider than the DAC and with all-zero input
-     - pending (logic)
+     - logic bench cases ``eye_wider_than_range``, ``eye_clean_everywhere`` and ``all_zero_input``
+     - in place
    * - 7
      - A sequencer state that resets the dividers stops its own clock, so its time-out never fires.
      - serious
      - Dividers are reset only by the external reset, released on ck1g (or ckrx) by ``rst_sync``; the
        logic waits 16 clk125 cycles.
-     - the lane's start-up from reset (in place); logic bench case with a stopped clk125 (pending)
-     - partly pending
+     - the lane's start-up from reset; logic bench cases ``clk125_stopped_in_reset`` and
+       ``clk125_stopped_in_search``
+     - in place
    * - 8
      - The pull-up was trimmed against the calibrated pull-down, stacking both errors to 14 to 16%.
      - serious
      - Every leg is compared with the off-die resistor in one step, with pin swap and a 7-bit sum.
-     - ``driver_pullup_z``, ``driver_pulldown_z``, ``termination_z`` and their mismatch rows
-     - pending (zcal and logic)
+     - ``driver_pullup_z``, ``driver_pulldown_z``, ``termination_z``; the zcal bench's mismatch rows
+       (8 samples)
+     - in place (mismatch rows); pending (corner rows, until every bench takes the logic's codes)
    * - 9
      - A StrongARM comparator at 0.19 to 0.21 V common mode is in weak inversion, so calibration
        decisions are random.
      - serious
      - The comparator is the receiver's own front end, with the swap at the preamplifier inputs.
-     - zcal figures of comparator offset and resolution
-     - pending (zcal)
+     - zcal bench figures ``cmp_offset_cm190_mv``, ``cmp_offset_cm210_mv`` and their resolution
+     - in place
    * - 10
      - With 80 ps edges the peak-distortion eye at slow is 58 to 84 mV against 80 mV.
      - serious
@@ -119,16 +121,16 @@ marked pending waits for a part that is not built yet, and the same item stands 
      - After the reference search, a framing word whose 16 rotations all differ (0x00FF) is sent and
        ``rx_gearbox`` slips bits until it matches; the logic bench checks mission words from every
        divider phase.
-     - logic bench, mission words at every receive divider phase
-     - pending (logic)
+     - logic bench case ``framing`` (16 receive divider phases, mission words unshifted)
+     - in place
    * - R2
      - One sequencer cannot reach both dies, and with two sequencers the transmitter may leave PRBS7
        before a late receiver has trained.
      - serious
      - Each die has its own ``zcal`` and sequencer; the transmitter holds PRBS7 until its register port
        is told to proceed after the host reads the receiver's done bit.
-     - logic bench with two instances and staggered resets
-     - pending (logic)
+     - logic bench cases ``stagger_a_late`` and ``stagger_b_late`` (100 us apart, either order)
+     - in place
    * - R3
      - The clock wire's ``rx_preamp`` is referenced to its own mean, so its offset (up to 25 mV at
        3 sigma) stays untrimmed and moves the slicer edges by up to 53 ps at slow.

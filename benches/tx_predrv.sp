@@ -74,107 +74,168 @@ meas tran low avg v(pad) from=8.0n to=9.0n
 let swing = high - low
 let lo10 = low + 0.1 * swing
 let lo20 = low + 0.2 * swing
+let mid50 = low + 0.5 * swing
 let hi80 = low + 0.8 * swing
 let hi90 = low + 0.9 * swing
 let half = v(vdd_pre)[0] / 2
 let slope = deriv(v(pad))
+let edge_least = 10000
+let edge_most = 0
 let rise_worst = 0
 let fall_worst = 0
 let flattest = 10
+let delay_rise = 0
+let delay_fall = 0
+let count_rise = 0
+let count_fall = 0
+let group_gap = -1000
+let group_overlap = -1000
+let leg_gap = -1000
 
-* measure every rising edge
+* A group's leg counts as on while its switch gate is above vdd/2. Every edge is timed,
+* isolated bits included, so a gate that never crosses fails its measure.
+* time every rising edge
 foreach t 1n 9n 10n 11.5n 12.5n 13.5n 14.5n 18n 21n 22.5n 24n 25.5n 26.5n
   meas tran r10 when v(pad)=$&lo10 rise=1 td=$t
   meas tran r20 when v(pad)=$&lo20 rise=1 td=$t
+  meas tran r50 when v(pad)=$&mid50 rise=1 td=$t
   meas tran r80 when v(pad)=$&hi80 rise=1 td=$t
   meas tran r90 when v(pad)=$&hi90 rise=1 td=$t
   meas tran smin min slope from=$&r20 to=$&r80
   let edge = (r90 - r10) * 1e12
   let ratio = smin * (r80 - r20) / (0.6 * swing)
+  let delay_rise = delay_rise + (r50 - $t) * 1e12
+  let count_rise = count_rise + 1
   if edge > rise_worst
     let rise_worst = edge
+  end
+  if edge < edge_least
+    let edge_least = edge
   end
   if ratio < flattest
     let flattest = ratio
   end
+  let first_on = 1
+  let last_off = 0
+  foreach k 0 1 2 3
+    meas tran upon when v(xdrv.gateu$k)=$&half rise=1 td=$t
+    meas tran downoff when v(xdrv.gated$k)=$&half fall=1 td=$t
+    let gap = (upon - downoff) * 1e12
+    if gap > group_gap
+      let group_gap = gap
+    end
+    if -gap > group_overlap
+      let group_overlap = -gap
+    end
+    if upon < first_on
+      let first_on = upon
+    end
+    if downoff > last_off
+      let last_off = downoff
+    end
+  end
+  if (first_on - last_off) * 1e12 > leg_gap
+    let leg_gap = (first_on - last_off) * 1e12
+  end
 end
 
-* measure every falling edge
+* time every falling edge
 foreach t 4.5n 9.5n 11n 12n 13n 14n 17.5n 18.5n 21.5n 23.5n 24.5n 26n 27n
   meas tran f90 when v(pad)=$&hi90 fall=1 td=$t
   meas tran f80 when v(pad)=$&hi80 fall=1 td=$t
+  meas tran f50 when v(pad)=$&mid50 fall=1 td=$t
   meas tran f20 when v(pad)=$&lo20 fall=1 td=$t
   meas tran f10 when v(pad)=$&lo10 fall=1 td=$t
   meas tran smax max slope from=$&f80 to=$&f20
   let edge = (f10 - f90) * 1e12
   let ratio = -smax * (f20 - f80) / (0.6 * swing)
+  let delay_fall = delay_fall + (f50 - $t) * 1e12
+  let count_fall = count_fall + 1
   if edge > fall_worst
     let fall_worst = edge
+  end
+  if edge < edge_least
+    let edge_least = edge
   end
   if ratio < flattest
     let flattest = ratio
   end
-end
-
-* A leg counts as on while its switch gate is above vdd/2: the first pull-up group at turn-on,
-* the last at turn-off. Only edges after two or more equal bits are timed, because the
-* pull-down gate may not cross vdd/2 in an isolated zero at the slow corners.
-let gap_most = -1000
-let gap_least = 1000
-foreach t 1n 9n 21n 22.5n
-  meas tran upon when v(xdrv.gate0)=$&half rise=1 td=$t
-  meas tran downoff when v(xdrv.gated)=$&half fall=1 td=$t
-  let gap = (upon - downoff) * 1e12
-  if gap > gap_most
-    let gap_most = gap
+  let first_on = 1
+  let last_off = 0
+  foreach k 0 1 2 3
+    meas tran upoff when v(xdrv.gateu$k)=$&half fall=1 td=$t
+    meas tran downon when v(xdrv.gated$k)=$&half rise=1 td=$t
+    let gap = (downon - upoff) * 1e12
+    if gap > group_gap
+      let group_gap = gap
+    end
+    if -gap > group_overlap
+      let group_overlap = -gap
+    end
+    if downon < first_on
+      let first_on = downon
+    end
+    if upoff > last_off
+      let last_off = upoff
+    end
   end
-  if gap < gap_least
-    let gap_least = gap
-  end
-end
-foreach t 4.5n 11n 17.5n 23.5n
-  meas tran upoff when v(xdrv.gate3)=$&half fall=1 td=$t
-  meas tran downon when v(xdrv.gated)=$&half rise=1 td=$t
-  let gap = (downon - upoff) * 1e12
-  if gap > gap_most
-    let gap_most = gap
-  end
-  if gap < gap_least
-    let gap_least = gap
+  if (first_on - last_off) * 1e12 > leg_gap
+    let leg_gap = (first_on - last_off) * 1e12
   end
 end
 
-* pull-down gate peak in the isolated zeros
-meas tran isolated1 max v(xdrv.gated) from=9.5n to=10.3n
-meas tran isolated2 max v(xdrv.gated) from=12.0n to=12.8n
-let isolated = isolated1
-if isolated2 < isolated1
-  let isolated = isolated2
+* weakest gate peak over the groups in the isolated bits
+let isolated = 10
+foreach k 0 1 2 3
+  meas tran zero1 max v(xdrv.gated$k) from=9.5n to=10.3n
+  meas tran zero2 max v(xdrv.gated$k) from=17.5n to=18.3n
+  meas tran one1 max v(xdrv.gateu$k) from=9.0n to=9.8n
+  meas tran one2 max v(xdrv.gateu$k) from=21.0n to=21.8n
+  foreach peak zero1 zero2 one1 one2
+    if $peak < isolated
+      let isolated = $peak
+    end
+  end
 end
 
 * report the worst of all transitions
-let edge_worst = rise_worst
+let edge_most = rise_worst
 if fall_worst > rise_worst
-  let edge_worst = fall_worst
+  let edge_most = fall_worst
 end
-let overlap = 0
-if gap_least < 0
-  let overlap = -gap_least
+let both_on = 0
+if group_overlap > 0
+  let both_on = group_overlap
 end
-let gap = 0
-if gap_most > 0
-  let gap = gap_most
+let both_off = 0
+if leg_gap > 0
+  let both_off = leg_gap
 end
+let group_off = 0
+if group_gap > 0
+  let group_off = group_gap
+end
+let delay_rise = delay_rise / count_rise
+let delay_fall = delay_fall / count_fall
+let duty_error = abs(delay_rise - delay_fall)
 let high_mv = high * 1000
 let flattest_pct = flattest * 100
+echo "pad_edge_min_ps = $&edge_least"
+echo "pad_edge_max_ps = $&edge_most"
+echo "legs_both_off_ps = $&both_off"
+echo "legs_both_on_ps = $&both_on"
+echo "legs_group_off_ps = $&group_off"
 echo "tx_pad_rise_ps = $&rise_worst"
 echo "tx_pad_fall_ps = $&fall_worst"
-echo "tx_pad_edge_ps = $&edge_worst"
+echo "tx_pad_edge_ps = $&edge_most"
+echo "tx_pad_delay_rise_ps = $&delay_rise"
+echo "tx_pad_delay_fall_ps = $&delay_fall"
+echo "tx_pad_duty_error_ps = $&duty_error"
 echo "tx_pad_flattest_pct = $&flattest_pct"
 echo "tx_pad_high_mv = $&high_mv"
-echo "tx_leg_overlap_ps = $&overlap"
-echo "tx_leg_gap_ps = $&gap"
-echo "tx_pulldown_isolated_gate_v = $&isolated"
+echo "tx_leg_overlap_ps = $&both_on"
+echo "tx_leg_gap_ps = $&both_off"
+echo "tx_isolated_gate_min_v = $&isolated"
 
 * vdd energy per bit over the 53 bits
 meas tran ipre avg i(vpre) from=1n to=27.5n

@@ -10,34 +10,68 @@ xrail mid low vss rppd w=0.5u l=7.6u b=0 m={units} ; 3.9k, longer than the pull-
 xcode low code vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u m={units} ; 0.25k a unit at full Vgs, behind the rppd so it adds no pad capacitance
 .ends
 
-.subckt tx_driver pug pdg pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6 pad vddq vdd vss
-* pull-up tap ladder
-* Sections rise in resistance because each one also charges every tap behind it, so the
-* Elmore steps between the four groups come out near equal.
-xlad1 pug tap1 vss rppd w=0.5u l=1.2u b=0 ; 0.7k
-xlad2 tap1 tap2 vss rppd w=0.5u l=1.7u b=0 ; 1.0k
-xlad3 tap2 tap3 vss rppd w=0.5u l=2.2u b=0 ; 1.2k
-xcap1 tap1 vss cap_cmim w=2.6u l=2.6u ; 10 fF, large against the 2 fF inverter input
-xcap2 tap2 vss cap_cmim w=2.6u l=2.6u ; as tap 1
-xcap3 tap3 vss cap_cmim w=2.6u l=2.6u ; as tap 1
+* One group of both legs, switched as a pair
+* The NAND outputs are cross-coupled, so each leg's gate starts to turn on only after the
+* other leg's command in the same group has turned off. The gate drivers then turn on fast
+* and off slowly, so the two gates cross near vdd/2 together and their charge kicks into
+* the pad cancel instead of stretching the falling edge.
+.subckt tx_driver_group upcmd downcmd gateup gatedown vdd vss
+xsenseup upb upcmd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; trip near vdd/2, light load on the ladder
+xsenseun upb upcmd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; trip near vdd/2
+xsensedp downb downcmd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; as the pull-up sense
+xsensedn downb downcmd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as the pull-up sense
 
-* group gate drivers, one per tap
-xsense0p tapb0 pug vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; trip near vdd/2, light load on the ladder
-xsense0n tapb0 pug vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; trip near vdd/2
-xgate0p gate0 tapb0 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; 25 fF of switch gate in about 40 ps
-xgate0n gate0 tapb0 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; as the PMOS
-xsense1p tapb1 tap1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; as tap 0
-xsense1n tapb1 tap1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as tap 0
-xgate1p gate1 tapb1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; as tap 0
-xgate1n gate1 tapb1 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; as tap 0
-xsense2p tapb2 tap2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; as tap 0
-xsense2n tapb2 tap2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as tap 0
-xgate2p gate2 tapb2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; as tap 0
-xgate2n gate2 tapb2 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; as tap 0
-xsense3p tapb3 tap3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; as tap 0
-xsense3n tapb3 tap3 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as tap 0
-xgate3p gate3 tapb3 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; as tap 0
-xgate3n gate3 tapb3 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; as tap 0
+xnandupa upx downb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; fan-out 2 into the gate driver and the other NAND
+xnandupb upx downx vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; as the other input
+xnandupna upx downb upmid vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; stack of two
+xnandupnb upmid downx vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; stack of two
+xnanddpa downx upb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; as the pull-up NAND
+xnanddpb downx upx vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; as the pull-up NAND
+xnanddna downx upb downmid vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; as the pull-up NAND
+xnanddnb downmid upx vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; as the pull-up NAND
+
+xgateup gateup upx vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; fast turn-on, 25 fF of switch gate
+xgateun gateup upx vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; slow turn-off, to meet the other leg's turn-on
+xgatedp gatedown downx vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; as the pull-up gate driver
+xgatedn gatedown downx vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; as the pull-up gate driver
+.ends
+
+.subckt tx_driver pug pdg pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6 pad vddq vdd vss
+* tap ladders, one per command
+* Sections rise in resistance because each one also charges every tap behind it, so the
+* steps between the four groups come out near equal. Each tap carries MOS capacitors beside
+* its MIM capacitor. They hold more charge below vdd/2 where thresholds are low, so the
+* fast corner's short rppd and MIM time constant is lengthened and the edge spread narrows.
+xladu1 pug tapu1 vss rppd w=0.5u l=1.4u b=0 ; 0.8k
+xladu2 tapu1 tapu2 vss rppd w=0.5u l=1.95u b=0 ; 1.2k
+xladu3 tapu2 tapu3 vss rppd w=0.5u l=2.5u b=0 ; 1.4k
+xladd1 pdg tapd1 vss rppd w=0.5u l=1.4u b=0 ; as the pull-up ladder
+xladd2 tapd1 tapd2 vss rppd w=0.5u l=1.95u b=0 ; as the pull-up ladder
+xladd3 tapd2 tapd3 vss rppd w=0.5u l=2.5u b=0 ; as the pull-up ladder
+xcapu1 tapu1 vss cap_cmim w=1.8u l=1.8u ; 5 fF, the part that does not move with thresholds
+xcapnu1 vss tapu1 vss vss sg13_lv_nmos w=1u l=0.4u ; about 5 fF in inversion, set with the PMOS for the corner spread
+xcappu1 vdd tapu1 vdd vdd sg13_lv_pmos w=1u l=0.4u ; as the NMOS, so rising and falling taps see the same charge
+xcapu2 tapu2 vss cap_cmim w=1.8u l=1.8u ; 5 fF, the part that does not move with thresholds
+xcapnu2 vss tapu2 vss vss sg13_lv_nmos w=1u l=0.4u ; about 5 fF in inversion, set with the PMOS for the corner spread
+xcappu2 vdd tapu2 vdd vdd sg13_lv_pmos w=1u l=0.4u ; as the NMOS, so rising and falling taps see the same charge
+xcapu3 tapu3 vss cap_cmim w=1.8u l=1.8u ; 5 fF, the part that does not move with thresholds
+xcapnu3 vss tapu3 vss vss sg13_lv_nmos w=1u l=0.4u ; about 5 fF in inversion, set with the PMOS for the corner spread
+xcappu3 vdd tapu3 vdd vdd sg13_lv_pmos w=1u l=0.4u ; as the NMOS, so rising and falling taps see the same charge
+xcapd1 tapd1 vss cap_cmim w=1.8u l=1.8u ; 5 fF, the part that does not move with thresholds
+xcapnd1 vss tapd1 vss vss sg13_lv_nmos w=1u l=0.4u ; about 5 fF in inversion, set with the PMOS for the corner spread
+xcappd1 vdd tapd1 vdd vdd sg13_lv_pmos w=1u l=0.4u ; as the NMOS, so rising and falling taps see the same charge
+xcapd2 tapd2 vss cap_cmim w=1.8u l=1.8u ; 5 fF, the part that does not move with thresholds
+xcapnd2 vss tapd2 vss vss sg13_lv_nmos w=1u l=0.4u ; about 5 fF in inversion, set with the PMOS for the corner spread
+xcappd2 vdd tapd2 vdd vdd sg13_lv_pmos w=1u l=0.4u ; as the NMOS, so rising and falling taps see the same charge
+xcapd3 tapd3 vss cap_cmim w=1.8u l=1.8u ; 5 fF, the part that does not move with thresholds
+xcapnd3 vss tapd3 vss vss sg13_lv_nmos w=1u l=0.4u ; about 5 fF in inversion, set with the PMOS for the corner spread
+xcappd3 vdd tapd3 vdd vdd sg13_lv_pmos w=1u l=0.4u ; as the NMOS, so rising and falling taps see the same charge
+
+* group gate drivers, one per tap pair
+xgroup0 pug pdg gateu0 gated0 vdd vss tx_driver_group
+xgroup1 tapu1 tapd1 gateu1 gated1 vdd vss tx_driver_group
+xgroup2 tapu2 tapd2 gateu2 gated2 vdd vss tx_driver_group
+xgroup3 tapu3 tapd3 gateu3 gated3 vdd vss tx_driver_group
 
 * pull-up code devices at the rail
 * They sit behind the rppd, so their width costs no pad capacitance. Vgs is only vdd - vddq.
@@ -52,40 +86,42 @@ xcu0 vddq pu0 cu0 vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u
 
 * pull-up base and code bits over the four groups
 * Every group carries about 53 units of switch, so the four gate drivers see equal loads.
-xub0 cub gate0 pad vss tx_driver_up units=21
-xub1 cub gate1 pad vss tx_driver_up units=22
-xub2 cub gate2 pad vss tx_driver_up units=21
-xub3 cub gate3 pad vss tx_driver_up units=21
-xu60 cu6 gate0 pad vss tx_driver_up units=16
-xu61 cu6 gate1 pad vss tx_driver_up units=16
-xu62 cu6 gate2 pad vss tx_driver_up units=16
-xu63 cu6 gate3 pad vss tx_driver_up units=16
-xu50 cu5 gate0 pad vss tx_driver_up units=8
-xu51 cu5 gate1 pad vss tx_driver_up units=8
-xu52 cu5 gate2 pad vss tx_driver_up units=8
-xu53 cu5 gate3 pad vss tx_driver_up units=8
-xu40 cu4 gate0 pad vss tx_driver_up units=8
-xu43 cu4 gate3 pad vss tx_driver_up units=8
-xu31 cu3 gate1 pad vss tx_driver_up units=8
-xu22 cu2 gate2 pad vss tx_driver_up units=4
-xu12 cu1 gate2 pad vss tx_driver_up units=2
-xu02 cu0 gate2 pad vss tx_driver_up units=1
+xub0 cub gateu0 pad vss tx_driver_up units=21
+xub1 cub gateu1 pad vss tx_driver_up units=22
+xub2 cub gateu2 pad vss tx_driver_up units=21
+xub3 cub gateu3 pad vss tx_driver_up units=21
+xu60 cu6 gateu0 pad vss tx_driver_up units=16
+xu61 cu6 gateu1 pad vss tx_driver_up units=16
+xu62 cu6 gateu2 pad vss tx_driver_up units=16
+xu63 cu6 gateu3 pad vss tx_driver_up units=16
+xu50 cu5 gateu0 pad vss tx_driver_up units=8
+xu51 cu5 gateu1 pad vss tx_driver_up units=8
+xu52 cu5 gateu2 pad vss tx_driver_up units=8
+xu53 cu5 gateu3 pad vss tx_driver_up units=8
+xu40 cu4 gateu0 pad vss tx_driver_up units=8
+xu43 cu4 gateu3 pad vss tx_driver_up units=8
+xu31 cu3 gateu1 pad vss tx_driver_up units=8
+xu22 cu2 gateu2 pad vss tx_driver_up units=4
+xu12 cu1 gateu2 pad vss tx_driver_up units=2
+xu02 cu0 gateu2 pad vss tx_driver_up units=1
 
-* pull-down gate, on only while pdg is high and the last pull-up group is off
-xnandpa pdn pdg vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; fan-out 3 into the gate driver
-xnandpb pdn tapb3 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; as the other input
-xnandna pdn pdg nandmid vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; stack of two
-xnandnb nandmid tapb3 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; stack of two
-xgatedp gated pdn vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; 85 um of switch gate in about 70 ps
-xgatedn gated pdn vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; as the PMOS
-
-* pull-down base and code bits
-xdb gated vdd pad vss tx_driver_down units=85
-xd6 gated pd6 pad vss tx_driver_down units=64
-xd5 gated pd5 pad vss tx_driver_down units=32
-xd4 gated pd4 pad vss tx_driver_down units=16
-xd3 gated pd3 pad vss tx_driver_down units=8
-xd2 gated pd2 pad vss tx_driver_down units=4
-xd1 gated pd1 pad vss tx_driver_down units=2
-xd0 gated pd0 pad vss tx_driver_down units=1
+* pull-down base and code bits, grouped as the pull-up
+xdb0 gated0 vdd pad vss tx_driver_down units=21
+xdb1 gated1 vdd pad vss tx_driver_down units=22
+xdb2 gated2 vdd pad vss tx_driver_down units=21
+xdb3 gated3 vdd pad vss tx_driver_down units=21
+xd60 gated0 pd6 pad vss tx_driver_down units=16
+xd61 gated1 pd6 pad vss tx_driver_down units=16
+xd62 gated2 pd6 pad vss tx_driver_down units=16
+xd63 gated3 pd6 pad vss tx_driver_down units=16
+xd50 gated0 pd5 pad vss tx_driver_down units=8
+xd51 gated1 pd5 pad vss tx_driver_down units=8
+xd52 gated2 pd5 pad vss tx_driver_down units=8
+xd53 gated3 pd5 pad vss tx_driver_down units=8
+xd40 gated0 pd4 pad vss tx_driver_down units=8
+xd43 gated3 pd4 pad vss tx_driver_down units=8
+xd31 gated1 pd3 pad vss tx_driver_down units=8
+xd22 gated2 pd2 pad vss tx_driver_down units=4
+xd12 gated2 pd1 pad vss tx_driver_down units=2
+xd02 gated2 pd0 pad vss tx_driver_down units=1
 .ends

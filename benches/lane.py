@@ -25,7 +25,10 @@ VREF_FULL_SCALE = 0.6
 UNIT_DECKS = ("cml_clkbuf", "cml_div2", "cmos_div2", "rst_sync", "cml2cmos", "cml_mux2", "ser_cmos8to2",
               "handoff", "tx_predrv", "tx_driver", "rx_term", "rx_vref", "rx_clkref", "rx_preamp", "rx_limit",
               "rx_threshold", "rx_clkbuf", "rx_dbuf", "rx_skew", "rx_slicer", "des2to8")
-RETURN_LOSS = {"return_loss_tx": "tx_return_loss_db", "return_loss_rx": "rx_return_loss_db"}
+# return-loss decks, the figure of their worst case, and the cases each deck writes
+RETURN_LOSS = {"return_loss_tx": ("tx_return_loss", ("data_high", "data_low", "clock_high", "clock_low")),
+               "return_loss_rx": ("rx_return_loss", ("data_low", "data_mid", "data_high",
+                                                     "clock_low", "clock_mid", "clock_high"))}
 
 
 def report(name, value):
@@ -51,11 +54,16 @@ def run_unit_decks(header, netlist, workdir, table):
         figures = spice.run(deck.read_text(), workdir / name, name, header, netlist, code_params(table))
         for key, value in figures.items():
             report(key, value)
-    for name, figure in RETURN_LOSS.items():
+    for name, (figure, cases) in RETURN_LOSS.items():
         deck = ROOT / "benches" / f"{name}.sp"
         folder = workdir / name
-        spice.run(deck.read_text(), folder, name, header, netlist, code_params(table))
-        report(figure, retloss.worst_db(folder / f"{name}.txt", fmax=2e9))
+        for key, value in spice.run(deck.read_text(), folder, name, header, netlist, code_params(table)).items():
+            report(key, value)
+        files = {case: folder / f"{name}_{case}.txt" for case in cases}
+        figures, worst = retloss.worst_case(files, fmax=2e9)
+        for case, value in figures.items():
+            report(f"{figure}_{case}_db", value)
+        report(f"{figure}_db", figures[worst])
 
 
 def run_launch(header, netlist, workdir, table, vdd, vddq):

@@ -12,11 +12,12 @@ Transmit pad impedance for return loss
 .param pd4={floor(pd_code/16)-2*floor(pd_code/32)} pd5={floor(pd_code/32)-2*floor(pd_code/64)}
 .param pd6={floor(pd_code/64)-2*floor(pd_code/128)}
 
-* supplies
+* One transmit pad holding a level, with its own supplies and code bits, so the cases share
+* no node. The pre-driver input comes through 100 ohm as from cml2cmos. The 50 ohm port
+* stands for the terminated line, so the pad sits at vddq/2 pulling up and at 0 V pulling down.
+.subckt transmit_case pad state=1
 vdd vdd 0 {vdd}
 vddq vddq 0 {vddq}
-
-* static code bits through 1k
 vpu0 spu0 0 {pu0*vdd}
 vpu1 spu1 0 {pu1*vdd}
 vpu2 spu2 0 {pu2*vdd}
@@ -45,28 +46,32 @@ rpd3 spd3 pd3 1k
 rpd4 spd4 pd4 1k
 rpd5 spd5 pd5 1k
 rpd6 spd6 pd6 1k
-
-* driver holding a one, gates through the pre-driver's output resistance
-vhigh shigh 0 {vdd}
-vlow slow 0 0
-rhigh shigh pug 100
-rlow slow pdg 100
+vin sin 0 {state*vdd}
+rin sin in 100
+xpre in pug pdg vdd 0 tx_predrv
 xdrv pug pdg pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6 pad vddq vdd 0 tx_driver
 xpad pad vdd 0 pad_esd
-
-* 50 ohm port to ground, unit AC drive
 vport port 0 dc 0 ac 1
 rport port pad 50
+.ends
+
+* data and clock pads, driver pulling up and pulling down
+xdata_high data_high transmit_case state=1
+xdata_low data_low transmit_case state=0
+xclock_high clock_high transmit_case state=1
+xclock_low clock_low transmit_case state=0
 
 .control
 ac dec 50 10meg 2g
 
-* pad impedance from the port voltage division
-let z = 50 * v(pad) / (1 - v(pad))
-let z_re = real(z)
-let z_im = imag(z)
+* pad impedance of each case from the port voltage division
 set wr_singlescale
 set wr_vecnames
-wrdata return_loss_tx.txt z_re z_im
+foreach case data_high data_low clock_high clock_low
+  let z = 50 * v($case) / (1 - v($case))
+  let z_re = real(z)
+  let z_im = imag(z)
+  wrdata return_loss_tx_{$case}.txt z_re z_im
+end
 .endc
 .end

@@ -1,8 +1,9 @@
 * Segmented termination to ground
+* The rppd faces the pad and the code switch sits at ground with full Vgs, so no switch
+* loses gate drive as the received level rises and no switch gate loads the pad.
 .subckt rx_term_segment code pad vdd vss units=1
-xswitch pad vdd mid vss sg13_lv_nmos w=0.4u l=0.13u ng=2 as=0.136p ad=0.076p ps=2.16u pd=1.16u m={units} ; the driver pull-down's switch, held on, so both ends share one unit
-xrail mid low vss rppd w=0.5u l=8.3u b=0 m={units} ; 4.3k, longer than the driver's because the switch drop is smaller at vddq/4
-xcode low code vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u m={units} ; as the driver pull-down, behind the rppd
+xrail pad low vss rppd w=0.5u l=12.5u b=0 m={units} ; 6.5k, nearly the whole unit, so the unit stays linear over the received levels
+xcode low code vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u m={units} ; 0.25k a unit at full Vgs and low Vds, behind the rppd
 .ends
 
 .subckt rx_term pad t0 t1 t2 t3 t4 t5 t6 vdd vss

@@ -76,6 +76,19 @@ def worst_db(path, fmax=2e9, reference=REFERENCE_OHM):
     return min(return_loss_db(impedance, reference) for _, impedance in rows)
 
 
+def worst_case(files, fmax=2e9, reference=REFERENCE_OHM):
+    """Return loss of every case and the name of the worst, from a dict of case name to file.
+
+    Every case must have its file; one missing or garbled file raises, so a case that did not
+    run never leaves the worst figure looking better than it is.
+    """
+    if not files:
+        raise ReturnLossError("no return-loss case was given")
+    figures = {case: worst_db(path, fmax, reference) for case, path in files.items()}
+    worst = min(figures, key=lambda case: (figures[case], case))
+    return figures, worst
+
+
 if __name__ == "__main__":
     for name in sys.argv[1:]:
         print(f"{name}: worst return loss {worst_db(name):.3f} dB up to 2 GHz", flush=True)

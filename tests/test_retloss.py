@@ -106,3 +106,35 @@ def test_no_point_below_limit_raises(tmp_path):
     path = write_rows(tmp_path / "high.txt", [(3e9, 50.0 + 0j)])
     with pytest.raises(retloss.ReturnLossError, match="no point at or below"):
         retloss.worst_db(path)
+
+
+@pytest.mark.parametrize("order", ["worst first", "worst last"])
+def test_worst_case_in_both_orders(tmp_path, order):
+    print(f"checking the worst case with the {order}")
+    # 70 ohm gives 15.56 dB and 60 ohm 20.83 dB, so the 70 ohm case is the worst
+    high = write_rows(tmp_path / "high.txt", [(1e9, 70.0 + 0j)])
+    low = write_rows(tmp_path / "low.txt", [(1e9, 60.0 + 0j)])
+    files = {"high": high, "low": low} if order == "worst first" else {"low": low, "high": high}
+    figures, worst = retloss.worst_case(files)
+    assert worst == "high"
+    assert figures["high"] == pytest.approx(15.563, abs=0.001)
+    assert figures["low"] == pytest.approx(20.828, abs=0.001)
+
+
+def test_worst_case_missing_file_raises(tmp_path):
+    print("checking a case whose file is missing")
+    present = write_rows(tmp_path / "present.txt", [(1e9, 50.0 + 0j)])
+    with pytest.raises(retloss.ReturnLossError, match="no impedance file"):
+        retloss.worst_case({"present": present, "absent": tmp_path / "absent.txt"})
+
+
+def test_worst_case_garbled_file_raises():
+    print("checking a case whose file is garbled")
+    with pytest.raises(retloss.ReturnLossError, match="not numeric"):
+        retloss.worst_case({"good": CASES / "retloss_100ohm.txt", "bad": CASES / "retloss_garbled.txt"})
+
+
+def test_worst_case_needs_a_case():
+    print("checking an empty case list")
+    with pytest.raises(retloss.ReturnLossError, match="no return-loss case"):
+        retloss.worst_case({})

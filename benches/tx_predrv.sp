@@ -93,7 +93,10 @@ let group_overlap = -1000
 let leg_gap = -1000
 
 * A group's leg counts as on while its switch gate is above vdd/2. Every edge is timed,
-* isolated bits included, so a gate that never crosses fails its measure.
+* isolated bits included, so a gate that never crosses fails its measure. legs_both_off_ps
+* is the longest time with no group of either leg on, legs_group_off_ps the longest both-off
+* time inside one group, and legs_both_on_ps the longest overlap inside one group.
+
 * time every rising edge
 foreach t 1n 9n 10n 11.5n 12.5n 13.5n 14.5n 18n 21n 22.5n 24n 25.5n 26.5n
   meas tran r10 when v(pad)=$&lo10 rise=1 td=$t

@@ -189,6 +189,7 @@ end
 
 * weakest gate peak over the groups in the isolated bits
 let isolated = 10
+let isolated_down = 10
 foreach k 0 1 2 3
   meas tran zero1 max v(xdrv.gated$k) from=9.5n to=10.3n
   meas tran zero2 max v(xdrv.gated$k) from=17.5n to=18.3n
@@ -197,6 +198,11 @@ foreach k 0 1 2 3
   foreach peak zero1 zero2 one1 one2
     if $peak < isolated
       let isolated = $peak
+    end
+  end
+  foreach peak zero1 zero2
+    if $peak < isolated_down
+      let isolated_down = $peak
     end
   end
 end
@@ -239,6 +245,7 @@ echo "tx_pad_high_mv = $&high_mv"
 echo "tx_leg_overlap_ps = $&both_on"
 echo "tx_leg_gap_ps = $&both_off"
 echo "tx_isolated_gate_min_v = $&isolated"
+echo "tx_pulldown_isolated_gate_v = $&isolated_down"
 
 * vdd energy per bit over the 53 bits
 meas tran ipre avg i(vpre) from=1n to=27.5n

@@ -8,12 +8,13 @@ Receive pad impedance for return loss
 .param t4={floor(t_code/16)-2*floor(t_code/32)} t5={floor(t_code/32)-2*floor(t_code/64)}
 .param t6={floor(t_code/64)-2*floor(t_code/128)}
 
-* received levels: low, middle and a high above the 0.146 V seen at slow
+* received levels: 0 V, the middle, and a high level above the 0.146 V received at slow
 .param level_mid={0.2*vddq} level_high={0.4*vddq}
 
 * One receive pad at a level, with its own supply and code bits, so the cases share no node.
 * The 50 ohm port stands for the line from the far driver; it carries twice the level, so the
 * termination divides it down to about the level at the pad.
+
 * data pad, preamplifier reference from the reference DAC's output resistance
 .subckt receive_data pad level=0
 vdd vdd 0 {vdd}

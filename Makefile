@@ -3,15 +3,18 @@
 PYTHON ?= python3
 CORNER ?= typical
 
-.PHONY: all build test tables divider-study codes plots blocks lane signoff clean
+.PHONY: all deps build test tables divider-study codes plots blocks txblocks rxblocks lane signoff clean
 
 all: build test
 
-build:
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+build: deps
 	$(PYTHON) -m compileall -q measure model benches design
 	$(PYTHON) -m model.channel --spice build/channel.spice
 
-test:
+test: deps build
 	$(PYTHON) -m pytest tests -q
 
 tables:
@@ -27,11 +30,8 @@ plots:
 	$(PYTHON) -m model.plot_channel
 	$(PYTHON) design/plot_eye.py
 
-blocks:
-	signoff sim signoff/lane.toml blocks --corner $(CORNER)
-
-lane:
-	signoff sim signoff/lane.toml lane --corner $(CORNER)
+blocks txblocks rxblocks lane: deps build
+	signoff sim signoff/lane.toml $@ --corner $(CORNER)
 
 signoff:
 	signoff run signoff/lane.toml

@@ -96,9 +96,13 @@ let tfall = $falltime
 let first = $firstrise
 let step = time[1] - time[0]
 let got = vector(48)
+let checked = 0
 let word = 0
 while word lt 6
   let index = floor((tstrobe + word*4n - time[0])/step + 0.5)
+  foreach out q0 q1 q2 q3 q4 q5 q6 q7
+    let checked = checked + (abs(v($out)[index] - half) gt 0.6*half)
+  end
   let got[8*word] = v(q0)[index] gt half
   let got[8*word + 1] = v(q1)[index] gt half
   let got[8*word + 2] = v(q2)[index] gt half
@@ -142,7 +146,7 @@ while offset lt 15
 end
 let lag = (first - best_offset) % 15
 echo "des2to8_bit_errors = $&best"
-echo "des2to8_bits_checked = 48"
+echo "des2to8_bits_checked = $&checked"
 echo "des2to8_latency_pairs = $&lag"
 
 * time the word against ck250r falling, the last bit to move within 2 ns, at 5 ps steps

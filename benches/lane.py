@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Lane and block benches"""
 
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -18,13 +19,26 @@ from model import channel
 PREAMBLE_WORDS = 2
 PRBS_WORDS = 17
 FLUSH_WORDS = 4
+COMPARED_BITS = 127
+# received bits that fix the alignment before the comparison runs on over every bit that arrived
+ALIGN_BITS = 32
 NEIGHBOUR_PHASES = (42, 85)
+OTHERS_PHASE = 21
+LAUNCH_STOP = 30e-9
+# the lane needs only the ck250 phase and the launch grid, so its launch deck stops early
+LANE_LAUNCH_STOP = 20e-9
 # mid-level of the received swing at typical, about 150 mV after the channel's DC loss
 VREF_CODE = 36
 VREF_FULL_SCALE = 0.6
-UNIT_DECKS = ("cml_clkbuf", "cml_div2", "cmos_div2", "rst_sync", "cml2cmos", "cml_mux2", "ser_cmos8to2",
-              "handoff", "tx_predrv", "tx_driver", "rx_term", "rx_vref", "rx_clkref", "rx_preamp", "rx_limit",
-              "rx_threshold", "rx_clkbuf", "rx_dbuf", "rx_skew", "rx_slicer", "des2to8")
+# unit decks of each command bench; signoff runs the benches side by side
+GROUPS = {
+    "blocks": ("tx_driver", "rx_term"),
+    "txblocks": ("cml_clkbuf", "cml_div2", "cmos_div2", "rst_sync", "cml2cmos", "cml_mux2", "ser_cmos8to2",
+                 "handoff", "tx_predrv"),
+    "rxblocks": ("rx_vref", "rx_clkref", "rx_preamp", "rx_limit", "rx_threshold", "rx_clkbuf", "rx_dbuf",
+                 "rx_skew", "rx_slicer", "des2to8"),
+}
+MODES = (*GROUPS, "lane")
 RETURN_LOSS = {"return_loss_tx": "tx_return_loss_db", "return_loss_rx": "rx_return_loss_db"}
 
 
@@ -44,13 +58,17 @@ def code_params(table):
             f"vref_code={table['vref']}\n")
 
 
-def run_unit_decks(header, netlist, workdir, table):
-    """Every block's own deck, with the codes in use."""
-    for name in UNIT_DECKS:
+def run_unit_decks(header, netlist, workdir, table, names):
+    """Each named block's own deck, with the codes in use."""
+    for name in names:
         deck = ROOT / "benches" / f"{name}.sp"
         figures = spice.run(deck.read_text(), workdir / name, name, header, netlist, code_params(table))
         for key, value in figures.items():
             report(key, value)
+
+
+def run_return_loss(header, netlist, workdir, table):
+    """Return loss at the transmit and receive pads."""
     for name, figure in RETURN_LOSS.items():
         deck = ROOT / "benches" / f"{name}.sp"
         folder = workdir / name
@@ -58,32 +76,37 @@ def run_unit_decks(header, netlist, workdir, table):
         report(figure, retloss.worst_db(folder / f"{name}.txt", fmax=2e9))
 
 
-def run_launch(header, netlist, workdir, table, vdd, vddq):
-    """Transmitter alone: ck250 phase, launch grid and launch offset."""
-    text, timing = lane_deck.launch_deck("transmitter launch", table)
+def run_launch(header, netlist, workdir, table, vdd, vddq, figures=True):
+    """Transmitter alone: ck250 phase and launch grid, and with figures the launch offset and ck250."""
+    stop = LAUNCH_STOP if figures else LANE_LAUNCH_STOP
+    text, timing = lane_deck.launch_deck("transmitter launch", table, stop=stop)
     spice.run(text, workdir / "launch", "launch", header, netlist)
     data = waves.read(workdir / "launch" / "launch.txt")
     time = data["time"]
-    settled = timing.reset_release + 12e-9
 
-    frequency, duty = edges.duty_cycle(time, data["v(ck250)"], vdd / 2, settled)
-    report("ck250_freq_mhz", frequency / 1e6)
-    report("ck250_duty_pct", duty)
-
+    # find the first ck250 rise after reset
     ck250 = edges.crossings(time, data["v(ck250)"], vdd / 2, "rise")
     ck250 = ck250[ck250 > timing.reset_release]
     if len(ck250) < 2:
         raise ValueError("ck250 does not run after reset release")
 
+    # take the launch grid from the data pad once the first word is out
+    first_word = ck250[0] + lane_deck.WORD
     data_pad = edges.crossings(time, data["v(txpad)"], vddq / 4, "both")
-    clock_pad = edges.crossings(time, data["v(txpadc)"], vddq / 4, "both")
-    data_pad = data_pad[data_pad > settled]
-    clock_pad = clock_pad[clock_pad > settled]
-    launch = skew.launch_offset(data_pad, clock_pad, UI)
-    report("launch_offset_ps", launch["mean_s"] * 1e12)
-    report("launch_offset_err_ps", abs(launch["mean_s"] - UI / 2) * 1e12)
-
+    data_pad = data_pad[data_pad > first_word]
+    if len(data_pad) < 8:
+        raise ValueError(f"{len(data_pad)} data pad crossings after {first_word:.4g} s, at least 8 are needed")
     grid = edges.phase(data_pad, UI)
+
+    if figures:
+        settled = timing.reset_release + 12e-9
+        frequency, duty = edges.duty_cycle(time, data["v(ck250)"], vdd / 2, settled)
+        report("ck250_freq_mhz", frequency / 1e6)
+        report("ck250_duty_pct", duty)
+        clock_pad = edges.crossings(time, data["v(txpadc)"], vddq / 4, "both")
+        launch = skew.launch_offset(data_pad[data_pad > settled], clock_pad[clock_pad > settled], UI)
+        report("launch_offset_ps", launch["mean_s"] * 1e12)
+        report("launch_offset_err_ps", abs(launch["mean_s"] - UI / 2) * 1e12)
     return Timing(reset_release=timing.reset_release, ck250_first_rise=float(ck250[0]), tx_grid=grid)
 
 
@@ -108,7 +131,7 @@ def run_receive(header, netlist, workdir, table, vdd, vddq):
 
 
 def stimulus(timing, stop):
-    """Victim words and neighbour bits: preamble, PRBS7, flush."""
+    """Victim words, neighbour bits and the other drivers' bits: preamble, PRBS7, flush."""
     words = PREAMBLE_WORDS + PRBS_WORDS + FLUSH_WORDS
     preamble = [1, 1, 0, 0] * (2 * PREAMBLE_WORDS)
     sequence = prbs.prbs7(8 * (PRBS_WORDS + FLUSH_WORDS)).tolist()
@@ -116,12 +139,12 @@ def stimulus(timing, stop):
     count = int(stop / UI) + 4
     period = prbs.prbs7(127).tolist()
     neighbours = [[period[(k + phase) % 127] for k in range(count)] for phase in NEIGHBOUR_PHASES]
-    return Stimulus(victim, *neighbours), words
+    others = [period[(k + OTHERS_PHASE) % 127] for k in range(count)]
+    return Stimulus(victim, *neighbours, others=others), words
 
 
 def run_lane(header, netlist, workdir, table, timing, corner):
     """The whole transistor lane and its figures."""
-    vdd, vddq = corner["vdd"], corner["vddq"]
     timing.stop = timing.ck250_first_rise + (PREAMBLE_WORDS + PRBS_WORDS + 3) * WORD
     sent, words = stimulus(timing, timing.stop)
     folder = workdir / "lane"
@@ -129,7 +152,36 @@ def run_lane(header, netlist, workdir, table, timing, corner):
     channel.write_channels(folder / "channel.spice")
     text = lane_deck.lane_deck("transistor lane", table, sent, timing, "channel.spice", words)
     spice.run(text, folder, "lane", header, netlist)
-    measure_lane(waves.read(folder / "lane.txt"), sent, timing, vdd, vddq)
+    return measure_lane(waves.read(folder / "lane.txt"), sent, timing, corner["vdd"], corner["vddq"])
+
+
+def supply_domains(data, vdd, vddq):
+    """Energy map of the lane: each probed branch with its rail voltage and the share charged to one wire.
+
+    Every branch of the deck must be probed, and every probe must belong to exactly one of the
+    data path, the clock path and the other wires, so a dropped or unknown rail raises.
+    """
+    groups = {"data": lane_deck.DATA_SUPPLIES, "clock": lane_deck.CLOCK_SUPPLIES,
+              "other wires": lane_deck.OTHER_SUPPLIES}
+    for net in lane_deck.LANE_SUPPLIES:
+        owners = [name for name, members in groups.items() if net in members]
+        if len(owners) != 1:
+            raise ValueError(f"supply {net} belongs to {len(owners)} groups ({', '.join(owners) or 'none'})")
+    for name, members in groups.items():
+        unknown = [net for net in members if net not in lane_deck.LANE_SUPPLIES]
+        if unknown:
+            raise ValueError(f"the {name} group names {', '.join(unknown)}, which the lane does not supply")
+    probes = {key[3:-1] for key in data if key.startswith("i(v") and key.endswith(")")}
+    missing = sorted(set(lane_deck.LANE_SUPPLIES) - probes)
+    extra = sorted(probes - set(lane_deck.LANE_SUPPLIES))
+    if missing:
+        raise ValueError(f"no current for supply {', '.join(missing)}")
+    if extra:
+        raise ValueError(f"current of {', '.join(extra)}, which is no supply of the lane")
+
+    volts = {"vdd": vdd, "vddq": vddq}
+    shares = {**{net: 1.0 for net in lane_deck.DATA_SUPPLIES}, **{net: 1 / 16 for net in lane_deck.CLOCK_SUPPLIES}}
+    return {net: (volts[lane_deck.LANE_SUPPLIES[net]], data[f"i(v{net})"], share) for net, share in shares.items()}
 
 
 def measure_lane(data, sent, timing, vdd, vddq):
@@ -137,55 +189,71 @@ def measure_lane(data, sent, timing, vdd, vddq):
     time = data["time"]
     first = 8 * PREAMBLE_WORDS
     window = {}
+    figures = {}
+
+    def note(name, value):
+        figures[name] = float(value)
+        report(name, value)
 
     def received_bits():
         strobes = edges.crossings(time, data["v(ck250r)"], vdd / 2, "rise")
         strobes = strobes[strobes > timing.reset_release]
+        if strobes.size == 0:
+            raise ValueError("ck250r does not rise after reset release")
         captured = np.array([[bits.sample(time, data[f"v(r{n})"], [instant], vdd / 2)[0] for n in range(8)]
                              for instant in strobes])
-        result = bits.locate(bits.words_to_stream(captured), sent.victim, first, 127)
-        report("bit_errors", result["errors"])
-        report("bits_compared", result["compared"])
+        result = bits.compare_stream(bits.words_to_stream(captured), sent.victim, first, ALIGN_BITS)
+        note("bit_errors", result["errors"])
+        note("bits_compared", result["compared"])
 
     def transmit_window():
         window["tx"], _ = pad_window(time, data["v(txpad)"], vddq / 4, sent.victim, first, timing)
-        report("startup_bits", window["tx"] / UI)
+        note("startup_bits", window["tx"] / UI)
 
     def pad_eye():
         vref = float(np.mean(data["v(vref)"][time > timing.ck250_first_rise]))
         start, pad_bits = pad_window(time, data["v(rxpad)"], vref, sent.victim, first, timing)
         window["rx"] = start
-        mask = (time >= start - UI) & (time <= start + 128 * UI)
+        mask = (time >= start - UI) & (time <= start + (COMPARED_BITS + 0.5) * UI)
         opening = eye.measure(time[mask], data["v(rxpad)"][mask], UI, start, pad_bits, vref)
-        report("eye_height_mv", opening["height_v"] * 1e3)
-        report("eye_width_ui", opening["width_ui"])
+        note("eye_height_mv", opening["height_v"] * 1e3)
+        note("eye_width_ui", opening["width_ui"])
 
     def clock_edges():
-        start, stop = window["rx"], window["rx"] + 127 * UI + 1e-9
+        start, stop = window["rx"], window["rx"] + COMPARED_BITS * UI + 1e-9
         crossings = edges.crossings(time, data["v(sl)"] - data["v(slb)"], 0.0, "both")
         crossings = crossings[(crossings > start) & (crossings < stop)]
-        worst = 0.0
+        slicers = {}
         for clock in ("ckrx", "ckrxb"):
             rises = edges.crossings(time, data[f"v({clock})"], vdd / 2, "rise")
-            offset = skew.clock_offset(crossings, rises[(rises > start) & (rises < stop)], UI)
-            report(f"clock_offset_{clock}_ps", offset["offset_s"] * 1e12)
-            worst = max(worst, abs(offset["offset_s"]))
-        report("clock_offset_ps", worst * 1e12)
+            slicers[clock] = rises[(rises > start) & (rises < stop)]
+        result = skew.worst_clock_offset(crossings, slicers, UI)
+        for clock, offset in result["slicers"].items():
+            note(f"clock_offset_{clock}_ps", offset["worst_s"] * 1e12)
+        note("clock_offset_ps", result["worst_s"] * 1e12)
 
     def supply_energy():
-        shares = {**{net: 1.0 for net in lane_deck.DATA_SUPPLIES},
-                  **{net: 1 / 16 for net in lane_deck.CLOCK_SUPPLIES}}
-        domains = {net: (vdd if lane_deck.SUPPLIES[net] == "vdd" else vddq, data[f"i(v{net})"], share)
-                   for net, share in shares.items()}
         start = window["tx"]
-        report("energy_pj_per_bit", energy.per_bit(time, domains, start, start + 127 * UI, 127) * 1e12)
+        domains = supply_domains(data, vdd, vddq)
+        note("energy_pj_per_bit", energy.per_bit(time, domains, start, start + COMPARED_BITS * UI,
+                                                 COMPARED_BITS) * 1e12)
+
+    def supply_noise():
+        start = window["tx"]
+        inside = (time >= start) & (time <= start + COMPARED_BITS * UI)
+        for rail, ground in lane_deck.RAIL_NOISE.items():
+            level = data[f"v({rail})"] - (data[f"v({ground})"] if ground != "0" else 0.0)
+            if not inside.any():
+                raise ValueError("no samples inside the compared window")
+            note(f"{rail}_noise_mv", (level[inside].max() - level[inside].min()) * 1e3)
 
     # each group stands alone, so that one closed measurement does not hide the others
-    for group in (received_bits, transmit_window, pad_eye, clock_edges, supply_energy):
+    for group in (received_bits, transmit_window, pad_eye, clock_edges, supply_energy, supply_noise):
         try:
             group()
         except (ValueError, KeyError) as error:
             print(f"not measured ({group.__name__}): {error}", flush=True)
+    return figures
 
 
 def pad_window(time, values, threshold, sent, first, timing):
@@ -195,29 +263,50 @@ def pad_window(time, values, threshold, sent, first, timing):
     phase = edges.phase(crossings, UI)
     boundaries = phase + UI * np.arange(np.ceil((timing.reset_release - phase) / UI), (time[-1] - phase) // UI - 1)
     decisions = bits.sample(time, values, boundaries + UI / 2, threshold)
-    located = bits.locate(decisions, sent, first, 127)
-    window = np.asarray(sent[first:first + 127])
+    located = bits.locate(decisions, sent, first, COMPARED_BITS)
+    if located["errors"] > COMPARED_BITS // 4:
+        raise ValueError(f"the sent bits are not at the pad: the best window has {located['errors']} errors "
+                         f"in {COMPARED_BITS}")
+    window = np.asarray(sent[first:first + COMPARED_BITS])
     return float(boundaries[located["start"]]), window
+
+
+def source_commit():
+    """Commit of the sources that this run simulates, marked when the tree has changes."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return f"{commit}-modified" if changed else commit
 
 
 def main(mode):
     header, netlist, name, workdir = spice.environment()
     corner = spice.corner_values(name)
-    corner["vdd"] = float(corner["vdd"])
     table = codes()
-    print(f"{mode} at {name}: codes pu {table['pu']} pd {table['pd']} t {table['t']} vref {table['vref']}",
-          flush=True)
+    print(f"source commit: {source_commit()}", flush=True)
+    print(f"{mode} at {name}: vdd {corner['vdd']} V, vddq {corner['vddq']} V, from {corner['source']}; "
+          f"codes pu {table['pu']} pd {table['pd']} t {table['t']} vref {table['vref']}", flush=True)
+    if mode in GROUPS:
+        run_unit_decks(header, netlist, workdir, table, GROUPS[mode])
     if mode == "blocks":
-        run_unit_decks(header, netlist, workdir, table)
+        run_return_loss(header, netlist, workdir, table)
+    if mode == "txblocks":
+        run_launch(header, netlist, workdir, table, corner["vdd"], corner["vddq"])
+    if mode == "rxblocks":
         run_receive(header, netlist, workdir, table, corner["vdd"], corner["vddq"])
-    timing = run_launch(header, netlist, workdir, table, corner["vdd"], corner["vddq"])
     if mode == "lane":
+        timing = run_launch(header, netlist, workdir, table, corner["vdd"], corner["vddq"], figures=False)
         run_lane(header, netlist, workdir, table, timing, corner)
+        report("lane_cpu_s", sum(spice.CPU_SECONDS.values()))
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("blocks", "lane"):
-        sys.exit("usage: lane.py blocks|lane")
+    if len(sys.argv) != 2 or sys.argv[1] not in MODES:
+        sys.exit(f"usage: lane.py {'|'.join(MODES)}")
     try:
         main(sys.argv[1])
     except (spice.SimulationError, ValueError, FileNotFoundError, KeyError) as error:

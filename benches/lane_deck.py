@@ -5,9 +5,18 @@ from dataclasses import dataclass, field
 UI = 500e-12
 PERIOD = 2 * UI
 WORD = 8 * UI
+CLOCK_EDGE = 60e-12
 
 CODE_BITS = 7
 REPLICAS = 15
+
+# Organic package: a group of balls and bumps in parallel for each rail and die ground
+PACKAGE_INDUCTANCE = 250e-12
+PACKAGE_RESISTANCE = 30e-3
+# On-die grid: the strap from a slice to the rail's bumps; wires in parallel divide it
+GRID_RESISTANCE = 0.3
+# MIM decoupling in cap_cmim cells of 20 um by 20 um, 0.6 pF each
+DECAP_CELL = "cap_cmim w=20u l=20u"
 
 
 @dataclass
@@ -26,6 +35,7 @@ class Stimulus:
     victim: list
     neighbour_a: list = field(default_factory=list)
     neighbour_b: list = field(default_factory=list)
+    others: list = field(default_factory=list)
 
 
 def code_bits(code):
@@ -56,13 +66,14 @@ def pwl_bits(bits, start, period, edge, low, high):
 
 
 def clock_sources():
-    """Bench ck1g I and Q, CML levels, through 50 ohm with real edges."""
-    low = f"{{vdd-0.55}}"
-    high = "{vdd}"
-    lines = ["* bench 1 GHz quadrature clock, CML levels through 50 ohm"]
+    """Bench ck1g I and Q, CML levels through 50 ohm, each crossing mid-swing where a 60 ps edge would."""
+    lines = ["* bench 1 GHz quadrature clock, CML levels through 50 ohm",
+             "* Sine waves rather than pulses, because every corner of a pulse is a time-step breakpoint, and",
+             "* sixteen a nanosecond cost the lane an eighth of its CPU time."]
     phases = {"ckip": 0.0, "ckin": UI, "ckqp": UI / 2, "ckqn": 1.5 * UI}
     for net, delay in phases.items():
-        lines.append(f"v{net} {net}_s 0 pulse({low} {high} {delay:.4e} 60p 60p {UI - 60e-12:.4e} {PERIOD:.4e})")
+        phase = -360 * (delay + CLOCK_EDGE / 2) / PERIOD
+        lines.append(f"v{net} {net}_s 0 sin({{vdd-0.275}} 0.275 {1 / PERIOD:.6g} 0 0 {phase:.4f})")
         lines.append(f"r{net} {net}_s {net} 50")
     return lines
 
@@ -85,15 +96,42 @@ def word_sources(bits, timing, words):
     return lines
 
 
-def neighbour_sources(stimulus, timing):
-    """Neighbours as 50 ohm Thevenin sources on the 0.4 V swing, on the victim's UI grid."""
-    lines = ["* neighbours: 50 ohm Thevenin sources, 0 to vddq, driver's edge"]
+def neighbour_sources(stimulus, timing, codes):
+    """Neighbours as 50 ohm Thevenin sources on the 0.4 V swing, with pads at both ends and terminations."""
+    term = tie(code_bits(codes["t"]), "vdd_rep_rx", "vss_rx")
+    lines = ["* neighbours: 50 ohm Thevenin sources, 0 to vddq, driver's edge, on the other wires' rails"]
     for name, bits in (("na", stimulus.neighbour_a), ("nb", stimulus.neighbour_b)):
         text = pwl_bits(bits, timing.tx_grid, UI, timing.edge / 0.8, 0, "{vddq}")
-        lines.append(f"v{name} {name}_s 0 pwl({text})")
-        lines.append(f"r{name}_near {name}_s {name}_near 50")
-        lines.append(f"r{name}_far {name}_far 0 50")
+        lines += [f"v{name} {name}_s vss_tx pwl({text})",
+                  f"r{name}_near {name}_s {name}_near 50",
+                  f"xpad_{name}_near {name}_near vdd_rep_tx vss_tx pad_esd",
+                  f"xpad_{name}_far {name}_far vdd_rep_rx vss_rx pad_esd",
+                  f"xterm_{name} {name}_far {term} vdd_rep_rx vss_rx rx_term"]
     return lines
+
+
+def other_drivers(bits, timing, codes):
+    """The other fifteen drivers' vddq current, from the driver's own leg segments at fifteen times the units.
+
+    tx_driver and tx_predrv take no mult, and ngspice replaces rather than multiplies the m of
+    devices inside a subcircuit, so the legs are instantiated directly with their units scaled.
+    Their gates switch in one pattern of their own from 10 ohm with the driver's edge, and their
+    pads see fifteen pads' capacitance and fifteen 50 ohm lines.
+    """
+    up_units = REPLICAS * (85 + codes["pu"])
+    down_units = REPLICAS * (85 + codes["pd"])
+    edge = timing.edge / 0.8
+    high = pwl_bits(bits, timing.tx_grid, UI, edge, 0, "{vdd}")
+    low = pwl_bits([1 - bit for bit in bits], timing.tx_grid, UI, edge, 0, "{vdd}")
+    return [f"* the other {REPLICAS} drivers, switching together",
+            f"vothers_up others_up_s vss_tx pwl({high})",
+            "rothers_up others_up_s others_up 10",
+            f"vothers_down others_down_s vss_tx pwl({low})",
+            "rothers_down others_down_s others_down 10",
+            f"xothers_up vddq_rep others_up others_pad vss_tx tx_driver_up units={up_units}",
+            f"xothers_down others_down vdd_rep_tx others_pad vss_tx tx_driver_down units={down_units}",
+            f"cothers_pad others_pad vss_tx {REPLICAS * 200e-15:.4g}",
+            f"rothers_line others_pad 0 {50 / REPLICAS:.4g}"]
 
 
 def transmitter(codes):
@@ -194,6 +232,68 @@ def supplies():
     return lines
 
 
+LANE_SUPPLIES = {"vdd_txd": "vdd", "vdd_txc": "vdd", "vdd_rep_tx": "vdd", "vddq_d": "vddq", "vddq_c": "vddq",
+                 "vddq_rep": "vddq", "vdd_rxd": "vdd", "vdd_rxc": "vdd", "vdd_rep_rx": "vdd", "vddq_r": "vddq"}
+OTHER_SUPPLIES = ("vdd_rep_tx", "vddq_rep", "vdd_rep_rx")
+DIE_GROUNDS = ("vss_tx", "vss_rx")
+
+# rail: (supply, die ground, {branch: (wires, decoupling cells a wire)})
+# A slice holds 16 cells (9.6 pF, a fifth of its 100 um by 300 um under TopMetal1), the clock
+# path twice that, and each driver's own 0.4 V rail 4 cells (2.4 pF).
+RAILS = {
+    "vdd_tx": ("vdd", "vss_tx", {"vdd_txd": (1, 16), "vdd_txc": (1, 32), "vdd_rep_tx": (REPLICAS, 16)}),
+    "vddq_tx": ("vddq", "vss_tx", {"vddq_d": (1, 4), "vddq_c": (1, 4), "vddq_rep": (REPLICAS, 4)}),
+    "vdd_rx": ("vdd", "vss_rx", {"vdd_rxd": (1, 16), "vdd_rxc": (1, 32), "vdd_rep_rx": (REPLICAS, 16)}),
+    "vddq_rx": ("vddq", "vss_rx", {"vddq_r": (1, 4)}),
+}
+TRANSMIT_NETS = {"vss": "vss_tx", "vdd_rep": "vdd_rep_tx"}
+RECEIVE_NETS = {"vss": "vss_rx", "vdd_rep": "vdd_rep_rx"}
+
+
+def package(net, node):
+    """Series inductance and resistance of one ball and bump group."""
+    return [f"lpkg_{net} {node} {net}_ball {PACKAGE_INDUCTANCE:.4g}",
+            f"rpkg_{net} {net}_ball {net} {PACKAGE_RESISTANCE:.4g}"]
+
+
+def power_network():
+    """Board supplies, package, on-die grid and MIM decoupling, one ground return a die.
+
+    Each branch draws through a zero-volt probe named after it, so that i(vBRANCH) is that
+    branch's current, drawn from the rail as from a supply.
+    """
+    lines = ["* die grounds, joined through the package at the board ground"]
+    for ground in DIE_GROUNDS:
+        lines += package(ground, "0")
+    for rail, (supply, ground, branches) in RAILS.items():
+        lines += [f"* {rail}: board source, package and the grid strap of each branch",
+                  f"vboard_{rail} {rail}_board 0 {{{supply}}}"]
+        lines += package(rail, f"{rail}_board")
+        for branch, (wires, cells) in branches.items():
+            lines += [f"v{branch} {branch}_strap {rail} 0",
+                      f"rgrid_{branch} {branch}_strap {branch} {GRID_RESISTANCE / wires:.4g}",
+                      f"xdecap_{branch} {branch} {ground} {DECAP_CELL} m={wires * cells}"]
+    return lines
+
+
+def on_die(lines, nets):
+    """Lines of one die with its own ground and rails: whole net names replaced, comments kept."""
+    moved = []
+    for line in lines:
+        if line.startswith("*"):
+            moved.append(line)
+            continue
+        moved.append(" ".join(nets.get(token, token) for token in line.split()))
+    return moved
+
+
+def solver():
+    """Sparse-matrix solver option of the transistor decks."""
+    return ["* KLU, because with the default Sparse 1.3 solver single pad and clock edges moved by up to 40 ps",
+            "* against both KLU and gear integration, which agreed within 5 ps at the same cost",
+            ".option klu"]
+
+
 def save_and_run(vectors, stop, step, datafile, max_step=25e-12):
     """Control block: transient, then the waveforms the measurements need."""
     names = " ".join(vectors)
@@ -205,24 +305,37 @@ def save_and_run(vectors, stop, step, datafile, max_step=25e-12):
             ".endc"]
 
 
-def lane_deck(title, codes, stimulus, timing, channel_file, words):
-    """Whole transistor lane: victim and clock wires, both dies, neighbours as bench sources."""
+LANE_VECTORS = ("v(txpad)", "v(txpadc)", "v(rxpad)", "v(rxpadc)", "v(vref)", "v(cref)", "v(sl)", "v(slb)",
+                "v(ckrx)", "v(ckrxb)", "v(ck250)", "v(ck250r)", "v(de)", "v(do)")
+# rail and ground pairs whose noise the lane prints
+RAIL_NOISE = {"vddq_d": "vss_tx", "vdd_txd": "vss_tx", "vdd_txc": "vss_tx", "vdd_rxd": "vss_rx",
+              "vdd_rxc": "vss_rx", "vss_tx": "0", "vss_rx": "0"}
+
+
+def lane_vectors():
+    """Every vector that measure_lane reads."""
+    vectors = list(LANE_VECTORS) + [f"v(r{n})" for n in range(8)]
+    vectors += [f"i(v{net})" for net in LANE_SUPPLIES]
+    vectors += [f"v({net})" for net in RAIL_NOISE if f"v({net})" not in vectors]
+    return vectors
+
+
+def lane_deck(title, codes, stimulus, timing, channel_file, words, step=1e-12, max_step=25e-12):
+    """Whole transistor lane: victim and clock wires, both dies on their supplies, neighbours as bench sources."""
     lines = [title, f".include {channel_file}"]
-    lines += supplies()
+    lines += solver()
+    lines += power_network()
     lines += clock_sources()
     lines += reset_source("rstin", timing.reset_release)
     lines += word_sources(stimulus.victim, timing, words)
-    lines += transmitter(codes)
+    lines += on_die(transmitter(codes), TRANSMIT_NETS)
+    lines += other_drivers(stimulus.others, timing, codes)
     lines += ["* package: victim between two switching neighbours, clock wire between ground wires",
               "xchan txpad na_near nb_near rxpad na_far nb_far channel3",
               "xchanc txpadc rxpadc channel1"]
-    lines += neighbour_sources(stimulus, timing)
-    lines += receiver(codes)
-    vectors = ["v(txpad)", "v(txpadc)", "v(rxpad)", "v(rxpadc)", "v(vref)", "v(cref)",
-               "v(sl)", "v(slb)", "v(ckrx)", "v(ckrxb)", "v(ck250)", "v(ck250r)", "v(de)", "v(do)"]
-    vectors += [f"v(r{n})" for n in range(8)]
-    vectors += [f"i(v{net})" for net in SUPPLIES]
-    lines += save_and_run(vectors, timing.stop, 1e-12, "lane.txt")
+    lines += neighbour_sources(stimulus, timing, codes)
+    lines += on_die(receiver(codes), RECEIVE_NETS)
+    lines += save_and_run(lane_vectors(), timing.stop, step, "lane.txt", max_step)
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -232,6 +345,7 @@ def launch_deck(title, codes, stop=30e-9, release=5e-9):
     timing = Timing(reset_release=release)
     pattern = [0, 1] * 4
     lines = [title]
+    lines += solver()
     lines += supplies()
     lines += clock_sources()
     lines += reset_source("rstin", release)

@@ -80,6 +80,7 @@ let even[9] = 1
 * settles by j + 0.8 ns at every corner and the windows below need no clock times.
 let ck2q = 0
 let errors = 0
+let decisions = 0
 let j = 0
 while j lt 10
   let n = j + 1
@@ -95,6 +96,7 @@ while j lt 10
   if (odd_level gt half) eq (even[j] gt 0.5)
     let errors = errors + 1
   end
+  let decisions = decisions + (abs(even_level - half) gt 0.6*half) + (abs(odd_level - half) gt 0.6*half)
   if j gt 0
     if even[j] ne even[j - 1]
       let even_start = (j + 0.1)*1e-9
@@ -120,6 +122,6 @@ let supply_ua = -supply/2*1e6
 echo "rx_slicer_ck_to_q_ps = $&ck2q"
 echo "rx_slicer_supply_ua = $&supply_ua"
 echo "rx_slicer_decision_errors = $&errors"
-echo "rx_slicer_decisions = 20"
+echo "rx_slicer_decisions = $&decisions"
 .endc
 .end

@@ -128,3 +128,35 @@ def locate(received, sent, first, count):
     if ties.size > 1:
         raise ValueError(f"the best alignment ({best} errors) is not unique: starts {ties[:4].tolist()}")
     return {"errors": best, "compared": count, "start": int(ties[0])}
+
+
+def compare_stream(received, sent, first, align):
+    """Errors of every received bit that has a sent bit, after aligning on sent[first:first + align].
+
+    The alignment is the start in received with the fewest errors against the first align bits
+    of the window (or every received bit, when fewer arrived). Starts that tie a whole PRBS7
+    period apart are the same bits a period later, so the earliest wins; any other tie raises.
+    From there each received bit is compared with its sent bit until either stream ends.
+    Returns dict(errors, compared, start), where compared counts the bits actually compared.
+    """
+    received = _binary(received, "received bits")
+    sent = _binary(sent, "sent bits")
+    count = min(int(align), received.size, sent.size - first)
+    if count < MINIMUM_BITS:
+        raise ValueError(f"{count} bits to align on, at least {MINIMUM_BITS} are needed")
+    window = sent[first:first + count]
+    if np.all(window == window[0]):
+        raise ValueError(f"the bits to align on are all {window[0]}s, so any alignment matches")
+
+    # align on the first bits of the window
+    starts = np.arange(received.size - count + 1)
+    errors = np.array([np.count_nonzero(received[start:start + count] != window) for start in starts])
+    ties = starts[errors == errors.min()]
+    if np.any((ties - ties[0]) % UNIQUE_LENGTH):
+        raise ValueError(f"the best alignment ({errors.min()} errors) is not unique: starts {ties[:4].tolist()}")
+    start = int(ties[0])
+
+    # compare every bit that arrived
+    compared = min(received.size - start, sent.size - first)
+    wrong = np.count_nonzero(received[start:start + compared] != sent[first:first + compared])
+    return {"errors": int(wrong), "compared": int(compared), "start": start}

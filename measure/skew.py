@@ -5,34 +5,55 @@ import math
 import numpy as np
 
 MINIMUM_EDGES = 4
-MINIMUM_CONCENTRATION = 0.5
 
 
-def clock_offset(data_crossings, clock_edges, ui):
-    """Offset of each clock edge from the data eye centre.
+def opening(data_crossings, ui):
+    """Centre and width of the widest opening between data crossings folded modulo ui.
 
-    The data crossings are folded modulo ui and the eye centre lies half a UI after their
-    circular mean. Each clock edge is compared with the nearest centre, positive when the
-    clock is late. Returns dict(offset_s, worst_s, centre_s): the mean signed offset, the
-    largest magnitude, and the centre's phase within the UI.
+    The crossings are folded onto one UI and sorted, and the widest gap between neighbouring
+    crossings, read as a circle, is the opening. Returns dict(centre_s, width_s), with the
+    centre's phase from 0 to ui. A tie goes to the gap that starts at the earliest phase.
     """
     ui = _positive(ui, "ui")
     data = _times(data_crossings, "data crossings")
-    clock = _times(clock_edges, "clock edges")
 
-    # find the crossings' circular mean
-    angle = 2 * np.pi * np.mod(data, ui) / ui
-    resultant = np.mean(np.exp(1j * angle))
-    if abs(resultant) < MINIMUM_CONCENTRATION:
-        raise ValueError(f"the data crossings spread over the whole UI (mean resultant length "
-                         f"{abs(resultant):.2f}), so the eye has no centre")
-    mean_phase = np.mod(np.angle(resultant) / (2 * np.pi) * ui, ui)
-    centre = np.mod(mean_phase + ui / 2, ui)
+    # find the widest gap on the circle
+    phases = np.sort(np.mod(data, ui))
+    gaps = np.diff(np.append(phases, phases[0] + ui))
+    widest = int(np.argmax(gaps))
+    centre = float(np.mod(phases[widest] + gaps[widest] / 2, ui))
+    return {"centre_s": centre, "width_s": float(gaps[widest])}
+
+
+def clock_offset(data_crossings, clock_edges, ui):
+    """Distance of each clock edge from the centre of the data opening, positive when late.
+
+    The centre is that of the widest opening of the crossings (see opening), and each clock
+    edge is compared with the nearest centre. Returns dict(worst_s, mean_s, centre_s, width_s):
+    the signed offset of the edge farthest from the centre, the mean offset, and the opening.
+    """
+    ui = _positive(ui, "ui")
+    clock = _times(clock_edges, "clock edges")
+    found = opening(data_crossings, ui)
 
     # wrap each clock edge to the nearest centre
-    offsets = np.mod(clock - centre + ui / 2, ui) - ui / 2
-    return {"offset_s": float(offsets.mean()), "worst_s": float(np.abs(offsets).max()),
-            "centre_s": float(centre)}
+    offsets = np.mod(clock - found["centre_s"] + ui / 2, ui) - ui / 2
+    farthest = int(np.argmax(np.abs(offsets)))
+    return {"worst_s": float(offsets[farthest]), "mean_s": float(offsets.mean()), **found}
+
+
+def worst_clock_offset(data_crossings, slicer_edges, ui):
+    """Largest distance of any slicer's clock edge from the centre of the data opening.
+
+    slicer_edges maps a slicer's name to its clock edges; every slicer samples the same data
+    crossings. Returns dict(worst_s, slicers): the largest magnitude over every slicer, and each
+    slicer's own clock_offset result.
+    """
+    if not slicer_edges:
+        raise ValueError("no slicer clock edges given")
+    slicers = {name: clock_offset(data_crossings, edges, ui) for name, edges in slicer_edges.items()}
+    worst = max(abs(result["worst_s"]) for result in slicers.values())
+    return {"worst_s": float(worst), "slicers": slicers}
 
 
 def launch_offset(data_edges, clock_edges, ui):

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import time
 import tomllib
@@ -14,6 +15,10 @@ FAILED_MEASURE = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\w+)\s.*failed!", re.IGNOR
 FATAL = ("timestep too small", "simulation interrupted", "no such vector", "unknown subckt",
          "could not find", "error on line", "fatal", "no such variable", "is not available or has zero length",
          "mismatch of .subckt")
+
+
+# CPU seconds of each deck run in this process, by deck name
+CPU_SECONDS = {}
 
 
 class SimulationError(RuntimeError):
@@ -48,11 +53,41 @@ def corner_header(name, seed=1):
     return "\n".join(lines) + "\n"
 
 
-def corner_values(name):
-    """Supply, temperature and parameters of a corner as one dict."""
-    corner = corners()[name]
-    values = {"vdd": corner["vdd"], "temp": corner["temp"], "process": corner["process"]}
-    values.update(corner.get("params", {}))
+def corner_values(name, environ=None):
+    """Supply, temperature and parameters of the corner being run, as one dict.
+
+    Under signoff (SIGNOFF_CORNER set) they come from SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_PROCESS and
+    SIGNOFF_<PARAMETER> for every parameter that the limits file's corners carry, and a missing one
+    raises. Outside signoff they come from the limits file by corner name. "source" says which.
+    """
+    environ = os.environ if environ is None else environ
+    limits = corners()
+    if "SIGNOFF_CORNER" not in environ:
+        corner = limits[name]
+        values = {"vdd": float(corner["vdd"]), "temp": float(corner["temp"]), "process": corner["process"]}
+        values.update({key: float(value) for key, value in corner.get("params", {}).items()})
+        values["source"] = "the limits file"
+        return values
+
+    # read signoff's environment
+    if environ["SIGNOFF_CORNER"] != name:
+        raise ValueError(f"SIGNOFF_CORNER is {environ['SIGNOFF_CORNER']}, not {name}")
+    keys = {"vdd": "SIGNOFF_VDD", "temp": "SIGNOFF_TEMP", "process": "SIGNOFF_PROCESS"}
+    for corner in limits.values():
+        keys.update({key: f"SIGNOFF_{key.upper()}" for key in corner.get("params", {})})
+    missing = [variable for variable in keys.values() if variable not in environ]
+    if missing:
+        raise ValueError(f"signoff runs corner {name} but sets no {', '.join(missing)}")
+    values = {}
+    for key, variable in keys.items():
+        if key == "process":
+            values[key] = environ[variable]
+            continue
+        try:
+            values[key] = float(environ[variable])
+        except ValueError:
+            raise ValueError(f"{variable} is {environ[variable]!r}, not a number") from None
+    values["source"] = "signoff's environment"
     return values
 
 
@@ -130,8 +165,11 @@ def run(deck_text, workdir, name, header, netlist, extra="", may_fail=()):
     deck.write_text(compose(deck_text, header, netlist, extra))
     print(f"running {name} in {workdir}", flush=True)
     started = time.monotonic()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
-    print(f"finished {name} in {time.monotonic() - started:.0f} s", flush=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU_SECONDS[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    print(f"finished {name} in {time.monotonic() - started:.0f} s, {CPU_SECONDS[name]:.0f} CPU s", flush=True)
     log = result.stdout + result.stderr
     (workdir / f"{name}.log").write_text(log)
     if result.returncode != 0:

@@ -209,3 +209,39 @@ def test_locate_refuses_an_ambiguous_window():
     sent = [0, 1] * 40
     with pytest.raises(ValueError, match="not unique"):
         bits.locate(np.array([0, 1] * 40, dtype=np.uint8), sent, 0, 20)
+
+
+def test_compare_stream_runs_past_the_alignment():
+    print("compare_stream: aligned on 32 bits, then every bit that arrived is compared")
+    sent = np.concatenate([[1, 1, 0, 0] * 4, prbs.prbs7(160)])
+    received = np.concatenate([np.zeros(20, dtype=np.uint8), sent[16:150]])
+    result = bits.compare_stream(received, sent, 16, 32)
+    assert result == {"errors": 0, "compared": 134, "start": 20}
+
+
+def test_compare_stream_counts_errors_after_the_alignment():
+    print("compare_stream: errors before and after bit 32 of the window are both counted")
+    sent = np.concatenate([[1, 1, 0, 0] * 4, prbs.prbs7(160)])
+    received = np.concatenate([np.zeros(20, dtype=np.uint8), sent[16:176]])
+    received[25] ^= 1
+    received[160] ^= 1
+    result = bits.compare_stream(received, sent, 16, 32)
+    assert result == {"errors": 2, "compared": 160, "start": 20}
+
+
+def test_compare_stream_stops_at_the_end_of_the_sent_bits():
+    print("compare_stream: received bits after the last sent bit are not compared")
+    sent = np.concatenate([[1, 1, 0, 0] * 4, prbs.prbs7(60)])
+    received = np.concatenate([np.zeros(5, dtype=np.uint8), sent[16:], np.ones(30, dtype=np.uint8)])
+    assert bits.compare_stream(received, sent, 16, 32)["compared"] == 60
+
+
+def test_compare_stream_bad_input():
+    print("compare_stream: too few received bits, non-binary bits and no match raise")
+    sent = np.concatenate([[1, 1, 0, 0] * 4, prbs.prbs7(160)])
+    with pytest.raises(ValueError, match="at least 16"):
+        bits.compare_stream(sent[16:26], sent, 16, 32)
+    with pytest.raises(ValueError, match="0 or 1"):
+        bits.compare_stream(np.full(40, 2), sent, 16, 32)
+    with pytest.raises(ValueError, match="not unique"):
+        bits.compare_stream(np.tile([1, 0], 40), np.tile([0, 1], 60), 16, 32)

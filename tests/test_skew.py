@@ -15,35 +15,57 @@ def crossings_at(phase, count=20, jitter=(0.0,)):
     return k * UI + phase + np.resize(np.asarray(jitter), count)
 
 
+def test_opening_known_answer():
+    print("opening: crossings from 20 to 80 ps leave a 440 ps opening centred at 300 ps")
+    data = crossings_at(50 * PS, jitter=[-30 * PS, 30 * PS, 0.0, 10 * PS])
+    result = skew.opening(data, UI)
+    assert result["centre_s"] == pytest.approx(300 * PS, abs=0.01 * PS)
+    assert result["width_s"] == pytest.approx(440 * PS, abs=0.01 * PS)
+
+
+def test_opening_skewed_crossings():
+    print("opening: a lopsided cluster moves the centre to the widest gap, not to the mean + UI/2")
+    # nine crossings at 0 ps and one at 100 ps: mean 10 ps, but the opening runs 100 to 500 ps
+    data = crossings_at(0.0, jitter=[0.0] * 9 + [100 * PS])
+    result = skew.opening(data, UI)
+    assert result["centre_s"] == pytest.approx(300 * PS, abs=0.01 * PS)
+    assert result["width_s"] == pytest.approx(400 * PS, abs=0.01 * PS)
+
+
+def test_opening_around_the_wrap():
+    print("opening: crossings at -10 and +10 ps leave the opening 10 to 490 ps, centre 250 ps")
+    data = crossings_at(0.0, jitter=[-10 * PS, 10 * PS]) + UI
+    result = skew.opening(data, UI)
+    assert result["centre_s"] == pytest.approx(250 * PS, abs=0.01 * PS)
+    assert result["width_s"] == pytest.approx(480 * PS, abs=0.01 * PS)
+
+
 def test_clock_offset_known_answer():
-    print("clock_offset: crossings at 30 ps put the centre at 280 ps, clock 7 ps late on average")
+    print("clock_offset: centre 280 ps, clock edges 10, -5, 20 and 3 ps off, worst 20 ps late")
     data = crossings_at(30 * PS, jitter=[-8 * PS, 8 * PS, 3 * PS, -3 * PS])
     clock = np.arange(8) * UI + 280 * PS + np.array([10, -5, 20, 3, 10, -5, 20, 3]) * PS
     result = skew.clock_offset(data, clock, UI)
     assert result["centre_s"] == pytest.approx(280 * PS, abs=0.01 * PS)
-    assert result["offset_s"] == pytest.approx(7 * PS, abs=0.01 * PS)
+    assert result["mean_s"] == pytest.approx(7 * PS, abs=0.01 * PS)
     assert result["worst_s"] == pytest.approx(20 * PS, abs=0.01 * PS)
 
 
-@pytest.mark.parametrize("errors, mean, worst", [([-25, 5, 10, 3], -1.75, 25),
-                                                 ([25, -5, -10, -3], 1.75, 25),
-                                                 ([3, 10, 5, -25], -1.75, 25)])
-def test_clock_offset_sign_and_worst(errors, mean, worst):
-    print(f"clock_offset: offsets {errors} ps give mean {mean} ps and worst {worst} ps")
+@pytest.mark.parametrize("errors, worst", [([-25, 5, 10, 3], -25), ([25, -5, -10, -3], 25),
+                                           ([3, 10, 5, -25], -25), ([3, 24, 5, -25], -25)])
+def test_clock_offset_worst_keeps_its_sign(errors, worst):
+    print(f"clock_offset: offsets {errors} ps give the worst edge {worst} ps")
     data = crossings_at(100 * PS)
     clock = np.arange(4) * UI + 350 * PS + np.array(errors) * PS
     result = skew.clock_offset(data, clock, UI)
-    assert result["offset_s"] == pytest.approx(mean * PS, abs=0.01 * PS)
     assert result["worst_s"] == pytest.approx(worst * PS, abs=0.01 * PS)
 
 
-def test_clock_offset_crossings_around_the_wrap():
-    print("clock_offset: crossings at -10 and +10 ps average to 0, so the centre is 250 ps")
-    data = crossings_at(0.0, jitter=[-10 * PS, 10 * PS]) + UI
-    clock = np.arange(1, 9) * UI + 250 * PS
+def test_clock_offset_skewed_crossings_against_the_mean():
+    print("clock_offset: a lopsided cluster puts a clock at mean + UI/2 40 ps early, not on centre")
+    data = crossings_at(0.0, jitter=[0.0] * 9 + [100 * PS])
+    clock = np.arange(4) * UI + 260 * PS
     result = skew.clock_offset(data, clock, UI)
-    assert result["centre_s"] == pytest.approx(250 * PS, abs=0.01 * PS)
-    assert result["worst_s"] == pytest.approx(0.0, abs=0.01 * PS)
+    assert result["worst_s"] == pytest.approx(-40 * PS, abs=0.01 * PS)
 
 
 def test_clock_offset_nearest_centre():
@@ -51,12 +73,34 @@ def test_clock_offset_nearest_centre():
     data = crossings_at(0.0)
     clock = np.arange(4) * UI + 10 * PS
     result = skew.clock_offset(data, clock, UI)
-    assert result["offset_s"] == pytest.approx(-240 * PS, abs=0.01 * PS)
-    assert result["worst_s"] == pytest.approx(240 * PS, abs=0.01 * PS)
+    assert result["mean_s"] == pytest.approx(-240 * PS, abs=0.01 * PS)
+    assert result["worst_s"] == pytest.approx(-240 * PS, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("even, odd", [(10, -30), (-30, 10), (30, -10), (-10, 30)])
+def test_worst_clock_offset_unequal_slicers(even, odd):
+    print(f"worst_clock_offset: slicers {even} and {odd} ps from the centre give 30 ps either way")
+    data = crossings_at(30 * PS, jitter=[-8 * PS, 8 * PS])
+    edges = {"ckrx": np.arange(0, 8, 2) * UI + (280 + even) * PS,
+             "ckrxb": np.arange(1, 9, 2) * UI + (280 + odd) * PS}
+    result = skew.worst_clock_offset(data, edges, UI)
+    assert result["worst_s"] == pytest.approx(30 * PS, abs=0.01 * PS)
+    assert result["worst_s"] >= 0
+    assert result["slicers"]["ckrx"]["worst_s"] == pytest.approx(even * PS, abs=0.01 * PS)
+    assert result["slicers"]["ckrxb"]["worst_s"] == pytest.approx(odd * PS, abs=0.01 * PS)
+
+
+def test_worst_clock_offset_one_late_edge():
+    print("worst_clock_offset: one edge 45 ps late among on-centre edges gives 45 ps")
+    data = crossings_at(0.0)
+    late = np.arange(1, 9, 2) * UI + 250 * PS
+    late[2] += 45 * PS
+    edges = {"ckrx": np.arange(0, 8, 2) * UI + 250 * PS, "ckrxb": late}
+    assert skew.worst_clock_offset(data, edges, UI)["worst_s"] == pytest.approx(45 * PS, abs=0.01 * PS)
 
 
 def test_clock_offset_bad_input():
-    print("clock_offset: 3 crossings, 3 clock edges, NaN, spread crossings, bad ui raise")
+    print("clock_offset: 3 crossings, 3 clock edges, NaN, bad ui, reversed and no slicers raise")
     data = crossings_at(30 * PS)
     clock = np.arange(4) * UI + 280 * PS
     with pytest.raises(ValueError, match="3 data crossings"):
@@ -65,13 +109,14 @@ def test_clock_offset_bad_input():
         skew.clock_offset(data, clock[:3], UI)
     with pytest.raises(ValueError, match="NaN"):
         skew.clock_offset(np.append(data, np.nan), clock, UI)
-    spread = np.arange(16) * (UI + UI / 4)
-    with pytest.raises(ValueError, match="no centre"):
-        skew.clock_offset(spread, clock, UI)
     with pytest.raises(ValueError, match="ui"):
         skew.clock_offset(data, clock, 0.0)
     with pytest.raises(ValueError, match="increasing"):
         skew.clock_offset(data[::-1], clock, UI)
+    with pytest.raises(ValueError, match="no slicer"):
+        skew.worst_clock_offset(data, {}, UI)
+    with pytest.raises(ValueError, match="3 clock edges"):
+        skew.worst_clock_offset(data, {"ckrx": clock, "ckrxb": clock[:3]}, UI)
 
 
 def test_launch_offset_known_answer():

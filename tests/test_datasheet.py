@@ -1,0 +1,61 @@
+"""Datasheet generator tests"""
+
+import sys
+
+import pytest
+
+from design import datasheet
+
+
+def write_run(folder, commits, figures="eye_height_mv = 141.2\nbit_errors = 0\n"):
+    """A signoff run folder with one lane log a corner, each naming its commit."""
+    for corner, commit in zip(datasheet.CORNERS, commits):
+        log = folder / "lane" / corner / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(f"source commit: {commit}\nrunning lane\n{figures}")
+    return folder
+
+
+def generate(monkeypatch, run, out, *extra):
+    monkeypatch.setattr(sys, "argv", ["datasheet.py", str(run), "--out", str(out), *extra])
+    datasheet.main()
+    return out.read_text()
+
+
+def test_datasheet_quotes_the_run_commit(tmp_path, monkeypatch):
+    print("datasheet: the commit is the one that the run's logs name, not the checkout's")
+    run = write_run(tmp_path / "run", ["abc1234"] * 4)
+    text = generate(monkeypatch, run, tmp_path / "sheet.md")
+    assert "on the commit abc1234." in text
+    assert "| eye height at the receive pad | mV | 141 | 141 | 141 | 141 |" in text
+    assert "| PRBS7 bit errors | bits | 0 | 0 | 0 | 0 |" in text
+
+
+def test_datasheet_refuses_mixed_or_missing_commits(tmp_path, monkeypatch):
+    print("datasheet: logs naming two commits, or none, need --commit")
+    run = write_run(tmp_path / "mixed", ["abc1234", "abc1234", "def5678", "abc1234"])
+    assert datasheet.run_commit(run) is None
+    with pytest.raises(SystemExit, match="no single source commit"):
+        generate(monkeypatch, run, tmp_path / "sheet.md")
+    assert "on the commit def5678." in generate(monkeypatch, run, tmp_path / "sheet.md", "--commit", "def5678")
+
+
+def test_datasheet_refuses_a_modified_tree(tmp_path, monkeypatch):
+    print("datasheet: a run of uncommitted changes is not quoted")
+    run = write_run(tmp_path / "run", ["abc1234-modified"] * 4)
+    with pytest.raises(SystemExit, match="uncommitted"):
+        generate(monkeypatch, run, tmp_path / "sheet.md")
+
+
+def test_datasheet_marks_what_was_not_run(tmp_path, monkeypatch):
+    print("datasheet: a bench with no log reads not run, a figure missing from a log not measured")
+    run = write_run(tmp_path / "run", ["abc1234"] * 4, figures="bit_errors = 0\n")
+    text = generate(monkeypatch, run, tmp_path / "sheet.md")
+    assert "| eye height at the receive pad | mV | not measured | not measured | not measured | not measured |" in text
+    assert "| pull-up impedance at the code in use | ohm | not run | not run | not run | not run |" in text
+
+
+def test_datasheet_without_a_run(tmp_path, monkeypatch):
+    print("datasheet: a missing run folder fails")
+    with pytest.raises(SystemExit, match="no signoff run"):
+        generate(monkeypatch, tmp_path / "absent", tmp_path / "sheet.md")

@@ -1,0 +1,206 @@
+"""Cell and bench netlist tests"""
+
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from benches import lane, lane_deck
+from benches.lane_deck import Timing
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rhigh", "rsil",
+               "cap_cmim", "diodevdd_2kv", "diodevss_2kv", "diodevdd_4kv", "diodevss_4kv"}
+# element letters that are ideal sources, controlled sources, switches, lines or XSPICE models
+FORBIDDEN = {"v": "voltage source", "i": "current source", "e": "controlled source", "f": "controlled source",
+             "g": "controlled source", "h": "controlled source", "b": "behavioural source", "a": "XSPICE model",
+             "s": "switch", "w": "switch", "t": "transmission line", "o": "transmission line",
+             "u": "RC line", "l": "inductor", "r": "plain resistor", "m": "plain MOSFET", "d": "plain diode",
+             "q": "plain bipolar"}
+BEHAVIOURAL = re.compile(r"\b(value|table|laplace|poly|freq|ddt|idt|sdt)\b\s*[=({]", re.IGNORECASE)
+
+
+def statements(text):
+    """Netlist statements with comments dropped, continuations joined and .control blocks left out."""
+    joined = []
+    in_control = False
+    for raw in text.splitlines():
+        line = raw.split(";")[0].split(" $ ")[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        lowered = stripped.lower()
+        if lowered.startswith(".control"):
+            in_control = True
+            continue
+        if lowered.startswith(".endc"):
+            in_control = False
+            continue
+        if in_control:
+            continue
+        if stripped.startswith("+") and joined:
+            joined[-1] += " " + stripped[1:]
+        else:
+            joined.append(stripped)
+    return joined
+
+
+def instance_target(statement):
+    """Subcircuit that an x line instantiates: its last token that is no parameter."""
+    tokens = re.sub(r"\s*=\s*", "=", statement).split()
+    names = [token for token in tokens[1:] if "=" not in token]
+    return names[-1].lower()
+
+
+def cell_library():
+    """Every subcircuit of cells/ with its file's block name, and the subcircuits each instantiates."""
+    owner, children = {}, {}
+    for path in sorted((ROOT / "cells").glob("*.spice")):
+        current = None
+        for statement in statements(path.read_text()):
+            words = statement.split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = words[1].lower()
+                owner[current] = path.stem
+                children[current] = set()
+            elif keyword == ".ends":
+                current = None
+            elif keyword.startswith("x") and current:
+                children[current].add(instance_target(statement))
+    return owner, children
+
+
+def blocks_of(deck_texts):
+    """Blocks of cells/ that the decks simulate, through every level of the hierarchy."""
+    owner, children = cell_library()
+    pending = [instance_target(statement) for text in deck_texts for statement in statements(text)
+               if statement[0].lower() == "x"]
+    seen = set()
+    while pending:
+        name = pending.pop()
+        if name in seen or name not in owner:
+            continue
+        seen.add(name)
+        pending.extend(children[name])
+    return {owner[name] for name in seen}
+
+
+def lane_deck_text():
+    timing = Timing(reset_release=5e-9, ck250_first_rise=8.7e-9, tx_grid=0.2e-9, stop=96e-9)
+    sent, words = lane.stimulus(timing, timing.stop)
+    return lane_deck.lane_deck("transistor lane", lane.codes(), sent, timing, "channel.spice", words)
+
+
+def bench_decks(mode):
+    """Texts of every deck that `lane.py MODE` runs."""
+    table = lane.codes()
+    texts = [(ROOT / "benches" / f"{name}.sp").read_text() for name in lane.GROUPS.get(mode, ())]
+    if mode == "blocks":
+        texts += [(ROOT / "benches" / f"{name}.sp").read_text() for name in lane.RETURN_LOSS]
+    if mode in ("txblocks", "lane"):
+        texts.append(lane_deck.launch_deck("transmitter launch", table)[0])
+    if mode == "rxblocks":
+        texts.append(lane_deck.receive_deck("receiver skew", table, 0.15))
+    if mode == "lane":
+        texts.append(lane_deck_text())
+    return texts
+
+
+def configuration():
+    with open(ROOT / "signoff" / "lane.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+def test_cells_hold_no_ideal_or_behavioural_element():
+    print("cells: only kit devices, cells and cw_ wire loads, with no source, switch or expression")
+    owner, _ = cell_library()
+    problems = []
+    for path in sorted((ROOT / "cells").glob("*.spice")):
+        for statement in statements(path.read_text()):
+            letter = statement[0].lower()
+            if BEHAVIOURAL.search(statement):
+                problems.append(f"{path.name}: behavioural expression in {statement!r}")
+            if letter == ".":
+                keyword = statement.split()[0].lower()
+                if keyword not in (".subckt", ".ends", ".param"):
+                    problems.append(f"{path.name}: {keyword} in a cell")
+            elif letter == "c":
+                if not statement.lower().startswith("cw_"):
+                    problems.append(f"{path.name}: plain capacitor {statement.split()[0]} that is no cw_ wire load")
+            elif letter == "x":
+                target = instance_target(statement)
+                if target not in KIT_DEVICES and target not in owner:
+                    problems.append(f"{path.name}: {target} is neither a kit device nor a cell")
+            else:
+                problems.append(f"{path.name}: {FORBIDDEN.get(letter, 'unknown element')} {statement.split()[0]}")
+    assert not problems, "\n".join(problems)
+
+
+@pytest.mark.parametrize("line, problem", [("vbias n1 0 0.5", "voltage source"), ("b1 n1 0 v=v(a)*2", "behavioural"),
+                                           ("e1 n1 0 a 0 10", "controlled source"), ("a1 [a] [b] gate", "XSPICE"),
+                                           ("r1 a b 1k", "plain resistor"), ("ctail a b 1p", "no cw_ wire load"),
+                                           ("x1 a b vss sg13_lv_nfet w=1u", "neither a kit device")])
+def test_cell_check_catches_a_planted_element(tmp_path, monkeypatch, line, problem):
+    print(f"cells: a cell holding {line!r} fails the check")
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "planted.spice").write_text(f"* planted\n.subckt planted a b vss\n{line}\n.ends\n")
+    monkeypatch.setattr(__import__(__name__), "ROOT", tmp_path)
+    with pytest.raises(AssertionError, match=problem):
+        test_cells_hold_no_ideal_or_behavioural_element()
+
+
+def test_every_listed_cell_is_in_the_lane_deck():
+    print("lane deck: every cell of the library list is instantiated, and no other block")
+    listed = set(configuration()["library"]["cells"])
+    simulated = blocks_of([lane_deck_text()])
+    assert listed - simulated == set(), f"listed but not in the lane deck: {sorted(listed - simulated)}"
+    assert simulated - listed == set(), f"in the lane deck but not listed: {sorted(simulated - listed)}"
+
+
+@pytest.mark.parametrize("bench", [bench["name"] for bench in configuration()["bench"]])
+def test_bench_lists_the_blocks_it_simulates(bench):
+    print(f"{bench}: the cell list of the bench is exactly the blocks that its decks simulate")
+    entry = next(item for item in configuration()["bench"] if item["name"] == bench)
+    if "command" in entry:
+        mode = entry["command"].split()[-1]
+        assert entry["command"] == f"python3 benches/lane.py {mode}"
+        texts = bench_decks(mode)
+    else:
+        texts = [(ROOT / entry["deck"]).read_text()]
+    simulated = blocks_of(texts)
+    assert simulated == set(entry["cell"]), (f"missing {sorted(simulated - set(entry['cell']))}, "
+                                             f"extra {sorted(set(entry['cell']) - simulated)}")
+
+
+def test_every_mode_is_a_bench():
+    print("lane.py: each of its modes is a command bench of signoff/lane.toml")
+    commands = {item.get("command") for item in configuration()["bench"]}
+    for mode in lane.MODES:
+        assert f"python3 benches/lane.py {mode}" in commands
+
+
+def test_lane_deck_puts_each_die_on_its_own_rails():
+    print("lane deck: no block sits on the unsplit vss or vdd_rep, and every branch is probed")
+    text = lane_deck_text()
+    tokens = {token for statement in statements(text) for token in statement.split()}
+    saved = next(line for line in text.splitlines() if line.startswith("save ")).split()
+    assert "vss" not in tokens and "vdd_rep" not in tokens
+    for branch in lane_deck.LANE_SUPPLIES:
+        assert f"v{branch}" in tokens and f"i(v{branch})" in saved
+    for ground in lane_deck.DIE_GROUNDS:
+        assert f"lpkg_{ground}" in tokens
+
+
+def test_lane_deck_codes_come_from_one_function(monkeypatch):
+    print("lane deck: the impedance and reference codes of the deck follow codes()")
+    table = {"pu": 5, "pd": 6, "t": 7, "vref": 3}
+    timing = Timing(reset_release=5e-9, ck250_first_rise=8.7e-9, tx_grid=0.2e-9, stop=96e-9)
+    sent, words = lane.stimulus(timing, timing.stop)
+    text = lane_deck.lane_deck("transistor lane", table, sent, timing, "channel.spice", words)
+    driver = next(line for line in text.splitlines() if line.startswith("xdrv "))
+    # pu 5 is bits 0 and 2 high, pd 6 is bits 1 and 2
+    assert driver.split()[3:17] == ["vdd_txd", "vss_tx", "vdd_txd", "vss_tx", "vss_tx", "vss_tx", "vss_tx",
+                                    "vss_tx", "vdd_txd", "vdd_txd", "vss_tx", "vss_tx", "vss_tx", "vss_tx"]
+    assert f"units={15 * (85 + 5)}" in text

@@ -55,15 +55,16 @@ bit counts are given as simulated.
 
 ## Use
 
-You need the tools of the machine image (ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11) and the
-Python packages of `requirements.txt`. The project also needs `signoff`, the sign-off tool installed on the
-machine, which judges every figure against the specification's limits. Its last line decides: only
-SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every open item stands on `signoff/pending`.
+You need the tools of the machine image (ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with
+pip) and `signoff`, the sign-off tool installed on the machine, which judges every figure against the
+specification's limits. Its last line decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that
+every open item stands on `signoff/pending`. Each command below first installs the Python packages of
+`requirements.txt` and builds the channel model, so both work on a fresh checkout.
 
 Run the lane at the typical corner:
 
 ```
-signoff sim signoff/lane.toml lane --corner typical
+make lane CORNER=typical
 ```
 
 Run the tests:
@@ -73,18 +74,24 @@ make test
 ```
 
 `bash .ci/run` installs the Python packages, builds, runs the tests and then `signoff run` on every
-configuration in `signoff/`, and prints `signoff/pending`. The whole CI run on commit a20cd86 took 14 minutes 26 seconds of wall time on 8 cores (an earlier run of the
-same benches took 10 minutes 13 seconds and 69 CPU minutes); the lane benches take 6 to 9 CPU minutes a corner.
+configuration in `signoff/`, and prints `signoff/pending`.
 
 | Target | What it does |
 |---|---|
-| `make test` | the measurement and model tests (pytest) |
-| `make blocks CORNER=slow` | every block deck at one corner, through signoff |
+| `make test` | the measurement, netlist and model tests (pytest) |
 | `make lane CORNER=typical` | the transistor lane at one corner, through signoff |
+| `make blocks CORNER=slow` | the impedance and return-loss decks at one corner, through signoff |
+| `make txblocks CORNER=slow` | the transmit block decks and the launch deck at one corner |
+| `make rxblocks CORNER=slow` | the receive block decks and the receive skew deck at one corner |
+| `make deps` | installs the Python packages of `requirements.txt` |
 | `make tables` | the gm/ID and delay tables of `design/tables/` (recorded, not run in CI) |
 | `make divider-study` | the CMOS and CML divider study and its plot (recorded, not run in CI) |
 | `make codes` | the DC sweep of the driver and termination legs that picks the fixed code set |
 | `make plots` | the channel-loss plot, and the eye plot from the last lane run |
+
+Signoff runs the `blocks`, `txblocks`, `rxblocks` and `lane` benches side by side. The `blocks` bench keeps
+what the locked rows need (the driver and termination impedances and both return losses). The lane prints
+`lane_cpu_s`, the CPU time of its own decks, so its cost can be followed from run to run.
 
 ## Design
 

@@ -145,7 +145,7 @@ def stimulus(timing, stop):
 
 def run_lane(header, netlist, workdir, table, timing, corner):
     """The whole transistor lane and its figures."""
-    timing.stop = timing.ck250_first_rise + (PREAMBLE_WORDS + PRBS_WORDS + 3) * WORD
+    timing.stop = timing.ck250_first_rise + (PREAMBLE_WORDS + PRBS_WORDS + 2) * WORD
     sent, words = stimulus(timing, timing.stop)
     folder = workdir / "lane"
     folder.mkdir(parents=True, exist_ok=True)
@@ -286,6 +286,7 @@ def source_commit():
 def main(mode):
     header, netlist, name, workdir = spice.environment()
     corner = spice.corner_values(name)
+    spice.check_header(header.read_text(), corner)
     table = codes()
     print(f"source commit: {source_commit()}", flush=True)
     print(f"{mode} at {name}: vdd {corner['vdd']} V, vddq {corner['vddq']} V, from {corner['source']}; "

@@ -110,23 +110,34 @@ def neighbour_sources(stimulus, timing, codes):
     return lines
 
 
+def gate_drive(bits, start, period, edge, high):
+    """PWL text of a leg's gate that is on for bit 1: it turns off over the edge before a bit
+    boundary and on over the edge after it, so that the two legs it drives never conduct together."""
+    points = [(0.0, bits[0])]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            instant = start + index * period
+            points += [(instant - edge, 1), (instant, 0)] if bits[index - 1] else [(instant, 0), (instant + edge, 1)]
+    return " ".join(f"{instant:.4e} {high if level else 0}" for instant, level in points)
+
+
 def other_drivers(bits, timing, codes):
     """The other fifteen drivers' vddq current, from the driver's own leg segments at fifteen times the units.
 
     tx_driver and tx_predrv take no mult, and ngspice replaces rather than multiplies the m of
     devices inside a subcircuit, so the legs are instantiated directly with their units scaled.
-    Their gates switch in one pattern of their own from 10 ohm with the driver's edge, and their
-    pads see fifteen pads' capacitance and fifteen 50 ohm lines.
+    Their gates switch in one pattern of their own from 10 ohm, break before make, and their pads
+    see fifteen pads' capacitance and fifteen 50 ohm lines.
     """
     up_units = REPLICAS * (85 + codes["pu"])
     down_units = REPLICAS * (85 + codes["pd"])
     edge = timing.edge / 0.8
-    high = pwl_bits(bits, timing.tx_grid, UI, edge, 0, "{vdd}")
-    low = pwl_bits([1 - bit for bit in bits], timing.tx_grid, UI, edge, 0, "{vdd}")
+    up = gate_drive(bits, timing.tx_grid, UI, edge, "{vdd}")
+    down = gate_drive([1 - bit for bit in bits], timing.tx_grid, UI, edge, "{vdd}")
     return [f"* the other {REPLICAS} drivers, switching together",
-            f"vothers_up others_up_s vss_tx pwl({high})",
+            f"vothers_up others_up_s vss_tx pwl({up})",
             "rothers_up others_up_s others_up 10",
-            f"vothers_down others_down_s vss_tx pwl({low})",
+            f"vothers_down others_down_s vss_tx pwl({down})",
             "rothers_down others_down_s others_down 10",
             f"xothers_up vddq_rep others_up others_pad vss_tx tx_driver_up units={up_units}",
             f"xothers_down others_down vdd_rep_tx others_pad vss_tx tx_driver_down units={down_units}",
@@ -238,13 +249,13 @@ OTHER_SUPPLIES = ("vdd_rep_tx", "vddq_rep", "vdd_rep_rx")
 DIE_GROUNDS = ("vss_tx", "vss_rx")
 
 # rail: (supply, die ground, {branch: (wires, decoupling cells a wire)})
-# A slice holds 16 cells (9.6 pF, a fifth of its 100 um by 300 um under TopMetal1), the clock
-# path twice that, and each driver's own 0.4 V rail 4 cells (2.4 pF).
+# A slice of 100 um by 300 um holds 44 cells under TopMetal1 (60% of its area): 28 on vdd
+# (16.8 pF) and 16 on vddq (9.6 pF). The clock path holds 64 cells (38 pF) along its spine.
 RAILS = {
-    "vdd_tx": ("vdd", "vss_tx", {"vdd_txd": (1, 16), "vdd_txc": (1, 32), "vdd_rep_tx": (REPLICAS, 16)}),
-    "vddq_tx": ("vddq", "vss_tx", {"vddq_d": (1, 4), "vddq_c": (1, 4), "vddq_rep": (REPLICAS, 4)}),
-    "vdd_rx": ("vdd", "vss_rx", {"vdd_rxd": (1, 16), "vdd_rxc": (1, 32), "vdd_rep_rx": (REPLICAS, 16)}),
-    "vddq_rx": ("vddq", "vss_rx", {"vddq_r": (1, 4)}),
+    "vdd_tx": ("vdd", "vss_tx", {"vdd_txd": (1, 28), "vdd_txc": (1, 64), "vdd_rep_tx": (REPLICAS, 28)}),
+    "vddq_tx": ("vddq", "vss_tx", {"vddq_d": (1, 16), "vddq_c": (1, 16), "vddq_rep": (REPLICAS, 16)}),
+    "vdd_rx": ("vdd", "vss_rx", {"vdd_rxd": (1, 28), "vdd_rxc": (1, 64), "vdd_rep_rx": (REPLICAS, 28)}),
+    "vddq_rx": ("vddq", "vss_rx", {"vddq_r": (1, 16)}),
 }
 TRANSMIT_NETS = {"vss": "vss_tx", "vdd_rep": "vdd_rep_tx"}
 RECEIVE_NETS = {"vss": "vss_rx", "vdd_rep": "vdd_rep_rx"}
@@ -288,10 +299,11 @@ def on_die(lines, nets):
 
 
 def solver():
-    """Sparse-matrix solver option of the transistor decks."""
-    return ["* KLU, because with the default Sparse 1.3 solver single pad and clock edges moved by up to 40 ps",
-            "* against both KLU and gear integration, which agreed within 5 ps at the same cost",
-            ".option klu"]
+    """Solver options of the transistor decks."""
+    return ["* KLU, because the default Sparse 1.3 solver moved single pad and clock edges by up to 42 ps against",
+            "* both KLU and gear integration, which agreed within 6 ps. With trtol 25 in place of 7, KLU stays",
+            "* within 4.4 ps of gear and takes 44% fewer iterations than the Sparse deck.",
+            ".option klu trtol=25"]
 
 
 def save_and_run(vectors, stop, step, datafile, max_step=25e-12):

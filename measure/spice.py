@@ -91,6 +91,32 @@ def corner_values(name, environ=None):
     return values
 
 
+def check_header(text, values):
+    """Raise unless the kit header loads the corner's process and sets its temperature, vdd and parameters."""
+    if "process" in values and f"mos_{values['process']}".lower() not in text.lower():
+        raise ValueError(f"the kit header loads no mos_{values['process']} models")
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".temp":
+            found["temp"] = words[1]
+        elif len(words) >= 2 and words[0].lower() == ".param":
+            for assignment in words[1:]:
+                key, _, value = assignment.partition("=")
+                found[key.lower()] = value
+    for key, value in values.items():
+        if key in ("process", "source"):
+            continue
+        if key not in found:
+            raise ValueError(f"the kit header sets no {key}")
+        try:
+            given = float(found[key])
+        except ValueError:
+            raise ValueError(f"the kit header sets {key} to {found[key]!r}, not a number") from None
+        if abs(given - value) > 1e-9 * max(1.0, abs(value)):
+            raise ValueError(f"the kit header sets {key} = {given:g}, but the corner has {value:g}")
+
+
 def all_cells_netlist(path):
     """Every cell of cells/ in one file, for runs outside signoff."""
     text = [f"* cells of {ROOT / 'cells'}\n"]

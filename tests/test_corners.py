@@ -77,3 +77,31 @@ def test_corner_values_garbled_under_signoff():
         spice.corner_values("slow", signoff_environment(SIGNOFF_VDDQ="0.38V"))
     with pytest.raises(ValueError, match="not typical"):
         spice.corner_values("typical", signoff_environment())
+
+
+def test_check_header_accepts_its_corner():
+    print("check_header: the typical header carries the typical corner")
+    spice.check_header(spice.corner_header("typical"), spice.corner_values("typical", {}))
+
+
+@pytest.mark.parametrize("header, corner, problem", [("typical", "slow", "no mos_ss"),
+                                                     ("fast", "slow_cold", "no mos_ss"),
+                                                     ("slow", "slow_cold", "temp = 125")])
+def test_check_header_refuses_another_corner(header, corner, problem):
+    print(f"check_header: the {header} header does not pass for {corner}")
+    with pytest.raises(ValueError, match=problem):
+        spice.check_header(spice.corner_header(header), spice.corner_values(corner, {}))
+
+
+def test_check_header_refuses_a_wrong_supply():
+    print("check_header: a header whose vdd differs from signoff's corner fails")
+    text = spice.corner_header("slow").replace(".param vdd=1.14\n", ".param vdd=1.2\n")
+    with pytest.raises(ValueError, match="vdd = 1.2, but the corner has 1.14"):
+        spice.check_header(text, spice.corner_values("slow", {}))
+
+
+def test_check_header_refuses_a_missing_parameter():
+    print("check_header: a header without vddq fails")
+    text = spice.corner_header("typical").replace(".param vddq=0.4\n", "")
+    with pytest.raises(ValueError, match="sets no vddq"):
+        spice.check_header(text, spice.corner_values("typical", {}))

@@ -36,7 +36,9 @@ GROUPS = {
     "txblocks": ("cml_clkbuf", "cml_div2", "cmos_div2", "rst_sync", "cml2cmos", "cml_mux2", "ser_cmos8to2",
                  "handoff", "tx_predrv"),
     "rxblocks": ("rx_vref", "rx_clkref", "rx_preamp", "rx_limit", "rx_threshold", "rx_clkbuf", "rx_dbuf",
-                 "rx_skew", "rx_slicer", "des2to8"),
+                 "rx_skew", "rx_slicer"),
+    # alone, because its 1 ps steps over 40 ns cost as much as the rest of the receive decks
+    "deserialiser": ("des2to8",),
 }
 MODES = (*GROUPS, "lane")
 RETURN_LOSS = {"return_loss_tx": "tx_return_loss_db", "return_loss_rx": "rx_return_loss_db"}

@@ -10,9 +10,12 @@ CLOCK_EDGE = 60e-12
 CODE_BITS = 7
 REPLICAS = 15
 
-# Organic package: a group of balls and bumps in parallel for each rail and die ground
-PACKAGE_INDUCTANCE = 250e-12
-PACKAGE_RESISTANCE = 30e-3
+# Organic package. Each rail and die ground reaches the package planes through its own group of
+# bumps, and each rail's plane reaches the board through a group of balls behind the package's
+# decoupling capacitors. The ground plane is the channel's reference, node 0.
+BUMPS = (50e-12, 10e-3)
+BALLS = (300e-12, 20e-3)
+PACKAGE_DECAP = (100e-9, 100e-12, 20e-3)
 # On-die grid: the strap from a slice to the rail's bumps; wires in parallel divide it
 GRID_RESISTANCE = 0.3
 # MIM decoupling in cap_cmim cells of 20 um by 20 um, 0.6 pF each
@@ -261,25 +264,27 @@ TRANSMIT_NETS = {"vss": "vss_tx", "vdd_rep": "vdd_rep_tx"}
 RECEIVE_NETS = {"vss": "vss_rx", "vdd_rep": "vdd_rep_rx"}
 
 
-def package(net, node):
-    """Series inductance and resistance of one ball and bump group."""
-    return [f"lpkg_{net} {node} {net}_ball {PACKAGE_INDUCTANCE:.4g}",
-            f"rpkg_{net} {net}_ball {net} {PACKAGE_RESISTANCE:.4g}"]
-
-
 def power_network():
     """Board supplies, package, on-die grid and MIM decoupling, one ground return a die.
 
     Each branch draws through a zero-volt probe named after it, so that i(vBRANCH) is that
     branch's current, drawn from the rail as from a supply.
     """
-    lines = ["* die grounds, joined through the package at the board ground"]
+    capacitance, inductance, resistance = PACKAGE_DECAP
+    lines = ["* die grounds, each through its own bumps to the package ground plane"]
     for ground in DIE_GROUNDS:
-        lines += package(ground, "0")
+        lines += [f"lbump_{ground} 0 {ground}_bump {BUMPS[0]:.4g}",
+                  f"rbump_{ground} {ground}_bump {ground} {BUMPS[1]:.4g}"]
     for rail, (supply, ground, branches) in RAILS.items():
-        lines += [f"* {rail}: board source, package and the grid strap of each branch",
-                  f"vboard_{rail} {rail}_board 0 {{{supply}}}"]
-        lines += package(rail, f"{rail}_board")
+        lines += [f"* {rail}: board source, balls, package plane and decoupling, bumps, grid strap of each branch",
+                  f"vboard_{rail} {rail}_board 0 {{{supply}}}",
+                  f"lball_{rail} {rail}_board {rail}_ball {BALLS[0]:.4g}",
+                  f"rball_{rail} {rail}_ball {rail}_plane {BALLS[1]:.4g}",
+                  f"cpkg_{rail} {rail}_plane {rail}_esr {capacitance:.4g}",
+                  f"rpkg_{rail} {rail}_esr {rail}_esl {resistance:.4g}",
+                  f"lpkg_{rail} {rail}_esl 0 {inductance:.4g}",
+                  f"lbump_{rail} {rail}_plane {rail}_bump {BUMPS[0]:.4g}",
+                  f"rbump_{rail} {rail}_bump {rail} {BUMPS[1]:.4g}"]
         for branch, (wires, cells) in branches.items():
             lines += [f"v{branch} {branch}_strap {rail} 0",
                       f"rgrid_{branch} {branch}_strap {branch} {GRID_RESISTANCE / wires:.4g}",

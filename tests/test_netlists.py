@@ -190,7 +190,7 @@ def test_lane_deck_puts_each_die_on_its_own_rails():
     for branch in lane_deck.LANE_SUPPLIES:
         assert f"v{branch}" in tokens and f"i(v{branch})" in saved
     for ground in lane_deck.DIE_GROUNDS:
-        assert f"lpkg_{ground}" in tokens
+        assert f"lbump_{ground}" in tokens
 
 
 def test_lane_deck_codes_come_from_one_function(monkeypatch):

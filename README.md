@@ -92,9 +92,9 @@ configuration in `signoff/`, and prints `signoff/pending`.
 | `make plots` | the channel-loss plot, and the eye plot from the last lane run |
 
 Signoff runs the `blocks`, `txblocks`, `rxblocks`, `deserialiser`, `dividers` and `lane` benches side by
-side. The `blocks` bench keeps
-what the locked rows need (the driver and termination impedances and both return losses). The lane prints
-`lane_cpu_s`, the CPU time of its own decks, so its cost can be followed from run to run.
+side. The `blocks` bench keeps what the locked rows need (the driver and termination impedances and both
+return losses). The lane prints `lane_cpu_s`, the CPU time of its own decks, so its cost can be followed
+from run to run.
 
 ## Design
 

@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= typical
 
-.PHONY: all deps build test tables divider-study codes plots blocks txblocks rxblocks deserialiser dividers lane signoff clean
+.PHONY: all deps build test tables divider-study codes plots blocks txblocks rxblocks lane signoff clean
 
 all: build test
 
@@ -30,7 +30,7 @@ plots:
 	$(PYTHON) -m model.plot_channel
 	$(PYTHON) design/plot_eye.py
 
-blocks txblocks rxblocks deserialiser dividers lane: deps build
+blocks txblocks rxblocks lane: deps build
 	signoff sim signoff/lane.toml $@ --corner $(CORNER)
 
 signoff:

@@ -37,7 +37,9 @@ xdesload ck1g ck500r ck250r vdd vss des_ckload mult=15
 cw_ck500r ck500r vss 40f
 
 .control
-tran 2p 30n
+* A 20 ps cap on the internal step, because without one ngspice caps it at the 2 ps print step,
+* which cost 264 CPU s against 31 s for the same figures within 2 ps.
+tran 2p 30n 0 20p
 let half = v(vdd)[0] / 2
 meas tran tck trig at=0 targ v(ck500) val=$&half rise=1 td=5.75n
 meas tran tq1 trig at=0 targ v(ck250) val=$&half rise=1 td=5.75n

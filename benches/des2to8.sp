@@ -63,7 +63,9 @@ xg6 vdd q6 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xg7 vdd q7 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 .control
-tran 1p 40n
+* A 20 ps cap on the internal step, because without one ngspice caps it at the 1 ps print step that
+* linearize needs, which cost 560 CPU s against 38 s for the same figures within 5 ps.
+tran 1p 40n 0 20p
 let half = v(vdd)[0]/2
 
 * check the cleared word before the release

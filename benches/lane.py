@@ -33,13 +33,10 @@ VREF_FULL_SCALE = 0.6
 # unit decks of each command bench; signoff runs the benches side by side
 GROUPS = {
     "blocks": ("tx_driver", "rx_term"),
-    "txblocks": ("cml_clkbuf", "cml_div2", "rst_sync", "cml2cmos", "cml_mux2", "ser_cmos8to2", "handoff",
-                 "tx_predrv"),
+    "txblocks": ("cml_clkbuf", "cml_div2", "cmos_div2", "rst_sync", "cml2cmos", "cml_mux2", "ser_cmos8to2",
+                 "handoff", "tx_predrv"),
     "rxblocks": ("rx_vref", "rx_clkref", "rx_preamp", "rx_limit", "rx_threshold", "rx_clkbuf", "rx_dbuf",
-                 "rx_skew", "rx_slicer"),
-    # Each alone, because their 1 and 2 ps steps make them the two longest decks.
-    "deserialiser": ("des2to8",),
-    "dividers": ("cmos_div2",),
+                 "rx_skew", "rx_slicer", "des2to8"),
 }
 MODES = (*GROUPS, "lane")
 RETURN_LOSS = {"return_loss_tx": "tx_return_loss_db", "return_loss_rx": "rx_return_loss_db"}

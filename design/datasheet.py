@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from measure.spice import FIGURE  # noqa: E402
 
 CORNERS = ("typical", "slow", "slow_cold", "fast")
-BENCHES = ("blocks", "txblocks", "rxblocks", "deserialiser", "dividers", "lane", "divider")
+BENCHES = ("blocks", "txblocks", "rxblocks", "lane", "divider")
 SOURCE = re.compile(r"^source commit: (\S+)\s*$", re.MULTILINE)
 
 SECTIONS = {

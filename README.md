@@ -83,16 +83,13 @@ configuration in `signoff/`, and prints `signoff/pending`.
 | `make blocks CORNER=slow` | the impedance and return-loss decks at one corner, through signoff |
 | `make txblocks CORNER=slow` | the transmit block decks and the launch deck at one corner |
 | `make rxblocks CORNER=slow` | the receive block decks and the receive skew deck at one corner |
-| `make deserialiser CORNER=slow` | the deserialiser deck at one corner |
-| `make dividers CORNER=slow` | the CMOS divider deck at one corner |
 | `make deps` | installs the Python packages of `requirements.txt` |
 | `make tables` | the gm/ID and delay tables of `design/tables/` (recorded, not run in CI) |
 | `make divider-study` | the CMOS and CML divider study and its plot (recorded, not run in CI) |
 | `make codes` | the DC sweep of the driver and termination legs that picks the fixed code set |
 | `make plots` | the channel-loss plot, and the eye plot from the last lane run |
 
-Signoff runs the `blocks`, `txblocks`, `rxblocks`, `deserialiser`, `dividers` and `lane` benches side by
-side. The `blocks` bench keeps what the locked rows need (the driver and termination impedances and both
+Signoff runs the `blocks`, `txblocks`, `rxblocks` and `lane` benches side by side. The `blocks` bench keeps what the locked rows need (the driver and termination impedances and both
 return losses). The lane prints `lane_cpu_s`, the CPU time of its own decks, so its cost can be followed
 from run to run.
 

@@ -89,9 +89,9 @@ configuration in `signoff/`, and prints `signoff/pending`.
 | `make codes` | the DC sweep of the driver and termination legs that picks the fixed code set |
 | `make plots` | the channel-loss plot, and the eye plot from the last lane run |
 
-Signoff runs the `blocks`, `txblocks`, `rxblocks` and `lane` benches side by side. The `blocks` bench keeps what the locked rows need (the driver and termination impedances and both
-return losses). The lane prints `lane_cpu_s`, the CPU time of its own decks, so its cost can be followed
-from run to run.
+Signoff runs the `blocks`, `txblocks`, `rxblocks` and `lane` benches side by side. The `blocks` bench keeps
+what the locked rows need (the driver and termination impedances and both return losses). The lane prints
+`lane_cpu_s`, the CPU time of its own decks, so its cost can be followed from run to run.
 
 ## Design
 

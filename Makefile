@@ -3,11 +3,15 @@
 PYTHON ?= python3
 CORNER ?= typical
 
-.PHONY: all build logic test tables divider-study codes plots blocks lane signoff clean model-tables bathtub
+.PHONY: all deps build logic test tables divider-study codes plots blocks txblocks rxblocks lane signoff clean \
+	model-tables bathtub
 
 all: build test
 
-build: logic
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+build: deps logic
 	$(PYTHON) -m compileall -q measure model benches design
 	$(PYTHON) -m model.channel --spice build/channel.spice
 
@@ -22,7 +26,7 @@ build/logic/train: $(RTL) rtl/bench/train_tb.sv
 		rtl/bench/train_tb.sv $(RTL)
 	cp build/logic/obj/train $@
 
-test:
+test: deps build
 	$(PYTHON) -m pytest tests -q
 
 tables:
@@ -44,11 +48,8 @@ model-tables:
 bathtub:
 	$(PYTHON) -m model.plot_bathtub --corner slow
 
-blocks:
-	signoff sim signoff/lane.toml blocks --corner $(CORNER)
-
-lane:
-	signoff sim signoff/lane.toml lane --corner $(CORNER)
+blocks txblocks rxblocks lane: deps build
+	signoff sim signoff/lane.toml $@ --corner $(CORNER)
 
 signoff:
 	signoff run signoff/lane.toml

@@ -63,7 +63,9 @@ xg6 vdd q6 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xg7 vdd q7 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 .control
-tran 1p 40n
+* A 20 ps cap on the internal step, because without one ngspice caps it at the 1 ps print step that
+* linearize needs, which cost 560 CPU s against 38 s for the same figures within 5 ps.
+tran 1p 40n 0 20p
 let half = v(vdd)[0]/2
 
 * check the cleared word before the release
@@ -96,9 +98,13 @@ let tfall = $falltime
 let first = $firstrise
 let step = time[1] - time[0]
 let got = vector(48)
+let checked = 0
 let word = 0
 while word lt 6
   let index = floor((tstrobe + word*4n - time[0])/step + 0.5)
+  foreach out q0 q1 q2 q3 q4 q5 q6 q7
+    let checked = checked + (abs(v($out)[index] - half) gt 0.6*half)
+  end
   let got[8*word] = v(q0)[index] gt half
   let got[8*word + 1] = v(q1)[index] gt half
   let got[8*word + 2] = v(q2)[index] gt half
@@ -142,7 +148,7 @@ while offset lt 15
 end
 let lag = (first - best_offset) % 15
 echo "des2to8_bit_errors = $&best"
-echo "des2to8_bits_checked = 48"
+echo "des2to8_bits_checked = $&checked"
 echo "des2to8_latency_pairs = $&lag"
 
 * time the word against ck250r falling, the last bit to move within 2 ns, at 5 ps steps

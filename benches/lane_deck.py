@@ -5,9 +5,21 @@ from dataclasses import dataclass, field
 UI = 500e-12
 PERIOD = 2 * UI
 WORD = 8 * UI
+CLOCK_EDGE = 60e-12
 
 CODE_BITS = 7
 REPLICAS = 15
+
+# Organic package. Each rail and die ground reaches the package planes through its own group of
+# bumps, and each rail's plane reaches the board through a group of balls behind the package's
+# decoupling capacitors. The ground plane is the channel's reference, node 0.
+BUMPS = (50e-12, 10e-3)
+BALLS = (300e-12, 20e-3)
+PACKAGE_DECAP = (100e-9, 100e-12, 20e-3)
+# On-die grid: the strap from a slice to the rail's bumps; wires in parallel divide it
+GRID_RESISTANCE = 0.3
+# MIM decoupling in cap_cmim cells of 20 um by 20 um, 0.6 pF each
+DECAP_CELL = "cap_cmim w=20u l=20u"
 
 
 @dataclass
@@ -26,6 +38,7 @@ class Stimulus:
     victim: list
     neighbour_a: list = field(default_factory=list)
     neighbour_b: list = field(default_factory=list)
+    others: list = field(default_factory=list)
 
 
 def code_bits(code):
@@ -56,13 +69,14 @@ def pwl_bits(bits, start, period, edge, low, high):
 
 
 def clock_sources():
-    """Bench ck1g I and Q, CML levels, through 50 ohm with real edges."""
-    low = f"{{vdd-0.55}}"
-    high = "{vdd}"
-    lines = ["* bench 1 GHz quadrature clock, CML levels through 50 ohm"]
+    """Bench ck1g I and Q, CML levels through 50 ohm, each crossing mid-swing where a 60 ps edge would."""
+    lines = ["* bench 1 GHz quadrature clock, CML levels through 50 ohm",
+             "* Sine waves rather than pulses, because every corner of a pulse is a time-step breakpoint, and",
+             "* sixteen a nanosecond cost the lane an eighth of its CPU time."]
     phases = {"ckip": 0.0, "ckin": UI, "ckqp": UI / 2, "ckqn": 1.5 * UI}
     for net, delay in phases.items():
-        lines.append(f"v{net} {net}_s 0 pulse({low} {high} {delay:.4e} 60p 60p {UI - 60e-12:.4e} {PERIOD:.4e})")
+        phase = -360 * (delay + CLOCK_EDGE / 2) / PERIOD
+        lines.append(f"v{net} {net}_s 0 sin({{vdd-0.275}} 0.275 {1 / PERIOD:.6g} 0 0 {phase:.4f})")
         lines.append(f"r{net} {net}_s {net} 50")
     return lines
 
@@ -85,15 +99,53 @@ def word_sources(bits, timing, words):
     return lines
 
 
-def neighbour_sources(stimulus, timing):
-    """Neighbours as 50 ohm Thevenin sources on the 0.4 V swing, on the victim's UI grid."""
-    lines = ["* neighbours: 50 ohm Thevenin sources, 0 to vddq, driver's edge"]
+def neighbour_sources(stimulus, timing, codes):
+    """Neighbours as 50 ohm Thevenin sources on the 0.4 V swing, with pads at both ends and terminations."""
+    term = tie(code_bits(codes["t"]), "vdd_rep_rx", "vss_rx")
+    lines = ["* neighbours: 50 ohm Thevenin sources, 0 to vddq, driver's edge, on the other wires' rails"]
     for name, bits in (("na", stimulus.neighbour_a), ("nb", stimulus.neighbour_b)):
         text = pwl_bits(bits, timing.tx_grid, UI, timing.edge / 0.8, 0, "{vddq}")
-        lines.append(f"v{name} {name}_s 0 pwl({text})")
-        lines.append(f"r{name}_near {name}_s {name}_near 50")
-        lines.append(f"r{name}_far {name}_far 0 50")
+        lines += [f"v{name} {name}_s vss_tx pwl({text})",
+                  f"r{name}_near {name}_s {name}_near 50",
+                  f"xpad_{name}_near {name}_near vdd_rep_tx vss_tx pad_esd",
+                  f"xpad_{name}_far {name}_far vdd_rep_rx vss_rx pad_esd",
+                  f"xterm_{name} {name}_far {term} vdd_rep_rx vss_rx rx_term"]
     return lines
+
+
+def gate_drive(bits, start, period, edge, high):
+    """PWL text of a leg's gate that is on for bit 1: it turns off over the edge before a bit
+    boundary and on over the edge after it, so that the two legs it drives never conduct together."""
+    points = [(0.0, bits[0])]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            instant = start + index * period
+            points += [(instant - edge, 1), (instant, 0)] if bits[index - 1] else [(instant, 0), (instant + edge, 1)]
+    return " ".join(f"{instant:.4e} {high if level else 0}" for instant, level in points)
+
+
+def other_drivers(bits, timing, codes):
+    """The other fifteen drivers' vddq current, from the driver's own leg segments at fifteen times the units.
+
+    tx_driver and tx_predrv take no mult, and ngspice replaces rather than multiplies the m of
+    devices inside a subcircuit, so the legs are instantiated directly with their units scaled.
+    Their gates switch in one pattern of their own from 10 ohm, break before make, and their pads
+    see fifteen pads' capacitance and fifteen 50 ohm lines.
+    """
+    up_units = REPLICAS * (85 + codes["pu"])
+    down_units = REPLICAS * (85 + codes["pd"])
+    edge = timing.edge / 0.8
+    up = gate_drive(bits, timing.tx_grid, UI, edge, "{vdd}")
+    down = gate_drive([1 - bit for bit in bits], timing.tx_grid, UI, edge, "{vdd}")
+    return [f"* the other {REPLICAS} drivers, switching together",
+            f"vothers_up others_up_s vss_tx pwl({up})",
+            "rothers_up others_up_s others_up 10",
+            f"vothers_down others_down_s vss_tx pwl({down})",
+            "rothers_down others_down_s others_down 10",
+            f"xothers_up vddq_rep others_up others_pad vss_tx tx_driver_up units={up_units}",
+            f"xothers_down others_down vdd_rep_tx others_pad vss_tx tx_driver_down units={down_units}",
+            f"cothers_pad others_pad vss_tx {REPLICAS * 200e-15:.4g}",
+            f"rothers_line others_pad 0 {50 / REPLICAS:.4g}"]
 
 
 def transmitter(codes):
@@ -194,6 +246,71 @@ def supplies():
     return lines
 
 
+LANE_SUPPLIES = {"vdd_txd": "vdd", "vdd_txc": "vdd", "vdd_rep_tx": "vdd", "vddq_d": "vddq", "vddq_c": "vddq",
+                 "vddq_rep": "vddq", "vdd_rxd": "vdd", "vdd_rxc": "vdd", "vdd_rep_rx": "vdd", "vddq_r": "vddq"}
+OTHER_SUPPLIES = ("vdd_rep_tx", "vddq_rep", "vdd_rep_rx")
+DIE_GROUNDS = ("vss_tx", "vss_rx")
+
+# rail: (supply, die ground, {branch: (wires, decoupling cells a wire)})
+# A slice of 100 um by 300 um holds 44 cells under TopMetal1 (60% of its area): 28 on vdd
+# (16.8 pF) and 16 on vddq (9.6 pF). The clock path holds 64 cells (38 pF) along its spine.
+RAILS = {
+    "vdd_tx": ("vdd", "vss_tx", {"vdd_txd": (1, 28), "vdd_txc": (1, 64), "vdd_rep_tx": (REPLICAS, 28)}),
+    "vddq_tx": ("vddq", "vss_tx", {"vddq_d": (1, 16), "vddq_c": (1, 16), "vddq_rep": (REPLICAS, 16)}),
+    "vdd_rx": ("vdd", "vss_rx", {"vdd_rxd": (1, 28), "vdd_rxc": (1, 64), "vdd_rep_rx": (REPLICAS, 28)}),
+    "vddq_rx": ("vddq", "vss_rx", {"vddq_r": (1, 16)}),
+}
+TRANSMIT_NETS = {"vss": "vss_tx", "vdd_rep": "vdd_rep_tx"}
+RECEIVE_NETS = {"vss": "vss_rx", "vdd_rep": "vdd_rep_rx"}
+
+
+def power_network():
+    """Board supplies, package, on-die grid and MIM decoupling, one ground return a die.
+
+    Each branch draws through a zero-volt probe named after it, so that i(vBRANCH) is that
+    branch's current, drawn from the rail as from a supply.
+    """
+    capacitance, inductance, resistance = PACKAGE_DECAP
+    lines = ["* die grounds, each through its own bumps to the package ground plane"]
+    for ground in DIE_GROUNDS:
+        lines += [f"lbump_{ground} 0 {ground}_bump {BUMPS[0]:.4g}",
+                  f"rbump_{ground} {ground}_bump {ground} {BUMPS[1]:.4g}"]
+    for rail, (supply, ground, branches) in RAILS.items():
+        lines += [f"* {rail}: board source, balls, package plane and decoupling, bumps, grid strap of each branch",
+                  f"vboard_{rail} {rail}_board 0 {{{supply}}}",
+                  f"lball_{rail} {rail}_board {rail}_ball {BALLS[0]:.4g}",
+                  f"rball_{rail} {rail}_ball {rail}_plane {BALLS[1]:.4g}",
+                  f"cpkg_{rail} {rail}_plane {rail}_esr {capacitance:.4g}",
+                  f"rpkg_{rail} {rail}_esr {rail}_esl {resistance:.4g}",
+                  f"lpkg_{rail} {rail}_esl 0 {inductance:.4g}",
+                  f"lbump_{rail} {rail}_plane {rail}_bump {BUMPS[0]:.4g}",
+                  f"rbump_{rail} {rail}_bump {rail} {BUMPS[1]:.4g}"]
+        for branch, (wires, cells) in branches.items():
+            lines += [f"v{branch} {branch}_strap {rail} 0",
+                      f"rgrid_{branch} {branch}_strap {branch} {GRID_RESISTANCE / wires:.4g}",
+                      f"xdecap_{branch} {branch} {ground} {DECAP_CELL} m={wires * cells}"]
+    return lines
+
+
+def on_die(lines, nets):
+    """Lines of one die with its own ground and rails: whole net names replaced, comments kept."""
+    moved = []
+    for line in lines:
+        if line.startswith("*"):
+            moved.append(line)
+            continue
+        moved.append(" ".join(nets.get(token, token) for token in line.split()))
+    return moved
+
+
+def solver():
+    """Solver options of the transistor decks."""
+    return ["* KLU, because the default Sparse 1.3 solver moved single pad and clock edges by up to 42 ps against",
+            "* both KLU and gear integration, which agreed within 6 ps. With trtol 25 in place of 7, KLU stays",
+            "* within 4.4 ps of gear and takes 44% fewer iterations than the Sparse deck.",
+            ".option klu trtol=25"]
+
+
 def save_and_run(vectors, stop, step, datafile, max_step=25e-12):
     """Control block: transient, then the waveforms the measurements need."""
     names = " ".join(vectors)
@@ -205,24 +322,37 @@ def save_and_run(vectors, stop, step, datafile, max_step=25e-12):
             ".endc"]
 
 
-def lane_deck(title, codes, stimulus, timing, channel_file, words):
-    """Whole transistor lane: victim and clock wires, both dies, neighbours as bench sources."""
+LANE_VECTORS = ("v(txpad)", "v(txpadc)", "v(rxpad)", "v(rxpadc)", "v(vref)", "v(cref)", "v(sl)", "v(slb)",
+                "v(ckrx)", "v(ckrxb)", "v(ck250)", "v(ck250r)", "v(de)", "v(do)")
+# rail and ground pairs whose noise the lane prints
+RAIL_NOISE = {"vddq_d": "vss_tx", "vdd_txd": "vss_tx", "vdd_txc": "vss_tx", "vdd_rxd": "vss_rx",
+              "vdd_rxc": "vss_rx", "vss_tx": "0", "vss_rx": "0"}
+
+
+def lane_vectors():
+    """Every vector that measure_lane reads."""
+    vectors = list(LANE_VECTORS) + [f"v(r{n})" for n in range(8)]
+    vectors += [f"i(v{net})" for net in LANE_SUPPLIES]
+    vectors += [f"v({net})" for net in RAIL_NOISE if f"v({net})" not in vectors]
+    return vectors
+
+
+def lane_deck(title, codes, stimulus, timing, channel_file, words, step=1e-12, max_step=25e-12):
+    """Whole transistor lane: victim and clock wires, both dies on their supplies, neighbours as bench sources."""
     lines = [title, f".include {channel_file}"]
-    lines += supplies()
+    lines += solver()
+    lines += power_network()
     lines += clock_sources()
     lines += reset_source("rstin", timing.reset_release)
     lines += word_sources(stimulus.victim, timing, words)
-    lines += transmitter(codes)
+    lines += on_die(transmitter(codes), TRANSMIT_NETS)
+    lines += other_drivers(stimulus.others, timing, codes)
     lines += ["* package: victim between two switching neighbours, clock wire between ground wires",
               "xchan txpad na_near nb_near rxpad na_far nb_far channel3",
               "xchanc txpadc rxpadc channel1"]
-    lines += neighbour_sources(stimulus, timing)
-    lines += receiver(codes)
-    vectors = ["v(txpad)", "v(txpadc)", "v(rxpad)", "v(rxpadc)", "v(vref)", "v(cref)",
-               "v(sl)", "v(slb)", "v(ckrx)", "v(ckrxb)", "v(ck250)", "v(ck250r)", "v(de)", "v(do)"]
-    vectors += [f"v(r{n})" for n in range(8)]
-    vectors += [f"i(v{net})" for net in SUPPLIES]
-    lines += save_and_run(vectors, timing.stop, 1e-12, "lane.txt")
+    lines += neighbour_sources(stimulus, timing, codes)
+    lines += on_die(receiver(codes), RECEIVE_NETS)
+    lines += save_and_run(lane_vectors(), timing.stop, step, "lane.txt", max_step)
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -232,6 +362,7 @@ def launch_deck(title, codes, stop=30e-9, release=5e-9):
     timing = Timing(reset_release=release)
     pattern = [0, 1] * 4
     lines = [title]
+    lines += solver()
     lines += supplies()
     lines += clock_sources()
     lines += reset_source("rstin", release)

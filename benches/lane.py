@@ -3,7 +3,6 @@
 
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -11,10 +10,10 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from benches import lane_deck
+from benches import calibrate, lane_deck
 from benches.lane_deck import UI, WORD, Stimulus, Timing
 from measure import bits, edges, energy, eye, prbs, retloss, skew, spice, waves
-from model import channel
+from model import channel, link
 
 PREAMBLE_WORDS = 2
 PRBS_WORDS = 17
@@ -27,8 +26,6 @@ OTHERS_PHASE = 21
 LAUNCH_STOP = 30e-9
 # the lane needs only the ck250 phase and the launch grid, so its launch deck stops early
 LANE_LAUNCH_STOP = 20e-9
-# mid-level of the received swing at typical, about 150 mV after the channel's DC loss
-VREF_CODE = 36
 VREF_FULL_SCALE = 0.6
 # unit decks of each command bench; signoff runs the benches side by side
 GROUPS = {
@@ -49,16 +46,25 @@ def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def codes():
-    """Impedance codes from the typical DC sweep, and the reference code."""
-    with open(ROOT / "benches" / "codes.toml", "rb") as handle:
-        table = tomllib.load(handle)
-    return {"pu": int(table["pu"]), "pd": int(table["pd"]), "t": int(table["t"]), "vref": VREF_CODE}
+def codes(header, netlist, workdir, corner):
+    """Codes that the logic finds on this corner's model, and the model's inputs at those codes."""
+    table, measured, trained = calibrate.corner_codes(header, netlist, workdir / "calibration", corner)
+    return table, measured, trained
 
 
 def code_params(table):
     return (f".param pu_code={table['pu']} pd_code={table['pd']} t_code={table['t']} "
-            f"vref_code={table['vref']}\n")
+            f"vref_code={table['vref']} trim_code={table['trim']}\n")
+
+
+def report_model(measured, table, trained):
+    """The model's worst-case and statistical eyes at the logic's codes, and its calibration time."""
+    for key, value in link.report(measured, table).items():
+        report(key, value)
+    print(link.assumptions(), flush=True)
+    report("model_cal_time_us", trained["cal_time_us"])
+    for code in calibrate.CODES:
+        report(f"{code}_code", table[code])
 
 
 def run_unit_decks(header, netlist, workdir, table, names):
@@ -151,7 +157,7 @@ def stimulus(timing, stop):
     return Stimulus(victim, *neighbours, others=others), words
 
 
-def run_lane(header, netlist, workdir, table, timing, corner):
+def run_lane(header, netlist, workdir, table, timing, corner, measured):
     """The whole transistor lane and its figures."""
     timing.stop = timing.ck250_first_rise + (PREAMBLE_WORDS + PRBS_WORDS + 2) * WORD
     sent, words = stimulus(timing, timing.stop)
@@ -160,7 +166,11 @@ def run_lane(header, netlist, workdir, table, timing, corner):
     channel.write_channels(folder / "channel.spice")
     text = lane_deck.lane_deck("transistor lane", table, sent, timing, "channel.spice", words)
     spice.run(text, folder, "lane", header, netlist)
-    return measure_lane(waves.read(folder / "lane.txt"), sent, timing, corner["vdd"], corner["vddq"])
+
+    def model_eye(victim_start, threshold, height_mv, width_ui):
+        return link.compare_lane(measured, table, sent, timing, victim_start, threshold, height_mv, width_ui)
+
+    return measure_lane(waves.read(folder / "lane.txt"), sent, timing, corner["vdd"], corner["vddq"], model_eye)
 
 
 def supply_domains(data, vdd, vddq):
@@ -192,8 +202,12 @@ def supply_domains(data, vdd, vddq):
     return {net: (volts[lane_deck.LANE_SUPPLIES[net]], data[f"i(v{net})"], share) for net, share in shares.items()}
 
 
-def measure_lane(data, sent, timing, vdd, vddq):
-    """Lane figures from its waveforms; a figure that cannot be measured is left out and named."""
+def measure_lane(data, sent, timing, vdd, vddq, model_eye=None):
+    """Lane figures from its waveforms; a figure that cannot be measured is left out and named.
+
+    model_eye(victim_start, threshold, height_mv, width_ui), when given, returns the model's pattern eye
+    of the same bits and its agreement with the transistor eye.
+    """
     time = data["time"]
     first = 8 * PREAMBLE_WORDS
     window = {}
@@ -226,6 +240,15 @@ def measure_lane(data, sent, timing, vdd, vddq):
         opening = eye.measure(time[mask], data["v(rxpad)"][mask], UI, start, pad_bits, vref)
         note("eye_height_mv", opening["height_v"] * 1e3)
         note("eye_width_ui", opening["width_ui"])
+        window["vref"] = vref
+
+    def model_agreement():
+        if model_eye is None:
+            return
+        figures_model = model_eye(window["tx"] - first * UI, window["vref"], figures["eye_height_mv"],
+                                  figures["eye_width_ui"])
+        for name, value in figures_model.items():
+            note(name, value)
 
     def clock_edges():
         start, stop = window["rx"], window["rx"] + COMPARED_BITS * UI + 1e-9
@@ -256,7 +279,8 @@ def measure_lane(data, sent, timing, vdd, vddq):
             note(f"{rail}_noise_mv", (level[inside].max() - level[inside].min()) * 1e3)
 
     # each group stands alone, so that one closed measurement does not hide the others
-    for group in (received_bits, transmit_window, pad_eye, clock_edges, supply_energy, supply_noise):
+    for group in (received_bits, transmit_window, pad_eye, model_agreement, clock_edges, supply_energy,
+                  supply_noise):
         try:
             group()
         except (ValueError, KeyError) as error:
@@ -295,7 +319,7 @@ def main(mode):
     header, netlist, name, workdir = spice.environment()
     corner = spice.corner_values(name)
     spice.check_header(header.read_text(), corner)
-    table = codes()
+    table, measured, trained = codes(header, netlist, workdir, corner)
     print(f"source commit: {source_commit()}", flush=True)
     print(f"{mode} at {name}: vdd {corner['vdd']} V, vddq {corner['vddq']} V, from {corner['source']}; "
           f"codes pu {table['pu']} pd {table['pd']} t {table['t']} vref {table['vref']}", flush=True)
@@ -303,13 +327,14 @@ def main(mode):
         run_unit_decks(header, netlist, workdir, table, GROUPS[mode])
     if mode == "blocks":
         run_return_loss(header, netlist, workdir, table)
+        report_model(measured, table, trained)
     if mode == "txblocks":
         run_launch(header, netlist, workdir, table, corner["vdd"], corner["vddq"])
     if mode == "rxblocks":
         run_receive(header, netlist, workdir, table, corner["vdd"], corner["vddq"])
     if mode == "lane":
         timing = run_launch(header, netlist, workdir, table, corner["vdd"], corner["vddq"], figures=False)
-        run_lane(header, netlist, workdir, table, timing, corner)
+        run_lane(header, netlist, workdir, table, timing, corner, measured)
         report("lane_cpu_s", sum(spice.CPU_SECONDS.values()))
 
 

@@ -8,6 +8,7 @@ import pytest
 
 from benches import lane, lane_deck
 from benches.lane_deck import Timing
+from model import inputs as model_inputs
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rhigh", "rsil",
@@ -87,16 +88,27 @@ def blocks_of(deck_texts):
     return {owner[name] for name in seen}
 
 
+# codes as the logic returns them; the decks' structure does not depend on their values
+CODES = {"pu": 46, "pd": 44, "t": 49, "vref": 41, "trim": 16}
+
+
 def lane_deck_text():
     timing = Timing(reset_release=5e-9, ck250_first_rise=8.7e-9, tx_grid=0.2e-9, stop=96e-9)
     sent, words = lane.stimulus(timing, timing.stop)
-    return lane_deck.lane_deck("transistor lane", lane.codes(), sent, timing, "channel.spice", words)
+    return lane_deck.lane_deck("transistor lane", CODES, sent, timing, "channel.spice", words)
+
+
+def model_decks():
+    """Texts of the model's block decks, which every mode of lane.py runs to find its codes."""
+    return [model_inputs.legs_deck(1.2), model_inputs.pad_deck(CODES, 1.2, {"high": 0.3, "low": 0.0}, 0.07),
+            model_inputs.edge_deck(CODES, 1.2), model_inputs.front_end_deck(CODES, 1.2, 0.07)]
 
 
 def bench_decks(mode):
     """Texts of every deck that `lane.py MODE` runs."""
-    table = lane.codes()
-    texts = [(ROOT / "benches" / f"{name}.sp").read_text() for name in lane.GROUPS.get(mode, ())]
+    table = CODES
+    texts = model_decks()
+    texts += [(ROOT / "benches" / f"{name}.sp").read_text() for name in lane.GROUPS.get(mode, ())]
     if mode == "blocks":
         texts += [(ROOT / "benches" / f"{name}.sp").read_text() for name in lane.RETURN_LOSS]
     if mode in ("txblocks", "lane"):

@@ -84,9 +84,10 @@ the cells last changed in commit 5935818, at the codes that the tables imply.
 | Width at 1e-12 `model_eye_width_1e12_ui` (estimate) | 0.72 UI | 0.65 UI | 0.65 UI | 0.69 UI |
 
 The model's pattern eye of the lane's own bits agrees with the schematic lane within 5% at every corner. Each
-comparison ran `python3 -m model.compare_lane CORNER FOLDER` on the waveforms of
-`signoff sim signoff/lane.toml lane --corner CORNER` at commit ab63c2e (cells of 5935818), with the codes of
-`benches/codes.toml`.
+comparison ran on the waveforms of `signoff sim signoff/lane.toml lane --corner CORNER` at commit ab63c2e
+(cells of 5935818), with the one code set then chosen at typical. The lane bench now makes the same comparison
+in every run, at the codes that the logic found on the corner's model, and prints
+`eye_height_model_err_pct` and `eye_width_model_err_pct`.
 
 | Corner | Model height | Schematic height | Difference | Model width | Schematic width | Difference |
 |---|---|---|---|---|---|---|

@@ -33,8 +33,12 @@ def corners():
 
 
 def corner_header(name, seed=1):
-    """Kit header for a corner, for runs outside signoff."""
-    corner = corners()[name]
+    """Kit header for a corner of the limits, for runs outside signoff."""
+    return header_text(name, corners()[name], seed)
+
+
+def header_text(name, corner, seed=1):
+    """Kit header for a corner given as the limits file writes one."""
     models = os.path.expandvars(MODELS)
     process = corner["process"]
     lines = [f"* {name}",

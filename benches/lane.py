@@ -12,7 +12,7 @@ import numpy as np
 
 from benches import lane_deck
 from benches.lane_deck import UI, WORD, Stimulus, Timing
-from measure import bits, edges, energy, eye, prbs, retloss, skew, spice, waves
+from measure import bits, edges, energy, eye, jitter, prbs, retloss, skew, spice, waves
 from model import channel
 
 PREAMBLE_WORDS = 2
@@ -88,23 +88,44 @@ def run_launch(header, netlist, workdir, table, vdd, vddq):
 
 
 def run_receive(header, netlist, workdir, table, vdd, vddq):
-    """Receiver alone: pad-to-slicer delay of data against clock."""
-    vref = VREF_FULL_SCALE * vddq * table["vref"] / 127
-    text = lane_deck.receive_deck("receiver skew", table, 2 * vref)
-    spice.run(text, workdir / "receive", "receive", header, netlist)
-    data = waves.read(workdir / "receive" / "receive.txt")
+    """Receiver alone on PRBS7 through the channel: pattern jitter, skew and bias at the slicer inputs."""
+    start, window = 1e-9, 8e-9
+    stop = window + 127 * UI + 2.5e-9
+    sent = prbs.prbs7(int((stop - start) / UI) + 2).tolist()
+    folder = workdir / "receive"
+    folder.mkdir(parents=True, exist_ok=True)
+    channel.write_channels(folder / "channel.spice")
+    text = lane_deck.receive_deck("receiver on PRBS7", table, sent, "channel.spice", start, stop)
+    spice.run(text, folder, "receive", header, netlist)
+    data = waves.read(folder / "receive.txt")
     time = data["time"]
-    start = 25e-9
-    pad = edges.crossings(time, data["v(rxpad)"], float(np.mean(data["v(vref)"])), "rise")
-    padc = edges.crossings(time, data["v(rxpadc)"], float(np.mean(data["v(cref)"])), "rise")
-    slicer_data = edges.crossings(time, data["v(sl)"] - data["v(slb)"], 0.0, "rise")
-    slicer_clock = edges.crossings(time, data["v(ckrx)"], vdd / 2, "rise")
-    pad, padc = pad[pad > start][:-1], padc[padc > start][:-1]
-    data_delay = skew.delay(pad, slicer_data[(slicer_data > pad[0]) & (slicer_data < pad[-1] + 1e-9)])
-    clock_delay = skew.delay(padc, slicer_clock[(slicer_clock > padc[0]) & (slicer_clock < padc[-1] + 1e-9)])
-    report("rx_data_delay_ps", data_delay * 1e12)
-    report("rx_clock_delay_ps", clock_delay * 1e12)
-    report("rx_pad_to_slicer_skew_ps", abs(data_delay - clock_delay) * 1e12)
+    settled = time >= window
+
+    # take one pattern period at the pads, and one at the slicers
+    vref = float(np.mean(data["v(vref)"][settled]))
+    cref = float(np.mean(data["v(cref)"][settled]))
+    pad = edges.crossings(time, data["v(rxpad)"], vref, "both")
+    padc = edges.crossings(time, data["v(rxpadc)"], cref, "rise")
+    slicer = edges.crossings(time, data["v(sl)"] - data["v(slb)"], 0.0, "both")
+    ckrx = edges.crossings(time, data["v(ckrx)"], vdd / 2, "rise")
+    pad = pad[(pad >= window) & (pad < window + 127 * UI)]
+    slicer = slicer[(slicer >= window + 2e-9) & (slicer < window + 2e-9 + 127 * UI)]
+
+    # time both against their own clock edges
+    at_pad = jitter.pattern_jitter(pad, padc, UI)
+    at_slicer = jitter.pattern_jitter(slicer, ckrx, UI)
+    report("rx_crossings_compared", slicer.size)
+    report("pad_pattern_jitter_ps", at_pad["peak_to_peak_s"] * 1e12)
+    report("rx_pattern_jitter_ps", at_slicer["peak_to_peak_s"] * 1e12)
+    report("rx_added_jitter_ps", (at_slicer["peak_to_peak_s"] - at_pad["peak_to_peak_s"]) * 1e12)
+    skew_s = jitter.skew(at_slicer["mean_s"], at_pad["mean_s"], UI)
+    report("rx_pad_to_slicer_skew_ps", abs(skew_s) * 1e12)
+
+    # report the tail currents of both front ends
+    for cell, name in (("xpa", "rx_preamp"), ("xlim", "rx_limit"), ("xpac", "rx_preamp_clock"),
+                       ("xlimc", "rx_limit_clock")):
+        current = data[f"@n.{cell}.xmtail.nsg13_lv_pmos[ids]"][settled]
+        report(f"{name}_tail_ua", abs(float(np.mean(current))) * 1e6)
 
 
 def stimulus(timing, stop):

@@ -249,17 +249,40 @@ def launch_deck(title, codes, stop=30e-9, release=5e-9):
     return "\n".join(lines) + "\n", timing
 
 
-def receive_deck(title, codes, high, stop=40e-9, release=3e-9):
-    """Receiver alone, both pads fed the same bench edges: pad-to-slicer skew of data and clock."""
-    lines = [title]
+def receive_deck(title, codes, bits, channel_file, start, stop, edge=175e-12):
+    """Receiver alone: PRBS data through the channel at the data pad, the forwarded clock at the clock pad.
+
+    Both wires are driven at the transmit end by 50 ohm sources from 0 to vddq with linear edges of
+    edge (10 to 90%). Data changes at start plus whole UIs and the clock edges fall midway between.
+    """
+    lines = [title, f".include {channel_file}"]
     lines += supplies()
-    lines += reset_source("rstin", release)
-    lines += ["* the same 1 GHz square wave at both pads through 50 ohm, centred on the data reference"]
-    for pad in ("rxpad", "rxpadc"):
-        lines.append(f"v{pad} {pad}_s 0 pulse(0 {2 * high:.4f} 0.5n 175p 175p 325p 1n)")
-        lines.append(f"r{pad} {pad}_s {pad} 50")
-    lines += receiver(codes)
-    vectors = ["v(rxpad)", "v(rxpadc)", "v(vref)", "v(cref)", "v(sl)", "v(slb)", "v(ckrx)", "v(ckrxb)"]
+    lines += ["* data and forwarded clock at the transmit end, 50 ohm Thevenin sources"]
+    lines += ["* Both start at mid-level, so that the clock reference begins at the clock wire's mean."]
+    count = int((stop - start) / UI) + 2
+    clock = [(index + 1) % 2 for index in range(count)]
+    for net, pattern, first in (("txpad", bits, start), ("txpadc", clock, start + UI / 2)):
+        text = pwl_bits(pattern, first, UI, edge / 0.8, 0, "{vddq}").split(" ", 2)[2]
+        lines += [f"v{net} {net}_s 0 pwl(0 {{vddq/2}} {first:.4e} {{vddq/2}} {text})",
+                  f"r{net} {net}_s {net} 50"]
+
+    # quiet neighbours, terminated at both ends
+    lines += ["* package: data wire between quiet neighbours, clock wire between ground wires",
+              "xchan txpad na_near nb_near rxpad na_far nb_far channel3",
+              "xchanc txpadc rxpadc channel1",
+              "rna_near na_near 0 50", "rna_far na_far 0 50", "rnb_near nb_near 0 50", "rnb_far nb_far 0 50"]
+
+    # keep the front ends, slicers and tree of the lane
+    # The deserialiser, its reset and the dividers only load the tree, so one clock load replica
+    # stands for them on ckrx, the twenty that rx_clkbuf balances on ckrxb. Each slicer output
+    # carries a latch input as a wire estimate.
+    skipped = ("xdes ", "xrstrx ", "xdr500 ", "xdr250 ", "xdr125 ", "xldd ")
+    lines += [line for line in receiver(codes) if not line.startswith(skipped)]
+    lines += [f"xldd ckrx vss vss vdd_rep vss des_ckload mult={REPLICAS + 5}",
+              "cw_de de vss 3f", "cw_do do vss 3f"]
+    vectors = ["v(rxpad)", "v(rxpadc)", "v(vref)", "v(cref)", "v(pa_p)", "v(pa_n)", "v(lo)", "v(lob)",
+               "v(sl)", "v(slb)", "v(ckrx)", "v(ckrxb)"]
+    vectors += [f"@n.{cell}.xmtail.nsg13_lv_pmos[ids]" for cell in ("xpa", "xlim", "xpac", "xlimc")]
     lines += save_and_run(vectors, stop, 1e-12, "receive.txt")
     lines.append(".end")
     return "\n".join(lines) + "\n"

@@ -2,44 +2,45 @@
 .subckt rx_limit inp inn out outb vdd vss
 
 * bias branch
-xrbias pbias vss vss rppd w=1u l=48u b=0 $ about 50 uA reference
-xmbias pbias pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ L 0.5u mirror reference
-xmcopy nref pbias vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ quarter copy, 12 uA for the feedback amplifier
+xrbias pbias vss vss rppd w=1u l=14u b=0 $ about 60 uA reference at typical, a fifth of the tail
+xmbias pbias pbias vdd vdd sg13_lv_pmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u $ L 0.5u mirror reference
+xmcopy nref pbias vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ a quarter of xmbias for the feedback amplifier
 xmnref nref nref vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NMOS reference for the amplifier tail
 
-* input pair, 200 uA tail
-xmtail tail pbias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ x4 mirror, 200 uA
-xminp fall inp tail vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ gm/ID 8.3 at 17 uA/um (typical table), L 0.13u for speed, bulk on vdd to keep the well off the tail
-xminn rise inn tail vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ matches xminp
+* input pair
+xmtail tail pbias vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ x5 mirror, wide for the least Vds it can take
+xminp fall inp tail tail sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 8u as wide as the preamplifier's bandwidth allows, bulk on the tail for headroom
+xminn rise inn tail tail sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ matches xminp
 
 * half-tail sinks
-xmsinkr rise nbias vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ 100 uA at a gate voltage near the amplifier's balanced output
+xmsinkr rise nbias vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ half the tail at a gate voltage near the amplifier's balanced output
 xmsinkf fall nbias vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ matches xmsinkr
 
-* Load each node with a self-biased inverter and a half-strength inverter from the other node.
-* The differential gain is three times the common-mode gain, and the pair never latches.
+* Load each node with a self-biased inverter and a weaker inverter from the other node.
+* The cross-connected inverter at 0.8 of the self load raises the differential gain, and the
+* pair still does not latch.
 xmlpr rise rise vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ sets the load conductance
 xmlnr rise rise vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ P/N 2:1, the ratio of the first inverters
 xmlpf fall fall vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ matches xmlpr
 xmlnf fall fall vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ matches xmlnr
-xmxpr rise fall vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ half of the self load, more swing bent the crossing
-xmxnr rise fall vss vss sg13_lv_nmos w=0.375u l=0.13u ng=1 as=0.1275p ad=0.1275p ps=1.43u pd=1.43u $ half of the self load
-xmxpf fall rise vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ matches xmxpr
-xmxnf fall rise vss vss sg13_lv_nmos w=0.375u l=0.13u ng=1 as=0.1275p ad=0.1275p ps=1.43u pd=1.43u $ matches xmxnr
+xmxpr rise fall vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 0.8 of the self load
+xmxnr rise fall vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 0.8 of the self load
+xmxpf fall rise vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ matches xmxpr
+xmxnf fall rise vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ matches xmxnr
 
 * balanced half-circuit replica
 * A loop sets the sink gates so that the replica node sits at the trip point of the first
 * inverters. The main nodes then cross exactly there, whatever their swing does between edges.
 * Every device is a copy of one side, because narrower load devices put the replica 20 mV off.
-* The 6u input pair keeps the load on the preamplifier, replica included, below that of an 8u pair.
-xmrtail rtail pbias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 100 uA, one side of the tail
-xmrinp balance inp rtail vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ half of xminp, drains joined, so the replica sees the input common mode
-xmrinn balance inn rtail vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ half of xminn
+* The replica input pair is half size to limit the load on the preamplifier.
+xmrtail rtail pbias vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ one side of the tail
+xmrinp balance inp rtail rtail sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ half of xminp, drains joined, so the replica sees the input common mode
+xmrinn balance inn rtail rtail sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ half of xminn
 xmrsink balance nbias vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ as xmsinkr
 xmrlp balance balance vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as xmlpr
 xmrln balance balance vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ as xmlnr
-xmrxp balance balance vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ as xmxpr
-xmrxn balance balance vss vss sg13_lv_nmos w=0.375u l=0.13u ng=1 as=0.1275p ad=0.1275p ps=1.43u pd=1.43u $ as xmxnr
+xmrxp balance balance vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ as xmxpr
+xmrxn balance balance vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xmxnr
 
 * trip point and loop amplifier
 xmtripp vtrip vtrip vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half-size replica of the first inverter, self-biased
@@ -52,10 +53,10 @@ xmaout nbias amirror vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.
 xccm nbias vss cap_cmim w=14u l=14u $ 300 fF, dominant pole of the loop
 
 * first inverters
-xmp1r midb rise vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ P/N 2:1, trip point equal to the load inverters
-xmn1r midb rise vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ P/N 2:1
-xmp1f mid fall vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xmp1r
-xmn1f mid fall vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xmn1r
+xmp1r midb rise vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 3u drives the output stage and the crossing path without a slow edge at slow, P/N 2:1
+xmn1r midb rise vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ P/N 2:1
+xmp1f mid fall vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches xmp1r
+xmn1f mid fall vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ matches xmn1r
 
 * output drivers
 * Each output is driven half from its own path and half from the other path through one more

@@ -266,7 +266,7 @@ def receive_deck(title, codes, bits, channel_file, start, stop, edge=175e-12):
         lines += [f"v{net} {net}_s 0 pwl(0 {{vddq/2}} {first:.4e} {{vddq/2}} {text})",
                   f"r{net} {net}_s {net} 50"]
 
-    # quiet neighbours, terminated at both ends
+    # terminate the quiet neighbours at both ends
     lines += ["* package: data wire between quiet neighbours, clock wire between ground wires",
               "xchan txpad na_near nb_near rxpad na_far nb_far channel3",
               "xchanc txpadc rxpadc channel1",

@@ -22,7 +22,7 @@ xmaout nbias amirror vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.
 xcloop nbias vdd cap_cmim w=14u l=14u $ 300 fF, dominant pole of the loop
 
 * tail
-xmtail tail nbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ set by the loop
+xmtail tail nbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ 416 uA at slow and slow_cold, 496 typical, 594 fast in the receive bench
 
 * input pair
 xmin outn in tail vdd sg13_lv_pmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u $ 64u for gain 3 at slow, L 0.13u for bandwidth

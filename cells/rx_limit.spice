@@ -2,13 +2,13 @@
 .subckt rx_limit inp inn out outb vdd vss
 
 * bias branch
-xrbias pbias vss vss rppd w=1u l=14u b=0 $ reference, a fifth of the tail current
+xrbias pbias vss vss rppd w=1u l=14u b=0 $ 102 uA at slow, 129 uA typical, 166 uA fast
 xmbias pbias pbias vdd vdd sg13_lv_pmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u $ L 0.5u mirror reference
 xmcopy nref pbias vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ a quarter of xmbias for the feedback amplifier
 xmnref nref nref vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NMOS reference for the amplifier tail
 
 * input pair
-xmtail tail pbias vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ x5 mirror, 273 uA at slow, 248 slow_cold, 392 typical, 569 fast in the receive bench, in triode at every corner
+xmtail tail pbias vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ five times xmbias, but in triode at every corner, so 273 uA at slow, 248 slow_cold, 392 typical, 569 fast in the receive bench
 xminp fall inp tail tail sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 8u as wide as the preamplifier's bandwidth allows, bulk on the tail for headroom
 xminn rise inn tail tail sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ matches xminp
 

@@ -3,7 +3,7 @@
 
 * target load drop
 xrtop vdd target vss rppd w=0.5u l=81u b=0 $ with xrbot about 0.3 vdd, 0.34 V at slow
-xrbot target vss vss rppd w=0.5u l=34.5u b=0 $ about 10 uA in the divider
+xrbot target vss vss rppd w=0.5u l=34.5u b=0 $ about 20 uA in the divider
 
 * replica half circuit
 * The loop holds an eighth-size copy of one load at the target, so each load drops the same
@@ -12,7 +12,7 @@ xmrep rep nbias vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u 
 xrrep rep vss vss rppd w=0.5u l=11u b=0 $ four times xrloadp, so the replica drop equals the load drop
 
 * loop amplifier
-xrabias abias vss vss rppd w=1u l=48u b=0 $ about 20 uA for the amplifier
+xrabias abias vss vss rppd w=1u l=48u b=0 $ 18 uA at slow to 33 uA at fast for the amplifier
 xmabias abias abias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ L 1u mirror reference
 xmatail atail abias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy of xmabias
 xmarep amirror rep atail vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ PMOS pair for the 0.34 V input level, L 1u for low offset

@@ -114,7 +114,7 @@ def bench_decks(mode):
     if mode in ("txblocks", "lane"):
         texts.append(lane_deck.launch_deck("transmitter launch", table)[0])
     if mode == "rxblocks":
-        texts.append(lane_deck.receive_deck("receiver skew", table, 0.15))
+        texts.append(lane_deck.receive_deck("receiver on PRBS7", table, [0, 1] * 80, "channel.spice", 1e-9, 40e-9))
     if mode == "lane":
         texts.append(lane_deck_text())
     return texts

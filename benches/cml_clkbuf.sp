@@ -19,6 +19,8 @@ xc2cq dqp dqn ck500q ck500qb vdd vss cml2cmos
 xmux vdd vss ckp ckn mxp mxn vdd vss cml_mux2
 
 * 15 replica mux clock inputs
+* The spine capacitance sits in the buffer cell and TopMetal1's few ohms are left out, so the
+* buffer outputs stand for the far end of the spine.
 xld ckp ckn vdd vss cml_ckload mult=15
 
 * converter for the reset flops
@@ -30,16 +32,20 @@ let mid = v(vdd)[0] - 0.275
 let diff = v(ckp) - v(ckn)
 meas tran high max v(ckp) from=5n to=10n
 meas tran low min v(ckp) from=5n to=10n
+meas tran highn max v(ckn) from=5n to=10n
+meas tran lown min v(ckn) from=5n to=10n
 meas tran rise1 trig at=0 targ diff val=0 rise=6
 meas tran fall1 trig at=0 targ diff val=0 fall=6
 meas tran rise2 trig at=0 targ diff val=0 rise=7
 meas tran supply avg i(vblock) from=5n to=10n
 meas tran tin trig at=0 targ v(inp) val=$&mid rise=6
 let swing = 1000 * (high - low)
+let worst_swing = 1000 * min(high - low, highn - lown)
 let duty = 100 * (fall1 - rise1) / (rise2 - rise1)
 let delay = 1e12 * (rise1 - tin)
 let current = -1000 * supply
 echo "cml_clkbuf_swing_mv = $&swing"
+echo "clkbuf_swing_mv = $&worst_swing"
 echo "cml_clkbuf_duty_pct = $&duty"
 echo "cml_clkbuf_delay_ps = $&delay"
 echo "cml_clkbuf_supply_ma = $&current"

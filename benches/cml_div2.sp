@@ -40,16 +40,20 @@ meas tran ti2 trig at=0 targ di val=0 rise=2 td=12n
 meas tran tq1 trig at=0 targ dq val=0 rise=1 td=$&ti1
 meas tran tfirst trig at=0 targ di val=0 fall=1 td=4.3n
 meas tran supply avg i(vblock) from=10n to=20n
+meas tran master_tail avg v(xdut.xmaster.tail) from=10n to=20n
+meas tran slave_tail avg v(xdut.xslave.tail) from=10n to=20n
 let swing = 1000 * min(ihigh - ilow, qhigh - qlow)
 let period = 1e9 * (ti2 - ti1)
 let spacing = 1e12 * (tq1 - ti1)
 let first = floor((tfirst - 4.2n) / 1n)
 let current = -1000 * supply
+let common_source = min(master_tail, slave_tail)
 echo "cml_div2_period_ns = $&period"
 echo "cml_div2_swing_mv = $&swing"
 echo "cml_div2_iq_spacing_ps = $&spacing"
 echo "cml_div2_first_edge_early = $&first"
 echo "cml_div2_supply_ma = $&current"
+echo "div_common_source_v = $&common_source"
 
 * release while ckn is high
 alterparam release=0.85n

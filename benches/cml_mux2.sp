@@ -34,6 +34,7 @@ meas tran high max v(outp) from=9n to=25n
 meas tran low min v(outp) from=9n to=25n
 let swing = high - low
 
+
 * clock to output, first rising output bit
 let vck = v(ckp) - v(ckn)
 let vout = v(outp) - v(outn)
@@ -46,7 +47,7 @@ set ck_to_out_ps = $&ck_to_out_ps
 set supply_ua = $&supply_ua
 
 * sample every 500 ps bit in its middle, and 250 ps later after the converter
-linearize v(outp) v(outn) v(out) v(vdd)
+linearize v(outp) v(outn) v(out) v(vdd) v(xdut.l0p) v(xdut.l0n) v(xdut.l1p) v(xdut.l1n)
 let threshold = v(vdd)[0] / 2
 compose expect values 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 1 1 1 1 1 0
 let errors = 0
@@ -72,10 +73,24 @@ while k < 32
   let k = k + 1
 end
 
+* latch swing while the selector reads it, 250 ps into each hold phase
+* Latch 0 holds from a ckp rise (0.225 ns + k ns) and latch 1 from a ckp fall, half a period later.
+let latch_swing = 10
+let k = 9
+while k < 25
+  let index0 = floor((k * 1e-9 + 0.475e-9) / 10e-12)
+  let index1 = floor((k * 1e-9 + 0.975e-9) / 10e-12)
+  let latch_swing = min(latch_swing, abs(v(xdut.l0p)[index0] - v(xdut.l0n)[index0]))
+  let latch_swing = min(latch_swing, abs(v(xdut.l1p)[index1] - v(xdut.l1n)[index1]))
+  let k = k + 1
+end
+let latch_swing_mv = latch_swing * 1e3
+
 echo "cml_mux2_bit_errors = $&errors"
 echo "cml_mux2_cmos_bit_errors = $&cmos_errors"
 echo "cml_mux2_swing_v = $swing"
 echo "cml_mux2_ck_to_out_ps = $ck_to_out_ps"
 echo "cml_mux2_supply_ua = $supply_ua"
+echo "mux_latch_swing_mv = $&latch_swing_mv"
 .endc
 .end

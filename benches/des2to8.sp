@@ -20,12 +20,11 @@ rrst rsts rstin 100
 
 * receive reset release and dividers, with the other 15 wires' deserialiser clock loads
 xsync ckrx rstin rst vdd 0 rst_sync
-xdiv500 ckrx rst ck500r ck500rb vdd 0 cmos_div2
-xdiv250 ck500r rst ck250r ck250rb vdd 0 cmos_div2
+* ck500r and ck250r drive their spines from spine drivers
+xdiv500 ckrx rst ck500r ck500rb vdd 0 cmos_div2_spine
+xdiv250 ck500r rst ck250r ck250rb vdd 0 cmos_div2_spine
 xdiv125 ck250r rst ck125r ck125rb vdd 0 cmos_div2
 xdesload ckrx ck500r ck250r vdd 0 des_ckload mult=15
-cw_ck500r ck500r 0 40f
-cw_ck250r ck250r 0 40f
 
 * slicer data, full swing through 200 ohm, changing midway between the slicer's own clock edges
 vep eps 0 pulse(0 {vdd} 1.0n 50p 50p 0.95n 3n)
@@ -63,7 +62,7 @@ xg6 vdd q6 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xg7 vdd q7 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 .control
-tran 1p 40n
+tran 2p 40n 0 10p
 let half = v(vdd)[0]/2
 
 * check the cleared word before the release
@@ -163,5 +162,136 @@ foreach out q0 q1 q2 q3 q4 q5 q6 q7
 end
 let tcq_ps = tcq*1e12
 echo "des2to8_ck250r_fall_to_q_ps = $&tcq_ps"
+
+* crossing instants of the clocks and of the pair and held-pair nodes after 12 ns, at 2 ps steps
+setplot tran1
+linearize v(ckrx) v(ck500r) v(ck250r) v(xdes.o0) v(xdes.e0) v(xdes.ho) v(xdes.he)
+let half = $threshold
+let stride = 2
+let step = stride*(time[1] - time[0])
+let size = length(time)
+let first_index = floor((12n - time[0])/(time[1] - time[0]))
+let rises = vector(40)
+let falls = vector(40)
+let rise_count = 0
+let fall_count = 0
+let c5 = vector(40)
+let c5_count = 0
+let c2r = vector(20)
+let c2f = vector(20)
+let c2r_count = 0
+let c2f_count = 0
+let data = vector(400)
+let data_count = 0
+let i = first_index
+while i lt size - stride
+  let a = v(ckrx)[i] - half
+  let b = v(ckrx)[i + stride] - half
+  if a*b lt 0
+    if b gt 0
+      let rises[rise_count] = time[i] + step*a/(a - b)
+      let rise_count = rise_count + 1
+    else
+      let falls[fall_count] = time[i] + step*a/(a - b)
+      let fall_count = fall_count + 1
+    end
+  end
+  let a = v(ck500r)[i] - half
+  let b = v(ck500r)[i + stride] - half
+  if a*b lt 0
+    let c5[c5_count] = time[i] + step*a/(a - b)
+    let c5_count = c5_count + 1
+  end
+  let a = v(ck250r)[i] - half
+  let b = v(ck250r)[i + stride] - half
+  if a*b lt 0
+    if b gt 0
+      let c2r[c2r_count] = time[i] + step*a/(a - b)
+      let c2r_count = c2r_count + 1
+    else
+      let c2f[c2f_count] = time[i] + step*a/(a - b)
+      let c2f_count = c2f_count + 1
+    end
+  end
+  foreach node o0 e0 ho he
+    let a = v(xdes.$node)[i] - half
+    let b = v(xdes.$node)[i + stride] - half
+    if a*b lt 0
+      let data[data_count] = time[i] + step*a/(a - b)
+      let data_count = data_count + 1
+    end
+  end
+  let i = i + stride
+end
+
+* ck500r against ckrx: each change after a ckrx rise and before the ckrx fall that follows
+* hold is the time from the rise, setup the time left to the fall.
+let ck500r_setup = 1
+let ck500r_hold = 1
+let k = 0
+while k lt c5_count
+  let before = -1
+  let j = 0
+  while j lt rise_count
+    if rises[j] lt c5[k]
+      let before = rises[j]
+    end
+    let j = j + 1
+  end
+  let after = -1
+  let j = fall_count - 1
+  while j ge 0
+    if falls[j] gt before
+      let after = falls[j]
+    end
+    let j = j - 1
+  end
+  if (before gt 0) and (after gt 0)
+    let ck500r_hold = min(ck500r_hold, c5[k] - before)
+    let ck500r_setup = min(ck500r_setup, after - c5[k])
+  end
+  let k = k + 1
+end
+
+* ck250r edges against the pair and held-pair nodes that the register and word latches take
+* The node crossings are in time order, so the last one before an edge and the first one after it
+* give its setup and hold.
+let ck250r_setup = 1
+let ck250r_hold = 1
+let edge_count = c2r_count + c2f_count
+let k = 0
+while k lt edge_count
+  if k lt c2r_count
+    let edge = c2r[k]
+  else
+    let edge = c2f[k - c2r_count]
+  end
+  let last_before = -1
+  let first_after = -1
+  let j = 0
+  while j lt data_count
+    if data[j] lt edge
+      let last_before = data[j]
+    end
+    if (data[j] gt edge) and (first_after lt 0)
+      let first_after = data[j]
+    end
+    let j = j + 1
+  end
+  if (last_before gt 0) and (first_after gt 0)
+    let ck250r_setup = min(ck250r_setup, edge - last_before)
+    let ck250r_hold = min(ck250r_hold, first_after - edge)
+  end
+  let k = k + 1
+end
+
+let ck500r_setup_ps = ck500r_setup*1e12
+let ck500r_hold_ps = ck500r_hold*1e12
+let ck250r_setup_ps = ck250r_setup*1e12
+let ck250r_hold_ps = ck250r_hold*1e12
+echo "handoff_des_ck500r_setup_ps = $&ck500r_setup_ps"
+echo "handoff_des_ck500r_hold_ps = $&ck500r_hold_ps"
+echo "handoff_des_ck250r_setup_ps = $&ck250r_setup_ps"
+echo "handoff_des_ck250r_hold_ps = $&ck250r_hold_ps"
 .endc
 .end

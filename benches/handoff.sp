@@ -1,44 +1,52 @@
-CMOS to CML hand-off
+Serialiser hand-off on the transmit clock chain
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* ck1g I, 50 ps edges through 50 ohm
-vckp sckp 0 pulse({vdd-0.55} {vdd} 0.2n 50p 50p 450p 1n)
-vckn sckn 0 pulse({vdd} {vdd-0.55} 0.2n 50p 50p 450p 1n)
-rckp sckp ckp 50
-rckn sckn ckn 50
+* ck1g I and Q, CML levels through 50 ohm with 60 ps edges, I rising at 0.2 ns + k ns and Q 250 ps later
+vcip scip 0 pulse({vdd-0.55} {vdd} 0.2n 60p 60p 440p 1n)
+vcin scin 0 pulse({vdd} {vdd-0.55} 0.2n 60p 60p 440p 1n)
+vcqp scqp 0 pulse({vdd-0.55} {vdd} 0.45n 60p 60p 440p 1n)
+vcqn scqn 0 pulse({vdd} {vdd-0.55} 0.45n 60p 60p 440p 1n)
+rcip scip ckip 50
+rcin scin ckin 50
+rcqp scqp ckqp 50
+rcqn scqn ckqn 50
 
-* CML divider I and Q, 50 ps after the ck1g rising and falling edges (estimated cml_div2 delay)
-.param divider_delay=50p
-vip sip 0 pulse({vdd-0.55} {vdd} {0.2n+divider_delay} 50p 50p 950p 2n)
-vin sin 0 pulse({vdd} {vdd-0.55} {0.2n+divider_delay} 50p 50p 950p 2n)
-vqp sqp 0 pulse({vdd-0.55} {vdd} {0.7n+divider_delay} 50p 50p 950p 2n)
-vqn sqn 0 pulse({vdd} {vdd-0.55} {0.7n+divider_delay} 50p 50p 950p 2n)
-rip sip ip 50
-rin sin in 50
-rqp sqp qp 50
-rqn sqn qn 50
+* clock buffers with the loads they have in the lane
+xckbi ckip ckin ck1i_p ck1i_n vdd vss cml_clkbuf
+xckbq ckqp ckqn ck1q_p ck1q_n vdd vss cml_clkbuf
+xldi ck1i_p ck1i_n vdd vss cml_ckload mult=16
+xldq ck1q_p ck1q_n vdd vss cml_ckload mult=15
+xmuxc vdd vss ck1q_p ck1q_n sc_p sc_n vdd vss cml_mux2
+xc2cc sc_p sc_n scc sccb vdd vss cml2cmos
 
-* converters to CMOS ck500i and ck500q
-xconvi ip in ck500i ck500ib vdd vss cml2cmos
-xconvq qp qn ck500q ck500qb vdd vss cml2cmos
-
-* ck250 from the project's static divider on ck500i
-xdiv ck500i rst ck250 ck250b vdd vss cmos_div2
-
-* reset released between ck500i rising edges, so ck250 first rises at about 2.8 ns
+* reset released on a CMOS copy of the divider's clock
 vrst srst 0 pwl(0 {vdd} 1.75n {vdd} 1.85n 0)
-rrst srst rst 100
+rrst srst rstin 100
+xc2crs ck1q_n ck1q_p ckrs ckrsb vdd vss cml2cmos
+xsync ckrs rstin rst vdd vss rst_sync
+
+* divider chain on the inverted Q phase, ck500 I and Q and ck250 on their spines with 15 other
+* serialisers' clock inputs
+xdiv ck1q_n ck1q_p rst d5i_p d5i_n d5q_p d5q_n vdd vss cml_div2
+xc2ci d5i_p d5i_n ck500i vdd vss cml2cmos_spine
+xc2cq d5q_p d5q_n ck500q vdd vss cml2cmos_spine
+xd250 ck500i rst ck250 ck250b vdd vss cmos_div2_spine
+xd125 ck250 rst ck125 ck125b vdd vss cmos_div2
+xlds ck250 ck500i ck500q vdd vss ser_cmos8to2_ckload mult=15
 
 * words 01010001 11100100 01011001 11111110 (d0 first), changing midway between ck250 rising edges
-vd0 s0 0 pwl(0 0 8.55n 0 8.65n {vdd} 12.55n {vdd} 12.65n 0 16.55n 0 16.65n {vdd})
-vd1 s1 0 pwl(0 0 4.55n 0 4.65n {vdd})
-vd2 s2 0 pwl(0 0 8.55n 0 8.65n {vdd} 12.55n {vdd} 12.65n 0 16.55n 0 16.65n {vdd})
-vd3 s3 0 pwl(0 0 4.55n 0 4.65n {vdd} 8.55n {vdd} 8.65n 0 12.55n 0 12.65n {vdd})
-vd4 s4 0 pwl(0 0 12.55n 0 12.65n {vdd})
-vd5 s5 0 pwl(0 0 8.55n 0 8.65n {vdd} 12.55n {vdd} 12.65n 0 16.55n 0 16.65n {vdd})
-vd6 s6 0 pwl(0 0 16.55n 0 16.65n {vdd})
-vd7 s7 0 pwl(0 0 4.55n 0 4.65n {vdd} 8.55n {vdd} 8.65n 0 12.55n 0 12.65n {vdd} 16.55n {vdd} 16.65n 0)
+* The divider chain's first ck250 rise comes 6.2 ns after the start at every corner, so the words
+* change at 8.2 ns + 4k ns.
+.param t1=8.15n t2=12.15n t3=16.15n t4=20.15n
+vd0 s0 0 pwl(0 0 {t2} 0 {t2+0.1n} {vdd} {t3} {vdd} {t3+0.1n} 0 {t4} 0 {t4+0.1n} {vdd})
+vd1 s1 0 pwl(0 0 {t1} 0 {t1+0.1n} {vdd})
+vd2 s2 0 pwl(0 0 {t2} 0 {t2+0.1n} {vdd} {t3} {vdd} {t3+0.1n} 0 {t4} 0 {t4+0.1n} {vdd})
+vd3 s3 0 pwl(0 0 {t1} 0 {t1+0.1n} {vdd} {t2} {vdd} {t2+0.1n} 0 {t3} 0 {t3+0.1n} {vdd})
+vd4 s4 0 pwl(0 0 {t3} 0 {t3+0.1n} {vdd})
+vd5 s5 0 pwl(0 0 {t2} 0 {t2+0.1n} {vdd} {t3} {vdd} {t3+0.1n} 0 {t4} 0 {t4+0.1n} {vdd})
+vd6 s6 0 pwl(0 0 {t4} 0 {t4+0.1n} {vdd})
+vd7 s7 0 pwl(0 0 {t1} 0 {t1+0.1n} {vdd} {t2} {vdd} {t2+0.1n} 0 {t3} 0 {t3+0.1n} {vdd} {t4} {vdd} {t4+0.1n} 0)
 rd0 s0 d0 100
 rd1 s1 d1 100
 rd2 s2 d2 100
@@ -48,87 +56,139 @@ rd5 s5 d5 100
 rd6 s6 d6 100
 rd7 s7 d7 100
 
-* serialiser, mux and the mux's next stage
+* serialiser, data mux and the mux's next stage
 xser d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck500i ck500q rst q0 q1 vdd vss ser_cmos8to2
-xmux q0 q1 ckp ckn outp outn vdd vss cml_mux2
+xmux q0 q1 ck1i_p ck1i_n outp outn vdd vss cml_mux2
 xconv outp outn out outb vdd vss cml2cmos
 xpre out pug pdg vdd vss tx_predrv
 cpug pug vss 0.6p
 cpdg pdg vss 0.6p
 
 .control
-tran 20p 26n
-let vck = v(ckp) - v(ckn)
+tran 5p 32n 0 10p
+let half = v(vdd)[0] / 2
+meas tran first_rise when v(ck250)=$&half rise=1
+set first_rise = "$&first_rise"
 
-* closing edges: latch 0 on ckp rising, latch 1 on ckp falling
-meas tran close0 when vck=0 rise=1 td=9n
-meas tran close1 when vck=0 fall=1 td=9n
-
-set close0 = $&close0
-set close1 = $&close1
-linearize v(q0) v(q1) v(outp) v(outn) v(vdd)
-let close0 = $close0
-let close1 = $close1
-let step = 20e-12
-let period = 1e-9
-let threshold = v(vdd)[0] / 2
-let first = floor(9e-9 / step)
-let last = floor(25.5e-9 / step)
-
-* every data edge against its latch's closing edges
-let setup = period
-let hold = period
-let edges = 0
-let i = first
-while i < last
-  let a0 = v(q0)[i] - threshold
-  let b0 = v(q0)[i + 1] - threshold
-  if a0 * b0 < 0
-    let te = (i + a0 / (a0 - b0)) * step
-    let phase = (te - close0) - floor((te - close0) / period) * period
-    if phase < hold
-      let hold = phase
+* crossing instants after 9 ns: latch 0 closes as ckp rises and latch 1 as it falls
+linearize v(ck1i_p) v(ck1i_n) v(q0) v(q1) v(outp) v(outn) v(vdd)
+let half = v(vdd)[0] / 2
+let step = time[1] - time[0]
+let size = length(time)
+let vck = v(ck1i_p) - v(ck1i_n)
+let close0 = vector(40)
+let close1 = vector(40)
+let edges0 = vector(60)
+let edges1 = vector(60)
+let count0 = 0
+let count1 = 0
+let data0 = 0
+let data1 = 0
+let i = floor((9n - time[0]) / step)
+while i lt size - 1
+  let a = vck[i]
+  let b = vck[i + 1]
+  if a * b lt 0
+    if b gt 0
+      let close0[count0] = time[i] + step * a / (a - b)
+      let count0 = count0 + 1
+    else
+      let close1[count1] = time[i] + step * a / (a - b)
+      let count1 = count1 + 1
     end
-    if period - phase < setup
-      let setup = period - phase
-    end
-    let edges = edges + 1
   end
-  let a1 = v(q1)[i] - threshold
-  let b1 = v(q1)[i + 1] - threshold
-  if a1 * b1 < 0
-    let te = (i + a1 / (a1 - b1)) * step
-    let phase = (te - close1) - floor((te - close1) / period) * period
-    if phase < hold
-      let hold = phase
-    end
-    if period - phase < setup
-      let setup = period - phase
-    end
-    let edges = edges + 1
+  let a = v(q0)[i] - half
+  let b = v(q0)[i + 1] - half
+  if a * b lt 0
+    let edges0[data0] = time[i] + step * a / (a - b)
+    let data0 = data0 + 1
+  end
+  let a = v(q1)[i] - half
+  let b = v(q1)[i + 1] - half
+  if a * b lt 0
+    let edges1[data1] = time[i] + step * a / (a - b)
+    let data1 = data1 + 1
   end
   let i = i + 1
 end
 
-* serial order on outp
-compose expect values 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 1 1 1 1 1 0
-let errors = 0
+* every q0 edge against the closing edges of latch 0 on either side, q1 against latch 1
+let setup = 1
+let hold = 1
 let k = 0
-while k < 32
-  let index = floor((9.525e-9 + k * 0.5e-9) / step)
-  let level = v(outp)[index] - v(outn)[index]
-  let bit = 0
-  if level > 0
-    let bit = 1
+while k lt data0
+  let before = -1
+  let after = -1
+  let j = 0
+  while j lt count0
+    if close0[j] lt edges0[k]
+      let before = close0[j]
+    end
+    if (close0[j] gt edges0[k]) and (after lt 0)
+      let after = close0[j]
+    end
+    let j = j + 1
   end
-  if bit ne expect[k]
-    let errors = errors + 1
+  if (before gt 0) and (after gt 0)
+    let hold = min(hold, edges0[k] - before)
+    let setup = min(setup, after - edges0[k])
+  end
+  let k = k + 1
+end
+let k = 0
+while k lt data1
+  let before = -1
+  let after = -1
+  let j = 0
+  while j lt count1
+    if close1[j] lt edges1[k]
+      let before = close1[j]
+    end
+    if (close1[j] gt edges1[k]) and (after lt 0)
+      let after = close1[j]
+    end
+    let j = j + 1
+  end
+  if (before gt 0) and (after gt 0)
+    let hold = min(hold, edges1[k] - before)
+    let setup = min(setup, after - edges1[k])
   end
   let k = k + 1
 end
 
+* serial order on outp, sampled 300 ps after each clock edge, at the best of 16 bit offsets
+* Bits from 10.15 ns on are searched, which covers the chain's latency at every corner.
+compose expect values 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 1 1 1 1 1 0
+let start = 0
+let j = 0
+while j lt count0
+  if (close0[j] gt 10.15n) and (start eq 0)
+    let start = close0[j] + 300p
+  end
+  let j = j + 1
+end
+let errors = 24
+let offset = 0
+while offset lt 16
+  let wrong = 0
+  let k = 0
+  while k lt 24
+    let index = floor((start + (offset + k) * 0.5n - time[0]) / step + 0.5)
+    let bit = (v(outp)[index] - v(outn)[index]) gt 0
+    if bit ne expect[k]
+      let wrong = wrong + 1
+    end
+    let k = k + 1
+  end
+  let errors = min(errors, wrong)
+  let offset = offset + 1
+end
+
+let edges = data0 + data1
 let setup_ps = setup * 1e12
 let hold_ps = hold * 1e12
+let first_rise_ns = $first_rise * 1e9
+echo "handoff_ck250_first_rise_ns = $&first_rise_ns"
 echo "handoff_data_edges = $&edges"
 echo "handoff_bit_errors = $&errors"
 echo "handoff_setup_ps = $&setup_ps"

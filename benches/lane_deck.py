@@ -103,26 +103,29 @@ def transmitter(codes):
     puc = tie(code_bits(codes["pu"]), "vdd_txc")
     pdc = tie(code_bits(codes["pd"]), "vdd_txc")
     lines = [
-        "* transmit clock buffers, I with the divider and 16 mux clock inputs, Q with the clock mux and dummies",
+        "* transmit clock buffers, I with 17 mux clock inputs, Q with the clock mux, dummies and the divider",
         "xckbi ckip ckin ck1i_p ck1i_n vdd_txc vss cml_clkbuf",
         "xckbq ckqp ckqn ck1q_p ck1q_n vdd_txc vss cml_clkbuf",
     ]
     lines += [
         "* the other 15 data muxes' clock inputs draw from their own wires' supply, so they stay out of",
-        "* this wire's energy; the Q buffer's 16 dummies are clock-path power",
+        "* this wire's energy; the dummies that balance the two buffers are clock-path power",
         f"xldi ck1i_p ck1i_n vdd_rep vss cml_ckload mult={REPLICAS}",
-        f"xldq ck1q_p ck1q_n vdd_txc vss cml_ckload mult={REPLICAS + 1}",
+        "xldib ck1i_p ck1i_n vdd_txc vss cml_ckload mult=1",
+        f"xldq ck1q_p ck1q_n vdd_txc vss cml_ckload mult={REPLICAS}",
     ]
     lines += [
-        "* reset release on a CMOS copy of ck1g",
-        "xc2crs ck1i_p ck1i_n ckrs ckrsb vdd_txc vss cml2cmos",
+        "* reset release on a CMOS copy of the divider's clock",
+        "xc2crs ck1q_n ck1q_p ckrs ckrsb vdd_txc vss cml2cmos",
         "xrsttx ckrs rstin rst_tx vdd_txc vss rst_sync",
-        "* divider chain",
-        "xdiv ck1i_p ck1i_n rst_tx d5i_p d5i_n d5q_p d5q_n vdd_txc vss cml_div2",
-        "xc2ci d5i_p d5i_n ck500i ck500ib vdd_txc vss cml2cmos",
-        "xc2cq d5q_p d5q_n ck500q ck500qb vdd_txc vss cml2cmos",
-        "xd250 ck500i rst_tx ck250 ck250b vdd_txc vss cmos_div2",
+        "* divider chain on the inverted Q phase, which centres q0 and q1 on the mux latches",
+        "xdiv ck1q_n ck1q_p rst_tx d5i_p d5i_n d5q_p d5q_n vdd_txc vss cml_div2",
+        "xc2ci d5i_p d5i_n ck500i vdd_txc vss cml2cmos_spine",
+        "xc2cq d5q_p d5q_n ck500q vdd_txc vss cml2cmos_spine",
+        "xd250 ck500i rst_tx ck250 ck250b vdd_txc vss cmos_div2_spine",
         "xd125 ck250 rst_tx ck125 ck125b vdd_txc vss cmos_div2",
+        "* the other 15 serialisers' clock inputs",
+        f"xlds ck250 ck500i ck500q vdd_rep vss ser_cmos8to2_ckload mult={REPLICAS}",
         "* data wire",
         "xser d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck500i ck500q rst_tx sq0 sq1 vdd_txd vss ser_cmos8to2",
         "xmux sq0 sq1 ck1i_p ck1i_n sd_p sd_n vdd_txd vss cml_mux2",
@@ -173,8 +176,8 @@ def receiver(codes):
     lines += [
         "* receive reset release and dividers on ckrx",
         "xrstrx ckrx rstin rst_rx vdd_rxc vss rst_sync",
-        "xdr500 ckrx rst_rx ck500r ck500rb vdd_rxc vss cmos_div2",
-        "xdr250 ck500r rst_rx ck250r ck250rb vdd_rxc vss cmos_div2",
+        "xdr500 ckrx rst_rx ck500r ck500rb vdd_rxc vss cmos_div2_spine",
+        "xdr250 ck500r rst_rx ck250r ck250rb vdd_rxc vss cmos_div2_spine",
         "xdr125 ck250r rst_rx ck125r ck125rb vdd_rxc vss cmos_div2",
     ]
     return lines

@@ -41,3 +41,18 @@ xmon out yn vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68
 xmobp outb yp vdd vdd sg13_lv_pmos w=5.75u l=0.13u as=1.955p ad=1.955p ps=12.18u pd=12.18u
 xmobn outb yp vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 .ends cml2cmos
+
+.subckt cml2cmos_spine inp inn out vdd vss
+* converter with a tapered driver for a clock spine of sixteen slices
+xconv inp inn conv convb vdd vss cml2cmos
+
+* taper into the spine, fan-out about 4 and 6
+xan drive conv vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ first stage, fan-out 1.5 from the converter output
+xap drive conv vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 2:1
+xbn out drive vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ about 0.47 pF of spine and sixteen clock inputs
+xbp out drive vdd vdd sg13_lv_pmos w=32u l=0.13u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u $ 2:1
+
+* spine, 0.85 mm of TopMetal1 each way from the converter
+cw_spine_north out vss 170f
+cw_spine_south out vss 170f
+.ends cml2cmos_spine

@@ -10,10 +10,10 @@ xmrc rsense vdd rtail vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u 
 xmrt rtail bias vss vss sg13_lv_nmos w={tail_w} l={tail_l} as={tail_w*0.34u} ad={tail_w*0.34u} ps={2*(tail_w+0.34u)} pd={2*(tail_w+0.34u)} m={mult}
 
 * swing target, rppd divider at about 30 uA
-* The target is a fixed fraction of vdd, 0.55 V at 1.14 V, so the swing stays above 0.55 V
+* The target is a fixed fraction of vdd, 0.59 V at 1.14 V, so the latch keeps 0.55 V at 1 GHz
 * at the slow corners without reaching the sense pair's source at fast.
-xrtop vdd target vss rppd w=0.5u l=37u b=0 m={mult}
-xrbot target vss vss rppd w=0.5u l=39.4u b=0 m={mult}
+xrtop vdd target vss rppd w=0.5u l=39.7u b=0 m={mult}
+xrbot target vss vss rppd w=0.5u l=36.7u b=0 m={mult}
 
 * error amplifier, 0.5 um devices for gain at about 25 uA
 xma1 amirror rep asource vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u m={mult}

@@ -4,8 +4,8 @@
 * replica of one conducting branch at a quarter of the tail current
 * The loop sets its low level to 0.48 vdd, so the swing follows vdd (0.58 to 0.75 V per side over the corners).
 xrrep vdd rep vss rppd w=1u l=52.7u b=0
-xmrs rep vdd rsense vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmrc rsense vdd rtail vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmrs rep vdd rsense vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmrc rsense vdd rtail vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmrt rtail bias vss vss sg13_lv_nmos w=1.3u l=0.5u as=0.442p ad=0.442p ps=3.28u pd=3.28u
 
 * swing target, 0.52 of vdd
@@ -28,21 +28,21 @@ xcb bias vss cap_cmim w=8u l=8u
 xrp vdd qn vss rppd w=1u l=13u b=0
 xrn vdd qp vss rppd w=1u l=13u b=0
 
-* sense pair, 2u switches fully over at 0.55 V
-xmsp qn dp sense vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmsn qp dn sense vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* sense pair, 6u so that the common source sits near 0.3 V at slow
+xmsp qn dp sense vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmsn qp dn sense vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * hold pair, as the sense pair
-xmhp qn qp hold vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmhn qp qn hold vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmhp qn qp hold vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmhn qp qn hold vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* clock pair, as the sense pair
-xmcs sense cks tail vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmch hold ckh tail vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* clock pair, as the sense pair, out of deep triode for the tail at slow
+xmcs sense cks tail vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmch hold ckh tail vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * force, twice the clock pair so that it takes the tail from either clock branch
-xmf qp force tail vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmfd qn vss tail vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmf qp force tail vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmfd qn vss tail vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * tail, 0.2 mA at typical (0.16 mA at slow) from the divider study, L 0.5u for output resistance
 xmt tail bias vss vss sg13_lv_nmos w=5.2u l=0.5u as=1.768p ad=1.768p ps=11.08u pd=11.08u

@@ -1,8 +1,9 @@
 des2to8 testbench
-* The receive clock chain is the lane's own: rst_sync releases three cmos_div2 stages on ckrx, so
-* ck500r and ck250r keep their real delay after ckrx at every corner. Two rx_slicers make de on
-* ckrx and do on ckrxb. The even slicer sees E(m) = (m mod 3 = 1) at the m-th ckrx rise and the odd
-* slicer O(m) = (m mod 5 = 1 or 2) at the m-th fall, so the stream is E(0) O(0) E(1) O(1) ...
+* The receive clock chain is the lane's own: rst_sync releases three cmos_div2 stages on ckrx, and
+* ck500r and ck250r drive their full spines, so they keep their real delay after ckrx at every
+* corner. Two rx_slicers make de on ckrx and do on ckrxb. The even slicer sees E(m) = (m mod 3 = 1)
+* at the m-th ckrx rise and the odd slicer O(m) = (m mod 5 = 1 or 2) at the m-th fall, so the
+* stream is E(0) O(0) E(1) O(1) ...
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -172,9 +173,7 @@ let step = stride*(time[1] - time[0])
 let size = length(time)
 let first_index = floor((12n - time[0])/(time[1] - time[0]))
 let rises = vector(40)
-let falls = vector(40)
 let rise_count = 0
-let fall_count = 0
 let c5 = vector(40)
 let c5_count = 0
 let c2r = vector(20)
@@ -191,9 +190,6 @@ while i lt size - stride
     if b gt 0
       let rises[rise_count] = time[i] + step*a/(a - b)
       let rise_count = rise_count + 1
-    else
-      let falls[fall_count] = time[i] + step*a/(a - b)
-      let fall_count = fall_count + 1
     end
   end
   let a = v(ck500r)[i] - half
@@ -224,27 +220,23 @@ while i lt size - stride
   let i = i + stride
 end
 
-* ck500r against ckrx: each change after a ckrx rise and before the ckrx fall that follows
-* hold is the time from the rise, setup the time left to the fall.
+* ck500r against the ckrx rises that retime it in each slice
+* hold is the time from the rise before a change, setup the time left to the rise after it.
 let ck500r_setup = 1
 let ck500r_hold = 1
 let k = 0
 while k lt c5_count
   let before = -1
+  let after = -1
   let j = 0
   while j lt rise_count
     if rises[j] lt c5[k]
       let before = rises[j]
     end
-    let j = j + 1
-  end
-  let after = -1
-  let j = fall_count - 1
-  while j ge 0
-    if falls[j] gt before
-      let after = falls[j]
+    if (rises[j] gt c5[k]) and (after lt 0)
+      let after = rises[j]
     end
-    let j = j - 1
+    let j = j + 1
   end
   if (before gt 0) and (after gt 0)
     let ck500r_hold = min(ck500r_hold, c5[k] - before)

@@ -36,8 +36,8 @@ xd125 ck250 rst ck125 ck125b vdd vss cmos_div2
 xlds ck250 ck500i ck500q vdd vss ser_cmos8to2_ckload mult=15
 
 * words 01010001 11100100 01011001 11111110 (d0 first), changing midway between ck250 rising edges
-* The divider chain's first ck250 rise comes 6.2 ns after the start at every corner, so the words
-* change at 8.2 ns + 4k ns.
+* The divider chain's first ck250 rise comes 5.8 to 6.3 ns after the start over the corners, so the
+* words change at 8.2 ns + 4k ns.
 .param t1=8.15n t2=12.15n t3=16.15n t4=20.15n
 vd0 s0 0 pwl(0 0 {t2} 0 {t2+0.1n} {vdd} {t3} {vdd} {t3+0.1n} 0 {t4} 0 {t4+0.1n} {vdd})
 vd1 s1 0 pwl(0 0 {t1} 0 {t1+0.1n} {vdd})

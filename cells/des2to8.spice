@@ -6,7 +6,7 @@
 * one phase only, so its second stage is left out.
 xrxnp rxn ckrx vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ input stage kept near 2 fF, it is one of 16 loads on ckrx
 xrxnn rxn ckrx vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 2:1 for a mid trip point
-xrxpp rxp rxn vdd vdd sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ three latches of clock gates
+xrxpp rxp rxn vdd vdd sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ five latches of clock gates
 xrxpn rxp rxn vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 2:1
 x5np c5n ck500r vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same input stage as ckrx
 x5nn c5n ck500r vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 2:1
@@ -23,14 +23,22 @@ xe0 de rxp rxn e0 vdd vss des2to8_latch
 xo1 do rxn rxp o1 vdd vss des2to8_latch
 xo0 o1 rxp rxn o0 vdd vss des2to8_latch
 
-* hold every second pair while ckrx and ck500r are both low
+* retime ck500r on ckrx rising
+* ck500r comes off a spine 400 to 500 ps after ckrx rises at slow, too late for the ckrx low
+* phase that the window below uses, so each slice takes it on the next ckrx rise instead.
+* c5r is ck500r as it stood at that rise and stays put for a whole ckrx period.
+xc5a c5n rxn rxp c5m vdd vss des2to8_latch
+xc5b c5m rxp rxn c5b vdd vss des2to8_latch
+xc5p c5r c5b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ one NAND input
+xc5n c5r c5b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 2:1
+
+* hold every second pair while ckrx is low and c5r is high
 * The pair stage is closed in that window, and the window ends one NAND delay after ckrx
-* rises, before o0 and e0 can move. It needs ck500r to change before ckrx falls, which
-* holds while the cmos_div2 delay stays under 500 ps.
+* rises, before o0 and e0 can move and before c5r changes.
 xwnp wb rxn vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ NAND pull-up
-xwcp wb c5n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ NAND pull-up
+xwcp wb c5r vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ NAND pull-up
 xwnn wb rxn wm vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ two-high stack
-xwcn wm c5n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ two-high stack
+xwcn wm c5r vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ two-high stack
 xwip w wb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ two transmission gates
 xwin w wb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 2:1
 xho o0 w wb ho vdd vss des2to8_latch

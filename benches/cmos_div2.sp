@@ -17,19 +17,25 @@ rck1 src1 ck1g 100
 vrst rsrc 0 pwl(0 {vdd} 5.65n {vdd} 5.75n 0)
 rrst rsrc rst 100
 
-* 500 to 250 MHz under test with its spine, 250 to 125 MHz as its load
-xdut ck500 rst ck250 ck250b vdd_b vss cmos_div2_spine
+* 500 to 250 MHz under test, 250 to 125 MHz as its load
+xdut ck500 rst ck250 ck250b vdd_b vss cmos_div2
 xnext ck250 rst ck125 ck125b vdd vss cmos_div2
 
 * serialiser on ck250 and the other 15 serialisers' clock inputs, data and other clocks held low
 xser vss vss vss vss vss vss vss vss ck250 vss vss rst sq0 sq1 vdd vss ser_cmos8to2
-xserload ck250 vss vss vdd vss ser_cmos8to2_ckload mult=15
+xserload ck250 vss vss vdd vss ser_ckload mult=15
 
-* 1 GHz to 500 MHz under test with its spine, loaded as ck500r is in the receiver
-xfast ck1g rst ck500r ck500rb vdd_f vss cmos_div2_spine
+* ck250 spine, 0.85 mm each way
+cw_ck250 ck250 vss 340f
+
+* 1 GHz to 500 MHz under test, loaded as ck500r is in the receiver
+xfast ck1g rst ck500r ck500rb vdd_f vss cmos_div2
 xfastnext ck500r rst ck250r ck250rb vdd vss cmos_div2
 xdes vss vss ck1g ck500r ck250r vss r0 r1 r2 r3 r4 r5 r6 r7 vdd vss des2to8
 xdesload ck1g ck500r ck250r vdd vss des_ckload mult=15
+
+* ck500r spine, 0.85 mm each way
+cw_ck500r ck500r vss 340f
 
 .control
 tran 2p 30n

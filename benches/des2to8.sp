@@ -21,11 +21,14 @@ rrst rsts rstin 100
 
 * receive reset release and dividers, with the other 15 wires' deserialiser clock loads
 xsync ckrx rstin rst vdd 0 rst_sync
-* ck500r and ck250r drive their spines from spine drivers
-xdiv500 ckrx rst ck500r ck500rb vdd 0 cmos_div2_spine
-xdiv250 ck500r rst ck250r ck250rb vdd 0 cmos_div2_spine
+xdiv500 ckrx rst ck500r ck500rb vdd 0 cmos_div2
+xdiv250 ck500r rst ck250r ck250rb vdd 0 cmos_div2
 xdiv125 ck250r rst ck125r ck125rb vdd 0 cmos_div2
 xdesload ckrx ck500r ck250r vdd 0 des_ckload mult=15
+
+* spines of ck500r and ck250r, 0.85 mm each way
+cw_ck500r ck500r 0 340f
+cw_ck250r ck250r 0 340f
 
 * slicer data, full swing through 200 ohm, changing midway between the slicer's own clock edges
 vep eps 0 pulse(0 {vdd} 1.0n 50p 50p 0.95n 3n)

@@ -26,14 +26,17 @@ rrst srst rstin 100
 xc2crs ck1q_n ck1q_p ckrs ckrsb vdd vss cml2cmos
 xsync ckrs rstin rst vdd vss rst_sync
 
-* divider chain on the inverted Q phase, ck500 I and Q and ck250 on their spines with 15 other
-* serialisers' clock inputs
+* divider chain on the inverted Q phase, ck500 I and Q and ck250 on their 1.7 mm spines with 15
+* other serialisers' clock inputs
 xdiv ck1q_n ck1q_p rst d5i_p d5i_n d5q_p d5q_n vdd vss cml_div2
-xc2ci d5i_p d5i_n ck500i vdd vss cml2cmos_spine
-xc2cq d5q_p d5q_n ck500q vdd vss cml2cmos_spine
-xd250 ck500i rst ck250 ck250b vdd vss cmos_div2_spine
+xc2ci d5i_p d5i_n ck500i ck500ib vdd vss cml2cmos drive=6 stage=3
+xc2cq d5q_p d5q_n ck500q ck500qb vdd vss cml2cmos drive=6 stage=3
+xd250 ck500i rst ck250 ck250b vdd vss cmos_div2
 xd125 ck250 rst ck125 ck125b vdd vss cmos_div2
-xlds ck250 ck500i ck500q vdd vss ser_cmos8to2_ckload mult=15
+xlds ck250 ck500i ck500q vdd vss ser_ckload mult=15
+cw_ck500i ck500i vss 340f
+cw_ck500q ck500q vss 340f
+cw_ck250 ck250 vss 340f
 
 * words 01010001 11100100 01011001 11111110 (d0 first), changing midway between ck250 rising edges
 * The divider chain's first ck250 rise comes 5.8 to 6.3 ns after the start over the corners, so the

@@ -1,6 +1,8 @@
 * CML to CMOS converter
 
-.subckt cml2cmos inp inn out outb vdd vss
+.subckt cml2cmos inp inn out outb vdd vss drive=1 stage=1
+* drive multiplies the output inverters and stage the first inverters, for a converter that drives
+* a clock spine; both are 1 for a single load
 * tail device
 .param tail_w=4u tail_l=0.5u
 
@@ -22,37 +24,23 @@ xmxn xn xp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmxp xp xn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * first inverters, fan-out about 3
-xmap yp xn vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xman yp xn vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmbp yn xp vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmbn yn xp vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmap yp xn vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m={stage}
+xman yp xn vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u m={stage}
+xmbp yn xp vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u m={stage}
+xmbn yn xp vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u m={stage}
 
 * cross-coupled pair at half size, so that yp and yn cross together
-xmkap yn yp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmkan yn yp vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmkbp yp yn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmkbn yp yn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmkap yn yp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u m={stage}
+xmkan yn yp vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u m={stage}
+xmkbp yp yn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u m={stage}
+xmkbn yp yn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u m={stage}
 
 * output inverters, 3 um NMOS for the pre-driver, divider or serialiser clock input
 * The PMOS is 1.9 times the NMOS, trimmed against the earlier rising edge that the first stage
 * gives both outputs.
-xmop out yn vdd vdd sg13_lv_pmos w=5.75u l=0.13u as=1.955p ad=1.955p ps=12.18u pd=12.18u
-xmon out yn vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmobp outb yp vdd vdd sg13_lv_pmos w=5.75u l=0.13u as=1.955p ad=1.955p ps=12.18u pd=12.18u
-xmobn outb yp vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmop out yn vdd vdd sg13_lv_pmos w=5.75u l=0.13u as=1.955p ad=1.955p ps=12.18u pd=12.18u m={drive}
+xmon out yn vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u m={drive}
+xmobp outb yp vdd vdd sg13_lv_pmos w=5.75u l=0.13u as=1.955p ad=1.955p ps=12.18u pd=12.18u m={drive}
+xmobn outb yp vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u m={drive}
 .ends cml2cmos
 
-.subckt cml2cmos_spine inp inn out vdd vss
-* converter with a tapered driver for a clock spine of sixteen slices
-xconv inp inn conv convb vdd vss cml2cmos
-
-* taper into the spine, fan-out about 4 and 6
-xan drive conv vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ first stage, fan-out 1.5 from the converter output
-xap drive conv vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 2:1
-xbn out drive vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ about 0.47 pF of spine and sixteen clock inputs
-xbp out drive vdd vdd sg13_lv_pmos w=32u l=0.13u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u $ 2:1
-
-* spine, 0.85 mm of TopMetal1 each way from the converter
-cw_spine_north out vss 170f
-cw_spine_south out vss 170f
-.ends cml2cmos_spine

@@ -1,6 +1,6 @@
 * Static CMOS divide-by-two
 
-.subckt cmos_div2 ck rst q qb vdd vss
+.subckt cmos_div2_core ck rst q qb vdd vss
 
 * local clock phases
 * Same 1u/2u input as before, so the clock trees that fan out to this cell see the same load.
@@ -32,28 +32,25 @@ xskn s1 q vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98
 xskp s1 q vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ keeper
 
 * output gate, held low by rst
-xqna q s1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ next divider, serialiser or deserialiser clock pins and 100 um of wire
+xqna q s1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ the feedback gate and the spine driver's first stage
 xqnb q rst vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ reset leg
 xqpa qm s1 vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ two-high stack, three times the NMOS
 xqpb q rst qm vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ two-high stack
 
 * complement
-xqbn qb q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ no load in the lane, kept small
+xqbn qb q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ no load, kept small
 xqbp qb q vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2:1
-.ends cmos_div2
+.ends cmos_div2_core
 
-.subckt cmos_div2_spine ck rst q qb vdd vss
+
+.subckt cmos_div2 ck rst q qb vdd vss
 * divider with a tapered driver for a clock spine of sixteen slices
 * The feedback stays on the divider's own output, so the spine edge does not slow the toggle.
-xdiv ck rst qi qib vdd vss cmos_div2
+xcore ck rst qi qib vdd vss cmos_div2_core
 
 * taper into the spine, fan-out about 4 and 6
 xan qb qi vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ first stage, fan-out 4 from the divider output
 xap qb qi vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 2:1
-xbn q qb vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ about 0.45 pF of spine and sixteen clock inputs
+xbn q qb vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u $ 340 fF of spine and sixteen clock inputs, about 0.45 pF
 xbp q qb vdd vdd sg13_lv_pmos w=32u l=0.13u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u $ 2:1
-
-* spine, 0.85 mm of TopMetal1 each way from the divider
-cw_spine_north q vss 170f
-cw_spine_south q vss 170f
-.ends cmos_div2_spine
+.ends cmos_div2

@@ -95,17 +95,3 @@ xop y m vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xon y m vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends ser_cmos8to2_outmux
 
-.subckt ser_cmos8to2_ckload ck250 ck500i ck500q vdd vss mult=1
-* mult stands for that many serialisers' clock inputs in one instance
-* first clock stage of each ser_cmos8to2_clkbuf, loaded by the second stage's gate
-xb250 ck250 vdd vss ser_cmos8to2_ckload_stage mult={mult}
-xbi ck500i vdd vss ser_cmos8to2_ckload_stage mult={mult}
-xbq ck500q vdd vss ser_cmos8to2_ckload_stage mult={mult}
-.ends ser_cmos8to2_ckload
-
-.subckt ser_cmos8to2_ckload_stage ck vdd vss mult=1
-xm1p ckob ck vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u m={mult} $ as ser_cmos8to2_clkbuf
-xm1n ckob ck vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u m={mult} $ as ser_cmos8to2_clkbuf
-xm2p vdd ckob vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u m={mult} $ gate of the second clock stage
-xm2n vss ckob vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u m={mult} $ gate of the second clock stage
-.ends ser_cmos8to2_ckload_stage

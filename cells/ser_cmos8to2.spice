@@ -1,7 +1,7 @@
 * CMOS 8:2 serialiser
 
 .subckt ser_cmos8to2 d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck500i ck500q rst q0 q1 vdd vss
-* Every latch holds data that is overwritten within one word, so rst is not used.
+* Every latch holds data that is overwritten within one word, so rst only holds q0 and q1 low.
 
 * clock buffers
 xbuf250 ck250 c250 c250b vdd vss ser_cmos8to2_clkbuf
@@ -42,8 +42,8 @@ xodd1h o1 o1m cqb cq vdd vss ser_cmos8to2_latch
 xodd1hh o1m o1h cq cqb vdd vss ser_cmos8to2_latch
 
 * 4:2 on ck500i for q0 and on ck500q for q1
-xmux0 e0 e1h ci cib q0 vdd vss ser_cmos8to2_outmux
-xmux1 o0h o1h cq cqb q1 vdd vss ser_cmos8to2_outmux
+xmux0 e0 e1h ci cib rst q0 vdd vss ser_cmos8to2_outmux
+xmux1 o0h o1h cq cqb rst q1 vdd vss ser_cmos8to2_outmux
 
 * wires to cml_mux2, 50 um
 cw_q0 q0 vss 10f
@@ -83,15 +83,19 @@ xgn1 gn g vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xlatch m q en enb vdd vss ser_cmos8to2_latch
 .ends ser_cmos8to2_muxlatch
 
-.subckt ser_cmos8to2_outmux a b sel selb y vdd vss
-* y is the complement of a while sel is high and of b while it is low
+.subckt ser_cmos8to2_outmux a b sel selb rst y vdd vss
+* y is the complement of a while sel is high and of b while it is low, and low while rst is high
 xan a sel m vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xap a selb m vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbn b selb m vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbp b sel m vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * 2 um output stage for the CML latch input, its inverter and 10 fF of wire
-xop y m vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The reset leg gives q0 and q1 a known level while the chain is held, so the latches that
+* follow start from a defined state rather than balanced.
 xon y m vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xonr y rst vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xopr ym rst vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xop y m ym vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 .ends ser_cmos8to2_outmux
 

@@ -41,12 +41,13 @@ def test_ck500r_and_ck250r_margins(tmp_path):
 
 
 def test_worst_is_taken_in_both_orders(tmp_path):
-    print("a late ck500r sets the setup margin, and o0 instead of he sets the ck250r hold")
+    print("a late ck500r sets the setup margin, and o0 instead of he sets the ck250r hold (100 ps),")
+    print("with o0's change 900 ps before the ck250r edge as its setup")
     figures = measure(tmp_path, ".param d5=800p d2=600p a=700p b=1500p\n")
     assert figures["handoff_des_ck500r_setup_ps"] == pytest.approx(200, abs=5)
     assert figures["handoff_des_ck500r_hold_ps"] == pytest.approx(800, abs=5)
     assert figures["handoff_des_ck250r_hold_ps"] == pytest.approx(100, abs=5)
-    assert figures["handoff_des_ck250r_setup_ps"] == pytest.approx(100, abs=5)
+    assert figures["handoff_des_ck250r_setup_ps"] == pytest.approx(900, abs=5)
 
 
 def test_missing_clock_fails(tmp_path):

@@ -1,8 +1,9 @@
 * CML to CMOS converter
 
 .subckt cml2cmos inp inn out outb vdd vss drive=1 stage=1
-* drive multiplies the output inverters and stage the first inverters, for a converter that drives
-* a clock spine; both are 1 for a single load
+* drive multiplies the output inverters and stage the first inverters of a converter that drives
+* a clock spine. Both are 1 for a single load.
+
 * tail device
 .param tail_w=4u tail_l=0.5u
 

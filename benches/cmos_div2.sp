@@ -21,11 +21,12 @@ rrst rsrc rst 100
 xdut ck500 rst ck250 ck250b vdd_b vss cmos_div2
 xnext ck250 rst ck125 ck125b vdd vss cmos_div2
 
-* serialiser on ck250, data and its other clocks held low
+* serialiser on ck250 and the other 15 serialisers' clock inputs, data and other clocks held low
 xser vss vss vss vss vss vss vss vss ck250 vss vss rst sq0 sq1 vdd vss ser_cmos8to2
+xserload ck250 vss vss vdd vss ser_ckload mult=15
 
-* ck250 wire, 100 um
-cw_ck250 ck250 vss 20f
+* ck250 spine, 0.85 mm each way
+cw_ck250 ck250 vss 340f
 
 * 1 GHz to 500 MHz under test, loaded as ck500r is in the receiver
 xfast ck1g rst ck500r ck500rb vdd_f vss cmos_div2
@@ -33,8 +34,8 @@ xfastnext ck500r rst ck250r ck250rb vdd vss cmos_div2
 xdes vss vss ck1g ck500r ck250r vss r0 r1 r2 r3 r4 r5 r6 r7 vdd vss des2to8
 xdesload ck1g ck500r ck250r vdd vss des_ckload mult=15
 
-* ck500r wire, 200 um
-cw_ck500r ck500r vss 40f
+* ck500r spine, 0.85 mm each way
+cw_ck500r ck500r vss 340f
 
 .control
 * A 20 ps cap on the internal step, because without one ngspice caps it at the 2 ps print step,

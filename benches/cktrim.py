@@ -1,0 +1,206 @@
+#!/usr/bin/env python3
+"""Clock receiver trim bench"""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import calibrate
+from measure import cktrim, spice, waves, zcal
+
+PERIOD = 1e-9
+EDGE = 60e-12
+PERIODS = 22
+SETTLE = 12e-9
+MIDDLE = 16
+PROBE = 8
+MAX_STEP = 20e-12
+SWEPT = ("v(ckrx)", "v(ckrxb)", "v(cref)", "v(pad)", "v(xprobe.avg)", "v(xprobe.avgb)")
+OTHER_TABLES = ("zcal_pu.hex", "zcal_pd.hex", "zcal_t.hex", "vref_mask.hex")
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def pad_source():
+    """PWL of the bench clock, 0 to vddq through 50 ohm, starting at its own mean.
+
+    The source starts at the mean, so that the operating point puts rx_clkref where the clock will
+    hold it and the few-nanosecond settling of its two sections stays out of the run.
+    """
+    points = ["0 {vddq/2}", f"{PERIOD / 2 - EDGE / 2:.4e} {{vddq/2}}"]
+    for k in range(PERIODS):
+        start = PERIOD / 2 + k * PERIOD
+        points += [f"{start + EDGE / 2:.4e} {{vddq}}", f"{start + PERIOD / 2 - EDGE / 2:.4e} {{vddq}}",
+                   f"{start + PERIOD / 2 + EDGE / 2:.4e} 0", f"{start + PERIOD - EDGE / 2:.4e} 0"]
+    return " ".join(points)
+
+
+def bit_expression(bit):
+    """B-source level of one trim bit over the swept index."""
+    return (f"{{vdd}} * (floor((v(index) + 0.25) / {2 ** bit}) - "
+            f"2 * floor((v(index) + 0.25) / {2 ** (bit + 1)}))")
+
+
+def front_end(lines):
+    """Clock pad to ckrx as in the lane, loaded as the lane loads it, with the trim on rx_clkref's output."""
+    lines += ["* pad, far-end load and ESD",
+              "rsource source pad 50",
+              "rterm pad 0 50",
+              "xpadesd pad vdd 0 pad_esd",
+              "",
+              "* clock receive path",
+              "xcref pad cref 0 rx_clkref",
+              "xpac pad cref pc_p pc_n vdd 0 rx_preamp",
+              "xlimc pc_p pc_n lc lcb vdd 0 rx_limit",
+              "xtree lc lcb ckrx ckrxb vdd 0 rx_clkbuf",
+              "xtrim tr0 tr1 tr2 tr3 tr4 cref ckrx ckrxb cklogic dcd vdd 0 rx_cktrim",
+              "",
+              "* slicer and deserialiser clock inputs of all 16 wires",
+              "xlde ckrx vdd 0 rx_ckload mult=16",
+              "xldo ckrxb vdd 0 rx_ckload mult=16",
+              "xldd ckrx 0 0 vdd 0 des_ckload mult=16",
+              "",
+              "* Hold the logic clock low, so that the duty comparator stays in precharge. Its",
+              "* 100 ns averages would need microseconds of run to settle.",
+              "vcklogic cklogic 0 0"]
+    return lines
+
+
+def detector_probe(lines):
+    """A second trim cell with both clock inputs held at vdd/2, for the comparator's built-in lift."""
+    lines += ["",
+              "* detector probe, code 16, clock inputs at vdd/2 through 50 ohm",
+              "vprobe probes 0 {vdd/2}",
+              "rprobe probes probe 50",
+              "xprobe 0 0 0 0 vdd probecref probe probe 0 probedcd vdd 0 rx_cktrim",
+              "rprobecref probecref 0 2.5k"]
+    return lines
+
+
+def sweep_deck():
+    """DC operating point at every trim code, the pad held at the wire's mean."""
+    lines = ["clock trim sweep",
+             "",
+             "* supplies",
+             "vvdd vdd 0 {vdd}",
+             "",
+             "* bench clock source at its mean",
+             "vsource source 0 {vddq/2}",
+             "",
+             "* swept code through 1k, as the logic's flops drive it",
+             "vindex index 0 0"]
+    for bit in range(5):
+        lines.append(f"btr{bit} trs{bit} 0 v = {bit_expression(bit)}")
+        lines.append(f"rtr{bit} trs{bit} tr{bit} 1k")
+    lines.append("")
+    lines = front_end(lines)
+    lines = detector_probe(lines)
+    lines += ["",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"dc vindex 0 {cktrim.CODES - 1} 1",
+              "wrdata sweep.txt " + " ".join(SWEPT),
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def transient_deck(code):
+    """The clock receive path on a 1 GHz clock at one trim code."""
+    lines = ["clock trim transient",
+             f".param trim_code={code}",
+             "",
+             "* supplies",
+             "vvdd vdd 0 {vdd}",
+             "",
+             "* bench clock, 1 GHz with 60 ps edges",
+             f"vsource source 0 pwl({pad_source()})",
+             "",
+             "* trim code through 1k"]
+    for bit in range(5):
+        lines.append(f"vtr{bit} trs{bit} 0 {{vdd * (floor(trim_code / {2 ** bit}) - "
+                     f"2 * floor(trim_code / {2 ** (bit + 1)}))}}")
+        lines.append(f"rtr{bit} trs{bit} tr{bit} 1k")
+    lines.append("")
+    lines = front_end(lines)
+    lines += ["",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"tran 1p {PERIOD * (PERIODS + 0.5):.4e} 0 {MAX_STEP:.0e}",
+              "wrdata clock.txt v(ckrx) v(ckrxb) v(cref)",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def clock_errors(code, folder, header, netlist, vdd):
+    """Duty errors of ckrx and ckrxb at one trim code, in seconds."""
+    run = folder / f"code{code}"
+    spice.run(transient_deck(code), run, "transient", header, netlist)
+    data = waves.read(run / "clock.txt")
+    return (cktrim.duty_error(data["time"], data["v(ckrx)"], vdd / 2, SETTLE),
+            cktrim.duty_error(data["time"], data["v(ckrxb)"], vdd / 2, SETTLE))
+
+
+def main():
+    header, netlist, name, workdir = spice.environment()
+    vdd = float(spice.corner_values(name)["vdd"])
+    print(f"cktrim at {name}, seed {os.environ.get('SIGNOFF_SEED', 'none')}", flush=True)
+    folder = workdir / "cktrim"
+
+    # threshold shift of every trim code, pad held at the wire's mean
+    spice.run(sweep_deck(), folder, "sweep", header, netlist)
+    sweep = zcal.read_sweep(folder / "sweep.txt", SWEPT)
+    if sweep["v(cref)"].size != cktrim.CODES:
+        raise ValueError(f"the sweep holds {sweep['v(cref)'].size} points, not {cktrim.CODES}")
+    shift = sweep["v(cref)"] - sweep["v(pad)"]
+    report("trim_step_mv", (shift[-1] - shift[0]) / (cktrim.CODES - 1) * 1e3)
+    report("trim_shift_mid_mv", shift[MIDDLE] * 1e3)
+    lift = float(sweep["v(xprobe.avg)"][MIDDLE] - sweep["v(xprobe.avgb)"][MIDDLE])
+    threshold = cktrim.threshold(lift, vdd, PERIOD)
+    report("detector_lift_mv", lift * 1e3)
+    report("detector_threshold_ps", threshold * 1e12)
+
+    # duty comparator input at the middle code and half a range toward its zero
+    # The comparator sees the averages of ckrx and ckrxb, so its input is half the difference of
+    # their duty errors. Two transients and the DC shifts place it at every code, because it is
+    # nearly linear in the threshold shift. The logic's code is then measured, not assumed.
+    errors = {MIDDLE: clock_errors(MIDDLE, folder, header, netlist, vdd)}
+    middle_input = cktrim.comparator_input(*errors[MIDDLE])
+    probe = MIDDLE + PROBE if middle_input > 0 else MIDDLE - PROBE
+    errors[probe] = clock_errors(probe, folder, header, netlist, vdd)
+    table = cktrim.decisions(threshold, cktrim.interpolate(shift, {code: (shift[code], cktrim.comparator_input(*pair))
+                                                        for code, pair in errors.items()}))
+    print("cktrim table: " + "".join(str(value) for value in table), flush=True)
+
+    # search the code on the compiled logic
+    tables = folder / "tables"
+    tables.mkdir(exist_ok=True)
+    for table_file in OTHER_TABLES:
+        shutil.copy(ROOT / "model" / "tables" / name / table_file, tables / table_file)
+    cktrim.write_hex(tables / "cktrim.hex", table)
+    code = int(calibrate.train(tables)["trim_code"])
+    report("trim_code", code)
+
+    # duty error of ckrx at the middle code and at the logic's code
+    if code not in errors:
+        errors[code] = clock_errors(code, folder, header, netlist, vdd)
+    report("clock_duty_err_untrimmed_ps", abs(errors[MIDDLE][0]) * 1e12)
+    report("clock_duty_err_ps", abs(errors[code][0]) * 1e12)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, FileNotFoundError, KeyError, RuntimeError,
+            subprocess.TimeoutExpired) as error:
+        sys.exit(f"cktrim.py: {error}")

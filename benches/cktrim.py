@@ -178,6 +178,8 @@ def main():
     middle_input = cktrim.comparator_input(*errors[MIDDLE])
     probe = MIDDLE + PROBE if middle_input > 0 else MIDDLE - PROBE
     errors[probe] = clock_errors(probe, folder, header, netlist, vdd)
+    for code, pair in errors.items():
+        report(f"comparator_input_code{code}_ps", cktrim.comparator_input(*pair) * 1e12)
     table = cktrim.decisions(threshold, cktrim.interpolate(shift, {code: (shift[code], cktrim.comparator_input(*pair))
                                                         for code, pair in errors.items()}))
     print("cktrim table: " + "".join(str(value) for value in table), flush=True)
@@ -194,6 +196,7 @@ def main():
     # duty error of ckrx at the middle code and at the logic's code
     if code not in errors:
         errors[code] = clock_errors(code, folder, header, netlist, vdd)
+    report(f"comparator_input_code{code}_ps", cktrim.comparator_input(*errors[code]) * 1e12)
     report("clock_duty_err_untrimmed_ps", abs(errors[MIDDLE][0]) * 1e12)
     report("clock_duty_err_ps", abs(errors[code][0]) * 1e12)
 

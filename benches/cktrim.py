@@ -11,15 +11,21 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import calibrate
-from measure import cktrim, spice, waves, zcal
+import numpy as np
+
+from measure import cktrim, edges, spice, waves, zcal
 
 PERIOD = 1e-9
 EDGE = 60e-12
-PERIODS = 22
-SETTLE = 12e-9
+PERIODS = 18
+SETTLE = 10e-9
 MIDDLE = 16
 PROBE = 8
 MAX_STEP = 20e-12
+LOGIC_PERIOD = 8e-9
+DETECTOR_PERIODS = 8
+# comparator inputs about its turning point, in seconds, each sign
+DETECTOR_MARGINS = (3e-12, -3e-12, 15e-12, -15e-12)
 SWEPT = ("v(ckrx)", "v(ckrxb)", "v(cref)", "v(pad)", "v(xprobe.avg)", "v(xprobe.avgb)")
 OTHER_TABLES = ("zcal_pu.hex", "zcal_pd.hex", "zcal_t.hex", "vref_mask.hex")
 
@@ -40,6 +46,72 @@ def pad_source():
         points += [f"{start + EDGE / 2:.4e} {{vddq}}", f"{start + PERIOD / 2 - EDGE / 2:.4e} {{vddq}}",
                    f"{start + PERIOD / 2 + EDGE / 2:.4e} 0", f"{start + PERIOD - EDGE / 2:.4e} 0"]
     return " ".join(points)
+
+
+def detector_source(high):
+    """PWL of a 1 GHz CMOS clock with the given high time, starting at its own mean level."""
+    level = f"{{vdd*{high / PERIOD:.6f}}}"
+    points = [f"0 {level}", f"{PERIOD / 2 - EDGE / 2:.7e} {level}"]
+    for k in range(DETECTOR_PERIODS):
+        start = PERIOD / 2 + k * PERIOD
+        if k:
+            points.append(f"{start - EDGE / 2:.7e} 0")
+        points += [f"{start + EDGE / 2:.7e} {{vdd}}", f"{start + high - EDGE / 2:.7e} {{vdd}}",
+                   f"{start + high + EDGE / 2:.7e} 0"]
+    return " ".join(points)
+
+
+def detector_cases(threshold):
+    """Comparator inputs for the clocked check, each with the decision it must give."""
+    return [(threshold + margin, int(margin > 0)) for margin in DETECTOR_MARGINS]
+
+
+def detector_deck(threshold):
+    """The duty comparator alone on bench clocks of known duty, clocked at 125 MHz."""
+    lines = ["clock trim duty comparator",
+             "",
+             "* supplies",
+             "vvdd vdd 0 {vdd}",
+             "",
+             "* logic clock through 100 ohm",
+             f"vck cks 0 pulse(0 {{vdd}} {LOGIC_PERIOD / 2:.4e} 100p 100p {LOGIC_PERIOD / 2 - 100e-12:.4e} "
+             f"{LOGIC_PERIOD:.4e})",
+             "rck cks ck 100"]
+    for number, (duty, _) in enumerate(detector_cases(threshold)):
+        lines += ["",
+                  f"* case {number}: ckrx {duty * 1e12:+.2f} ps, ckrxb the opposite, through 50 ohm",
+                  f"vckrx{number} ckrxs{number} 0 pwl({detector_source(PERIOD / 2 + duty)})",
+                  f"rckrx{number} ckrxs{number} ckrx{number} 50",
+                  f"vckrxb{number} ckrxbs{number} 0 pwl({detector_source(PERIOD / 2 - duty)})",
+                  f"rckrxb{number} ckrxbs{number} ckrxb{number} 50",
+                  f"xdet{number} 0 0 0 0 vdd ref{number} ckrx{number} ckrxb{number} ck dcd{number} vdd 0 rx_cktrim",
+                  f"rref{number} ref{number} 0 2.5k"]
+    names = " ".join(f"v(dcd{number})" for number in range(len(DETECTOR_MARGINS)))
+    lines += ["",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"tran 2p {DETECTOR_PERIODS * PERIOD:.4e} 0 20p",
+              f"wrdata detector.txt v(ck) {names}",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def detector_errors(path, threshold, vdd):
+    """Cases in which the comparator's last decision differs from the one it must give."""
+    data = waves.read(path)
+    time = data["time"]
+    rises = edges.crossings(time, data["v(ck)"], vdd / 2, "rise")
+    rises = rises[rises + 0.4 * LOGIC_PERIOD <= time[-1]]
+    if rises.size < 1:
+        raise ValueError(f"{path}: no logic clock edge with its decision inside the run")
+    instant = rises[-1] + 0.4 * LOGIC_PERIOD
+    wrong = 0
+    for number, (_, expected) in enumerate(detector_cases(threshold)):
+        decided = int(np.interp(instant, time, data[f"v(dcd{number})"]) > vdd / 2)
+        wrong += decided != expected
+    return wrong
 
 
 def bit_expression(bit):
@@ -169,6 +241,10 @@ def main():
     threshold = cktrim.threshold(lift, vdd, PERIOD)
     report("detector_lift_mv", lift * 1e3)
     report("detector_threshold_ps", threshold * 1e12)
+
+    # clocked check of the comparator about its turning point
+    spice.run(detector_deck(threshold), folder / "detector", "detector", header, netlist)
+    report("detector_clocked_errors", detector_errors(folder / "detector" / "detector.txt", threshold, vdd))
 
     # duty comparator input at the middle code and half a range toward its zero
     # The comparator sees the averages of ckrx and ckrxb, so its input is half the difference of

@@ -57,8 +57,17 @@ xcavgb avgb vss cap_cmim w=36.5u l=36.5u $ matches xcavg
 * comparator answers 1, so without the lift the trimmed error lies between 0 and a whole step.
 xmhalf avg pbias vdd vdd sg13_lv_pmos w=0.5u l=12u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ a sixth of a unit, 130 nA or 6.5 mV on the average, 2.7 ps of duty
 
-* Compare the averages on the logic clock. Each picosecond of duty error splits them by 2.4 mV.
-xcompare avg avgb ck dcd dcdb vdd vss rx_slicer
+* Amplify the averages ahead of the slicer. The slicer alone left 7 mV of offset in half the
+* mismatch samples, 3 ps of duty, and a gain of about 12 here divides it down.
+xmtail tail nbias vss vss sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=61.2u pd=43.8u m=2 $ two bias copies, about 19 uA
+xmpair amplow avg tail vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ 20 um2 a device for under 1 mV of offset, weak inversion for gm
+xmpairb amphigh avgb tail vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ matches xmpair
+xrload vdd amplow vss rppd w=0.5u l=77u b=0 $ 40 kohm, 0.4 V drop, gain about 12, slicer inputs near 0.8 V
+xrloadb vdd amphigh vss rppd w=0.5u l=77u b=0 $ matches xrload
+
+* Compare on the logic clock. amphigh rises with the ckrx average, so dcd is 1 while ckrx is
+* high for longer than ckrxb.
+xcompare amphigh amplow ck dcd dcdb vdd vss rx_slicer
 xmloadp dcdn dcd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ balances the slicer's two outputs
 xmloadn dcdn dcd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ P/N 2:1
 xmloadbp dcdbn dcdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ matches xmloadp

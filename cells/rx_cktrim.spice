@@ -48,14 +48,21 @@ xmip4 trb4 tr4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1
 xmin4 trb4 tr4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xmin0
 
 * duty-cycle averages
-xravg ckrx avg vss rppd w=0.5u l=96u b=0 $ 50 kohm, with 2 pF a 100 ns average, 1.5 mV ripple at 1 GHz
-xcavg avg vss cap_cmim w=36.5u l=36.5u $ 2 pF
-xravgb ckrxb avgb vss rppd w=0.5u l=96u b=0 $ matches xravg
-xcavgb avgb vss cap_cmim w=36.5u l=36.5u $ matches xcavg
+* Two sections of 10 ns each settle to 2e-4 within the 14 logic cycles of a search step, while
+* one 100 ns section lagged by a third of each step. Two sections also hold the ripple, which
+* the synchronous logic clock would sample at one phase, to about 0.3 mV.
+xravgfirst ckrx avgmid vss rppd w=0.5u l=19u b=0 $ 10 kohm, with 1 pF a 10 ns pole
+xcavgfirst avgmid vss cap_cmim w=26u l=26u $ 1 pF
+xravg avgmid avg vss rppd w=0.5u l=19u b=0 $ 10 kohm, second 10 ns pole
+xcavg avg vss cap_cmim w=26u l=26u $ 1 pF
+xravgfirstb ckrxb avgmidb vss rppd w=0.5u l=19u b=0 $ matches xravgfirst
+xcavgfirstb avgmidb vss cap_cmim w=26u l=26u $ matches xcavgfirst
+xravgb avgmidb avgb vss rppd w=0.5u l=19u b=0 $ matches xravg
+xcavgb avgb vss cap_cmim w=26u l=26u $ matches xcavg
 
 * Lift the ckrx average by half a trim step. The search keeps the last code at which the
 * comparator answers 1, so without the lift the trimmed error lies between 0 and a whole step.
-xmhalf avg pbias vdd vdd sg13_lv_pmos w=0.5u l=12u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ a sixth of a unit, 130 nA or 6.5 mV on the average, 2.7 ps of duty
+xmhalf avg pbias vdd vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.4 of a unit, 320 nA or 6.5 mV through 20 kohm, 2.7 ps of duty
 
 * Amplify the averages ahead of the slicer. The slicer alone left 7 mV of offset in half the
 * mismatch samples, 3 ps of duty, and a gain of about 12 here divides it down.

@@ -10,9 +10,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import calibrate
 import numpy as np
 
+from benches import calibrate
 from measure import cktrim, edges, spice, waves, zcal
 
 PERIOD = 1e-9
@@ -139,8 +139,8 @@ def front_end(lines):
               "xldo ckrxb vdd 0 rx_ckload mult=16",
               "xldd ckrx 0 0 vdd 0 des_ckload mult=16",
               "",
-              "* Hold the logic clock low, so that the duty comparator stays in precharge. Its",
-              "* 100 ns averages would need microseconds of run to settle.",
+              "* Hold the logic clock low, so that the duty comparator stays in precharge. Its averages",
+              "* start at a rail and do not settle within this run, so it is checked in its own deck.",
               "vcklogic cklogic 0 0"]
     return lines
 
@@ -249,15 +249,15 @@ def main():
     # duty comparator input at the middle code and half a range toward its zero
     # The comparator sees the averages of ckrx and ckrxb, so its input is half the difference of
     # their duty errors. Two transients and the DC shifts place it at every code, because it is
-    # nearly linear in the threshold shift. The logic's code is then measured, not assumed.
+    # nearly linear in the threshold shift.
     errors = {MIDDLE: clock_errors(MIDDLE, folder, header, netlist, vdd)}
     middle_input = cktrim.comparator_input(*errors[MIDDLE])
     probe = MIDDLE + PROBE if middle_input > 0 else MIDDLE - PROBE
     errors[probe] = clock_errors(probe, folder, header, netlist, vdd)
     for code, pair in errors.items():
         report(f"comparator_input_code{code}_ps", cktrim.comparator_input(*pair) * 1e12)
-    table = cktrim.decisions(threshold, cktrim.interpolate(shift, {code: (shift[code], cktrim.comparator_input(*pair))
-                                                        for code, pair in errors.items()}))
+    points = {code: (shift[code], cktrim.comparator_input(*pair)) for code, pair in errors.items()}
+    table = cktrim.decisions(threshold, cktrim.interpolate(shift, points))
     print("cktrim table: " + "".join(str(value) for value in table), flush=True)
 
     # search the code on the compiled logic
@@ -272,7 +272,7 @@ def main():
     # duty error of ckrx at the middle code and at the logic's code
     if code not in errors:
         errors[code] = clock_errors(code, folder, header, netlist, vdd)
-    report(f"comparator_input_code{code}_ps", cktrim.comparator_input(*errors[code]) * 1e12)
+        report(f"comparator_input_code{code}_ps", cktrim.comparator_input(*errors[code]) * 1e12)
     report("clock_duty_err_untrimmed_ps", abs(errors[MIDDLE][0]) * 1e12)
     report("clock_duty_err_ps", abs(errors[code][0]) * 1e12)
 

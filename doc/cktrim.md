@@ -35,7 +35,7 @@ The table stands for a comparator whose averages have settled and that has no of
 
 ## Results
 
-The figures below are from the schematic, on the cell with the two-section averages. The typical row is from `python3 benches/cktrim.py`, the other corners from `signoff sim signoff/lane.toml cktrim --corner CORNER`, and the mismatch row from `signoff sim -j 1 signoff/lane.toml cktrim --corner typical --samples 8`.
+The figures below are from the schematic, on the cell with the two-section averages. The typical row is from `python3 benches/cktrim.py`, the other corners from `signoff sim signoff/lane.toml cktrim --corner CORNER`, and the mismatch rows from `signoff sim -j 1 signoff/lane.toml cktrim --corner CORNER --samples 8`.
 
 | Run | trim_code | Untrimmed duty error (ps) | Trimmed duty error (ps) | Clocked comparator errors |
 |---|---|---|---|---|
@@ -44,5 +44,8 @@ The figures below are from the schematic, on the cell with the two-section avera
 | slow_cold | 15 | 2.9 | 2.4 | 0 |
 | fast | 18 | 9.7 | 0.7 | 0 |
 | typical, 8 mismatch samples | 14 to 21 | 1.5 to 26.1 | 0.002 to 2.6 | 0 |
+| slow, 8 mismatch samples | 13 to 20 | 3.9 to 33.2 | 1.05 to 4.52 | 0 |
 
 One code moves the duty of ckrx by about 5.3 ps at typical and 7.4 ps at slow, while the lift puts the comparator's turning point 2.2 to 2.7 ps below zero. The trimmed error can therefore reach about 4.8 ps at slow, where the lift is short of half a step.
+
+Under mismatch part of the duty error is common to ckrx and ckrxb, which the comparator does not see. It left up to 4.5 ps on ckrx at slow.

@@ -9,6 +9,7 @@ CLOCK_EDGE = 60e-12
 
 CODE_BITS = 7
 REPLICAS = 15
+TRIM_BITS = 5
 
 # Organic package. Each rail and die ground reaches the package planes through its own group of
 # bumps, and each rail's plane reaches the board through a group of balls behind the package's
@@ -41,11 +42,11 @@ class Stimulus:
     others: list = field(default_factory=list)
 
 
-def code_bits(code):
-    """Seven code bits, LSB first."""
-    if not 0 <= code < 2 ** CODE_BITS:
-        raise ValueError(f"code {code} is outside 0..{2 ** CODE_BITS - 1}")
-    return [(code >> bit) & 1 for bit in range(CODE_BITS)]
+def code_bits(code, width=CODE_BITS):
+    """The bits of a code, LSB first."""
+    if not 0 <= code < 2 ** width:
+        raise ValueError(f"code {code} is outside 0..{2 ** width - 1}")
+    return [(code >> bit) & 1 for bit in range(width)]
 
 
 def tie(bits, high, low="vss"):
@@ -218,6 +219,7 @@ def receiver(codes):
         "xpadrxc rxpadc vdd_rxc vss pad_esd",
         f"xtermc rxpadc {termc} vdd_rxc vss rx_term",
         "xcref rxpadc cref vss rx_clkref",
+        f"xtrim {tie(code_bits(codes['trim'], TRIM_BITS), 'vdd_rxc')} cref ckrx ckrxb ck125r dcd vdd_rxc vss rx_cktrim",
         "xpac rxpadc cref pc_p pc_n vdd_rxc vss rx_preamp",
         "xlimc pc_p pc_n lc lcb vdd_rxc vss rx_limit",
         "xtree lc lcb ckrx ckrxb vdd_rxc vss rx_clkbuf",

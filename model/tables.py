@@ -17,8 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # The value is assumed: the zcal bench shows 3.3 mV sigma under mismatch, and 10 mV, about three sigma,
 # shows that the swap cancels it.
 COMPARATOR_OFFSET_MV = 10.0
-# clock receiver trim step, assumed until the trim is designed
-TRIM_STEP_PS = 2.0
+# clock receiver trim step of rx_cktrim, from its bench at typical (5.3 ps a code; 7.4 ps at slow)
+TRIM_STEP_PS = 5.3
 TRIM_CODES = 32
 TRIM_MIDDLE = 16
 SEARCH_BITS = 6

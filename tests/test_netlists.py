@@ -215,7 +215,7 @@ def test_lane_deck_puts_each_die_on_its_own_rails():
 
 def test_lane_deck_codes_come_from_one_function(monkeypatch):
     print("lane deck: the impedance and reference codes of the deck follow codes()")
-    table = {"pu": 5, "pd": 6, "t": 7, "vref": 3}
+    table = {"pu": 5, "pd": 6, "t": 7, "vref": 3, "trim": 16}
     timing = Timing(reset_release=5e-9, ck250_first_rise=8.7e-9, tx_grid=0.2e-9, stop=96e-9)
     sent, words = lane.stimulus(timing, timing.stop)
     text = lane_deck.lane_deck("transistor lane", table, sent, timing, "channel.spice", words)

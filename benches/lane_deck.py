@@ -13,9 +13,15 @@ REPLICAS = 15
 # Organic package. Each rail and die ground reaches the package planes through its own group of
 # bumps, and each rail's plane reaches the board through a group of balls behind the package's
 # decoupling capacitors. The ground plane is the channel's reference, node 0.
-BUMPS = (50e-12, 10e-3)
 BALLS = (300e-12, 20e-3)
 PACKAGE_DECAP = (100e-9, 100e-12, 20e-3)
+# One bump with its microvia to the package plane, and the bumps of each group. A 100 um by 300 um
+# slice holds two bump sites beside its signal bump at the 100 um pitch, so the transmit die's
+# sixteen slices give 32: half to vss_tx, which returns the drivers' and the clock chain's current,
+# and a quarter each to vdd_tx and vddq_tx. Like bumps are taken to divide the group's inductance,
+# which ignores their mutual inductance at 100 um. The receive die keeps two bumps a group.
+BUMP = (100e-12, 20e-3)
+BUMP_COUNTS = {"vss_tx": 16, "vss_rx": 2, "vdd_tx": 8, "vddq_tx": 8, "vdd_rx": 2, "vddq_rx": 2}
 # On-die grid: the strap from a slice to the rail's bumps; wires in parallel divide it
 GRID_RESISTANCE = 0.3
 # MIM decoupling in cap_cmim cells of 20 um by 20 um, 0.6 pF each
@@ -254,12 +260,15 @@ DIE_GROUNDS = ("vss_tx", "vss_rx")
 # rail: (supply, die ground, {branch: (wires, decoupling cells a wire)})
 # A slice of 100 um by 300 um holds 44 cells under TopMetal1 (60% of its area): 28 on vdd
 # (16.8 pF) and 16 on vddq (9.6 pF). The clock path holds 64 cells (38 pF) along its spine.
+# Of the 16 vddq cells of a transmit slice, 12 are damped in decap_vddq, which adds no area.
 RAILS = {
     "vdd_tx": ("vdd", "vss_tx", {"vdd_txd": (1, 28), "vdd_txc": (1, 64), "vdd_rep_tx": (REPLICAS, 28)}),
-    "vddq_tx": ("vddq", "vss_tx", {"vddq_d": (1, 16), "vddq_c": (1, 16), "vddq_rep": (REPLICAS, 16)}),
+    "vddq_tx": ("vddq", "vss_tx", {"vddq_d": (1, 4), "vddq_c": (1, 4), "vddq_rep": (REPLICAS, 4)}),
     "vdd_rx": ("vdd", "vss_rx", {"vdd_rxd": (1, 28), "vdd_rxc": (1, 64), "vdd_rep_rx": (REPLICAS, 28)}),
     "vddq_rx": ("vddq", "vss_rx", {"vddq_r": (1, 16)}),
 }
+# damped decoupling cell of each wire, by rail
+DAMPED_DECAP = {"vddq_tx": "decap_vddq"}
 TRANSMIT_NETS = {"vss": "vss_tx", "vdd_rep": "vdd_rep_tx"}
 RECEIVE_NETS = {"vss": "vss_rx", "vdd_rep": "vdd_rep_rx"}
 
@@ -273,8 +282,8 @@ def power_network():
     capacitance, inductance, resistance = PACKAGE_DECAP
     lines = ["* die grounds, each through its own bumps to the package ground plane"]
     for ground in DIE_GROUNDS:
-        lines += [f"lbump_{ground} 0 {ground}_bump {BUMPS[0]:.4g}",
-                  f"rbump_{ground} {ground}_bump {ground} {BUMPS[1]:.4g}"]
+        lines += [f"lbump_{ground} 0 {ground}_bump {BUMP[0] / BUMP_COUNTS[ground]:.4g}",
+                  f"rbump_{ground} {ground}_bump {ground} {BUMP[1] / BUMP_COUNTS[ground]:.4g}"]
     for rail, (supply, ground, branches) in RAILS.items():
         lines += [f"* {rail}: board source, balls, package plane and decoupling, bumps, grid strap of each branch",
                   f"vboard_{rail} {rail}_board 0 {{{supply}}}",
@@ -283,12 +292,14 @@ def power_network():
                   f"cpkg_{rail} {rail}_plane {rail}_esr {capacitance:.4g}",
                   f"rpkg_{rail} {rail}_esr {rail}_esl {resistance:.4g}",
                   f"lpkg_{rail} {rail}_esl 0 {inductance:.4g}",
-                  f"lbump_{rail} {rail}_plane {rail}_bump {BUMPS[0]:.4g}",
-                  f"rbump_{rail} {rail}_bump {rail} {BUMPS[1]:.4g}"]
+                  f"lbump_{rail} {rail}_plane {rail}_bump {BUMP[0] / BUMP_COUNTS[rail]:.4g}",
+                  f"rbump_{rail} {rail}_bump {rail} {BUMP[1] / BUMP_COUNTS[rail]:.4g}"]
         for branch, (wires, cells) in branches.items():
             lines += [f"v{branch} {branch}_strap {rail} 0",
                       f"rgrid_{branch} {branch}_strap {branch} {GRID_RESISTANCE / wires:.4g}",
                       f"xdecap_{branch} {branch} {ground} {DECAP_CELL} m={wires * cells}"]
+            if rail in DAMPED_DECAP:
+                lines.append(f"xdamped_{branch} {branch} {ground} {DAMPED_DECAP[rail]} slices={wires}")
     return lines
 
 

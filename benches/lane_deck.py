@@ -300,6 +300,13 @@ def power_network():
                       f"xdecap_{branch} {branch} {ground} {DECAP_CELL} m={wires * cells}"]
             if rail in DAMPED_DECAP:
                 lines.append(f"xdamped_{branch} {branch} {ground} {DAMPED_DECAP[rail]} slices={wires}")
+
+    # Start the operating point with every rail at its supply and each die ground at 0 V, because
+    # the fast lane's gmin and source stepping fail on the latches with some decoupling counts.
+    levels = {ground: "0" for ground in DIE_GROUNDS}
+    for rail, (supply, ground, branches) in RAILS.items():
+        levels.update({net: f"{{{supply}}}" for net in (rail, *branches)})
+    lines.append(".nodeset " + " ".join(f"v({net})={level}" for net, level in levels.items()))
     return lines
 
 

@@ -35,7 +35,7 @@ At typical the lane network stays below 1.2 ohm up to 1.2 GHz and falls to 0.63 
 
 ## Lane runs
 
-Each row is one `signoff sim signoff/lane.toml lane --corner CORNER` run of the schematic. The typical run used the network without the nodeset. The others used the committed network.
+Each row is one `signoff sim signoff/lane.toml lane --corner CORNER` run of the schematic. The typical run used the network without the nodeset. The others used the committed network. The slow_cold run stopped at its operating point, as described above.
 
 | Corner | Bit errors | Eye height | Eye width | Worst slicer edge | Energy | vddq_d noise | vss_tx noise | vdd_txd noise | vdd_txc noise | Lane CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -43,4 +43,8 @@ Each row is one `signoff sim signoff/lane.toml lane --corner CORNER` run of the 
 | slow | 0 of 137 | 119.1 mV | 0.890 UI | 20.6 ps | 3.79 pJ/bit | 63.8 mV | 6.5 mV | 6.1 mV | 6.0 mV | 612 s |
 | fast | 0 of 139 | 139.6 mV | 0.825 UI | 21.9 ps | 6.02 pJ/bit | 93.9 mV | 8.8 mV | 15.9 mV | 15.5 mV | 726 s |
 
-The worst slicer edge (clock_offset_ps) now keeps more than 26 ps from the 50 ps row at every corner that was run, and the eye is at least 119 mV against the 80 mV row.
+The worst slicer edge (clock_offset_ps) now keeps more than 26 ps from the 50 ps row at typical, slow and fast, and the eye is at least 119 mV against the 80 mV row.
+
+## Open: the slow_cold operating point
+
+The lane at slow_cold still fails before its transient. Dynamic gmin, true gmin and source stepping fail, and the transient operating point stops with a time step too small at the transmit pad's ESD diode. Operating-point runs of the same slow_cold deck (schematic) show that the lane's network fails with or without the nodeset, and so does the former network with only the new bump counts, or with only the damped cell. The former network converges, by dynamic gmin stepping. Neither 100 gmin steps, nor 100 source steps, nor a transient operating point with a 50 ps step and a supply ramp helped, and at fast a 1 Tohm shunt on every node did not help either. The operating point of the whole lane is therefore fragile at the cold corners, and a small change of the decoupling decides whether the stepping succeeds. It needs a start that does not rely on that luck, which belongs to the solver options and reset of the lane deck rather than to the rail. No slow_cold lane figure exists for the damped rail.

@@ -436,8 +436,10 @@ def receive_deck(title, codes, bits, channel_file, start, stop, edge=175e-12):
     # The deserialiser, its reset and the dividers only load the tree, so one clock load replica
     # stands for them on ckrx, the twenty that rx_clkbuf balances on ckrxb. Each slicer output
     # carries a latch input as a wire estimate.
+    # The trim comparator's logic clock comes from the skipped dividers, so it idles low here.
     skipped = ("xdes ", "xrstrx ", "xdr500 ", "xdr250 ", "xdr125 ", "xldd ")
-    lines += [line for line in receiver(codes) if not line.startswith(skipped)]
+    lines += [line.replace(" ck125r ", " vss ") if line.startswith("xtrim ") else line
+              for line in receiver(codes) if not line.startswith(skipped)]
     lines += [f"xldd ckrx vss vss vdd_rep vss des_ckload mult={REPLICAS + 5}",
               "cw_de de vss 3f", "cw_do do vss 3f"]
     vectors = ["v(rxpad)", "v(rxpadc)", "v(vref)", "v(cref)", "v(pa_p)", "v(pa_n)", "v(lo)", "v(lob)",

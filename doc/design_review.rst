@@ -137,5 +137,121 @@ marked pending waits for a part that is not built yet, and the same item stands 
      - serious
      - A trim code for the clock receiver, set at bring-up so that ckrx and ckrxb average equal, with
        the remaining error in the clock budget.
-     - ``clock_edge_offset`` under mismatch (offsets bench)
-     - pending (trim and offsets bench)
+     - cktrim bench: ``clock_trim_duty`` at every corner and ``clock_trim_duty_mismatch`` over 8
+       samples; ``clock_edge_offset`` of the lane under mismatch is not run
+     - in place (trim); pending (lane clock edge under mismatch)
+
+Review of the first lane
+------------------------
+
+The first transistor lane was reviewed by reading its cells, decks and measurement code and by rerunning
+single decks. Each finding below names the figure or row that now shows it gone at every corner. Figures are
+from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - At slow the data crossings at the slicer inputs spread over about 440 ps and the odd slicer made
+       2 errors in 127 bits. ``rx_limit`` took about 0.4 ns with an 83 ps rise-to-fall difference, and the
+       front-end bias moved with the rppd corner.
+     - serious
+     - ``rx_preamp`` takes its tail from a load replica held at 0.3 vdd; ``rx_limit`` has a wider tail and
+       pair, lighter cross loads and larger first inverters; the reference code comes from the logic's
+       search at each corner, at the middle of the eye.
+     - ``prbs_errors`` at every corner; rxblocks figures ``rx_pattern_jitter_ps`` and
+       ``rx_added_jitter_ps`` on PRBS7 through the channel; tail currents printed
+     - STATUS_L1
+   * - L2
+     - The divided clocks drove one slice and no spine wire, and ``handoff.sp`` used an ideal divider.
+     - serious
+     - Replica loads of sixteen slices and 340 fF spine wires on ck500 I/Q, ck250, ck500r and ck250r;
+       spine drivers in ``cmos_div2`` and the ck500 converters; ``cml_div2`` runs on the inverted Q phase;
+       ck500r is retimed on ckrx in each deserialiser; the hand-off decks run on the transistor chain.
+     - rows ``serialiser_setup``, ``serialiser_hold``, ``deserialiser_*`` (at least 150 ps) and
+       ``serialiser_bits``, ``deserialiser_bits``
+     - STATUS_L2
+   * - L3
+     - ``cml_clkbuf`` swung 511 mV at 1 GHz at slow into half the spine, and the ``cml_mux2`` latch
+       0.547 V.
+     - serious
+     - ``cml_clkbuf`` has 110 ohm loads, a 120 um pair and a 320 um tail into the full 340 fF spine;
+       the latch swing target is raised.
+     - rows ``clkbuf_swing`` and ``mux_latch_swing`` (at least 550 mV)
+     - STATUS_L3
+   * - L4
+     - The pull-down waited for the last pull-up group, both legs were off for 87 to 90 ps and the pad
+       edge was 455 to 460 ps at the slow corners.
+     - serious
+     - Both legs switch group by group with a NAND interlock in each group, from two tap ladders with
+       MOS and MIM capacitors that track the corners.
+     - rows ``tx_pad_edge_min``, ``tx_pad_edge_max``, ``tx_leg_overlap``, ``tx_legs_both_off``
+     - STATUS_L4
+   * - L5
+     - Receive return loss was measured at 0 V only; at the received high level it was 11.4 dB at slow.
+     - serious
+     - Return loss at every pad (data and clock, both dies) at the low, middle and high levels and both
+       driver states, the worst case as the figure; ``rx_term`` puts its rppd on the pad side, so its
+       switches keep full gate drive.
+     - ``tx_return_loss``, ``rx_return_loss`` and their per-case figures
+     - STATUS_L5
+   * - L6
+     - ``cml_div2`` tails were in deep triode at slow, and its bias loop sat at its limit.
+     - moderate
+     - Sense, hold and clock pairs widened from 2 um to 6 um.
+     - row ``divider_common_source`` at slow (0.25 to 0.35 V); ``divider_toggle``
+     - STATUS_L6
+   * - L7
+     - Pad-to-slicer skew was 33 ps at slow against its 20 ps share.
+     - moderate
+     - The skew is now timed on every crossing of a PRBS7 through the channel, against the clock wire's
+       own pad crossings, and the preamplifiers share the new bias.
+     - row ``rx_pad_to_slicer_skew`` (at most 20 ps)
+     - STATUS_L7
+   * - L8
+     - The lane's supplies were ideal, both dies shared one ground, and the neighbours had no pads or
+       terminations.
+     - moderate
+     - Each rail has bumps, package plane, package capacitor, balls and a grid strap; each die its own
+       ground; vddq carries the other fifteen drivers' legs; the neighbours have pads and terminations.
+       The vddq ring this showed is damped by ``decap_vddq`` (MIM with series rppd) and 32 transmit bumps.
+     - lane figures ``*_noise_mv``; ``prbs_errors``, ``eye_height_slow`` and ``clock_edge_offset`` on
+       the packaged lane
+     - STATUS_L8
+   * - L9
+     - ``clock_offset_ps`` was a mean against a circular centre, not the worst edge.
+     - moderate
+     - The figure is the largest distance of any slicer edge from the centre of the widest opening.
+     - ``clock_edge_offset``; tests of ``skew.worst_clock_offset`` in both orders
+     - in place
+   * - L10
+     - The lane measurement and its supply map had no tests, and nothing showed what kind models leaves
+       to the project.
+     - moderate
+     - Tests of ``measure_lane``, the window, the bit order and the supply map, of the corners in the
+       header, of cells free of ideal elements, and of every listed cell in its benches.
+     - ``tests/test_lane.py``, ``tests/test_netlists.py``, ``tests/test_corners.py``
+     - in place
+   * - L11
+     - Supplies were read by corner name, some figures were constants, the datasheet stamped the wrong
+       commit, and the README quoted 4.0 GHz for the divider.
+     - moderate
+     - Supplies and parameters come from signoff's environment; constants are no longer printed; each
+       bench prints its source commit, which the datasheet quotes.
+     - ``tests/test_corners.py``, ``tests/test_datasheet.py``
+     - in place
+   * - L12
+     - The blocks bench ran some twenty decks in a row and the lane took 6 to 9 CPU minutes.
+     - moderate
+     - Block decks split over ``blocks``, ``txblocks`` and ``rxblocks``, which signoff runs side by side;
+       the lane runs on KLU with sine clocks and a shorter launch deck.
+     - the CI wall time in the README; lane figure ``lane_cpu_s``
+     - STATUS_L12
+

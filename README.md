@@ -86,11 +86,15 @@ configuration in `signoff/`, and prints `signoff/pending`.
 | `make deps` | installs the Python packages of `requirements.txt` |
 | `make tables` | the gm/ID and delay tables of `design/tables/` (recorded, not run in CI) |
 | `make divider-study` | the CMOS and CML divider study and its plot (recorded, not run in CI) |
-| `make codes` | the DC sweep of the driver and termination legs that picks the fixed code set |
+| `make codes` | a DC sweep of the driver and termination legs that prints the codes nearest 50 ohm at a corner |
+| `make logic` | builds `build/logic/train`, the logic's training bench (Verilator) |
+| `make model-tables` | regenerates the model's committed tables of every corner for the logic bench |
+| `make bathtub` | the model's bathtub plot at slow |
 | `make plots` | the channel-loss plot, and the eye plot from the last lane run |
 
-Signoff runs the `blocks`, `txblocks`, `rxblocks` and `lane` benches side by side. The `blocks` bench keeps
-what the locked rows need (the driver and termination impedances and both return losses). The lane prints
+Signoff runs the `blocks`, `txblocks`, `rxblocks` and `lane` benches side by side, with `zcal`, `offsets`,
+`cktrim`, `divider` and `logic`. The `blocks` bench keeps what the locked rows need (the driver and
+termination impedances, both return losses and the model's eyes). The lane prints
 `lane_cpu_s`, the CPU time of its own decks, so its cost can be followed from run to run.
 
 ## Design
@@ -98,45 +102,60 @@ what the locked rows need (the driver and termination impedances and both return
 The serialiser follows the hybrid multiplexer method of Shinmyo, Hashimoto and Onodera ("Design and
 Measurement of 6.4 Gbps 8:1 Multiplexer in 0.18 um CMOS Process", sections II and III). The project's own
 divider study (`doc/divider_study.md`, plot `doc/img/divider_study.png`) sweeps the highest frequency that
-`cmos_div2` and `cml_div2` divide against their supply current on SG13G2 at typical and slow. From it the CML
-tail is set at 0.20 mA a latch (0.16 mA at slow), which divides 4.0 GHz at slow as a schematic against the
-1.5 GHz that the specification asks of the extracted divider. Static CMOS divides 1.5 to 2.0 GHz at slow, so
-it serves every stage at 500 MHz and below with a margin of three, but not the first divide-by-two with the
-margin that the CML tail is given; that divider, the final 2:1 mux and the clock buffers stay CML.
+`cmos_div2` and `cml_div2` divide against their supply current on SG13G2 at typical and slow, and sets the CML
+tail at 0.20 mA a latch. Static CMOS divides 1.5 to 2.0 GHz at slow, which serves every stage at 500 MHz and
+below, while the first divide-by-two, the final 2:1 mux and the clock buffers stay CML. With its pairs widened
+to hold the tails out of triode, `cml_div2` driven by `cml_clkbuf` with its full load divides up to 2.5 GHz at
+slow in `benches/divider.sp` (schematic), against the 1.5 GHz that the specification asks of the extracted
+divider. It runs on the inverted Q phase of ck1g, so that the serialiser's data edges land in the middle of the
+CML retiming latch's open phase at every corner; the I buffer carries one more dummy mux input, so the I and Q
+loads stay equal.
 
 The driver is a source-series-terminated N-over-N stage on the 0.4 V rail. Each leg is an always-on base of
 85 units and seven binary code segments of 1 to 64 units, each an rppd resistor in series with an NMOS switch, so
-that a code covers about 76 to 31 ohm in 0.75% steps. The pull-up switches turn on in four groups from a tapered
-ladder to shape the pad edge. The receiver terminates to ground in the same rppd segments. Until the
-calibration logic exists, one code set chosen at typical by a DC sweep of the legs (`design/choose_codes.py`,
-written to `benches/codes.toml`) is used at every corner, so the impedance rows hold only at typical.
+that a code covers about 76 to 31 ohm at typical. Both legs switch in four groups from two tapered ladders, and
+a NAND interlock in each group makes each gate wait for the other leg's gate, so the pad edge stays within 150
+to 200 ps at every corner with no gap between the legs. The receiver terminates to ground in rppd segments, each
+with its code switch at ground, so the switches keep full gate drive at any received level.
+
+Calibration runs at every corner as it will in silicon. `zcal` compares replicas of each leg with the off-die
+resistor in one step, with the receiver's own front end as the comparator and the pin swap cancelling its
+offset. Every bench of the lane first measures the model's inputs at its corner (`model/inputs.py`), builds the
+tables of comparator decisions and reference-search errors (`model/tables.py`), and runs the compiled
+SystemVerilog (`build/logic/train`) on them; the codes it finds are the ones that the bench then simulates. The
+`zcal` bench runs the same logic on decisions tabulated from the transistor `zcal` itself, under mismatch.
 
 The forwarded clock is a copy of the data path: its `cml_mux2` has its inputs tied to 1 and 0 and runs on the
 Q phase through a second `cml_clkbuf` with the same load, so the clock leaves 250 ps after each data edge. On
 the receive die both wires pass identical `rx_preamp` and `rx_limit` cells, and `rx_dbuf` copies the stages of
-`rx_clkbuf` at the same fan-out, so the insertion delays cancel. The data reference comes from `rx_vref`, a
-7-bit rppd string; it has a vdd port beside the ports of the architecture's table, because its decoder needs the
-complements of the code bits. The lane uses vref code 36 (68 mV), the mid-level of the received swing at
-typical, until the reference search exists.
+`rx_clkbuf` at the same fan-out, so the insertion delays cancel. `rx_preamp` takes its tail current from a load
+replica held at 0.3 vdd, so its swing holds over the resistor corners. The data reference comes from `rx_vref`,
+a 7-bit rppd string whose code the logic's reference search sets at the middle of the error-free range. The
+clock receiver's threshold is trimmed by `rx_cktrim`, a 5-bit current DAC into the clock reference with a
+duty-cycle comparator that the logic searches at bring-up (`doc/cktrim.md`).
 
-Replica loads (`cml_ckload`, `rx_ckload`, `des_ckload`) stand for the other 15 wires on each clock tree. Each
-is one instance with a `mult` parameter that multiplies every device, which loads the tree exactly as 15 copies
-do at a fifteenth of the simulation cost. The replicas of the other wires' muxes draw from their own supply in
-the lane, so that their current stays out of this wire's energy; the 16 dummies on the Q buffer count as clock
-path.
+Replica loads (`cml_ckload`, `ser_ckload`, `rx_ckload`, `des_ckload`) stand for the other 15 wires on each clock
+tree and on every divided clock, with 340 fF spine wires. Each is one instance with a `mult` parameter that
+multiplies every device, which loads the tree as 15 copies do at a fifteenth of the simulation cost. In the lane
+each rail reaches the board through bumps, a package plane and capacitor and balls, each die has its own ground
+return, vddq also carries the legs of the other fifteen drivers, and the neighbours have pads and terminations.
+The vddq bank is damped by `decap_vddq`, MIM in series with rppd near the rail's characteristic impedance
+(`doc/failures/lane-driver-rail-resonance.md`).
 
-Every design failure met on the way has a short note in `doc/failures/`, and `doc/design_review.rst` holds the
-design review with the run or test that covers each finding.
+The logic is described in `doc/logic.md`, the link model in `doc/model.md`. Every design failure met on the way
+has a short note in `doc/failures/`, each row missed after an attempt a record in `doc/attempts/`, and
+`doc/design_review.rst` holds the design review with the run or test that covers each finding.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block |
-| `benches/` | unit decks, the lane and block benches, the fixed code set |
+| `benches/` | unit decks, the lane, block, calibration, offset, trim and logic benches |
+| `rtl/` | the synthesisable SystemVerilog of the logic, with its testbenches in `rtl/bench/` |
 | `measure/` | the measurements that turn waveforms into figures, with the deck runner |
-| `model/` | the channel model (RLGC ladder, ngspice subcircuit and scikit-rf network) |
-| `design/` | sizing tables, the divider study, the code sweep and the plot scripts |
+| `model/` | the channel model and the link model (inputs, pulse responses, eyes, the logic's tables) |
+| `design/` | sizing tables, the divider study, the code sweep, the crossed corners and the plot scripts |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
-| `doc/` | the design review, the divider study, design failures and plots |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` |
+| `doc/` | the design review, the logic, model and trim guides, design failures, attempts and plots |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |

@@ -284,7 +284,7 @@ TRANSMIT_NETS = {"vss": "vss_tx", "vdd_rep": "vdd_rep_tx"}
 RECEIVE_NETS = {"vss": "vss_rx", "vdd_rep": "vdd_rep_rx"}
 
 
-def power_network():
+def power_network(nodeset=True):
     """Board supplies, package, on-die grid and MIM decoupling, one ground return a die.
 
     Each branch draws through a zero-volt probe named after it, so that i(vBRANCH) is that
@@ -314,6 +314,8 @@ def power_network():
 
     # Start the operating point with every rail at its supply and each die ground at 0 V, because
     # the fast lane's gmin and source stepping fail on the latches with some decoupling counts.
+    if not nodeset:
+        return lines
     levels = {ground: "0" for ground in DIE_GROUNDS}
     for rail, (supply, ground, branches) in RAILS.items():
         levels.update({net: f"{{{supply}}}" for net in (rail, *branches)})
@@ -366,11 +368,11 @@ def lane_vectors():
     return vectors
 
 
-def lane_deck(title, codes, stimulus, timing, channel_file, words, step=1e-12, max_step=25e-12):
+def lane_deck(title, codes, stimulus, timing, channel_file, words, step=1e-12, max_step=25e-12, nodeset=True):
     """Whole transistor lane: victim and clock wires, both dies on their supplies, neighbours as bench sources."""
     lines = [title, f".include {channel_file}"]
     lines += solver()
-    lines += power_network()
+    lines += power_network(nodeset)
     lines += clock_sources()
     lines += reset_source("rstin", timing.reset_release)
     lines += word_sources(stimulus.victim, timing, words)

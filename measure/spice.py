@@ -187,6 +187,12 @@ def parse_figures(log, may_fail=()):
     return figures
 
 
+def operating_point_failed(log_path):
+    """True when a run's log says that its operating point could not be found."""
+    text = Path(log_path).read_text()
+    return "operating point could not be simulated" in text or "Transient op failed" in text
+
+
 def run(deck_text, workdir, name, header, netlist, extra="", may_fail=()):
     """Run one deck in workdir and return its figures."""
     workdir = Path(workdir)

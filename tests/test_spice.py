@@ -41,3 +41,16 @@ def test_extra_lines_go_before_end():
     lines = deck.splitlines()
     assert lines[:3] == ["title", ".include h.spice", ".include n.spice"]
     assert lines[-2:] == [".param a=2", ".end"]
+
+
+def test_operating_point_failure_is_read_from_the_log(tmp_path):
+    print("operating_point_failed: ngspice's op failure is seen, a clean log is not, a missing log fails")
+    failed = tmp_path / "failed.log"
+    failed.write_text("Error: Transient op failed, timestep too small\n"
+                      "Error: The operating point could not be simulated successfully.\n")
+    clean = tmp_path / "clean.log"
+    clean.write_text("Note: Simulation executed from .control section\nwidth = 1e-10\n")
+    assert spice.operating_point_failed(failed)
+    assert not spice.operating_point_failed(clean)
+    with pytest.raises(FileNotFoundError):
+        spice.operating_point_failed(tmp_path / "absent.log")

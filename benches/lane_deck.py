@@ -418,6 +418,8 @@ def receive_deck(title, codes, bits, channel_file, start, stop, edge=175e-12):
     edge (10 to 90%). Data changes at start plus whole UIs and the clock edges fall midway between.
     """
     lines = [title, f".include {channel_file}"]
+    lines += ["* a 1 Tohm shunt at every node, without which the operating point fails at every corner",
+              ".option rshunt=1e12"]
     lines += supplies()
     lines += ["* data and forwarded clock at the transmit end, 50 ohm Thevenin sources"]
     lines += ["* Both start at mid-level, so that the clock reference begins at the clock wire's mean."]

@@ -1,4 +1,13 @@
 * Impedance calibration
+.subckt zcal_and a b y vdd vss
+xnandpa nand a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, static
+xnandpb nand b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic, static
+xnandna nand a mid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; stack of two
+xnandnb mid b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; stack of two
+xoutp y nand vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives one segment gate
+xoutn y nand vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; P/N 2:1
+.ends
+
 .subckt zcal pu0 pu1 pu2 pu3 pu4 pu5 pu6 pd0 pd1 pd2 pd3 pd4 pd5 pd6 t0 t1 t2 t3 t4 t5 t6 leg0 leg1 swap ck rext cmp vddq vdd vss
 
 * leg decode, leg1 leg0 = 00 pull-up, 01 pull-down, 1x termination
@@ -28,10 +37,21 @@ xswapin swapi swapb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 * replicas
 * The pull-up replica drives rext, the pull-down and termination replicas share the node
 * replica. Each is held off by its own enable, so no switch sits in a leg's current path.
-* The termination's vdd pin only drives gates, so the enable stands in for it.
-xreplicaup selpu vss pu0 pu1 pu2 pu3 pu4 pu5 pu6 vss vss vss vss vss vss vss rext vddq vdd vss tx_driver
-xreplicadown vss selpd vss vss vss vss vss vss vss pd0 pd1 pd2 pd3 pd4 pd5 pd6 replica vddq vdd vss tx_driver
-xreplicaterm replica t0 t1 t2 t3 t4 t5 t6 selt vss rx_term
+* The vdd pins of the replicas only supply gates, so the enables stand in for them. The driver's
+* group interlock holds its last state while both commands are low, so an idle driver replica
+* must lose its gate supply to turn both of its legs off.
+xreplicaup selpu vss pu0 pu1 pu2 pu3 pu4 pu5 pu6 vss vss vss vss vss vss vss rext vddq selpu vss tx_driver
+xreplicadown vss selpd vss vss vss vss vss vss vss pd0 pd1 pd2 pd3 pd4 pd5 pd6 replica vddq selpd vss tx_driver
+* The termination's code switches take their gates straight from the code, so its code is
+* gated with the enable, or its segments would load the replica node in the pull-down step.
+xtgate0 t0 selt tg0 vdd vss zcal_and
+xtgate1 t1 selt tg1 vdd vss zcal_and
+xtgate2 t2 selt tg2 vdd vss zcal_and
+xtgate3 t3 selt tg3 vdd vss zcal_and
+xtgate4 t4 selt tg4 vdd vss zcal_and
+xtgate5 t5 selt tg5 vdd vss zcal_and
+xtgate6 t6 selt tg6 vdd vss zcal_and
+xreplicaterm replica tg0 tg1 tg2 tg3 tg4 tg5 tg6 selt vss rx_term
 xreplicaoff replica selpu vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; grounds the idle node in the pull-up step, where nothing else holds it
 
 * divider, taps at vddq/4 and vddq/2

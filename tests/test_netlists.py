@@ -188,7 +188,11 @@ def test_bench_lists_the_blocks_it_simulates(bench):
         assert entry["command"] == f"python3 benches/lane.py {mode}"
         texts = bench_decks(mode)
     else:
+        # signoff needs each listed cell of a deck bench instantiated by the deck itself
         texts = [(ROOT / entry["deck"]).read_text()]
+        direct = {instance_target(statement) for statement in statements(texts[0]) if statement[0].lower() == "x"}
+        assert set(entry["cell"]) <= direct, f"not instantiated by the deck: {sorted(set(entry['cell']) - direct)}"
+        return
     simulated = blocks_of(texts)
     assert simulated == set(entry["cell"]), (f"missing {sorted(simulated - set(entry['cell']))}, "
                                              f"extra {sorted(set(entry['cell']) - simulated)}")

@@ -52,7 +52,7 @@ def test_datasheet_marks_what_was_not_run(tmp_path, monkeypatch):
     run = write_run(tmp_path / "run", ["abc1234"] * 4, figures="bit_errors = 0\n")
     text = generate(monkeypatch, run, tmp_path / "sheet.md")
     assert "| eye height at the receive pad | mV | not measured | not measured | not measured | not measured |" in text
-    assert "| pull-up impedance at the code in use | ohm | not run | not run | not run | not run |" in text
+    assert "| pull-up impedance at the logic's code | ohm | not run | not run | not run | not run |" in text
 
 
 def test_datasheet_without_a_run(tmp_path, monkeypatch):

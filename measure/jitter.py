@@ -1,8 +1,9 @@
 """Pattern jitter against a clock"""
 
-import math
-
 import numpy as np
+
+from measure.energy import _finite
+from measure.skew import _times
 
 MINIMUM_CROSSINGS = 8
 MINIMUM_CLOCK_EDGES = 2
@@ -49,32 +50,6 @@ def skew(data_phase, clock_phase, ui):
     first = _finite(data_phase, "data phase")
     second = _finite(clock_phase, "clock phase")
     return float(np.mod(first - second + ui / 2, ui) - ui / 2)
-
-
-def _times(values, label, minimum):
-    try:
-        times = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise ValueError(f"{label} are ragged or not numbers") from None
-    if times.ndim != 1:
-        raise ValueError(f"{label} must be a one-dimensional sequence, not shape {times.shape}")
-    if times.size < minimum:
-        raise ValueError(f"{times.size} {label}, at least {minimum} are needed")
-    if not np.all(np.isfinite(times)):
-        raise ValueError(f"{label} hold NaN or infinity")
-    if np.any(np.diff(times) <= 0):
-        raise ValueError(f"{label} must be in increasing time order")
-    return times
-
-
-def _finite(value, label):
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise ValueError(f"{label} must be a number, not {value!r}") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{label} must be a finite number, not {value}")
-    return value
 
 
 def _positive(value, label):

@@ -168,7 +168,7 @@ from the schematic.
        search at each corner, at the middle of the eye.
      - ``prbs_errors`` at every corner; rxblocks figures ``rx_pattern_jitter_ps`` and
        ``rx_added_jitter_ps`` on PRBS7 through the channel; tail currents printed
-     - STATUS_L1
+     - in place: 0 errors in 137 to 139 bits at every corner; slicer-input jitter 7.5 to 18.3 ps, 6.2 to 11.4 ps added by the front end (CI run on 7d15816)
    * - L2
      - The divided clocks drove one slice and no spine wire, and ``handoff.sp`` used an ideal divider.
      - serious
@@ -177,7 +177,7 @@ from the schematic.
        ck500r is retimed on ckrx in each deserialiser; the hand-off decks run on the transistor chain.
      - rows ``serialiser_setup``, ``serialiser_hold``, ``deserialiser_*`` (at least 150 ps) and
        ``serialiser_bits``, ``deserialiser_bits``
-     - STATUS_L2
+     - in place: serialiser setup 153 ps at slow, every deserialiser margin at least 243 ps
    * - L3
      - ``cml_clkbuf`` swung 511 mV at 1 GHz at slow into half the spine, and the ``cml_mux2`` latch
        0.547 V.
@@ -185,7 +185,7 @@ from the schematic.
      - ``cml_clkbuf`` has 110 ohm loads, a 120 um pair and a 320 um tail into the full 340 fF spine;
        the latch swing target is raised.
      - rows ``clkbuf_swing`` and ``mux_latch_swing`` (at least 550 mV)
-     - STATUS_L3
+     - in place: 603 mV and 569 mV at slow
    * - L4
      - The pull-down waited for the last pull-up group, both legs were off for 87 to 90 ps and the pad
        edge was 455 to 460 ps at the slow corners.
@@ -193,7 +193,7 @@ from the schematic.
      - Both legs switch group by group with a NAND interlock in each group, from two tap ladders with
        MOS and MIM capacitors that track the corners.
      - rows ``tx_pad_edge_min``, ``tx_pad_edge_max``, ``tx_leg_overlap``, ``tx_legs_both_off``
-     - STATUS_L4
+     - in place: pad edge 158.8 to 189.2 ps, no both-off time
    * - L5
      - Receive return loss was measured at 0 V only; at the received high level it was 11.4 dB at slow.
      - serious
@@ -201,20 +201,20 @@ from the schematic.
        driver states, the worst case as the figure; ``rx_term`` puts its rppd on the pad side, so its
        switches keep full gate drive.
      - ``tx_return_loss``, ``rx_return_loss`` and their per-case figures
-     - STATUS_L5
+     - in place: 12.07 dB transmit at fast, 14.11 dB receive
    * - L6
      - ``cml_div2`` tails were in deep triode at slow, and its bias loop sat at its limit.
      - moderate
      - Sense, hold and clock pairs widened from 2 um to 6 um.
      - row ``divider_common_source`` at slow (0.25 to 0.35 V); ``divider_toggle``
-     - STATUS_L6
+     - in place: 0.286 V at slow; 2.5 GHz divided at slow
    * - L7
      - Pad-to-slicer skew was 33 ps at slow against its 20 ps share.
      - moderate
      - The skew is now timed on every crossing of a PRBS7 through the channel, against the clock wire's
        own pad crossings, and the preamplifiers share the new bias.
      - row ``rx_pad_to_slicer_skew`` (at most 20 ps)
-     - STATUS_L7
+     - in place: 3.8 to 11.2 ps
    * - L8
      - The lane's supplies were ideal, both dies shared one ground, and the neighbours had no pads or
        terminations.
@@ -224,7 +224,7 @@ from the schematic.
        The vddq ring this showed is damped by ``decap_vddq`` (MIM with series rppd) and 32 transmit bumps.
      - lane figures ``*_noise_mv``; ``prbs_errors``, ``eye_height_slow`` and ``clock_edge_offset`` on
        the packaged lane
-     - STATUS_L8
+     - in place: vddq noise 72 to 86 mV and transmit ground bounce 7.5 to 8.5 mV peak to peak; clock edge 20.9 to 22.5 ps
    * - L9
      - ``clock_offset_ps`` was a mean against a circular centre, not the worst edge.
      - moderate
@@ -253,5 +253,5 @@ from the schematic.
      - Block decks split over ``blocks``, ``txblocks`` and ``rxblocks``, which signoff runs side by side;
        the lane runs on KLU with sine clocks and a shorter launch deck.
      - the CI wall time in the README; lane figure ``lane_cpu_s``
-     - STATUS_L12
+     - partly: CI took 31 minutes, and the lane 574 to 697 CPU seconds a corner against 360 (pending ``lane-cpu-time``)
 

@@ -8,50 +8,69 @@ one data wire and the whole forwarded clock path, with the two neighbouring wire
 ```
  TX die
  8b@250M ─► ser_cmos8to2 ─q0,q1@1G─► cml_mux2 ► cml2cmos ► tx_predrv ► tx_driver ► pad_esd ═══ data wire
-             ▲ck250 ▲ck500 I,Q        ▲ck1g I                          (pu, pd codes)
- ck1g I ► cml_clkbuf ─┬► cml_div2 ─I,Q► cml2cmos ×2 ─ck500 I,Q─► cmos_div2 ─ck250─► cmos_div2 ─ck125
-                      └► 16 mux clock inputs, spine       rst_sync releases every divider on ck1g
- ck1g Q ► cml_clkbuf ─► cml_mux2 (1,0) ► cml2cmos ► tx_predrv ► tx_driver ► pad_esd ═══ clock wire
+             ▲ck250 ▲ck500 I,Q        ▲ck1g I                          (pu, pd codes from zcal and the logic)
+ ck1g I ► cml_clkbuf ─► 16 data mux clock inputs, spine
+ ck1g Q ► cml_clkbuf ─┬► cml_mux2 (1,0) ► cml2cmos ► tx_predrv ► tx_driver ► pad_esd ═══ clock wire
+                      ├► 16 dummy mux clock inputs, dummy spine
+                      └► (inverted) cml_div2 ─I,Q► cml2cmos ×2 ─ck500 I,Q─► cmos_div2 ─ck250─► cmos_div2 ─ck125
+                         rst_sync releases every divider on the same phase
 
  RX die
  data wire ═► pad_esd ─┬ rx_term (code)
                        └► rx_preamp ◄ rx_vref (code) ► rx_limit ► rx_dbuf ─► rx_slicer ×2 ─► des2to8 ─8b@250M─►
  clock wire ═► pad_esd ─┬ rx_term                                                ▲ ckrx, ckrxb
-                        └► rx_preamp ◄ rx_clkref ► rx_limit ► rx_clkbuf ┴► cmos_div2 ×3 ─ ck500r, ck250r, ck125r
+                        └► rx_preamp ◄ rx_clkref ◄ rx_cktrim (code)                │
+                                     ► rx_limit ► rx_clkbuf ──────────────────────┴► cmos_div2 ×3 ─ ck500r, ck250r, ck125r
 ```
 
 ## Results
 
-All figures below come from the schematic (no layout yet) in the CI run of `signoff run signoff/lane.toml`
-on commit a20cd86 (an earlier run on 5935818 gave the same figures); `doc/datasheet.md` holds the block figures of the same run at every corner. The lane
-simulates 127 PRBS7 bits a corner with both neighbours switching, which proves no low error rate.
+Every figure below comes from one CI run (`bash .ci/run` on a clean clone, `signoff run signoff/lane.toml`) on
+commit 7d15816, which ended SIGNOFF OPEN with 59 of 66 rows met and every other row on `signoff/pending`.
+Schematic means the transistor netlists of `cells/` with estimated wire loads and no layout; model means the
+project's link model, built in the same bench from the block runs of the same corner. Every bench ran on the
+codes that the compiled logic found on its corner's model. The lane compares 137 to 139 PRBS7 bits a corner
+with both neighbours switching, which proves no low error rate. `doc/datasheet.md` holds the other figures of
+the same run.
 
 | Figure | Limit | typical | slow | slow_cold | fast | Source |
 |---|---|---|---|---|---|---|
-| PRBS7 errors in 127 bits | 0 | 0 | 2 | 0 | 0 | schematic, lane |
-| Eye height at the receive pad | at least 80 mV at slow | 141 mV | 127 mV | 122 mV | 149 mV | schematic, lane |
-| Eye width at the receive pad | at least 0.6 UI at slow | 0.80 UI | 0.80 UI | 0.80 UI | 0.81 UI | schematic, lane |
-| Slicer clock from the eye centre, worst slicer | at most 50 ps | 19.6 ps | not measured | 17.3 ps | 18.8 ps | schematic, lane |
-| Energy, one wire and a sixteenth of the clock path | at most 15 pJ/bit at typical | 4.6 pJ/bit | 3.6 | 3.6 | 5.8 | schematic, lane |
-| Driver pull-up, typical code | 45 to 55 ohm | 50.1 ohm | 67.5 | 66.5 | 40.6 | schematic, blocks |
-| Driver pull-down, typical code | 45 to 55 ohm | 50.0 ohm | 63.0 | 58.4 | 42.3 | schematic, blocks |
-| Termination, typical code | 45 to 55 ohm | 50.0 ohm | 61.7 | 56.2 | 43.1 | schematic, blocks |
-| Return loss, transmit pad to 2 GHz | at least 12 dB | 12.8 dB | 13.6 | 13.6 | 11.7 | schematic, blocks |
-| Return loss, receive pad to 2 GHz | at least 12 dB | 13.5 dB | 12.9 | 13.5 | 13.0 | schematic, blocks |
-| cml_div2 highest input frequency | at least 1.5 GHz at slow, extracted | | 3.0 GHz | | | schematic, divider deck |
+| Codes pu, pd, t, vref, trim found by the logic | | 46, 43, 48, 39, 14 | 90, 75, 64, 39, 12 | 88, 64, 59, 39, 14 | 22, 24, 35, 39, 15 | logic on the model, blocks |
+| PRBS7 errors in the compared bits | 0 | 0 of 139 | 0 of 139 | 0 of 139 | 0 of 137 | schematic, lane |
+| Eye height at the receive pad | at least 80 mV at slow | 132.6 mV | 126.1 mV | 125.4 mV | 138.6 mV | schematic, lane |
+| Eye height, same bits | | 145.2 mV | 138.1 mV | 138.1 mV | 152.0 mV | model, lane |
+| Model against transistors, height | within 20% | 9.5% | 9.5% | 10.1% | 9.6% | model and schematic, lane |
+| Eye width at the receive pad | at least 0.6 UI at slow | 0.875 UI | 0.900 UI | 0.895 UI | 0.890 UI | schematic, lane |
+| Eye width, same bits | | 0.895 UI | 0.905 UI | 0.890 UI | 0.920 UI | model, lane |
+| Model against transistors, width | within 20% | 2.3% | 0.6% | 0.6% | 3.4% | model and schematic, lane |
+| Slicer clock edge farthest from the opening's centre | at most 50 ps | 22.5 ps | 20.9 ps | 21.2 ps | 21.6 ps | schematic, lane |
+| Energy, one wire and a sixteenth of the clock path | at most 15 pJ/bit at typical | 5.78 pJ/bit | 4.60 | 4.65 | 7.28 | schematic, lane |
+| Driver pull-up at the logic's code | 45 to 55 ohm | 50.1 ohm | 50.6 | 50.3 | 49.7 | schematic, blocks |
+| Driver pull-down at the logic's code | 45 to 55 ohm | 50.4 ohm | 50.8 | 50.6 | 50.1 | schematic, blocks |
+| Termination at the logic's code | 45 to 55 ohm | 50.5 ohm | 50.8 | 50.7 | 50.0 | schematic, blocks |
+| Return loss, transmit pads, worst level, to 2 GHz | at least 12 dB | 12.8 dB | 14.4 | 13.2 | 12.1 | schematic, blocks |
+| Return loss, receive pads, worst level, to 2 GHz | at least 12 dB | 14.6 dB | 15.0 | 15.0 | 14.1 | schematic, blocks |
+| Worst-case eye height | at least 80 mV at slow | 143.6 mV | 136.8 mV | 137.1 mV | 150.1 mV | model, blocks |
+| Worst-case eye width | at least 0.6 UI at slow | 0.89 UI | 0.90 UI | 0.89 UI | 0.89 UI | model, blocks |
+| Eye width at 1e-12 (estimate, 2 ps rms RJ, 2 mV rms noise) | stretch, at least 0.6 UI | 0.76 UI | 0.72 | 0.73 | 0.76 | model, blocks |
+| Calibration time (estimate) | stretch, at most 50 us | 4.5 us | 4.5 | 4.5 | 4.5 | logic on the model |
+| cml_div2 highest input frequency | at least 1.5 GHz at slow, extracted | | 2.5 GHz | | | schematic, divider deck |
 
-The slow corner and the impedance rows are open. Every corner uses the one code set chosen at typical, because
-the calibration logic and `zcal` are not built, and at slow the receive data path spreads the crossings at the
-slicer inputs over about 300 ps, so the odd slicer misses two bits. The link model, the logic, the layout and the
-mismatch benches are not built yet. `signoff/pending` lists each open item with its reason.
+Under mismatch at typical (fixed seeds), the zcal bench calibrates the transistor replicas to 50.07 to 50.88 ohm
+(pull-up), 50.07 to 50.51 ohm (pull-down) and 50.41 to 50.51 ohm (termination) over 8 samples, and the offsets
+bench gives a receiver input offset of -11.4 to 9.0 mV at 3 sigma over 10 samples, against 25 mV. The logic bench
+passes all 18 of its cases, and its reset test finds no unknown output.
+
+What stays open is listed in `signoff/pending`: the stock OpenROAD flow of the logic, the layout of the CML
+core, two circuit faults and a layout fault, `rx_limit`'s duty-cycle error at the slow corners (5.8 ps at slow
+and 4.7 ps at slow_cold against 4 ps), the lane's clock edge under mismatch, the lane's CPU time (574 to 697 s a
+corner against 360 s), and three misses at crossed corners (`doc/crossed_corners.md`).
 
 ![Eye at the receive pad, typical corner](doc/img/eye_typical.png)
 
 The eye above is the receive pad at typical in the same CI run (schematic), drawn by `design/plot_eye.py`.
-
-Schematic means the transistor netlists of `cells/` with estimated wire loads and no layout. Model means the
-project's own Python model. Each figure names the run that made it; a short run proves no low error rate, so the
-bit counts are given as simulated.
+`doc/img/bathtub_slow.png` is the model's bathtub at slow and `doc/img/training_trace.png` the logic's
+training trace (`doc/model.md` and `doc/logic.md` name their runs).
 
 ## Use
 
@@ -73,8 +92,9 @@ Run the tests:
 make test
 ```
 
-`bash .ci/run` installs the Python packages, builds, runs the tests and then `signoff run` on every
-configuration in `signoff/`, and prints `signoff/pending`.
+`bash .ci/run` installs the Python packages, builds the logic and the channel model, runs the tests and then
+`signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The closing CI run on commit
+7d15816 took 1871 s (31 minutes) of wall time on 8 cores, of which the tests took 7 minutes.
 
 | Target | What it does |
 |---|---|

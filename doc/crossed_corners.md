@@ -1,0 +1,51 @@
+# Crossed corners
+
+The four corners of the limits move process, supply, temperature and the passives together. The block benches
+were also run once at the crossings that those corners leave out, outside CI, with
+`python3 design/crossed_corners.py` (schematic, every bench on the codes that the logic found on that crossing's
+model). slow_cold, the slow devices at -40 C, is a locked corner and runs in every CI run.
+
+| Crossing | Devices | vdd, vddq | Temperature | Resistors and capacitors | rext_pct |
+|---|---|---|---|---|---|
+| fast_hot_low | ff | 1.14 V, 0.38 V | 125 C | bcs | -1 |
+| fast_wcs | ff | 1.26 V, 0.42 V | -40 C | wcs | +1 |
+| slow_bcs | ss | 1.14 V, 0.38 V | 125 C | bcs | -1 |
+
+## Results
+
+The `blocks`, `txblocks` and `rxblocks` benches ran at each crossing, the lane did not. Every figure that a row
+of `signoff/lane.toml` judges is listed where it misses its limit or budget; all others held.
+
+| Figure | Limit | fast_hot_low | fast_wcs | slow_bcs |
+|---|---|---|---|---|
+| `driver_pullup_ohm`, `driver_pulldown_ohm`, `termination_ohm` | 45 to 55 ohm | 49.4 to 49.9 | 50.6 to 50.7 | 49.6 to 49.8 |
+| `tx_return_loss_db` | at least 12 dB | 12.97 | 12.38 | 13.85 |
+| `rx_return_loss_db` | at least 12 dB | 14.35 | 14.97 | 14.34 |
+| `model_eye_height_mv` | at least 80 mV | 136.3 | 150.4 | 136.2 |
+| `cml2cmos_dcd_ps` | at most 4 ps | **9.16** | **6.15** | 0.49 |
+| `pad_edge_min_ps` | at least 150 ps | 151.7 | 186.8 | **143.9** |
+| `pad_edge_max_ps` | at most 200 ps | 167.6 | **203.8** | 163.3 |
+| `handoff_setup_ps` | at least 150 ps | 480.6 | 580.4 | 196.2 |
+| `clkbuf_swing_mv` | at least 550 mV | 621.3 | 673.1 | 620.1 |
+| `mux_latch_swing_mv` | at least 550 mV | 582.5 | 645.4 | 570.2 |
+| `rx_limit_dcd_ps` | at most 4 ps | **26.9** | **4.33** | **7.59** |
+| `rx_preamp_gain_min` | at least 3 | **1.90** | 3.49 | **2.87** |
+| `rx_threshold_err_mv` | at most 5 mV | **9.04** | 1.75 | **5.15** |
+| `rx_pad_to_slicer_skew_ps` | at most 20 ps | 15.2 | 1.79 | 12.27 |
+| `rx_pattern_jitter_ps` | | 22.3 | 10.5 | 9.7 |
+
+## What failed
+
+No block stopped working at a crossing: every deck ran, every hand-off held and no bit was wrong. Figures of three
+blocks miss their budgets, and each stands in `signoff/pending` until it is mended.
+
+- `cml2cmos` loses its duty-cycle balance with fast devices: 9.2 ps hot at low supply and 6.2 ps with the slow
+  passives, against 4 ps. Its ratio of PMOS to NMOS strength is set for matched corners.
+- The pad edge follows the rppd and MIM of the tap ladders, which its MOS capacitors track only when the
+  devices move the same way: 203.8 ps with fast devices and slow passives, 143.9 ps with slow devices and fast
+  passives, against 150 to 200 ps.
+- The receive front end is weakest with fast devices hot at low supply: the preamplifier's gain falls to 1.90,
+  the limiter's duty-cycle error grows to 26.9 ps and the threshold moves 9.0 mV from vref, while the pattern
+  jitter at the slicer inputs stays at 22 ps. The cause has not been traced yet. At slow_bcs the gain is 2.87 and the threshold
+  5.15 mV off, and `rx_limit` keeps its duty-cycle error within 4 ps only at matched typical and fast corners
+  (it is pending at the locked slow corners too).

@@ -99,12 +99,7 @@ def setup(corner):
     if corner not in spice.corners():
         raise SystemExit(f"no corner {corner}; the corners are {', '.join(spice.corners())}")
     workdir = ROOT / "build" / "dev" / corner
-    workdir.mkdir(parents=True, exist_ok=True)
-    header = workdir / "header.spice"
-    header.write_text(spice.corner_header(corner))
-    netlist = spice.all_cells_netlist(workdir / "cells.spice")
-    if not os.environ.get("SPICE_USERINIT_DIR"):
-        os.environ["SPICE_USERINIT_DIR"] = str(spice.spice_init(workdir.parent / "spiceinit"))
+    header, netlist = spice.local_setup(corner, workdir)
     return header, netlist, corner, workdir
 
 

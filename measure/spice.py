@@ -137,15 +137,25 @@ def environment():
     netlist = os.environ.get("SIGNOFF_NETLIST")
     corner = os.environ.get("SIGNOFF_CORNER", "typical")
     workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "dev" / corner))
+    if header and netlist:
+        workdir.mkdir(parents=True, exist_ok=True)
+        if not os.environ.get("SPICE_USERINIT_DIR"):
+            os.environ["SPICE_USERINIT_DIR"] = str(spice_init(workdir.parent / "spiceinit"))
+        return Path(header), Path(netlist), corner, workdir
+    header, netlist = local_setup(corner, workdir)
+    return header, netlist, corner, workdir
+
+
+def local_setup(corner, workdir):
+    """Header, cells and ngspice start-up file for a run outside signoff, written into workdir."""
+    workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    if not header:
-        header = workdir / "header.spice"
-        header.write_text(corner_header(corner))
-    if not netlist:
-        netlist = all_cells_netlist(workdir / "cells.spice")
+    header = workdir / "header.spice"
+    header.write_text(corner_header(corner))
+    netlist = all_cells_netlist(workdir / "cells.spice")
     if not os.environ.get("SPICE_USERINIT_DIR"):
         os.environ["SPICE_USERINIT_DIR"] = str(spice_init(workdir.parent / "spiceinit"))
-    return Path(header), Path(netlist), corner, workdir
+    return header, netlist
 
 
 def spice_init(folder):

@@ -1,7 +1,6 @@
 """Calibration tables for the logic bench"""
 
 import argparse
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -193,12 +192,7 @@ def summary_lines(name, inputs, tables, figures):
 def measure_corner(name, codes=None):
     """Model inputs at a corner, from the block decks run outside signoff in build/model/CORNER."""
     workdir = ROOT / "build" / "model" / name
-    workdir.mkdir(parents=True, exist_ok=True)
-    header = workdir / "header.spice"
-    header.write_text(spice.corner_header(name))
-    netlist = spice.all_cells_netlist(workdir / "cells.spice")
-    if not os.environ.get("SPICE_USERINIT_DIR"):
-        os.environ["SPICE_USERINIT_DIR"] = str(spice.spice_init(workdir / "spiceinit"))
+    header, netlist = spice.local_setup(name, workdir)
     corner = spice.corner_values(name)
     corner["vdd"] = float(corner["vdd"])
     return model_inputs.measure(header, netlist, workdir, corner, codes)

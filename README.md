@@ -63,8 +63,9 @@ passes all 18 of its cases, and its reset test finds no unknown output.
 
 What stays open is listed in `signoff/pending`: the stock OpenROAD flow of the logic, the layout of the CML
 core, two circuit faults and a layout fault, `rx_limit`'s duty-cycle error at the slow corners (5.8 ps at slow
-and 4.7 ps at slow_cold against 4 ps), the lane's clock edge under mismatch, the lane's CPU time (574 to 697 s a
-corner against 360 s), and three misses at crossed corners (`doc/crossed_corners.md`).
+and 4.7 ps at slow_cold against 4 ps), the clock receiver trim's coarse step on the lane's clock (its clock
+edge under mismatch holds), the lane's CPU time (574 to 697 s a corner against 360 s), and three misses at
+crossed corners (`doc/crossed_corners.md`).
 
 ![Eye at the receive pad, typical corner](doc/img/eye_typical.png)
 
@@ -113,7 +114,7 @@ make test
 | `make plots` | the channel-loss plot, and the eye plot from the last lane run |
 
 Signoff runs the `blocks`, `txblocks`, `rxblocks` and `lane` benches side by side, with `zcal`, `offsets`,
-`cktrim`, `divider` and `logic`. The `blocks` bench keeps what the locked rows need (the driver and
+`cktrim`, `clockedge`, `divider` and `logic`. The `blocks` bench keeps what the locked rows need (the driver and
 termination impedances, both return losses and the model's eyes). The lane prints
 `lane_cpu_s`, the CPU time of its own decks, so its cost can be followed from run to run.
 

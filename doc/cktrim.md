@@ -31,7 +31,7 @@ In the lane the cell sits on the clock wire's receiver, with its ref on the net 
 | `trim_code` | code found by the logic |
 | `clock_duty_err_untrimmed_ps`, `clock_duty_err_ps` | duty error of ckrx (high time less half the period), absolute, at code 16 and at `trim_code` |
 
-The table stands for a comparator whose averages have settled and that has no offset beyond the clocked check's margin. The whole search is not simulated clocked.
+The table stands for a comparator whose averages have settled and that has no offset beyond the clocked check's margin. The whole search is not simulated clocked. Under mismatch the sweep and the transients draw the same mismatch on the clock path, because no kit device comes ahead of it in either deck, but the lift and the clocked check come from other instances of the cell, each with its own draw.
 
 ## Results
 
@@ -49,3 +49,46 @@ The figures below are from the schematic, on the cell with the two-section avera
 One code moves the duty of ckrx by about 5.3 ps at typical and 7.4 ps at slow, while the lift puts the comparator's turning point 2.2 to 2.7 ps below zero. The trimmed error can therefore reach about 4.8 ps at slow, where the lift is short of half a step.
 
 Under mismatch part of the duty error is common to ckrx and ckrxb, which the comparator does not see. It left up to 4.5 ps on ckrx at slow.
+
+## Clock edge under mismatch
+
+`python3 benches/clockedge.py` (bench `clockedge`) runs the receive deck of the `rxblocks` bench: PRBS7 through the channel to the data pad and the forwarded clock through its own channel to the clock pad, both wires through pad_esd, rx_term and their front ends, rx_dbuf, both slicers, rx_clkbuf with the slicer and deserialiser clock loads, and the trim cell on the clock reference. It searches the trim code and then measures the slicer clock edges at that code, both in one ngspice run.
+
+The search and the measurement must share one run, because the kit draws each device's mismatch in the order of the deck's devices, from the seed that signoff's header sets (`.option seed`, with the `mos_ss_mismatch`, `res_wcs_mismatch` and `cap_wcs_mismatch` model sections under `samples`). Two decks with the same seed give a device the same mismatch only while every mismatched device ahead of it is the same and in the same order. In a test deck at slow with seed 1, one NMOS drew 14.95 uA alone and 17.43 uA behind a second NMOS, while a source or a plain resistor ahead of it changed nothing. The same deck run twice draws the same mismatch, and so does a run after `alterparam` and `reset`.
+
+The search follows the logic's successive approximation over five trials. Each trial sets `trim_code` with `alterparam`, reloads the circuit with `reset`, holds the data wire at mid-level and runs 10 ns of transient. The comparator's input is the ckrx average less the ckrxb average over the last three periods, plus the lift, which is the lift source's current times the two resistors of the ckrx average, read from the devices of the same run. A trial keeps its bit when that input is positive. The comparator's own offset (its pair and slicer) is left out of the search, and `clock_trim_detector` holds it. The run then reloads at the found code with the data switched on and writes one PRBS7 period at the slicers from 8 ns.
+
+The termination and reference codes come from the corner's model tables (`model/tables/CORNER/summary.txt`) and are not searched on the sample. The bench changes only sources of the receive deck, never a device, so its devices are those of the `rxblocks` receive deck in the same order.
+
+| Figure | Meaning |
+|---|---|
+| `trim_input_codeN_ps` | comparator input at trial code N, as half of ckrx's duty error less ckrxb's |
+| `trim_code` | code found by the search in the run |
+| `clock_offset_ckrx_ps`, `clock_offset_ckrxb_ps` | each slicer's clock edge farthest from the centre of the data opening, as `lane.clock_offset_ps` takes it |
+| `clock_offset_ps` | the larger of the two (row `clock_edge_mismatch`) |
+| `clock_duty_err_ps` | ckrx high time less half the period, signed |
+| `clock_spacing_err_ps` | ckrxb's rise after ckrx's rise less one UI, signed, which is what the two slicers need |
+| `clockedge_cpu_s` | CPU time of the run |
+
+The row `clock_edge_mismatch` holds `clock_offset_ps` to 28 ps in 8 mismatch samples at slow, each of which must hold. That is the receive path's share of the clock edge budget (Link budget at the slow corner in the architecture): 15 ps of rx_dbuf against rx_clkbuf, 5 ps between the two front-end copies, and 4 ps each of rx_limit and tree duty-cycle error. The transmit launch, cml2cmos and the clock wire's crosstalk have no part in this deck, whose clock source is centred on the data and whose neighbours are quiet.
+
+### Results
+
+The figures are from the schematic. The corner rows are from `signoff sim -j 1 signoff/lane.toml clockedge --corner CORNER --samples 0`, and the mismatch rows from `signoff sim -j 2 signoff/lane.toml clockedge --corner slow --samples 8`.
+
+| Run | trim_code | clock_offset_ps | ckrx, ckrxb (ps) | Duty error (ps) | Spacing error (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| typical | 15 | 10.6 | 10.6, 7.9 | 2.0 | 2.5 | 172 |
+| slow | 14 | 10.6 | 10.6, 10.3 | -2.0 | 0.0 | 150 |
+| slow_cold | 14 | 15.6 | 15.6, 5.7 | 10.9 | 9.3 | 143 |
+| fast | 15 | 11.9 | 11.9, 2.3 | 10.3 | 9.8 | 158 |
+| slow, sample 1 | 13 | 7.1 | 7.1, 4.2 | -3.9 | 2.9 | 154 |
+| slow, sample 2 | 15 | 18.7 | 17.5, 18.7 | -4.3 | -1.5 | 160 |
+| slow, sample 3 | 12 | 7.6 | 7.6, 2.6 | -0.7 | 4.5 | 158 |
+| slow, sample 4 | 18 | 9.2 | 9.2, 5.0 | 1.9 | 3.9 | 138 |
+| slow, sample 5 | 15 | 14.6 | 11.5, 14.6 | -2.2 | -3.4 | 149 |
+| slow, sample 6 | 14 | 17.3 | 17.3, 13.3 | -2.6 | 3.9 | 145 |
+| slow, sample 7 | 16 | 11.7 | 8.6, 11.7 | -2.0 | -3.2 | 154 |
+| slow, sample 8 | 13 | 12.0 | 12.0, 3.1 | 5.1 | 11.8 | 127 |
+
+Every sample and every corner holds the 28 ps, the worst at 18.7 ps. The trim is still coarse in this deck. One code moves the comparator's input by about 10 ps at typical and 11 ps at slow, against 5.3 and 7.4 ps of ckrx duty in the `cktrim` bench. Here the clock reaches the pad through the channel, where the `cktrim` bench drives it with 60 ps edges through 50 ohm. The lift of about 2.6 ps is therefore a quarter of a step, and the search ends anywhere from 2.6 ps below zero to most of a step above it. In sample 8 the input at code 14 was -0.1 ps, so the search kept code 13 at +11.6 ps. On top of that, ckrxb rose 6.8 ps after ckrx fell in that sample, a skew that the duty comparator does not see. Its spacing error came to 11.8 ps, which the slicer edges split, so its clock edge stayed at 12.0 ps. At slow_cold and fast without mismatch the input at the code above the found one was -1.3 and -0.2 ps, so the search again kept a code most of a step above zero, and ckrx was left 10.9 and 10.3 ps off. With the data running, that duty error is also larger than the trial's input suggests (at fast 10.3 ps against about 4.5 ps at code 15 without the lift), and the two have not been separated. Failure note "rx_cktrim: a coarse step and an unseen skew on the lane's clock" gives the fixes in view.

@@ -70,7 +70,7 @@ The termination and reference codes come from the corner's model tables (`model/
 | `clock_spacing_err_ps` | ckrxb's rise after ckrx's rise less one UI, signed, which is what the two slicers need |
 | `clockedge_cpu_s` | CPU time of the run |
 
-The row `clock_edge_mismatch` holds `clock_offset_ps` to 28 ps in 8 mismatch samples at slow, each of which must hold. That is the receive path's share of the clock edge budget (Link budget at the slow corner in the architecture): 15 ps of rx_dbuf against rx_clkbuf, 5 ps between the two front-end copies, and 4 ps each of rx_limit and tree duty-cycle error. The transmit launch, cml2cmos and the clock wire's crosstalk have no part in this deck, whose clock source is centred on the data and whose neighbours are quiet.
+The row `clock_edge_mismatch` holds `clock_offset_ps` to 28 ps in 8 mismatch samples at slow, each of which must hold. That is the receive path's share of the clock edge budget ("caelum-bridge architecture", section "Link budget at the slow corner"): 15 ps of rx_dbuf against rx_clkbuf, 5 ps between the two front-end copies, and 4 ps each of rx_limit and tree duty-cycle error. The transmit launch, cml2cmos and the clock wire's crosstalk have no part in this deck, whose clock source is centred on the data and whose neighbours are quiet.
 
 ### Results
 
@@ -91,4 +91,4 @@ The figures are from the schematic. The corner rows are from `signoff sim -j 1 s
 | slow, sample 7 | 16 | 11.7 | 8.6, 11.7 | -2.0 | -3.2 | 154 |
 | slow, sample 8 | 13 | 12.0 | 12.0, 3.1 | 5.1 | 11.8 | 127 |
 
-Every sample and every corner holds the 28 ps, the worst at 18.7 ps. The trim is still coarse in this deck. One code moves the comparator's input by about 10 ps at typical and 11 ps at slow, against 5.3 and 7.4 ps of ckrx duty in the `cktrim` bench. Here the clock reaches the pad through the channel, where the `cktrim` bench drives it with 60 ps edges through 50 ohm. The lift of about 2.6 ps is therefore a quarter of a step, and the search ends anywhere from 2.6 ps below zero to most of a step above it. In sample 8 the input at code 14 was -0.1 ps, so the search kept code 13 at +11.6 ps. On top of that, ckrxb rose 6.8 ps after ckrx fell in that sample, a skew that the duty comparator does not see. Its spacing error came to 11.8 ps, which the slicer edges split, so its clock edge stayed at 12.0 ps. At slow_cold and fast without mismatch the input at the code above the found one was -1.3 and -0.2 ps, so the search again kept a code most of a step above zero, and ckrx was left 10.9 and 10.3 ps off. With the data running, that duty error is also larger than the trial's input suggests (at fast 10.3 ps against about 4.5 ps at code 15 without the lift), and the two have not been separated. Failure note "rx_cktrim: a coarse step and an unseen skew on the lane's clock" gives the fixes in view.
+Every sample and every corner holds the 28 ps, the worst at 18.7 ps. The trim is still coarse in this deck. One code moves the comparator's input by about 10 ps at typical and 11 ps at slow, against 5.3 and 7.4 ps of ckrx duty in the `cktrim` bench. Here the clock reaches the pad through the channel, where the `cktrim` bench drives it with 60 ps edges through 50 ohm. The lift of about 2.6 ps is therefore a quarter of a step, and the search ends anywhere from 2.6 ps below zero to most of a step above it. In sample 8 the input at code 14 was -0.1 ps, so the search kept code 13 at +11.6 ps. On top of that, ckrxb rose 6.8 ps after ckrx fell in that sample, a skew that the duty comparator does not see. Its spacing error came to 11.8 ps, which the slicer edges split, so its clock edge stayed at 12.0 ps. At slow_cold and fast without mismatch the input at the code above the found one was -1.3 and -0.2 ps, so the search again kept a code most of a step above zero, and ckrx was left 10.9 and 10.3 ps off. With the data running, that duty error is also larger than the trial's input suggests (at fast 10.3 ps against about 4.5 ps at code 15 without the lift), and the two have not been separated. Failure note "rx_cktrim: a coarse step and an unseen skew on the lane's clock" describes the cause, and the attempt records "clock_trim, attempt 1" (half the DAC unit) and "clock_trim, attempt 2" (a latch on the two rises) what was tried. Neither was kept.

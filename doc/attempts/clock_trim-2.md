@@ -11,4 +11,4 @@ The runs were `signoff sim -j 1 signoff/lane.toml clockedge --corner CORNER --sa
 
 The search ended on the same codes as the present cell, with the same errors. One code moved the detector's input by 34 to 63 ps, where the rises moved by about 10 ps. A transient at fast and code 15 shows why: the latch's outputs took 137.5 and 143.6 ps from the rise that sets them through four gates, and 90.0 and 85.7 ps through three, because ckrx and ckrxb reach the gates' thresholds with different edges. That parts the two averages by 10.4 ps on its own at a corner without mismatch, and both outputs sit low for about 50 ps around each change of the latch. The detector also raised the bench's CPU time by half. It was not kept, and the `cktrim` bench, which builds its table and its clocked check on duty inputs, was not changed for it.
 
-A spacing detector needs inputs that switch at the same level as the slicers' clock inputs and a latch whose two outputs change together, for example a sense-amplifier flip-flop pair clocked by the two phases, before it can be compared with the present trim.
+A spacing detector would need inputs that switch at the same level as the slicers' clock inputs and a latch whose two outputs change together, for example a sense-amplifier flip-flop pair clocked by the two phases, before it can be compared with the present trim.

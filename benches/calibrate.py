@@ -37,7 +37,7 @@ def corner_codes(header, netlist, workdir, corner):
 
     The model's block decks run first at the codes nearest each target, the logic trains on the tables
     built from them, and the decks run again when the logic's codes differ, so that the model and every
-    later deck see the same codes.
+    later deck see the same codes. The leg sweep holds every code, so it runs once.
     """
     from model import inputs, tables
 
@@ -48,5 +48,5 @@ def corner_codes(header, netlist, workdir, corner):
     codes = {code: int(figures[f"{code}_code"]) for code in CODES}
     print("codes from the logic: " + ", ".join(f"{code} {value}" for code, value in codes.items()), flush=True)
     if any(codes[code] != measured["codes"][code] for code in ("pu", "pd", "t", "vref")):
-        measured = inputs.measure(header, netlist, workdir / "model_at_codes", corner, codes)
+        measured = inputs.measure(header, netlist, workdir / "model_at_codes", corner, codes, measured["tables"])
     return codes, measured, figures

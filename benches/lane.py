@@ -185,16 +185,20 @@ def run_lane(header, netlist, workdir, table, timing, corner, measured):
     folder = workdir / "lane"
     folder.mkdir(parents=True, exist_ok=True)
     channel.write_channels(folder / "channel.spice")
-    text = lane_deck.lane_deck("transistor lane", table, sent, timing, "channel.spice", words)
+    # The rails' nodeset helps the operating point at fast and slow_cold but stops it at typical and
+    # slow with some codes, so the first run takes the nodeset only at the cold corners, where it
+    # converged, and a failed operating point is solved once more with the other choice.
+    nodeset = corner["temp"] < 0
+    text = lane_deck.lane_deck("transistor lane", table, sent, timing, "channel.spice", words, nodeset=nodeset)
     try:
         spice.run(text, folder, "lane", header, netlist)
     except spice.SimulationError as error:
         if not spice.operating_point_failed(folder / "lane.log"):
             raise
-        # The rails' nodeset helps the operating point at fast and slow_cold but stops it at typical and
-        # slow with some codes, so a failed operating point is solved once more from no nodeset.
-        print(f"lane operating point failed ({error}); running again without the rails' nodeset", flush=True)
-        text = lane_deck.lane_deck("transistor lane", table, sent, timing, "channel.spice", words, nodeset=False)
+        retry = "with" if not nodeset else "without"
+        print(f"lane operating point failed ({error}); running again {retry} the rails' nodeset", flush=True)
+        text = lane_deck.lane_deck("transistor lane", table, sent, timing, "channel.spice", words,
+                                   nodeset=not nodeset)
         spice.run(text, folder, "lane", header, netlist)
 
     def model_eye(victim_start, threshold, height_mv, width_ui):

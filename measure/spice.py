@@ -17,7 +17,7 @@ FATAL = ("timestep too small", "simulation interrupted", "no such vector", "unkn
          "mismatch of .subckt")
 
 
-# CPU seconds of each deck run in this process, by deck name
+# CPU seconds of the deck runs in this process, by deck name, every run of a name added up
 CPU_SECONDS = {}
 
 
@@ -204,8 +204,9 @@ def run(deck_text, workdir, name, header, netlist, extra="", may_fail=()):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    CPU_SECONDS[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    print(f"finished {name} in {time.monotonic() - started:.0f} s, {CPU_SECONDS[name]:.0f} CPU s", flush=True)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + seconds
+    print(f"finished {name} in {time.monotonic() - started:.0f} s, {seconds:.0f} CPU s", flush=True)
     log = result.stdout + result.stderr
     (workdir / f"{name}.log").write_text(log)
     if result.returncode != 0:

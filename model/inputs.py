@@ -434,12 +434,25 @@ def calibrated_codes(tables, rext_pct):
     return {leg: nearest_code(tables[LEG_FIGURES[leg]], target) for leg in LEGS}
 
 
-def measure(header, netlist, workdir, corner, codes=None):
+def sweep(header, netlist, workdir, vdd, vddq):
+    """Impedance of every leg and rx_vref at every code, from the leg sweep."""
+    figures = spice.run(legs_deck(vdd), workdir / "legs", "legs", header, netlist)
+    try:
+        return sweep_tables(figures, vddq)
+    except SuperpositionError as error:
+        print(f"{error}; sweeping all {CODES} codes instead", flush=True)
+        figures = spice.run(legs_deck(vdd, tuple(range(CODES))), workdir / "legs_full", "legs_full",
+                            header, netlist)
+        return sweep_tables(figures, vddq)
+
+
+def measure(header, netlist, workdir, corner, codes=None, tables=None):
     """Model inputs at one corner from the leg sweep, the pad admittances, the pad edge and the front end.
 
     corner holds vdd, vddq, rext_pct, temp and process. codes (pu, pd, t and optionally vref) set the
     operating point of the edge, pad and front-end decks; by default each leg is at the code nearest
-    its target and vref at the received mid-level.
+    its target and vref at the received mid-level. tables, the sweep of an earlier call at the same
+    corner, stand in for the leg sweep, which no code changes.
     """
     workdir = Path(workdir)
     vdd, vddq = float(corner["vdd"]), float(corner["vddq"])
@@ -448,14 +461,8 @@ def measure(header, netlist, workdir, corner, codes=None):
                          if key in corner}}
 
     # sweep every code of every leg and of rx_vref
-    figures = spice.run(legs_deck(vdd), workdir / "legs", "legs", header, netlist)
-    try:
-        tables = sweep_tables(figures, vddq)
-    except SuperpositionError as error:
-        print(f"{error}; sweeping all {CODES} codes instead", flush=True)
-        figures = spice.run(legs_deck(vdd, tuple(range(CODES))), workdir / "legs_full", "legs_full",
-                            header, netlist)
-        tables = sweep_tables(figures, vddq)
+    if tables is None:
+        tables = sweep(header, netlist, workdir, vdd, vddq)
     result["tables"] = tables
     for leg in LEGS:
         values = tables[LEG_FIGURES[leg]]

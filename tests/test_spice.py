@@ -54,3 +54,26 @@ def test_operating_point_failure_is_read_from_the_log(tmp_path):
     assert not spice.operating_point_failed(clean)
     with pytest.raises(FileNotFoundError):
         spice.operating_point_failed(tmp_path / "absent.log")
+
+
+def test_cpu_time_adds_up_every_run_of_a_name(tmp_path, monkeypatch):
+    print("CPU_SECONDS: a second run of a deck adds its 5 s to the first run's 3 s, and a failed run counts")
+    usage = iter([(0.0, 0.0), (2.0, 1.0), (10.0, 1.0), (14.0, 2.0)])
+
+    class Usage:
+        def __init__(self):
+            self.ru_utime, self.ru_stime = next(usage)
+
+    class Result:
+        returncode = 0
+        stdout = "swing_mv = 550.5\n"
+        stderr = ""
+
+    monkeypatch.setattr(spice.resource, "getrusage", lambda who: Usage())
+    monkeypatch.setattr(spice.subprocess, "run", lambda *args, **kwargs: Result())
+    monkeypatch.setattr(spice, "CPU_SECONDS", {"other": 7.0})
+    spice.run("title\n.end\n", tmp_path, "lane", "h.spice", "n.spice")
+    Result.returncode = 1
+    with pytest.raises(spice.SimulationError):
+        spice.run("title\n.end\n", tmp_path, "lane", "h.spice", "n.spice")
+    assert spice.CPU_SECONDS == {"other": 7.0, "lane": pytest.approx(8.0)}

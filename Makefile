@@ -2,6 +2,8 @@
 
 PYTHON ?= python3
 CORNER ?= typical
+# pytest workers; every test runs in its own temporary folder
+TEST_JOBS ?= 4
 
 .PHONY: all deps build logic test tables divider-study codes plots blocks txblocks rxblocks lane signoff clean \
 	model-tables bathtub
@@ -27,7 +29,7 @@ build/logic/train: $(RTL) rtl/bench/train_tb.sv
 	cp build/logic/obj/train $@
 
 test: deps build
-	$(PYTHON) -m pytest tests -q
+	$(PYTHON) -m pytest tests -q -n $(TEST_JOBS)
 
 tables:
 	$(PYTHON) design/tables.py

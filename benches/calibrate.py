@@ -35,14 +35,22 @@ def train(folder, zcal_only=False, program=LOGIC):
 def corner_codes(header, netlist, workdir, corner):
     """Codes that the logic finds on the model of this corner, and the model's inputs at those codes.
 
-    The model's block decks run first at the codes nearest each target, the logic trains on the tables
-    built from them, and the decks run again when the logic's codes differ, so that the model and every
-    later deck see the same codes. The leg sweep holds every code, so it runs once.
+    The model's block decks run first at the leg codes that the logic's zcal search reaches on the leg
+    sweep, the logic trains on the tables built from them, and the decks run again when the logic's
+    codes differ, so that the model and every later deck see the same codes. The leg sweep holds every
+    code, so it runs once.
     """
     from model import inputs, tables
 
+    # find the zcal codes on the leg sweep
     workdir = Path(workdir)
-    measured = inputs.measure(header, netlist, workdir / "model", corner)
+    vddq = float(corner["vddq"])
+    sweep = inputs.sweep(header, netlist, workdir / "model", float(corner["vdd"]), vddq)
+    zcal, _ = tables.zcal_tables(sweep, float(corner.get("rext_pct", 0.0)), vddq)
+    search = {leg: tables.zcal_code(table) for leg, table in zcal.items()}
+
+    # measure the model there and train the logic on it
+    measured = inputs.measure(header, netlist, workdir / "model", corner, search, sweep)
     folder = tables.write(tables.build(measured), workdir / "tables")
     figures = train(folder)
     codes = {code: int(figures[f"{code}_code"]) for code in CODES}

@@ -174,13 +174,46 @@ let tcq_ps = tcq*1e12
 echo "des2to8_ck250r_fall_to_q_ps = $&tcq_ps"
 
 * crossing instants of the clocks and of the pair and held-pair nodes after 12 ns, at 2 ps steps
+* Each node is stepped through only in the 50 ps blocks that straddle the threshold, because the
+* control language takes about 0.1 ms a statement and a plain scan cost 40 CPU s.
 setplot tran1
 linearize v(ckrx) v(ck500r) v(ck250r) v(xdes.o0) v(xdes.e0) v(xdes.ho) v(xdes.he)
 let half = $threshold
 let stride = 2
+let block = 50
 let step = stride*(time[1] - time[0])
 let size = length(time)
 let first_index = floor((12n - time[0])/(time[1] - time[0]))
+let found = vector(600)
+let found_rise = vector(600)
+let found_node = vector(600)
+let found_count = 0
+let node_index = 0
+foreach node ckrx ck500r ck250r xdes.o0 xdes.e0 xdes.ho xdes.he
+  let begin = first_index
+  while begin lt size - stride
+    let last = min(begin + block, size - 1)
+    let segment = v($node)[begin, last]
+    if (vecmax(segment) gt half) and (vecmin(segment) lt half)
+      let i = begin
+      while (i lt begin + block) and (i lt size - stride)
+        let a = v($node)[i] - half
+        let b = v($node)[i + stride] - half
+        if a*b lt 0
+          let found[found_count] = time[i] + step*a/(a - b)
+          let found_rise[found_count] = b gt 0
+          let found_node[found_count] = node_index
+          let found_count = found_count + 1
+        end
+        let i = i + stride
+      end
+    end
+    let begin = begin + block
+  end
+  let node_index = node_index + 1
+end
+
+* sort them into ckrx rises, ck500r edges, ck250r rises and falls, and node changes
 let rises = vector(40)
 let rise_count = 0
 let c5 = vector(40)
@@ -191,42 +224,33 @@ let c2r_count = 0
 let c2f_count = 0
 let data = vector(400)
 let data_count = 0
-let i = first_index
-while i lt size - stride
-  let a = v(ckrx)[i] - half
-  let b = v(ckrx)[i + stride] - half
-  if a*b lt 0
-    if b gt 0
-      let rises[rise_count] = time[i] + step*a/(a - b)
+let k = 0
+while k lt found_count
+  let instant = found[k]
+  if found_node[k] eq 0
+    if found_rise[k]
+      let rises[rise_count] = instant
       let rise_count = rise_count + 1
     end
   end
-  let a = v(ck500r)[i] - half
-  let b = v(ck500r)[i + stride] - half
-  if a*b lt 0
-    let c5[c5_count] = time[i] + step*a/(a - b)
+  if found_node[k] eq 1
+    let c5[c5_count] = instant
     let c5_count = c5_count + 1
   end
-  let a = v(ck250r)[i] - half
-  let b = v(ck250r)[i + stride] - half
-  if a*b lt 0
-    if b gt 0
-      let c2r[c2r_count] = time[i] + step*a/(a - b)
+  if found_node[k] eq 2
+    if found_rise[k]
+      let c2r[c2r_count] = instant
       let c2r_count = c2r_count + 1
     else
-      let c2f[c2f_count] = time[i] + step*a/(a - b)
+      let c2f[c2f_count] = instant
       let c2f_count = c2f_count + 1
     end
   end
-  foreach node o0 e0 ho he
-    let a = v(xdes.$node)[i] - half
-    let b = v(xdes.$node)[i + stride] - half
-    if a*b lt 0
-      let data[data_count] = time[i] + step*a/(a - b)
-      let data_count = data_count + 1
-    end
+  if found_node[k] gt 2
+    let data[data_count] = instant
+    let data_count = data_count + 1
   end
-  let i = i + stride
+  let k = k + 1
 end
 
 * ck500r against the ckrx rises that retime it in each slice
@@ -255,8 +279,7 @@ while k lt c5_count
 end
 
 * ck250r edges against the pair and held-pair nodes that the register and word latches take
-* The node crossings are in time order, so the last one before an edge and the first one after it
-* give its setup and hold.
+* The latest node change before an edge and the earliest after it give its setup and hold.
 let ck250r_setup = 1
 let ck250r_hold = 1
 let edge_count = c2r_count + c2f_count
@@ -272,9 +295,9 @@ while k lt edge_count
   let j = 0
   while j lt data_count
     if data[j] lt edge
-      let last_before = data[j]
+      let last_before = max(last_before, data[j])
     end
-    if (data[j] gt edge) and (first_after lt 0)
+    if (data[j] gt edge) and ((first_after lt 0) or (data[j] lt first_after))
       let first_after = data[j]
     end
     let j = j + 1

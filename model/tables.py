@@ -111,13 +111,16 @@ def zero_error_centre(masks):
     return best_start + (best_length - 1) // 2, best_start, best_length
 
 
+def zcal_tables(sweep, rext_pct, vddq):
+    """zcal comparator tables of the three legs from the leg sweep, and the off-die resistor."""
+    resistor = 50.0 * (1 + rext_pct / 100)
+    legs = {"pu": sweep["pullup"], "pd": sweep["pulldown"], "t": sweep["termination"]}
+    return {leg: zcal_table(leg, values, resistor, vddq) for leg, values in legs.items()}, resistor
+
+
 def build(inputs):
     """Every table of one corner, with the codes that the logic's searches would reach on them."""
-    vddq = inputs["vddq"]
-    resistor = 50.0 * (1 + inputs["rext_pct"] / 100)
-    leg_tables = {"pu": inputs["tables"]["pullup"], "pd": inputs["tables"]["pulldown"],
-                  "t": inputs["tables"]["termination"]}
-    zcal = {leg: zcal_table(leg, values, resistor, vddq) for leg, values in leg_tables.items()}
+    zcal, resistor = zcal_tables(inputs["tables"], inputs["rext_pct"], inputs["vddq"])
     codes = {leg: zcal_code(table) for leg, table in zcal.items()}
 
     period, samples, opening = link.decision_samples(inputs, codes)

@@ -131,3 +131,17 @@ def test_build_on_synthetic_inputs():
     high = 0.4 * 50 / (100 + tables.link.channel.TRACE.resistance * tables.link.channel.LENGTH)
     assert abs(built["clean_codes"][0] + built["clean_codes"][1] - 2 * high / 2 / (0.24 / 127)) < 20
     assert codes["trim"] == 15
+
+
+def test_zcal_tables_take_the_corner_resistor():
+    print("zcal_tables: rext_pct = 1 compares against 50.5 ohm, and a higher resistor gives a lower code")
+    impedances = falling_impedances()
+    sweep = {"pullup": impedances, "pulldown": impedances, "termination": impedances}
+    zcal, resistor = tables.zcal_tables(sweep, 1.0, 0.4)
+    assert resistor == pytest.approx(50.5)
+    assert zcal["t"] == tables.zcal_table("t", impedances, 50.5, 0.4)
+    high = tables.zcal_code(tables.zcal_tables(sweep, 10.0, 0.4)[0]["pu"])
+    low = tables.zcal_code(tables.zcal_tables(sweep, -10.0, 0.4)[0]["pu"])
+    nearest = {ohm: int(np.argmin(np.abs(impedances - ohm))) for ohm in (55.0, 45.0)}
+    assert high < low
+    assert abs(high - nearest[55.0]) <= 2 and abs(low - nearest[45.0]) <= 2

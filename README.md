@@ -63,8 +63,8 @@ passes all 18 of its cases, and its reset test finds no unknown output.
 
 What stays open is listed in `signoff/pending`: the stock OpenROAD flow of the logic, the layout of the CML
 core, two circuit faults and a layout fault, `rx_limit`'s duty-cycle error at the slow corners (5.8 ps at slow
-and 4.7 ps at slow_cold against 4 ps), the lane's clock edge under mismatch, the lane's CPU time (574 to 697 s a
-corner against 360 s), and three misses at crossed corners (`doc/crossed_corners.md`).
+and 4.7 ps at slow_cold against 4 ps), the lane's clock edge under mismatch, the lane's CPU time (459 to 519 s a
+corner against 360 s, every ngspice run counted), and three misses at crossed corners (`doc/crossed_corners.md`).
 
 ![Eye at the receive pad, typical corner](doc/img/eye_typical.png)
 
@@ -98,7 +98,7 @@ make test
 
 | Target | What it does |
 |---|---|
-| `make test` | the measurement, netlist and model tests (pytest) |
+| `make test` | the measurement, netlist and model tests (pytest on `TEST_JOBS` workers, 4 by default) |
 | `make lane CORNER=typical` | the transistor lane at one corner, through signoff |
 | `make blocks CORNER=slow` | the impedance and return-loss decks at one corner, through signoff |
 | `make txblocks CORNER=slow` | the transmit block decks and the launch deck at one corner |
@@ -115,7 +115,8 @@ make test
 Signoff runs the `blocks`, `txblocks`, `rxblocks` and `lane` benches side by side, with `zcal`, `offsets`,
 `cktrim`, `divider` and `logic`. The `blocks` bench keeps what the locked rows need (the driver and
 termination impedances, both return losses and the model's eyes). The lane prints
-`lane_cpu_s`, the CPU time of its own decks, so its cost can be followed from run to run.
+`lane_cpu_s`, the CPU time of every ngspice run that it makes (calibration, launch deck and lane deck, a failed
+operating point included), so its cost can be followed from run to run.
 
 ## Design
 

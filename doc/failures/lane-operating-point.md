@@ -15,6 +15,15 @@ setting served every corner:
 | without the nodeset | converges | converges | fails | converges |
 | nodeset and a 1 Tohm shunt (`rshunt`) | converges | converges | fails | fails |
 
-The lane therefore solves a failed operating point once more without the rails' nodeset, which covers all four
-corners, and says so in its log. The receive deck, which has ideal supplies, converges at typical with a 1 Tohm
-shunt at every node and fails without it, so it carries `.option rshunt=1e12`, about 1 pA at a volt.
+The lane therefore solves a failed operating point once more with the other setting, which covers all four
+corners, and says so in its log. A failed attempt cost 53 CPU seconds at typical and at slow, so the first run
+takes the nodeset only at the corners below 0 C (slow_cold and fast), where it converged.
+
+Three other starts were tried and failed at some corner: a 1 Tohm shunt without the nodeset (slow_cold and fast, in
+operating-point runs of the lane deck), and, with the B bit sources of the attempt record "Lane CPU time: B sources
+in place of the PWL bit sources", a nodeset on every node of the package and the grid (all corners but slow,
+operating-point runs) and ngspice's transient operating point alone, without gmin and source stepping (the lane at
+typical and slow).
+
+The receive deck, which has ideal supplies, converges at typical with a 1 Tohm shunt at every node and fails
+without it, so it carries `.option rshunt=1e12`, about 1 pA at a volt.

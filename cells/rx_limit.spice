@@ -2,19 +2,19 @@
 .subckt rx_limit inp inn out outb vdd vss
 
 * bias branch
-xrbias pbias vss vss rppd w=1u l=14u b=0 $ 102 uA at slow, 129 uA typical, 166 uA fast
+xrbias pbias vss vss rppd w=1u l=34u b=0 $ 52 uA at slow_cold, 54 uA slow, 66 uA typical, 83 uA fast, so the tail keeps 0.12 V or more across it
 xmbias pbias pbias vdd vdd sg13_lv_pmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u $ L 0.5u mirror reference
 xmcopy nref pbias vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ a quarter of xmbias for the feedback amplifier
 xmnref nref nref vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NMOS reference for the amplifier tail
 
 * input pair
-xmtail tail pbias vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ five times xmbias, but in triode at every corner, so 273 uA at slow, 248 slow_cold, 392 typical, 569 fast in the receive bench
+xmtail tail pbias vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ five times xmbias, about 4 times at slow_cold where it nears triode
 xminp fall inp tail tail sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 8u as wide as the preamplifier's bandwidth allows, bulk on the tail for headroom
 xminn rise inn tail tail sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ matches xminp
 
 * half-tail sinks
-xmsinkr rise nbias vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ half the tail at a gate voltage near the amplifier's balanced output
-xmsinkf fall nbias vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ matches xmsinkr
+xmsinkr rise nbias vss vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ half the tail at 0.55 to 0.58 V, near the amplifier's mirror voltage
+xmsinkf fall nbias vss vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ matches xmsinkr
 
 * Load each node with a self-biased inverter and a weaker inverter from the other node.
 * The cross-connected inverter at 0.8 of the self load raises the differential gain, and the
@@ -36,7 +36,7 @@ xmxnf fall rise vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=
 xmrtail rtail pbias vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u $ one side of the tail
 xmrinp balance inp rtail rtail sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ half of xminp, drains joined, so the replica sees the input common mode
 xmrinn balance inn rtail rtail sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ half of xminn
-xmrsink balance nbias vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ as xmsinkr
+xmrsink balance nbias vss vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ as xmsinkr
 xmrlp balance balance vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as xmlpr
 xmrln balance balance vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ as xmlnr
 xmrxp balance balance vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ as xmxpr
@@ -45,12 +45,13 @@ xmrxn balance balance vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.20
 * trip point and loop amplifier
 xmtripp vtrip vtrip vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half-size replica of the first inverter, self-biased
 xmtripn vtrip vtrip vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ P/N 2:1
-xmatail atail nref vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 12 uA
-xmasense amirror balance atail vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ L 1u for gain and low offset
-xmatrip nbias vtrip atail vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xmasense
-xmamirror amirror amirror vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror load
-xmaout nbias amirror vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xmamirror
+xmatail atail nref vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 11 uA at slow_cold to 20 uA at fast
+xmasense amirror balance atail vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8u for a low Vgs, so the pair stays saturated under the mirror, L 1u for gain
+xmatrip nbias vtrip atail vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches xmasense
+xmamirror amirror amirror vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8u keeps the mirror at 0.61 to 0.78 V, close to nbias
+xmaout nbias amirror vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches xmamirror
 xccm nbias vss cap_cmim w=14u l=14u $ 300 fF, dominant pole of the loop
+xctrip vtrip vss cap_cmim w=8u l=8u $ 100 fF holds vtrip still against the amplifier's tail at each edge
 
 * first inverters
 xmp1r midb rise vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 3u drives the output stage and the crossing path without a slow edge at slow, P/N 2:1

@@ -8,7 +8,7 @@ xmcopy nref pbias vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.6
 xmnref nref nref vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NMOS reference for the amplifier tail
 
 * input pair
-xmtail tail pbias vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ five times xmbias, about 4 times at slow_cold where it nears triode
+xmtail tail pbias vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ five times xmbias, 3.7 times at slow_cold where it nears triode, so 187 uA at slow_cold, 209 slow, 276 typical, 368 fast in the receive bench
 xminp fall inp tail tail sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 8u as wide as the preamplifier's bandwidth allows, bulk on the tail for headroom
 xminn rise inn tail tail sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ matches xminp
 

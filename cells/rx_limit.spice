@@ -51,7 +51,6 @@ xmatrip nbias vtrip atail vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=1
 xmamirror amirror amirror vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8u keeps the mirror at 0.61 to 0.78 V, close to nbias
 xmaout nbias amirror vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches xmamirror
 xccm nbias vss cap_cmim w=14u l=14u $ 300 fF, dominant pole of the loop
-xctrip vtrip vss cap_cmim w=8u l=8u $ 100 fF holds vtrip still against the amplifier's tail at each edge
 
 * first inverters
 xmp1r midb rise vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 3u drives the output stage and the crossing path without a slow edge at slow, P/N 2:1

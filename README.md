@@ -62,9 +62,8 @@ bench gives a receiver input offset of -11.4 to 9.0 mV at 3 sigma over 10 sample
 passes all 18 of its cases, and its reset test finds no unknown output.
 
 What stays open is listed in `signoff/pending`: the stock OpenROAD flow of the logic, the layout of the CML
-core, two circuit faults and a layout fault, `rx_limit`'s duty-cycle error at the slow corners (5.8 ps at slow
-and 4.7 ps at slow_cold against 4 ps), the lane's clock edge under mismatch, the lane's CPU time (574 to 697 s a
-corner against 360 s), and three misses at crossed corners (`doc/crossed_corners.md`).
+core, two circuit faults and a layout fault, the lane's clock edge under mismatch, the lane's CPU time (574 to
+697 s a corner against 360 s), and three misses at crossed corners (`doc/crossed_corners.md`).
 
 ![Eye at the receive pad, typical corner](doc/img/eye_typical.png)
 

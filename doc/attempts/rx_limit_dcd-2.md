@@ -14,7 +14,6 @@ The tail had 0.08 to 0.17 V across it with the input balanced, and less during e
 | `xmasense`, `xmatrip` | 4u/1u | 8u/1u | lower Vgs, so the pair stays saturated under the mirror |
 | `xmamirror`, `xmaout` | 2u/1u | 8u/1u | mirror at 0.61 to 0.78 V, close to nbias |
 | `xrbias` | l=14u | l=34u | 52 to 83 uA reference, so the tail keeps 0.12 to 0.23 V and runs at 3.7 to 4.5 times xmbias (balanced input) |
-| `xctrip` | none | 100 fF | holds vtrip against the amplifier's tail kick at each edge |
 
 The tail now draws 187 uA at slow_cold, 209 uA at slow, 276 uA at typical and 368 uA at fast in the receive bench, against 248, 277, 392 and 569 uA before. The limiter's supply in `benches/rx_limit.sp` fell from 800 to 628 uA at slow and from 1117 to 837 uA at typical.
 

@@ -2,7 +2,7 @@
 .subckt rx_limit inp inn out outb vdd vss
 
 * bias branch
-xrbias pbias vss vss rppd w=1u l=34u b=0 $ 52 uA at slow_cold, 54 uA slow, 66 uA typical, 83 uA fast, so the tail keeps 0.12 V or more across it
+xrbias pbias vss vss rppd w=1u l=34u b=0 $ 52 uA at slow_cold, 54 uA slow, 66 uA typical, 83 uA fast, so the tail keeps 0.12 to 0.23 V across it with the input balanced
 xmbias pbias pbias vdd vdd sg13_lv_pmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u $ L 0.5u mirror reference
 xmcopy nref pbias vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ a quarter of xmbias for the feedback amplifier
 xmnref nref nref vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NMOS reference for the amplifier tail
@@ -43,7 +43,7 @@ xmrxp balance balance vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.40
 xmrxn balance balance vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xmxnr
 
 * trip point and loop amplifier
-xmtripp vtrip vtrip vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half-size replica of the first inverter, self-biased
+xmtripp vtrip vtrip vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a third of the first inverter, self-biased at the same trip point
 xmtripn vtrip vtrip vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ P/N 2:1
 xmatail atail nref vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 11 uA at slow_cold to 20 uA at fast
 xmasense amirror balance atail vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8u for a low Vgs, so the pair stays saturated under the mirror, L 1u for gain

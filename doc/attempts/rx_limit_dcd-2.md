@@ -19,13 +19,13 @@ The tail now draws 187 uA at slow_cold, 209 uA at slow, 276 uA at typical and 36
 
 ## Figures
 
-`signoff sim signoff/lane.toml rxblocks --corner CORNER`, schematic, on commit b0db031.
+`signoff sim signoff/lane.toml rxblocks --corner CORNER`, schematic, with the cells of commit bb3189a. The figures before are from the same bench on the previous cells.
 
 | Corner | rx_limit_dcd_ps before | rx_limit_dcd_ps after | out, outb after (ps) | rise, fall delay after (ps) | rx_threshold_err_mv before, after |
 |---|---|---|---|---|---|
-| typical | 2.99 | 2.80 | 0.41, 2.80 | 256.9, 257.3 | 2.70, 0.64 |
-| slow | 5.76 | 2.67 | 1.11, 2.67 | 338.3, 337.2 | 4.28, 1.15 |
-| slow_cold | 4.73 | 1.64 | 1.64, 1.42 | 322.2, 320.6 | 1.62, 1.04 |
-| fast | 3.21 | 3.22 | 3.08, 3.22 | 197.7, 200.8 | 2.01, 0.79 |
+| typical | 2.99 | 2.79 | 0.41, 2.79 | 256.9, 257.3 | 2.70, 0.64 |
+| slow | 5.76 | 2.67 | 1.13, 2.67 | 338.3, 337.2 | 4.28, 1.15 |
+| slow_cold | 4.73 | 1.71 | 1.71, 1.37 | 322.3, 320.6 | 1.62, 1.04 |
+| fast | 3.21 | 3.20 | 3.10, 3.20 | 197.7, 200.8 | 2.01, 0.79 |
 
 Every corner now meets 4 ps. At fast most of the error is the preamplifier's own (2.4 ps at the crossing of outp and outn), so the margin there is 0.8 ps. Each part was also tried alone. The amplifier and sinks alone gave 0.8 ps at slow but 5.4 ps at slow_cold, where the tail had only 0.06 V during edges. A 16u input pair gave the tail 0.03 to 0.04 V more but cut the preamplifier's bandwidth to 0.96 GHz at slow_cold, and an amplifier with L 2u held the copy closer to the trip point but gave 3.4 ps at slow and typical. The first-stage nodes cross 5 to 12 mV above the trip point during edges, and the copy's few millivolts below it with L 1u offset part of that.

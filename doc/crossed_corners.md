@@ -14,7 +14,9 @@ model). slow_cold, the slow devices at -40 C, is a locked corner and runs in eve
 ## Results
 
 The `blocks`, `txblocks` and `rxblocks` benches ran at each crossing, the lane did not. Every figure that a row
-of `signoff/lane.toml` judges is listed where it misses its limit or budget; all others held.
+of `signoff/lane.toml` judges is listed where it misses its limit or budget; all others held. The receive rows
+(`rx_`) are from a later run of the `rxblocks` bench alone on the mended limiter, `python3
+design/crossed_corners.py --bench rxblocks --jobs 1` on commit 94cc58d.
 
 | Figure | Limit | fast_hot_low | fast_wcs | slow_bcs |
 |---|---|---|---|---|
@@ -28,11 +30,11 @@ of `signoff/lane.toml` judges is listed where it misses its limit or budget; all
 | `handoff_setup_ps` | at least 150 ps | 480.6 | 580.4 | 196.2 |
 | `clkbuf_swing_mv` | at least 550 mV | 621.3 | 673.1 | 620.1 |
 | `mux_latch_swing_mv` | at least 550 mV | 582.5 | 645.4 | 570.2 |
-| `rx_limit_dcd_ps` | at most 4 ps | **26.9** | **4.33** | **7.59** |
+| `rx_limit_dcd_ps` | at most 4 ps | **12.02** | **4.53** | 1.86 |
 | `rx_preamp_gain_min` | at least 3 | **1.90** | 3.49 | **2.87** |
-| `rx_threshold_err_mv` | at most 5 mV | **9.04** | 1.75 | **5.15** |
-| `rx_pad_to_slicer_skew_ps` | at most 20 ps | 15.2 | 1.79 | 12.27 |
-| `rx_pattern_jitter_ps` | | 22.3 | 10.5 | 9.7 |
+| `rx_threshold_err_mv` | at most 5 mV | 0.63 | 0.95 | 1.37 |
+| `rx_pad_to_slicer_skew_ps` | at most 20 ps | 5.4 | 3.8 | 8.9 |
+| `rx_pattern_jitter_ps` | | 21.4 | 14.4 | 14.7 |
 
 ## What failed
 
@@ -44,8 +46,14 @@ blocks miss their budgets, and each stands in `signoff/pending` until it is mend
 - The pad edge follows the rppd and MIM of the tap ladders, which its MOS capacitors track only when the
   devices move the same way: 203.8 ps with fast devices and slow passives, 143.9 ps with slow devices and fast
   passives, against 150 to 200 ps.
-- The receive front end is weakest with fast devices hot at low supply: the preamplifier's gain falls to 1.90,
-  the limiter's duty-cycle error grows to 26.9 ps and the threshold moves 9.0 mV from vref, while the pattern
-  jitter at the slicer inputs stays at 22 ps. The cause has not been traced yet. At slow_bcs the gain is 2.87 and the threshold
-  5.15 mV off, and `rx_limit` keeps its duty-cycle error within 4 ps only at matched typical and fast corners
-  (it is pending at the locked slow corners too).
+- The receive front end missed for two reasons. The limiter's replica loop held its balanced copy 44 mV
+  (fast_hot_low) and 36 mV (slow_bcs) above the trip point of its first inverters, because its amplifier ran
+  out of range and its tail sat in triode (failure note "rx_limit: loop amplifier out of its range"). That moved
+  the threshold by 9.0 and 5.2 mV and gave 26.9 and 7.6 ps of duty-cycle error. With the limiter mended, the
+  threshold is within 1.4 mV at every crossing and slow_bcs meets 4 ps (1.86 ps).
+- The preamplifier's gain at 0 V input stays at 1.90 at fast_hot_low and 2.87 at slow_bcs, because its loop
+  holds the load drop at 0.3 vdd while the pair's headroom follows |Vt| (failure note "rx_preamp: gain below 3
+  at two crossed corners"). At fast_hot_low its pair is in triode at the pad's low level, and the limiter's
+  duty-cycle error is still 12.0 ps, 4.7 ps of which is at the preamplifier's outputs. At fast_wcs 4.5 ps
+  remains, almost all of it the preamplifier's own error (4.0 ps at outp and outn). Both errors at the
+  preamplifier's outputs were measured in the circuit of `benches/rx_limit.sp` at the crossing of outp and outn.

@@ -30,4 +30,4 @@ The tail now draws 187 uA at slow_cold, 209 uA at slow, 276 uA at typical and 36
 
 Every corner now meets 4 ps. At fast most of the error is the preamplifier's own (2.4 ps at the crossing of outp and outn), so the margin there is 0.8 ps. Each part was also tried alone. The amplifier and sinks alone gave 0.8 ps at slow but 5.4 ps at slow_cold, where the tail had only 0.06 V during edges. A 16u input pair gave the tail 0.03 to 0.04 V more but cut the preamplifier's bandwidth to 0.96 GHz at slow_cold, and an amplifier with L 2u held the copy closer to the trip point but gave 3.4 ps at slow and typical. The first-stage nodes cross 5 to 12 mV above the trip point during edges, and the copy's few millivolts below it with L 1u offset part of that.
 
-Every other row that the front end serves held at typical and slow (`signoff sim signoff/lane.toml BENCH --corner CORNER` for zcal, offsets, cktrim and lane). The lane made no error in 139 bits at either corner, with the slicer clock 22.2 ps (typical) and 15.2 ps (slow) from the eye centre. With less tail current the pattern jitter at the slicer inputs grew from 18.3 to 23.7 ps at slow and from 7.5 to 17.2 ps at fast, mostly as a larger difference between rising and falling crossings at the receive bench's fixed reference code.
+Every other row that the front end serves held at typical and slow (`signoff sim signoff/lane.toml BENCH --corner CORNER` for zcal, offsets, cktrim and lane). The lane made no error in 139 bits at either corner, with the slicer clock 22.2 ps (typical) and 15.2 ps (slow) from the eye centre. With less tail current the pattern jitter at the slicer inputs grew from 18.3 to 23.7 ps at slow and from 7.5 to 17.2 ps at fast. At slow each edge direction spreads 2 to 3 ps more and the rising and falling crossings sit 2 ps further apart at the receive bench's fixed reference code.

@@ -1,0 +1,71 @@
+# Lane operating point: Newton divergence
+
+The lane's operating point still depends on luck. With the converter of the attempt record "cml2cmos at the
+crossed corners, attempt 1" and the PWL bit sources, the typical lane failed its first start (without the rails'
+nodeset) and converged on the second. The slow and fast lanes converged on their first start, but only in
+ngspice's transient operating point after dynamic gmin, true gmin and source stepping had all failed. The
+transient operating point ramps the sources over a pseudo-time, so its outcome also depends on the bench
+waveforms after t = 0, and a fast deck with other bit timing failed it. The cause has not been found, and it is
+not fixed.
+
+## What a failure looks like
+
+In every failed start the whole solution runs away together. The last node voltages that ngspice prints are
+NaN or about 1e14 V on every node, the `asource` nodes of the cml_bias, cml_clkbuf and cml_div2 loops among them, so
+a diverging `asource` is a symptom of the failure and not its site. No bias loop with a second stable state was
+found. The cml_bias error amplifier pushes its tail gate up from zero current and down from full current, so its
+loop has one operating point. The singular-matrix warnings before the divergence fall mostly on rppd resistors
+that carry no current at the operating point (`xcref.xrsecond`, the termination's `xbase.xrail` with the pad at
+0 V, the trim's averaging resistors, an idle driver leg's `mid` node) and on the clock driver's pull-down switch
+(`xdrvc.xdb0`).
+
+## Runs
+
+Each row is the lane deck of `benches/lane_deck.py` (schematic) with a 2 ps transient in place of the lane's,
+or with `op` where the row says so, and the codes that the logic finds at the corner. The deck holds the crossed
+converter. The fast rows use the rails' nodeset, as the lane's first start does there. The typical rows use none.
+
+| Corner | Deck | Operating point |
+|---|---|---|
+| fast | as written (`op`) | fails, every node NaN |
+| fast | as written, with the committed converter (`op`) | fails, every node NaN |
+| fast | transmit die only, receive pads on 50 ohm (`op`) | dynamic gmin stepping |
+| fast | receive die only, transmit pads on 50 ohm (`op`) | fails |
+| fast | receive die only, without deserialiser, dividers and reset (`op`) | transient operating point only, singular at ckrx |
+| fast | cref held at 0.1 V by a source, rx_clkref left out | dynamic gmin stepping (also with `op`) |
+| fast | rx_clkref with ideal 1.25 kohm resistors and ideal capacitors | dynamic gmin stepping |
+| fast | rx_clkref with ideal resistors and its own MIM capacitors | dynamic gmin stepping |
+| fast | rx_clkref with its own rppd and ideal capacitors | transient operating point only |
+| fast | cref started at 0.1 V through a 10 ohm switch opened at 0.3 ns | fails |
+| fast | a 40 uA start current into cref, released at 0.2 ns | fails |
+| fast | the same with B bit sources | dynamic gmin stepping |
+| fast | `.ic` on cref at vddq/4 | fails |
+| typical | as written | fails |
+| typical | rx_clkref with ideal resistors and its own MIM capacitors | dynamic gmin stepping |
+
+The clock reference's two rppd resistors decide the outcome at both corners where it was tried. Ideal
+resistors of the same value, which leave every node voltage of the operating point as it was, let dynamic gmin
+stepping converge. Holding cref away from the pad at the start does not help while the rppd stay. The rppd
+model (r3_cmc) is the same in every rppd of the design, and no reason was found why the clock reference's pair,
+which carries only the trim's residual current, should derail the iteration. An rppd is a kit device, and the
+project's cells may not hold ideal resistors, so the clock reference was left as it is.
+
+## Lane runs with the crossed converter
+
+With the B bit sources of the attempt record "Lane CPU time: B bit sources, attempt 2" the same lane converged
+on its first start by dynamic gmin stepping at typical, slow_cold and fast. The op-only runs above show how
+little it takes to tip the outcome, so this is not taken as a cure. The runs below use the PWL bit sources.
+
+
+Each row is one `signoff sim signoff/lane.toml lane --corner CORNER` run of the schematic on fe1fa5a with the
+crossed converter in the work tree, on a machine shared with other runs. lane_cpu_s includes the failed first
+start at typical.
+
+| Corner | Start | Bit errors | Eye height | Eye width | Worst slicer edge | lane_cpu_s |
+|---|---|---|---|---|---|---|
+| typical | second start (with the nodeset), dynamic gmin | 0 of 139 | 132.4 mV | 0.87 UI | 19.3 ps | 502 |
+| slow | first start, transient operating point | 0 of 139 | 126.2 mV | 0.90 UI | 23.7 ps | 523 |
+| slow_cold | first start, dynamic gmin | 0 of 139 | 125.5 mV | 0.89 UI | 21.8 ps | 450 |
+| fast | first start, transient operating point | 0 of 137 | 138.8 mV | 0.88 UI | 20.0 ps | 598 |
+
+Every row of the lane was met in these runs, and the model agreed within 10.1% (eye height) and 2.9% (eye width).

@@ -75,6 +75,17 @@ def pwl_bits(bits, start, period, edge, low, high):
     return " ".join(text)
 
 
+def bit_source(name, plus, minus, text):
+    """B source on a PWL text, held at its last level by a point at 1 s.
+
+    A PWL source makes every corner a time-step breakpoint, while a B source's pwl sets none and
+    extrapolates its last segment, hence the last point.
+    """
+    values = text.split()
+    values += ["1", values[-1]]
+    return f"b{name} {plus} {minus} v=pwl(time, {', '.join(values)})"
+
+
 def clock_sources():
     """Bench ck1g I and Q, CML levels through 50 ohm, each crossing mid-swing where a 60 ps edge would."""
     lines = ["* bench 1 GHz quadrature clock, CML levels through 50 ohm",
@@ -101,7 +112,7 @@ def word_sources(bits, timing, words):
     for lane_bit in range(8):
         column = [bits[8 * word + lane_bit] for word in range(words)]
         text = pwl_bits(column, change, WORD, 100e-12, 0, "{vdd}")
-        lines.append(f"vd{lane_bit} d{lane_bit}_s 0 pwl({text})")
+        lines.append(bit_source(f"d{lane_bit}", f"d{lane_bit}_s", "0", text))
         lines.append(f"rd{lane_bit} d{lane_bit}_s d{lane_bit} 100")
     return lines
 
@@ -112,7 +123,7 @@ def neighbour_sources(stimulus, timing, codes):
     lines = ["* neighbours: 50 ohm Thevenin sources, 0 to vddq, driver's edge, on the other wires' rails"]
     for name, bits in (("na", stimulus.neighbour_a), ("nb", stimulus.neighbour_b)):
         text = pwl_bits(bits, timing.tx_grid, UI, timing.edge / 0.8, 0, "{vddq}")
-        lines += [f"v{name} {name}_s vss_tx pwl({text})",
+        lines += [bit_source(name, f"{name}_s", "vss_tx", text),
                   f"r{name}_near {name}_s {name}_near 50",
                   f"xpad_{name}_near {name}_near vdd_rep_tx vss_tx pad_esd",
                   f"xpad_{name}_far {name}_far vdd_rep_rx vss_rx pad_esd",
@@ -145,9 +156,9 @@ def other_drivers(bits, timing, codes):
     up = gate_drive(bits, timing.tx_grid, UI, edge, "{vdd}")
     down = gate_drive([1 - bit for bit in bits], timing.tx_grid, UI, edge, "{vdd}")
     return [f"* the other {REPLICAS} drivers, switching together",
-            f"vothers_up others_up_s vss_tx pwl({up})",
+            bit_source("others_up", "others_up_s", "vss_tx", up),
             "rothers_up others_up_s others_up 10",
-            f"vothers_down others_down_s vss_tx pwl({down})",
+            bit_source("others_down", "others_down_s", "vss_tx", down),
             "rothers_down others_down_s others_down 10",
             f"xothers_up vddq_rep others_up others_pad vss_tx tx_driver_up units={up_units}",
             f"xothers_down others_down vdd_rep_tx others_pad vss_tx tx_driver_down units={down_units}",

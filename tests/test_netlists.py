@@ -228,3 +228,24 @@ def test_lane_deck_codes_come_from_one_function(monkeypatch):
     assert driver.split()[3:17] == ["vdd_txd", "vss_tx", "vdd_txd", "vss_tx", "vss_tx", "vss_tx", "vss_tx",
                                     "vss_tx", "vdd_txd", "vdd_txd", "vss_tx", "vss_tx", "vss_tx", "vss_tx"]
     assert f"units={15 * (85 + 5)}" in text
+
+
+def test_bit_source_holds_its_last_level():
+    print("lane deck: a bit source follows its PWL points and holds its last level to 1 s")
+    text = lane_deck.pwl_bits([1, 0, 0, 1], 2e-9, 1e-9, 100e-12, 0, "{vdd}")
+    line = lane_deck.bit_source("d3", "d3_s", "0", text)
+    head, _, body = line.partition(" v=pwl(time, ")
+    assert head == "bd3 d3_s 0"
+    values = body.rstrip(")").split(", ")
+    assert values[:4] == ["0.0000e+00", "{vdd}", "2.9500e-09", "{vdd}"]
+    assert values[-6:] == ["4.9500e-09", "0", "5.0500e-09", "{vdd}", "1", "{vdd}"]
+    ending_low = lane_deck.bit_source("na", "na_s", "vss_tx", lane_deck.pwl_bits([0, 1, 0], 0, 1e-9, 1e-10, 0, "v"))
+    assert ending_low.endswith(", 1, 0)")
+
+
+def test_lane_deck_bit_sources_set_no_breakpoints():
+    print("lane deck: the bit sources are B sources, the bench clocks and reset stay as they were")
+    names = [line.split()[0] for line in lane_deck_text().splitlines() if "pwl(" in line]
+    bits = [name for name in names if name.startswith("b")]
+    assert sorted(bits) == sorted([f"bd{bit}" for bit in range(8)] + ["bna", "bnb", "bothers_up", "bothers_down"])
+    assert [name for name in names if not name.startswith("b")] == ["vrst_rstin"]

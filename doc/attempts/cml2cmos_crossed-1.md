@@ -24,9 +24,17 @@ The locked corners are from `signoff sim signoff/lane.toml txblocks --corner C`,
 `python3 design/crossed_corners.py --bench txblocks --jobs 1` (schematic). The figures before are those of the
 document "Crossed corners" and of the closing CI run.
 
-The converter met the duty cycle everywhere, but the lane did not take it. At slow the lane met every row (0 wrong
-bits of 139, an eye of 126.2 mV and 0.90 UI) with the slicer clock 28.6 ps from the eye centre, against 20.9 ps
-before. At fast the lane found no operating point, with the rails' nodeset or without it: ngspice stopped with
-"Timestep too small" at the transmit pad's ESD diode after singular-matrix warnings at a driver gate and at the
-clock loads (failure note "Operating points of the lane and the receive deck"). The cause was not traced, so the
-converter stays as it was and the crossing stays pending.
+The converter met the duty cycle everywhere. At first the lane did not take it: at fast it found no operating
+point, with the rails' nodeset or without it. On fe1fa5a the lane met every row with it at all four corners
+(`signoff sim signoff/lane.toml lane --corner CORNER`, schematic, with the B bit sources of the attempt record
+"Lane CPU time: B bit sources, attempt 2"):
+
+| Corner | Bit errors | Eye height | Eye width | Worst slicer edge |
+|---|---|---|---|---|
+| typical | 0 of 139 | 132.6 mV | 0.87 UI | 18.1 ps |
+| slow | 0 of 139 | 126.2 mV | 0.91 UI | 21.2 ps |
+| slow_cold | 0 of 139 | 125.1 mV | 0.885 UI | 22.5 ps |
+| fast | 0 of 137 | 138.7 mV | 0.89 UI | 24.9 ps |
+
+The converter is therefore taken. The lane's operating point stays fragile (failure note "Lane operating point:
+Newton divergence"). With the PWL bit sources the typical lane needed its second start.

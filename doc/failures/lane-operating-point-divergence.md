@@ -53,7 +53,8 @@ project's cells may not hold ideal resistors, so the clock reference was left as
 ## Lane runs with the crossed converter
 
 With the B bit sources of the attempt record "Lane CPU time: B bit sources, attempt 2" the same lane converged
-on its first start by dynamic gmin stepping at typical, slow_cold and fast. The op-only runs above show how
+on its first start at every corner, by dynamic gmin stepping at typical, slow_cold and fast and by the
+transient operating point at slow. The op-only runs above show how
 little it takes to tip the outcome, so this is not taken as a cure. The runs below use the PWL bit sources.
 
 

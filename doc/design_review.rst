@@ -105,7 +105,7 @@ marked pending waits for a part that is not built yet, and the same item stands 
      - rppd on the rail side, switches sized at Vgs = vdd - vddq/2 with Vsb = vddq/2, and the
        slow_cold corner.
      - ``driver_pullup_z`` at slow and slow_cold with the code printed
-     - pending (calibration)
+     - in place: 50.6 and 50.3 ohm at codes 90 and 88
    * - 13
      - A whole run is about 115 CPU minutes, so the 30 minute aim holds on 8 cores only if each bench
        keeps to its budget.
@@ -138,8 +138,10 @@ marked pending waits for a part that is not built yet, and the same item stands 
      - A trim code for the clock receiver, set at bring-up so that ckrx and ckrxb average equal, with
        the remaining error in the clock budget.
      - cktrim bench: ``clock_trim_duty`` at every corner and ``clock_trim_duty_mismatch`` over 8
-       samples; ``clock_edge_offset`` of the lane under mismatch is not run
-     - in place (trim); pending (lane clock edge under mismatch)
+       samples; clockedge bench: ``clock_edge_mismatch``, the receive path's slicer edge with the trim
+       searched on each of 8 mismatch samples at slow, against the 28 ps receive share of the clock budget
+     - in place: 10.4 to 22.9 ps over the 8 samples; the trim's residual duty error on the lane's clock
+       stays above the tree's 4 ps share (pending ``clock-receiver-trim``)
 
 Review of the first lane
 ------------------------

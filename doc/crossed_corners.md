@@ -24,7 +24,8 @@ design/crossed_corners.py --bench rxblocks --jobs 1` on commit 94cc58d.
 | `tx_return_loss_db` | at least 12 dB | 12.97 | 12.38 | 13.85 |
 | `rx_return_loss_db` | at least 12 dB | 14.35 | 14.97 | 14.34 |
 | `model_eye_height_mv` | at least 80 mV | 136.3 | 150.4 | 136.2 |
-| `cml2cmos_dcd_ps` | at most 4 ps | **9.16** | **6.15** | 0.49 |
+| `cml2cmos_dcd_ps`, first run | at most 4 ps | **9.16** | **6.15** | 0.49 |
+| `cml2cmos_dcd_ps`, mended converter | at most 4 ps | 3.04 | 1.98 | 0.69 |
 | `pad_edge_min_ps` | at least 150 ps | 151.7 | 186.8 | **143.9** |
 | `pad_edge_max_ps` | at most 200 ps | 167.6 | **203.8** | 163.3 |
 | `handoff_setup_ps` | at least 150 ps | 480.6 | 580.4 | 196.2 |
@@ -38,14 +39,22 @@ design/crossed_corners.py --bench rxblocks --jobs 1` on commit 94cc58d.
 
 ## What failed
 
-No block stopped working at a crossing: every deck ran, every hand-off held and no bit was wrong. Figures of three
-blocks miss their budgets, and each stands in `signoff/pending` until it is mended.
+No block stopped working at a crossing: every deck ran, every hand-off held and no bit was wrong. Figures of four
+blocks missed their budgets. The converter, the limiter's threshold and its duty cycle at slow_bcs are
+mended; the rest stands in `signoff/pending`.
 
 - `cml2cmos` loses its duty-cycle balance with fast devices: 9.2 ps hot at low supply and 6.2 ps with the slow
-  passives, against 4 ps. Its ratio of PMOS to NMOS strength is set for matched corners.
+  passives, against 4 ps. Its first inverters each see one side of the CML stage alone, and the output PMOS
+  cancels what is left only where the rppd bias and the devices move together. A converter with a stronger
+  cross-coupled pair and a third of its bias from a PMOS meets 3.04 and 1.98 ps, and the serialiser hand-off
+  keeps its setup margin (attempt record "cml2cmos at the crossed corners, attempt 1", which the design now
+  carries).
 - The pad edge follows the rppd and MIM of the tap ladders, which its MOS capacitors track only when the
   devices move the same way: 203.8 ps with fast devices and slow passives, 143.9 ps with slow devices and fast
-  passives, against 150 to 200 ps.
+  passives, against 150 to 200 ps. The rppd alone moves the edge by about 26 ps between bcs and wcs, so the four
+  combinations of devices and passives span about 41 ps of centre, and with the spread between patterns the
+  edge cannot fit the window while the groups are staggered by an rppd ladder (failure note "tx_driver: pad edge
+  at the crossed corners", attempt records "tx_pad_edge, attempt 1" and "attempt 2").
 - The receive front end missed for two reasons. The limiter's replica loop held its balanced copy 44 mV
   (fast_hot_low) and 36 mV (slow_bcs) above the trip point of its first inverters, because its amplifier ran
   out of range and its tail sat in triode (failure note "rx_limit: loop amplifier out of its range"). That moved

@@ -70,3 +70,12 @@ start at typical.
 | fast | first start, transient operating point | 0 of 137 | 138.8 mV | 0.88 UI | 20.0 ps | 598 |
 
 Every row of the lane was met in these runs, and the model agreed within 10.1% (eye height) and 2.9% (eye width).
+
+## Power-up start
+
+A start from zero was also tried: the slow_cold lane deck that had failed both starts, run with `uic` and
+`.option ramptime=1n`, so that every source ramps up from 0 V over the first nanosecond. It ran to the end,
+but the package and decoupling network then rang for the whole run (vdd_txd between 1.03 and 1.44 V at 20 to
+40 ns, still 1.13 V at 92 ns against 1.14 V), and the lane made 16 errors in 133 bits. A power-up start would
+need tens of nanoseconds of settling ahead of reset release, which costs more than the failed starts, so it was
+left out.

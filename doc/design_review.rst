@@ -170,7 +170,7 @@ from the schematic.
        search at each corner, at the middle of the eye.
      - ``prbs_errors`` at every corner; rxblocks figures ``rx_pattern_jitter_ps`` and
        ``rx_added_jitter_ps`` on PRBS7 through the channel; tail currents printed
-     - in place: 0 errors in 137 to 139 bits at every corner; slicer-input jitter 7.5 to 18.3 ps, 6.2 to 11.4 ps added by the front end (CI run on 7d15816)
+     - in place: 0 errors in 137 to 139 bits at every corner; slicer-input jitter 12.9 to 23.7 ps, 8.9 to 16.9 ps added by the front end (CI run on 8f5cb3a)
    * - L2
      - The divided clocks drove one slice and no spine wire, and ``handoff.sp`` used an ideal divider.
      - serious
@@ -179,7 +179,7 @@ from the schematic.
        ck500r is retimed on ckrx in each deserialiser; the hand-off decks run on the transistor chain.
      - rows ``serialiser_setup``, ``serialiser_hold``, ``deserialiser_*`` (at least 150 ps) and
        ``serialiser_bits``, ``deserialiser_bits``
-     - in place: serialiser setup 153 ps at slow, every deserialiser margin at least 243 ps
+     - in place: serialiser setup 164 ps at slow (CI run on 8f5cb3a), every deserialiser margin at least 243 ps
    * - L3
      - ``cml_clkbuf`` swung 511 mV at 1 GHz at slow into half the spine, and the ``cml_mux2`` latch
        0.547 V.
@@ -216,7 +216,7 @@ from the schematic.
      - The skew is now timed on every crossing of a PRBS7 through the channel, against the clock wire's
        own pad crossings, and the preamplifiers share the new bias.
      - row ``rx_pad_to_slicer_skew`` (at most 20 ps)
-     - in place: 3.8 to 11.2 ps
+     - in place: 4.8 to 7.6 ps (CI run on 8f5cb3a)
    * - L8
      - The lane's supplies were ideal, both dies shared one ground, and the neighbours had no pads or
        terminations.
@@ -226,7 +226,7 @@ from the schematic.
        The vddq ring this showed is damped by ``decap_vddq`` (MIM with series rppd) and 32 transmit bumps.
      - lane figures ``*_noise_mv``; ``prbs_errors``, ``eye_height_slow`` and ``clock_edge_offset`` on
        the packaged lane
-     - in place: vddq noise 72 to 86 mV and transmit ground bounce 7.5 to 8.5 mV peak to peak; clock edge 20.9 to 22.5 ps
+     - in place: vddq noise 72 to 86 mV and transmit ground bounce 7.5 to 8.3 mV peak to peak; clock edge 18.1 to 24.9 ps (CI run on 8f5cb3a)
    * - L9
      - ``clock_offset_ps`` was a mean against a circular centre, not the worst edge.
      - moderate
@@ -253,7 +253,9 @@ from the schematic.
      - The blocks bench ran some twenty decks in a row and the lane took 6 to 9 CPU minutes.
      - moderate
      - Block decks split over ``blocks``, ``txblocks`` and ``rxblocks``, which signoff runs side by side;
-       the lane runs on KLU with sine clocks and a shorter launch deck.
+       the lane runs on KLU with sine clocks, B bit sources that set no breakpoints and a shorter launch
+       deck; tests run on pytest-xdist workers.
      - the CI wall time in the README; lane figure ``lane_cpu_s``
-     - partly: CI took 31 minutes, and the lane 574 to 697 CPU seconds a corner against 360 (pending ``lane-cpu-time``)
+     - partly: CI took 17 minutes (CI run on 8f5cb3a), and the lane 348 to 437 CPU seconds a corner against 360, every
+       ngspice run counted (pending ``lane-cpu-time``)
 

@@ -26,7 +26,7 @@ one data wire and the whole forwarded clock path, with the two neighbouring wire
 ## Results
 
 Every figure below comes from one CI run (`bash .ci/run` on a clean clone, `signoff run signoff/lane.toml`) on
-commit 7d15816, which ended SIGNOFF OPEN with 59 of 66 rows met and every other row on `signoff/pending`.
+commit 8f5cb3a, which ended SIGNOFF OPEN with 61 of 67 rows met and every other row on `signoff/pending`.
 Schematic means the transistor netlists of `cells/` with estimated wire loads and no layout; model means the
 project's link model, built in the same bench from the block runs of the same corner. Every bench ran on the
 codes that the compiled logic found on its corner's model. The lane compares 137 to 139 PRBS7 bits a corner
@@ -35,16 +35,16 @@ the same run.
 
 | Figure | Limit | typical | slow | slow_cold | fast | Source |
 |---|---|---|---|---|---|---|
-| Codes pu, pd, t, vref, trim found by the logic | | 46, 43, 48, 39, 14 | 90, 75, 64, 39, 12 | 88, 64, 59, 39, 14 | 22, 24, 35, 39, 15 | logic on the model, blocks |
+| Codes pu, pd, t, vref, trim found by the logic | | 46, 43, 48, 39, 14 | 90, 75, 64, 39, 14 | 88, 64, 59, 39, 14 | 22, 24, 35, 38, 15 | logic on the model, blocks |
 | PRBS7 errors in the compared bits | 0 | 0 of 139 | 0 of 139 | 0 of 139 | 0 of 137 | schematic, lane |
-| Eye height at the receive pad | at least 80 mV at slow | 132.6 mV | 126.1 mV | 125.4 mV | 138.6 mV | schematic, lane |
+| Eye height at the receive pad | at least 80 mV at slow | 132.6 mV | 126.2 mV | 125.1 mV | 138.7 mV | schematic, lane |
 | Eye height, same bits | | 145.2 mV | 138.1 mV | 138.1 mV | 152.0 mV | model, lane |
-| Model against transistors, height | within 20% | 9.5% | 9.5% | 10.1% | 9.6% | model and schematic, lane |
-| Eye width at the receive pad | at least 0.6 UI at slow | 0.875 UI | 0.900 UI | 0.895 UI | 0.890 UI | schematic, lane |
-| Eye width, same bits | | 0.895 UI | 0.905 UI | 0.890 UI | 0.920 UI | model, lane |
-| Model against transistors, width | within 20% | 2.3% | 0.6% | 0.6% | 3.4% | model and schematic, lane |
-| Slicer clock edge farthest from the opening's centre | at most 50 ps | 22.5 ps | 20.9 ps | 21.2 ps | 21.6 ps | schematic, lane |
-| Energy, one wire and a sixteenth of the clock path | at most 15 pJ/bit at typical | 5.78 pJ/bit | 4.60 | 4.65 | 7.28 | schematic, lane |
+| Model against transistors, height | within 20% | 9.6% | 9.4% | 10.4% | 9.6% | model and schematic, lane |
+| Eye width at the receive pad | at least 0.6 UI at slow | 0.870 UI | 0.910 UI | 0.885 UI | 0.890 UI | schematic, lane |
+| Eye width, same bits | | 0.895 UI | 0.905 UI | 0.890 UI | 0.905 UI | model, lane |
+| Model against transistors, width | within 20% | 2.9% | 0.5% | 0.6% | 1.7% | model and schematic, lane |
+| Slicer clock edge farthest from the opening's centre | at most 50 ps | 18.1 ps | 21.2 ps | 22.5 ps | 24.9 ps | schematic, lane |
+| Energy, one wire and a sixteenth of the clock path | at most 15 pJ/bit at typical | 5.69 pJ/bit | 4.54 | 4.59 | 7.11 | schematic, lane |
 | Driver pull-up at the logic's code | 45 to 55 ohm | 50.1 ohm | 50.6 | 50.3 | 49.7 | schematic, blocks |
 | Driver pull-down at the logic's code | 45 to 55 ohm | 50.4 ohm | 50.8 | 50.6 | 50.1 | schematic, blocks |
 | Termination at the logic's code | 45 to 55 ohm | 50.5 ohm | 50.8 | 50.7 | 50.0 | schematic, blocks |
@@ -52,18 +52,20 @@ the same run.
 | Return loss, receive pads, worst level, to 2 GHz | at least 12 dB | 14.6 dB | 15.0 | 15.0 | 14.1 | schematic, blocks |
 | Worst-case eye height | at least 80 mV at slow | 143.6 mV | 136.8 mV | 137.1 mV | 150.1 mV | model, blocks |
 | Worst-case eye width | at least 0.6 UI at slow | 0.89 UI | 0.90 UI | 0.89 UI | 0.89 UI | model, blocks |
-| Eye width at 1e-12 (estimate, 2 ps rms RJ, 2 mV rms noise) | stretch, at least 0.6 UI | 0.76 UI | 0.72 | 0.73 | 0.76 | model, blocks |
+| Eye width at 1e-12 (estimate, 2 ps rms RJ, 2 mV rms noise) | stretch, at least 0.6 UI | 0.77 UI | 0.74 | 0.74 | 0.76 | model, blocks |
 | Calibration time (estimate) | stretch, at most 50 us | 4.5 us | 4.5 | 4.5 | 4.5 | logic on the model |
 | cml_div2 highest input frequency | at least 1.5 GHz at slow, extracted | | 2.5 GHz | | | schematic, divider deck |
 
-Under mismatch at typical (fixed seeds), the zcal bench calibrates the transistor replicas to 50.07 to 50.88 ohm
-(pull-up), 50.07 to 50.51 ohm (pull-down) and 50.41 to 50.51 ohm (termination) over 8 samples, and the offsets
-bench gives a receiver input offset of -11.4 to 9.0 mV at 3 sigma over 10 samples, against 25 mV. The logic bench
+Under mismatch at typical (fixed seeds), the zcal bench calibrates the transistor replicas to 49.71 to 50.88 ohm
+(pull-up), 50.06 to 50.51 ohm (pull-down) and 50.07 to 50.51 ohm (termination) over 8 samples, and the offsets
+bench gives a receiver input offset of -10.0 to 8.1 mV at 3 sigma over 10 samples, against 25 mV. With the clock
+receiver's trim searched on each of 8 mismatch samples at slow, the clockedge bench puts the slicer clock edge
+10.4 to 22.9 ps from the data opening's centre, against the 28 ps receive share of the clock budget. The logic bench
 passes all 18 of its cases, and its reset test finds no unknown output.
 
 What stays open is listed in `signoff/pending`: the stock OpenROAD flow of the logic, the layout of the CML
 core, two circuit faults and a layout fault, the clock receiver trim's coarse step on the lane's clock (its clock
-edge under mismatch holds), the lane's CPU time (459 to 519 s a corner against 360 s, every ngspice run
+edge under mismatch holds), the lane's CPU time (348 to 437 s a corner against 360 s, every ngspice run
 counted), and the misses at crossed corners (`doc/crossed_corners.md`).
 
 ![Eye at the receive pad, typical corner](doc/img/eye_typical.png)
@@ -94,7 +96,7 @@ make test
 
 `bash .ci/run` installs the Python packages, builds the logic and the channel model, runs the tests and then
 `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The closing CI run on commit
-7d15816 took 1871 s (31 minutes) of wall time on 8 cores, of which the tests took 7 minutes.
+8f5cb3a took 1043 s (17 minutes) of wall time on 8 cores, of which the tests took under a minute.
 
 | Target | What it does |
 |---|---|

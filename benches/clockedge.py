@@ -13,7 +13,7 @@ import numpy as np
 
 from benches import lane_deck
 from benches.lane_deck import PERIOD, UI
-from measure import cktrim, edges, prbs, skew, spice, waves
+from measure import cktrim, prbs, skew, spice, waves
 from model import channel
 
 START = 1e-9
@@ -169,13 +169,8 @@ def clock_figures(data, vdd):
     start, stop = WINDOW, WINDOW + 127 * UI + 1e-9
     if time[-1] < stop:
         raise ValueError(f"the run ends at {time[-1]:.4g} s, before the window's end at {stop:.4g} s")
-    crossings = edges.crossings(time, data["v(sl)"] - data["v(slb)"], 0.0, "both")
-    crossings = crossings[(crossings > start) & (crossings < stop)]
-    rises = {}
-    for clock in ("ckrx", "ckrxb"):
-        found = edges.crossings(time, data[f"v({clock})"], vdd / 2, "rise")
-        rises[clock] = found[(found > start) & (found < stop)]
-    result = skew.worst_clock_offset(crossings, rises, UI)
+    clocks = {clock: data[f"v({clock})"] for clock in ("ckrx", "ckrxb")}
+    result, rises = skew.slicer_offsets(time, data["v(sl)"] - data["v(slb)"], clocks, vdd / 2, start, stop, UI)
     figures = {f"clock_offset_{clock}_ps": offset["worst_s"] * 1e12 for clock, offset in result["slicers"].items()}
     figures["clock_offset_ps"] = result["worst_s"] * 1e12
     figures["clock_duty_err_ps"] = cktrim.duty_error(time, data["v(ckrx)"], vdd / 2, start) * 1e12

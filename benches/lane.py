@@ -286,13 +286,8 @@ def measure_lane(data, sent, timing, vdd, vddq, model_eye=None):
 
     def clock_edges():
         start, stop = window["rx"], window["rx"] + COMPARED_BITS * UI + 1e-9
-        crossings = edges.crossings(time, data["v(sl)"] - data["v(slb)"], 0.0, "both")
-        crossings = crossings[(crossings > start) & (crossings < stop)]
-        slicers = {}
-        for clock in ("ckrx", "ckrxb"):
-            rises = edges.crossings(time, data[f"v({clock})"], vdd / 2, "rise")
-            slicers[clock] = rises[(rises > start) & (rises < stop)]
-        result = skew.worst_clock_offset(crossings, slicers, UI)
+        clocks = {clock: data[f"v({clock})"] for clock in ("ckrx", "ckrxb")}
+        result, _ = skew.slicer_offsets(time, data["v(sl)"] - data["v(slb)"], clocks, vdd / 2, start, stop, UI)
         for clock, offset in result["slicers"].items():
             note(f"clock_offset_{clock}_ps", offset["worst_s"] * 1e12)
         note("clock_offset_ps", result["worst_s"] * 1e12)

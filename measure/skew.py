@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from measure import edges
+
 MINIMUM_EDGES = 4
 
 
@@ -54,6 +56,22 @@ def worst_clock_offset(data_crossings, slicer_edges, ui):
     slicers = {name: clock_offset(data_crossings, edges, ui) for name, edges in slicer_edges.items()}
     worst = max(abs(result["worst_s"]) for result in slicers.values())
     return {"worst_s": float(worst), "slicers": slicers}
+
+
+def slicer_offsets(time, slicer, clocks, threshold, start, stop, ui):
+    """Worst slicer clock offset from waveforms, between start and stop.
+
+    slicer is the differential slicer input, whose zero crossings are the data crossings; clocks maps
+    each slicer's name to its clock waveform, timed at its rises through threshold. Returns
+    (worst_clock_offset result, each slicer's rises inside the window).
+    """
+    crossings = edges.crossings(time, slicer, 0.0, "both")
+    crossings = crossings[(crossings > start) & (crossings < stop)]
+    rises = {}
+    for name, values in clocks.items():
+        found = edges.crossings(time, values, threshold, "rise")
+        rises[name] = found[(found > start) & (found < stop)]
+    return worst_clock_offset(crossings, rises, ui), rises
 
 
 def launch_offset(data_edges, clock_edges, ui):

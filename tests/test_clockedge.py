@@ -8,6 +8,7 @@ import pytest
 
 from benches import clockedge, lane_deck
 from benches.lane_deck import UI
+from tests.test_lane import clock_wave
 from tests.test_netlists import blocks_of, configuration, statements
 
 PS = 1e-12
@@ -85,15 +86,6 @@ def test_search_refuses_a_broken_log():
         clockedge.trials(search_log([(16, 0.02), (24, -0.03), (20, -1e-3), (18, 4e-4)]))
     with pytest.raises(ValueError, match="was due"):
         clockedge.search_result([(16, 0.02), (8, -0.03), (4, -1e-3), (2, 4e-4), (1, -2e-3)])
-
-
-def clock_wave(time, rises, high_time):
-    """Square clock with 20 ps edges crossing mid-rail at each rise and high_time later."""
-    level = np.zeros_like(time)
-    for rise in rises:
-        level += np.clip((time - rise) / (20 * PS) + 0.5, 0, 1)
-        level -= np.clip((time - rise - high_time) / (20 * PS) + 0.5, 0, 1)
-    return VDD * level
 
 
 def synthetic(ckrx_offset, ckrxb_offset, duty=0.0):

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from measure import skew
+from tests.test_lane import clock_wave
 
 PS = 1e-12
 UI = 500 * PS
@@ -187,3 +188,28 @@ def test_delay_bad_input():
         skew.delay([3e-9], outputs)
     with pytest.raises(ValueError, match="NaN"):
         skew.delay(inputs, [np.nan, 1e-9, 2e-9])
+
+
+@pytest.mark.parametrize("early, late", [("ckrx", "ckrxb"), ("ckrxb", "ckrx")])
+def test_slicer_offsets_from_waveforms(early, late):
+    print(f"slicer_offsets: data crossings at 100 ps in each UI, {early} 20 ps early, {late} 40 ps late")
+    time = np.arange(0, 12e-9, 1 * PS)
+    slicer = np.sin(np.pi * (time - 100 * PS) / UI)
+    centre = 100 * PS + UI / 2
+    clocks = {early: clock_wave(time, centre - 20 * PS + 2 * UI * np.arange(12), UI),
+              late: clock_wave(time, centre + UI + 40 * PS + 2 * UI * np.arange(12), UI)}
+    result, rises = skew.slicer_offsets(time, slicer, clocks, 0.6, 1e-9, 10e-9, UI)
+    assert result["slicers"][early]["worst_s"] == pytest.approx(-20 * PS, abs=1 * PS)
+    assert result["slicers"][late]["worst_s"] == pytest.approx(40 * PS, abs=1 * PS)
+    assert result["worst_s"] == pytest.approx(40 * PS, abs=1 * PS)
+    for values in rises.values():
+        assert values.min() > 1e-9 and values.max() < 10e-9
+
+
+def test_slicer_offsets_window_without_clock_fails():
+    print("slicer_offsets: a window that holds no clock rise raises")
+    time = np.arange(0, 6e-9, 1 * PS)
+    slicer = np.sin(np.pi * (time - 100 * PS) / UI)
+    clocks = {"ckrx": clock_wave(time, 350 * PS + 2 * UI * np.arange(6), UI)}
+    with pytest.raises(ValueError, match="clock edges"):
+        skew.slicer_offsets(time, slicer, clocks, 0.6, 5.9e-9, 6e-9, UI)

@@ -5,7 +5,7 @@ CORNER ?= typical
 # pytest workers; every test runs in its own temporary folder
 TEST_JOBS ?= 4
 
-.PHONY: all deps build logic test tables divider-study codes plots blocks txblocks rxblocks lane signoff clean \
+.PHONY: all deps build logic test tables divider-study codes plots layout blocks txblocks rxblocks lane signoff clean \
 	model-tables bathtub
 
 all: build test
@@ -13,11 +13,19 @@ all: build test
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-build: deps logic
-	$(PYTHON) -m compileall -q measure model benches design
+build: deps logic layout
+	$(PYTHON) -m compileall -q measure model benches design layout
 	$(PYTHON) -m model.channel --spice build/channel.spice
 
 RTL = $(wildcard rtl/*.sv)
+# drawn CML core: one gdstk script a cell, each writes build/gds/CELL.gds
+DRAWN = $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/kit.py layout/plot.py,$(wildcard layout/*.py)))
+
+layout: $(DRAWN)
+
+build/gds/%.gds: layout/%.py layout/kit.py
+	mkdir -p build/gds
+	$(PYTHON) $< $@
 
 logic: build/logic/train
 

@@ -43,6 +43,9 @@ vckn sckn 0 pulse({vdd} {vdd-0.55} 0.2n 50p 50p 450p 1n)
 rckp sckp ckp 50
 rckn sckn ckn 50
 xmux q0 q1 ckp ckn outp outn vdd vss cml_mux2
+* output wire to the converter, 20 um
+cw_mux_outp ckn vss 4f
+cw_mux_outn outp vss 4f
 xconv outp outn out outb vdd vss cml2cmos
 
 .control

@@ -35,11 +35,4 @@ xmn outp inn tail vss sg13_lv_nmos w=120u l=0.13u ng=16 as=23.85p ad=22.8p ps=14
 
 * tail, about 18 uA/um so that it saturates with the 0.38 V left at slow
 xmt tail bias vss vss sg13_lv_nmos w=320u l=0.5u ng=32 as=61.9p ad=60.8p ps=352.2u pd=332.2u
-
-* spine to the muxes, 0.85 mm of TopMetal1 each way from the clock pad
-* The Q buffer's spine is a dummy of the same length, so I and Q see equal loads.
-cw_spinep_north outp vss 170f
-cw_spinep_south outp vss 170f
-cw_spinen_north outn vss 170f
-cw_spinen_south outn vss 170f
 .ends cml_clkbuf

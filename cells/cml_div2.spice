@@ -58,10 +58,4 @@ xslave i_p i_n ckn ckp q_p q_n rst bias vdd vss cml_div2_latch
 * While rst is high the slave's tail flows through q_p, so the slave holds 0 and the master 1.
 * Release rst while ckp is high or early in ckn high (0.4 and 0.8 ns after a ckp rise are
 * tested); i then falls on the next ckp rise.
-
-* wires to the converters, 25 um each
-cw_ip i_p vss 5f
-cw_in i_n vss 5f
-cw_qp q_p vss 5f
-cw_qn q_n vss 5f
 .ends cml_div2

@@ -18,10 +18,6 @@ xlatch1 d1 d1b ckp ckn l1p l1n bias vdd vss cml_mux2_latch tail_w={tail_w} tail_
 
 * select latch 0 while ckp is high
 xselect l0p l0n l1p l1n ckp ckn outp outn bias vdd vss cml_mux2_select tail_w={tail_w} tail_l={tail_l}
-
-* output wire to the converter, 20 um
-cw_outp outp vss 4f
-cw_outn outn vss 4f
 .ends cml_mux2
 
 .subckt cml_mux2_latch dp dn cks ckh qp qn bias vdd vss tail_w=0 tail_l=0
@@ -44,10 +40,6 @@ xmch hold ckh tail vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=
 
 * tail, 0.5 um long and near 26 uA/um so that 0.25 V across it is enough
 xmt tail bias vss vss sg13_lv_nmos w={tail_w} l={tail_l} as={tail_w*0.34u} ad={tail_w*0.34u} ps={2*(tail_w+0.34u)} pd={2*(tail_w+0.34u)}
-
-* latch to selector, 15 um
-cw_qp qp vss 3f
-cw_qn qn vss 3f
 .ends cml_mux2_latch
 
 .subckt cml_mux2_select ap an bp bn cka ckb outp outn bias vdd vss tail_w=0 tail_l=0

@@ -51,6 +51,7 @@ codes:
 plots:
 	$(PYTHON) -m model.plot_channel
 	$(PYTHON) design/plot_eye.py
+	$(PYTHON) layout/plot.py
 
 model-tables:
 	for corner in typical slow slow_cold fast; do $(PYTHON) -m model.tables $$corner || exit 1; done

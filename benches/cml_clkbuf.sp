@@ -12,25 +12,25 @@ rckn srcn inn 50
 
 xdut inp inn ckp ckn vdd_b vss cml_clkbuf
 * spine, 0.85 mm of TopMetal1 each way from the clock pad
-cw_spinedut_p inn vss 340f
-cw_spinedut_n ckp vss 340f
+cw_spinedut_p ckp vss 340f
+cw_spinedut_n ckn vss 340f
 
 * divider with its converters and the data mux, held in reset and at a fixed word
 xdiv ckp ckn vdd dip din dqp dqn vdd vss cml_div2
 * wires to the converters, 25 um each
-cw_div_ip vdd vss 5f
-cw_div_in dip vss 5f
-cw_div_qp din vss 5f
-cw_div_qn dqp vss 5f
+cw_div_ip dip vss 5f
+cw_div_in din vss 5f
+cw_div_qp dqp vss 5f
+cw_div_qn dqn vss 5f
 xc2ci dip din ck500i ck500ib vdd vss cml2cmos
 xc2cq dqp dqn ck500q ck500qb vdd vss cml2cmos
 xmux vdd vss ckp ckn mxp mxn vdd vss cml_mux2
 * output wire to the converter, 20 um
-cw_mux_outp ckn vss 4f
-cw_mux_outn mxp vss 4f
+cw_mux_outp mxp vss 4f
+cw_mux_outn mxn vss 4f
 
 * 15 replica mux clock inputs
-* The spine capacitance sits in the buffer cell and TopMetal1's few ohms are left out, so the
+* The spine capacitance sits in this deck and TopMetal1's few ohms are left out, so the
 * buffer outputs stand for the far end of the spine.
 xld ckp ckn vdd vss cml_ckload mult=15
 

@@ -15,18 +15,18 @@ rcqn scqn ckqn 50
 * clock buffers with the loads they have in the lane
 xckbi ckip ckin ck1i_p ck1i_n vdd vss cml_clkbuf
 * spine, 0.85 mm of TopMetal1 each way from the clock pad
-cw_spineckbi_p ckin vss 340f
-cw_spineckbi_n ck1i_p vss 340f
+cw_spineckbi_p ck1i_p vss 340f
+cw_spineckbi_n ck1i_n vss 340f
 xckbq ckqp ckqn ck1q_p ck1q_n vdd vss cml_clkbuf
 * spine, 0.85 mm of TopMetal1 each way from the clock pad
-cw_spineckbq_p ckqn vss 340f
-cw_spineckbq_n ck1q_p vss 340f
+cw_spineckbq_p ck1q_p vss 340f
+cw_spineckbq_n ck1q_n vss 340f
 xldi ck1i_p ck1i_n vdd vss cml_ckload mult=16
 xldq ck1q_p ck1q_n vdd vss cml_ckload mult=15
 xmuxc vdd vss ck1q_p ck1q_n sc_p sc_n vdd vss cml_mux2
 * output wire to the converter, 20 um
-cw_muxc_outp ck1q_n vss 4f
-cw_muxc_outn sc_p vss 4f
+cw_muxc_outp sc_p vss 4f
+cw_muxc_outn sc_n vss 4f
 xc2cc sc_p sc_n scc sccb vdd vss cml2cmos
 
 * reset released on a CMOS copy of the divider's clock
@@ -39,10 +39,10 @@ xsync ckrs rstin rst vdd vss rst_sync
 * other serialisers' clock inputs
 xdiv ck1q_n ck1q_p rst d5i_p d5i_n d5q_p d5q_n vdd vss cml_div2
 * wires to the converters, 25 um each
-cw_div_ip rst vss 5f
-cw_div_in d5i_p vss 5f
-cw_div_qp d5i_n vss 5f
-cw_div_qn d5q_p vss 5f
+cw_div_ip d5i_p vss 5f
+cw_div_in d5i_n vss 5f
+cw_div_qp d5q_p vss 5f
+cw_div_qn d5q_n vss 5f
 xc2ci d5i_p d5i_n ck500i ck500ib vdd vss cml2cmos drive=6 stage=3
 xc2cq d5q_p d5q_n ck500q ck500qb vdd vss cml2cmos drive=6 stage=3
 xd250 ck500i rst ck250 ck250b vdd vss cmos_div2
@@ -77,8 +77,8 @@ rd7 s7 d7 100
 xser d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck500i ck500q rst q0 q1 vdd vss ser_cmos8to2
 xmux q0 q1 ck1i_p ck1i_n outp outn vdd vss cml_mux2
 * output wire to the converter, 20 um
-cw_mux_outp ck1i_n vss 4f
-cw_mux_outn outp vss 4f
+cw_mux_outp outp vss 4f
+cw_mux_outn outn vss 4f
 xconv outp outn out outb vdd vss cml2cmos
 xpre out pug pdg vdd vss tx_predrv
 cpug pug vss 0.6p

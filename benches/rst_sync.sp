@@ -25,10 +25,10 @@ cw_rst2 rst2 vss 40f
 * the three dividers it resets and 200 um of wire
 xdiv vdd vdd rst dip din dqp dqn vdd vss cml_div2
 * wires to the converters, 25 um each
-cw_div_ip rst vss 5f
-cw_div_in dip vss 5f
-cw_div_qp din vss 5f
-cw_div_qn dqp vss 5f
+cw_div_ip dip vss 5f
+cw_div_in din vss 5f
+cw_div_qp dqp vss 5f
+cw_div_qn dqn vss 5f
 xd250 vss rst c250 c250b vdd vss cmos_div2
 xd125 vss rst c125 c125b vdd vss cmos_div2
 cw_rst rst vss 40f

@@ -44,8 +44,8 @@ rckp sckp ckp 50
 rckn sckn ckn 50
 xmux q0 q1 ckp ckn outp outn vdd vss cml_mux2
 * output wire to the converter, 20 um
-cw_mux_outp ckn vss 4f
-cw_mux_outn outp vss 4f
+cw_mux_outp outp vss 4f
+cw_mux_outn outn vss 4f
 xconv outp outn out outb vdd vss cml2cmos
 
 .control

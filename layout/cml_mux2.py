@@ -1,0 +1,379 @@
+"""CML 2:1 multiplexer layout"""
+
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import kit  # noqa: E402
+from kit import pin, rect  # noqa: E402
+
+top = gdstk.Cell("cml_mux2")
+
+UNIT = kit.Mos("nmos", 4, 0.13, 1, name="nmos_w4_l013")
+TAIL = kit.Mos("nmos", 16, 0.5, 4, name="nmos_w16_l05")
+REPLICA = kit.Mos("nmos", 8, 0.13, 2, name="nmos_w8_l013")
+AMP_N = kit.Mos("nmos", 2, 0.5, 1, name="nmos_w2_l05")
+AMP_P = kit.Mos("pmos", 2, 0.5, 1, name="pmos_w2_l05")
+INV_N = kit.Mos("nmos", 1, 0.13, 1, name="nmos_w1_l013")
+INV_P = kit.Mos("pmos", 2, 0.13, 1, name="pmos_w2_l013")
+LOAD = kit.pcell("rppd", w="1u", l="5.07u", b="0")
+PTAP = kit.pcell("ptap1", w="0.78u", l="0.78u")
+NTAP = kit.pcell("ntap1", w="1u", l="1u")
+
+# rows, bottom to top
+Y_TAIL, Y_CLOCK, Y_PAIR2, Y_PAIR1 = 2.6, 8.0, 13.5, 19.0
+Y_LOAD = 25.2          # rppd body start; heads 0.43 below and above
+Y_PMOS = 26.8
+VDD_RAIL = (31.1, 33.1)
+HEIGHT = VDD_RAIL[1]
+
+# columns
+INV_X = (0.9, 3.2)
+BAR_X0, BAR_PITCH, BAR_Y = 5.4, 1.35, 3.4
+CAP_X, CAP_Y = 5.0, 2.2
+AMP2_X, AMP1_X = 7.6, 11.2
+REP_X = 19.6
+COLUMN_X = (24.0, 35.8, 47.6)
+CKN_X, CKP_X = 60.0, 64.0
+WIDTH = CKP_X + 2.0
+
+PITCH = 1.2            # unit pitch in a pair row
+TRACK0, TRACK_PITCH = 0.3, 0.55
+
+
+def place(cell, x, y):
+    top.add(gdstk.Reference(cell, (x, y)))
+
+
+def vline(layer, x, y0, y1):
+    rect(top, layer, x - 0.145, min(y0, y1) - 0.145, x + 0.145, max(y0, y1) + 0.145)
+
+
+def hline(layer, y, x0, x1):
+    rect(top, layer, min(x0, x1) - 0.145, y - 0.145, max(x0, x1) + 0.145, y + 0.145)
+
+
+def via(cell, bottom, upper, x, y, columns=1, rows=1, grow="up"):
+    """kit.via, with each inner pad stretched to 0.5 um so that it keeps the Mn.d minimum area."""
+    kit.via(cell, bottom, upper, x, y, columns, rows)
+    levels = kit.METALS + ["TopMetal1"]
+    for metal in levels[levels.index(bottom) + 1:levels.index(upper)]:
+        if metal == "Metal5" and upper == "TopMetal1":
+            continue
+        if grow == "up":
+            rect(cell, metal, x - 0.145, y - 0.145, x + 0.145, y + 0.355)
+        else:
+            rect(cell, metal, x - 0.145, y - 0.145, x + 0.355, y + 0.145)
+
+
+def track(cx, k):
+    return cx + TRACK0 + k * TRACK_PITCH
+
+
+# rails, Metal1 with Metal3 above, substrate ties under vss
+for layer in ("Metal1", "Metal3"):
+    rect(top, layer, 0, 0, WIDTH, 2.0)
+    rect(top, layer, 0, VDD_RAIL[0], WIDTH, VDD_RAIL[1])
+for x in [1.5 + 4.0 * k for k in range(16)]:
+    place(PTAP, x, 0.6)
+    via(top, "Metal1", "Metal3", x + 2.0, 1.0, 2, 3)
+    via(top, "Metal1", "Metal3", x + 2.0, 32.1, 2, 3)
+
+
+def pair_row(cx, y, ends, vss_x):
+    """Dummy, A, B, B, A, dummy of 4 um units; each row net's line starts at ends[net]."""
+    xs = [cx + 3.6 + k * PITCH for k in range(6)]
+    for x in xs:
+        place(UNIT.cell, x, y)
+    gap = (xs[2] + 0.79 + xs[3] + 0.02) / 2
+
+    # common source
+    rect(top, "Metal2", xs[1] + 0.02, y, xs[4] + 0.79, y + 0.29)
+    via(top, "Metal2", "Metal3", xs[1] + 0.405, y + 0.145)
+    hline("Metal3", y + 0.145, ends["S"], xs[1] + 0.405)
+
+    # B drains, down the middle gap to Metal3
+    rect(top, "Metal2", xs[2] + 0.02, y + 3.71, xs[3] + 0.79, y + 4.0)
+    vline("Metal2", gap, y + 1.85, y + 3.855)
+    via(top, "Metal2", "Metal3", gap, y + 1.85)
+    hline("Metal3", y + 1.85, ends["Y"], gap)
+
+    # A drains on Metal3 over the B pair
+    for x in (xs[1], xs[4]):
+        via(top, "Metal2", "Metal3", x + 0.405, y + 3.855)
+    hline("Metal3", y + 3.855, ends["X"], xs[4] + 0.405)
+
+    # A gates on Metal2
+    for x in (xs[1], xs[4]):
+        via(top, "Metal1", "Metal2", x + 0.405, y + 4.395)
+    hline("Metal2", y + 4.395, ends["GA"], xs[4] + 0.405)
+
+    # B gates, up to Metal3 above the row
+    rect(top, "Metal1", xs[2] + 0.255, y + 4.18, xs[3] + 0.555, y + 4.44)
+    vline("Metal1", gap, y + 4.325, y + 4.95)
+    via(top, "Metal1", "Metal3", gap, y + 4.95, grow="right")
+    hline("Metal3", y + 4.95, ends["GB"], gap)
+
+    # dummies on vss
+    for x in (xs[0], xs[5]):
+        rect(top, "Metal1", x + 0.02, y + 3.71, x + 0.79, y + 4.44)
+        via(top, "Metal1", "Metal3", x + 0.15, y + 1.0)
+    hline("Metal3", y + 1.0, xs[0] + 0.15, vss_x)
+    via(top, "Metal1", "Metal3", vss_x, y + 1.0)
+
+
+def tail(x, y):
+    """A 16 um tail: sources down to the rail, gate on the bias line."""
+    place(TAIL.cell, x, y)
+    for offset in (0.15, 1.91, 3.67):
+        rect(top, "Metal1", x + offset - 0.13, 1.9, x + offset + 0.13, y + 0.3)
+    via(top, "Metal1", "Metal2", x + 1.91, y + 4.395)
+
+
+def column(cx, clock_drains, pair1_drop, pair2_gates):
+    """One CML stage: loads, two input pairs, the clock pair and the tail.
+
+    Tracks on Metal4: 0 tail, 1 first pair source, 2 second pair source, 3 op, 4 on.
+    clock_drains: tracks of the drains under the ckn gate (A) and the ckp gate (B).
+    pair1_drop: "jog" when the first pair's gates arrive on Metal5 at 2.4/3.0 above the row, else "direct".
+    pair2_gates: "own" for the cross-coupled hold pair, else "drop" from Metal5.
+    """
+    t = [track(cx, k) for k in range(6)]
+    vss_x = cx + 3.6 + 5 * PITCH + 0.81 + 0.45 + 0.39
+    spans = {k: [] for k in range(5)}
+
+    # substrate ties and the vss strip
+    rect(top, "Metal1", vss_x - 0.25, 1.9, vss_x + 0.25, Y_PAIR1 + 4.5)
+    for y in (Y_TAIL + 1.5, Y_CLOCK + 2.5, Y_PAIR2 + 2.5, Y_PAIR1 + 2.5):
+        place(PTAP, vss_x - 0.39, y)
+
+    # tail
+    tail_x = cx + 5.1
+    tail(tail_x, Y_TAIL)
+    via(top, "Metal2", "Metal3", tail_x + 0.6, Y_TAIL + 3.855)
+    hline("Metal3", Y_TAIL + 3.855, t[0], tail_x + 0.6)
+    via(top, "Metal3", "Metal4", t[0], Y_TAIL + 3.855)
+    spans[0] += [Y_TAIL + 3.855]
+
+    # clock pair, ckn on Metal5 at 4.395 and ckp at 4.95 above the row
+    a, b = clock_drains
+    pair_row(cx, Y_CLOCK, {"S": t[0], "X": t[a], "Y": t[b], "GA": t[3], "GB": t[4]}, vss_x)
+    for k, y in ((0, 0.145), (a, 3.855), (b, 1.85)):
+        via(top, "Metal3", "Metal4", t[k], Y_CLOCK + y)
+        spans[k] += [Y_CLOCK + y]
+    via(top, "Metal2", "Metal5", t[3], Y_CLOCK + 4.395)
+    via(top, "Metal3", "Metal5", t[4], Y_CLOCK + 4.95)
+
+    # second pair, drains A to on and B to op
+    gates = {"GA": t[3], "GB": t[4]} if pair2_gates == "own" else {"GA": t[0], "GB": t[2]}
+    pair_row(cx, Y_PAIR2, {"S": t[2], "X": t[4], "Y": t[3], **gates}, vss_x)
+    for k, y in ((2, 0.145), (4, 3.855), (3, 1.85)):
+        via(top, "Metal3", "Metal4", t[k], Y_PAIR2 + y)
+        spans[k] += [Y_PAIR2 + y]
+    if pair2_gates == "own":
+        via(top, "Metal2", "Metal4", t[3], Y_PAIR2 + 4.395)
+        via(top, "Metal3", "Metal4", t[4], Y_PAIR2 + 4.95)
+        spans[3] += [Y_PAIR2 + 4.395]
+        spans[4] += [Y_PAIR2 + 4.95]
+    else:
+        via(top, "Metal2", "Metal5", t[0], Y_PAIR2 + 4.395)
+        via(top, "Metal3", "Metal5", t[2], Y_PAIR2 + 4.95)
+
+    # first pair, gates from Metal5
+    pair_row(cx, Y_PAIR1, {"S": t[1], "X": t[4], "Y": t[3], "GA": t[0], "GB": t[2]}, vss_x)
+    for k, y in ((1, 0.145), (4, 3.855), (3, 1.85)):
+        via(top, "Metal3", "Metal4", t[k], Y_PAIR1 + y)
+        spans[k] += [Y_PAIR1 + y]
+    if pair1_drop == "direct":
+        via(top, "Metal2", "Metal5", t[0], Y_PAIR1 + 4.395)
+        via(top, "Metal3", "Metal5", t[2], Y_PAIR1 + 4.95)
+    else:
+        via(top, "Metal2", "Metal4", t[0], Y_PAIR1 + 4.395)
+        vline("Metal4", t[0], Y_PAIR1 + 2.4, Y_PAIR1 + 4.395)
+        via(top, "Metal4", "Metal5", t[0], Y_PAIR1 + 2.4)
+        via(top, "Metal3", "Metal4", t[2], Y_PAIR1 + 4.95)
+        vline("Metal4", t[2], Y_PAIR1 + 3.0, Y_PAIR1 + 4.95)
+        via(top, "Metal4", "Metal5", t[2], Y_PAIR1 + 3.0)
+
+    # loads with a dummy each side, both dummy ends on vdd
+    lx = [cx + 3.6 + k * 1.85 for k in range(4)]
+    for x in lx:
+        place(LOAD, x, Y_LOAD)
+        rect(top, "Metal1", x + 0.02, Y_LOAD + 5.2, x + 0.98, VDD_RAIL[0] + 0.1)
+    for x in (lx[0], lx[3]):
+        rect(top, "Metal1", x + 0.02, Y_LOAD - 0.43, x + 0.98, Y_LOAD + 5.5)
+    head = Y_LOAD - 0.28
+    via(top, "Metal1", "Metal2", lx[1] + 0.5, head)
+    hline("Metal2", head, t[3], lx[1] + 0.5)
+    via(top, "Metal2", "Metal4", t[3], head)
+    via(top, "Metal1", "Metal3", lx[2] + 0.5, head)
+    hline("Metal3", head, t[4], lx[2] + 0.5)
+    via(top, "Metal3", "Metal4", t[4], head)
+    spans[3] += [head]
+    spans[4] += [head]
+
+    for k, ys in spans.items():
+        vline("Metal4", t[k], min(ys), max(ys))
+    return t
+
+
+# stages: latch 0 (ckn samples), latch 1 (ckp samples), selector
+# Gate A of every clock pair is on ckn, so its drain is the sampling side in latch 0 only.
+latch0 = column(COLUMN_X[0], (1, 2), "jog", "own")
+latch1 = column(COLUMN_X[1], (2, 1), "direct", "own")
+select = column(COLUMN_X[2], (2, 1), "jog", "drop")
+
+# latch 0 to the selector's first pair
+hline("Metal5", Y_PAIR1 + 2.4, latch0[3], select[0])
+hline("Metal5", Y_PAIR1 + 3.0, latch0[4], select[2])
+via(top, "Metal4", "Metal5", latch0[3], Y_PAIR1 + 2.4)
+via(top, "Metal4", "Metal5", latch0[4], Y_PAIR1 + 3.0)
+
+# latch 1 to the selector's second pair
+hline("Metal5", Y_PAIR2 + 4.395, latch1[3], select[0])
+hline("Metal5", Y_PAIR2 + 4.95, latch1[4], select[2])
+via(top, "Metal4", "Metal5", latch1[3], Y_PAIR2 + 4.395)
+via(top, "Metal4", "Metal5", latch1[4], Y_PAIR2 + 4.95)
+
+# clock spine and drops
+for name, x in (("ckn", CKN_X), ("ckp", CKP_X)):
+    pin(top, "TopMetal1", name, x, 0, x + 2.0, HEIGHT)
+hline("Metal5", Y_CLOCK + 4.395, latch0[3], CKN_X + 1.0)
+vline("Metal5", CKN_X + 1.0, Y_CLOCK + 3.395, Y_CLOCK + 4.395)
+via(top, "Metal5", "TopMetal1", CKN_X + 1.0, Y_CLOCK + 3.395)
+hline("Metal5", Y_CLOCK + 4.95, latch0[4], CKP_X + 1.0)
+via(top, "Metal5", "TopMetal1", CKP_X + 1.0, Y_CLOCK + 4.95)
+
+# outputs to the converter
+for name, k, y in (("outp", 3, Y_LOAD + 1.5), ("outn", 4, Y_LOAD + 2.1)):
+    via(top, "Metal2", "Metal4", select[k], y)
+    rect(top, "Metal4", select[k] - 0.145, Y_LOAD - 0.28, select[k] + 0.145, y + 0.145)
+    hline("Metal2", y, select[k], WIDTH - 0.5)
+    pin(top, "Metal2", name, WIDTH - 0.5, y - 0.145, WIDTH, y + 0.145)
+
+# bias line on the tail gates
+BIAS_Y = Y_TAIL + 4.395
+hline("Metal2", BIAS_Y, AMP2_X + 0.3, COLUMN_X[2] + 5.1 + 1.91)
+
+# replica branch beside the tails: tail, clock switch, sense device, load
+tail(REP_X, Y_TAIL)
+rm = REP_X + 1.0
+place(REPLICA.cell, rm, Y_CLOCK)
+place(REPLICA.cell, rm, Y_PAIR2)
+place(LOAD, rm + 0.65, Y_LOAD)
+rect(top, "Metal1", rm + 0.67, Y_LOAD + 5.2, rm + 1.63, VDD_RAIL[0] + 0.1)
+for x, y0, y1 in ((rm + 0.3, Y_TAIL + 3.855, Y_CLOCK + 0.145), (rm + 1.15, Y_CLOCK + 3.855, Y_PAIR2 + 0.145),
+                  (rm + 1.15, Y_PAIR2 + 3.855, Y_LOAD - 0.28)):
+    via(top, "Metal2", "Metal3", x, y0)
+    vline("Metal3", x, y0, y1)
+    if y1 != Y_LOAD - 0.28:
+        via(top, "Metal2", "Metal3", x, y1)
+via(top, "Metal1", "Metal3", rm + 1.15, Y_LOAD - 0.28)
+# replica switch and sense gates on vdd
+for y in (Y_CLOCK, Y_PAIR2):
+    via(top, "Metal1", "Metal4", rm + 0.5, y + 4.4)
+vline("Metal4", rm + 0.5, Y_CLOCK + 4.4, 32.1)
+via(top, "Metal3", "Metal4", rm + 0.5, 32.1)
+
+# swing target divider and amplifier source resistor, folded
+# rtop is four 9.925 um segments and rbot four 9.175 um segments, ras two 7 um segments; each
+# segment adds the kit's head resistance, which the extraction keeps.
+bars = [("rtop", 39.7 / 4)] * 4 + [("rbot", 36.7 / 4)] * 4 + [("ras", 7.0)] * 2
+bar_x = [BAR_X0 + k * BAR_PITCH for k in range(len(bars))]
+for x, (_, length) in zip(bar_x, bars):
+    place(kit.pcell("rppd", w="0.5u", l=f"{length:.4f}u", b="0"), x, BAR_Y)
+
+
+def head(k, upper):
+    length = bars[k][1]
+    return (BAR_Y + length + 0.13, BAR_Y + length + 0.43) if upper else (BAR_Y - 0.43, BAR_Y - 0.13)
+
+
+for first, upper in ((0, True), (1, False), (2, True), (3, False), (4, True), (5, False), (6, True), (8, True)):
+    y0, y1 = head(first, upper)
+    rect(top, "Metal1", bar_x[first] + 0.02, y0, bar_x[first + 1] + 0.48, y1)
+for k in (7, 9):
+    rect(top, "Metal1", bar_x[k] + 0.02, 1.9, bar_x[k] + 0.48, BAR_Y - 0.13)
+foot = BAR_Y - 0.28
+vdd_x, target_x, asource_x = bar_x[0] + 0.25, (bar_x[3] + bar_x[4]) / 2 + 0.25, bar_x[8] + 0.25
+for x in (vdd_x, target_x, asource_x):
+    via(top, "Metal1", "Metal4", x, foot)
+vline("Metal4", vdd_x, foot, 32.1)
+via(top, "Metal3", "Metal4", vdd_x, 32.1)
+
+# dominant pole capacitor over the resistors, bottom plate to the vss rail
+place(kit.pcell("cmim", w="11.5u", l="11.5u"), CAP_X, CAP_Y)
+via(top, "Metal3", "Metal5", CAP_X + 3.0, 1.75, 4, 1)
+cap_via_x = CAP_X + 13.3
+rect(top, "TopMetal1", CAP_X + 11.0, BIAS_Y - 0.82, cap_via_x + 0.82, BIAS_Y + 0.82)
+via(top, "Metal2", "TopMetal1", cap_via_x, BIAS_Y)
+
+# error amplifier
+AMP_Y = 17.0
+for x in (AMP2_X, AMP1_X):
+    place(AMP_N.cell, x, AMP_Y)
+    place(AMP_P.cell, x, Y_PMOS)
+rect(top, "Metal2", AMP2_X - 0.03, AMP_Y, asource_x, AMP_Y + 0.29)
+via(top, "Metal2", "Metal4", asource_x, AMP_Y + 0.145)
+vline("Metal4", asource_x, foot, AMP_Y + 0.145)
+rect(top, "Metal1", AMP2_X + 0.34, AMP_Y + 2.18, target_x + 0.145, AMP_Y + 2.44)
+via(top, "Metal1", "Metal4", target_x, AMP_Y + 2.4)
+vline("Metal4", target_x, foot, AMP_Y + 2.4)
+via(top, "Metal1", "Metal3", AMP1_X + 0.7, AMP_Y + 2.4)
+hline("Metal3", AMP_Y + 2.4, AMP1_X + 0.7, rm + 1.15)
+for x, y0, y1 in ((AMP2_X + 0.3, BIAS_Y, Y_PMOS + 1.855), (AMP1_X + 0.15, AMP_Y + 1.855, Y_PMOS + 1.855)):
+    vline("Metal3", x, y0, y1)
+    via(top, "Metal2", "Metal3", x, y1)
+    via(top, "Metal2", "Metal3", x, y0 if y0 != BIAS_Y else AMP_Y + 1.855)
+via(top, "Metal2", "Metal3", AMP2_X + 0.3, BIAS_Y)
+# mirror gates, the diode on mp1
+rect(top, "Metal1", AMP2_X + 0.34, Y_PMOS + 2.18, AMP1_X + 1.16, Y_PMOS + 2.44)
+rect(top, "Metal1", AMP1_X + 0.9, Y_PMOS + 1.9, AMP1_X + 1.16, Y_PMOS + 2.44)
+# mirror sources to vdd
+rect(top, "Metal2", AMP2_X - 0.03, Y_PMOS, AMP1_X + 1.75, Y_PMOS + 0.29)
+via(top, "Metal2", "Metal3", AMP1_X + 1.6, Y_PMOS + 0.145)
+vline("Metal3", AMP1_X + 1.6, Y_PMOS + 0.145, 32.1)
+
+# input inverters
+for x in INV_X:
+    place(INV_N.cell, x, Y_TAIL)
+    place(INV_P.cell, x, Y_PMOS)
+    rect(top, "Metal1", x + 0.02, 1.9, x + 0.28, Y_TAIL + 0.3)
+    for y in (Y_TAIL + 0.855, Y_PMOS + 1.855):
+        rect(top, "Metal2", x + 0.5, y - 0.145, x + 1.395, y + 0.145)
+        via(top, "Metal2", "Metal4", x + 1.25, y)
+    vline("Metal4", x + 1.25, Y_TAIL + 0.855, Y_PMOS + 1.855)
+    via(top, "Metal1", "Metal4", x + 0.405, Y_TAIL + 1.4)
+    via(top, "Metal1", "Metal4", x + 0.405, Y_PMOS + 2.4)
+    vline("Metal4", x + 0.405, Y_TAIL + 1.4, Y_PMOS + 2.4)
+    rect(top, "Metal2", x - 0.595, Y_PMOS, x + 0.3, Y_PMOS + 0.29)
+    via(top, "Metal2", "Metal3", x - 0.45, Y_PMOS + 0.145)
+    vline("Metal3", x - 0.45, Y_PMOS + 0.145, 32.1)
+
+# vdd well round the PMOS, with its tie
+rect(top, "NWell", 0.3, Y_PMOS - 0.6, AMP1_X + 1.9, Y_PMOS + 4.0)
+place(NTAP, 9.2, Y_PMOS + 2.8)
+rect(top, "Metal1", 9.28, Y_PMOS + 2.83, 10.12, VDD_RAIL[0] + 0.1)
+
+# data in from the serialiser, and the true and complement inputs of each latch
+for name, x, y in (("d0", INV_X[0], 10.0), ("d1", INV_X[1], 11.0)):
+    gate_x = x + 0.405
+    via(top, "Metal2", "Metal4", gate_x, y)
+    hline("Metal2", y, 0.5, gate_x)
+    pin(top, "Metal2", name, 0, y - 0.145, 0.5, y + 0.145)
+for (x, y), end in (((INV_X[0] + 0.405, Y_PAIR1 + 2.4), latch0[0]), ((INV_X[0] + 1.25, Y_PAIR1 + 3.0), latch0[2]),
+                    ((INV_X[1] + 0.405, Y_PAIR1 + 4.395), latch1[0]), ((INV_X[1] + 1.25, Y_PAIR1 + 4.95), latch1[2])):
+    via(top, "Metal4", "Metal5", x, y)
+    hline("Metal5", y, x, end)
+
+# supply pins
+pin(top, "Metal3", "vdd", 0, VDD_RAIL[0], WIDTH, VDD_RAIL[1])
+pin(top, "Metal3", "vss", 0, 0, WIDTH, 2.0)
+rect(top, "prBoundary", 0, 0, WIDTH, HEIGHT)
+
+lib = gdstk.Library()
+lib.add(top, *top.dependencies(True))
+lib.write_gds(sys.argv[1] if len(sys.argv) > 1 else "build/gds/cml_mux2.gds")
+print(f"cml_mux2: {WIDTH:.1f} um by {HEIGHT:.1f} um")

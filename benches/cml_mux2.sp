@@ -21,8 +21,8 @@ cw_d1 d1 vss 10f
 vddm vddm 0 {vdd}
 xdut d0 d1 ckp ckn outp outn vddm vss cml_mux2
 * output wire to the converter, 20 um
-cw_dut_outp ckn vss 4f
-cw_dut_outn outp vss 4f
+cw_dut_outp outp vss 4f
+cw_dut_outn outn vss 4f
 
 * next stage, the converter into the pre-driver
 xconv outp outn out outb vdd vss cml2cmos

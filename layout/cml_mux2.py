@@ -22,25 +22,28 @@ LOAD = kit.pcell("rppd", w="1u", l="5.07u", b="0")
 PTAP = kit.pcell("ptap1", w="0.78u", l="0.78u")
 NTAP = kit.pcell("ntap1", w="1u", l="1u")
 
-# rows, bottom to top
-Y_TAIL, Y_CLOCK, Y_PAIR2, Y_PAIR1 = 2.6, 8.0, 13.5, 19.0
-Y_LOAD = 25.2          # rppd body start; heads 0.43 below and above
-Y_PMOS = 26.8
-VDD_RAIL = (31.1, 33.1)
+# rows, bottom to top: bias band on the vss rail, then the stages on their own vss bus
+VSS_RAIL, BUS = (0.0, 2.0), (14.8, 16.3)
+Y_NMOS, Y_PMOS, VDD_BAND = 2.6, 8.0, 11.5
+Y_TAIL, Y_CLOCK, Y_PAIR2, Y_PAIR1 = 16.9, 22.3, 27.8, 33.3
+Y_LOAD = 39.5          # rppd body start; heads 0.43 below and above
+VDD_RAIL = (45.4, 47.4)
 HEIGHT = VDD_RAIL[1]
 
 # columns
 INV_X = (0.9, 3.2)
-BAR_X0, BAR_PITCH, BAR_Y = 5.4, 1.35, 3.4
-CAP_X, CAP_Y = 5.0, 2.2
-AMP2_X, AMP1_X = 7.6, 11.2
-REP_X = 19.6
-COLUMN_X = (24.0, 35.8, 47.6)
-CKN_X, CKP_X = 60.0, 64.0
+BAR_X0, BAR_PITCH, BAR_Y = 5.6, 1.35, 3.4
+CAP_X, CAP_Y = 5.4, 2.2
+STRAP_X = (20.0, 45.0)
+AMP2_X, AMP1_X = 24.5, 27.5
+COLUMN_X = (4.9, 16.15, 27.4)
+REP_X = 39.4
+CKN_X, CKP_X = 44.0, 48.0
 WIDTH = CKP_X + 2.0
 
 PITCH = 1.2            # unit pitch in a pair row
 TRACK0, TRACK_PITCH = 0.3, 0.55
+UNIT_X = 3.05         # first unit from the column's left edge
 
 
 def place(cell, x, y):
@@ -72,19 +75,27 @@ def track(cx, k):
     return cx + TRACK0 + k * TRACK_PITCH
 
 
-# rails, Metal1 with Metal3 above, substrate ties under vss
+# rails and the stages' vss bus, Metal1 with Metal3 above, substrate ties under the vss ones
+RAIL_Y = (1.0, (BUS[0] + BUS[1]) / 2, (VDD_RAIL[0] + VDD_RAIL[1]) / 2)
 for layer in ("Metal1", "Metal3"):
-    rect(top, layer, 0, 0, WIDTH, 2.0)
-    rect(top, layer, 0, VDD_RAIL[0], WIDTH, VDD_RAIL[1])
-for x in [1.5 + 4.0 * k for k in range(16)]:
+    for y0, y1 in (VSS_RAIL, BUS, VDD_RAIL):
+        rect(top, layer, 0, y0, WIDTH, y1)
+    for x in STRAP_X:
+        rect(top, layer, x, VSS_RAIL[1] - 0.1, x + 2.0, BUS[0] + 0.1)
+for x in [1.5 + 4.0 * k for k in range(12)]:
     place(PTAP, x, 0.6)
-    via(top, "Metal1", "Metal3", x + 2.0, 1.0, 2, 3)
-    via(top, "Metal1", "Metal3", x + 2.0, 32.1, 2, 3)
+    place(PTAP, x, BUS[0] + 0.2)
+    for y in RAIL_Y:
+        via(top, "Metal1", "Metal3", x + 2.0, y, 2, 3)
+# the straps' vias keep clear of the band's Metal2 lines that cross them
+for x in STRAP_X:
+    via(top, "Metal1", "Metal3", x + 1.0, 9.0, 3, 3)
+    via(top, "Metal1", "Metal3", x + 1.0, 13.55, 3, 2)
 
 
 def pair_row(cx, y, ends, vss_x):
     """Dummy, A, B, B, A, dummy of 4 um units; each row net's line starts at ends[net]."""
-    xs = [cx + 3.6 + k * PITCH for k in range(6)]
+    xs = [cx + UNIT_X + k * PITCH for k in range(6)]
     for x in xs:
         place(UNIT.cell, x, y)
     gap = (xs[2] + 0.79 + xs[3] + 0.02) / 2
@@ -128,7 +139,7 @@ def tail(x, y):
     """A 16 um tail: sources down to the rail, gate on the bias line."""
     place(TAIL.cell, x, y)
     for offset in (0.15, 1.91, 3.67):
-        rect(top, "Metal1", x + offset - 0.13, 1.9, x + offset + 0.13, y + 0.3)
+        rect(top, "Metal1", x + offset - 0.13, BUS[1] - 0.1, x + offset + 0.13, y + 0.3)
     via(top, "Metal1", "Metal2", x + 1.91, y + 4.395)
 
 
@@ -141,16 +152,16 @@ def column(cx, clock_drains, pair1_drop, pair2_gates):
     pair2_gates: "own" for the cross-coupled hold pair, else "drop" from Metal5.
     """
     t = [track(cx, k) for k in range(6)]
-    vss_x = cx + 3.6 + 5 * PITCH + 0.81 + 0.45 + 0.39
+    vss_x = cx + UNIT_X + 5 * PITCH + 0.81 + 0.45 + 0.39
     spans = {k: [] for k in range(5)}
 
     # substrate ties and the vss strip
-    rect(top, "Metal1", vss_x - 0.25, 1.9, vss_x + 0.25, Y_PAIR1 + 4.5)
+    rect(top, "Metal1", vss_x - 0.25, BUS[0], vss_x + 0.25, Y_PAIR1 + 4.5)
     for y in (Y_TAIL + 1.5, Y_CLOCK + 2.5, Y_PAIR2 + 2.5, Y_PAIR1 + 2.5):
         place(PTAP, vss_x - 0.39, y)
 
     # tail
-    tail_x = cx + 5.1
+    tail_x = cx + 4.55
     tail(tail_x, Y_TAIL)
     via(top, "Metal2", "Metal3", tail_x + 0.6, Y_TAIL + 3.855)
     hline("Metal3", Y_TAIL + 3.855, t[0], tail_x + 0.6)
@@ -198,7 +209,7 @@ def column(cx, clock_drains, pair1_drop, pair2_gates):
         via(top, "Metal4", "Metal5", t[2], Y_PAIR1 + 3.0)
 
     # loads with a dummy each side, both dummy ends on vdd
-    lx = [cx + 3.6 + k * 1.85 for k in range(4)]
+    lx = [cx + UNIT_X + k * 1.85 for k in range(4)]
     for x in lx:
         place(LOAD, x, Y_LOAD)
         rect(top, "Metal1", x + 0.02, Y_LOAD + 5.2, x + 0.98, VDD_RAIL[0] + 0.1)
@@ -255,7 +266,7 @@ for name, k, y in (("outp", 3, Y_LOAD + 1.5), ("outn", 4, Y_LOAD + 2.1)):
 
 # bias line on the tail gates
 BIAS_Y = Y_TAIL + 4.395
-hline("Metal2", BIAS_Y, AMP2_X + 0.3, COLUMN_X[2] + 5.1 + 1.91)
+hline("Metal2", BIAS_Y, COLUMN_X[0] + 4.55 + 1.91, REP_X + 1.91)
 
 # replica branch beside the tails: tail, clock switch, sense device, load
 tail(REP_X, Y_TAIL)
@@ -264,18 +275,21 @@ place(REPLICA.cell, rm, Y_CLOCK)
 place(REPLICA.cell, rm, Y_PAIR2)
 place(LOAD, rm + 0.65, Y_LOAD)
 rect(top, "Metal1", rm + 0.67, Y_LOAD + 5.2, rm + 1.63, VDD_RAIL[0] + 0.1)
-for x, y0, y1 in ((rm + 0.3, Y_TAIL + 3.855, Y_CLOCK + 0.145), (rm + 1.15, Y_CLOCK + 3.855, Y_PAIR2 + 0.145),
-                  (rm + 1.15, Y_PAIR2 + 3.855, Y_LOAD - 0.28)):
+for x, y0, y1 in ((rm + 0.3, Y_TAIL + 3.855, Y_CLOCK + 0.145), (rm + 1.15, Y_CLOCK + 3.855, Y_PAIR2 + 0.145)):
     via(top, "Metal2", "Metal3", x, y0)
     vline("Metal3", x, y0, y1)
-    if y1 != Y_LOAD - 0.28:
-        via(top, "Metal2", "Metal3", x, y1)
-via(top, "Metal1", "Metal3", rm + 1.15, Y_LOAD - 0.28)
-# replica switch and sense gates on vdd
+    via(top, "Metal2", "Metal3", x, y1)
+rep_x = rm + 1.15
+via(top, "Metal2", "Metal4", rep_x, Y_PAIR2 + 3.855)
+vline("Metal3", rep_x, Y_PAIR2 + 3.855, Y_LOAD - 0.28)
+via(top, "Metal1", "Metal3", rep_x, Y_LOAD - 0.28)
+# replica switch and sense gates on vdd, which also feeds the band
 for y in (Y_CLOCK, Y_PAIR2):
     via(top, "Metal1", "Metal4", rm + 0.5, y + 4.4)
-vline("Metal4", rm + 0.5, Y_CLOCK + 4.4, 32.1)
-via(top, "Metal3", "Metal4", rm + 0.5, 32.1)
+vline("Metal4", rm + 0.5, VDD_BAND, RAIL_Y[2])
+via(top, "Metal3", "Metal4", rm + 0.5, RAIL_Y[2])
+via(top, "Metal2", "Metal4", rm + 0.5, VDD_BAND)
+hline("Metal2", VDD_BAND, INV_X[0] - 0.45, rm + 0.5)
 
 # swing target divider and amplifier source resistor, folded
 # rtop is four 9.925 um segments and rbot four 9.175 um segments, ras two 7 um segments; each
@@ -295,82 +309,91 @@ for first, upper in ((0, True), (1, False), (2, True), (3, False), (4, True), (5
     y0, y1 = head(first, upper)
     rect(top, "Metal1", bar_x[first] + 0.02, y0, bar_x[first + 1] + 0.48, y1)
 for k in (7, 9):
-    rect(top, "Metal1", bar_x[k] + 0.02, 1.9, bar_x[k] + 0.48, BAR_Y - 0.13)
+    rect(top, "Metal1", bar_x[k] + 0.02, VSS_RAIL[1] - 0.1, bar_x[k] + 0.48, BAR_Y - 0.13)
 foot = BAR_Y - 0.28
 vdd_x, target_x, asource_x = bar_x[0] + 0.25, (bar_x[3] + bar_x[4]) / 2 + 0.25, bar_x[8] + 0.25
-for x in (vdd_x, target_x, asource_x):
-    via(top, "Metal1", "Metal4", x, foot)
-vline("Metal4", vdd_x, foot, 32.1)
-via(top, "Metal3", "Metal4", vdd_x, 32.1)
+via(top, "Metal1", "Metal4", vdd_x, foot)
+vline("Metal4", vdd_x, foot, VDD_BAND)
+via(top, "Metal2", "Metal4", vdd_x, VDD_BAND)
 
 # dominant pole capacitor over the resistors, bottom plate to the vss rail
 place(kit.pcell("cmim", w="11.5u", l="11.5u"), CAP_X, CAP_Y)
 via(top, "Metal3", "Metal5", CAP_X + 3.0, 1.75, 4, 1)
-cap_via_x = CAP_X + 13.3
-rect(top, "TopMetal1", CAP_X + 11.0, BIAS_Y - 0.82, cap_via_x + 0.82, BIAS_Y + 0.82)
-via(top, "Metal2", "TopMetal1", cap_via_x, BIAS_Y)
+cap_via_x, band_bias_y = CAP_X + 13.2, 6.5
+rect(top, "TopMetal1", CAP_X + 11.0, band_bias_y - 0.82, cap_via_x + 0.82, band_bias_y + 0.82)
+via(top, "Metal2", "TopMetal1", cap_via_x, band_bias_y)
 
-# error amplifier
-AMP_Y = 17.0
+# error amplifier, output up to the tail gates beside the replica
 for x in (AMP2_X, AMP1_X):
-    place(AMP_N.cell, x, AMP_Y)
+    place(AMP_N.cell, x, Y_NMOS)
     place(AMP_P.cell, x, Y_PMOS)
-rect(top, "Metal2", AMP2_X - 0.03, AMP_Y, asource_x, AMP_Y + 0.29)
-via(top, "Metal2", "Metal4", asource_x, AMP_Y + 0.145)
-vline("Metal4", asource_x, foot, AMP_Y + 0.145)
-rect(top, "Metal1", AMP2_X + 0.34, AMP_Y + 2.18, target_x + 0.145, AMP_Y + 2.44)
-via(top, "Metal1", "Metal4", target_x, AMP_Y + 2.4)
-vline("Metal4", target_x, foot, AMP_Y + 2.4)
-via(top, "Metal1", "Metal3", AMP1_X + 0.7, AMP_Y + 2.4)
-hline("Metal3", AMP_Y + 2.4, AMP1_X + 0.7, rm + 1.15)
-for x, y0, y1 in ((AMP2_X + 0.3, BIAS_Y, Y_PMOS + 1.855), (AMP1_X + 0.15, AMP_Y + 1.855, Y_PMOS + 1.855)):
-    vline("Metal3", x, y0, y1)
-    via(top, "Metal2", "Metal3", x, y1)
-    via(top, "Metal2", "Metal3", x, y0 if y0 != BIAS_Y else AMP_Y + 1.855)
-via(top, "Metal2", "Metal3", AMP2_X + 0.3, BIAS_Y)
+hline("Metal2", band_bias_y, cap_via_x, REP_X - 0.5)
+via(top, "Metal2", "Metal4", REP_X - 0.5, band_bias_y)
+vline("Metal4", REP_X - 0.5, band_bias_y, BIAS_Y)
+via(top, "Metal2", "Metal4", REP_X - 0.5, BIAS_Y)
+# common source to ras
+via(top, "Metal1", "Metal2", asource_x, foot)
+rect(top, "Metal2", asource_x - 0.145, Y_NMOS, AMP1_X + 1.21, Y_NMOS + 0.29)
+rect(top, "Metal2", asource_x - 0.145, Y_NMOS, asource_x + 0.145, foot + 0.145)
+# target to ma2
+via(top, "Metal1", "Metal2", target_x, foot)
+vline("Metal2", target_x, foot, Y_NMOS + 2.31)
+hline("Metal2", Y_NMOS + 2.31, target_x, AMP2_X - 0.6)
+via(top, "Metal1", "Metal2", AMP2_X - 0.6, Y_NMOS + 2.31)
+rect(top, "Metal1", AMP2_X - 0.745, Y_NMOS + 2.18, AMP2_X + 0.84, Y_NMOS + 2.44)
+# replica load node to ma1
+via(top, "Metal1", "Metal3", AMP1_X + 0.7, Y_NMOS + 2.4)
+vline("Metal3", AMP1_X + 0.7, Y_NMOS + 2.4, 5.8)
+hline("Metal3", 5.8, AMP1_X + 0.7, rep_x)
+via(top, "Metal3", "Metal4", rep_x, 5.8)
+vline("Metal4", rep_x, 5.8, Y_PAIR2 + 3.855)
+# drains: bias on ma2 and mp2, the mirror on ma1 and mp1
+for x in (AMP2_X + 0.3, AMP1_X + 0.15):
+    vline("Metal3", x, Y_NMOS + 1.855, Y_PMOS + 1.855)
+    via(top, "Metal2", "Metal3", x, Y_NMOS + 1.855)
+    via(top, "Metal2", "Metal3", x, Y_PMOS + 1.855)
+via(top, "Metal2", "Metal3", AMP2_X + 0.3, band_bias_y)
 # mirror gates, the diode on mp1
 rect(top, "Metal1", AMP2_X + 0.34, Y_PMOS + 2.18, AMP1_X + 1.16, Y_PMOS + 2.44)
 rect(top, "Metal1", AMP1_X + 0.9, Y_PMOS + 1.9, AMP1_X + 1.16, Y_PMOS + 2.44)
 # mirror sources to vdd
 rect(top, "Metal2", AMP2_X - 0.03, Y_PMOS, AMP1_X + 1.75, Y_PMOS + 0.29)
-via(top, "Metal2", "Metal3", AMP1_X + 1.6, Y_PMOS + 0.145)
-vline("Metal3", AMP1_X + 1.6, Y_PMOS + 0.145, 32.1)
+vline("Metal2", AMP1_X + 1.6, Y_PMOS + 0.145, VDD_BAND)
 
 # input inverters
 for x in INV_X:
-    place(INV_N.cell, x, Y_TAIL)
+    place(INV_N.cell, x, Y_NMOS)
     place(INV_P.cell, x, Y_PMOS)
-    rect(top, "Metal1", x + 0.02, 1.9, x + 0.28, Y_TAIL + 0.3)
-    for y in (Y_TAIL + 0.855, Y_PMOS + 1.855):
+    rect(top, "Metal1", x + 0.02, VSS_RAIL[1] - 0.1, x + 0.28, Y_NMOS + 0.3)
+    for y in (Y_NMOS + 0.855, Y_PMOS + 1.855):
         rect(top, "Metal2", x + 0.5, y - 0.145, x + 1.395, y + 0.145)
         via(top, "Metal2", "Metal4", x + 1.25, y)
-    vline("Metal4", x + 1.25, Y_TAIL + 0.855, Y_PMOS + 1.855)
-    via(top, "Metal1", "Metal4", x + 0.405, Y_TAIL + 1.4)
+    via(top, "Metal1", "Metal4", x + 0.405, Y_NMOS + 1.4)
     via(top, "Metal1", "Metal4", x + 0.405, Y_PMOS + 2.4)
-    vline("Metal4", x + 0.405, Y_TAIL + 1.4, Y_PMOS + 2.4)
     rect(top, "Metal2", x - 0.595, Y_PMOS, x + 0.3, Y_PMOS + 0.29)
-    via(top, "Metal2", "Metal3", x - 0.45, Y_PMOS + 0.145)
-    vline("Metal3", x - 0.45, Y_PMOS + 0.145, 32.1)
+    vline("Metal2", x - 0.45, Y_PMOS + 0.145, VDD_BAND)
 
-# vdd well round the PMOS, with its tie
-rect(top, "NWell", 0.3, Y_PMOS - 0.6, AMP1_X + 1.9, Y_PMOS + 4.0)
-place(NTAP, 9.2, Y_PMOS + 2.8)
-rect(top, "Metal1", 9.28, Y_PMOS + 2.83, 10.12, VDD_RAIL[0] + 0.1)
+# vdd wells round the PMOS, each with its tie
+for x0, x1, tie in ((0.3, 4.6, 1.75), (AMP2_X - 0.6, AMP1_X + 1.9, AMP2_X + 1.7)):
+    rect(top, "NWell", x0, Y_PMOS - 0.5, x1, VDD_BAND + 0.8)
+    place(NTAP, tie, VDD_BAND - 0.5)
+    via(top, "Metal1", "Metal2", tie + 0.5, VDD_BAND)
 
 # data in from the serialiser, and the true and complement inputs of each latch
-for name, x, y in (("d0", INV_X[0], 10.0), ("d1", INV_X[1], 11.0)):
+for name, x, y in (("d0", INV_X[0], 6.0), ("d1", INV_X[1], 6.6)):
     gate_x = x + 0.405
     via(top, "Metal2", "Metal4", gate_x, y)
     hline("Metal2", y, 0.5, gate_x)
     pin(top, "Metal2", name, 0, y - 0.145, 0.5, y + 0.145)
 for (x, y), end in (((INV_X[0] + 0.405, Y_PAIR1 + 2.4), latch0[0]), ((INV_X[0] + 1.25, Y_PAIR1 + 3.0), latch0[2]),
                     ((INV_X[1] + 0.405, Y_PAIR1 + 4.395), latch1[0]), ((INV_X[1] + 1.25, Y_PAIR1 + 4.95), latch1[2])):
+    vline("Metal4", x, Y_NMOS + 0.855, y)
     via(top, "Metal4", "Metal5", x, y)
     hline("Metal5", y, x, end)
 
 # supply pins
 pin(top, "Metal3", "vdd", 0, VDD_RAIL[0], WIDTH, VDD_RAIL[1])
-pin(top, "Metal3", "vss", 0, 0, WIDTH, 2.0)
+pin(top, "Metal3", "vss", 0, VSS_RAIL[0], WIDTH, VSS_RAIL[1])
 rect(top, "prBoundary", 0, 0, WIDTH, HEIGHT)
 
 lib = gdstk.Library()

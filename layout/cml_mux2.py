@@ -75,7 +75,7 @@ def track(cx, k):
     return cx + TRACK0 + k * TRACK_PITCH
 
 
-# rails and the stages' vss bus, Metal1 with Metal3 above, substrate ties under the vss ones
+# draw the rails and the stages' vss bus, Metal1 under Metal3, with substrate ties under vss
 RAIL_Y = (1.0, (BUS[0] + BUS[1]) / 2, (VDD_RAIL[0] + VDD_RAIL[1]) / 2)
 for layer in ("Metal1", "Metal3"):
     for y0, y1 in (VSS_RAIL, BUS, VDD_RAIL):
@@ -100,34 +100,34 @@ def pair_row(cx, y, ends, vss_x):
         place(UNIT.cell, x, y)
     gap = (xs[2] + 0.79 + xs[3] + 0.02) / 2
 
-    # common source
+    # join the sources
     rect(top, "Metal2", xs[1] + 0.02, y, xs[4] + 0.79, y + 0.29)
     via(top, "Metal2", "Metal3", xs[1] + 0.405, y + 0.145)
     hline("Metal3", y + 0.145, ends["S"], xs[1] + 0.405)
 
-    # B drains, down the middle gap to Metal3
+    # take the B drains down the middle gap to Metal3
     rect(top, "Metal2", xs[2] + 0.02, y + 3.71, xs[3] + 0.79, y + 4.0)
     vline("Metal2", gap, y + 1.85, y + 3.855)
     via(top, "Metal2", "Metal3", gap, y + 1.85)
     hline("Metal3", y + 1.85, ends["Y"], gap)
 
-    # A drains on Metal3 over the B pair
+    # join the A drains on Metal3 over the B pair
     for x in (xs[1], xs[4]):
         via(top, "Metal2", "Metal3", x + 0.405, y + 3.855)
     hline("Metal3", y + 3.855, ends["X"], xs[4] + 0.405)
 
-    # A gates on Metal2
+    # join the A gates on Metal2
     for x in (xs[1], xs[4]):
         via(top, "Metal1", "Metal2", x + 0.405, y + 4.395)
     hline("Metal2", y + 4.395, ends["GA"], xs[4] + 0.405)
 
-    # B gates, up to Metal3 above the row
+    # take the B gates up to Metal3 above the row
     rect(top, "Metal1", xs[2] + 0.255, y + 4.18, xs[3] + 0.555, y + 4.44)
     vline("Metal1", gap, y + 4.325, y + 4.95)
     via(top, "Metal1", "Metal3", gap, y + 4.95, grow="right")
     hline("Metal3", y + 4.95, ends["GB"], gap)
 
-    # dummies on vss
+    # tie the dummies to vss
     for x in (xs[0], xs[5]):
         rect(top, "Metal1", x + 0.02, y + 3.71, x + 0.79, y + 4.44)
         via(top, "Metal1", "Metal3", x + 0.15, y + 1.0)
@@ -136,79 +136,87 @@ def pair_row(cx, y, ends, vss_x):
 
 
 def tail(x, y):
-    """A 16 um tail: sources down to the rail, gate on the bias line."""
+    """A 16 um tail: sources down to the vss bus, gate on the bias line."""
     place(TAIL.cell, x, y)
     for offset in (0.15, 1.91, 3.67):
         rect(top, "Metal1", x + offset - 0.13, BUS[1] - 0.1, x + offset + 0.13, y + 0.3)
     via(top, "Metal1", "Metal2", x + 1.91, y + 4.395)
 
 
-def column(cx, clock_drains, pair1_drop, pair2_gates):
+# Metal4 tracks at the left of each column; op and on are kept apart to keep their coupling low
+TAIL_T, OP_T, SENSE_T, HOLD_T, ON_T = range(5)
+
+
+def column(cx, clock_drains, pair1_drop, pair2_gates, pair1_low=2.4):
     """One CML stage: loads, two input pairs, the clock pair and the tail.
 
-    Tracks on Metal4: 0 tail, 1 first pair source, 2 second pair source, 3 op, 4 on.
+    SENSE_T and HOLD_T carry the first and second pairs' sources.
     clock_drains: tracks of the drains under the ckn gate (A) and the ckp gate (B).
-    pair1_drop: "jog" when the first pair's gates arrive on Metal5 at 2.4/3.0 above the row, else "direct".
-    pair2_gates: "own" for the cross-coupled hold pair, else "drop" from Metal5.
+    pair1_drop: "jog" when the first pair's gates arrive on Metal5 at pair1_low and 3.0 above the row,
+    else "direct".
+    pair2_gates: "own" for the cross-coupled hold pair, else "drop" from Metal5 at 2.4 and 4.95.
     """
-    t = [track(cx, k) for k in range(6)]
+    t = [track(cx, k) for k in range(5)]
     vss_x = cx + UNIT_X + 5 * PITCH + 0.81 + 0.45 + 0.39
     spans = {k: [] for k in range(5)}
 
-    # substrate ties and the vss strip
+    # tie the substrate along the vss strip
     rect(top, "Metal1", vss_x - 0.25, BUS[0], vss_x + 0.25, Y_PAIR1 + 4.5)
     for y in (Y_TAIL + 1.5, Y_CLOCK + 2.5, Y_PAIR2 + 2.5, Y_PAIR1 + 2.5):
         place(PTAP, vss_x - 0.39, y)
 
-    # tail
+    # place the tail
     tail_x = cx + 4.55
     tail(tail_x, Y_TAIL)
     via(top, "Metal2", "Metal3", tail_x + 0.6, Y_TAIL + 3.855)
-    hline("Metal3", Y_TAIL + 3.855, t[0], tail_x + 0.6)
-    via(top, "Metal3", "Metal4", t[0], Y_TAIL + 3.855)
-    spans[0] += [Y_TAIL + 3.855]
+    hline("Metal3", Y_TAIL + 3.855, t[TAIL_T], tail_x + 0.6)
+    via(top, "Metal3", "Metal4", t[TAIL_T], Y_TAIL + 3.855)
+    spans[TAIL_T] += [Y_TAIL + 3.855]
 
-    # clock pair, ckn on Metal5 at 4.395 and ckp at 4.95 above the row
+    # drop ckn (Metal5, 4.395 above the row) and ckp (4.95) to the clock pair
     a, b = clock_drains
-    pair_row(cx, Y_CLOCK, {"S": t[0], "X": t[a], "Y": t[b], "GA": t[3], "GB": t[4]}, vss_x)
-    for k, y in ((0, 0.145), (a, 3.855), (b, 1.85)):
+    pair_row(cx, Y_CLOCK, {"S": t[TAIL_T], "X": t[a], "Y": t[b], "GA": t[OP_T], "GB": t[ON_T]}, vss_x)
+    for k, y in ((TAIL_T, 0.145), (a, 3.855), (b, 1.85)):
         via(top, "Metal3", "Metal4", t[k], Y_CLOCK + y)
         spans[k] += [Y_CLOCK + y]
-    via(top, "Metal2", "Metal5", t[3], Y_CLOCK + 4.395)
-    via(top, "Metal3", "Metal5", t[4], Y_CLOCK + 4.95)
+    via(top, "Metal2", "Metal5", t[OP_T], Y_CLOCK + 4.395)
+    via(top, "Metal3", "Metal5", t[ON_T], Y_CLOCK + 4.95)
 
-    # second pair, drains A to on and B to op
-    gates = {"GA": t[3], "GB": t[4]} if pair2_gates == "own" else {"GA": t[0], "GB": t[2]}
-    pair_row(cx, Y_PAIR2, {"S": t[2], "X": t[4], "Y": t[3], **gates}, vss_x)
-    for k, y in ((2, 0.145), (4, 3.855), (3, 1.85)):
+    # wire the second pair, A drains to on and B drains to op
+    own = pair2_gates == "own"
+    gates = {"GA": t[OP_T], "GB": t[ON_T]} if own else {"GA": t[TAIL_T], "GB": t[HOLD_T]}
+    pair_row(cx, Y_PAIR2, {"S": t[HOLD_T], "X": t[ON_T], "Y": t[OP_T], **gates}, vss_x)
+    for k, y in ((HOLD_T, 0.145), (ON_T, 3.855), (OP_T, 1.85)):
         via(top, "Metal3", "Metal4", t[k], Y_PAIR2 + y)
         spans[k] += [Y_PAIR2 + y]
-    if pair2_gates == "own":
-        via(top, "Metal2", "Metal4", t[3], Y_PAIR2 + 4.395)
-        via(top, "Metal3", "Metal4", t[4], Y_PAIR2 + 4.95)
-        spans[3] += [Y_PAIR2 + 4.395]
-        spans[4] += [Y_PAIR2 + 4.95]
+    if own:
+        via(top, "Metal2", "Metal4", t[OP_T], Y_PAIR2 + 4.395)
+        via(top, "Metal3", "Metal4", t[ON_T], Y_PAIR2 + 4.95)
+        spans[OP_T] += [Y_PAIR2 + 4.395]
+        spans[ON_T] += [Y_PAIR2 + 4.95]
     else:
-        via(top, "Metal2", "Metal5", t[0], Y_PAIR2 + 4.395)
-        via(top, "Metal3", "Metal5", t[2], Y_PAIR2 + 4.95)
+        via(top, "Metal2", "Metal4", t[TAIL_T], Y_PAIR2 + 4.395)
+        vline("Metal4", t[TAIL_T], Y_PAIR2 + 2.4, Y_PAIR2 + 4.395)
+        via(top, "Metal4", "Metal5", t[TAIL_T], Y_PAIR2 + 2.4)
+        via(top, "Metal3", "Metal5", t[HOLD_T], Y_PAIR2 + 4.95)
 
-    # first pair, gates from Metal5
-    pair_row(cx, Y_PAIR1, {"S": t[1], "X": t[4], "Y": t[3], "GA": t[0], "GB": t[2]}, vss_x)
-    for k, y in ((1, 0.145), (4, 3.855), (3, 1.85)):
+    # wire the first pair, gates from Metal5
+    pair_row(cx, Y_PAIR1, {"S": t[SENSE_T], "X": t[ON_T], "Y": t[OP_T], "GA": t[TAIL_T], "GB": t[HOLD_T]}, vss_x)
+    for k, y in ((SENSE_T, 0.145), (ON_T, 3.855), (OP_T, 1.85)):
         via(top, "Metal3", "Metal4", t[k], Y_PAIR1 + y)
         spans[k] += [Y_PAIR1 + y]
     if pair1_drop == "direct":
-        via(top, "Metal2", "Metal5", t[0], Y_PAIR1 + 4.395)
-        via(top, "Metal3", "Metal5", t[2], Y_PAIR1 + 4.95)
+        via(top, "Metal2", "Metal5", t[TAIL_T], Y_PAIR1 + 4.395)
+        via(top, "Metal3", "Metal5", t[HOLD_T], Y_PAIR1 + 4.95)
     else:
-        via(top, "Metal2", "Metal4", t[0], Y_PAIR1 + 4.395)
-        vline("Metal4", t[0], Y_PAIR1 + 2.4, Y_PAIR1 + 4.395)
-        via(top, "Metal4", "Metal5", t[0], Y_PAIR1 + 2.4)
-        via(top, "Metal3", "Metal4", t[2], Y_PAIR1 + 4.95)
-        vline("Metal4", t[2], Y_PAIR1 + 3.0, Y_PAIR1 + 4.95)
-        via(top, "Metal4", "Metal5", t[2], Y_PAIR1 + 3.0)
+        via(top, "Metal2", "Metal4", t[TAIL_T], Y_PAIR1 + 4.395)
+        vline("Metal4", t[TAIL_T], Y_PAIR1 + pair1_low, Y_PAIR1 + 4.395)
+        via(top, "Metal4", "Metal5", t[TAIL_T], Y_PAIR1 + pair1_low)
+        via(top, "Metal3", "Metal4", t[HOLD_T], Y_PAIR1 + 4.95)
+        vline("Metal4", t[HOLD_T], Y_PAIR1 + 3.0, Y_PAIR1 + 4.95)
+        via(top, "Metal4", "Metal5", t[HOLD_T], Y_PAIR1 + 3.0)
 
-    # loads with a dummy each side, both dummy ends on vdd
+    # place the loads with a dummy each side, both dummy ends on vdd
     lx = [cx + UNIT_X + k * 1.85 for k in range(4)]
     for x in lx:
         place(LOAD, x, Y_LOAD)
@@ -217,58 +225,59 @@ def column(cx, clock_drains, pair1_drop, pair2_gates):
         rect(top, "Metal1", x + 0.02, Y_LOAD - 0.43, x + 0.98, Y_LOAD + 5.5)
     head = Y_LOAD - 0.28
     via(top, "Metal1", "Metal2", lx[1] + 0.5, head)
-    hline("Metal2", head, t[3], lx[1] + 0.5)
-    via(top, "Metal2", "Metal4", t[3], head)
+    hline("Metal2", head, t[OP_T], lx[1] + 0.5)
+    via(top, "Metal2", "Metal4", t[OP_T], head)
     via(top, "Metal1", "Metal3", lx[2] + 0.5, head)
-    hline("Metal3", head, t[4], lx[2] + 0.5)
-    via(top, "Metal3", "Metal4", t[4], head)
-    spans[3] += [head]
-    spans[4] += [head]
+    hline("Metal3", head, t[ON_T], lx[2] + 0.5)
+    via(top, "Metal3", "Metal4", t[ON_T], head)
+    spans[OP_T] += [head]
+    spans[ON_T] += [head]
 
     for k, ys in spans.items():
         vline("Metal4", t[k], min(ys), max(ys))
     return t
 
 
-# stages: latch 0 (ckn samples), latch 1 (ckp samples), selector
+# draw latch 0 (sensing on ckn), latch 1 (sensing on ckp) and the selector
 # Gate A of every clock pair is on ckn, so its drain is the sampling side in latch 0 only.
-latch0 = column(COLUMN_X[0], (1, 2), "jog", "own")
-latch1 = column(COLUMN_X[1], (2, 1), "direct", "own")
-select = column(COLUMN_X[2], (2, 1), "jog", "drop")
+latch0 = column(COLUMN_X[0], (SENSE_T, HOLD_T), "jog", "own")
+latch1 = column(COLUMN_X[1], (HOLD_T, SENSE_T), "direct", "own")
+select = column(COLUMN_X[2], (HOLD_T, SENSE_T), "jog", "drop", pair1_low=1.2)
 
-# latch 0 to the selector's first pair
-hline("Metal5", Y_PAIR1 + 2.4, latch0[3], select[0])
-hline("Metal5", Y_PAIR1 + 3.0, latch0[4], select[2])
-via(top, "Metal4", "Metal5", latch0[3], Y_PAIR1 + 2.4)
-via(top, "Metal4", "Metal5", latch0[4], Y_PAIR1 + 3.0)
+# feed latch 0 to the selector's first pair
+# The two halves of each differential link run 1.8 to 2.6 um apart to keep their coupling low.
+hline("Metal5", Y_PAIR1 + 1.2, latch0[OP_T], select[TAIL_T])
+hline("Metal5", Y_PAIR1 + 3.0, latch0[ON_T], select[HOLD_T])
+via(top, "Metal4", "Metal5", latch0[OP_T], Y_PAIR1 + 1.2)
+via(top, "Metal4", "Metal5", latch0[ON_T], Y_PAIR1 + 3.0)
 
-# latch 1 to the selector's second pair
-hline("Metal5", Y_PAIR2 + 4.395, latch1[3], select[0])
-hline("Metal5", Y_PAIR2 + 4.95, latch1[4], select[2])
-via(top, "Metal4", "Metal5", latch1[3], Y_PAIR2 + 4.395)
-via(top, "Metal4", "Metal5", latch1[4], Y_PAIR2 + 4.95)
+# feed latch 1 to the selector's second pair
+hline("Metal5", Y_PAIR2 + 2.4, latch1[OP_T], select[TAIL_T])
+hline("Metal5", Y_PAIR2 + 4.95, latch1[ON_T], select[HOLD_T])
+via(top, "Metal4", "Metal5", latch1[OP_T], Y_PAIR2 + 2.4)
+via(top, "Metal4", "Metal5", latch1[ON_T], Y_PAIR2 + 4.95)
 
-# clock spine and drops
+# draw the clock spine and its drops
 for name, x in (("ckn", CKN_X), ("ckp", CKP_X)):
     pin(top, "TopMetal1", name, x, 0, x + 2.0, HEIGHT)
-hline("Metal5", Y_CLOCK + 4.395, latch0[3], CKN_X + 1.0)
+hline("Metal5", Y_CLOCK + 4.395, latch0[OP_T], CKN_X + 1.0)
 vline("Metal5", CKN_X + 1.0, Y_CLOCK + 3.395, Y_CLOCK + 4.395)
 via(top, "Metal5", "TopMetal1", CKN_X + 1.0, Y_CLOCK + 3.395)
-hline("Metal5", Y_CLOCK + 4.95, latch0[4], CKP_X + 1.0)
+hline("Metal5", Y_CLOCK + 4.95, latch0[ON_T], CKP_X + 1.0)
 via(top, "Metal5", "TopMetal1", CKP_X + 1.0, Y_CLOCK + 4.95)
 
-# outputs to the converter
-for name, k, y in (("outp", 3, Y_LOAD + 1.5), ("outn", 4, Y_LOAD + 2.1)):
+# bring the outputs to the converter's edge
+for name, k, y in (("outp", OP_T, Y_LOAD + 1.0), ("outn", ON_T, Y_LOAD + 3.4)):
     via(top, "Metal2", "Metal4", select[k], y)
     rect(top, "Metal4", select[k] - 0.145, Y_LOAD - 0.28, select[k] + 0.145, y + 0.145)
     hline("Metal2", y, select[k], WIDTH - 0.5)
     pin(top, "Metal2", name, WIDTH - 0.5, y - 0.145, WIDTH, y + 0.145)
 
-# bias line on the tail gates
+# join the tail gates on the bias line
 BIAS_Y = Y_TAIL + 4.395
 hline("Metal2", BIAS_Y, COLUMN_X[0] + 4.55 + 1.91, REP_X + 1.91)
 
-# replica branch beside the tails: tail, clock switch, sense device, load
+# stack the replica branch beside the tails: tail, clock switch, sense device, load
 tail(REP_X, Y_TAIL)
 rm = REP_X + 1.0
 place(REPLICA.cell, rm, Y_CLOCK)
@@ -283,7 +292,7 @@ rep_x = rm + 1.15
 via(top, "Metal2", "Metal4", rep_x, Y_PAIR2 + 3.855)
 vline("Metal3", rep_x, Y_PAIR2 + 3.855, Y_LOAD - 0.28)
 via(top, "Metal1", "Metal3", rep_x, Y_LOAD - 0.28)
-# replica switch and sense gates on vdd, which also feeds the band
+# tie the replica's switch and sense gates to vdd, which also feeds the band
 for y in (Y_CLOCK, Y_PAIR2):
     via(top, "Metal1", "Metal4", rm + 0.5, y + 4.4)
 vline("Metal4", rm + 0.5, VDD_BAND, RAIL_Y[2])
@@ -291,9 +300,9 @@ via(top, "Metal3", "Metal4", rm + 0.5, RAIL_Y[2])
 via(top, "Metal2", "Metal4", rm + 0.5, VDD_BAND)
 hline("Metal2", VDD_BAND, INV_X[0] - 0.45, rm + 0.5)
 
-# swing target divider and amplifier source resistor, folded
-# rtop is four 9.925 um segments and rbot four 9.175 um segments, ras two 7 um segments; each
-# segment adds the kit's head resistance, which the extraction keeps.
+# fold the swing target divider and the amplifier's source resistor
+# rtop is folded into four 9.925 um segments, rbot into four 9.175 um and ras into two 7 um. Each
+# segment adds the kit's head resistance, which the extracted netlist keeps.
 bars = [("rtop", 39.7 / 4)] * 4 + [("rbot", 36.7 / 4)] * 4 + [("ras", 7.0)] * 2
 bar_x = [BAR_X0 + k * BAR_PITCH for k in range(len(bars))]
 for x, (_, length) in zip(bar_x, bars):
@@ -316,14 +325,14 @@ via(top, "Metal1", "Metal4", vdd_x, foot)
 vline("Metal4", vdd_x, foot, VDD_BAND)
 via(top, "Metal2", "Metal4", vdd_x, VDD_BAND)
 
-# dominant pole capacitor over the resistors, bottom plate to the vss rail
+# lay the dominant pole capacitor over the resistors, bottom plate on the vss rail
 place(kit.pcell("cmim", w="11.5u", l="11.5u"), CAP_X, CAP_Y)
 via(top, "Metal3", "Metal5", CAP_X + 3.0, 1.75, 4, 1)
 cap_via_x, band_bias_y = CAP_X + 13.2, 6.5
 rect(top, "TopMetal1", CAP_X + 11.0, band_bias_y - 0.82, cap_via_x + 0.82, band_bias_y + 0.82)
 via(top, "Metal2", "TopMetal1", cap_via_x, band_bias_y)
 
-# error amplifier, output up to the tail gates beside the replica
+# place the error amplifier and take its output up to the tail gates
 for x in (AMP2_X, AMP1_X):
     place(AMP_N.cell, x, Y_NMOS)
     place(AMP_P.cell, x, Y_PMOS)
@@ -331,36 +340,36 @@ hline("Metal2", band_bias_y, cap_via_x, REP_X - 0.5)
 via(top, "Metal2", "Metal4", REP_X - 0.5, band_bias_y)
 vline("Metal4", REP_X - 0.5, band_bias_y, BIAS_Y)
 via(top, "Metal2", "Metal4", REP_X - 0.5, BIAS_Y)
-# common source to ras
+# join the common source to ras
 via(top, "Metal1", "Metal2", asource_x, foot)
 rect(top, "Metal2", asource_x - 0.145, Y_NMOS, AMP1_X + 1.21, Y_NMOS + 0.29)
 rect(top, "Metal2", asource_x - 0.145, Y_NMOS, asource_x + 0.145, foot + 0.145)
-# target to ma2
+# bring the target to ma2
 via(top, "Metal1", "Metal2", target_x, foot)
 vline("Metal2", target_x, foot, Y_NMOS + 2.31)
 hline("Metal2", Y_NMOS + 2.31, target_x, AMP2_X - 0.6)
 via(top, "Metal1", "Metal2", AMP2_X - 0.6, Y_NMOS + 2.31)
 rect(top, "Metal1", AMP2_X - 0.745, Y_NMOS + 2.18, AMP2_X + 0.84, Y_NMOS + 2.44)
-# replica load node to ma1
+# bring the replica's load node to ma1
 via(top, "Metal1", "Metal3", AMP1_X + 0.7, Y_NMOS + 2.4)
 vline("Metal3", AMP1_X + 0.7, Y_NMOS + 2.4, 5.8)
 hline("Metal3", 5.8, AMP1_X + 0.7, rep_x)
 via(top, "Metal3", "Metal4", rep_x, 5.8)
 vline("Metal4", rep_x, 5.8, Y_PAIR2 + 3.855)
-# drains: bias on ma2 and mp2, the mirror on ma1 and mp1
+# join the drains, bias on ma2 and mp2, the mirror on ma1 and mp1
 for x in (AMP2_X + 0.3, AMP1_X + 0.15):
     vline("Metal3", x, Y_NMOS + 1.855, Y_PMOS + 1.855)
     via(top, "Metal2", "Metal3", x, Y_NMOS + 1.855)
     via(top, "Metal2", "Metal3", x, Y_PMOS + 1.855)
 via(top, "Metal2", "Metal3", AMP2_X + 0.3, band_bias_y)
-# mirror gates, the diode on mp1
+# join the mirror gates, with the diode on mp1
 rect(top, "Metal1", AMP2_X + 0.34, Y_PMOS + 2.18, AMP1_X + 1.16, Y_PMOS + 2.44)
 rect(top, "Metal1", AMP1_X + 0.9, Y_PMOS + 1.9, AMP1_X + 1.16, Y_PMOS + 2.44)
-# mirror sources to vdd
+# tie the mirror sources to vdd
 rect(top, "Metal2", AMP2_X - 0.03, Y_PMOS, AMP1_X + 1.75, Y_PMOS + 0.29)
 vline("Metal2", AMP1_X + 1.6, Y_PMOS + 0.145, VDD_BAND)
 
-# input inverters
+# place the input inverters
 for x in INV_X:
     place(INV_N.cell, x, Y_NMOS)
     place(INV_P.cell, x, Y_PMOS)
@@ -373,25 +382,27 @@ for x in INV_X:
     rect(top, "Metal2", x - 0.595, Y_PMOS, x + 0.3, Y_PMOS + 0.29)
     vline("Metal2", x - 0.45, Y_PMOS + 0.145, VDD_BAND)
 
-# vdd wells round the PMOS, each with its tie
+# draw the wells round the PMOS, each tied to vdd
 for x0, x1, tie in ((0.3, 4.6, 1.75), (AMP2_X - 0.6, AMP1_X + 1.9, AMP2_X + 1.7)):
     rect(top, "NWell", x0, Y_PMOS - 0.5, x1, VDD_BAND + 0.8)
     place(NTAP, tie, VDD_BAND - 0.5)
     via(top, "Metal1", "Metal2", tie + 0.5, VDD_BAND)
 
-# data in from the serialiser, and the true and complement inputs of each latch
+# bring the data in from the serialiser, and both phases to each latch
 for name, x, y in (("d0", INV_X[0], 6.0), ("d1", INV_X[1], 6.6)):
     gate_x = x + 0.405
     via(top, "Metal2", "Metal4", gate_x, y)
     hline("Metal2", y, 0.5, gate_x)
     pin(top, "Metal2", name, 0, y - 0.145, 0.5, y + 0.145)
-for (x, y), end in (((INV_X[0] + 0.405, Y_PAIR1 + 2.4), latch0[0]), ((INV_X[0] + 1.25, Y_PAIR1 + 3.0), latch0[2]),
-                    ((INV_X[1] + 0.405, Y_PAIR1 + 4.395), latch1[0]), ((INV_X[1] + 1.25, Y_PAIR1 + 4.95), latch1[2])):
+for (x, y), end in (((INV_X[0] + 0.405, Y_PAIR1 + 2.4), latch0[TAIL_T]),
+                    ((INV_X[0] + 1.25, Y_PAIR1 + 3.0), latch0[HOLD_T]),
+                    ((INV_X[1] + 0.405, Y_PAIR1 + 4.395), latch1[TAIL_T]),
+                    ((INV_X[1] + 1.25, Y_PAIR1 + 4.95), latch1[HOLD_T])):
     vline("Metal4", x, Y_NMOS + 0.855, y)
     via(top, "Metal4", "Metal5", x, y)
     hline("Metal5", y, x, end)
 
-# supply pins
+# label the supplies
 pin(top, "Metal3", "vdd", 0, VDD_RAIL[0], WIDTH, VDD_RAIL[1])
 pin(top, "Metal3", "vss", 0, VSS_RAIL[0], WIDTH, VSS_RAIL[1])
 rect(top, "prBoundary", 0, 0, WIDTH, HEIGHT)

@@ -173,13 +173,15 @@ def column(cx, clock_drains, pair1_drop, pair2_gates, pair1_low=2.4):
     via(top, "Metal3", "Metal4", t[TAIL_T], Y_TAIL + 3.855)
     spans[TAIL_T] += [Y_TAIL + 3.855]
 
-    # drop ckn (Metal5, 4.395 above the row) and ckp (4.95) to the clock pair
+    # drop ckn (Metal5, 2.4 above the row) and ckp (4.95) to the clock pair
     a, b = clock_drains
     pair_row(cx, Y_CLOCK, {"S": t[TAIL_T], "X": t[a], "Y": t[b], "GA": t[OP_T], "GB": t[ON_T]}, vss_x)
     for k, y in ((TAIL_T, 0.145), (a, 3.855), (b, 1.85)):
         via(top, "Metal3", "Metal4", t[k], Y_CLOCK + y)
         spans[k] += [Y_CLOCK + y]
-    via(top, "Metal2", "Metal5", t[OP_T], Y_CLOCK + 4.395)
+    via(top, "Metal2", "Metal4", t[OP_T], Y_CLOCK + 4.395)
+    vline("Metal4", t[OP_T], Y_CLOCK + 2.4, Y_CLOCK + 4.395)
+    via(top, "Metal4", "Metal5", t[OP_T], Y_CLOCK + 2.4)
     via(top, "Metal3", "Metal5", t[ON_T], Y_CLOCK + 4.95)
 
     # wire the second pair, A drains to on and B drains to op
@@ -260,9 +262,8 @@ via(top, "Metal4", "Metal5", latch1[ON_T], Y_PAIR2 + 4.95)
 # draw the clock spine and its drops
 for name, x in (("ckn", CKN_X), ("ckp", CKP_X)):
     pin(top, "TopMetal1", name, x, 0, x + 2.0, HEIGHT)
-hline("Metal5", Y_CLOCK + 4.395, latch0[OP_T], CKN_X + 1.0)
-vline("Metal5", CKN_X + 1.0, Y_CLOCK + 3.395, Y_CLOCK + 4.395)
-via(top, "Metal5", "TopMetal1", CKN_X + 1.0, Y_CLOCK + 3.395)
+hline("Metal5", Y_CLOCK + 2.4, latch0[OP_T], CKN_X + 1.0)
+via(top, "Metal5", "TopMetal1", CKN_X + 1.0, Y_CLOCK + 2.4)
 hline("Metal5", Y_CLOCK + 4.95, latch0[ON_T], CKP_X + 1.0)
 via(top, "Metal5", "TopMetal1", CKP_X + 1.0, Y_CLOCK + 4.95)
 

@@ -99,7 +99,9 @@ def via(cell, bottom, top, x, y, columns=1, rows=1):
     """A stack of vias from metal BOTTOM to metal TOP centred on (x, y), with pads on every metal.
 
     Each via level is an array of COLUMNS by ROWS cuts at the minimum pitch; the pads keep the end
-    enclosure on all four sides, and are at least the metal's minimum width.
+    enclosure on all four sides, and are at least the metal's minimum width. A single cut leaves the inner
+    pads under the minimum area of Metal2 to Metal4 (M2.d), and arrays over 3 by 3 need the wider space of
+    V1.b1, so the drawing scripts use two cuts or widen the pads themselves.
     """
     levels = METALS + ["TopMetal1"]
     first, last = levels.index(bottom), levels.index(top)

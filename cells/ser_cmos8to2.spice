@@ -90,12 +90,14 @@ xap a selb m vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbn b selb m vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbp b sel m vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* 2 um output stage for the CML latch input, its inverter and 10 fF of wire
+* 1.5 um output stage for the CML latch input, its inverter and 10 fF of wire
+* A larger stage loads m more than it speeds y: with the drawn mux at slow, 1.5 um gives 158 ps of
+* setup at the retiming latch against 148 ps for 2 um and 155 ps for 1 um.
 * The reset leg gives q0 and q1 a known level while the chain is held, so the latches that
 * follow start from a defined state rather than balanced.
-xon y m vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xon y m vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xonr y rst vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xopr ym rst vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xop y m ym vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xopr ym rst vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xop y m ym vdd sg13_lv_pmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u
 .ends ser_cmos8to2_outmux
 

@@ -18,20 +18,20 @@ rrst rsrc rst 100
 * clock buffer with the rest of its load
 xbuf inp inn ckp ckn vdd vss cml_clkbuf
 * spine, 0.85 mm of TopMetal1 each way from the clock pad
-cw_spinebuf_p inn vss 340f
-cw_spinebuf_n ckp vss 340f
+cw_spinebuf_p ckp vss 340f
+cw_spinebuf_n ckn vss 340f
 xmux vdd vss ckp ckn mxp mxn vdd vss cml_mux2
 * output wire to the converter, 20 um
-cw_mux_outp ckn vss 4f
-cw_mux_outn mxp vss 4f
+cw_mux_outp mxp vss 4f
+cw_mux_outn mxn vss 4f
 xld ckp ckn vdd vss cml_ckload mult=15
 
 xdut ckp ckn rst ip in qp qn vdd_b vss cml_div2
 * wires to the converters, 25 um each
-cw_dut_ip rst vss 5f
-cw_dut_in ip vss 5f
-cw_dut_qp in vss 5f
-cw_dut_qn qp vss 5f
+cw_dut_ip ip vss 5f
+cw_dut_in in vss 5f
+cw_dut_qp qp vss 5f
+cw_dut_qn qn vss 5f
 
 * converters on I and Q
 xc2ci ip in ck500i ck500ib vdd vss cml2cmos

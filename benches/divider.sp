@@ -17,12 +17,12 @@ rrst rsrc rst 100
 * clock buffer and its load
 xbuf inp inn ckp ckn vdd vss cml_clkbuf
 * spine, 0.85 mm of TopMetal1 each way from the clock pad
-cw_spinebuf_p inn vss 340f
-cw_spinebuf_n ckp vss 340f
+cw_spinebuf_p ckp vss 340f
+cw_spinebuf_n ckn vss 340f
 xmux vdd vss ckp ckn mxp mxn vdd vss cml_mux2
 * output wire to the converter, 20 um
-cw_mux_outp ckn vss 4f
-cw_mux_outn mxp vss 4f
+cw_mux_outp mxp vss 4f
+cw_mux_outn mxn vss 4f
 xc2crs ckp ckn ckrs ckrsb vdd vss cml2cmos
 
 * 15 replica mux clock inputs
@@ -31,10 +31,10 @@ xld ckp ckn vdd vss cml_ckload mult=15
 * divider and its converters
 xdut ckp ckn rst ip in qp qn vdd vss cml_div2
 * wires to the converters, 25 um each
-cw_dut_ip rst vss 5f
-cw_dut_in ip vss 5f
-cw_dut_qp in vss 5f
-cw_dut_qn qp vss 5f
+cw_dut_ip ip vss 5f
+cw_dut_in in vss 5f
+cw_dut_qp qp vss 5f
+cw_dut_qn qn vss 5f
 xc2ci ip in ck500i ck500ib vdd vss cml2cmos
 xc2cq qp qn ck500q ck500qb vdd vss cml2cmos
 

@@ -3,7 +3,8 @@
 .subckt cml_div2_bias bias vdd vss
 * replica of one conducting branch at a quarter of the tail current
 * The loop sets its low level to 0.48 vdd, so the swing follows vdd (0.58 to 0.75 V per side over the corners).
-xrrep vdd rep vss rppd w=1u l=52.7u b=0
+* xrrep 47u, since the tail is four copies of xmrt's finger (as one 5.2u finger it took 10% more)
+xrrep vdd rep vss rppd w=1u l=47u b=0
 xmrs rep vdd rsense vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmrc rsense vdd rtail vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmrt rtail bias vss vss sg13_lv_nmos w=1.3u l=0.5u as=0.442p ad=0.442p ps=3.28u pd=3.28u
@@ -13,10 +14,10 @@ xrtop vdd target vss rppd w=0.5u l=65u b=0
 xrbot target vss vss rppd w=0.5u l=60u b=0
 
 * error amplifier, about 10 uA, L 0.5u for gain
-xma1 amirror rep asource vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xma2 bias target asource vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmp1 amirror amirror vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmp2 bias amirror vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xma1 amirror rep asource vss sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xma2 bias target asource vss sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp1 amirror amirror vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp2 bias amirror vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xras asource vss vss rppd w=0.5u l=24.8u b=0
 
 * dominant pole, 100 fF
@@ -29,23 +30,24 @@ xrp vdd qn vss rppd w=1u l=13u b=0
 xrn vdd qp vss rppd w=1u l=13u b=0
 
 * sense pair, 6u so that the common source sits near 0.3 V at slow
-xmsp qn dp sense vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmsn qp dn sense vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmsp qn dp sense vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmsn qp dn sense vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * hold pair, as the sense pair
-xmhp qn qp hold vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmhn qp qn hold vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmhp qn qp hold vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmhn qp qn hold vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * clock pair, as the sense pair, out of deep triode for the tail at slow
-xmcs sense cks tail vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmch hold ckh tail vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmcs sense cks tail vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmch hold ckh tail vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * force, twice the clock pair so that it takes the tail from either clock branch
-xmf qp force tail vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xmfd qn vss tail vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmf qp force tail vss sg13_lv_nmos w=12u l=0.13u ng=4 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmfd qn vss tail vss sg13_lv_nmos w=12u l=0.13u ng=4 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
-* tail, 0.2 mA at typical (0.16 mA at slow) from the divider study, L 0.5u for output resistance
-xmt tail bias vss vss sg13_lv_nmos w=5.2u l=0.5u as=1.768p ad=1.768p ps=11.08u pd=11.08u
+* tail, 0.2 mA at typical (0.16 mA at slow) from the divider study, L 0.5u for output resistance,
+* in fingers of 1.3u as xmrt
+xmt tail bias vss vss sg13_lv_nmos w=5.2u l=0.5u ng=4 as=1.768p ad=1.768p ps=11.08u pd=11.08u
 .ends cml_div2_latch
 
 .subckt cml_div2 ckp ckn rst i_p i_n q_p q_n vdd vss

@@ -74,8 +74,9 @@ def top_of(mos):
 def mos_row(cell, wiring, mos, x0, y0, units, above, below, ties):
     """A row of units (gate, source, drain) or None for a dummy, each net taken to its track.
 
-    Gates rise on Metal1 and drains on Metal2 to the tracks above (drain tracks lowest), sources
-    drop on Metal2 to the track below, or to the vss rail when BELOW is None. A dummy has its gate,
+    Gates rise on Metal1 and drains on Metal2 to the tracks above, each unit's drain track below its
+    gate track so that the drain never meets the gate's via, and sources drop on Metal2 to the track
+    below, or to the vss rail when BELOW is None. A dummy has its gate,
     source and drain joined on Metal2 and tied by Metal1 to the strip at TIES (left, right).
     """
     centres = stripes(mos)
@@ -245,7 +246,7 @@ def latch():
 def bias_block(cell, x0, height, tail_y, cap_y):
     """The swing loop: replica, cascodes, error amplifier, PMOS mirror, folded bars and the 100 fF cap.
 
-    Returns the Metal4 trunk of bias.
+    Returns the Metal4 trunk of bias and the block's width.
     """
     wiring = Wiring(cell)
     width_mos = 2 * (1.2 + GAP) + row_width(AMPLIFIER, 6)

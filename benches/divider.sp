@@ -23,10 +23,11 @@ xmux vdd vss ckp ckn mxp mxn vdd vss cml_mux2
 * output wire to the converter, 20 um
 cw_mux_outp mxp vss 4f
 cw_mux_outn mxn vss 4f
-xc2crs ckp ckn ckrs ckrsb vdd vss cml2cmos
-
-* 15 replica mux clock inputs
-xld ckp ckn vdd vss cml_ckload mult=15
+* the other 15 muxes, drawn, as one instance
+xld vdd vss ckp ckn ldp ldn vdd vss cml_mux2 m=15
+* their output wires to the converters, 20 um each
+cw_ld_outp ldp vss 60f
+cw_ld_outn ldn vss 60f
 
 * divider and its converters
 xdut ckp ckn rst ip in qp qn vdd vss cml_div2
@@ -35,8 +36,24 @@ cw_dut_ip ip vss 5f
 cw_dut_in in vss 5f
 cw_dut_qp qp vss 5f
 cw_dut_qn qn vss 5f
-xc2ci ip in ck500i ck500ib vdd vss cml2cmos
-xc2cq qp qn ck500q ck500qb vdd vss cml2cmos
+
+* The converters are not drawn, so the clock's reset converter and the divider's two converters load
+* their nets with the converter's input stage: the 4 um pair, its 2 um diode loads and the 0.6 mA tail.
+xmrsp rsn ckp rstail vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrsn rsp ckn rstail vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrsdn rsn rsn vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrsdp rsp rsp vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+irstail rstail vss 0.6m
+xmcip cin ip citail vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcin cip in citail vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcidn cin cin vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcidp cip cip vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+icitail citail vss 0.6m
+xmcqp cqn qp cqtail vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcqn cqp qn cqtail vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcqdn cqn cqn vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcqdp cqp cqp vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+icqtail cqtail vss 0.6m
 
 .control
 * Each frequency runs 6 settling and 15 counted input periods. The divider passes when I crosses

@@ -112,7 +112,8 @@ make test
 | `make logic` | builds `build/logic/train`, the logic's training bench (Verilator) |
 | `make model-tables` | regenerates the model's committed tables of every corner for the logic bench |
 | `make bathtub` | the model's bathtub plot at slow |
-| `make plots` | the channel-loss plot, and the eye plot from the last lane run |
+| `make layout` | draws the CML core into `build/gds/` (part of `make build`) |
+| `make plots` | the channel-loss plot, the eye plot from the last lane run and the layout plot |
 
 Signoff runs the `blocks`, `txblocks`, `rxblocks` and `lane` benches side by side, with `zcal`, `offsets`,
 `cktrim`, `clockedge`, `divider` and `logic`. The `blocks` bench keeps what the locked rows need (the driver and
@@ -165,6 +166,12 @@ return, vddq also carries the legs of the other fifteen drivers, and the neighbo
 The vddq bank is damped by `decap_vddq`, MIM in series with rppd near the rail's characteristic impedance
 (`doc/failures/lane-driver-rail-resonance.md`).
 
+The CML clock buffers, the divider and the final mux are drawn by the gdstk scripts of `layout/` from the kit's
+own device layouts, with every pair in A B B A units between dummies (`doc/layout.md`, plot `doc/layout.png`).
+`signoff/cml_core.toml` holds them to zero DRC errors, an LVS match and the divider row on their extracted
+netlists, and the lane simulates those netlists at every corner. The wires between blocks stay estimated loads in
+the decks: the clock spine at 340 fF a side and the short routes to the converters.
+
 The logic is described in `doc/logic.md`, the link model in `doc/model.md`. Every design failure met on the way
 has a short note in `doc/failures/`, each row missed after an attempt a record in `doc/attempts/`, and
 `doc/design_review.rst` holds the design review with the run or test that covers each finding.
@@ -174,11 +181,12 @@ has a short note in `doc/failures/`, each row missed after an attempt a record i
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block |
+| `layout/` | the gdstk scripts of the drawn CML core, the kit's devices for them and the layout plot |
 | `benches/` | unit decks, the lane, block, calibration, offset, trim and logic benches |
 | `rtl/` | the synthesisable SystemVerilog of the logic, with its testbenches in `rtl/bench/` |
 | `measure/` | the measurements that turn waveforms into figures, with the deck runner |
 | `model/` | the channel model and the link model (inputs, pulse responses, eyes, the logic's tables) |
 | `design/` | sizing tables, the divider study, the code sweep, the crossed corners and the plot scripts |
-| `signoff/` | the sign-off configuration, the specification's limits and the pending list |
+| `signoff/` | the sign-off configurations of the lane and the drawn core, the specification's limits and the pending list |
 | `doc/` | the design review, the logic, model and trim guides, design failures, attempts and plots |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |

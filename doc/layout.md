@@ -1,0 +1,108 @@
+# Drawn CML core
+
+The CML clock buffer, the CML divide-by-two and the CML final mux are drawn, extracted and simulated in the lane as
+extracted netlists. Each is drawn by one gdstk script in `layout/` from the kit's own device layouts (the SG13_dev
+PCells, read in by `layout/kit.py`), with contacts, wires and labelled pins by coordinates. `make layout` writes
+`build/gds/CELL.gds`, and `python3 layout/plot.py` draws the plot below from those files.
+
+![Drawn CML core](layout.png)
+
+| Cell | Size | Area | Where it sits |
+|---|---|---|---|
+| cml_clkbuf | 78.0 x 43.5 um | 3393 um² | clock slice, beside the clock pad, one for I and one for Q |
+| cml_div2 | 57.7 x 50.7 um | 2925 um² | clock slice, beside the Q buffer |
+| cml_mux2 | 50.0 x 47.4 um | 2370 um² | every transmit slice, and the clock wire's slice |
+
+`signoff/cml_core.toml` signs the three cells off as an analog block: zero DRC errors in the kit's deck, an LVS
+match, extraction, and the divider row on the extracted netlists at the lane's four corners. `signoff/lane.toml`
+gives the same cells their layouts, so the lane, the block benches and the divider bench simulate the extracted
+netlists at every corner.
+
+## Floorplan
+
+Pads sit in one column at 100 um pitch, and each slice is 100 um by 300 um. The two clock buffers sit beside the
+clock pad and start the clock spine, which runs 0.85 mm each way on TopMetal1 over the transmit slices. The
+buffer's outputs are two TopMetal1 strips, 5 um wide, across the cell's whole height, so the spine leaves from
+both ends. In each transmit slice the mux's clock inputs are two TopMetal1 strips, 2 um wide, across its height,
+which are the pieces of the spine that pass over the slice. The divider sits beside the Q buffer and takes its
+clock on Metal3 at its west edge.
+
+Wires outside the drawn cells stay as estimated loads in the decks, at 0.2 fF/um:
+
+| Wire | Length | Load |
+|---|---|---|
+| clock spine, each phase | 0.85 mm each way | 340 fF a side |
+| mux output to its converter | 20 um | 4 fF a side |
+| divider output to its converter | 25 um | 5 fF a side |
+
+## Ports
+
+| Cell | Port | Metal | Edge |
+|---|---|---|---|
+| cml_clkbuf | inp, inn | Metal3 | east |
+| cml_clkbuf | outp, outn | TopMetal1, 5 um strips | full height |
+| cml_div2 | ckp, ckn | Metal3 | west |
+| cml_div2 | rst | Metal2 | west |
+| cml_div2 | i_p, i_n, q_p, q_n | Metal2 | east |
+| cml_mux2 | d0, d1 | Metal2 | west |
+| cml_mux2 | ckp, ckn | TopMetal1, 2 um strips | full height, east |
+| cml_mux2 | outp, outn | Metal2 | east |
+| all | vdd, vss | Metal3 over Metal1 rails | top and bottom |
+
+## Matching
+
+Every device of a differential pair is split into units placed A B B A, with a dummy unit at each end of the row
+whose gate, source and drain are on vss. Load resistors are rppd bars side by side, with a dummy bar at each end
+that has both heads on vdd. Each bias replica sits in the row of the tails that it copies. Long rppd bars are
+folded into straight segments joined by Metal1 at their heads. Each segment adds the kit's head resistance at both
+ends, which raises a bar by at most 1.7%.
+
+| Cell | Devices | Scheme |
+|---|---|---|
+| cml_clkbuf | input pair, 120 um each | 4 units of 30 um a side, A B B A A B B A, dummies at both ends |
+| cml_clkbuf | tail, 320 um, and its 40 um replica | one row of 40 um units, replica at one end, dummies |
+| cml_clkbuf | loads, 110 ohm | dummy, xrp, xrn, dummy |
+| cml_div2 | sense, hold and clock pairs, 6 um | 3 um units, A B B A, dummies |
+| cml_div2 | force device and its partner, 12 um | 6 um units, A B B A, dummies |
+| cml_div2 | tail, 5.2 um | four 1.3 um fingers, each a copy of the replica's finger |
+| cml_div2 | loads, 13 um bars | dummy, xrp, xrn, dummy |
+| cml_mux2 | every pair of the latches and the selector, 8 um | 4 um units, A B B A, dummies |
+| cml_mux2 | three tails, 16 um | one row, the replica's tail beside them |
+| cml_mux2 | loads | dummy, xrp, xrn, dummy, for each stage |
+
+The divider's two latches are one drawing placed twice. The four output wires run on Metal5, 3 um apart, and each
+has one output trunk and one input trunk up to its wire, so I and Q carry the same metal (39.8 fF and 39.7 fF in
+all). The mux keeps the two halves of each differential link 1.8 to 2.6 um apart, which cut the extracted clock to
+output delay from 69.1 ps to 61.9 ps at typical against the first, tighter drawing.
+
+## Extracted wiring
+
+Wiring capacitance of the critical nets, from `signoff extract signoff/cml_core.toml CELL` (build/extracted/
+CELL.spice, capacitance only). Total is to every other net, including the complement.
+
+| Cell | Net | Total | To its complement |
+|---|---|---|---|
+| cml_clkbuf | outp / outn | 41.1 / 38.3 fF | |
+| cml_clkbuf | inp / inn | 16.3 / 17.4 fF | |
+| cml_clkbuf | tail | 77.1 fF | |
+| cml_clkbuf | bias | 51.4 fF | |
+| cml_div2 | i_p / i_n | 20.1 / 19.7 fF | 5.0 fF |
+| cml_div2 | q_p / q_n | 19.5 / 20.2 fF | 5.0 fF |
+| cml_div2 | ckp / ckn | 9.2 / 9.2 fF | 3.3 fF |
+| cml_div2 | master tail | 13.7 fF | |
+| cml_mux2 | ckp / ckn | 14.8 / 18.1 fF | 5.2 fF |
+| cml_mux2 | outp / outn | 12.2 / 10.4 fF | 1.3 fF |
+| cml_mux2 | latch 0 out, l0p / l0n | 16.3 / 13.8 fF | 2.8 fF |
+| cml_mux2 | d0 / d1 | 9.1 / 12.1 fF | |
+
+Total wiring capacitance (signoff's pex figure): 251 fF in cml_clkbuf.
+
+## Schematic against extracted
+
+RESULTS
+
+## Design failures
+
+The notes in `doc/failures/` give the cause and fix of each failure met while drawing: `cml_mux2-layout-rules.md`,
+`cml_mux2-layout-coupling.md`, `cml_div2-output-wiring.md`, `cml_div2-tail-fingers.md`,
+`deck-wire-loads-one-node-off.md` and `ser_cmos8to2-handoff-drawn-mux.md`.

@@ -56,21 +56,6 @@ xmcqdp cqp cqp vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4
 icqtail cqtail vss 0.6m
 
 .control
-* swing and I to Q spacing at 1 GHz, after 10 ns of settling
-tran 2p 20n
-let di = v(ip) - v(in)
-let dq = v(qp) - v(qn)
-meas tran ihigh max v(ip) from=10n to=20n
-meas tran ilow min v(ip) from=10n to=20n
-meas tran qhigh max v(qp) from=10n to=20n
-meas tran qlow min v(qp) from=10n to=20n
-meas tran ti1 trig at=0 targ di val=0 rise=1 td=12n
-meas tran tq1 trig at=0 targ dq val=0 rise=1 td=$&ti1
-let swing = 1000 * min(ihigh - ilow, qhigh - qlow)
-let spacing = 1e12 * (tq1 - ti1)
-echo "swing_mv = $&swing"
-echo "iq_spacing_ps = $&spacing"
-
 * Each frequency runs 6 settling and 15 counted input periods. The divider passes when I crosses
 * +0.2 V rising and -0.2 V falling 7 or 8 times each in the count; fmax_ghz is the highest
 * frequency below which every listed one passes.
@@ -100,5 +85,22 @@ foreach f 1.0 1.5 2.0 2.5 3.0 3.5 4.0
   end
 end
 echo "fmax_ghz = $fmax"
+
+* swing and I to Q spacing at 1 GHz, after 10 ns of settling
+alterparam fghz=1.0
+reset
+tran 2p 20n
+let di = v(ip) - v(in)
+let dq = v(qp) - v(qn)
+meas tran ihigh max v(ip) from=10n to=20n
+meas tran ilow min v(ip) from=10n to=20n
+meas tran qhigh max v(qp) from=10n to=20n
+meas tran qlow min v(qp) from=10n to=20n
+meas tran ti1 trig at=0 targ di val=0 rise=1 td=12n
+meas tran tq1 trig at=0 targ dq val=0 rise=1 td=$&ti1
+let swing = 1000 * min(ihigh - ilow, qhigh - qlow)
+let spacing = 1e12 * (tq1 - ti1)
+echo "swing_mv = $&swing"
+echo "iq_spacing_ps = $&spacing"
 .endc
 .end

@@ -169,11 +169,62 @@ def spice_init(folder):
     return folder
 
 
+PROBE = re.compile(r"\b([vV])\((x\w+)\.((?:x\w+\.)+)(\w+)\)")
+
+
+def subcircuits(netlist_text):
+    """Each subcircuit of a netlist: the names of its instances and of its nets."""
+    found = {}
+    current = None
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            current = found.setdefault(fields[1].lower(), ({}, set()))
+            current[1].update(field.lower() for field in fields[2:] if "=" not in field)
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            current[0][keyword] = fields
+            current[1].update(field.lower() for field in fields[1:] if "=" not in field)
+    return found
+
+
+def flat_probes(deck_text, netlist_text):
+    """Deck with probes into an extracted cell renamed as its flat netlist names them.
+
+    An extracted netlist is flat, so the schematic's net xmaster/tail is xmaster_tail in it. A probe
+    v(xdut.xmaster.tail) is renamed v(xdut.xmaster_tail) where the subcircuit of xdut has no instance
+    xmaster and has that net; every other probe is left as it is.
+    """
+    cells = subcircuits(netlist_text)
+    instances = {}
+    for line in deck_text.splitlines():
+        fields = [field for field in line.split() if "=" not in field]
+        if len(fields) > 1 and fields[0].lower().startswith("x"):
+            instances[fields[0].lower()] = fields[-1].lower()
+
+    def rename(match):
+        prefix, instance, path, net = match.groups()
+        cell = cells.get(instances.get(instance.lower(), ""))
+        inner = path.rstrip(".").split(".")
+        flat = "_".join(inner + [net]).lower()
+        if cell is None or inner[0].lower() in cell[0] or flat not in cell[1]:
+            return match.group(0)
+        return f"{prefix}({instance}.{flat})"
+
+    return PROBE.sub(rename, deck_text)
+
+
 def compose(deck_text, header, netlist, extra=""):
     """Deck with the kit header and the cells after its title line, and extra lines last.
 
-    Extra lines go just before .end, because a later .param overrides an earlier one.
+    Extra lines go just before .end, because a later .param overrides an earlier one. Probes into
+    extracted cells take the flat netlist's names.
     """
+    deck_text = flat_probes(deck_text, Path(netlist).read_text())
     title, _, body = deck_text.partition("\n")
     lines = body.rstrip().splitlines()
     if lines and lines[-1].strip().lower() == ".end":

@@ -35,12 +35,62 @@ def test_lost_vector_raises():
         spice.parse_figures(log)
 
 
-def test_extra_lines_go_before_end():
+def test_extra_lines_go_before_end(tmp_path):
     print("a later .param wins in ngspice, so code parameters go last")
-    deck = spice.compose("title\n.param a=1\n.end\n", "h.spice", "n.spice", ".param a=2\n")
+    netlist = tmp_path / "n.spice"
+    netlist.write_text(".subckt inv a y vdd vss\n.ends inv\n")
+    deck = spice.compose("title\n.param a=1\n.end\n", "h.spice", str(netlist), ".param a=2\n")
     lines = deck.splitlines()
-    assert lines[:3] == ["title", ".include h.spice", ".include n.spice"]
+    assert lines[:3] == ["title", ".include h.spice", f".include {netlist}"]
     assert lines[-2:] == [".param a=2", ".end"]
+
+
+def test_compose_fails_without_its_netlist(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        spice.compose("title\n.end\n", "h.spice", str(tmp_path / "missing.spice"))
+
+
+FLAT = """* div, extracted
+.subckt div ckp ckn q vdd vss
+X0 q ckp xmaster_tail vss sg13_lv_nmos w=3u l=0.13u
+X1 xmaster_tail ckn xslave_tail vss sg13_lv_nmos w=3u l=0.13u
+.ends div
+"""
+HIERARCHICAL = """.subckt latch ck tail vss
+xm1 tail ck vss vss sg13_lv_nmos w=3u l=0.13u
+.ends latch
+.subckt div ckp ckn q vdd vss
+xmaster ckp tail vss latch
+xslave ckn tail2 vss latch
+.ends div
+"""
+DECK = """probe deck
+xdut ckp ckn q vdd vss div
+xbuf a b c d buf gain=2
+meas tran master avg v(xdut.xmaster.tail) from=1n to=2n
+meas tran slave avg V(xdut.xslave.tail)
+meas tran other avg v(xbuf.xa.n)
+.end
+"""
+
+
+def test_probe_into_an_extracted_cell_takes_the_flat_name():
+    deck = spice.flat_probes(DECK, FLAT)
+    assert "v(xdut.xmaster_tail) from=1n" in deck
+    assert "V(xdut.xslave_tail)" in deck
+    print("a probe into a cell that the netlist does not hold is left alone")
+    assert "v(xbuf.xa.n)" in deck
+
+
+def test_probe_into_a_schematic_keeps_its_path():
+    deck = spice.flat_probes(DECK, HIERARCHICAL)
+    assert "v(xdut.xmaster.tail)" in deck and "V(xdut.xslave.tail)" in deck
+
+
+def test_probe_to_a_net_that_the_flat_cell_lacks_is_left_for_ngspice_to_refuse():
+    deck = spice.flat_probes(DECK, FLAT.replace("xslave_tail", "xslave_node"))
+    assert "V(xdut.xslave.tail)" in deck
+    assert "v(xdut.xmaster_tail)" in deck
 
 
 def test_operating_point_failure_is_read_from_the_log(tmp_path):
@@ -72,8 +122,10 @@ def test_cpu_time_adds_up_every_run_of_a_name(tmp_path, monkeypatch):
     monkeypatch.setattr(spice.resource, "getrusage", lambda who: Usage())
     monkeypatch.setattr(spice.subprocess, "run", lambda *args, **kwargs: Result())
     monkeypatch.setattr(spice, "CPU_SECONDS", {"other": 7.0})
-    spice.run("title\n.end\n", tmp_path, "lane", "h.spice", "n.spice")
+    netlist = tmp_path / "n.spice"
+    netlist.write_text("")
+    spice.run("title\n.end\n", tmp_path, "lane", "h.spice", str(netlist))
     Result.returncode = 1
     with pytest.raises(spice.SimulationError):
-        spice.run("title\n.end\n", tmp_path, "lane", "h.spice", "n.spice")
+        spice.run("title\n.end\n", tmp_path, "lane", "h.spice", str(netlist))
     assert spice.CPU_SECONDS == {"other": 7.0, "lane": pytest.approx(8.0)}

@@ -363,10 +363,20 @@ def solver():
             ".option klu trtol=25"]
 
 
-def save_and_run(vectors, stop, step, datafile, max_step=25e-12):
-    """Control block: transient, then the waveforms the measurements need."""
+# transient operating point after the gmin and source stepping: 10 ps steps for 20 ns
+OPTRAN = "optran 1 1 1 10p 20n 0"
+
+
+def save_and_run(vectors, stop, step, datafile, max_step=25e-12, optran=False):
+    """Control block: transient, then the waveforms the measurements need.
+
+    With OPTRAN, the transient operating point that ngspice tries after gmin and source stepping
+    takes 10 ps steps over 20 ns in place of its default 100 ns steps over 10 us, which stopped on a
+    pad's ESD diode with the timestep too small in the fast lane with the drawn core.
+    """
     names = " ".join(vectors)
     return [".control",
+            *([OPTRAN] if optran else []),
             "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
             f"save {names}",
             f"tran {step:.3e} {stop:.4e} 0 {max_step:.3e}",
@@ -404,7 +414,7 @@ def lane_deck(title, codes, stimulus, timing, channel_file, words, step=1e-12, m
               "xchanc txpadc rxpadc channel1"]
     lines += neighbour_sources(stimulus, timing, codes)
     lines += on_die(receiver(codes), RECEIVE_NETS)
-    lines += save_and_run(lane_vectors(), timing.stop, step, "lane.txt", max_step)
+    lines += save_and_run(lane_vectors(), timing.stop, step, "lane.txt", max_step, optran=True)
     lines.append(".end")
     return "\n".join(lines) + "\n"
 

@@ -79,3 +79,25 @@ but the package and decoupling network then rang for the whole run (vdd_txd betw
 40 ns, still 1.13 V at 92 ns against 1.14 V), and the lane made 16 errors in 133 bits. A power-up start would
 need tens of nanoseconds of settling ahead of reset release, which costs more than the failed starts, so it was
 left out.
+
+## The fast lane with the drawn core
+
+With the extracted clock buffers, divider and mux, the fast lane failed both starts: with the rails' nodeset and
+without it, gmin and source stepping failed and ngspice's transient operating point stopped with the timestep too
+small on a transmit pad's ESD diode. Op-only runs of that deck at fast:
+
+| Start | Operating point |
+|---|---|
+| rails' nodeset | fails |
+| no nodeset, gmin and source stepping of 100 steps each | fails |
+| no nodeset, Sparse solver in place of KLU | fails |
+| rails' nodeset, rshunt 1e8, or gmin 1e-10, or noopiter | fails |
+| no nodeset, gmin 1e-10 | fails |
+| rails' nodeset, shorted dummy devices taken out of the extracted netlists | dynamic gmin stepping |
+| rails' nodeset, only the dummy MOS, or only the dummy rppd, taken out | fails |
+| rails' nodeset, transient operating point of 1 ns steps over 1 us (`optran 1 1 1 1n 1u 0`) | fails |
+| no nodeset, the same | fails |
+| rails' nodeset, transient operating point of 10 ps steps over 20 ns (`optran 1 1 1 10p 20n 0`) | transient operating point |
+
+The lane deck now sets `optran 1 1 1 10p 20n 0`, which changes nothing while gmin or source stepping succeed. The
+dummies stay in the extracted netlists, because they are what the layout holds.

@@ -3,11 +3,11 @@
 .subckt cml_div2_bias bias vdd vss
 * replica of one conducting branch at a quarter of the tail current
 * The loop sets its low level to 0.48 vdd, so the swing follows vdd (0.58 to 0.75 V per side over the corners).
-* xrrep 47u, since the tail is four copies of xmrt's finger (as one 5.2u finger it took 10% more)
-xrrep vdd rep vss rppd w=1u l=47u b=0
-xmrs rep vdd rsense vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmrc rsense vdd rtail vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmrt rtail bias vss vss sg13_lv_nmos w=1.3u l=0.5u as=0.442p ad=0.442p ps=3.28u pd=3.28u
+* xrrep 23.5u, since the tail is four copies of xmrt (as one 10.4u finger it took 10% more)
+xrrep vdd rep vss rppd w=1u l=23.5u b=0
+xmrs rep vdd rsense vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmrc rsense vdd rtail vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmrt rtail bias vss vss sg13_lv_nmos w=2.6u l=0.5u ng=2 as=0.884p ad=0.884p ps=5.88u pd=5.88u
 
 * swing target, 0.52 of vdd
 xrtop vdd target vss rppd w=0.5u l=65u b=0
@@ -25,29 +25,31 @@ xcb bias vss cap_cmim w=8u l=8u
 .ends cml_div2_bias
 
 .subckt cml_div2_latch dp dn cks ckh qp qn force bias vdd vss
-* loads, 3.4 kohm
-xrp vdd qn vss rppd w=1u l=13u b=0
-xrn vdd qp vss rppd w=1u l=13u b=0
+* loads, 1.7 kohm
+* Half the resistance at twice the current keeps the swing and halves the delay of the drawn wiring,
+* which the serialiser's hand-off at slow needs (doc/failures/cml_div2-handoff-delay.md).
+xrp vdd qn vss rppd w=1u l=6.5u b=0
+xrn vdd qp vss rppd w=1u l=6.5u b=0
 
-* sense pair, 6u so that the common source sits near 0.3 V at slow
-xmsp qn dp sense vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmsn qp dn sense vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* sense pair, 12u so that the common source sits near 0.3 V at slow
+xmsp qn dp sense vss sg13_lv_nmos w=12u l=0.13u ng=4 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmsn qp dn sense vss sg13_lv_nmos w=12u l=0.13u ng=4 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * hold pair, as the sense pair
-xmhp qn qp hold vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmhn qp qn hold vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmhp qn qp hold vss sg13_lv_nmos w=12u l=0.13u ng=4 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmhn qp qn hold vss sg13_lv_nmos w=12u l=0.13u ng=4 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * clock pair, as the sense pair, out of deep triode for the tail at slow
-xmcs sense cks tail vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmch hold ckh tail vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmcs sense cks tail vss sg13_lv_nmos w=12u l=0.13u ng=4 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmch hold ckh tail vss sg13_lv_nmos w=12u l=0.13u ng=4 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * force, twice the clock pair so that it takes the tail from either clock branch
-xmf qp force tail vss sg13_lv_nmos w=12u l=0.13u ng=4 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xmfd qn vss tail vss sg13_lv_nmos w=12u l=0.13u ng=4 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmf qp force tail vss sg13_lv_nmos w=24u l=0.13u ng=8 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xmfd qn vss tail vss sg13_lv_nmos w=24u l=0.13u ng=8 as=8.16p ad=8.16p ps=48.68u pd=48.68u
 
-* tail, 0.2 mA at typical (0.16 mA at slow) from the divider study, L 0.5u for output resistance,
+* tail, 0.4 mA at typical (0.32 mA at slow), twice the divider study's, L 0.5u for output resistance,
 * in fingers of 1.3u as xmrt
-xmt tail bias vss vss sg13_lv_nmos w=5.2u l=0.5u ng=4 as=1.768p ad=1.768p ps=11.08u pd=11.08u
+xmt tail bias vss vss sg13_lv_nmos w=10.4u l=0.5u ng=8 as=3.536p ad=3.536p ps=21.48u pd=21.48u
 .ends cml_div2_latch
 
 .subckt cml_div2 ckp ckn rst i_p i_n q_p q_n vdd vss

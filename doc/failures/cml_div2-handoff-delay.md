@@ -1,0 +1,17 @@
+# Serialiser hand-off with the drawn divider
+
+With the extracted `cml_div2` in the hand-off deck, ck250 rose 97 ps later at slow and the setup margin at the
+mux's retiming latch fell to 63.0 ps with 3 bit errors (140.5 ps and 1 error at slow_cold), against 150 ps. The
+lane at slow and slow_cold then sent wrong bits (13 and 9 errors in 137). The drawn divider carries about 20 fF
+of wiring on each of its four outputs against the 5 fF a side that the schematic's estimate gave, and each
+latch output swings through its 3.4 kohm load, so every half period of the divider came out later.
+
+The divider now runs at twice the current with half the load resistance: 6.5 um rppd loads (1.7 kohm), pairs of
+12 um, force devices of 24 um, a 10.4 um tail in eight 1.3 um fingers, and the replica scaled with them (3 um
+cascodes, a 2.6 um tail copy, a 23.5 um load). The swing and the common source stay where they were, and the
+wiring's delay halves. On the schematic the hand-off at slow moved from 163.6 ps to 253.8 ps of setup, and at
+fast the hold moved from 335 ps to 279.9 ps.
+
+Runs: `signoff sim CONFIG handoff --corner C`, with CONFIG a copy of the lane's configuration that lists
+`benches/handoff.sp` as a deck bench, with the mux and clock buffer extracted and the divider extracted or
+schematic as stated.

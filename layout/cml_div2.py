@@ -171,16 +171,16 @@ def jumper(cell, bar, x_a, x_b, y):
 
 
 # unit cells
-SENSE = kit.Mos("nmos", 3.0, 0.13, 1)
-FORCE = kit.Mos("nmos", 6.0, 0.13, 2)
+SENSE = kit.Mos("nmos", 6.0, 0.13, 2)
+FORCE = kit.Mos("nmos", 12.0, 0.13, 4)
 TAIL = kit.Mos("nmos", 2.6, 0.5, 2)
-REPLICA = kit.Mos("nmos", 1.3, 0.5, 1)
-CASCODE = kit.Mos("nmos", 1.5, 0.13, 1)
+REPLICA = TAIL
+CASCODE = kit.Mos("nmos", 3.0, 0.13, 1)
 AMPLIFIER = kit.Mos("nmos", 1.0, 0.5, 1)
 MIRROR = kit.Mos("pmos", 1.0, 0.5, 1)
 PTAP = kit.pcell("ptap1", w="0.78u", l="0.78u")
 NTAP = kit.pcell("ntap1", w="1u", l="1u")
-LOAD = kit.pcell("rppd", w="1u", l="13u", b="0")
+LOAD = kit.pcell("rppd", w="1u", l="6.5u", b="0")
 
 LATCH_WIDTH = 2 * (1.2 + GAP) + row_width(FORCE, 6)
 
@@ -202,7 +202,7 @@ def latch():
     hold_p, hold_n = ("qp", "hold", "qn"), ("qn", "hold", "qp")
     sense_p, sense_n = ("dp", "sense", "qn"), ("dn", "sense", "qp")
     rows = [
-        (TAIL, [None, tail, tail, None], [("d", "tail"), ("g", "bias")], (), ties),
+        (TAIL, [None, tail, tail, tail, tail, None], [("d", "tail"), ("g", "bias")], (), ties),
         (SENSE, [None, clock_s, clock_h, clock_h, clock_s, None],
          [("d", "sense"), ("d", "hold"), ("g", "cks"), ("g", "ckh")], ("tail",), ties),
         (FORCE, [None, force, partner, partner, force, None],
@@ -279,11 +279,11 @@ def bias_block(cell, x0, height, tail_y, cap_y):
     kit.rect(cell, "pSD", centre - row / 2 - 0.18, mirror_y - 0.3, centre + row / 2 + 0.18, mirror_y + 1.3)
 
     # folded bars, tops level with the loads; each segment adds the kit's head resistance at both ends
-    # xrrep 47 um in 4 segments, xrtop 65 in 5, xrbot 60 in 4, xras 24.8 in 2
+    # xrrep 23.5 um in 2 segments, xrtop 65 in 5, xrbot 60 in 4, xras 24.8 in 2
     wide, narrow = 1.9, 1.35
     body_top = height - RAIL - 0.75 - 0.28
     # (name, width, segment, count, pitch, first jumper at the bottom, body bottom)
-    segments = [("rrep", "1u", 47.0 / 4, 4, wide, True, body_top - 47.0 / 4),
+    segments = [("rrep", "1u", 23.5 / 2, 2, wide, True, body_top - 23.5 / 2),
                 ("rtop", "0.5u", 13.0, 5, narrow, True, body_top - 13.0),
                 ("rbot", "0.5u", 15.0, 4, narrow, False, body_top - 15.0),
                 ("ras", "0.5u", 12.4, 2, narrow, False, body_top - 15.0)]
@@ -384,7 +384,7 @@ def build(path):
 
     # crossed feedback over the loads, the four wires 3 um apart; each has one output and one
     # input trunk, and every trunk runs up to the top wire so that I and Q carry the same metal
-    base = height - RAIL - 14.6
+    base = height - RAIL - 12.6
     levels = {"i_p": base + 1.0, "i_n": base + 4.0, "q_p": base + 7.0, "q_n": base + 10.0}
     for latch_x in (master_x, slave_x):
         for net in ("dp", "dn", "qp", "qn"):

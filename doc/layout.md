@@ -10,7 +10,7 @@ PCells, read in by `layout/kit.py`), with contacts, wires and labelled pins by c
 | Cell | Size | Area | Where it sits |
 |---|---|---|---|
 | cml_clkbuf | 78.0 x 43.5 um | 3393 um² | clock slice, beside the clock pad, one for I and one for Q |
-| cml_div2 | 57.7 x 50.7 um | 2925 um² | clock slice, beside the Q buffer |
+| cml_div2 | 70.0 x 44.2 um | 3091 um² | clock slice, beside the Q buffer |
 | cml_mux2 | 50.0 x 47.4 um | 2370 um² | every transmit slice, and the clock wire's slice |
 
 `signoff/cml_core.toml` signs the three cells off as an analog block: zero DRC errors in the kit's deck, an LVS
@@ -62,16 +62,16 @@ ends, which raises a bar by at most 1.7%.
 | cml_clkbuf | input pair, 120 um each | 4 units of 30 um a side, A B B A A B B A, dummies at both ends |
 | cml_clkbuf | tail, 320 um, and its 40 um replica | one row of 40 um units, replica at one end, dummies |
 | cml_clkbuf | loads, 110 ohm | dummy, xrp, xrn, dummy |
-| cml_div2 | sense, hold and clock pairs, 6 um | 3 um units, A B B A, dummies |
-| cml_div2 | force device and its partner, 12 um | 6 um units, A B B A, dummies |
-| cml_div2 | tail, 5.2 um | four 1.3 um fingers, each a copy of the replica's finger |
-| cml_div2 | loads, 13 um bars | dummy, xrp, xrn, dummy |
+| cml_div2 | sense, hold and clock pairs, 12 um | 6 um units of two fingers, A B B A, dummies |
+| cml_div2 | force device and its partner, 24 um | 12 um units of four fingers, A B B A, dummies |
+| cml_div2 | tail, 10.4 um | eight 1.3 um fingers in four units, each a copy of the replica's two-finger unit |
+| cml_div2 | loads, 6.5 um bars | dummy, xrp, xrn, dummy |
 | cml_mux2 | every pair of the latches and the selector, 8 um | 4 um units, A B B A, dummies |
 | cml_mux2 | three tails, 16 um | one row, the replica's tail beside them |
 | cml_mux2 | loads | dummy, xrp, xrn, dummy, for each stage |
 
 The divider's two latches are one drawing placed twice. The four output wires run on Metal5, 3 um apart, and each
-has one output trunk and one input trunk up to its wire, so I and Q carry the same metal (39.8 fF and 39.7 fF in
+has one output trunk and one input trunk up to its wire, so I and Q carry the same metal (51.4 fF and 51.1 fF in
 all). The mux keeps the two halves of each differential link 1.8 to 2.6 um apart, which cut the extracted clock to
 output delay from 69.1 ps to 61.9 ps at typical against the first, tighter drawing.
 
@@ -86,10 +86,10 @@ CELL.spice, capacitance only). Total is to every other net, including the comple
 | cml_clkbuf | inp / inn | 16.3 / 17.4 fF | |
 | cml_clkbuf | tail | 77.1 fF | |
 | cml_clkbuf | bias | 51.4 fF | |
-| cml_div2 | i_p / i_n | 20.1 / 19.7 fF | 5.0 fF |
-| cml_div2 | q_p / q_n | 19.5 / 20.2 fF | 5.0 fF |
-| cml_div2 | ckp / ckn | 9.2 / 9.2 fF | 3.3 fF |
-| cml_div2 | master tail | 13.7 fF | |
+| cml_div2 | i_p / i_n | 26.2 / 25.3 fF | 5.9 fF |
+| cml_div2 | q_p / q_n | 25.2 / 26.0 fF | 5.8 fF |
+| cml_div2 | ckp / ckn | 11.2 / 11.3 fF | 3.9 fF |
+| cml_div2 | master tail | 23.0 fF | |
 | cml_mux2 | ckp / ckn | 14.8 / 18.1 fF | 5.2 fF |
 | cml_mux2 | outp / outn | 12.2 / 10.4 fF | 1.3 fF |
 | cml_mux2 | latch 0 out, l0p / l0n | 16.3 / 13.8 fF | 2.8 fF |

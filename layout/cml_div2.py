@@ -203,7 +203,7 @@ def latch():
     sense_p, sense_n = ("dp", "sense", "qn"), ("dn", "sense", "qp")
     rows = [
         (TAIL, [None, tail, tail, tail, tail, None], [("d", "tail"), ("g", "bias")], (), ties),
-        (SENSE, [None, clock_s, clock_h, clock_h, clock_s, None],
+        (SENSE, [None, clock_h, clock_s, clock_s, clock_h, None],
          [("d", "sense"), ("d", "hold"), ("g", "cks"), ("g", "ckh")], ("tail",), ties),
         (FORCE, [None, force, partner, partner, force, None],
          [("d", "qp"), ("g", "force"), ("d", "qn"), ("g", "vss")], ("tail",), ties),

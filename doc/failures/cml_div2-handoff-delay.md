@@ -15,3 +15,15 @@ fast the hold moved from 335 ps to 279.9 ps.
 Runs: `signoff sim CONFIG handoff --corner C`, with CONFIG a copy of the lane's configuration that lists
 `benches/handoff.sp` as a deck bench, with the mux and clock buffer extracted and the divider extracted or
 schematic as stated.
+
+With the divider drawn at the new sizes, each output carries 25.2 to 26.2 fF of wiring (from `signoff extract
+signoff/cml_core.toml cml_div2`), and the hand-off deck with all three drawn cells extracted gives:
+
+| Corner | Setup | Hold | Bit errors |
+|---|---|---|---|
+| typical | 456.7 ps | 499.3 ps | 0 |
+| slow | 164.6 ps | 761.4 ps | 0 |
+| slow_cold | 232.2 ps | 693.6 ps | 0 |
+| fast | 638.3 ps | 328.7 ps | 0 |
+
+Setup at slow stays 89 ps below the figure with the schematic divider, which is the cost of the drawn wiring.

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Lane and block benches"""
 
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -189,22 +190,51 @@ def run_lane(header, netlist, workdir, table, timing, corner, measured):
     # slow with some codes, so the first run takes the nodeset only at the cold corners, where it
     # converged, and a failed operating point is solved once more with the other choice.
     nodeset = corner["temp"] < 0
-    text = lane_deck.lane_deck("transistor lane", table, sent, timing, "channel.spice", words, nodeset=nodeset)
-    try:
-        spice.run(text, folder, "lane", header, netlist)
-    except spice.SimulationError as error:
-        if not spice.operating_point_failed(folder / "lane.log"):
-            raise
-        retry = "with" if not nodeset else "without"
-        print(f"lane operating point failed ({error}); running again {retry} the rails' nodeset", flush=True)
-        text = lane_deck.lane_deck("transistor lane", table, sent, timing, "channel.spice", words,
-                                   nodeset=not nodeset)
-        spice.run(text, folder, "lane", header, netlist)
+
+    def deck(rails):
+        return lane_deck.lane_deck("transistor lane", table, sent, timing, "channel.spice", words, nodeset=rails)
+
+    for attempt in (nodeset, not nodeset):
+        try:
+            spice.run(deck(attempt), folder, "lane", header, netlist)
+            break
+        except spice.SimulationError as error:
+            if not spice.operating_point_failed(folder / "lane.log"):
+                raise
+            print(f"lane operating point failed {'with' if attempt else 'without'} the rails' nodeset ({error})",
+                  flush=True)
+    else:
+        start = operating_point(deck, nodeset, folder / "start", header, netlist)
+        spice.run(lane_deck.with_nodeset(deck(False), start), folder, "lane", header, netlist)
 
     def model_eye(victim_start, threshold, height_mv, width_ui):
         return link.compare_lane(measured, table, sent, timing, victim_start, threshold, height_mv, width_ui)
 
     return measure_lane(waves.read(folder / "lane.txt"), sent, timing, corner["vdd"], corner["vddq"], model_eye)
+
+
+def operating_point(deck, nodeset, folder, header, netlist):
+    """A nodeset of every node, from the operating point of the lane without its shorted dummies.
+
+    The dummies of the drawn cells carry no current, but the lane's operating point can fail with them
+    and find the same point without them; from this nodeset the whole lane converges at once.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = folder / "cells.spice"
+    cells.write_text(spice.without_shorted_devices(Path(netlist).read_text()))
+    shutil.copy(folder.parent / "channel.spice", folder / "channel.spice")
+    for attempt in (nodeset, not nodeset):
+        print(f"solving the lane's operating point without its shorted dummies, "
+              f"{'with' if attempt else 'without'} the rails' nodeset", flush=True)
+        text = deck(attempt)
+        try:
+            voltages = spice.run(lane_deck.operating_point_deck(text), folder, "start", header, cells)
+        except spice.SimulationError:
+            if not spice.operating_point_failed(folder / "start.log"):
+                raise
+            continue
+        return lane_deck.nodeset_lines(voltages, lane_deck.fixed_nodes(text))
+    raise spice.SimulationError("lane: no operating point, with or without the shorted dummies")
 
 
 def supply_domains(data, vdd, vddq):

@@ -363,20 +363,10 @@ def solver():
             ".option klu trtol=25"]
 
 
-# transient operating point after the gmin and source stepping: 10 ps steps for 20 ns
-OPTRAN = "optran 1 1 1 10p 20n 0"
-
-
-def save_and_run(vectors, stop, step, datafile, max_step=25e-12, optran=False):
-    """Control block: transient, then the waveforms the measurements need.
-
-    With OPTRAN, the transient operating point that ngspice tries after gmin and source stepping
-    takes 10 ps steps over 20 ns in place of its default 100 ns steps over 10 us, which stopped on a
-    pad's ESD diode with the timestep too small in the fast lane with the drawn core.
-    """
+def save_and_run(vectors, stop, step, datafile, max_step=25e-12):
+    """Control block: transient, then the waveforms the measurements need."""
     names = " ".join(vectors)
     return [".control",
-            *([OPTRAN] if optran else []),
             "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
             f"save {names}",
             f"tran {step:.3e} {stop:.4e} 0 {max_step:.3e}",
@@ -389,6 +379,45 @@ LANE_VECTORS = ("v(txpad)", "v(txpadc)", "v(rxpad)", "v(rxpadc)", "v(vref)", "v(
 # rail and ground pairs whose noise the lane prints
 RAIL_NOISE = {"vddq_d": "vss_tx", "vdd_txd": "vss_tx", "vdd_txc": "vss_tx", "vdd_rxd": "vss_rx",
               "vdd_rxc": "vss_rx", "vss_tx": "0", "vss_rx": "0"}
+
+
+def operating_point_deck(deck_text):
+    """The same deck with its control block replaced by an operating point that prints every node."""
+    head, found, _ = deck_text.partition("\n.control\n")
+    if not found:
+        raise ValueError("the deck has no control block")
+    return head + "\n.control\nsave all\nop\nprint all\n.endc\n.end\n"
+
+
+def fixed_nodes(deck_text):
+    """Nets that a voltage source holds against ground, which KLU takes no nodeset on."""
+    fixed = set()
+    for line in deck_text.splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[0].lower().startswith("v"):
+            plus, minus = fields[1].lower(), fields[2].lower()
+            if minus == "0":
+                fixed.add(plus)
+            elif plus == "0":
+                fixed.add(minus)
+    return fixed
+
+
+def nodeset_lines(voltages, fixed, per_line=8):
+    """.nodeset lines for every node voltage of an operating point but the FIXED nets."""
+    entries = [f"v({name})={value:.7g}" for name, value in sorted(voltages.items())
+               if name.lower() not in fixed and "#" not in name]
+    if not entries:
+        raise ValueError("the operating point gave no node voltage")
+    return [".nodeset " + " ".join(entries[i:i + per_line]) for i in range(0, len(entries), per_line)]
+
+
+def with_nodeset(deck_text, lines):
+    """The deck with LINES just before its control block."""
+    head, found, tail = deck_text.partition("\n.control\n")
+    if not found:
+        raise ValueError("the deck has no control block")
+    return head + "\n" + "\n".join(lines) + "\n.control\n" + tail
 
 
 def lane_vectors():
@@ -414,7 +443,7 @@ def lane_deck(title, codes, stimulus, timing, channel_file, words, step=1e-12, m
               "xchanc txpadc rxpadc channel1"]
     lines += neighbour_sources(stimulus, timing, codes)
     lines += on_die(receiver(codes), RECEIVE_NETS)
-    lines += save_and_run(lane_vectors(), timing.stop, step, "lane.txt", max_step, optran=True)
+    lines += save_and_run(lane_vectors(), timing.stop, step, "lane.txt", max_step)
     lines.append(".end")
     return "\n".join(lines) + "\n"
 

@@ -248,6 +248,28 @@ def parse_figures(log, may_fail=()):
     return figures
 
 
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def without_shorted_devices(netlist_text):
+    """The netlist without the devices that sit across one net: a MOS with drain, gate, source and bulk
+    on one net, or a resistor with both ends on one net (the dummies of a layout).
+
+    They carry no current, so every other node has the same operating point without them.
+    """
+    kept = []
+    for line in netlist_text.splitlines():
+        fields = [field for field in line.split() if "=" not in field]
+        if len(fields) >= 4 and fields[0][0] in "xX":
+            model, nodes = fields[-1], fields[1:-1]
+            if model in MOS_MODELS and len(nodes) == 4 and len(set(nodes)) == 1:
+                continue
+            if model == "rppd" and len(nodes) == 3 and nodes[0] == nodes[1]:
+                continue
+        kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
 def operating_point_failed(log_path):
     """True when a run's log says that its operating point could not be found."""
     text = Path(log_path).read_text()

@@ -250,11 +250,3 @@ def test_lane_deck_bit_sources_set_no_breakpoints():
     assert sorted(bits) == sorted([f"bd{bit}" for bit in range(8)] + ["bna", "bnb", "bothers_up", "bothers_down"])
     assert [name for name in names if not name.startswith("b")] == ["vrst_rstin"]
 
-
-def test_lane_takes_the_short_transient_operating_point():
-    lines = lane_deck_text().splitlines()
-    control = lines.index(".control")
-    assert lines[control + 1] == lane_deck.OPTRAN
-    assert lines.index(lane_deck.OPTRAN) < next(i for i, line in enumerate(lines) if line.startswith("tran "))
-    launch = lane_deck.launch_deck("launch", CODES)
-    assert "optran" not in launch

@@ -99,5 +99,13 @@ small on a transmit pad's ESD diode. Op-only runs of that deck at fast:
 | no nodeset, the same | fails |
 | rails' nodeset, transient operating point of 10 ps steps over 20 ns (`optran 1 1 1 10p 20n 0`) | transient operating point |
 
-The lane deck now sets `optran 1 1 1 10p 20n 0`, which changes nothing while gmin or source stepping succeed. The
-dummies stay in the extracted netlists, because they are what the layout holds.
+The short transient operating point converged, but 20 ns did not settle the package: the fast lane that started
+from it showed 150 mV of noise on every core rail and its slicer clock 140.7 ps off the opening's centre. It is not
+used.
+
+Taking out the shorted dummies leaves every other node's operating point as it was, because they carry no
+current. So when both starts fail, the lane now solves the operating point of the same deck without its shorted
+dummies (with and then without the rails' nodeset), and starts the whole lane from a nodeset of every node of that
+solution but the nets that a source holds against ground, which KLU takes no nodeset on. From that nodeset the
+fast deck above reached its operating point by the first Newton iteration, in 8 s. The lane simulates the
+extracted netlists with their dummies; only the starting guess comes from the netlist without them.

@@ -128,10 +128,10 @@ Measurement of 6.4 Gbps 8:1 Multiplexer in 0.18 um CMOS Process", sections II an
 divider study (`doc/divider_study.md`, plot `doc/img/divider_study.png`) sweeps the highest frequency that
 `cmos_div2` and `cml_div2` divide against their supply current on SG13G2 at typical and slow, and sets the CML
 tail at 0.20 mA a latch. Static CMOS divides 1.5 to 2.0 GHz at slow, which serves every stage at 500 MHz and
-below, while the first divide-by-two, the final 2:1 mux and the clock buffers stay CML. With its pairs widened
-to hold the tails out of triode, `cml_div2` driven by `cml_clkbuf` with its full load divides up to 2.5 GHz at
-slow in `benches/divider.sp` (schematic), against the 1.5 GHz that the specification asks of the extracted
-divider. It runs on the inverted Q phase of ck1g, so that the serialiser's data edges land in the middle of the
+below, while the first divide-by-two, the final 2:1 mux and the clock buffers stay CML. The drawn `cml_div2`
+runs at twice that tail current with half the load resistance, because its drawn output wiring (about 26 fF a
+side) would otherwise delay the serialiser's launch at slow past the mux's setup margin
+(`doc/failures/cml_div2-handoff-delay.md`). It runs on the inverted Q phase of ck1g, so that the serialiser's data edges land in the middle of the
 CML retiming latch's open phase at every corner; the I buffer carries one more dummy mux input, so the I and Q
 loads stay equal.
 

@@ -39,7 +39,7 @@ The static CMOS divider draws a current in proportion to its input frequency (0.
 
 ## Tail current
 
-The divider row of the specification asks for 1.5 GHz at the slow corner once the divider is extracted. The smallest divider that meets 1.5 GHz at slow as a schematic is scale 0.4 (0.145 mA, 1.75 GHz), which leaves little room for the layout's parasitics. As in the reference, where the tail was set near twice the minimum, cml_div2 is sized at scale 1. Each latch tail then carries 0.20 mA at typical and 0.16 mA at slow, the whole cell with its bias draws 0.45 to 0.49 mA at typical, and it divides up to 4.0 GHz at slow and slow_cold, 2.7 times the 1.5 GHz that is required. The swing comes from the replica bias and not from the tail choice, so it stays between 0.58 and 0.75 V per side at every corner.
+The divider row of the specification asks for 1.5 GHz at the slow corner once the divider is extracted. The smallest divider that meets 1.5 GHz at slow as a schematic is scale 0.4 (0.145 mA, 1.75 GHz), which leaves little room for the layout's parasitics. As in the reference, where the tail was set near twice the minimum, cml_div2 is sized at scale 1. Each latch tail then carries 0.20 mA at typical and 0.16 mA at slow, the whole cell with its bias draws 0.45 to 0.49 mA at typical, and it divides up to 4.0 GHz at slow and slow_cold, 2.7 times the 1.5 GHz that is required. The swing comes from the replica bias and not from the tail choice, so it stays between 0.58 and 0.75 V per side at every corner. The drawn divider was later doubled to scale 2 (0.4 mA a latch at typical), not for its own speed but to shorten the serialiser's launch at slow once its drawn wiring was in (`doc/layout.md`).
 
 ## CMOS-CML boundary
 

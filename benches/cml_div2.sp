@@ -26,7 +26,7 @@ cw_mux_outp mxp vss 4f
 cw_mux_outn mxn vss 4f
 xld ckp ckn vdd vss cml_ckload mult=15
 
-xdut ckp ckn rst ip in qp qn vdd_b vss cml_div2
+xdut inp inn rst ip in qp qn vdd_b vss cml_div2
 * wires to the converters, 25 um each
 cw_dut_ip ip vss 5f
 cw_dut_in in vss 5f

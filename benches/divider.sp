@@ -1,4 +1,4 @@
-CML divider behind its clock buffer, input frequency swept
+CML divider on ck1g beside its clock buffer, input frequency swept
 * supplies
 vload vdd 0 {vdd}
 vgnd vss 0 0
@@ -29,8 +29,8 @@ xld vdd vss ckp ckn ldp ldn vdd vss cml_mux2 m=15
 cw_ld_outp ldp vss 60f
 cw_ld_outn ldn vss 60f
 
-* divider and its converters
-xdut ckp ckn rst ip in qp qn vdd vss cml_div2
+* divider and its converters, on ck1g ahead of the buffer as in the lane
+xdut inp inn rst ip in qp qn vdd vss cml_div2
 * wires to the converters, 25 um each
 cw_dut_ip ip vss 5f
 cw_dut_in in vss 5f
@@ -39,8 +39,8 @@ cw_dut_qn qn vss 5f
 
 * The converters are not drawn, so the clock's reset converter and the divider's two converters load
 * their nets with the converter's input stage: the 4 um pair, its 2 um diode loads and the 0.6 mA tail.
-xmrsp rsn ckp rstail vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmrsn rsp ckn rstail vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrsp rsn inp rstail vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrsn rsp inn rstail vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmrsdn rsn rsn vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrsdp rsp rsp vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 irstail rstail vss 0.6m

@@ -21,7 +21,7 @@ xckbq ckqp ckqn ck1q_p ck1q_n vdd vss cml_clkbuf
 * spine, 0.85 mm of TopMetal1 each way from the clock pad
 cw_spineckbq_p ck1q_p vss 340f
 cw_spineckbq_n ck1q_n vss 340f
-xldi ck1i_p ck1i_n vdd vss cml_ckload mult=16
+xldi ck1i_p ck1i_n vdd vss cml_ckload mult=15
 xldq ck1q_p ck1q_n vdd vss cml_ckload mult=15
 xmuxc vdd vss ck1q_p ck1q_n sc_p sc_n vdd vss cml_mux2
 * output wire to the converter, 20 um
@@ -32,12 +32,12 @@ xc2cc sc_p sc_n scc sccb vdd vss cml2cmos
 * reset released on a CMOS copy of the divider's clock
 vrst srst 0 pwl(0 {vdd} 1.75n {vdd} 1.85n 0)
 rrst srst rstin 100
-xc2crs ck1q_n ck1q_p ckrs ckrsb vdd vss cml2cmos
+xc2crs ckqn ckqp ckrs ckrsb vdd vss cml2cmos
 xsync ckrs rstin rst vdd vss rst_sync
 
-* divider chain on the inverted Q phase, ck500 I and Q and ck250 on their 1.7 mm spines with 15
+* divider chain on the inverted Q phase of ck1g ahead of its buffer, ck500 I and Q and ck250 on their 1.7 mm spines with 15
 * other serialisers' clock inputs
-xdiv ck1q_n ck1q_p rst d5i_p d5i_n d5q_p d5q_n vdd vss cml_div2
+xdiv ckqn ckqp rst d5i_p d5i_n d5q_p d5q_n vdd vss cml_div2
 * wires to the converters, 25 um each
 cw_div_ip d5i_p vss 5f
 cw_div_in d5i_n vss 5f

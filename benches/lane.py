@@ -214,27 +214,31 @@ def run_lane(header, netlist, workdir, table, timing, corner, measured):
 
 
 def operating_point(deck, nodeset, folder, header, netlist):
-    """A nodeset of every node, from the operating point of the lane without its shorted dummies.
+    """A nodeset of every node, from an operating point that ngspice finds more easily.
 
-    The dummies of the drawn cells carry no current, but the lane's operating point can fail with them
-    and find the same point without them; from this nodeset the whole lane converges at once.
+    The first tries are the whole lane with a short transient operating point, whose end is close to
+    the operating point though the package has not settled, then the lane without its shorted dummies,
+    which carry no current, so every other node has the same operating point without them. Each is
+    tried with and without the rails' nodeset. From the nodeset the whole lane converges at once.
     """
     folder.mkdir(parents=True, exist_ok=True)
-    cells = folder / "cells.spice"
-    cells.write_text(spice.without_shorted_devices(Path(netlist).read_text()))
     shutil.copy(folder.parent / "channel.spice", folder / "channel.spice")
-    for attempt in (nodeset, not nodeset):
-        print(f"solving the lane's operating point without its shorted dummies, "
-              f"{'with' if attempt else 'without'} the rails' nodeset", flush=True)
-        text = deck(attempt)
+    without_dummies = folder / "cells.spice"
+    without_dummies.write_text(spice.without_shorted_devices(Path(netlist).read_text()))
+    tries = [(rails, optran, cells) for optran, cells in ((True, netlist), (False, without_dummies))
+             for rails in (nodeset, not nodeset)]
+    for rails, optran, cells in tries:
+        print(f"solving the lane's operating point {'with a short transient' if optran else 'without its shorted dummies'}, "
+              f"{'with' if rails else 'without'} the rails' nodeset", flush=True)
+        text = deck(rails)
         try:
-            voltages = spice.run(lane_deck.operating_point_deck(text), folder, "start", header, cells)
+            voltages = spice.run(lane_deck.operating_point_deck(text, optran), folder, "start", header, cells)
         except spice.SimulationError:
             if not spice.operating_point_failed(folder / "start.log"):
                 raise
             continue
         return lane_deck.nodeset_lines(voltages, lane_deck.fixed_nodes(text))
-    raise spice.SimulationError("lane: no operating point, with or without the shorted dummies")
+    raise spice.SimulationError("lane: no operating point from any start")
 
 
 def supply_domains(data, vdd, vddq):

@@ -173,7 +173,7 @@ def transmitter(codes):
     puc = tie(code_bits(codes["pu"]), "vdd_txc")
     pdc = tie(code_bits(codes["pd"]), "vdd_txc")
     lines = [
-        "* transmit clock buffers, I with 17 mux clock inputs, Q with the clock mux, dummies and the divider",
+        "* transmit clock buffers, each with 16 mux clock inputs: I the data muxes, Q the clock mux and dummies",
         "xckbi ckip ckin ck1i_p ck1i_n vdd_txc vss cml_clkbuf",
         "xckbq ckqp ckqn ck1q_p ck1q_n vdd_txc vss cml_clkbuf",
         "* spines of ck1g I and Q, 0.85 mm of TopMetal1 each way from the clock pad (Q's is a dummy)",
@@ -184,17 +184,17 @@ def transmitter(codes):
     ]
     lines += [
         "* the other 15 data muxes' clock inputs draw from their own wires' supply, so they stay out of",
-        "* this wire's energy; the dummies that balance the two buffers are clock-path power",
+        "* this wire's energy; the Q buffer's dummies are clock-path power",
         f"xldi ck1i_p ck1i_n vdd_rep vss cml_ckload mult={REPLICAS}",
-        "xldib ck1i_p ck1i_n vdd_txc vss cml_ckload mult=1",
         f"xldq ck1q_p ck1q_n vdd_txc vss cml_ckload mult={REPLICAS}",
     ]
     lines += [
         "* reset release on a CMOS copy of the divider's clock",
-        "xc2crs ck1q_n ck1q_p ckrs ckrsb vdd_txc vss cml2cmos",
+        "xc2crs ckqn ckqp ckrs ckrsb vdd_txc vss cml2cmos",
         "xrsttx ckrs rstin rst_tx vdd_txc vss rst_sync",
         "* divider chain on the inverted Q phase, which centres q0 and q1 on the mux latches",
-        "xdiv ck1q_n ck1q_p rst_tx d5i_p d5i_n d5q_p d5q_n vdd_txc vss cml_div2",
+        "* The divider takes ck1g Q ahead of its buffer, so that the buffer's delay stays out of the launch.",
+        "xdiv ckqn ckqp rst_tx d5i_p d5i_n d5q_p d5q_n vdd_txc vss cml_div2",
         "* divider to converters, 25 um each",
         "cw_d5ip d5i_p vss 5f", "cw_d5in d5i_n vss 5f", "cw_d5qp d5q_p vss 5f", "cw_d5qn d5q_n vss 5f",
         "xc2ci d5i_p d5i_n ck500i ck500ib vdd_txc vss cml2cmos drive=6 stage=3",
@@ -381,12 +381,20 @@ RAIL_NOISE = {"vddq_d": "vss_tx", "vdd_txd": "vss_tx", "vdd_txc": "vss_tx", "vdd
               "vdd_rxc": "vss_rx", "vss_tx": "0", "vss_rx": "0"}
 
 
-def operating_point_deck(deck_text):
-    """The same deck with its control block replaced by an operating point that prints every node."""
+# transient operating point after gmin and source stepping: 10 ps steps over 20 ns
+OPTRAN = "optran 1 1 1 10p 20n 0"
+
+
+def operating_point_deck(deck_text, optran=False):
+    """The same deck with its control block replaced by an operating point that prints every node.
+
+    With OPTRAN, ngspice's transient operating point, tried after gmin and source stepping, takes
+    10 ps steps over 20 ns in place of 100 ns steps over 10 us, which stop on a pad's ESD diode.
+    """
     head, found, _ = deck_text.partition("\n.control\n")
     if not found:
         raise ValueError("the deck has no control block")
-    return head + "\n.control\nsave all\nop\nprint all\n.endc\n.end\n"
+    return head + "\n.control\n" + (OPTRAN + "\n" if optran else "") + "save all\nop\nprint all\n.endc\n.end\n"
 
 
 def fixed_nodes(deck_text):

@@ -45,6 +45,9 @@ def test_operating_point_deck_prints_every_node():
     text = lane_deck.operating_point_deck(DECK)
     assert text.endswith(".control\nsave all\nop\nprint all\n.endc\n.end\n")
     assert "tran 1p" not in text and "vboard_vdd vdd_board 0 1.2" in text
+    print("the short transient operating point comes first in the control block when asked for")
+    assert lane_deck.operating_point_deck(DECK, optran=True).endswith(
+        ".control\n" + lane_deck.OPTRAN + "\nsave all\nop\nprint all\n.endc\n.end\n")
     with pytest.raises(ValueError):
         lane_deck.operating_point_deck("title\nr1 a 0 1\n.end\n")
 

@@ -10,10 +10,10 @@ one data wire and the whole forwarded clock path, with the two neighbouring wire
  8b@250M ─► ser_cmos8to2 ─q0,q1@1G─► cml_mux2 ► cml2cmos ► tx_predrv ► tx_driver ► pad_esd ═══ data wire
              ▲ck250 ▲ck500 I,Q        ▲ck1g I                          (pu, pd codes from zcal and the logic)
  ck1g I ► cml_clkbuf ─► 16 data mux clock inputs, spine
- ck1g Q ► cml_clkbuf ─┬► cml_mux2 (1,0) ► cml2cmos ► tx_predrv ► tx_driver ► pad_esd ═══ clock wire
-                      ├► 16 dummy mux clock inputs, dummy spine
-                      └► (inverted) cml_div2 ─I,Q► cml2cmos ×2 ─ck500 I,Q─► cmos_div2 ─ck250─► cmos_div2 ─ck125
-                         rst_sync releases every divider on the same phase
+ ck1g Q ┬► cml_clkbuf ─┬► cml_mux2 (1,0) ► cml2cmos ► tx_predrv ► tx_driver ► pad_esd ═══ clock wire
+        │              └► 16 dummy mux clock inputs, dummy spine
+        └► (inverted) cml_div2 ─I,Q► cml2cmos ×2 ─ck500 I,Q─► cmos_div2 ─ck250─► cmos_div2 ─ck125
+           rst_sync releases every divider on the same phase
 
  RX die
  data wire ═► pad_esd ─┬ rx_term (code)
@@ -131,9 +131,11 @@ tail at 0.20 mA a latch. Static CMOS divides 1.5 to 2.0 GHz at slow, which serve
 below, while the first divide-by-two, the final 2:1 mux and the clock buffers stay CML. The drawn `cml_div2`
 runs at twice that tail current with half the load resistance, because its drawn output wiring (about 26 fF a
 side) would otherwise delay the serialiser's launch at slow past the mux's setup margin
-(`doc/failures/cml_div2-handoff-delay.md`). It runs on the inverted Q phase of ck1g, so that the serialiser's data edges land in the middle of the
-CML retiming latch's open phase at every corner; the I buffer carries one more dummy mux input, so the I and Q
-loads stay equal.
+(`doc/failures/cml_div2-handoff-delay.md`). It takes ck1g Q ahead of the Q buffer, so the buffer's 80 to 93 ps
+stay out of the serialiser's launch, and runs on its inverted phase, so that the serialiser's data edges land in the middle of the
+CML retiming latch's open phase at every corner. Each buffer drives 16 mux clock inputs, so the I and Q loads stay
+equal; the divider and the reset converter load ck1g Q ahead of its buffer by about 40 fF, which delays Q by about
+2 ps through the 50 ohm source.
 
 The driver is a source-series-terminated N-over-N stage on the 0.4 V rail. Each leg is an always-on base of
 85 units and seven binary code segments of 1 to 64 units, each an rppd resistor in series with an NMOS switch, so

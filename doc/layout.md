@@ -103,6 +103,8 @@ RESULTS
 
 ## Design failures
 
-The notes in `doc/failures/` give the cause and fix of each failure met while drawing: `cml_mux2-layout-rules.md`,
-`cml_mux2-layout-coupling.md`, `cml_div2-output-wiring.md`, `cml_div2-tail-fingers.md`,
-`deck-wire-loads-one-node-off.md` and `ser_cmos8to2-handoff-drawn-mux.md`.
+The notes in `doc/failures/` give the cause and fix of each failure met while drawing and returning the cells to
+the lane: `cml_mux2-layout-rules.md`, `cml_mux2-layout-coupling.md`, `cml_div2-output-wiring.md`,
+`cml_div2-tail-fingers.md`, `cml_div2-handoff-delay.md`, `cml_div2-handoff-fast-operating-point.md`,
+`ser_cmos8to2-handoff-drawn-mux.md`, `deck-wire-loads-one-node-off.md`, and the section on the drawn core in
+`lane-operating-point-divergence.md`.

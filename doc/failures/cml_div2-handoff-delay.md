@@ -27,3 +27,13 @@ signoff/cml_core.toml cml_div2`), and the hand-off deck with all three drawn cel
 | fast | 638.3 ps | 328.7 ps | 0 |
 
 Setup at slow stays 89 ps below the figure with the schematic divider, which is the cost of the drawn wiring.
+
+## Still short in the lane
+
+With the divider at twice the current and drawn again, the hand-off deck gave 164.6 ps of setup at slow, but the
+lane at slow still sent one wrong bit and closed its pad eye (-9.9 mV), because the lane's rails and loads take
+more of the margin than the deck's. The divider now takes ck1g Q ahead of the Q buffer (so does the reset
+converter that times the divider's reset release), which takes the buffer's 80 to 93 ps out of the launch at
+every corner. The hand-off deck with the three drawn cells then gives 275.1 ps of setup and 664.3 ps of hold at
+slow, and 714.0 ps and 251.2 ps at fast. The I buffer's extra dummy mux input, which balanced the divider on the
+Q buffer, is gone, so both buffers drive 16 mux clock inputs.

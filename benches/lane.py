@@ -204,8 +204,16 @@ def run_lane(header, netlist, workdir, table, timing, corner, measured):
             print(f"lane operating point failed {'with' if attempt else 'without'} the rails' nodeset ({error})",
                   flush=True)
     else:
-        start = operating_point(deck, nodeset, folder / "start", header, netlist)
-        spice.run(lane_deck.with_nodeset(deck(False), start), folder, "lane", header, netlist)
+        for start in operating_points(deck, nodeset, folder / "start", header, netlist):
+            try:
+                spice.run(lane_deck.with_nodeset(deck(False), start), folder, "lane", header, netlist)
+                break
+            except spice.SimulationError as error:
+                if not spice.operating_point_failed(folder / "lane.log"):
+                    raise
+                print(f"lane operating point failed from that nodeset ({error})", flush=True)
+        else:
+            raise spice.SimulationError("lane: no operating point from any start")
 
     def model_eye(victim_start, threshold, height_mv, width_ui):
         return link.compare_lane(measured, table, sent, timing, victim_start, threshold, height_mv, width_ui)
@@ -213,32 +221,35 @@ def run_lane(header, netlist, workdir, table, timing, corner, measured):
     return measure_lane(waves.read(folder / "lane.txt"), sent, timing, corner["vdd"], corner["vddq"], model_eye)
 
 
-def operating_point(deck, nodeset, folder, header, netlist):
-    """A nodeset of every node, from an operating point that ngspice finds more easily.
+def operating_points(deck, nodeset, folder, header, netlist):
+    """Nodesets of every node, each from an operating point that ngspice finds more easily.
 
-    The first tries are the whole lane with a short transient operating point, whose end is close to
-    the operating point though the package has not settled, then the lane without its shorted dummies,
-    which carry no current, so every other node has the same operating point without them. Each is
-    tried with and without the rails' nodeset. From the nodeset the whole lane converges at once.
+    In turn: the lane with its rppd resistors as ideal resistors of their typical value, the whole lane
+    with a short transient operating point (whose end is near the operating point though the package
+    has not settled), and the lane without its shorted dummies (which carry no current, so every other
+    node has the same operating point). Each is tried without and with the rails' nodeset.
     """
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(folder.parent / "channel.spice", folder / "channel.spice")
-    without_dummies = folder / "cells.spice"
-    without_dummies.write_text(spice.without_shorted_devices(Path(netlist).read_text()))
-    tries = [(rails, optran, cells) for optran, cells in ((True, netlist), (False, without_dummies))
-             for rails in (nodeset, not nodeset)]
-    for rails, optran, cells in tries:
-        print(f"solving the lane's operating point {'with a short transient' if optran else 'without its shorted dummies'}, "
-              f"{'with' if rails else 'without'} the rails' nodeset", flush=True)
-        text = deck(rails)
-        try:
-            voltages = spice.run(lane_deck.operating_point_deck(text, optran), folder, "start", header, cells)
-        except spice.SimulationError:
-            if not spice.operating_point_failed(folder / "start.log"):
-                raise
-            continue
-        return lane_deck.nodeset_lines(voltages, lane_deck.fixed_nodes(text))
-    raise spice.SimulationError("lane: no operating point from any start")
+    text = Path(netlist).read_text()
+    nominal = folder / "nominal.spice"
+    nominal.write_text(spice.nominal_resistors(text))
+    without_dummies = folder / "without_dummies.spice"
+    without_dummies.write_text(spice.without_shorted_devices(text))
+    starts = [("with ideal resistors", False, nominal), ("with a short transient", True, netlist),
+              ("without its shorted dummies", False, without_dummies)]
+    for name, optran, cells in starts:
+        for rails in (False, True) if cells == nominal else (nodeset, not nodeset):
+            print(f"solving the lane's operating point {name}, {'with' if rails else 'without'} the rails' nodeset",
+                  flush=True)
+            lane = deck(rails)
+            try:
+                voltages = spice.run(lane_deck.operating_point_deck(lane, optran), folder, "start", header, cells)
+            except spice.SimulationError:
+                if not spice.operating_point_failed(folder / "start.log"):
+                    raise
+                continue
+            yield lane_deck.nodeset_lines(voltages, lane_deck.fixed_nodes(lane))
 
 
 def supply_domains(data, vdd, vddq):

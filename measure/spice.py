@@ -270,6 +270,30 @@ def without_shorted_devices(netlist_text):
     return "\n".join(kept) + "\n"
 
 
+RPPD_SHEET = 260.0      # ohm per square, the kit's typical
+RPPD_HEAD = 35e-6       # ohm m at each end
+
+
+def nominal_resistors(netlist_text):
+    """The netlist with each rppd of literal size replaced by an ideal resistor of its typical value.
+
+    The lane's operating point can fail on rppd resistors that carry no current, and converges with
+    ideal ones; their node voltages start the real netlist's operating point.
+    """
+    size = re.compile(r"\b([wl])=([0-9.eE+-]+)u\b")
+    kept = []
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if len(fields) >= 5 and fields[0][0] in "xX" and fields[4:5] == ["rppd"] and "{" not in line:
+            sizes = {key: float(value) * 1e-6 for key, value in size.findall(line)}
+            if set(sizes) == {"w", "l"}:
+                ohms = RPPD_SHEET * sizes["l"] / sizes["w"] + 2 * RPPD_HEAD / sizes["w"]
+                kept.append(f"r{fields[0]} {fields[1]} {fields[2]} {ohms:.6g}")
+                continue
+        kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
 def operating_point_failed(log_path):
     """True when a run's log says that its operating point could not be found."""
     text = Path(log_path).read_text()

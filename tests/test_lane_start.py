@@ -71,3 +71,13 @@ def test_nodeset_goes_before_the_control_block():
     assert "\n.nodeset v(q)=0.6\n.control\nsave v(q)\n" in text
     with pytest.raises(ValueError):
         lane_deck.with_nodeset("title\n.end\n", [".nodeset v(q)=0.6"])
+
+
+def test_rppd_of_literal_size_becomes_its_typical_resistance():
+    text = spice.nominal_resistors(NETLIST + "xr a b vss rppd w=0.5u l=2.35u b=0\n"
+                                   + "xm a b vss rppd w={w} l=2u b=0\n")
+    print("6.5 squares of 1 um are 1690 ohm and the heads 70 ohm; 4.7 squares of 0.5 um are 1222 and 140 ohm")
+    assert "rX3 vdd q 1760\n" in text
+    assert "rxr a b 1362\n" in text
+    assert "xm a b vss rppd w={w} l=2u b=0" in text
+    assert "X1 q ckp tail vss sg13_lv_nmos" in text

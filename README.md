@@ -171,7 +171,8 @@ The vddq bank is damped by `decap_vddq`, MIM in series with rppd near the rail's
 The CML clock buffers, the divider and the final mux are drawn by the gdstk scripts of `layout/` from the kit's
 own device layouts, with every pair in A B B A units between dummies (`doc/layout.md`, plot `doc/layout.png`).
 `signoff/cml_core.toml` holds them to zero DRC errors, an LVS match and the divider row on their extracted
-netlists, and the lane simulates those netlists at every corner. The wires between blocks stay estimated loads in
+netlists at every corner. The lane's configuration still simulates their schematics, because the lane's operating
+point was not found at every corner with the extracted netlists (`signoff/pending`). The wires between blocks stay estimated loads in
 the decks: the clock spine at 340 fF a side and the short routes to the converters.
 
 The logic is described in `doc/logic.md`, the link model in `doc/model.md`. Every design failure met on the way

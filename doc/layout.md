@@ -15,8 +15,9 @@ PCells, read in by `layout/kit.py`), with contacts, wires and labelled pins by c
 
 `signoff/cml_core.toml` signs the three cells off as an analog block: zero DRC errors in the kit's deck, an LVS
 match, extraction, and the divider row on the extracted netlists at the lane's four corners. `signoff/lane.toml`
-gives the same cells their layouts, so the lane, the block benches and the divider bench simulate the extracted
-netlists at every corner.
+still simulates the three cells' schematics, because with the extracted netlists the lane's operating point was
+not found at every corner (`doc/failures/lane-operating-point-divergence.md`). The transmit blocks and the fast
+lane did run on the extracted core, and their figures are below.
 
 ## Floorplan
 

@@ -80,11 +80,11 @@ but the package and decoupling network then rang for the whole run (vdd_txd betw
 need tens of nanoseconds of settling ahead of reset release, which costs more than the failed starts, so it was
 left out.
 
-## The fast lane with the drawn core
+## The lane with the drawn core
 
-With the extracted clock buffers, divider and mux, the fast lane failed both starts: with the rails' nodeset and
-without it, gmin and source stepping failed and ngspice's transient operating point stopped with the timestep too
-small on a transmit pad's ESD diode. Op-only runs of that deck at fast:
+With the extracted clock buffers, divider and mux, the lane's operating point failed more often. In the first run
+the fast lane failed both starts: gmin and source stepping failed, and ngspice's transient operating point stopped
+with the timestep too small on a transmit pad's ESD diode. Op-only runs of that fast deck:
 
 | Start | Operating point |
 |---|---|
@@ -92,20 +92,20 @@ small on a transmit pad's ESD diode. Op-only runs of that deck at fast:
 | no nodeset, gmin and source stepping of 100 steps each | fails |
 | no nodeset, Sparse solver in place of KLU | fails |
 | rails' nodeset, rshunt 1e8, or gmin 1e-10, or noopiter | fails |
-| no nodeset, gmin 1e-10 | fails |
 | rails' nodeset, shorted dummy devices taken out of the extracted netlists | dynamic gmin stepping |
 | rails' nodeset, only the dummy MOS, or only the dummy rppd, taken out | fails |
 | rails' nodeset, transient operating point of 1 ns steps over 1 us (`optran 1 1 1 1n 1u 0`) | fails |
-| no nodeset, the same | fails |
-| rails' nodeset, transient operating point of 10 ps steps over 20 ns (`optran 1 1 1 10p 20n 0`) | transient operating point |
+| rails' nodeset, transient operating point of 10 ps steps over 20 ns (`optran 1 1 1 10p 20n 0`) | converges |
+| the whole deck from a nodeset of every node of a converged operating point (sources' nets left out) | first Newton iteration, 8 s |
 
-The short transient operating point converged, but 20 ns did not settle the package: the fast lane that started
-from it showed 150 mV of noise on every core rail and its slicer clock 140.7 ps off the opening's centre. It is not
-used.
+The short transient operating point does not settle the package: a fast lane started from it showed 150 mV of
+noise on every core rail and its slicer clock 140.7 ps off the opening's centre. A nodeset of every node from an
+easier operating point does work, and the lane now tries that when both starts fail: first the short transient,
+then the lane without its shorted dummies, each with and without the rails' nodeset, and then the whole lane from
+the nodeset. It did not make the extracted lane reliable. With the divider at twice the current, typical failed
+every start, slow_cold found a short-transient point whose nodeset did not converge, and the slow launch deck
+(the transmitter alone) failed its own operating point. With every rppd of the lane made an ideal resistor of its
+nominal value the typical deck converged by Newton iteration alone, but slow_cold still failed.
 
-Taking out the shorted dummies leaves every other node's operating point as it was, because they carry no
-current. So when both starts fail, the lane now solves the operating point of the same deck without its shorted
-dummies (with and then without the rails' nodeset), and starts the whole lane from a nodeset of every node of that
-solution but the nets that a source holds against ground, which KLU takes no nodeset on. From that nodeset the
-fast deck above reached its operating point by the first Newton iteration, in 8 s. The lane simulates the
-extracted netlists with their dummies; only the starting guess comes from the netlist without them.
+The lane's configuration therefore still simulates the schematics of the three drawn cells, and the drawn core
+signs off in its own configuration (`doc/layout.md`). The cause of the divergence has not been found.

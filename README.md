@@ -63,8 +63,9 @@ receiver's trim searched on each of 8 mismatch samples at slow, the clockedge be
 10.4 to 22.9 ps from the data opening's centre, against the 28 ps receive share of the clock budget. The logic bench
 passes all 18 of its cases, and its reset test finds no unknown output.
 
-What stays open is listed in `signoff/pending`: the stock OpenROAD flow of the logic, the layout of the CML
-core, two circuit faults and a layout fault, the clock receiver trim's coarse step on the lane's clock (its clock
+What stays open is listed in `signoff/pending`: the stock OpenROAD flow of the logic, the lane on the extracted
+CML core (the drawn core itself signs off in `signoff/cml_core.toml`), two circuit faults, the clock receiver
+trim's coarse step on the lane's clock (its clock
 edge under mismatch holds), the lane's CPU time (348 to 437 s a corner against 360 s, every ngspice run
 counted), and the misses at crossed corners (`doc/crossed_corners.md`).
 
@@ -171,7 +172,8 @@ The vddq bank is damped by `decap_vddq`, MIM in series with rppd near the rail's
 The CML clock buffers, the divider and the final mux are drawn by the gdstk scripts of `layout/` from the kit's
 own device layouts, with every pair in A B B A units between dummies (`doc/layout.md`, plot `doc/layout.png`).
 `signoff/cml_core.toml` holds them to zero DRC errors, an LVS match and the divider row on their extracted
-netlists at every corner. The lane's configuration still simulates their schematics, because the lane's operating
+netlists at every corner, and its planted layout fault (the clock buffer's input labels swapped,
+`tests/faults/clkbuf_inputs_swapped.patch`) must fail LVS. The lane's configuration still simulates their schematics, because the lane's operating
 point was not found at every corner with the extracted netlists (`signoff/pending`). The wires between blocks stay estimated loads in
 the decks: the clock spine at 340 fF a side and the short routes to the converters.
 

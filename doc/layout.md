@@ -100,7 +100,78 @@ Total wiring capacitance (signoff's pex figure): 251 fF in cml_clkbuf.
 
 ## Schematic against extracted
 
-RESULTS
+### Divider
+
+`signoff run signoff/cml_core.toml` on commit f82017a (extracted, SIGNOFF PASS) against `signoff sim
+signoff/cml_core.toml divider --corner C --schematic` on commit b33968f (the same cells and deck). The divider is
+driven on ck1g from the 50 ohm source, beside the clock buffer and its 16 mux loads, and loaded by the input stages
+of its converters. The sweep stops at 4.0 GHz, so 4.0 means at least 4.0. Swing and I to Q are at 1 GHz in.
+
+| Figure | Corner | Schematic | Extracted | Difference |
+|---|---|---|---|---|
+| fmax_ghz (at least 1.5) | typical | 4.0 | 3.5 | at least -0.5 |
+| fmax_ghz | slow | 4.0 | 3.0 | at least -1.0 |
+| fmax_ghz | slow_cold | 4.0 | 3.0 | at least -1.0 |
+| fmax_ghz | fast | 4.0 | 4.0 | |
+| swing_mv, a side | typical | 700.9 | 674.8 | -26.1 |
+| swing_mv | slow | 644.8 | 621.7 | -23.1 |
+| swing_mv | slow_cold | 680.4 | 658.0 | -22.4 |
+| swing_mv | fast | 740.8 | 712.7 | -28.1 |
+| iq_spacing_ps | typical | 500.03 | 501.04 | +1.01 |
+| iq_spacing_ps | slow | 500.02 | 501.01 | +0.99 |
+| iq_spacing_ps | slow_cold | 500.04 | 501.27 | +1.23 |
+| iq_spacing_ps | fast | 500.04 | 500.93 | +0.89 |
+
+### Clock buffer and mux in the transmit blocks
+
+The txblocks bench of `signoff run signoff/lane.toml` on commit f82017a, with the three cells extracted (a run
+outside CI, stopped before the hand-off deck at fast), against the CI run on commit 8f5cb3a (schematic). The
+clock buffer's swing is at the far end of the estimated 340 fF spine, and the mux's at its latch outputs at
+2 Gb/s; both rows ask for at least 550 mV.
+
+| Figure | Corner | Schematic | Extracted | Difference |
+|---|---|---|---|---|
+| clkbuf_swing_mv | typical | 651 | 643.0 | -8 |
+| clkbuf_swing_mv | slow | 603 | 595.4 | -8 |
+| clkbuf_swing_mv | slow_cold | 611 | 602.3 | -9 |
+| clkbuf_swing_mv | fast | 695 | 687.1 | -8 |
+| mux_latch_swing_mv | typical | 613 | 605.1 | -8 |
+| mux_latch_swing_mv | slow | 569 | 563.1 | -6 |
+| mux_latch_swing_mv | slow_cold | 575 | 566.1 | -9 |
+| mux_latch_swing_mv | fast | 651 | not run | |
+
+The unit decks of the two cells, each with only that cell extracted (`signoff sim` of a copy of this
+configuration, schematic and extracted at each corner):
+
+| Figure | typical | slow | slow_cold | fast |
+|---|---|---|---|---|
+| cml_clkbuf_delay_ps, schematic / extracted | 83.8 / 86.2 | 89.8 / 92.6 | 88.2 / 91.1 | 78.8 / 80.9 |
+| cml_clkbuf_duty_pct, schematic / extracted | 49.99 / 50.00 | 50.00 / 50.00 | 49.99 / 50.00 | 50.00 / 50.00 |
+| cml_mux2_ck_to_out_ps, schematic / extracted | 51.4 / 61.9 | 57.7 / 70.0 | 55.0 / 65.9 | 46.6 / 55.8 |
+| cml_mux2_swing_v, schematic / extracted | 0.682 / 0.670 | 0.637 / 0.623 | 0.650 / 0.636 | 0.724 / 0.708 |
+| cml_mux2_bit_errors, schematic / extracted | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+
+### Lane
+
+The lane's configuration simulates the schematics of the three cells (`signoff/pending`, lane-extracted-core).
+Two lane runs on the extracted core, outside CI, are compared below with the CI run on commit 8f5cb3a
+(schematic, 137 to 139 PRBS7 bits).
+
+| Figure | Corner | Schematic (8f5cb3a) | Extracted | Run |
+|---|---|---|---|---|
+| bit errors | typical | 0 of 139 | 0 (count of bits not kept) | commit 1ec7d64 with uncommitted deck changes, divider at the study's current |
+| eye height at the receive pad | typical | 132.6 mV | 132.6 mV | same |
+| slicer clock edge from the opening's centre | typical | 18.1 ps | 20.1 ps | same |
+| energy | typical | 5.69 pJ/bit | 5.68 pJ/bit | same |
+| bit errors | fast | 0 of 137 | 0 of 137 | commit f82017a |
+| eye height / width at the receive pad | fast | 138.7 mV / 0.890 UI | 138.8 mV / 0.875 UI | same |
+| slicer clock edge from the opening's centre | fast | 24.9 ps | 30.1 ps | same |
+| energy | fast | 7.11 pJ/bit | 7.05 pJ/bit | same |
+
+At slow and slow_cold the first extracted lane (divider at the study's current) sent 13 and 9 wrong bits, because
+the drawn divider delayed the serialiser's launch (`doc/failures/cml_div2-handoff-delay.md`); after the divider
+was doubled and moved ahead of the Q buffer, the hand-off deck with the three drawn cells gives 275.1 ps of setup
+at slow against 150 ps, but the lane's operating point was not found at typical and slow_cold.
 
 ## Design failures
 

@@ -108,4 +108,9 @@ every start, slow_cold found a short-transient point whose nodeset did not conve
 nominal value the typical deck converged by Newton iteration alone, but slow_cold still failed.
 
 The lane's configuration therefore still simulates the schematics of the three drawn cells, and the drawn core
-signs off in its own configuration (`doc/layout.md`). The cause of the divergence has not been found.
+signs off in its own configuration (`doc/layout.md`). After the changes for the drawn core (the divider doubled
+and moved ahead of the Q buffer, the serialiser's output stage), the schematic lane at slow_cold also failed both
+starts. The lane now tries the operating point with every rppd of literal size as an ideal resistor of its typical
+value first, without and with the rails' nodeset: at slow_cold it converged in 32 s, and the lane from its nodeset
+met every row (0 errors in 137 bits, `signoff sim signoff/lane.toml lane --corner slow_cold` on commit b33968f).
+The cause of the divergence has not been found.

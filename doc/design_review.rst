@@ -175,11 +175,11 @@ from the schematic.
      - The divided clocks drove one slice and no spine wire, and ``handoff.sp`` used an ideal divider.
      - serious
      - Replica loads of sixteen slices and 340 fF spine wires on ck500 I/Q, ck250, ck500r and ck250r;
-       spine drivers in ``cmos_div2`` and the ck500 converters; ``cml_div2`` runs on the inverted Q phase;
+       spine drivers in ``cmos_div2`` and the ck500 converters; ``cml_div2`` runs on the inverted Q phase, taken ahead of the Q buffer;
        ck500r is retimed on ckrx in each deserialiser; the hand-off decks run on the transistor chain.
      - rows ``serialiser_setup``, ``serialiser_hold``, ``deserialiser_*`` (at least 150 ps) and
        ``serialiser_bits``, ``deserialiser_bits``
-     - in place: serialiser setup 164 ps at slow (CI run on 8f5cb3a), every deserialiser margin at least 243 ps
+     - in place: serialiser setup 348 ps at slow (CI run on fcc9ae6), every deserialiser margin at least 242.7 ps
    * - L3
      - ``cml_clkbuf`` swung 511 mV at 1 GHz at slow into half the spine, and the ``cml_mux2`` latch
        0.547 V.
@@ -256,6 +256,6 @@ from the schematic.
        the lane runs on KLU with sine clocks, B bit sources that set no breakpoints and a shorter launch
        deck; tests run on pytest-xdist workers.
      - the CI wall time in the README; lane figure ``lane_cpu_s``
-     - partly: CI took 17 minutes (CI run on 8f5cb3a), and the lane 348 to 437 CPU seconds a corner against 360, every
+     - partly: CI took 24 minutes (CI run on fcc9ae6), and the lane 342 to 481 CPU seconds a corner against 360, every
        ngspice run counted (pending ``lane-cpu-time``)
 

@@ -25,26 +25,27 @@ one data wire and the whole forwarded clock path, with the two neighbouring wire
 
 ## Results
 
-Every figure below comes from one CI run (`bash .ci/run` on a clean clone, `signoff run signoff/lane.toml`) on
-commit 8f5cb3a, which ended SIGNOFF OPEN with 61 of 67 rows met and every other row on `signoff/pending`.
-Schematic means the transistor netlists of `cells/` with estimated wire loads and no layout; model means the
-project's link model, built in the same bench from the block runs of the same corner. Every bench ran on the
-codes that the compiled logic found on its corner's model. The lane compares 137 to 139 PRBS7 bits a corner
-with both neighbours switching, which proves no low error rate. `doc/datasheet.md` holds the other figures of
-the same run.
+Every figure below comes from one CI run (`bash .ci/run` on a clean clone) on commit fcc9ae6, in which
+`signoff run signoff/lane.toml` ended SIGNOFF OPEN with 61 of 67 rows met and every other row on `signoff/pending`,
+and `signoff run signoff/cml_core.toml` ended SIGNOFF PASS. Schematic means the transistor netlists of `cells/`
+with estimated wire loads and no layout; extracted means the drawn cells' netlists with their wiring capacitance;
+model means the project's link model, built in the same bench from the block runs of the same corner. Every bench
+ran on the codes that the compiled logic found on its corner's model. The lane compares 131 to 137 PRBS7 bits a
+corner with both neighbours switching, which proves no low error rate. `doc/datasheet.md` holds the other figures
+of the same run, and `doc/layout.md` compares the drawn core with its schematic.
 
 | Figure | Limit | typical | slow | slow_cold | fast | Source |
 |---|---|---|---|---|---|---|
 | Codes pu, pd, t, vref, trim found by the logic | | 46, 43, 48, 39, 14 | 90, 75, 64, 39, 14 | 88, 64, 59, 39, 14 | 22, 24, 35, 38, 15 | logic on the model, blocks |
-| PRBS7 errors in the compared bits | 0 | 0 of 139 | 0 of 139 | 0 of 139 | 0 of 137 | schematic, lane |
-| Eye height at the receive pad | at least 80 mV at slow | 132.6 mV | 126.2 mV | 125.1 mV | 138.7 mV | schematic, lane |
-| Eye height, same bits | | 145.2 mV | 138.1 mV | 138.1 mV | 152.0 mV | model, lane |
-| Model against transistors, height | within 20% | 9.6% | 9.4% | 10.4% | 9.6% | model and schematic, lane |
-| Eye width at the receive pad | at least 0.6 UI at slow | 0.870 UI | 0.910 UI | 0.885 UI | 0.890 UI | schematic, lane |
-| Eye width, same bits | | 0.895 UI | 0.905 UI | 0.890 UI | 0.905 UI | model, lane |
-| Model against transistors, width | within 20% | 2.9% | 0.5% | 0.6% | 1.7% | model and schematic, lane |
-| Slicer clock edge farthest from the opening's centre | at most 50 ps | 18.1 ps | 21.2 ps | 22.5 ps | 24.9 ps | schematic, lane |
-| Energy, one wire and a sixteenth of the clock path | at most 15 pJ/bit at typical | 5.69 pJ/bit | 4.54 | 4.59 | 7.11 | schematic, lane |
+| PRBS7 errors in the compared bits | 0 | 0 of 137 | 0 of 131 | 0 of 137 | 0 of 137 | schematic, lane |
+| Eye height at the receive pad | at least 80 mV at slow | 133.1 mV | 126.0 mV | 124.8 mV | 138.8 mV | schematic, lane |
+| Eye height, same bits | | 145.2 mV | 138.1 mV | 138.2 mV | 152.0 mV | model, lane |
+| Model against transistors, height | within 20% | 9.1% | 9.6% | 10.7% | 9.5% | model and schematic, lane |
+| Eye width at the receive pad | at least 0.6 UI at slow | 0.895 UI | 0.900 UI | 0.890 UI | 0.885 UI | schematic, lane |
+| Eye width, same bits | | 0.920 UI | 0.905 UI | 0.915 UI | 0.905 UI | model, lane |
+| Model against transistors, width | within 20% | 2.8% | 0.6% | 2.8% | 2.3% | model and schematic, lane |
+| Slicer clock edge farthest from the opening's centre | at most 50 ps | 27.7 ps | 21.9 ps | 26.3 ps | 26.2 ps | schematic, lane |
+| Energy, one wire and a sixteenth of the clock path | at most 15 pJ/bit at typical | 5.64 pJ/bit | 4.50 | 4.55 | 7.05 | schematic, lane |
 | Driver pull-up at the logic's code | 45 to 55 ohm | 50.1 ohm | 50.6 | 50.3 | 49.7 | schematic, blocks |
 | Driver pull-down at the logic's code | 45 to 55 ohm | 50.4 ohm | 50.8 | 50.6 | 50.1 | schematic, blocks |
 | Termination at the logic's code | 45 to 55 ohm | 50.5 ohm | 50.8 | 50.7 | 50.0 | schematic, blocks |
@@ -54,7 +55,9 @@ the same run.
 | Worst-case eye width | at least 0.6 UI at slow | 0.89 UI | 0.90 UI | 0.89 UI | 0.89 UI | model, blocks |
 | Eye width at 1e-12 (estimate, 2 ps rms RJ, 2 mV rms noise) | stretch, at least 0.6 UI | 0.77 UI | 0.74 | 0.74 | 0.76 | model, blocks |
 | Calibration time (estimate) | stretch, at most 50 us | 4.5 us | 4.5 | 4.5 | 4.5 | logic on the model |
-| cml_div2 highest input frequency | at least 1.5 GHz at slow, extracted | | 2.5 GHz | | | schematic, divider deck |
+| Serialiser setup / hold at the mux's retiming latch | at least 150 ps each | 595 / 361 ps | 348 / 596 | 391 / 542 | 761 / 206 | schematic, txblocks |
+| cml_div2 highest input frequency | at least 1.5 GHz at slow, extracted | 3.5 GHz | 3.0 GHz | 3.0 GHz | at least 4.0 GHz | extracted, cml_core divider deck |
+| cml_div2 swing a side, 1 GHz in | | 674.8 mV | 621.7 mV | 658.0 mV | 712.7 mV | extracted, cml_core divider deck |
 
 Under mismatch at typical (fixed seeds), the zcal bench calibrates the transistor replicas to 49.71 to 50.88 ohm
 (pull-up), 50.06 to 50.51 ohm (pull-down) and 50.07 to 50.51 ohm (termination) over 8 samples, and the offsets
@@ -66,12 +69,13 @@ passes all 18 of its cases, and its reset test finds no unknown output.
 What stays open is listed in `signoff/pending`: the stock OpenROAD flow of the logic, the lane on the extracted
 CML core (the drawn core itself signs off in `signoff/cml_core.toml`), two circuit faults, the clock receiver
 trim's coarse step on the lane's clock (its clock
-edge under mismatch holds), the lane's CPU time (348 to 437 s a corner against 360 s, every ngspice run
+edge under mismatch holds), the lane's CPU time (342 to 481 s a corner against 360 s, every ngspice run
 counted), and the misses at crossed corners (`doc/crossed_corners.md`).
 
 ![Eye at the receive pad, typical corner](doc/img/eye_typical.png)
 
-The eye above is the receive pad at typical in the same CI run (schematic), drawn by `design/plot_eye.py`.
+The eye above is the receive pad at typical in the same CI run (schematic, 106 UI after start-up), drawn by
+`design/plot_eye.py`.
 `doc/img/bathtub_slow.png` is the model's bathtub at slow and `doc/img/training_trace.png` the logic's
 training trace (`doc/model.md` and `doc/logic.md` name their runs).
 
@@ -95,9 +99,10 @@ Run the tests:
 make test
 ```
 
-`bash .ci/run` installs the Python packages, builds the logic and the channel model, runs the tests and then
-`signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The closing CI run on commit
-8f5cb3a took 1043 s (17 minutes) of wall time on 8 cores, of which the tests took under a minute.
+`bash .ci/run` installs the Python packages, builds the logic, the channel model and the drawn core's GDS, runs
+the tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The closing
+CI run on commit fcc9ae6 took 1441 s (24 minutes) of wall time on 8 cores, of which the 420 tests took under a
+minute and the drawn core's configuration about 6 minutes.
 
 | Target | What it does |
 |---|---|

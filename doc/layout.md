@@ -125,20 +125,21 @@ of its converters. The sweep stops at 4.0 GHz, so 4.0 means at least 4.0. Swing 
 ### Clock buffer and mux in the transmit blocks
 
 The txblocks bench of `signoff run signoff/lane.toml` on commit f82017a, with the three cells extracted (a run
-outside CI, stopped before the hand-off deck at fast), against the CI run on commit 8f5cb3a (schematic). The
+outside CI, stopped before the hand-off deck at fast), against the CI run on commit fcc9ae6 (schematic, the same
+cells). The
 clock buffer's swing is at the far end of the estimated 340 fF spine, and the mux's at its latch outputs at
 2 Gb/s; both rows ask for at least 550 mV.
 
 | Figure | Corner | Schematic | Extracted | Difference |
 |---|---|---|---|---|
-| clkbuf_swing_mv | typical | 651 | 643.0 | -8 |
-| clkbuf_swing_mv | slow | 603 | 595.4 | -8 |
-| clkbuf_swing_mv | slow_cold | 611 | 602.3 | -9 |
-| clkbuf_swing_mv | fast | 695 | 687.1 | -8 |
-| mux_latch_swing_mv | typical | 613 | 605.1 | -8 |
-| mux_latch_swing_mv | slow | 569 | 563.1 | -6 |
-| mux_latch_swing_mv | slow_cold | 575 | 566.1 | -9 |
-| mux_latch_swing_mv | fast | 651 | not run | |
+| clkbuf_swing_mv | typical | 649.9 | 643.0 | -6.9 |
+| clkbuf_swing_mv | slow | 602.1 | 595.4 | -6.7 |
+| clkbuf_swing_mv | slow_cold | 609.7 | 602.3 | -7.4 |
+| clkbuf_swing_mv | fast | 693.6 | 687.1 | -6.5 |
+| mux_latch_swing_mv | typical | 614.2 | 605.1 | -9.1 |
+| mux_latch_swing_mv | slow | 570.4 | 563.1 | -7.3 |
+| mux_latch_swing_mv | slow_cold | 576.5 | 566.1 | -10.4 |
+| mux_latch_swing_mv | fast | 652.1 | not run | |
 
 The unit decks of the two cells, each with only that cell extracted (`signoff sim` of a copy of this
 configuration, schematic and extracted at each corner):

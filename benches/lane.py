@@ -72,7 +72,7 @@ def run_unit_decks(header, netlist, workdir, table, names):
     """Each named block's own deck, with the codes in use."""
     for name in names:
         deck = ROOT / "benches" / f"{name}.sp"
-        figures = spice.run(deck.read_text(), workdir / name, name, header, netlist, code_params(table))
+        figures = spice.run_started(deck.read_text(), workdir / name, name, header, netlist, code_params(table))
         for key, value in figures.items():
             report(key, value)
 
@@ -95,7 +95,7 @@ def run_launch(header, netlist, workdir, table, vdd, vddq, figures=True):
     """Transmitter alone: ck250 phase and launch grid, and with figures the launch offset and ck250."""
     stop = LAUNCH_STOP if figures else LANE_LAUNCH_STOP
     text, timing = lane_deck.launch_deck("transmitter launch", table, stop=stop)
-    spice.run(text, workdir / "launch", "launch", header, netlist)
+    spice.run_started(text, workdir / "launch", "launch", header, netlist)
     data = waves.read(workdir / "launch" / "launch.txt")
     time = data["time"]
 
@@ -194,26 +194,12 @@ def run_lane(header, netlist, workdir, table, timing, corner, measured):
     def deck(rails):
         return lane_deck.lane_deck("transistor lane", table, sent, timing, "channel.spice", words, nodeset=rails)
 
-    for attempt in (nodeset, not nodeset):
-        try:
-            spice.run(deck(attempt), folder, "lane", header, netlist)
+    for description, text in lane_starts(deck, nodeset, folder / "start", header, netlist):
+        print(f"starting the lane {description}", flush=True)
+        if spice.converged(text, folder, "lane", header, netlist) is not None:
             break
-        except spice.SimulationError as error:
-            if not spice.operating_point_failed(folder / "lane.log"):
-                raise
-            print(f"lane operating point failed {'with' if attempt else 'without'} the rails' nodeset ({error})",
-                  flush=True)
     else:
-        for start in operating_points(deck, nodeset, folder / "start", header, netlist):
-            try:
-                spice.run(lane_deck.with_nodeset(deck(False), start), folder, "lane", header, netlist)
-                break
-            except spice.SimulationError as error:
-                if not spice.operating_point_failed(folder / "lane.log"):
-                    raise
-                print(f"lane operating point failed from that nodeset ({error})", flush=True)
-        else:
-            raise spice.SimulationError("lane: no operating point from any start")
+        raise spice.SimulationError("lane: no operating point from any start")
 
     def model_eye(victim_start, threshold, height_mv, width_ui):
         return link.compare_lane(measured, table, sent, timing, victim_start, threshold, height_mv, width_ui)
@@ -221,35 +207,52 @@ def run_lane(header, netlist, workdir, table, timing, corner, measured):
     return measure_lane(waves.read(folder / "lane.txt"), sent, timing, corner["vdd"], corner["vddq"], model_eye)
 
 
-def operating_points(deck, nodeset, folder, header, netlist):
-    """Nodesets of every node, each from an operating point that ngspice finds more easily.
+def lane_starts(deck, nodeset, folder, header, netlist):
+    """Ways to start the lane deck, in turn, each as (description, deck text).
 
-    In turn: the lane with its rppd resistors as ideal resistors of their typical value, the whole lane
-    with a short transient operating point (whose end is near the operating point though the package
-    has not settled), and the lane without its shorted dummies (which carry no current, so every other
-    node has the same operating point). Each is tried without and with the rails' nodeset.
+    On extracted cells the lane starts from the operating point of the same deck on the schematics,
+    whose node voltages are mapped by name onto the extracted nets, because the extracted lane's own
+    starts fail at most corners. Then come its own two starts (with and without the rails' nodeset),
+    and nodesets of every node from operating points that ngspice finds more easily: the lane with
+    its rppd resistors as ideal resistors of their typical value, the lane with a short transient
+    operating point (whose end is near the operating point though the package has not settled), and
+    the lane without its shorted dummies (which carry no current, so every other node has the same
+    operating point). Each of those is solved with the rails' nodeset chosen by corner and then with
+    the other choice.
     """
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(folder.parent / "channel.spice", folder / "channel.spice")
+    cells = spice.netlist_cells(netlist)
     text = Path(netlist).read_text()
+
+    def nodeset_from(name, source, optran=False):
+        for rails in (nodeset, not nodeset):
+            lane = deck(rails)
+            print(f"solving the lane's operating point with {name}, {'with' if rails else 'without'} the rails' "
+                  f"nodeset", flush=True)
+            voltages = spice.converged(spice.operating_point_deck(lane, optran), folder, "start", header, source)
+            if voltages is not None:
+                yield (f"from the operating point with {name}",
+                       spice.with_nodeset(deck(False), spice.mapped_nodeset(voltages, lane, cells)))
+                return
+
+    schematic = spice.schematic_netlist(folder)
+    if spice.drawn_cells(cells, spice.netlist_cells(schematic)):
+        yield from nodeset_from("the schematics", schematic)
+        nominal_schematic = folder / "nominal_schematic.spice"
+        nominal_schematic.write_text(spice.nominal_resistors(schematic.read_text()))
+        yield from nodeset_from("the schematics' rppd as ideal resistors", nominal_schematic)
+    for rails in (nodeset, not nodeset):
+        yield f"{'with' if rails else 'without'} the rails' nodeset", deck(rails)
+
     nominal = folder / "nominal.spice"
     nominal.write_text(spice.nominal_resistors(text))
-    without_dummies = folder / "without_dummies.spice"
-    without_dummies.write_text(spice.without_shorted_devices(text))
-    starts = [("with ideal resistors", False, nominal), ("with a short transient", True, netlist),
-              ("without its shorted dummies", False, without_dummies)]
-    for name, optran, cells in starts:
-        for rails in (False, True) if cells == nominal else (nodeset, not nodeset):
-            print(f"solving the lane's operating point {name}, {'with' if rails else 'without'} the rails' nodeset",
-                  flush=True)
-            lane = deck(rails)
-            try:
-                voltages = spice.run(lane_deck.operating_point_deck(lane, optran), folder, "start", header, cells)
-            except spice.SimulationError:
-                if not spice.operating_point_failed(folder / "start.log"):
-                    raise
-                continue
-            yield lane_deck.nodeset_lines(voltages, lane_deck.fixed_nodes(lane))
+    yield from nodeset_from("ideal resistors", nominal)
+    yield from nodeset_from("a short transient", netlist, optran=True)
+    without_dummies = spice.without_shorted_devices(text)
+    if without_dummies != text:
+        (folder / "without_dummies.spice").write_text(without_dummies)
+        yield from nodeset_from("its shorted dummies taken out", folder / "without_dummies.spice")
 
 
 def supply_domains(data, vdd, vddq):

@@ -381,53 +381,6 @@ RAIL_NOISE = {"vddq_d": "vss_tx", "vdd_txd": "vss_tx", "vdd_txc": "vss_tx", "vdd
               "vdd_rxc": "vss_rx", "vss_tx": "0", "vss_rx": "0"}
 
 
-# transient operating point after gmin and source stepping: 10 ps steps over 20 ns
-OPTRAN = "optran 1 1 1 10p 20n 0"
-
-
-def operating_point_deck(deck_text, optran=False):
-    """The same deck with its control block replaced by an operating point that prints every node.
-
-    With OPTRAN, ngspice's transient operating point, tried after gmin and source stepping, takes
-    10 ps steps over 20 ns in place of 100 ns steps over 10 us, which stop on a pad's ESD diode.
-    """
-    head, found, _ = deck_text.partition("\n.control\n")
-    if not found:
-        raise ValueError("the deck has no control block")
-    return head + "\n.control\n" + (OPTRAN + "\n" if optran else "") + "save all\nop\nprint all\n.endc\n.end\n"
-
-
-def fixed_nodes(deck_text):
-    """Nets that a voltage source holds against ground, which KLU takes no nodeset on."""
-    fixed = set()
-    for line in deck_text.splitlines():
-        fields = line.split()
-        if len(fields) >= 3 and fields[0].lower().startswith("v"):
-            plus, minus = fields[1].lower(), fields[2].lower()
-            if minus == "0":
-                fixed.add(plus)
-            elif plus == "0":
-                fixed.add(minus)
-    return fixed
-
-
-def nodeset_lines(voltages, fixed, per_line=8):
-    """.nodeset lines for every node voltage of an operating point but the FIXED nets."""
-    entries = [f"v({name})={value:.7g}" for name, value in sorted(voltages.items())
-               if name.lower() not in fixed and "#" not in name]
-    if not entries:
-        raise ValueError("the operating point gave no node voltage")
-    return [".nodeset " + " ".join(entries[i:i + per_line]) for i in range(0, len(entries), per_line)]
-
-
-def with_nodeset(deck_text, lines):
-    """The deck with LINES just before its control block."""
-    head, found, tail = deck_text.partition("\n.control\n")
-    if not found:
-        raise ValueError("the deck has no control block")
-    return head + "\n" + "\n".join(lines) + "\n.control\n" + tail
-
-
 def lane_vectors():
     """Every vector that measure_lane reads."""
     vectors = list(LANE_VECTORS) + [f"v(r{n})" for n in range(8)]

@@ -173,7 +173,7 @@ PROBE = re.compile(r"\b([vV])\((x\w+)\.((?:x\w+\.)+)(\w+)\)")
 
 
 def subcircuits(netlist_text):
-    """Each subcircuit of a netlist: the names of its instances and of its nets."""
+    """Each subcircuit of a netlist: the cell or model of each instance, and the names of its nets."""
     found = {}
     current = None
     for line in netlist_text.splitlines():
@@ -187,33 +187,67 @@ def subcircuits(netlist_text):
         elif keyword == ".ends":
             current = None
         elif current is not None and not keyword.startswith("."):
-            current[0][keyword] = fields
-            current[1].update(field.lower() for field in fields[1:] if "=" not in field)
+            nodes = [field.lower() for field in fields[1:] if "=" not in field]
+            current[0][keyword] = nodes[-1] if keyword.startswith("x") and nodes else ""
+            current[1].update(nodes)
     return found
 
 
-def flat_probes(deck_text, netlist_text):
-    """Deck with probes into an extracted cell renamed as its flat netlist names them.
+# subcircuits() of each netlist file, by path, modification time and size
+_PARSED = {}
 
-    An extracted netlist is flat, so the schematic's net xmaster/tail is xmaster_tail in it. A probe
-    v(xdut.xmaster.tail) is renamed v(xdut.xmaster_tail) where the subcircuit of xdut has no instance
-    xmaster and has that net; every other probe is left as it is.
-    """
-    cells = subcircuits(netlist_text)
+
+def netlist_cells(path):
+    """subcircuits() of a netlist file, parsed once while the file stays as it is."""
+    path = Path(path)
+    status = path.stat()
+    key = (str(path.resolve()), status.st_mtime_ns, status.st_size)
+    if key not in _PARSED:
+        _PARSED[key] = subcircuits(path.read_text())
+    return _PARSED[key]
+
+
+def deck_instances(deck_text):
+    """The cell of each subcircuit instance at a deck's top level."""
     instances = {}
     for line in deck_text.splitlines():
         fields = [field for field in line.split() if "=" not in field]
         if len(fields) > 1 and fields[0].lower().startswith("x"):
             instances[fields[0].lower()] = fields[-1].lower()
+    return instances
+
+
+def flat_name(path, instances, cells):
+    """A net below a deck's instance as the netlist names it, or None where it holds no such net.
+
+    An extracted netlist is flat, so the schematic's xdut.xmaster.tail is xdut.xmaster_tail where
+    the subcircuit of xdut has no instance xmaster and has the net xmaster_tail. A path into a cell
+    that keeps its instance, or into a cell that the netlist does not hold, is left as it is.
+    """
+    top, _, rest = path.lower().partition(".")
+    cell = cells.get(instances.get(top, ""))
+    inner = rest.split(".")
+    if not rest or cell is None or inner[0] in cell[0]:
+        return path
+    flat = "_".join(inner)
+    return f"{top}.{flat}" if flat in cell[1] else None
+
+
+def flat_probes(deck_text, cells):
+    """Deck with probes into an extracted cell renamed as its flat netlist names them (flat_name).
+
+    cells is subcircuits() of the netlist; a probe to a net that the flat cell lacks is left for
+    ngspice to refuse.
+    """
+    instances = deck_instances(deck_text)
 
     def rename(match):
         prefix, instance, path, net = match.groups()
-        cell = cells.get(instances.get(instance.lower(), ""))
-        inner = path.rstrip(".").split(".")
-        flat = "_".join(inner + [net]).lower()
-        if cell is None or inner[0].lower() in cell[0] or flat not in cell[1]:
+        path = f"{instance}.{path}{net}"
+        flat = flat_name(path, instances, cells)
+        if flat is None or flat == path:
             return match.group(0)
-        return f"{prefix}({instance}.{flat})"
+        return f"{prefix}({instance}.{flat.partition('.')[2]})"
 
     return PROBE.sub(rename, deck_text)
 
@@ -224,7 +258,7 @@ def compose(deck_text, header, netlist, extra=""):
     Extra lines go just before .end, because a later .param overrides an earlier one. Probes into
     extracted cells take the flat netlist's names.
     """
-    deck_text = flat_probes(deck_text, Path(netlist).read_text())
+    deck_text = flat_probes(deck_text, netlist_cells(netlist))
     title, _, body = deck_text.partition("\n")
     lines = body.rstrip().splitlines()
     if lines and lines[-1].strip().lower() == ".end":
@@ -277,18 +311,24 @@ RPPD_HEAD = 35e-6       # ohm m at each end
 def nominal_resistors(netlist_text):
     """The netlist with each rppd of literal size replaced by an ideal resistor of its typical value.
 
-    The lane's operating point can fail on rppd resistors that carry no current, and converges with
-    ideal ones; their node voltages start the real netlist's operating point.
+    A multiplier stays a multiplier, given as a number or a parameter. The lane's operating point can
+    fail on rppd resistors that carry no current, and converges with ideal ones; their node voltages
+    start the real netlist's operating point.
     """
     size = re.compile(r"\b([wl])=([0-9.eE+-]+)u\b")
+    multiplier = re.compile(r"\bm=(\{[^}]*\}|[0-9.eE+-]+)")
     kept = []
     for line in netlist_text.splitlines():
-        fields = line.split()
-        if len(fields) >= 5 and fields[0][0] in "xX" and fields[4:5] == ["rppd"] and "{" not in line:
-            sizes = {key: float(value) * 1e-6 for key, value in size.findall(line)}
-            if set(sizes) == {"w", "l"}:
+        device = line.partition(";")[0]
+        fields = device.split()
+        if len(fields) >= 5 and fields[0][0] in "xX" and fields[4:5] == ["rppd"]:
+            sizes = {key: float(value) * 1e-6 for key, value in size.findall(device)}
+            scale = multiplier.search(device)
+            unsized = multiplier.sub("", device)
+            if set(sizes) == {"w", "l"} and "{" not in unsized:
                 ohms = RPPD_SHEET * sizes["l"] / sizes["w"] + 2 * RPPD_HEAD / sizes["w"]
-                kept.append(f"r{fields[0]} {fields[1]} {fields[2]} {ohms:.6g}")
+                suffix = f" m={scale.group(1)}" if scale else ""
+                kept.append(f"r{fields[0]} {fields[1]} {fields[2]} {ohms:.6g}{suffix}")
                 continue
         kept.append(line)
     return "\n".join(kept) + "\n"
@@ -322,6 +362,118 @@ def run(deck_text, workdir, name, header, netlist, extra="", may_fail=()):
         return parse_figures(log, may_fail)
     except SimulationError as error:
         raise SimulationError(f"{name}: {error}, see {workdir / name}.log") from None
+
+
+# transient operating point after gmin and source stepping: 10 ps steps over 20 ns
+OPTRAN = "optran 1 1 1 10p 20n 0"
+
+
+def operating_point_deck(deck_text, optran=False):
+    """The same deck with its control block replaced by an operating point that prints every node.
+
+    With OPTRAN, ngspice's transient operating point, tried after gmin and source stepping, takes
+    10 ps steps over 20 ns in place of 100 ns steps over 10 us, which stop on a pad's ESD diode.
+    """
+    head, found, _ = deck_text.partition("\n.control\n")
+    if not found:
+        raise ValueError("the deck has no control block")
+    return head + "\n.control\n" + (OPTRAN + "\n" if optran else "") + "save all\nop\nprint all\n.endc\n.end\n"
+
+
+def fixed_nodes(deck_text):
+    """Nets that a voltage source holds against ground, which KLU takes no nodeset on."""
+    fixed = set()
+    for line in deck_text.splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[0].lower().startswith("v"):
+            plus, minus = fields[1].lower(), fields[2].lower()
+            if minus == "0":
+                fixed.add(plus)
+            elif plus == "0":
+                fixed.add(minus)
+    return fixed
+
+
+def nodeset_lines(voltages, fixed, per_line=8):
+    """.nodeset lines for every node voltage of an operating point but the FIXED nets."""
+    entries = [f"v({name})={value:.7g}" for name, value in sorted(voltages.items())
+               if name.lower() not in fixed and "#" not in name]
+    if not entries:
+        raise ValueError("the operating point gave no node voltage")
+    return [".nodeset " + " ".join(entries[i:i + per_line]) for i in range(0, len(entries), per_line)]
+
+
+def with_nodeset(deck_text, lines):
+    """The deck with LINES just before its control block."""
+    head, found, tail = deck_text.partition("\n.control\n")
+    if not found:
+        raise ValueError("the deck has no control block")
+    return head + "\n" + "\n".join(lines) + "\n.control\n" + tail
+
+
+def converged(deck_text, workdir, name, header, netlist, extra="", may_fail=()):
+    """Figures of a run, or None where its operating point was not found; any other failure raises."""
+    try:
+        return run(deck_text, workdir, name, header, netlist, extra, may_fail)
+    except SimulationError as error:
+        if not operating_point_failed(Path(workdir) / f"{name}.log"):
+            raise
+        print(f"{name}: no operating point ({error})", flush=True)
+        return None
+
+
+def schematic_netlist(folder):
+    """The cells' schematics in one file in folder, for operating points that start extracted decks."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    return all_cells_netlist(Path(folder) / "schematic.spice")
+
+
+def drawn_cells(cells, schematic_cells):
+    """Cells whose instances differ from their schematic's: the extracted ones."""
+    return sorted(name for name, (instances, _) in cells.items()
+                  if name in schematic_cells and set(instances) != set(schematic_cells[name][0]))
+
+
+def mapped_nodeset(voltages, deck_text, cells):
+    """.nodeset lines of a deck from an operating point of the same deck on other netlists of its cells.
+
+    Each node is renamed as the deck's netlist (cells, from subcircuits()) names it; a node that it
+    does not hold, such as an inner node of a schematic's resistor, is left out.
+    """
+    instances = deck_instances(deck_text)
+    mapped = {}
+    for name, value in voltages.items():
+        flat = flat_name(name, instances, cells)
+        if flat is not None:
+            mapped[flat] = value
+    return nodeset_lines(mapped, fixed_nodes(deck_text))
+
+
+def run_started(deck_text, workdir, name, header, netlist, extra="", may_fail=()):
+    """Run a deck; where its operating point fails, run it again from the operating point of the same
+    deck on the cells' schematics, and then on the schematics with ideal resistors.
+
+    An extracted cell can stop Newton's iteration where its schematic converges, and the schematic's
+    node voltages, mapped by name onto the extracted nets, start it within a few millivolts.
+    """
+    figures = converged(deck_text, workdir, name, header, netlist, extra, may_fail)
+    if figures is not None:
+        return figures
+    folder = Path(workdir) / "start"
+    schematic = schematic_netlist(folder)
+    nominal = folder / "nominal.spice"
+    nominal.write_text(nominal_resistors(schematic.read_text()))
+    for cells in (schematic, nominal):
+        print(f"{name}: starting from the operating point on {cells.name}", flush=True)
+        voltages = converged(operating_point_deck(deck_text), folder, "start", header, cells, extra)
+        if voltages is None:
+            continue
+        lines = mapped_nodeset(voltages, deck_text, netlist_cells(netlist))
+        figures = converged(deck_text, workdir, name, header, netlist, extra + "\n".join(lines) + "\n", may_fail)
+        if figures is not None:
+            return figures
+    raise SimulationError(f"{name}: no operating point from any start")
+
 
 
 def run_file(deck_path, workdir=None, header=None, netlist=None, extra="", may_fail=()):

@@ -1,8 +1,9 @@
 """Lane operating point start"""
 
+from pathlib import Path
+
 import pytest
 
-from benches import lane_deck
 from measure import spice
 
 NETLIST = """* cml_div2, extracted
@@ -42,42 +43,129 @@ def test_shorted_dummies_are_taken_out():
 
 
 def test_operating_point_deck_prints_every_node():
-    text = lane_deck.operating_point_deck(DECK)
+    text = spice.operating_point_deck(DECK)
     assert text.endswith(".control\nsave all\nop\nprint all\n.endc\n.end\n")
     assert "tran 1p" not in text and "vboard_vdd vdd_board 0 1.2" in text
     print("the short transient operating point comes first in the control block when asked for")
-    assert lane_deck.operating_point_deck(DECK, optran=True).endswith(
-        ".control\n" + lane_deck.OPTRAN + "\nsave all\nop\nprint all\n.endc\n.end\n")
+    assert spice.operating_point_deck(DECK, optran=True).endswith(
+        ".control\n" + spice.OPTRAN + "\nsave all\nop\nprint all\n.endc\n.end\n")
     with pytest.raises(ValueError):
-        lane_deck.operating_point_deck("title\nr1 a 0 1\n.end\n")
+        spice.operating_point_deck("title\nr1 a 0 1\n.end\n")
 
 
 def test_fixed_nodes_are_the_ones_a_source_holds_to_ground():
     print("either terminal of a source may be the ground; a source between two nets holds neither")
-    assert lane_deck.fixed_nodes(DECK) == {"vdd_board", "ckn_src"}
+    assert spice.fixed_nodes(DECK) == {"vdd_board", "ckn_src"}
 
 
 def test_nodeset_leaves_out_fixed_nets_and_branch_currents():
     voltages = {"vdd_board": 1.2, "vdd": 1.19, "xdiv.xmaster_tail": 0.3141592, "vprobe#branch": 1e-3,
                 "ckn_src": 0.0, "q": 0.6}
-    lines = lane_deck.nodeset_lines(voltages, {"vdd_board", "ckn_src"}, per_line=2)
+    lines = spice.nodeset_lines(voltages, {"vdd_board", "ckn_src"}, per_line=2)
     assert lines == [".nodeset v(q)=0.6 v(vdd)=1.19", ".nodeset v(xdiv.xmaster_tail)=0.3141592"]
     with pytest.raises(ValueError):
-        lane_deck.nodeset_lines({"vdd_board": 1.2}, {"vdd_board"})
+        spice.nodeset_lines({"vdd_board": 1.2}, {"vdd_board"})
 
 
 def test_nodeset_goes_before_the_control_block():
-    text = lane_deck.with_nodeset(DECK, [".nodeset v(q)=0.6"])
+    text = spice.with_nodeset(DECK, [".nodeset v(q)=0.6"])
     assert "\n.nodeset v(q)=0.6\n.control\nsave v(q)\n" in text
     with pytest.raises(ValueError):
-        lane_deck.with_nodeset("title\n.end\n", [".nodeset v(q)=0.6"])
+        spice.with_nodeset("title\n.end\n", [".nodeset v(q)=0.6"])
 
 
 def test_rppd_of_literal_size_becomes_its_typical_resistance():
     text = spice.nominal_resistors(NETLIST + "xr a b vss rppd w=0.5u l=2.35u b=0\n"
-                                   + "xm a b vss rppd w={w} l=2u b=0\n")
+                                   + "xm a b vss rppd w={w} l=2u b=0\n"
+                                   + "xu rail mid vss rppd w=0.5u l=6.5u b=0 m={units} ; 3.4k\n"
+                                   + "xk vdd rep vss rppd w=1u l=5.07u b=0 m=3\n")
     print("6.5 squares of 1 um are 1690 ohm and the heads 70 ohm; 4.7 squares of 0.5 um are 1222 and 140 ohm")
     assert "rX3 vdd q 1760\n" in text
     assert "rxr a b 1362\n" in text
     assert "xm a b vss rppd w={w} l=2u b=0" in text
     assert "X1 q ckp tail vss sg13_lv_nmos" in text
+    print("a multiplier stays, as a parameter or a number; 13 squares of 0.5 um are 3380 and 140 ohm")
+    assert "rxu rail mid 3520 m={units}\n" in text
+    assert "rxk vdd rep 1388.2 m=3\n" in text
+
+
+SCHEMATIC = """.subckt latch ck tail vss
+xm1 tail ck vss vss sg13_lv_nmos w=3u l=0.13u
+xr tail vss vss rppd w=1u l=2u b=0
+.ends latch
+.subckt cml_div2 ckp ckn vdd vss
+xmaster ckp tail vss latch
+xslave ckn tail vss latch
+xrl vdd q vss rppd w=1u l=6.5u b=0
+.ends cml_div2
+.subckt buf a y vdd vss
+xlatch a y vss latch
+.ends buf
+"""
+START_DECK = """start
+vdd vdd 0 1.2
+xdiv ckp ckn vdd vss cml_div2
+xbuf ckp q vdd vss buf
+.control
+tran 1p 1n
+.endc
+.end
+"""
+
+
+def test_extracted_cells_are_the_ones_whose_instances_differ():
+    cells = spice.subcircuits(NETLIST + SCHEMATIC.split(".subckt cml_div2")[0])
+    schematic = spice.subcircuits(SCHEMATIC)
+    assert spice.drawn_cells(cells, schematic) == ["cml_div2"]
+    assert spice.drawn_cells(schematic, schematic) == []
+
+
+def test_schematic_operating_point_maps_onto_the_extracted_nets():
+    cells = spice.subcircuits(NETLIST + ".subckt buf a y vdd vss\nxlatch a y vss latch\n.ends buf\n")
+    voltages = {"vdd": 1.2, "ckp": 0.9, "xdiv.q": 0.75, "xdiv.xmaster.tail": 0.3,
+                "xdiv.xmaster.xr.n1": 0.2, "xdiv.xslave.tail": 0.31, "xbuf.xlatch.tail": 0.28, "vdd#branch": 1e-3}
+    lines = spice.mapped_nodeset(voltages, START_DECK, cells)
+    text = " ".join(lines)
+    print("a flat cell's net takes its flat name, a hierarchical cell keeps its path, a fixed net is left out")
+    assert "v(xdiv.q)=0.75" in text
+    assert "v(xbuf.xlatch.tail)=0.28" in text
+    assert "v(ckp)=0.9" in text and "v(vdd)=" not in text and "#" not in text
+    print("the master's tail is no net of the extracted divider, so it goes; the slave's would be xslave_tail")
+    assert "xmaster" not in text and "xslave" not in text
+    cells["cml_div2"][1].add("xslave_tail")
+    assert "v(xdiv.xslave_tail)=0.31" in " ".join(spice.mapped_nodeset(voltages, START_DECK, cells))
+
+
+def test_failed_operating_point_is_run_again_from_the_schematic(tmp_path, monkeypatch):
+    netlist = tmp_path / "extracted.spice"
+    netlist.write_text(NETLIST)
+    calls = []
+
+    def run(deck_text, workdir, name, header, cells, extra="", may_fail=()):
+        calls.append((name, Path(cells).name, extra))
+        failed = name == "cml_div2" and len(calls) == 1
+        (Path(workdir) / f"{name}.log").write_text("Transient op failed\n" if failed else "done\n")
+        if failed:
+            raise spice.SimulationError("ngspice exited 1")
+        return {"xdiv.q": 0.75, "xdiv.xmaster.tail": 0.3} if name == "start" else {"swing_mv": 550.0}
+
+    monkeypatch.setattr(spice, "run", run)
+    figures = spice.run_started(START_DECK, tmp_path, "cml_div2", "h.spice", netlist, ".param a=1\n")
+    print("the deck, its operating point on the schematics, then the deck from that point")
+    assert figures == {"swing_mv": 550.0}
+    assert [call[:2] for call in calls] == [("cml_div2", "extracted.spice"), ("start", "schematic.spice"),
+                                            ("cml_div2", "extracted.spice")]
+    assert calls[2][2].startswith(".param a=1\n.nodeset v(xdiv.q)=0.75")
+
+
+def test_other_failures_are_not_taken_for_an_operating_point(tmp_path, monkeypatch):
+    netlist = tmp_path / "extracted.spice"
+    netlist.write_text(NETLIST)
+
+    def run(deck_text, workdir, name, header, cells, extra="", may_fail=()):
+        (Path(workdir) / f"{name}.log").write_text("Error: measure tpd failed!\n")
+        raise spice.SimulationError("measure tpd failed")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError, match="tpd"):
+        spice.run_started(START_DECK, tmp_path, "cml_div2", "h.spice", netlist)

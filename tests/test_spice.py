@@ -75,7 +75,7 @@ meas tran other avg v(xbuf.xa.n)
 
 
 def test_probe_into_an_extracted_cell_takes_the_flat_name():
-    deck = spice.flat_probes(DECK, FLAT)
+    deck = spice.flat_probes(DECK, spice.subcircuits(FLAT))
     assert "v(xdut.xmaster_tail) from=1n" in deck
     assert "V(xdut.xslave_tail)" in deck
     print("a probe into a cell that the netlist does not hold is left alone")
@@ -83,12 +83,12 @@ def test_probe_into_an_extracted_cell_takes_the_flat_name():
 
 
 def test_probe_into_a_schematic_keeps_its_path():
-    deck = spice.flat_probes(DECK, HIERARCHICAL)
+    deck = spice.flat_probes(DECK, spice.subcircuits(HIERARCHICAL))
     assert "v(xdut.xmaster.tail)" in deck and "V(xdut.xslave.tail)" in deck
 
 
 def test_probe_to_a_net_that_the_flat_cell_lacks_is_left_for_ngspice_to_refuse():
-    deck = spice.flat_probes(DECK, FLAT.replace("xslave_tail", "xslave_node"))
+    deck = spice.flat_probes(DECK, spice.subcircuits(FLAT.replace("xslave_tail", "xslave_node")))
     assert "V(xdut.xslave.tail)" in deck
     assert "v(xdut.xmaster_tail)" in deck
 

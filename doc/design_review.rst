@@ -259,3 +259,124 @@ from the schematic.
      - partly: CI took 24 minutes (CI run on fcc9ae6), and the lane 342 to 481 CPU seconds a corner against 360, every
        ngspice run counted (pending ``lane-cpu-time``)
 
+
+Review of the trained lane and the drawn core
+---------------------------------------------
+
+The lane at commit 06317ce (logic, model, calibration at every corner, the drawn core signed off on its own) was
+reviewed by reading its RTL, cells, layout scripts, decks and measurement code, by rerunning single benches and
+by recounting the figures of a CI run with separate scripts. Rows marked open have no cover yet, and each says
+which piece of work will carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T1
+     - Both roles go through the clock receiver's trim, which exists only on the receive die, so the transmit
+       die never finishes its bring-up; the logic bench hides it with a forwarded clock into the transmit die.
+     - serious
+     - Sequencer by role, trim only once the forwarded clock runs, bench clocks as in the link.
+     - logic bench cases (to be added)
+     - open, with the bring-up by role
+   * - T2
+     - A raw comparator output stuck at one level gives runs of 63 and 0, whose sum looks plausible, and no
+       case of the logic bench sees it.
+     - serious
+     - Stuck-at cases for each leg and the trim, and a planted stuck flag on the sum that must fail.
+     - logic bench cases (to be added)
+     - open, with the bring-up by role
+   * - T3
+     - The lane's trim code comes from a constant step on the data front end's duty error; ckrx carries 8.5
+       to 13 ps of duty and spacing error at three corners against the tree's 4 ps share.
+     - serious
+     - Trim table from the clock path at each corner; ckrx duty and ckrxb spacing printed by the lane.
+     - ``signoff/pending`` row ``clock-receiver-trim``
+     - open, with the bring-up by role
+   * - T4
+     - The extracted lane's operating point was not found at typical and slow_cold, nor the launch deck's at
+       slow, so the lane's configuration kept the schematics of the three drawn cells.
+     - serious
+     - Every deck on extracted cells whose operating point fails starts again from the operating point of the
+       same deck on the schematics, mapped by name onto the extracted nets (``spice.run_started``); the lane
+       starts that way first. The ideal-resistor start covers every rppd, multiplied ones included. The three
+       drawn cells have their layout in ``signoff/lane.toml``.
+     - every row of ``signoff/lane.toml`` on the extracted core; ``tests/test_lane_start.py``
+     - in place: LANE_RUN
+   * - T5
+     - The divider row counts crossings that a divider out of lock can also give, and loads the divider with
+       an input stage on an ideal tail.
+     - serious
+     - Period check on every output period, real ``cml2cmos`` loads.
+     - ``divider_toggle_extracted``
+     - open, with the lane and core repairs
+   * - T6
+     - The eye height is the largest opening at any level, not the opening about the logic's reference.
+     - moderate
+     - Print the margin about vref beside the eye.
+     - lane figure (to be added)
+     - open, with the lane and core repairs
+   * - T7
+     - The lane's 25 ps maximum step with ``trtol=25`` gives a 94 ps clock edge about four points.
+     - moderate
+     - One lane at 5 ps and the default ``trtol`` at typical and slow, compared with CI.
+     - recorded run (to be made)
+     - open, with the lane and core repairs
+   * - T8
+     - ``model_cal_time_us`` counts the impedance legs only.
+     - moderate
+     - Print the whole receive bring-up time on the model.
+     - blocks figure ``model_cal_time_us``
+     - open, with the bring-up by role
+   * - T9
+     - The clock spine carries no coupling between its phases.
+     - moderate
+     - Coupling from the drawn pitch of the TopMetal1 strips in the decks.
+     - lane and txblocks decks
+     - open, with the lane and core repairs
+   * - T10
+     - The clock buffer's input pair drains carry 0.36 mA average through one Via1 cut and a 0.26 um Metal1
+       stripe, at the kit's limits.
+     - moderate
+     - A current-density table of the drawn cells, and more cuts and width where they fall short.
+     - ``doc/layout.md`` (to be added); DRC and LVS of ``signoff/cml_core.toml``
+     - open, with the lane and core repairs
+   * - T11
+     - The model's committed tables and the code tables of the documents are from older cells, and the
+       clockedge bench takes its codes from the committed summaries.
+     - moderate
+     - Regenerate the tables; every bench takes its codes from its own run's logic.
+     - ``make model-tables``; clockedge bench
+     - open, with the bring-up by role
+   * - T12
+     - The receive gearbox captures clk250r data on clk125r, which is divided from clk250r on the same edge.
+     - moderate
+     - Retime on the other edge, or a generated clock in the flow's constraints.
+     - flow timing
+     - open, with the bring-up by role
+   * - T13
+     - The host window is one 1.05 ms time-out, and dies released further apart end in an error that only a
+       reset clears.
+     - moderate
+     - State the host order and window, and test a case at the window.
+     - logic bench case (to be added)
+     - open, with the bring-up by role
+   * - T14
+     - The other fifteen transmit slices draw no core current on vdd_tx.
+     - moderate
+     - Replicas with ``mult`` in the lane.
+     - lane figures ``vdd_txd_noise_mv`` and ``energy_pj_per_bit``
+     - open, with the lane and core repairs
+   * - T15
+     - Documents quote runs other than the one named.
+     - moderate
+     - Every figure names its run.
+     - README, datasheet, ``doc/layout.md``, ``signoff/pending``
+     - partly: the lane's figures in the README, the datasheet and ``doc/layout.md`` name their runs; the
+       rest stays with the lane and core repairs

@@ -173,7 +173,7 @@ PROBE = re.compile(r"\b([vV])\((x\w+)\.((?:x\w+\.)+)(\w+)\)")
 
 
 def subcircuits(netlist_text):
-    """Each subcircuit of a netlist: the cell or model of each instance, and the names of its nets."""
+    """Each subcircuit of a netlist: the names of its instances and of its nets."""
     found = {}
     current = None
     for line in netlist_text.splitlines():
@@ -182,14 +182,13 @@ def subcircuits(netlist_text):
             continue
         keyword = fields[0].lower()
         if keyword == ".subckt":
-            current = found.setdefault(fields[1].lower(), ({}, set()))
+            current = found.setdefault(fields[1].lower(), (set(), set()))
             current[1].update(field.lower() for field in fields[2:] if "=" not in field)
         elif keyword == ".ends":
             current = None
         elif current is not None and not keyword.startswith("."):
-            nodes = [field.lower() for field in fields[1:] if "=" not in field]
-            current[0][keyword] = nodes[-1] if keyword.startswith("x") and nodes else ""
-            current[1].update(nodes)
+            current[0].add(keyword)
+            current[1].update(field.lower() for field in fields[1:] if "=" not in field)
     return found
 
 
@@ -431,7 +430,7 @@ def schematic_netlist(folder):
 def drawn_cells(cells, schematic_cells):
     """Cells whose instances differ from their schematic's: the extracted ones."""
     return sorted(name for name, (instances, _) in cells.items()
-                  if name in schematic_cells and set(instances) != set(schematic_cells[name][0]))
+                  if name in schematic_cells and instances != schematic_cells[name][0])
 
 
 def mapped_nodeset(voltages, deck_text, cells):

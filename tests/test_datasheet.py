@@ -27,8 +27,8 @@ def test_datasheet_quotes_the_run_commit(tmp_path, monkeypatch):
     run = write_run(tmp_path / "run", ["abc1234"] * 4)
     text = generate(monkeypatch, run, tmp_path / "sheet.md")
     assert "on the commit abc1234." in text
-    assert "| eye height at the receive pad | mV | 141 | 141 | 141 | 141 |" in text
-    assert "| PRBS7 bit errors | bits | 0 | 0 | 0 | 0 |" in text
+    assert "| eye height at the receive pad | mV | extracted | 141 | 141 | 141 | 141 |" in text
+    assert "| PRBS7 bit errors | bits | extracted | 0 | 0 | 0 | 0 |" in text
 
 
 def test_datasheet_refuses_mixed_or_missing_commits(tmp_path, monkeypatch):
@@ -51,8 +51,18 @@ def test_datasheet_marks_what_was_not_run(tmp_path, monkeypatch):
     print("datasheet: a bench with no log reads not run, a figure missing from a log not measured")
     run = write_run(tmp_path / "run", ["abc1234"] * 4, figures="bit_errors = 0\n")
     text = generate(monkeypatch, run, tmp_path / "sheet.md")
-    assert "| eye height at the receive pad | mV | not measured | not measured | not measured | not measured |" in text
-    assert "| pull-up impedance at the logic's code | ohm | not run | not run | not run | not run |" in text
+    assert "| eye height at the receive pad | mV | extracted | not measured | not measured | not measured | not measured |" in text
+    assert "| pull-up impedance at the logic's code | ohm | schematic | not run | not run | not run | not run |" in text
+
+
+def test_each_row_names_its_source():
+    print("datasheet: the benches on the drawn core are extracted, the rest schematic, model rows model")
+    assert datasheet.source("lane", "eye height at the receive pad") == "extracted"
+    assert datasheet.source("divider", "cml_div2 highest input frequency") == "extracted"
+    assert datasheet.source("rxblocks", "slicer clock to q") == "schematic"
+    assert datasheet.source("lane", "model: eye height of the same bits") == "model"
+    assert datasheet.source("lane", "model against transistors, eye height") == "model and extracted"
+    assert datasheet.source("blocks", "model estimate: calibration time") == "model"
 
 
 def test_datasheet_without_a_run(tmp_path, monkeypatch):

@@ -107,10 +107,34 @@ every start, slow_cold found a short-transient point whose nodeset did not conve
 (the transmitter alone) failed its own operating point. With every rppd of the lane made an ideal resistor of its
 nominal value the typical deck converged by Newton iteration alone, but slow_cold still failed.
 
-The lane's configuration therefore still simulates the schematics of the three drawn cells, and the drawn core
-signs off in its own configuration (`doc/layout.md`). After the changes for the drawn core (the divider doubled
+The lane's configuration therefore kept the schematics of the three drawn cells for a while, and the drawn core
+signed off in its own configuration (`doc/layout.md`). After the changes for the drawn core (the divider doubled
 and moved ahead of the Q buffer, the serialiser's output stage), the schematic lane at slow_cold also failed both
-starts. The lane now tries the operating point with every rppd of literal size as an ideal resistor of its typical
-value first, without and with the rails' nodeset: at slow_cold it converged in 32 s, and the lane from its nodeset
-met every row (0 errors in 137 bits, `signoff sim signoff/lane.toml lane --corner slow_cold` on commit b33968f).
-The cause of the divergence has not been found.
+starts, and the operating point with every rppd of literal size as an ideal resistor of its typical value
+converged in 32 s; the lane from its nodeset met every row (0 errors in 137 bits, `signoff sim
+signoff/lane.toml lane --corner slow_cold` on commit b33968f).
+
+## Fix: start the extracted decks from the schematic
+
+Where the extracted lane fails, the same deck on the cells' schematics usually converges, and its node voltages
+are within a few millivolts of the extracted solution. The lane on the extracted core now starts from the
+schematic lane's operating point, every node mapped by name onto the extracted nets (`xmux.xlatch0.qp` becomes
+`xmux.xlatch0_qp`; the extracted-only nets, such as the midpoints of folded rppd bars, get no nodeset), and
+falls back to the schematic with every rppd as an ideal resistor. Every other deck that holds an extracted cell
+(the launch deck and the transmit unit decks) runs as written first and, if its operating point fails, again
+from the same two starts (`spice.run_started`). The ideal-resistor start now covers the multiplied rppd of
+`cml_bias`, `cml_ckload`, the driver and termination legs and `decap_vddq`, which it skipped before. The final
+transient always runs on the kit's rppd, so the start changes no figure beyond the solver's tolerance.
+
+Runs of `signoff sim signoff/lane.toml lane --corner C` on commit 11645a7 (extracted core):
+
+| Corner | Start of the lane | Launch deck | Bit errors | Eye height | lane_cpu_s |
+|---|---|---|---|---|---|
+| typical | schematic, first try (27 s) | as written | 0 of 137 | 132.8 mV | 529 |
+| slow | schematic with the rails' nodeset, after one failed schematic start | from the schematic, after its own start failed | 0 of 131 | 126.1 mV | 639 |
+| slow_cold | schematic with ideal resistors, after both schematic starts failed | as written | 0 of 137 | 124.7 mV | 607 |
+| fast | schematic, first try | as written | 0 of 137 | 138.9 mV | 651 |
+
+The cause of the divergence in the extracted and schematic decks alike has still not been found. The start from
+the schematic depends on the schematic's own operating point, which failed once or twice at slow and slow_cold,
+so each failed start still costs 45 to 60 CPU seconds.

@@ -179,7 +179,8 @@ from the schematic.
        ck500r is retimed on ckrx in each deserialiser; the hand-off decks run on the transistor chain.
      - rows ``serialiser_setup``, ``serialiser_hold``, ``deserialiser_*`` (at least 150 ps) and
        ``serialiser_bits``, ``deserialiser_bits``
-     - in place: serialiser setup 348 ps at slow (CI run on fcc9ae6), every deserialiser margin at least 242.7 ps
+     - in place: serialiser setup 272 ps at slow with the extracted core, every deserialiser margin at least
+       242.7 ps (CI run on c6521ee)
    * - L3
      - ``cml_clkbuf`` swung 511 mV at 1 GHz at slow into half the spine, and the ``cml_mux2`` latch
        0.547 V.
@@ -256,8 +257,8 @@ from the schematic.
        the lane runs on KLU with sine clocks, B bit sources that set no breakpoints and a shorter launch
        deck; tests run on pytest-xdist workers.
      - the CI wall time in the README; lane figure ``lane_cpu_s``
-     - partly: CI took 24 minutes (CI run on fcc9ae6), and the lane 342 to 481 CPU seconds a corner against 360, every
-       ngspice run counted (pending ``lane-cpu-time``)
+     - partly: CI took 30 minutes (CI run on c6521ee), and the lane on the extracted core 572 to 677 CPU seconds a
+       corner against 360, every ngspice run counted (pending ``lane-cpu-time``)
 
 
 Review of the trained lane and the drawn core
@@ -308,7 +309,8 @@ which piece of work will carry it.
        starts that way first. The ideal-resistor start covers every rppd, multiplied ones included. The three
        drawn cells have their layout in ``signoff/lane.toml``.
      - every row of ``signoff/lane.toml`` on the extracted core; ``tests/test_lane_start.py``
-     - in place: LANE_RUN
+     - in place: 0 errors in 131 to 137 bits at every corner on the extracted core, eye 124.7 to 138.9 mV, clock
+       edge 24.9 to 30.7 ps (CI run on c6521ee)
    * - T5
      - The divider row counts crossings that a divider out of lock can also give, and loads the divider with
        an input stage on an ideal tail.

@@ -25,27 +25,29 @@ one data wire and the whole forwarded clock path, with the two neighbouring wire
 
 ## Results
 
-Every figure below comes from one CI run (`bash .ci/run` on a clean clone) on commit fcc9ae6, in which
+Every figure below comes from one CI run (`bash .ci/run` on a clean clone) on commit c6521ee, in which
 `signoff run signoff/lane.toml` ended SIGNOFF OPEN with 61 of 67 rows met and every other row on `signoff/pending`,
-and `signoff run signoff/cml_core.toml` ended SIGNOFF PASS. Schematic means the transistor netlists of `cells/`
-with estimated wire loads and no layout; extracted means the drawn cells' netlists with their wiring capacitance;
-model means the project's link model, built in the same bench from the block runs of the same corner. Every bench
-ran on the codes that the compiled logic found on its corner's model. The lane compares 131 to 137 PRBS7 bits a
-corner with both neighbours switching, which proves no low error rate. `doc/datasheet.md` holds the other figures
-of the same run, and `doc/layout.md` compares the drawn core with its schematic.
+and `signoff run signoff/cml_core.toml` ended SIGNOFF PASS. Extracted means that the bench simulates the drawn
+CML clock buffers, divider and final mux as extracted netlists (their wiring capacitance) and every other cell as
+its schematic; this holds for the lane, the transmit blocks and the divider. Schematic means the transistor
+netlists of `cells/` with estimated wire loads and no layout. Model means the project's link model, built in the
+same bench from the block runs of the same corner. Every bench ran on the codes that the compiled logic found on
+its corner's model. The lane compares 131 to 137 PRBS7 bits a corner with both neighbours switching, which
+proves no low error rate. `doc/datasheet.md` holds the other figures of the same run, and `doc/layout.md`
+compares the drawn core with its schematic.
 
 | Figure | Limit | typical | slow | slow_cold | fast | Source |
 |---|---|---|---|---|---|---|
 | Codes pu, pd, t, vref, trim found by the logic | | 46, 43, 48, 39, 14 | 90, 75, 64, 39, 14 | 88, 64, 59, 39, 14 | 22, 24, 35, 38, 15 | logic on the model, blocks |
-| PRBS7 errors in the compared bits | 0 | 0 of 137 | 0 of 131 | 0 of 137 | 0 of 137 | schematic, lane |
-| Eye height at the receive pad | at least 80 mV at slow | 133.1 mV | 126.0 mV | 124.8 mV | 138.8 mV | schematic, lane |
+| PRBS7 errors in the compared bits | 0 | 0 of 137 | 0 of 131 | 0 of 137 | 0 of 137 | extracted, lane |
+| Eye height at the receive pad | at least 80 mV at slow | 132.8 mV | 126.1 mV | 124.7 mV | 138.9 mV | extracted, lane |
 | Eye height, same bits | | 145.2 mV | 138.1 mV | 138.2 mV | 152.0 mV | model, lane |
-| Model against transistors, height | within 20% | 9.1% | 9.6% | 10.7% | 9.5% | model and schematic, lane |
-| Eye width at the receive pad | at least 0.6 UI at slow | 0.895 UI | 0.900 UI | 0.890 UI | 0.885 UI | schematic, lane |
+| Model against transistors, height | within 20% | 9.3% | 9.5% | 10.8% | 9.5% | model and extracted, lane |
+| Eye width at the receive pad | at least 0.6 UI at slow | 0.900 UI | 0.905 UI | 0.900 UI | 0.880 UI | extracted, lane |
 | Eye width, same bits | | 0.920 UI | 0.905 UI | 0.915 UI | 0.905 UI | model, lane |
-| Model against transistors, width | within 20% | 2.8% | 0.6% | 2.8% | 2.3% | model and schematic, lane |
-| Slicer clock edge farthest from the opening's centre | at most 50 ps | 27.7 ps | 21.9 ps | 26.3 ps | 26.2 ps | schematic, lane |
-| Energy, one wire and a sixteenth of the clock path | at most 15 pJ/bit at typical | 5.64 pJ/bit | 4.50 | 4.55 | 7.05 | schematic, lane |
+| Model against transistors, width | within 20% | 2.2% | 0.0% | 1.7% | 2.8% | model and extracted, lane |
+| Slicer clock edge farthest from the opening's centre | at most 50 ps | 28.1 ps | 24.9 ps | 28.3 ps | 30.7 ps | extracted, lane |
+| Energy, one wire and a sixteenth of the clock path | at most 15 pJ/bit at typical | 5.64 pJ/bit | 4.49 | 4.54 | 7.05 | extracted, lane |
 | Driver pull-up at the logic's code | 45 to 55 ohm | 50.1 ohm | 50.6 | 50.3 | 49.7 | schematic, blocks |
 | Driver pull-down at the logic's code | 45 to 55 ohm | 50.4 ohm | 50.8 | 50.6 | 50.1 | schematic, blocks |
 | Termination at the logic's code | 45 to 55 ohm | 50.5 ohm | 50.8 | 50.7 | 50.0 | schematic, blocks |
@@ -55,7 +57,7 @@ of the same run, and `doc/layout.md` compares the drawn core with its schematic.
 | Worst-case eye width | at least 0.6 UI at slow | 0.89 UI | 0.90 UI | 0.89 UI | 0.89 UI | model, blocks |
 | Eye width at 1e-12 (estimate, 2 ps rms RJ, 2 mV rms noise) | stretch, at least 0.6 UI | 0.77 UI | 0.74 | 0.74 | 0.76 | model, blocks |
 | Calibration time (estimate) | stretch, at most 50 us | 4.5 us | 4.5 | 4.5 | 4.5 | logic on the model |
-| Serialiser setup / hold at the mux's retiming latch | at least 150 ps each | 595 / 361 ps | 348 / 596 | 391 / 542 | 761 / 206 | schematic, txblocks |
+| Serialiser setup / hold at the mux's retiming latch | at least 150 ps each | 534 / 420 ps | 272 / 667 | 323 / 609 | 711 / 254 | extracted, txblocks |
 | cml_div2 highest input frequency | at least 1.5 GHz at slow, extracted | 3.5 GHz | 3.0 GHz | 3.0 GHz | at least 4.0 GHz | extracted, cml_core divider deck |
 | cml_div2 swing a side, 1 GHz in | | 674.8 mV | 621.7 mV | 658.0 mV | 712.7 mV | extracted, cml_core divider deck |
 
@@ -66,15 +68,31 @@ receiver's trim searched on each of 8 mismatch samples at slow, the clockedge be
 10.4 to 22.9 ps from the data opening's centre, against the 28 ps receive share of the clock budget. The logic bench
 passes all 18 of its cases, and its reset test finds no unknown output.
 
-What stays open is listed in `signoff/pending`: the stock OpenROAD flow of the logic, the lane on the extracted
-CML core (the drawn core itself signs off in `signoff/cml_core.toml`), two circuit faults, the clock receiver
-trim's coarse step on the lane's clock (its clock
-edge under mismatch holds), the lane's CPU time (342 to 481 s a corner against 360 s, every ngspice run
-counted), and the misses at crossed corners (`doc/crossed_corners.md`).
+The lane on the extracted core against the same lane on the schematics of the three drawn cells
+(`signoff sim signoff/lane.toml lane --corner C --schematic` on commit 11645a7, whose cells and benches are those
+of c6521ee):
+
+| Figure | Corner | Schematic | Extracted |
+|---|---|---|---|
+| PRBS7 errors | typical, slow, slow_cold, fast | 0 of 137, 0 of 131, 0 of 137, 0 of 137 | 0 of 137, 0 of 131, 0 of 137, 0 of 137 |
+| Eye height at the receive pad | typical, slow, slow_cold, fast | 133.1, 126.0, 124.8, 138.8 mV | 132.8, 126.1, 124.7, 138.9 mV |
+| Eye width at the receive pad | typical, slow, slow_cold, fast | 0.895, 0.900, 0.895, 0.885 UI | 0.900, 0.905, 0.900, 0.880 UI |
+| Slicer clock edge from the opening's centre | typical, slow, slow_cold, fast | 27.7, 21.9, 26.3, 26.2 ps | 28.1, 24.9, 28.3, 30.7 ps |
+| Energy per bit | typical, slow, slow_cold, fast | 5.64, 4.50, 4.55, 7.05 pJ | 5.64, 4.49, 4.54, 7.05 pJ |
+| lane_cpu_s | typical, slow, slow_cold, fast | 390, 436, 527, 536 s | 572, 658, 630, 677 s |
+
+The drawn wiring moves the eye height by less than 0.4 mV and the slicer clock edge by 0.4 to 4.5 ps, most at
+fast. The extracted lane costs more CPU time, for its larger netlist and for its start from the schematic's
+operating point.
+
+What stays open is listed in `signoff/pending`: the stock OpenROAD flow of the logic, two circuit faults, the
+clock receiver trim's coarse step on the lane's clock (its clock edge under mismatch holds), the lane's CPU time
+(572 to 677 s a corner against 360 s, every ngspice run counted), and the misses at crossed corners
+(`doc/crossed_corners.md`).
 
 ![Eye at the receive pad, typical corner](doc/img/eye_typical.png)
 
-The eye above is the receive pad at typical in the same CI run (schematic, 106 UI after start-up), drawn by
+The eye above is the receive pad at typical in the same CI run (extracted core, 106 UI after start-up), drawn by
 `design/plot_eye.py`.
 `doc/img/bathtub_slow.png` is the model's bathtub at slow and `doc/img/training_trace.png` the logic's
 training trace (`doc/model.md` and `doc/logic.md` name their runs).
@@ -101,8 +119,9 @@ make test
 
 `bash .ci/run` installs the Python packages, builds the logic, the channel model and the drawn core's GDS, runs
 the tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The closing
-CI run on commit fcc9ae6 took 1441 s (24 minutes) of wall time on 8 cores, of which the 420 tests took under a
-minute and the drawn core's configuration about 6 minutes.
+CI run on commit c6521ee took 1794 s (30 minutes) of wall time on 8 cores, of which the 425 tests took under a
+minute, the drawn core's configuration 6 minutes and the lane's 23 minutes, one after the other. CI now runs the
+two configurations side by side.
 
 | Target | What it does |
 |---|---|
@@ -178,9 +197,12 @@ The CML clock buffers, the divider and the final mux are drawn by the gdstk scri
 own device layouts, with every pair in A B B A units between dummies (`doc/layout.md`, plot `doc/layout.png`).
 `signoff/cml_core.toml` holds them to zero DRC errors, an LVS match and the divider row on their extracted
 netlists at every corner, and its planted layout fault (the clock buffer's input labels swapped,
-`tests/faults/clkbuf_inputs_swapped.patch`) must fail LVS. The lane's configuration still simulates their schematics, because the lane's operating
-point was not found at every corner with the extracted netlists (`signoff/pending`). The wires between blocks stay estimated loads in
-the decks: the clock spine at 340 fF a side and the short routes to the converters.
+`tests/faults/clkbuf_inputs_swapped.patch`) must fail LVS. The lane's configuration simulates the same extracted
+netlists in the lane, the transmit blocks and the divider bench. A deck whose operating point fails on the
+extracted cells starts again from the operating point of the same deck on the schematics, mapped by name onto the
+extracted nets, and the lane starts that way first (`doc/failures/lane-operating-point-divergence.md`). The
+wires between blocks stay estimated loads in the decks: the clock spine at 340 fF a side and the short routes to
+the converters.
 
 The logic is described in `doc/logic.md`, the link model in `doc/model.md`. Every design failure met on the way
 has a short note in `doc/failures/`, each row missed after an attempt a record in `doc/attempts/`, and

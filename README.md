@@ -87,7 +87,7 @@ operating point.
 
 What stays open is listed in `signoff/pending`: the stock OpenROAD flow of the logic, two circuit faults, the
 clock receiver trim's coarse step on the lane's clock (its clock edge under mismatch holds), the lane's CPU time
-(572 to 677 s a corner against 360 s, every ngspice run counted), and the misses at crossed corners
+(568 to 688 s a corner over the CI runs on c6521ee and 54b427b against 360 s, every ngspice run counted), and the misses at crossed corners
 (`doc/crossed_corners.md`).
 
 ![Eye at the receive pad, typical corner](doc/img/eye_typical.png)
@@ -119,9 +119,9 @@ make test
 
 `bash .ci/run` installs the Python packages, builds the logic, the channel model and the drawn core's GDS, runs
 the tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The closing
-CI run on commit c6521ee took 1794 s (30 minutes) of wall time on 8 cores, of which the 425 tests took under a
-minute, the drawn core's configuration 6 minutes and the lane's 23 minutes, one after the other. CI now runs the
-two configurations side by side.
+CI run on commit 54b427b took 1723 s (29 minutes) of wall time on 8 cores, of which the 425 tests took under a
+minute; the two configurations run side by side, the drawn core's for about 6 minutes and the lane's for 27.
+The run on c6521ee, with the configurations one after the other, took 1794 s.
 
 | Target | What it does |
 |---|---|

@@ -257,9 +257,9 @@ from the schematic.
        the lane runs on KLU with sine clocks, B bit sources that set no breakpoints and a shorter launch
        deck; tests run on pytest-xdist workers.
      - the CI wall time in the README; lane figure ``lane_cpu_s``
-     - partly: CI took 29 minutes (CI run on 54b427b), and the lane on the extracted core 568 to 688 CPU seconds
-       a corner over the CI runs on c6521ee and 54b427b against 360, every ngspice run counted (pending
-       ``lane-cpu-time``)
+     - partly: CI took 1723 and 1810 s (CI runs on 54b427b and 0e179f8), and the lane on the extracted core
+       568 to 688 CPU seconds a corner over the CI runs on c6521ee and 54b427b against 360, every ngspice run
+       counted (pending ``lane-cpu-time``)
 
 
 Review of the trained lane and the drawn core

@@ -119,9 +119,10 @@ make test
 
 `bash .ci/run` installs the Python packages, builds the logic, the channel model and the drawn core's GDS, runs
 the tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The closing
-CI run on commit 54b427b took 1723 s (29 minutes) of wall time on 8 cores, of which the 425 tests took under a
-minute; the two configurations run side by side, the drawn core's for about 6 minutes and the lane's for 27.
-The run on c6521ee, with the configurations one after the other, took 1794 s.
+CI runs on commits 54b427b and 0e179f8 took 1723 s and 1810 s of wall time on 8 cores, about the 30-minute aim, of
+which the 425 tests took under a minute; the two configurations run side by side, the drawn core's for about 6
+minutes and the lane's for 27 to 28, and the simulations keep all 8 cores busy for most of that time. The run on
+c6521ee, with the configurations one after the other, took 1794 s.
 
 | Target | What it does |
 |---|---|

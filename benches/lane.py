@@ -236,11 +236,9 @@ def lane_starts(deck, nodeset, folder, header, netlist):
                        spice.with_nodeset(deck(False), spice.mapped_nodeset(voltages, lane, cells)))
                 return
 
-    schematic = spice.schematic_netlist(folder)
+    schematic, nominal_schematic = spice.schematic_netlists(folder)
     if spice.drawn_cells(cells, spice.netlist_cells(schematic)):
         yield from nodeset_from("the schematics", schematic)
-        nominal_schematic = folder / "nominal_schematic.spice"
-        nominal_schematic.write_text(spice.nominal_resistors(schematic.read_text()))
         yield from nodeset_from("the schematics' rppd as ideal resistors", nominal_schematic)
     for rails in (nodeset, not nodeset):
         yield f"{'with' if rails else 'without'} the rails' nodeset", deck(rails)

@@ -421,10 +421,14 @@ def converged(deck_text, workdir, name, header, netlist, extra="", may_fail=()):
         return None
 
 
-def schematic_netlist(folder):
-    """The cells' schematics in one file in folder, for operating points that start extracted decks."""
+def schematic_netlists(folder):
+    """The cells' schematics in one file in folder, and the same with every rppd an ideal resistor, for
+    operating points that start extracted decks."""
     Path(folder).mkdir(parents=True, exist_ok=True)
-    return all_cells_netlist(Path(folder) / "schematic.spice")
+    schematic = all_cells_netlist(Path(folder) / "schematic.spice")
+    nominal = Path(folder) / "nominal_schematic.spice"
+    nominal.write_text(nominal_resistors(schematic.read_text()))
+    return schematic, nominal
 
 
 def drawn_cells(cells, schematic_cells):
@@ -459,10 +463,7 @@ def run_started(deck_text, workdir, name, header, netlist, extra="", may_fail=()
     if figures is not None:
         return figures
     folder = Path(workdir) / "start"
-    schematic = schematic_netlist(folder)
-    nominal = folder / "nominal.spice"
-    nominal.write_text(nominal_resistors(schematic.read_text()))
-    for cells in (schematic, nominal):
+    for cells in schematic_netlists(folder):
         print(f"{name}: starting from the operating point on {cells.name}", flush=True)
         voltages = converged(operating_point_deck(deck_text), folder, "start", header, cells, extra)
         if voltages is None:
@@ -472,7 +473,6 @@ def run_started(deck_text, workdir, name, header, netlist, extra="", may_fail=()
         if figures is not None:
             return figures
     raise SimulationError(f"{name}: no operating point from any start")
-
 
 
 def run_file(deck_path, workdir=None, header=None, netlist=None, extra="", may_fail=()):

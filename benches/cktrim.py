@@ -2,7 +2,6 @@
 """Clock receiver trim bench"""
 
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,22 +11,16 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from benches import calibrate
+from benches import calibrate, logic
 from measure import cktrim, edges, spice, waves, zcal
+from model import clock_path
+from model.clock_path import MIDDLE, PERIOD, PERIODS, PROBE, SETTLE, SWEPT, bit_expression
 
-PERIOD = 1e-9
 EDGE = 60e-12
-PERIODS = 18
-SETTLE = 10e-9
-MIDDLE = 16
-PROBE = 8
-MAX_STEP = 20e-12
 LOGIC_PERIOD = 8e-9
 DETECTOR_PERIODS = 8
 # comparator inputs about its turning point, in seconds, each sign
 DETECTOR_MARGINS = (3e-12, -3e-12, 15e-12, -15e-12)
-SWEPT = ("v(ckrx)", "v(ckrxb)", "v(cref)", "v(pad)", "v(xprobe.avg)", "v(xprobe.avgb)")
-OTHER_TABLES = ("zcal_pu.hex", "zcal_pd.hex", "zcal_t.hex", "vref_mask.hex")
 
 
 def report(name, value):
@@ -114,104 +107,19 @@ def detector_errors(path, threshold, vdd):
     return wrong
 
 
-def bit_expression(bit):
-    """B-source level of one trim bit over the swept index."""
-    return (f"{{vdd}} * (floor((v(index) + 0.25) / {2 ** bit}) - "
-            f"2 * floor((v(index) + 0.25) / {2 ** (bit + 1)}))")
-
-
-def front_end(lines):
-    """Clock pad to ckrx as in the lane, loaded as the lane loads it, with the trim on rx_clkref's output."""
-    lines += ["* pad, far-end load and ESD",
-              "rsource source pad 50",
-              "rterm pad 0 50",
-              "xpadesd pad vdd 0 pad_esd",
-              "",
-              "* clock receive path",
-              "xcref pad cref 0 rx_clkref",
-              "xpac pad cref pc_p pc_n vdd 0 rx_preamp",
-              "xlimc pc_p pc_n lc lcb vdd 0 rx_limit",
-              "xtree lc lcb ckrx ckrxb vdd 0 rx_clkbuf",
-              "xtrim tr0 tr1 tr2 tr3 tr4 cref ckrx ckrxb cklogic dcd vdd 0 rx_cktrim",
-              "",
-              "* slicer and deserialiser clock inputs of all 16 wires",
-              "xlde ckrx vdd 0 rx_ckload mult=16",
-              "xldo ckrxb vdd 0 rx_ckload mult=16",
-              "xldd ckrx 0 0 vdd 0 des_ckload mult=16",
-              "",
-              "* Hold the logic clock low, so that the duty comparator stays in precharge. Its averages",
-              "* start at a rail and do not settle within this run, so it is checked in its own deck.",
-              "vcklogic cklogic 0 0"]
-    return lines
-
-
-def detector_probe(lines):
-    """A second trim cell with both clock inputs held at vdd/2, for the comparator's built-in lift."""
-    lines += ["",
-              "* detector probe, code 16, clock inputs at vdd/2 through 50 ohm",
-              "vprobe probes 0 {vdd/2}",
-              "rprobe probes probe 50",
-              "xprobe 0 0 0 0 vdd probecref probe probe 0 probedcd vdd 0 rx_cktrim",
-              "rprobecref probecref 0 2.5k"]
-    return lines
+def bench_drive(source):
+    """Bench clock source through 50 ohm into the pad, a 50 ohm far-end load and the pad's ESD."""
+    return [source, "rsource source pad 50", "rterm pad 0 50", "xpadesd pad vdd 0 pad_esd"]
 
 
 def sweep_deck():
-    """DC operating point at every trim code, the pad held at the wire's mean."""
-    lines = ["clock trim sweep",
-             "",
-             "* supplies",
-             "vvdd vdd 0 {vdd}",
-             "",
-             "* bench clock source at its mean",
-             "vsource source 0 {vddq/2}",
-             "",
-             "* swept code through 1k, as the logic's flops drive it",
-             "vindex index 0 0"]
-    for bit in range(5):
-        lines.append(f"btr{bit} trs{bit} 0 v = {bit_expression(bit)}")
-        lines.append(f"rtr{bit} trs{bit} tr{bit} 1k")
-    lines.append("")
-    lines = front_end(lines)
-    lines = detector_probe(lines)
-    lines += ["",
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              f"dc vindex 0 {cktrim.CODES - 1} 1",
-              "wrdata sweep.txt " + " ".join(SWEPT),
-              ".endc",
-              ".end"]
-    return "\n".join(lines) + "\n"
+    """DC operating point at every trim code, the bench clock held at its mean."""
+    return clock_path.sweep_deck(bench_drive("vsource source 0 {vddq/2}"))
 
 
 def transient_deck(code):
-    """The clock receive path on a 1 GHz clock at one trim code."""
-    lines = ["clock trim transient",
-             f".param trim_code={code}",
-             "",
-             "* supplies",
-             "vvdd vdd 0 {vdd}",
-             "",
-             "* bench clock, 1 GHz with 60 ps edges",
-             f"vsource source 0 pwl({pad_source()})",
-             "",
-             "* trim code through 1k"]
-    for bit in range(5):
-        lines.append(f"vtr{bit} trs{bit} 0 {{vdd * (floor(trim_code / {2 ** bit}) - "
-                     f"2 * floor(trim_code / {2 ** (bit + 1)}))}}")
-        lines.append(f"rtr{bit} trs{bit} tr{bit} 1k")
-    lines.append("")
-    lines = front_end(lines)
-    lines += ["",
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              f"tran 1p {PERIOD * (PERIODS + 0.5):.4e} 0 {MAX_STEP:.0e}",
-              "wrdata clock.txt v(ckrx) v(ckrxb) v(cref)",
-              ".endc",
-              ".end"]
-    return "\n".join(lines) + "\n"
+    """The clock receive path on the bench's 1 GHz clock at one trim code."""
+    return clock_path.transient_deck(code, bench_drive(f"vsource source 0 pwl({pad_source()})"))
 
 
 def clock_errors(code, folder, header, netlist, vdd):
@@ -260,11 +168,8 @@ def main():
     table = cktrim.decisions(threshold, cktrim.interpolate(shift, points))
     print("cktrim table: " + "".join(str(value) for value in table), flush=True)
 
-    # search the code on the compiled logic
-    tables = folder / "tables"
-    tables.mkdir(exist_ok=True)
-    for table_file in OTHER_TABLES:
-        shutil.copy(ROOT / "model" / "tables" / name / table_file, tables / table_file)
+    # search the code on the compiled logic, with the logic bench's ideal legs and eye around the table
+    tables = logic.own_tables(folder, "ideal")
     cktrim.write_hex(tables / "cktrim.hex", table)
     code = int(calibrate.train(tables)["trim_code"])
     report("trim_code", code)

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from benches import lane_deck
+from benches import calibrate, lane_deck
 from benches.lane_deck import PERIOD, UI
 from measure import cktrim, prbs, skew, spice, waves
 from model import channel
@@ -25,7 +25,6 @@ TRIAL_SETTLE = 7e-9
 TRIAL_PERIODS = 3
 TRIAL_STOP = TRIAL_SETTLE + TRIAL_PERIODS * PERIOD
 MIDDLE = 16
-CODES_FILE = ROOT / "model" / "tables" / "{corner}" / "summary.txt"
 # nets and devices of the trim cell that the search reads
 DETECTOR = {"high": "v(ckrx)", "low": "v(ckrxb)",
             "lift_current": "@n.xtrim.xmhalf.nsg13_lv_pmos[ids]",
@@ -38,17 +37,10 @@ def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def corner_codes(corner):
-    """Termination and reference codes of the corner's model tables, as the logic found them."""
-    path = Path(str(CODES_FILE).format(corner=corner))
-    values = {}
-    for line in path.read_text().splitlines():
-        key, _, value = line.partition(" = ")
-        if key in ("t_code", "vref_code"):
-            values[key[:-5]] = int(value)
-    if set(values) != {"t", "vref"}:
-        raise ValueError(f"{path} gives no t_code or vref_code")
-    return {"pu": 64, "pd": 64, **values, "trim": MIDDLE}
+def corner_codes(header, netlist, workdir, corner):
+    """Termination and reference codes that the logic finds on this run's model of the corner."""
+    table, _, _ = calibrate.corner_codes(header, netlist, workdir / "calibration", corner)
+    return {**{code: table[code] for code in ("pu", "pd", "t", "vref")}, "trim": MIDDLE}
 
 
 def trim_sources():
@@ -174,29 +166,15 @@ def clock_figures(data, vdd):
     figures = {f"clock_offset_{clock}_ps": offset["worst_s"] * 1e12 for clock, offset in result["slicers"].items()}
     figures["clock_offset_ps"] = result["worst_s"] * 1e12
     figures["clock_duty_err_ps"] = cktrim.duty_error(time, data["v(ckrx)"], vdd / 2, start) * 1e12
-    figures["clock_spacing_err_ps"] = spacing_error(rises["ckrx"], rises["ckrxb"], UI) * 1e12
+    figures["clock_spacing_err_ps"] = cktrim.spacing_error(rises["ckrx"], rises["ckrxb"], UI) * 1e12
     return figures
-
-
-def spacing_error(first, second, ui):
-    """Mean delay from each rise of first to the next rise of second, less ui."""
-    first = np.asarray(first, dtype=float)
-    second = np.asarray(second, dtype=float)
-    first = first[first < second.max()] if second.size else first
-    if first.size < 4:
-        raise ValueError(f"{first.size} rises are followed by a rise of the other clock, at least 4 are needed")
-    following = second[np.searchsorted(second, first, side="right")]
-    delays = following - first
-    if np.any(delays > 2 * ui):
-        raise ValueError("a rise has no rise of the other clock within two UI")
-    return float(delays.mean() - ui)
 
 
 def main():
     header, netlist, name, workdir = spice.environment()
     corner = spice.corner_values(name)
     spice.check_header(header.read_text(), corner)
-    codes = corner_codes(name)
+    codes = corner_codes(header, netlist, workdir, corner)
     print(f"clockedge at {name}: vdd {corner['vdd']} V, vddq {corner['vddq']} V; codes t {codes['t']} "
           f"vref {codes['vref']}, trim searched in the run", flush=True)
     folder = workdir / "clockedge"

@@ -13,7 +13,7 @@ import numpy as np
 
 from benches import calibrate, lane_deck
 from benches.lane_deck import UI, WORD, Stimulus, Timing
-from measure import bits, edges, energy, eye, jitter, prbs, retloss, skew, spice, waves
+from measure import bits, cktrim, edges, energy, eye, jitter, prbs, retloss, skew, spice, waves
 from model import channel, link
 
 PREAMBLE_WORDS = 2
@@ -63,7 +63,8 @@ def report_model(measured, table, trained):
     for key, value in link.report(measured, table).items():
         report(key, value)
     print(link.assumptions(), flush=True)
-    report("model_cal_time_us", trained["cal_time_us"])
+    report("model_cal_time_us", trained["rx_bringup_time_us"])
+    report("model_zcal_time_us", trained["cal_time_us"])
     for code in calibrate.CODES:
         report(f"{code}_code", table[code])
 
@@ -338,6 +339,12 @@ def measure_lane(data, sent, timing, vdd, vddq, model_eye=None):
             note(f"clock_offset_{clock}_ps", offset["worst_s"] * 1e12)
         note("clock_offset_ps", result["worst_s"] * 1e12)
 
+    def slicer_clocks():
+        start, stop = window["rx"], window["rx"] + COMPARED_BITS * UI + 1e-9
+        duty, spacing = cktrim.slicer_clock_errors(time, data["v(ckrx)"], data["v(ckrxb)"], vdd / 2, start, stop, UI)
+        note("ckrx_duty_error_ps", abs(duty) * 1e12)
+        note("ckrxb_spacing_error_ps", abs(spacing) * 1e12)
+
     def supply_energy():
         start = window["tx"]
         domains = supply_domains(data, vdd, vddq)
@@ -354,8 +361,8 @@ def measure_lane(data, sent, timing, vdd, vddq, model_eye=None):
             note(f"{rail}_noise_mv", (level[inside].max() - level[inside].min()) * 1e3)
 
     # each group stands alone, so that one closed measurement does not hide the others
-    for group in (received_bits, transmit_window, pad_eye, model_agreement, clock_edges, supply_energy,
-                  supply_noise):
+    for group in (received_bits, transmit_window, pad_eye, model_agreement, clock_edges, slicer_clocks,
+                  supply_energy, supply_noise):
         try:
             group()
         except (ValueError, KeyError) as error:

@@ -2,6 +2,7 @@
 """Logic bench"""
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -20,8 +21,15 @@ SAFE = {"pu_code": 64, "pd_code": 64, "t_code": 64, "trim_code": 16, "vref_code"
 MISSION_WORDS = 64
 
 # Sequencer states and error causes of bringup_seq
-CAL_PU, TRIM, RX_WAIT, RX_VREF, TX_PRBS, MISSION = 1, 4, 7, 8, 5, 10
-TIMEOUT, STUCK, NO_RANGE, END_CLEAN = 1, 2, 3, 4
+CAL_PU, CAL_PD, CAL_T, TRIM, TX_PRBS, RX_WAIT, RX_VREF, MISSION, RX_CLOCK = 1, 2, 3, 4, 5, 7, 8, 10, 11
+TIMEOUT, STUCK, NO_RANGE, END_CLEAN, CLOCK_LOST = 1, 2, 3, 4, 5
+LEG_STATES = {"pu": CAL_PU, "pd": CAL_PD, "t": CAL_T}
+CYCLE_US = 0.008
+HOST_POLL_US = 1.0
+
+# Case groups in the order they run
+GROUPS = ("training", "transmit", "zcal", "failing", "stuck", "stagger", "window", "forward", "spread", "framing",
+          "stopped", "tables", "reset")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -75,8 +83,8 @@ def read_masks(path):
     return masks
 
 
-def search(table, bits, twice):
-    """Successive approximation as the logic runs it: 6 bits twice with swap, or 5 bits once."""
+def search_runs(table, bits, twice):
+    """The run of each swap state: successive approximation as the logic runs it."""
     runs = []
     for swap in ((0, 1) if twice else (0,)):
         result = 0
@@ -85,9 +93,21 @@ def search(table, bits, twice):
             if table[swap * (1 << bits) + trial] ^ swap:
                 result = trial
         runs.append(result)
+    return runs
+
+
+def search(table, bits, twice):
+    """6 bits twice with swap, or 5 bits once: the summed code, and whether a run ended at an end code."""
+    runs = search_runs(table, bits, twice)
     top = (1 << bits) - 1
     stuck = any(run in (0, top) for run in runs)
     return sum(runs), stuck
+
+
+def held_table(table, bits, level, swaps):
+    """The raw comparator lines with the output held at level in the given swap states."""
+    size = 1 << bits
+    return [level if index // size in swaps else value for index, value in enumerate(table)]
 
 
 def reference_vref(masks, all_zero=False):
@@ -134,8 +154,9 @@ def reference_codes(folder, zcal_only=False):
 
 
 class Bench:
-    def __init__(self, workdir):
+    def __init__(self, workdir, program=None):
         self.workdir = Path(workdir)
+        self.program = Path(program) if program else ROOT / "build" / "logic" / "train"
         self.failures = 0
         self.cases = 0
 
@@ -150,7 +171,7 @@ class Bench:
         return bool(good)
 
     def run(self, args, name):
-        command = [str(ROOT / "build" / "logic" / "train")] + args
+        command = [str(self.program)] + args
         result = subprocess.run(command, capture_output=True, text=True, timeout=600, cwd=self.workdir)
         (self.workdir / f"{name}.log").write_text(result.stdout + result.stderr)
         try:
@@ -207,6 +228,30 @@ def check_mission(bench, case, code, figures):
                         figures.get("mission_words_checked") == MISSION_WORDS)
     good &= bench.check(case, f"{figures.get('mission_words_bad')} mission words shifted or wrong",
                         figures.get("mission_words_bad") == 0)
+    good &= check_transmit_die(bench, case, figures)
+    return good
+
+
+def check_transmit_die(bench, case, figures):
+    """Die A has no receive clock and never trims."""
+    good = bench.check(case, f"die a started {figures.get('die_a_trim_starts')} trims",
+                       figures.get("die_a_trim_starts") == 0)
+    good &= bench.check(case, f"die a saw {figures.get('die_a_receive_clock_edges')} receive clock edges",
+                        figures.get("die_a_receive_clock_edges") == 0)
+    good &= bench.check(case, f"die a trim code {figures.get('die_a_trim_code')} not safe 16",
+                        figures.get("die_a_trim_code") == SAFE["trim_code"])
+    return good
+
+
+def check_bringup_time(bench, case, figures):
+    """The receive bring-up time is the sum of its four parts, the first of them the calibration time."""
+    parts = [figures.get(key) for key in ("zcal_time_us", "clock_check_time_us", "trim_time_us", "vref_time_us")]
+    total = figures.get("rx_bringup_time_us")
+    if None in parts or total is None:
+        return bench.check(case, "receive bring-up time or a part of it not printed", False)
+    good = bench.check(case, f"parts {parts} do not add up to {total} us", abs(sum(parts) - total) < 0.002)
+    good &= bench.check(case, f"zcal time {parts[0]} us against calibration time {figures.get('cal_time_us')} us",
+                        abs(parts[0] - figures.get("cal_time_us", -1.0)) < 0.002)
     return good
 
 
@@ -225,6 +270,11 @@ def check_error(bench, case, code, figures, die, state, cause):
     return good
 
 
+def check_early(bench, case, figures):
+    """The error comes from the sequencer's own check, long before any time-out."""
+    return bench.check(case, f"ended at {figures.get('end_time_us')} us", 0 < figures.get("end_time_us", 0) < 200)
+
+
 def finish_case(bench, case, good, figures, keys):
     bench.cases += 1
     for key in keys:
@@ -233,14 +283,18 @@ def finish_case(bench, case, good, figures, keys):
     bench.report(f"case_{case}_pass", int(good))
 
 
+def run_jobs(bench, jobs):
+    """Run (name, arguments, ...) jobs two at a time; their exit codes and figures in order."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return list(pool.map(lambda job: bench.run(job[1], job[0]), jobs))
+
+
 def training_cases(bench, sets):
     jobs = []
     for name, folder in sets:
         jobs.append((f"train_{name}", ["+tables=" + str(folder), f"+trace={bench.workdir}/trace_{name}.csv"],
                      folder))
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda job: bench.run(job[1], job[0]), jobs))
-    for (case, _, folder), (code, figures) in zip(jobs, results):
+    for (case, _, folder), (code, figures) in zip(jobs, run_jobs(bench, jobs)):
         print(f"progress: case {case} on {folder}", flush=True)
         try:
             expected, _ = reference_codes(folder)
@@ -251,8 +305,26 @@ def training_cases(bench, sets):
         good = check_mission(bench, case, code, figures)
         good &= bench.check(case, "reference search expected to succeed", expected["vref_outcome"] == "ok")
         good &= check_codes(bench, case, figures, expected)
+        good &= check_bringup_time(bench, case, figures)
         finish_case(bench, case, good, figures, ("pu_code", "pd_code", "t_code", "vref_code", "trim_code",
-                                                 "cal_time_us", "train_time_us", "frame_offset"))
+                                                 "cal_time_us", "clock_check_time_us", "trim_time_us",
+                                                 "vref_time_us", "rx_bringup_time_us", "train_time_us",
+                                                 "frame_offset"))
+
+
+def transmit_case(bench, ideal):
+    """The transmit die reaches PRBS7 on its own clocks, with its receive clock idle."""
+    case = "tx_receive_clock_idle"
+    code, figures = bench.run(["+tables=" + str(ideal)], case)
+    good = check_mission(bench, case, code, figures)
+    good &= bench.check(case, f"die a sent PRBS7 {figures.get('tx_prbs_time_us')} us after release",
+                        0 < figures.get("tx_prbs_time_us", 0) < 10)
+    good &= bench.check(case, "die a never saw the forwarded clock", figures.get("die_a_clock_running") == 0)
+    good &= bench.check(case, "die a not trimmed", figures.get("die_a_trimmed") == 0)
+    good &= bench.check(case, "die b saw the forwarded clock and trimmed",
+                        figures.get("die_b_clock_running") == 1 and figures.get("die_b_trimmed") == 1)
+    finish_case(bench, case, good, figures, ("tx_prbs_time_us", "die_a_trim_starts", "die_a_receive_clock_edges",
+                                             "die_a_trim_code"))
 
 
 def zcal_only_case(bench, folder):
@@ -273,26 +345,118 @@ def failing_cases(bench, ideal):
         ("trim_stuck", ["+tables=" + str(own_tables(bench.workdir, "trim_high"))], TRIM, STUCK),
         ("all_zero", ["+tables=" + str(ideal), "+all_zero"], RX_VREF, NO_RANGE),
     ]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda job: bench.run(job[1], job[0]), cases))
-    for (case, _, state, cause), (code, figures) in zip(cases, results):
+    for (case, _, state, cause), (code, figures) in zip(cases, run_jobs(bench, cases)):
         good = check_error(bench, case, code, figures, "b", state, cause)
-        # The error arrives at the sequencer's own check, long before any time-out
-        good &= bench.check(case, f"ended at {figures.get('end_time_us')} us",
-                            0 < figures.get("end_time_us", 0) < 200)
+        good &= check_early(bench, case, figures)
         finish_case(bench, case, good, figures, ("die_b_error_state", "die_b_error_cause", "end_time_us",
                                                  "die_b_pu_code", "die_b_vref_code"))
 
 
+def stuck_jobs(ideal):
+    """Die B's raw comparator held at 0 and at 1: each leg in swap state 0, 1 or both, and the trim."""
+    jobs = []
+    for index, leg in enumerate(("pu", "pd", "t")):
+        table = read_bits(Path(ideal) / f"zcal_{leg}.hex", 128)
+        for level in (0, 1):
+            for swap, swaps in ((0, (0,)), (1, (1,)), (2, (0, 1))):
+                runs = search_runs(held_table(table, 6, level, swaps), 6, True)
+                jobs.append((f"stuck_{leg}_level{level}_swap{swap}",
+                             ["+tables=" + str(ideal), f"+stuck_leg={index}", f"+stuck_level={level}",
+                              f"+stuck_swap={swap}"], LEG_STATES[leg], runs, 63))
+    table = read_bits(Path(ideal) / "cktrim.hex", 32)
+    for level in (0, 1):
+        runs = search_runs(held_table(table, 5, level, (0,)), 5, False)
+        jobs.append((f"stuck_trim_level{level}", ["+tables=" + str(ideal), "+stuck_leg=3", f"+stuck_level={level}"],
+                     TRIM, runs, 31))
+    return jobs
+
+
+def stuck_cases(bench, ideal):
+    """A comparator stuck at one level must end its search in the error state, whatever the sum of the runs."""
+    jobs = stuck_jobs(ideal)
+    for (case, _, state, runs, top), (code, figures) in zip(jobs, run_jobs(bench, jobs)):
+        good = bench.check(case, f"reference runs {runs} reach no end code 0 or {top}",
+                           any(run in (0, top) for run in runs))
+        good &= check_error(bench, case, code, figures, "b", state, STUCK)
+        good &= check_early(bench, case, figures)
+        for number, run in enumerate(runs):
+            bench.report(f"case_{case}_reference_run{number}", run)
+        finish_case(bench, case, good, figures, ("die_b_error_state", "die_b_error_cause", "end_time_us"))
+
+
 def stagger_cases(bench, ideal, expected):
+    """Dies released 100 us apart in either order, the forwarded clock from power-up or from 50 us."""
     jobs = [("stagger_b_late", ["+tables=" + str(ideal), "+stagger_us=100", "+late=1"]),
-            ("stagger_a_late", ["+tables=" + str(ideal), "+stagger_us=100", "+late=0"])]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda job: bench.run(job[1], job[0]), jobs))
-    for (case, _), (code, figures) in zip(jobs, results):
+            ("stagger_a_late", ["+tables=" + str(ideal), "+stagger_us=100", "+late=0"]),
+            ("forward_late_b_first", ["+tables=" + str(ideal), "+stagger_us=100", "+late=0", "+fwd_start_us=50"]),
+            ("forward_late_a_first", ["+tables=" + str(ideal), "+stagger_us=100", "+late=1", "+fwd_start_us=50"])]
+    for (case, _), (code, figures) in zip(jobs, run_jobs(bench, jobs)):
         good = check_mission(bench, case, code, figures)
         good &= check_codes(bench, case, figures, expected)
-        finish_case(bench, case, good, figures, ("train_time_us", "vref_code", "end_time_us"))
+        if case == "forward_late_b_first":
+            # B leaves reset at 0.05 us and must wait in RX_CLOCK until the clock starts at 50 us
+            good &= bench.check(case, f"B checked the clock for {figures.get('clock_check_time_us')} us",
+                                figures.get("clock_check_time_us", 0) > 45)
+        finish_case(bench, case, good, figures, ("train_time_us", "clock_check_time_us", "vref_code",
+                                                 "end_time_us"))
+
+
+def host_windows(figures):
+    """Widest release spacing in each order, for a host that acts at once, from one unstaggered run."""
+    host_limit_us = (figures["host_limit_cycles"] + 1) * CYCLE_US
+    transmit_first = host_limit_us + figures["tx_prbs_time_us"] - figures["rx_bringup_time_us"]
+    receive_first = host_limit_us + figures["rx_ready_time_us"] - figures["tx_prbs_time_us"]
+    return host_limit_us, transmit_first, receive_first
+
+
+def window_cases(bench, ideal):
+    """Dies released just inside and just outside the shorter host window."""
+    code, figures = bench.run(["+tables=" + str(ideal)], "host_window_base")
+    needed = ("host_limit_cycles", "tx_prbs_time_us", "rx_bringup_time_us", "rx_ready_time_us")
+    if code != 0 or any(key not in figures for key in needed):
+        for case in ("host_window_inside", "host_window_outside"):
+            bench.check(case, f"the unstaggered run gave no window figures (exit {code})", False)
+            finish_case(bench, case, False, {}, ())
+        return
+    host_limit_us, transmit_first, receive_first = host_windows(figures)
+    bench.report("host_limit_us", host_limit_us)
+    bench.report("host_window_tx_first_us", transmit_first)
+    bench.report("host_window_rx_first_us", receive_first)
+
+    # The bench's host polls each microsecond, and it acts twice before the transmitter's time-out
+    inside = math.floor(transmit_first - 2 * HOST_POLL_US) - 1
+    outside = math.ceil(transmit_first) + 1
+    jobs = [("host_window_inside", ["+tables=" + str(ideal), f"+stagger_us={inside}", "+late=1"]),
+            ("host_window_outside", ["+tables=" + str(ideal), f"+stagger_us={outside}", "+late=1"])]
+    results = run_jobs(bench, jobs)
+    order = bench.check("host_window_inside", f"transmit-first window {transmit_first:.1f} us is not the shorter",
+                        transmit_first < receive_first)
+    code, figures = results[0]
+    good = order & check_mission(bench, jobs[0][0], code, figures)
+    figures["stagger_us"] = inside
+    finish_case(bench, jobs[0][0], good, figures, ("stagger_us", "train_time_us", "end_time_us"))
+    code, figures = results[1]
+    good = check_error(bench, jobs[1][0], code, figures, "a", TX_PRBS, TIMEOUT)
+    figures["stagger_us"] = outside
+    finish_case(bench, jobs[1][0], good, figures, ("stagger_us", "die_a_error_state", "die_a_error_cause",
+                                                   "end_time_us"))
+
+
+def forward_cases(bench, ideal):
+    """The forwarded clock stopped in the reference search, or never started."""
+    jobs = [("forward_stop_in_search", ["+tables=" + str(ideal), "+fwd_stop_us=20", "+fwd_stop_len_us=10"],
+             RX_VREF, CLOCK_LOST),
+            ("forward_absent", ["+tables=" + str(ideal), "+fwd_start_us=3000", "+stagger_us=100", "+late=0"],
+             RX_CLOCK, TIMEOUT)]
+    for (case, _, state, cause), (code, figures) in zip(jobs, run_jobs(bench, jobs)):
+        good = check_error(bench, case, code, figures, "b", state, cause)
+        if cause == CLOCK_LOST:
+            good &= check_early(bench, case, figures)
+        else:
+            # A leaves reset 100 us after B, so B's clock wait times out first
+            good &= bench.check(case, f"ended at {figures.get('end_time_us')} us",
+                                1000 < figures.get("end_time_us", 0) < 1100)
+        finish_case(bench, case, good, figures, ("die_b_error_state", "die_b_error_cause", "end_time_us"))
 
 
 def spread_case(bench, ideal, expected):
@@ -311,8 +475,7 @@ def spread_case(bench, ideal, expected):
 def framing_case(bench, ideal):
     case = "framing"
     jobs = [(f"framing_phase{phase}", ["+tables=" + str(ideal), f"+rx_phase={phase}"]) for phase in range(16)]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda job: bench.run(job[1], job[0]), jobs))
+    results = run_jobs(bench, jobs)
     passed, offsets = 0, set()
     for (name, _), (code, figures) in zip(jobs, results):
         if check_mission(bench, name, code, figures):
@@ -329,8 +492,7 @@ def framing_case(bench, ideal):
 def stopped_clock_cases(bench, ideal):
     jobs = [("clk125_stopped_in_reset", ["+tables=" + str(ideal), "+stop_clk125"], "b", RX_WAIT),
             ("clk125_stopped_in_search", ["+tables=" + str(ideal), "+stall_b_us=20"], "a", TX_PRBS)]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda job: bench.run(job[1], job[0]), jobs))
+    results = run_jobs(bench, jobs)
     for (case, _, die, state), (code, figures) in zip(jobs, results):
         good = check_error(bench, case, code, figures, die, state, TIMEOUT)
         if die == "b":
@@ -389,35 +551,67 @@ def reset_test(bench):
     bench.report("reset_unknown_outputs", int(figures["reset_unknown_outputs"]))
 
 
+def run_cases(workdir, program=None, groups=GROUPS, tables=ROOT / "model" / "tables"):
+    """Run the chosen groups of cases in their fixed order; the bench with its counts."""
+    unknown = [group for group in groups if group not in GROUPS]
+    if unknown:
+        raise ValueError(f"unknown case group {', '.join(unknown)}; known: {', '.join(GROUPS)}")
+    bench = Bench(workdir, program)
+    if not bench.program.is_file():
+        raise FileNotFoundError(f"{bench.program} is missing")
+    print(f"progress: running {', '.join(g for g in GROUPS if g in groups)} with {bench.program}", flush=True)
+    ideal = own_tables(workdir, "ideal")
+    expected, _ = reference_codes(ideal)
+
+    # Train on the model's tables, or on the bench's own
+    sets = None
+    if "training" in groups or "zcal" in groups:
+        sets, missing = table_sets(workdir, tables)
+        bench.report("model_table_sets", len(sets) if missing < len(CORNERS) else 0)
+        bench.report("model_table_sets_missing", missing)
+    if "training" in groups:
+        training_cases(bench, sets)
+
+    # Run the remaining groups on the bench's ideal tables
+    steps = {"transmit": lambda: transmit_case(bench, ideal),
+             "zcal": lambda: zcal_only_case(bench, sets[0][1]),
+             "failing": lambda: failing_cases(bench, ideal),
+             "stuck": lambda: stuck_cases(bench, ideal),
+             "stagger": lambda: stagger_cases(bench, ideal, expected),
+             "window": lambda: window_cases(bench, ideal),
+             "forward": lambda: forward_cases(bench, ideal),
+             "spread": lambda: spread_case(bench, ideal, expected),
+             "framing": lambda: framing_case(bench, ideal),
+             "stopped": lambda: stopped_clock_cases(bench, ideal),
+             "tables": lambda: bad_table_case(bench, ideal),
+             "reset": lambda: reset_test(bench)}
+    for group in GROUPS[1:]:
+        if group in groups:
+            steps[group]()
+    return bench
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tables", default=str(ROOT / "model" / "tables"),
                         help="folder of the model's corner folders")
+    parser.add_argument("--program", help="training program to run in place of a fresh build/logic/train")
+    parser.add_argument("--only", help=f"comma-separated case groups, of {', '.join(GROUPS)}")
+    parser.add_argument("--workdir", help="folder for the logs and tables (default $SIGNOFF_DIR or build/logic/run)")
     args = parser.parse_args()
-    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "run")).resolve()
+    default = os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "run")
+    workdir = Path(args.workdir or default).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    print("progress: building build/logic/train", flush=True)
-    built = subprocess.run(["make", "-s", "-C", str(ROOT), "logic"], capture_output=True, text=True)
-    if built.returncode != 0:
-        raise RuntimeError(f"make logic failed:\n{built.stdout}{built.stderr}")
+    groups = tuple(group.strip() for group in args.only.split(",")) if args.only else GROUPS
 
-    bench = Bench(workdir)
-    sets, missing = table_sets(workdir, args.tables)
-    bench.report("model_table_sets", len(sets) if missing < len(CORNERS) else 0)
-    bench.report("model_table_sets_missing", missing)
-    training_cases(bench, sets)
+    # Build the program unless one is given
+    if args.program is None:
+        print("progress: building build/logic/train", flush=True)
+        built = subprocess.run(["make", "-s", "-C", str(ROOT), "logic"], capture_output=True, text=True)
+        if built.returncode != 0:
+            raise RuntimeError(f"make logic failed:\n{built.stdout}{built.stderr}")
 
-    ideal = own_tables(workdir, "ideal")
-    expected, _ = reference_codes(ideal)
-    zcal_only_case(bench, sets[0][1])
-    failing_cases(bench, ideal)
-    stagger_cases(bench, ideal, expected)
-    spread_case(bench, ideal, expected)
-    framing_case(bench, ideal)
-    stopped_clock_cases(bench, ideal)
-    bad_table_case(bench, ideal)
-    reset_test(bench)
-
+    bench = run_cases(workdir, args.program, groups, args.tables)
     bench.report("cases", bench.cases)
     bench.report("failures", bench.failures)
 

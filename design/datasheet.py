@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from measure.spice import FIGURE  # noqa: E402
 
 CORNERS = ("typical", "slow", "slow_cold", "fast")
-BENCHES = ("blocks", "txblocks", "rxblocks", "lane", "divider", "cktrim")
+BENCHES = ("blocks", "txblocks", "rxblocks", "lane", "divider", "cktrim", "logic")
 SOURCE = re.compile(r"^source commit: (\S+)\s*$", re.MULTILINE)
 # benches that simulate the drawn cml_clkbuf, cml_div2 and cml_mux2 as extracted netlists
 EXTRACTED = ("lane", "txblocks", "divider")
@@ -40,7 +40,8 @@ SECTIONS = {
         ("blocks", "t_code", "termination code", ""),
         ("blocks", "vref_code", "reference code", ""),
         ("blocks", "trim_code", "clock receiver trim code", ""),
-        ("blocks", "model_cal_time_us", "model estimate: calibration time", "us"),
+        ("blocks", "model_cal_time_us", "model estimate: receive die's bring-up (legs, clock check, trim, reference search)", "us"),
+        ("blocks", "model_zcal_time_us", "model estimate: the three impedance legs alone", "us"),
         ("blocks", "model_eye_height_mv", "model: worst-case eye height", "mV"),
         ("blocks", "model_eye_width_ui", "model: worst-case eye width", "UI"),
         ("blocks", "model_eye_width_1e12_ui", "model estimate: eye width at 1e-12 (2 ps rms RJ, 2 mV rms noise)", "UI"),
@@ -83,9 +84,35 @@ SECTIONS = {
         ("rxblocks", "handoff_des_ck250r_hold_ps", "deserialiser: word after ck250r", "ps"),
         ("rxblocks", "rx_vref_settle_ns", "reference DAC settling", "ns"),
         ("rxblocks", "rx_clkref_mean_err_mv", "clock reference against the wire's mean", "mV"),
-        ("cktrim", "clock_duty_err_ps", "ckrx duty-cycle error after trim", "ps"),
+        ("cktrim", "clock_duty_err_ps", "ckrx duty-cycle error after trim, bench clock with 60 ps edges", "ps"),
+        ("lane", "ckrx_duty_error_ps", "ckrx duty-cycle error in the lane, at the logic's trim code", "ps"),
+        ("lane", "ckrxb_spacing_error_ps", "ckrxb rise after ckrx rise, less one UI, in the lane", "ps"),
     ],
 }
+
+# The bring-up order that the host must keep, with the windows that the logic bench works out
+BRING_UP = """## Bring-up
+
+Each die calibrates its pull-up, pull-down and termination legs against its off-die resistor when it
+leaves reset. The transmit die then sends PRBS7 on every wire. The receive die waits until the forwarded
+clock runs, trims its clock receiver and waits for the host. The host must then:
+
+1. Wait until the transmit die shows "sending PRBS7" and the receive die shows "trimmed", then set the
+   receive die's rx_go. The receive die searches the reference code of every wire.
+2. Wait until the receive die shows "trained", then set the transmit die's tx_proceed. The transmit die
+   sends the framing word and the receive die aligns every wire.
+3. Wait until the receive die shows "mission", then set the transmit die's tx_mission.
+
+Every waiting state ends in the error state after {limit} us, so the two dies must leave reset close
+enough together for the host to act in time. With the transmit die released first the window is {tx} us,
+and with the receive die first {rx} us, both less the host's own reaction times. Registers, states and
+error causes are listed in doc/logic.md.
+
+The model's bring-up time below is the receive die's time from its release to trained on the logic bench
+around the corner's model tables: the three legs, the forwarded-clock check, the trim and the reference
+search. It assumes that the forwarded clock already runs and leaves out the time that the die waits for
+the host. Every search runs a fixed number of steps, so it is the same at every corner.
+"""
 
 
 def figures(log):
@@ -169,6 +196,12 @@ def main():
              "The lane simulates about 130 PRBS7 bits a corner, which proves no low error rate; the model's",
              "rate at 1e-12 is an estimate with the jitter and noise stated. The limits are the",
              "specification's and stand in signoff/lane.limits.toml.", ""]
+    logic = table.get(("logic", "typical")) or {}
+    windows = [logic.get(name) for name in ("host_limit_us", "host_window_tx_first_us", "host_window_rx_first_us")]
+    if any(value is None for value in windows):
+        lines += ["## Bring-up", "", "The logic bench of this run printed no host window, so none is given here.", ""]
+    else:
+        lines += BRING_UP.format(limit=f"{windows[0]:.1f}", tx=f"{windows[1]:.1f}", rx=f"{windows[2]:.1f}").split("\n")
     for title, rows in SECTIONS.items():
         lines += [f"## {title}", "", "| Figure | Unit | Source | " + " | ".join(CORNERS) + " |",
                   "|---|---|---|" + "---|" * len(CORNERS)]

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 COLUMNS = ("time_us", "state", "pu_code", "pd_code", "t_code", "vref_code", "trim_code")
 STATES = {1: "pull-up", 2: "pull-down", 3: "termination", 4: "trim", 7: "wait", 8: "reference",
-          9: "framing", 10: "mission", 15: "error"}
+          9: "framing", 10: "mission", 11: "clock", 15: "error"}
 DEFAULT = ROOT / "build/logic/run/trace_typical.csv"
 
 
@@ -67,7 +67,7 @@ def main():
 
     # draw each code as steps and states as bands, calibration on the left and the whole run on the right
     spans = state_spans(columns)
-    calibrated = next((start for state, start, _ in spans if state not in (0, 1, 2, 3, 4)), columns["time_us"][-1])
+    calibrated = next((start for state, start, _ in spans if state not in (0, 1, 2, 3, 4, 11)), columns["time_us"][-1])
     figure, panels = plt.subplots(1, 2, figsize=(7.2, 3.4), dpi=100, sharey=True,
                                   gridspec_kw={"width_ratios": (1, 1.4)})
     for axes, (left, right) in zip(panels, ((0.0, calibrated + 0.5), (0.0, columns["time_us"][-1] * 1.02))):

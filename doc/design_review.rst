@@ -285,22 +285,30 @@ which piece of work will carry it.
        die never finishes its bring-up; the logic bench hides it with a forwarded clock into the transmit die.
      - serious
      - Sequencer by role, trim only once the forwarded clock runs, bench clocks as in the link.
-     - logic bench cases (to be added)
-     - open, with the bring-up by role
+     - logic bench cases ``tx_receive_clock_idle``, ``forward_late_b_first``, ``forward_late_a_first`` and
+       ``forward_stop_in_search``; die A of the bench has no receive clock and no trim table
+     - in place: the transmit die reaches send PRBS7 with its receive clock idle and never trims; the receive
+       die released 100 us early waits for the forwarded clock that starts at 50 us and trains; a 10 us stop
+       of the forwarded clock in the reference search ends in ERROR 0x85 with safe codes (logic bench, CI run
+       on CICOMMIT)
    * - T2
      - A raw comparator output stuck at one level gives runs of 63 and 0, whose sum looks plausible, and no
        case of the logic bench sees it.
      - serious
      - Stuck-at cases for each leg and the trim, and a planted stuck flag on the sum that must fail.
-     - logic bench cases (to be added)
-     - open, with the bring-up by role
+     - logic bench cases ``stuck_*`` (20); ``tests/test_logic_fault.py`` with
+       ``tests/faults/zcal_stuck_sum.patch``
+     - in place: each leg stuck at 0 and at 1 in swap state 0, 1 and both, and the trim stuck at 0 and at 1,
+       ends in the error state with cause 2 and safe codes; the planted stuck flag on the sum lets the 18 leg
+       cases reach mission, so the bench fails on it (logic bench, CI run on CICOMMIT)
    * - T3
      - The lane's trim code comes from a constant step on the data front end's duty error; ckrx carries 8.5
        to 13 ps of duty and spacing error at three corners against the tree's 4 ps share.
      - serious
      - Trim table from the clock path at each corner; ckrx duty and ckrxb spacing printed by the lane.
-     - ``signoff/pending`` row ``clock-receiver-trim``
-     - open, with the bring-up by role
+     - rows ``lane_ckrx_duty`` and ``lane_ckrxb_spacing``; the model's trim table from the clock path
+       (``model/clock_path.py``, ``doc/cktrim.md``)
+     - in place: LANETRIMFIGURES
    * - T4
      - The extracted lane's operating point was not found at typical and slow_cold, nor the launch deck's at
        slow, so the lane's configuration kept the schematics of the three drawn cells.
@@ -335,8 +343,10 @@ which piece of work will carry it.
      - ``model_cal_time_us`` counts the impedance legs only.
      - moderate
      - Print the whole receive bring-up time on the model.
-     - blocks figure ``model_cal_time_us``
-     - open, with the bring-up by role
+     - blocks figures ``model_cal_time_us`` and ``model_zcal_time_us``
+     - in place: the whole receive bring-up on the model, the three legs, the clock check, the trim and the
+       reference search, 49.20 us at every corner, the legs alone 4.52 us (logic bench and blocks bench, CI
+       run on CICOMMIT)
    * - T9
      - The clock spine carries no coupling between its phases.
      - moderate
@@ -355,21 +365,27 @@ which piece of work will carry it.
        clockedge bench takes its codes from the committed summaries.
      - moderate
      - Regenerate the tables; every bench takes its codes from its own run's logic.
-     - ``make model-tables``; clockedge bench
-     - open, with the bring-up by role
+     - ``make model-tables``; clockedge and cktrim benches
+     - in place: tables of every corner regenerated from the cells of this commit, whose summaries name it;
+       the clockedge bench runs the logic on its own run's model, and the cktrim bench searches its own
+       table; the code tables of ``doc/model.md`` and ``doc/logic.md`` quote their runs
    * - T12
      - The receive gearbox captures clk250r data on clk125r, which is divided from clk250r on the same edge.
      - moderate
      - Retime on the other edge, or a generated clock in the flow's constraints.
-     - flow timing
-     - open, with the bring-up by role
+     - ``rx_gearbox``; logic bench case ``framing``
+     - in place: the two bytes are loaded on the falling edge of clk250r, half a cycle before clk125r captures
+       them, and all 16 receive divider phases still frame (logic bench)
    * - T13
      - The host window is one 1.05 ms time-out, and dies released further apart end in an error that only a
        reset clears.
      - moderate
      - State the host order and window, and test a case at the window.
-     - logic bench case (to be added)
-     - open, with the bring-up by role
+     - logic bench cases ``host_window_inside`` and ``host_window_outside``; ``doc/logic.md`` and the
+       datasheet's bring-up section
+     - in place: the window is 1003.9 us with the transmit die released first and 1049.2 us with the receive
+       die first; dies 1000 us apart reach mission and 1005 us apart end in ERROR 0x51 with safe codes
+       (logic bench)
    * - T14
      - The other fifteen transmit slices draw no core current on vdd_tx.
      - moderate

@@ -49,12 +49,49 @@ def comparator_input(ckrx_error, ckrxb_error):
 
 
 def interpolate(shift, points):
-    """Comparator input at every code, on the line through two (shift, input) points."""
+    """Comparator input at every code, piecewise linear in the shift through two or more (shift, input) points.
+
+    Beyond the outermost points the end segments carry on as straight lines.
+    """
     shift = np.asarray(shift, dtype=float)
-    if len(points) != 2:
-        raise ValueError(f"the line needs exactly 2 points, not {len(points)}")
-    (first_shift, first), (second_shift, second) = points.values()
-    if not np.isfinite([first_shift, first, second_shift, second]).all() or first_shift == second_shift:
-        raise ValueError("the two points must be finite and at different shifts")
-    slope = (second - first) / (second_shift - first_shift)
-    return first + slope * (shift - first_shift)
+    if len(points) < 2:
+        raise ValueError(f"the line needs at least 2 points, not {len(points)}")
+    known = np.array(sorted(points.values()), dtype=float)
+    if not np.isfinite(known).all() or np.any(np.diff(known[:, 0]) == 0):
+        raise ValueError("the points must be finite and at different shifts")
+    result = np.interp(shift, known[:, 0], known[:, 1])
+    for end, inner, outside in ((0, 1, shift < known[0, 0]), (-1, -2, shift > known[-1, 0])):
+        slope = (known[end, 1] - known[inner, 1]) / (known[end, 0] - known[inner, 0])
+        result[outside] = known[end, 1] + slope * (shift[outside] - known[end, 0])
+    return result
+
+
+def spacing_error(first, second, ui):
+    """Mean delay from each rise of first to the next rise of second, less ui."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if second.size == 0:
+        raise ValueError("the other clock does not rise")
+    first = first[first < second.max()]
+    if first.size < 4:
+        raise ValueError(f"{first.size} rises are followed by a rise of the other clock, at least 4 are needed")
+    following = second[np.searchsorted(second, first, side="right")]
+    delays = following - first
+    if np.any(delays > 2 * ui):
+        raise ValueError("a rise has no rise of the other clock within two UI")
+    return float(delays.mean() - ui)
+
+
+def slicer_clock_errors(time, ckrx, ckrxb, level, start, stop, ui):
+    """Duty error of ckrx and the spacing error of the ckrxb rises after the ckrx rises, both signed, in seconds."""
+    time = np.asarray(time, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"no samples between {start:.6g} s and {stop:.6g} s")
+    time, ckrx, ckrxb = time[inside], np.asarray(ckrx)[inside], np.asarray(ckrxb)[inside]
+    if not (np.isfinite(ckrx).all() and np.isfinite(ckrxb).all()):
+        raise ValueError("a slicer clock holds NaN or infinity")
+    duty = duty_error(time, ckrx, level, start)
+    spacing = spacing_error(edges.crossings(time, ckrx, level, "rise"), edges.crossings(time, ckrxb, level, "rise"),
+                            ui)
+    return duty, spacing

@@ -505,4 +505,10 @@ def measure(header, netlist, workdir, corner, codes=None, tables=None):
     front_columns = [front["time"]] + [front[name] for name in ("v(pad)", "v(vref)", "v(out)", "v(outb)")]
     result.update(front_end_figures(threshold_columns, front_columns, vdd))
     result["vdd"], result["vddq"], result["rext_pct"] = vdd, vddq, rext_pct
+
+    # clock receive path on the model's forwarded clock, for the trim table
+    from model import clock_path, link
+
+    result["clock_trim"] = clock_path.trim_table(header, netlist, workdir / "clock_path", vdd,
+                                                 link.responses(result, chosen))
     return result

@@ -16,10 +16,6 @@ ROOT = Path(__file__).resolve().parent.parent
 # The value is assumed: the zcal bench shows 3.3 mV sigma under mismatch, and 10 mV, about three sigma,
 # shows that the swap cancels it.
 COMPARATOR_OFFSET_MV = 10.0
-# clock receiver trim step of rx_cktrim, from its bench at typical (5.3 ps a code; 7.4 ps at slow)
-TRIM_STEP_PS = 5.3
-TRIM_CODES = 32
-TRIM_MIDDLE = 16
 SEARCH_BITS = 6
 # comparison voltage of each leg against the off-die resistor, as a fraction of vddq
 COMPARISON = {"pu": 0.5, "pd": 0.5, "t": 0.25}
@@ -85,11 +81,6 @@ def vref_mask(period, samples, references, offset_mv, sensitivity_mv):
     return masks
 
 
-def trim_table(duty_error_ps, step_ps=TRIM_STEP_PS):
-    """Duty comparator output at every trim code: 1 while ckrx is still high for longer than ckrxb."""
-    return [int(duty_error_ps - step_ps * (code - TRIM_MIDDLE) > 0) for code in range(TRIM_CODES)]
-
-
 def trim_code(table):
     return successive_approximation(lambda code: table[code] == 1, 5)
 
@@ -126,7 +117,7 @@ def build(inputs):
     masks = vref_mask(period, samples, inputs["tables"]["vref"], inputs["rx_offset_mv"],
                       inputs["rx_sensitivity_mv"])
     codes["vref"], clean_start, clean_length = zero_error_centre(masks)
-    trim = trim_table(inputs["rx_duty_error_ps"])
+    trim = inputs["clock_trim"]["table"]
     codes["trim"] = trim_code(trim)
     return {"zcal": zcal, "vref_mask": masks, "cktrim": trim, "codes": codes, "resistor": resistor,
             "clean_codes": (clean_start, clean_start + clean_length - 1), "decision": opening}
@@ -182,8 +173,11 @@ def summary_lines(name, inputs, tables, figures):
               f"vref_clean_codes = {tables['clean_codes'][0]}..{tables['clean_codes'][1]}",
               f"trim_code = {codes['trim']}",
               f"resistor_ohm = {tables['resistor']:.2f}",
-              f"comparator_offset_mv = {COMPARATOR_OFFSET_MV:g}",
-              f"trim_step_ps = {TRIM_STEP_PS:g}"]
+              f"comparator_offset_mv = {COMPARATOR_OFFSET_MV:g}"]
+    clock = inputs["clock_trim"]
+    lines += [f"trim_threshold_ps = {clock['threshold_s'] * 1e12:.4g}",
+              f"trim_step_mv = {clock['step_v'] * 1e3:.4g}"]
+    lines += [f"trim_input_code{code}_ps = {value * 1e12:.4g}" for code, value in clock["inputs_s"].items()]
     for key in ("tx_edge_rise_ps", "tx_edge_fall_ps", "pad_tx_high_f", "pad_rx_f", "rx_offset_mv",
                 "rx_sensitivity_mv", "rx_aperture_ps", "rx_duty_error_ps"):
         lines.append(f"{key} = {inputs[key]:.4g}")

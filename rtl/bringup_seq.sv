@@ -22,7 +22,8 @@ module bringup_seq #(
   input  logic       zcal_stuck,
   input  logic [6:0] zcal_code,
 
-  // clock-receiver trim loop
+  // forwarded clock and clock-receiver trim loop
+  input  logic       clock_running,
   output logic       trim_start,
   input  logic       trim_done,
   input  logic       trim_stuck,
@@ -40,6 +41,7 @@ module bringup_seq #(
   output logic [3:0] state,
   output logic [1:0] tx_mode,
   output logic       cal_done,
+  output logic       trimmed,
   output logic       trained,
   output logic       mission,
   output logic       error,
@@ -60,12 +62,14 @@ module bringup_seq #(
   localparam logic [3:0] RX_VREF   = 4'd8;
   localparam logic [3:0] RX_FRAME  = 4'd9;
   localparam logic [3:0] MISSION   = 4'd10;
+  localparam logic [3:0] RX_CLOCK  = 4'd11;
   localparam logic [3:0] FAULT     = 4'd15;
 
   localparam logic [3:0] CAUSE_TIMEOUT   = 4'd1;
   localparam logic [3:0] CAUSE_STUCK     = 4'd2;
   localparam logic [3:0] CAUSE_NO_RANGE  = 4'd3;
   localparam logic [3:0] CAUSE_END_CLEAN = 4'd4;
+  localparam logic [3:0] CAUSE_CLOCK     = 4'd5;
 
   localparam logic [1:0] SEND_IDLE    = 2'd0;
   localparam logic [1:0] SEND_PRBS    = 2'd1;
@@ -76,6 +80,7 @@ module bringup_seq #(
 
   logic [16:0] timer;
   logic [16:0] limit;
+  logic        clock_lost;
 
   // Pick the time-out of each state
   always_comb begin
@@ -87,6 +92,11 @@ module bringup_seq #(
       default:               limit = 17'(HOST_LIMIT);
     endcase
   end
+
+  // The receive die needs the forwarded clock from its trim onwards
+  assign clock_lost = rx_role && !clock_running &&
+                      (state == TRIM || state == RX_WAIT || state == RX_VREF || state == RX_FRAME ||
+                       state == MISSION);
 
   assign error = state == FAULT;
   assign leg   = state == CAL_PD ? 2'd1 : state == CAL_T ? 2'd2 : 2'd0;
@@ -101,6 +111,7 @@ module bringup_seq #(
       frame_enable <= 1'b0;
       tx_mode      <= SEND_IDLE;
       cal_done     <= 1'b0;
+      trimmed      <= 1'b0;
       trained      <= 1'b0;
       mission      <= 1'b0;
       error_cause  <= '0;
@@ -116,6 +127,9 @@ module bringup_seq #(
       // Leave for the error state on any time-out; mission and the error state wait for nothing
       if (state != MISSION && state != FAULT && timer == limit) begin
         error_cause <= {state, CAUSE_TIMEOUT};
+        state       <= FAULT;
+      end else if (clock_lost) begin
+        error_cause <= {state, CAUSE_CLOCK};
         state       <= FAULT;
       end else begin
         case (state)
@@ -141,12 +155,23 @@ module bringup_seq #(
                 zcal_start <= 1'b1;
                 state      <= CAL_T;
               end else begin
-                t_code     <= zcal_code;
-                cal_done   <= 1'b1;
-                trim_start <= 1'b1;
-                state      <= TRIM;
+                t_code   <= zcal_code;
+                cal_done <= 1'b1;
+                if (rx_role) begin
+                  state <= RX_CLOCK;
+                end else begin
+                  tx_mode <= SEND_PRBS;
+                  state   <= TX_PRBS;
+                end
               end
             end
+          end
+
+          // Receiver: trim only once the forwarded clock runs
+          RX_CLOCK: if (clock_running) begin
+            timer      <= '0;
+            trim_start <= 1'b1;
+            state      <= TRIM;
           end
 
           // Trim the clock receiver's duty cycle
@@ -155,11 +180,9 @@ module bringup_seq #(
             if (trim_stuck) begin
               error_cause <= {state, CAUSE_STUCK};
               state       <= FAULT;
-            end else if (rx_role) begin
-              state <= RX_WAIT;
             end else begin
-              tx_mode <= SEND_PRBS;
-              state   <= TX_PRBS;
+              trimmed <= 1'b1;
+              state   <= RX_WAIT;
             end
           end
 

@@ -56,7 +56,8 @@ module phy_ctrl #(
   logic        zcal_start, zcal_done, zcal_stuck, zcal_busy;
   logic [5:0]  zcal_trial;
   logic [6:0]  zcal_result;
-  logic        trim_start, trim_done, trim_stuck, trim_busy, trim_set;
+  logic        clock_running;
+  logic        trim_start, trim_done, trim_stuck, trim_busy, trimmed;
   logic [4:0]  trim_trial;
   logic [5:0]  trim_result;
   logic        trim_swap_unused;
@@ -93,8 +94,8 @@ module phy_ctrl #(
       else
         case (reg_addr[3:0])
           4'h0:    reg_rdata <= {13'd0, control};
-          4'h1:    reg_rdata <= {6'd0, rx_role, sequencer_error, mission, trained, tx_mode == 2'd1,
-                                 cal_done, state};
+          4'h1:    reg_rdata <= {4'd0, trimmed, clock_running, rx_role, sequencer_error, mission, trained,
+                                 tx_mode == 2'd1, cal_done, state};
           4'h2:    reg_rdata <= {8'd0, error_cause};
           4'h3:    reg_rdata <= {9'd0, pu_code};
           4'h4:    reg_rdata <= {9'd0, pd_code};
@@ -109,17 +110,22 @@ module phy_ctrl #(
   sync2 #(.WIDTH(2)) cmp_sync (
     .clk(clk125), .rst_n(rst125_n), .d({zcal_cmp, trim_cmp}), .q({zcal_cmp_sync, trim_cmp_sync}));
 
+  // Forwarded clock seen on clk125
+  clock_monitor forwarded (
+    .clk125r(clk125r), .rst125r_n(rst125r_n), .clk(clk125), .rst_n(rst125_n), .running(clock_running));
+
   // Sequencer
   bringup_seq #(.HOST_LIMIT(HOST_LIMIT)) sequencer (
     .clk(clk125), .rst_n(rst125_n), .rx_role(rx_role),
     .rx_go(control[0]), .tx_proceed(control[1]), .tx_mission(control[2]),
     .zcal_start(zcal_start), .leg(zcal_leg), .zcal_done(zcal_done), .zcal_stuck(zcal_stuck),
     .zcal_code(zcal_result),
-    .trim_start(trim_start), .trim_done(trim_done), .trim_stuck(trim_stuck),
+    .clock_running(clock_running), .trim_start(trim_start), .trim_done(trim_done), .trim_stuck(trim_stuck),
     .vref_start(vref_start), .vref_done(vref_done), .vref_no_range(vref_no_range),
     .vref_end_clean(vref_end_clean),
     .frame_enable(frame_enable), .framed(&locked_sync),
-    .state(state), .tx_mode(tx_mode), .cal_done(cal_done), .trained(trained), .mission(mission),
+    .state(state), .tx_mode(tx_mode), .cal_done(cal_done), .trimmed(trimmed), .trained(trained),
+    .mission(mission),
     .error(sequencer_error), .error_cause(error_cause),
     .pu_code(pu_set), .pd_code(pd_set), .t_code(t_set));
 
@@ -140,15 +146,10 @@ module phy_ctrl #(
     .trial(trim_trial), .swap(trim_swap_unused), .busy(trim_busy), .done(trim_done),
     .stuck(trim_stuck), .code(trim_result));
 
-  always_ff @(posedge clk125 or negedge rst125_n) begin
-    if (!rst125_n)
-      trim_set <= 1'b0;
-    else if (trim_done)
-      trim_set <= !trim_stuck;
-  end
-
-  assign trim_code = trim_busy ? trim_trial :
-                     (trim_set && !sequencer_error) ? trim_result[4:0] : SAFE_TRIM;
+  // The error state may arrive mid-search, so it overrides the trial code too
+  assign trim_code = sequencer_error ? SAFE_TRIM :
+                     trim_busy ? trim_trial :
+                     trimmed ? trim_result[4:0] : SAFE_TRIM;
 
   // Reference search
   vref_search #(.WIRES(WIRES), .SAFE(SAFE_VREF)) search (

@@ -18,8 +18,9 @@ module rx_gearbox #(
   logic [WIRES*4-1:0]  offset;
   logic [WIRES*32-1:0] shifted;
 
-  // Collect two bytes, older byte low
-  always_ff @(posedge clk250 or negedge rst250_n) begin
+  // Collect two bytes, older byte low. Load on the falling edge, because clk125 is divided from the
+  // rising edge of clk250 and would otherwise capture pair in the same edge that changes it.
+  always_ff @(negedge clk250 or negedge rst250_n) begin
     if (!rst250_n) begin
       pair <= '0;
     end else begin

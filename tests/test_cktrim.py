@@ -103,3 +103,68 @@ def test_write_hex(tmp_path):
         cktrim.write_hex(tmp_path / "bad.hex", np.array([2] + [0] * 31))
     with pytest.raises(ValueError):
         cktrim.write_hex(tmp_path / "short.hex", np.zeros(31, dtype=int))
+
+
+def test_interpolate_follows_each_segment_in_either_order():
+    print("interpolate: three points with a kink, given in either order, and both ends extended")
+    points = {16: (0.0, 0.0), 24: (16e-3, -32 * PS), 20: (8e-3, -8 * PS)}
+    shifts = [-8e-3, 4e-3, 12e-3, 24e-3]
+    expected = [8 * PS, -4 * PS, -20 * PS, -56 * PS]
+    assert cktrim.interpolate(shifts, points) == pytest.approx(expected)
+    reverse = dict(reversed(list(points.items())))
+    assert cktrim.interpolate(shifts, reverse) == pytest.approx(expected)
+
+
+def test_spacing_error_known_answer():
+    print("spacing: ckrxb 520 ps after each ckrx rise is +20 ps, 480 ps is -20 ps")
+    first = np.arange(10) * 1000 * PS
+    assert cktrim.spacing_error(first, first + 520 * PS, 500 * PS) == pytest.approx(20 * PS)
+    assert cktrim.spacing_error(first, first + 480 * PS, 500 * PS) == pytest.approx(-20 * PS)
+    with pytest.raises(ValueError):
+        cktrim.spacing_error(first, first[:2] + 500 * PS, 500 * PS)
+
+
+def slicer_clocks(high, spacing, periods=20, edge=40 * PS):
+    """ckrx with the given high time, and ckrxb high for 1 ns less that, rising one UI plus spacing after ckrx."""
+    time = np.arange(0, periods * 1000 * PS, 1 * PS)
+
+    def trapezoid(rises, high_time):
+        level = np.zeros_like(time)
+        for rise in rises:
+            level += np.clip((time - rise) / edge + 0.5, 0, 1)
+            level -= np.clip((time - rise - high_time) / edge + 0.5, 0, 1)
+        return 1.2 * level
+
+    rises = 200 * PS + np.arange(periods - 1) * 1000 * PS
+    return time, trapezoid(rises, high), trapezoid(rises + 500 * PS + spacing, 1000 * PS - high)
+
+
+@pytest.mark.parametrize("high, spacing", [(510 * PS, 6 * PS), (493 * PS, -9 * PS)])
+def test_slicer_clock_errors_known_answer(high, spacing):
+    print(f"slicer clocks: ckrx high {high / PS:.0f} ps, ckrxb rises {spacing / PS:+.0f} ps off one UI")
+    time, ckrx, ckrxb = slicer_clocks(high, spacing)
+    duty, found = cktrim.slicer_clock_errors(time, ckrx, ckrxb, 0.6, 3e-9, 18e-9, 500 * PS)
+    assert duty == pytest.approx(high - 500 * PS, abs=0.2 * PS)
+    assert found == pytest.approx(spacing, abs=0.2 * PS)
+
+
+def test_slicer_clock_errors_tell_the_clocks_apart():
+    print("slicer clocks: swapping ckrx and ckrxb turns the spacing error round")
+    time, ckrx, ckrxb = slicer_clocks(500 * PS, 12 * PS)
+    _, forward = cktrim.slicer_clock_errors(time, ckrx, ckrxb, 0.6, 3e-9, 18e-9, 500 * PS)
+    _, backward = cktrim.slicer_clock_errors(time, ckrxb, ckrx, 0.6, 3e-9, 18e-9, 500 * PS)
+    assert forward == pytest.approx(12 * PS, abs=0.2 * PS)
+    assert backward == pytest.approx(-12 * PS, abs=0.2 * PS)
+
+
+def test_slicer_clock_errors_refuse_a_bad_window_or_a_flat_clock():
+    print("slicer clocks: an empty window, a stopped ckrxb or a NaN fails")
+    time, ckrx, ckrxb = slicer_clocks(500 * PS, 0.0)
+    with pytest.raises(ValueError):
+        cktrim.slicer_clock_errors(time, ckrx, ckrxb, 0.6, 30e-9, 40e-9, 500 * PS)
+    with pytest.raises(ValueError):
+        cktrim.slicer_clock_errors(time, ckrx, np.zeros_like(ckrxb), 0.6, 3e-9, 18e-9, 500 * PS)
+    garbled = ckrx.copy()
+    garbled[5000] = np.nan
+    with pytest.raises(ValueError):
+        cktrim.slicer_clock_errors(time, garbled, ckrxb, 0.6, 3e-9, 18e-9, 500 * PS)

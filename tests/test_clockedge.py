@@ -127,21 +127,15 @@ def test_clock_figures_need_the_whole_window():
         clockedge.clock_figures(flat, VDD)
 
 
-def test_spacing_error_known_answer():
-    print("spacing: ckrxb 520 ps after each ckrx rise is +20 ps, 480 ps is -20 ps")
-    first = np.arange(10) * 1 * NS
-    assert clockedge.spacing_error(first, first + 520 * PS, UI) == pytest.approx(20 * PS)
-    assert clockedge.spacing_error(first, first + 480 * PS, UI) == pytest.approx(-20 * PS)
-    with pytest.raises(ValueError):
-        clockedge.spacing_error(first, first[:2] + 500 * PS, UI)
+def test_corner_codes_come_from_this_run(monkeypatch):
+    print("codes: t and vref from this run's calibration, the trim left at its middle for the search")
+    calls = []
 
+    def fake(header, netlist, workdir, corner):
+        calls.append(workdir)
+        return {"pu": 70, "pd": 60, "t": 61, "vref": 37, "trim": 12}, {}, {}
 
-def test_corner_codes_read_the_tables(tmp_path, monkeypatch):
-    print("codes: t and vref from the corner's summary, and a summary without them fails")
-    (tmp_path / "slow").mkdir()
-    (tmp_path / "slow" / "summary.txt").write_text("corner = slow\nt_code = 61\nvref_code = 37\ntrim_code = 12\n")
-    monkeypatch.setattr(clockedge, "CODES_FILE", tmp_path / "{corner}" / "summary.txt")
-    assert clockedge.corner_codes("slow") == {"pu": 64, "pd": 64, "t": 61, "vref": 37, "trim": 16}
-    (tmp_path / "slow" / "summary.txt").write_text("corner = slow\nt_code = 61\n")
-    with pytest.raises(ValueError, match="vref_code"):
-        clockedge.corner_codes("slow")
+    monkeypatch.setattr(clockedge.calibrate, "corner_codes", fake)
+    codes = clockedge.corner_codes("header", "netlist", clockedge.Path("/run"), {})
+    assert codes == {"pu": 70, "pd": 60, "t": 61, "vref": 37, "trim": 16}
+    assert calls == [clockedge.Path("/run/calibration")]

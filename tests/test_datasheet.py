@@ -69,3 +69,17 @@ def test_datasheet_without_a_run(tmp_path, monkeypatch):
     print("datasheet: a missing run folder fails")
     with pytest.raises(SystemExit, match="no signoff run"):
         generate(monkeypatch, tmp_path / "absent", tmp_path / "sheet.md")
+
+
+def test_bring_up_quotes_the_logic_bench_windows(tmp_path, monkeypatch):
+    print("datasheet: the host windows come from the logic bench's log, and a log without them says so")
+    run = write_run(tmp_path / "run", ["abc1234"] * 4)
+    log = run / "logic" / "typical" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("host_limit_us = 1048.58\nhost_window_tx_first_us = 1003.89\nhost_window_rx_first_us = 1049.2\n")
+    text = generate(monkeypatch, run, tmp_path / "sheet.md")
+    assert "error state after 1048.6 us" in text
+    assert "the window is 1003.9 us" in text and "receive die first 1049.2 us" in text
+    log.write_text("host_limit_us = 1048.58\n")
+    text = generate(monkeypatch, run, tmp_path / "sheet.md")
+    assert "printed no host window" in text

@@ -121,6 +121,9 @@ def test_measure_lane_known_answer(capsys):
     assert figures["clock_offset_ckrx_ps"] == pytest.approx(10.0, abs=1.0)
     assert figures["clock_offset_ckrxb_ps"] == pytest.approx(-30.0, abs=1.0)
     assert figures["clock_offset_ps"] == pytest.approx(30.0, abs=1.0)
+    # ckrxb rises 40 ps early against one UI after ckrx, and ckrx is high for exactly one UI
+    assert figures["ckrx_duty_error_ps"] == pytest.approx(0.0, abs=0.5)
+    assert figures["ckrxb_spacing_error_ps"] == pytest.approx(40.0, abs=0.5)
     assert figures["energy_pj_per_bit"] == pytest.approx(energy_per_bit(), rel=1e-3)
     # the rail and its ground move together, so 10 and 4 mV swings leave 12 mV peak to peak
     assert figures["vddq_d_noise_mv"] == pytest.approx(12.0, abs=0.1)

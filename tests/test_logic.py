@@ -121,3 +121,44 @@ def test_shifted_masks_move_the_eye_up_and_down():
 def test_wire_spread_covers_both_signs():
     shifts = {logic.wire_spread(w) for w in range(16)}
     assert min(shifts) == -6 and max(shifts) == 6
+
+
+def test_search_runs_give_each_swap_state():
+    assert logic.search_runs(threshold_table(30, 22), 6, True) == [29, 21]
+    assert logic.search_runs([int(code < 14) for code in range(32)], 5, False) == [13]
+
+
+def test_held_table_holds_only_the_named_swap_states():
+    table = threshold_table(30, 22)
+    held = logic.held_table(table, 6, 1, (1,))
+    assert held[:64] == table[:64]
+    assert held[64:] == [1] * 64
+    assert logic.held_table(table, 6, 0, (0, 1)) == [0] * 128
+
+
+def test_a_comparator_held_in_one_swap_state_ends_that_run():
+    # The other run stays in the middle, so only a check of each run catches it
+    for level, swap, end in ((0, 0, 0), (1, 0, 63), (0, 1, 63), (1, 1, 0)):
+        runs = logic.search_runs(logic.held_table(threshold_table(30, 22), 6, level, (swap,)), 6, True)
+        assert runs[swap] == end
+        assert runs[1 - swap] in (29, 21)
+        assert logic.search(logic.held_table(threshold_table(30, 22), 6, level, (swap,)), 6, True)[1]
+
+
+def test_host_windows_take_the_time_out_less_each_order_start():
+    figures = {"host_limit_cycles": 131071, "tx_prbs_time_us": 4.5, "rx_bringup_time_us": 49.2,
+               "rx_ready_time_us": 5.1}
+    host_limit, transmit_first, receive_first = logic.host_windows(figures)
+    assert host_limit == pytest.approx(1048.576)
+    assert transmit_first == pytest.approx(1048.576 + 4.5 - 49.2)
+    assert receive_first == pytest.approx(1048.576 + 5.1 - 4.5)
+
+
+def test_run_cases_refuses_an_unknown_group(tmp_path):
+    with pytest.raises(ValueError, match="unknown case group"):
+        logic.run_cases(tmp_path, tmp_path / "train", ("stuck", "nothing"))
+
+
+def test_run_cases_refuses_a_missing_program(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        logic.run_cases(tmp_path, tmp_path / "train", ("stuck",))

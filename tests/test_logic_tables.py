@@ -77,3 +77,15 @@ def test_write_case_writes_five_tables(tmp_path):
 def test_write_case_refuses_an_unknown_case(tmp_path):
     with pytest.raises(ValueError):
         logic_tables.write_case(tmp_path, "nokit")
+
+
+def test_every_stuck_case_ends_a_run_at_an_end_code(tmp_path):
+    folder = logic_tables.write_case(tmp_path / "ideal", "ideal")
+    jobs = logic.stuck_jobs(folder)
+    assert len(jobs) == 20
+    assert len({job[0] for job in jobs}) == 20
+    for name, _, state, runs, top in jobs:
+        assert any(run in (0, top) for run in runs), name
+        # A comparator held in one swap state leaves the other run in the middle
+        if name.endswith(("swap0", "swap1")):
+            assert sum(runs) not in (0, 2 * top), name

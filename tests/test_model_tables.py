@@ -84,12 +84,11 @@ def test_zero_error_centre():
         tables.zero_error_centre([1] * 128)
 
 
-def test_trim_table_in_both_directions():
-    for error, expected in ((6.0, 18), (-6.0, 12)):
-        table = tables.trim_table(error, step_ps=2.0)
+def test_trim_code_keeps_the_last_code_that_asks_for_more():
+    for zero, expected in ((18, 17), (12, 11)):
+        table = [int(code < zero) for code in range(32)]
         code = tables.trim_code(table)
-        print(f"duty error {error:+.0f} ps: trim code {code}")
-        assert len(table) == 32
+        print(f"comparator 1 below code {zero}: trim code {code}")
         assert code == expected
 
 
@@ -97,11 +96,12 @@ def test_written_tables_read_back(tmp_path):
     impedances = falling_impedances()
     zcal = {leg: tables.zcal_table(leg, impedances, 50.0, 0.4) for leg in ("pu", "pd", "t")}
     masks = [(1 << 126) | k for k in range(128)]
-    folder = tables.write({"zcal": zcal, "vref_mask": masks, "cktrim": tables.trim_table(0.0)}, tmp_path)
+    trim = [int(code < 16) for code in range(32)]
+    folder = tables.write({"zcal": zcal, "vref_mask": masks, "cktrim": trim}, tmp_path)
     print(f"wrote and read back the tables in {folder}")
     assert tables.read_hex(folder / "zcal_pu.hex", 128, 1) == zcal["pu"]
     assert tables.read_hex(folder / "vref_mask.hex", 128, 32) == masks
-    assert tables.read_hex(folder / "cktrim.hex", 32, 1) == tables.trim_table(0.0)
+    assert tables.read_hex(folder / "cktrim.hex", 32, 1) == trim
 
 
 @pytest.mark.parametrize("name", ["model_vref_mask_short.hex", "model_vref_mask_garbled.hex"])
@@ -122,6 +122,7 @@ def test_build_on_synthetic_inputs():
     measured = test_model_link.synthetic_inputs()
     measured["tables"] = dict(measured["tables"], pullup=falling_impedances(), pulldown=falling_impedances(),
                               termination=falling_impedances())
+    measured["clock_trim"] = {"table": [int(code < 16) for code in range(32)]}
     built = tables.build(measured)
     codes = built["codes"]
     print(f"synthetic corner: codes {codes}, clean reference codes {built['clean_codes']}")

@@ -6,9 +6,14 @@ module train_tb;
 
   localparam int WIRES = 16;
 
+  // Sequencer states that the bench times
+  localparam int TRIM = 4, TX_PRBS = 5, RX_WAIT = 7, RX_VREF = 8, RX_FRAME = 9, RX_CLOCK = 11;
+
   // Options
   string tables, trace_name;
   int    zcal_only, all_zero, stop_clk125, stagger_ns, late_die, rx_phase, stall_b_ns;
+  int    stuck_leg, stuck_level, stuck_swap;
+  real   forward_start_ns, forward_stop_ns, forward_stop_length_ns;
   int    wire_shift [0:15];
   int    trace_fd;
 
@@ -81,25 +86,30 @@ module train_tb;
   always @(posedge clk250_b or negedge rst_b_n)
     if (!rst_b_n) clk125_b <= 1'b0; else if (!stall_b) clk125_b <= #0.2 ~clk125_b;
 
-  // Receive dividers on the forwarded clock, 1.1 ns of flight
-  logic fwd_to_b, fwd_to_a;
-  always @(ck500) fwd_to_b <= #1.1 ck500;
-  always @(ck500b) fwd_to_a <= #1.1 ck500b;
+  // Forward A's clock to B only, from power-up unless told otherwise; gate it while the clock is low
+  logic forward_on = 1'b0;
+  always @(negedge ck500)
+    forward_on <= $realtime >= forward_start_ns &&
+                  !($realtime >= forward_stop_ns && $realtime < forward_stop_ns + forward_stop_length_ns);
+
+  // Receive dividers of B on the forwarded clock, 1.1 ns of flight; A has no receive clock
+  logic forward_to_b = 1'b0;
+  always @(ck500) forward_to_b <= #1.1 ck500 & forward_on;
   logic phase_high;
-  always @(posedge fwd_to_b or negedge rst_b_n)
+  always @(posedge forward_to_b or negedge rst_b_n)
     if (!rst_b_n) clk250r_b <= 1'b0; else clk250r_b <= #0.2 ~clk250r_b;
   always @(posedge clk250r_b or negedge rst_b_n)
     if (!rst_b_n) clk125r_b <= phase_high; else clk125r_b <= #0.2 ~clk125r_b;
-  always @(posedge fwd_to_a or negedge rst_a_n)
-    if (!rst_a_n) clk250r_a <= 1'b0; else clk250r_a <= #0.2 ~clk250r_a;
-  always @(posedge clk250r_a or negedge rst_a_n)
-    if (!rst_a_n) clk125r_a <= 1'b0; else clk125r_a <= #0.2 ~clk125r_a;
 
-  // Comparators from the tables
-  assign cmp_a      = zcal_table[leg_a == 2'd3 ? 0 : leg_a][{swap_a, replica_a[6:1]}];
-  assign cmp_b      = zcal_table[leg_b == 2'd3 ? 0 : leg_b][{swap_b, replica_b[6:1]}];
-  assign trim_cmp_a = trim_table[trim_a];
-  assign trim_cmp_b = trim_table[trim_b];
+  // Comparators from the tables; B's raw output may be held at one level
+  logic cmp_table_b, cmp_held_b;
+  assign cmp_a       = zcal_table[leg_a == 2'd3 ? 0 : leg_a][{swap_a, replica_a[6:1]}];
+  assign cmp_table_b = zcal_table[leg_b == 2'd3 ? 0 : leg_b][{swap_b, replica_b[6:1]}];
+  assign cmp_held_b  = stuck_leg >= 0 && stuck_leg < 3 && int'(leg_b) == stuck_leg &&
+                       (stuck_swap == 2 || int'(swap_b) == stuck_swap);
+  assign cmp_b       = cmp_held_b ? stuck_level[0] : cmp_table_b;
+  assign trim_cmp_a  = 1'b0;
+  assign trim_cmp_b  = stuck_leg == 3 ? stuck_level[0] : trim_table[trim_b];
 
   // Channel A to B: sent bits, flipped where the mask of B's reference code says so
   logic [6:0]  sent_history [0:WIRES-1];
@@ -293,8 +303,27 @@ module train_tb;
     end
   endtask
 
-  real release_a_ns, release_b_ns, cal_done_ns, mission_ns;
+  // Entry time of each state, and what A's receive side did
+  real release_a_ns, release_b_ns, cal_done_ns, mission_ns, proceed_ns;
+  real entered_a [0:15];
+  real entered_b [0:15];
+  int  trim_starts_a = 0, receive_edges_a = 0;
   always @(posedge die_b.cal_done) cal_done_ns = $realtime;
+  always @(posedge die_a.trim_start) trim_starts_a++;
+  always @(posedge clk125r_a or posedge clk250r_a) receive_edges_a++;
+
+  // Look 1 ns after each edge, once the new state has settled, and date the entry to the edge
+  logic [3:0] seen_a = 4'd0, seen_b = 4'd0;
+  always @(posedge clk125_a) begin
+    #1;
+    if (state_a != seen_a) entered_a[state_a] = $realtime - 1.0;
+    seen_a = state_a;
+  end
+  always @(posedge clk125_b) begin
+    #1;
+    if (state_b != seen_b) entered_b[state_b] = $realtime - 1.0;
+    seen_b = state_b;
+  end
 
   initial begin
     int ok, failed_tables;
@@ -311,8 +340,25 @@ module train_tb;
     if (!$value$plusargs("rx_phase=%d", rx_phase)) rx_phase = 0;
     if (!$value$plusargs("stall_b_us=%d", stall_b_ns)) stall_b_ns = 0;
     stall_b_ns = stall_b_ns * 1000;
+    if (!$value$plusargs("fwd_start_us=%f", forward_start_ns)) forward_start_ns = 0.0;
+    if (!$value$plusargs("fwd_stop_us=%f", forward_stop_ns)) forward_stop_ns = 0.0;
+    if (!$value$plusargs("fwd_stop_len_us=%f", forward_stop_length_ns)) forward_stop_length_ns = 0.0;
+    forward_start_ns       = forward_start_ns * 1000.0;
+    forward_stop_ns        = forward_stop_ns * 1000.0;
+    forward_stop_length_ns = forward_stop_length_ns * 1000.0;
+    if (!$value$plusargs("stuck_leg=%d", stuck_leg)) stuck_leg = -1;
+    if (!$value$plusargs("stuck_level=%d", stuck_level)) stuck_level = 0;
+    if (!$value$plusargs("stuck_swap=%d", stuck_swap)) stuck_swap = 2;
+    if (stuck_leg < -1 || stuck_leg > 3 || stuck_level < 0 || stuck_level > 1 || stuck_swap < 0 ||
+        stuck_swap > 2 || (stuck_leg == 3 && stuck_swap != 2))
+      $fatal(2, "option error: +stuck_leg=0..3 +stuck_level=0|1 +stuck_swap=0..2, and the trim has no swap");
     for (int w = 0; w < WIRES; w++)
       wire_shift[w] = $test$plusargs("wire_spread") ? (w % 5) * 3 - 6 : 0;
+    for (int s = 0; s < 16; s++) begin
+      entered_a[s] = -1.0;
+      entered_b[s] = -1.0;
+    end
+    proceed_ns = -1.0;
     bit_offset = 8 - rx_phase % 8;
     phase_high = rx_phase >= 8;
     trace_fd = 0;
@@ -392,13 +438,14 @@ module train_tb;
       finish_run(ok == 0 || error_b);
     end
 
-    // Transmitter sends PRBS7, then the receiver may search
+    // Transmitter sends PRBS7 and the receiver has trimmed, so the receiver may search
     wait_status(0, 5, 1500, ok);
     if (ok) begin
       $display("progress: A sends PRBS7 at %.1f us", $realtime / 1000.0);
-      wait_status(1, 4, 1500, ok);
+      wait_status(1, 11, 1500, ok);
     end
     if (ok) begin
+      $display("progress: B trimmed at %.1f us", $realtime / 1000.0);
       host_write(1, 5'h00, 16'h0001);
       wait_status(1, 6, 1500, ok);
     end
@@ -406,6 +453,7 @@ module train_tb;
     // Receiver trained, so the transmitter may frame
     if (ok) begin
       $display("progress: B trained at %.1f us", $realtime / 1000.0);
+      proceed_ns = $realtime;
       host_write(0, 5'h00, 16'h0002);
       wait_status(1, 7, 200, ok);
     end
@@ -427,6 +475,7 @@ module train_tb;
     if (release_a_ns >= 0.0 && cal_done_ns > 0.0)
       $display("cal_time_us = %.3f", (cal_done_ns - release_b_ns) / 1000.0);
     if (ok) $display("train_time_us = %.3f", (mission_ns - release_ns) / 1000.0);
+    report_times();
     report_die(0);
     report_die(1);
     $display("mission_words_checked = %0d", mission_checked);
@@ -450,6 +499,38 @@ module train_tb;
     end
   endtask
 
+  // Bring-up times of B from its release, the wait for the host left out, and A's time to PRBS7
+  task automatic report_times();
+    real zcal, check, trim, host, vref;
+    if (entered_a[TX_PRBS] > 0.0)
+      $display("tx_prbs_time_us = %.3f", (entered_a[TX_PRBS] - release_a_ns) / 1000.0);
+    if (entered_b[RX_CLOCK] > 0.0) begin
+      zcal = entered_b[RX_CLOCK] - release_b_ns;
+      $display("zcal_time_us = %.3f", zcal / 1000.0);
+    end
+    if (entered_b[TRIM] > 0.0) begin
+      check = entered_b[TRIM] - entered_b[RX_CLOCK];
+      $display("clock_check_time_us = %.3f", check / 1000.0);
+    end
+    if (entered_b[RX_WAIT] > 0.0) begin
+      trim = entered_b[RX_WAIT] - entered_b[TRIM];
+      $display("trim_time_us = %.3f", trim / 1000.0);
+      $display("rx_ready_time_us = %.3f", (entered_b[RX_WAIT] - release_b_ns) / 1000.0);
+    end
+    if (entered_b[RX_FRAME] > 0.0) begin
+      host = entered_b[RX_VREF] - entered_b[RX_WAIT];
+      vref = entered_b[RX_FRAME] - entered_b[RX_VREF];
+      $display("host_wait_time_us = %.3f", host / 1000.0);
+      $display("vref_time_us = %.3f", vref / 1000.0);
+      $display("rx_bringup_time_us = %.3f", (entered_b[RX_FRAME] - release_b_ns - host) / 1000.0);
+    end
+    if (proceed_ns > 0.0 && entered_b[RX_FRAME] > 0.0)
+      $display("host_proceed_time_us = %.3f", (proceed_ns - entered_b[RX_FRAME]) / 1000.0);
+    $display("host_limit_cycles = %0d", die_b.sequencer.HOST_LIMIT);
+    $display("die_a_trim_starts = %0d", trim_starts_a);
+    $display("die_a_receive_clock_edges = %0d", receive_edges_a);
+  endtask
+
   task automatic report_die(input int die);
     logic [15:0] status, cause;
     string name;
@@ -460,6 +541,8 @@ module train_tb;
     $display("die_%s_error = %0d", name, die == 0 ? error_a : error_b);
     $display("die_%s_error_state = %0d", name, cause[7:4]);
     $display("die_%s_error_cause = %0d", name, cause[3:0]);
+    $display("die_%s_clock_running = %0d", name, status[10]);
+    $display("die_%s_trimmed = %0d", name, status[11]);
     $display("die_%s_pu_code = %0d", name, die == 0 ? pu_a : pu_b);
     $display("die_%s_pd_code = %0d", name, die == 0 ? pd_a : pd_b);
     $display("die_%s_t_code = %0d", name, die == 0 ? t_a : t_b);

@@ -19,7 +19,7 @@ In the lane the cell sits on the clock wire's receiver, with its ref on the net 
 
 ## Bench
 
-`python3 benches/cktrim.py` runs the clock receive path (bench clock through 50 ohm into a 50 ohm far-end load, pad_esd, rx_clkref, rx_preamp, rx_limit, rx_clkbuf and the slicer and deserialiser clock loads of 16 wires) with the trim cell on it. It measures the shift of ref at every code from DC operating points with the pad at the wire's mean, and the comparator's input (half of ckrx's duty error less ckrxb's) from transients at code 16 and half a range toward the zero. The input at every code follows from the line through those two points, and the comparator's decision from its lift. The compiled logic searches that table together with the model's other tables of the corner, and the code it finds is then measured in its own transient. A clocked run of the comparator alone, 3 ps and 15 ps either side of its turning point, checks the decisions.
+`python3 benches/cktrim.py` runs the clock receive path (bench clock through 50 ohm into a 50 ohm far-end load, pad_esd, rx_clkref, rx_preamp, rx_limit, rx_clkbuf and the slicer and deserialiser clock loads of 16 wires) with the trim cell on it. It measures the shift of ref at every code from DC operating points with the pad at the wire's mean, and the comparator's input (half of ckrx's duty error less ckrxb's) from transients at code 16 and half a range toward the zero. The input at every code follows from the line through those two points, and the comparator's decision from its lift. The compiled logic searches that table, with the logic bench's own ideal legs and eye (`tests/cases/logic_tables.py`) standing in for the other tables so that its bring-up reaches the trim, and the code it finds is then measured in its own transient. A clocked run of the comparator alone, 3 ps and 15 ps either side of its turning point, checks the decisions.
 
 | Figure | Meaning |
 |---|---|
@@ -50,6 +50,47 @@ One code moves the duty of ckrx by about 5.3 ps at typical and 7.4 ps at slow, w
 
 Under mismatch part of the duty error is common to ckrx and ckrxb, which the comparator does not see. It left up to 4.5 ps on ckrx at slow.
 
+## Trim table of the model
+
+The model gives the logic its trim table from the same clock receive path, so that the lane and every block
+bench run the code that the logic would find on the forwarded clock. `model/clock_path.py` drives the pad
+with the model's own forwarded clock at the corner, the alternating pattern through the data wire's
+responses with its neighbours quiet (so the driver's edges and impedance, both pads and the channel are in
+it), from an ideal source. A DC sweep with the pad at the clock's mean gives the shift of ref at every code
+and the comparator's lift, and transients at code 16, at half a range toward the comparator's turning point,
+and at the code nearest the turning point on the line through those two place the comparator's input at
+every code, piecewise linear in the shift. The table is the comparator's decision at each code. It takes
+about 20 CPU seconds a corner and runs within every bench's calibration (`benches/calibrate.py`).
+
+The bench clock of the `cktrim` bench has 60 ps edges, while the forwarded clock reaches the pad through
+the channel with edges of about 150 ps, so a code moves the comparator's input by about 10 ps in the model
+against 5 ps in the bench, and the two find different codes. A transient of the clock path driven by the
+lane's own pad waveform (taken from the lane at typical) gave 11.7 ps of comparator input at code 14 where
+the lane itself had 12.7 ps, so the path alone carries the lane's clock within about a picosecond. The
+model's clock, built from the data driver's edges, leaves out the duty of the transmit clock chain, and its
+pad clock was 8 to 9 ps further from half the period than the lane's at typical and fast. The search kept
+the right code at every corner all the same, because the lift places the turning point 2.6 ps below zero
+and the lane's input at the found code was within a few picoseconds of zero.
+
+The lane prints the duty error of ckrx (high time less half the period) and the spacing error of the two
+slicer clocks (ckrxb's rise after ckrx's rise, less one UI) over its compared window, both as absolute
+values, at the code that the logic found on the model's table. The rows `lane_ckrx_duty` and
+`lane_ckrxb_spacing` hold them to the tree's 4 ps share of the clock edge budget. The figures below are from
+`signoff sim signoff/lane.toml lane --corner CORNER` on the extracted core, with the tree of this change
+before it was committed (commit c67ea91 with the clock-path table).
+
+| Corner | Trim code | ckrx duty error (ps) | ckrxb spacing error (ps) | Clock edge offset (ps) |
+|---|---|---|---|---|
+| typical | 15 | 1.80 | 2.06 | 26.5 |
+| slow | 14 | 1.53 | 1.56 | 24.9 |
+| slow_cold | 15 | 0.26 | 0.83 | 31.9 |
+| fast | 16 | 1.25 | 1.62 | 30.8 |
+
+With the earlier table, a constant 5.3 ps a code on the data front end's duty error, the lane ran codes 14,
+14, 14 and 15 (CI run on c67ea91), and its waveforms give a ckrx duty error of 12.4, 1.7, 12.4 and 8.5 ps
+and a spacing error of 12.5, 1.6, 11.1 and 8.1 ps (typical, slow, slow_cold, fast, absolute values),
+measured with the same function from 25 ns to the end of each run.
+
 ## Clock edge under mismatch
 
 `python3 benches/clockedge.py` (bench `clockedge`) runs the receive deck of the `rxblocks` bench: PRBS7 through the channel to the data pad and the forwarded clock through its own channel to the clock pad, both wires through pad_esd, rx_term and their front ends, rx_dbuf, both slicers, rx_clkbuf with the slicer and deserialiser clock loads, and the trim cell on the clock reference. It searches the trim code and then measures the slicer clock edges at that code, both in one ngspice run.
@@ -58,7 +99,7 @@ The search and the measurement must share one run, because the kit draws each de
 
 The search follows the logic's successive approximation over five trials. Each trial sets `trim_code` with `alterparam`, reloads the circuit with `reset`, holds the data wire at mid-level and runs 10 ns of transient. The comparator's input is the ckrx average less the ckrxb average over the last three periods, plus the lift, which is the lift source's current times the two resistors of the ckrx average, read from the devices of the same run. A trial keeps its bit when that input is positive. The comparator's own offset (its pair and slicer) is left out of the search, and `clock_trim_detector` holds it. The run then reloads at the found code with the data switched on and writes one PRBS7 period at the slicers from 8 ns.
 
-The termination and reference codes come from the corner's model tables (`model/tables/CORNER/summary.txt`) and are not searched on the sample. The bench changes only sources of the receive deck, never a device, so its devices are those of the `rxblocks` receive deck in the same order.
+The termination and reference codes are those that the logic finds on the model that this run measures (`benches/calibrate.py`), under the sample's own mismatch when it has one. The bench changes only sources of the receive deck, never a device, so its devices are those of the `rxblocks` receive deck in the same order.
 
 | Figure | Meaning |
 |---|---|

@@ -1,19 +1,21 @@
 # Bring-up logic
 
-Each die carries one `phy_ctrl`, the synthesisable SystemVerilog in `rtl/`. It calibrates the driver's
-pull-up and pull-down legs and the termination against the off-die resistor, trims the clock receiver,
-and on the receiving die searches the reference code of every wire and frames the received words. All of
-it runs at 125 MHz for sixteen wires. A strap (`rx_role`) tells the sequencer whether its die transmits
-or receives, and the host orders the two dies through their register ports, so a transmitter never
-leaves PRBS7 before the receiver has trained.
+Each die carries one `phy_ctrl`, the synthesisable SystemVerilog in `rtl/`. All of it runs at 125 MHz for
+sixteen wires. A strap (`rx_role`) sets the die's role, and the sequencer runs a different bring-up for
+each. The transmit die calibrates the pull-up and pull-down legs of its driver and its termination
+against the off-die resistor, then sends PRBS7. It has no clock receiver, so it never runs the trim search. The receive die calibrates the same three legs, waits until it sees the
+forwarded clock running, trims its clock receiver, waits for the host, searches the reference code of
+every wire and frames the received words. The host orders the two dies through their register ports, so
+a transmitter never leaves PRBS7 before the receiver has trained.
 
 ## Modules
 
 | Module | Clock | Job |
 |---|---|---|
 | `phy_ctrl` | all four | top level, register port, reset hold, crossings |
-| `bringup_seq` | clk125 | the bring-up states, a time-out in every waiting state, the error state |
-| `zcal_loop` | clk125 | 6-bit successive approximation, run straight and swapped and summed into 7 bits; flags a run that ends at 0 or 63. The same module, 5 bits and run once, trims the clock receiver |
+| `bringup_seq` | clk125 | the bring-up states by role, a time-out in every waiting state, the error state |
+| `clock_monitor` | clk125r to clk125 | tells the sequencer whether the forwarded clock runs |
+| `zcal_loop` | clk125 | 6-bit successive approximation, run straight and swapped and summed into 7 bits, with a flag for a run that ends at 0 or 63. The same module, 5 bits and run once, trims the clock receiver |
 | `vref_search` | clk125 | sweeps codes 0 to 127 on all wires with PRBS7 running, keeps each wire's longest error-free run and sets its middle |
 | `prbs7_gen` | clk125 | x^7 + x^6 + 1, 16 bits a cycle, bit 0 sent first, one seed per wire |
 | `prbs7_chk` | clk125r | self-seeded, checks every bit against bits k-7 and k-6, and counts seven zeros in a row as an error |
@@ -33,8 +35,8 @@ can never stop its own clock (the design review, finding 7).
 |---|---|---|---|
 | `rst_n` | 1 | in | external reset, low active |
 | `clk125`, `clk250` | 1 each | in | transmit divider outputs |
-| `clk125r`, `clk250r` | 1 each | in | receive divider outputs |
-| `rx_role` | 1 | in | strap, 1 on the receiving die |
+| `clk125r`, `clk250r` | 1 each | in | receive divider outputs, idle on the transmit die |
+| `rx_role` | 1 | in | strap, 1 on the receive die |
 | `reg_addr`, `reg_write`, `reg_wdata`, `reg_rdata` | 5, 1, 16, 16 | in, in, in, out | register port on clk125, read data one cycle after the address |
 | `tx_data`, `rx_data`, `rx_valid` | 256, 256, 1 | in, out, out | mission words, wire w in bits 16w to 16w+15 |
 | `tx_beats`, `rx_beats` | 128 each | out, in | bytes to `ser_cmos8to2` and from `des2to8`, bit 0 first on the wire |
@@ -49,33 +51,56 @@ can never stop its own clock (the design review, finding 7).
 | Address | Name | Access | Bits |
 |---|---|---|---|
 | 0x00 | CTRL | read and write | 0 rx_go, 1 tx_proceed, 2 tx_mission |
-| 0x01 | STATUS | read | 3:0 state, 4 calibrated, 5 sending PRBS7, 6 trained (the receiver's done bit), 7 mission, 8 error, 9 rx_role |
-| 0x02 | ERROR | read | 7:4 state that failed, 3:0 cause (1 time-out, 2 code stuck at an end, 3 no error-free code, 4 an end code error-free) |
+| 0x01 | STATUS | read | 3:0 state, 4 calibrated, 5 sending PRBS7, 6 trained, 7 mission, 8 error, 9 rx_role, 10 forwarded clock running, 11 trimmed |
+| 0x02 | ERROR | read | 7:4 state that failed, 3:0 cause |
 | 0x03 to 0x06 | PU, PD, T, TRIM | read | the codes in use |
 | 0x10 to 0x1F | VREF0 to VREF15 | read | 6:0 the wire's reference code, 15:8 the length of its error-free run |
 
+Bit 10 follows the forwarded-clock monitor and is 0 on the transmit die. Bit 11 is set when the trim
+ends on a code, and stays 0 on the transmit die.
+
 ## Bring-up
 
-After reset the logic waits 16 cycles of clk125, then runs the states below. Both dies calibrate all
-three legs and trim their clock receiver. From there the transmitting die sends PRBS7 and the receiving
-die waits for the host. Each time-out counts clk125 cycles from entry to the state, and on expiry the
-sequencer enters the error state with the cause and the state recorded in ERROR.
+After reset the logic waits 16 cycles of clk125, then runs the states below. Each time-out counts clk125
+cycles from entry to the state, and on expiry the sequencer enters the error state with the cause and the
+state recorded in ERROR. The typical times are those of the logic bench.
 
-| State | Code | Leaves when | Time-out | Typical time |
-|---|---|---|---|---|
-| pull-up, pull-down, termination | 1, 2, 3 | the leg's two runs are done (stuck: error) | 1023 cycles each | 1.5 us each |
-| trim | 4 | the 5-bit search is done (stuck: error) | 511 cycles | 0.7 us |
-| send PRBS7 (transmitter) | 5 | the host sets tx_proceed | 131071 cycles | host |
-| send framing word (transmitter) | 6 | the host sets tx_mission | 131071 cycles | host |
-| wait (receiver) | 7 | the host sets rx_go | 131071 cycles | host |
-| reference search (receiver) | 8 | all 128 codes measured | 16383 cycles | 44 us |
-| framing (receiver) | 9 | every wire has framed | 131071 cycles | 1.2 us with the host polling every microsecond |
-| mission | 10 | never | none | |
-| error | 15 | reset | none | |
+| State | Code | Die | Leaves when | Time-out | Typical time |
+|---|---|---|---|---|---|
+| start | 0 | both | at once | 1023 cycles | one cycle |
+| pull-up, pull-down, termination | 1, 2, 3 | both | the leg's two runs are done (stuck: error) | 1023 cycles each | 1.5 us each |
+| forwarded clock | 11 | receive | the monitor calls the forwarded clock running | 131071 cycles | one cycle if the clock already runs, else 1.2 us after it starts |
+| trim | 4 | receive | the 5-bit search is done (stuck: error) | 511 cycles | 0.62 us |
+| send PRBS7 | 5 | transmit | the host sets tx_proceed | 131071 cycles | host |
+| send framing word | 6 | transmit | the host sets tx_mission | 131071 cycles | host |
+| wait | 7 | receive | the host sets rx_go | 131071 cycles | host |
+| reference search | 8 | receive | all 128 codes measured | 16383 cycles | 44.1 us |
+| framing | 9 | receive | every wire has framed | 131071 cycles | 1.2 us with the host polling every microsecond |
+| mission | 10 | both | never | none | |
+| error | 15 | both | reset | none | |
 
-The host brings up the link in this order:
+The transmit die goes from the termination leg straight to sending PRBS7. The receive die goes from the
+termination leg to the forwarded-clock state, and from the trim to the wait. From the trim onwards (trim,
+wait, reference search, framing and mission) the receive die leaves for the error state with cause 5 as
+soon as the monitor reports the forwarded clock lost. The trim needs the clock receiver running, which
+is why the receive die trims only after the check (the review of the trained lane and the drawn core,
+finding T1).
 
-1. Wait until the transmitter shows "sending PRBS7" and the receiver shows "calibrated", then set the
+### Forwarded-clock check
+
+`clock_monitor` runs a 3-bit counter on clk125r, held in reset by the receive domain's own reset hold, and
+crosses bit 2 into clk125 through `sync2`. On clk125 the bit changes every 4 cycles. The monitor calls the
+clock running after 32 changes in a row, each within 12 cycles of the one before, which takes about 1 us
+once the receive logic has left its reset hold. It calls the clock lost as soon as 12 cycles pass with no
+change, so a stop is seen within about 16 cycles. The gap of 12 cycles leaves room for a plesiochronous
+clk125r, whose changes land one cycle early or late in the synchroniser, and for a receive clock of up to
+twice the nominal period.
+
+### Host order
+
+You bring up the link in this order:
+
+1. Wait until the transmitter shows "sending PRBS7" and the receiver shows "trimmed", then set the
    receiver's rx_go.
 2. Wait until the receiver shows "trained", then set the transmitter's tx_proceed. The transmitter
    then sends 0x00FF on every wire, whose sixteen rotations all differ, and the receiver slips until it
@@ -85,6 +110,43 @@ The host brings up the link in this order:
 The order matters. A receiver that searched before PRBS7 arrived would see only zeros and fail, and a
 transmitter that framed early would cut a late receiver's search short (the design review, R2).
 
+### Host window
+
+Every state that waits for the host times out after HOST_LIMIT = 131071 cycles of 8 ns, counted from its
+entry, so the sequencer gives up 1048.6 us after it starts to wait. The two dies must therefore leave
+reset close enough together that the host can act on both in that time. The window depends on the order
+of release, because each die spends a different time before the host can act on it.
+
+| Release order | The time-out that binds | Window, host acting at once | Host reactions within it |
+|---|---|---|---|
+| transmit die first | the transmitter's send-PRBS7 state, entered 4.52 us after its release | 1048.6 + 4.52 - 49.20 = 1003.9 us | to "trimmed" and to "trained" |
+| receive die first | the receiver's wait state, entered 5.15 us after its release | 1048.6 + 5.15 - 4.52 = 1049.2 us | to "sending PRBS7" |
+
+The 49.20 us is the receive die's time from release to trained with no wait for the host. The window with
+the transmit die first is the shorter one, so you must release the two dies less than 1000 us apart,
+which leaves up to 3.9 us for the host's two reactions. Dies released further apart end in the error
+state with a time-out (ERROR 0x51 on the transmitter, or 0x71 on the receiver), which only a reset clears.
+With the receive die first, the forwarded clock must also start within 1048.6 us of the end of the
+receiver's termination leg, or the forwarded-clock state times out (ERROR 0xB1).
+
+### Errors and safe codes
+
+| Cause | Meaning |
+|---|---|
+| 1 | time-out |
+| 2 | a search ended at an end code (a comparator stuck, or the resistor open or shorted) |
+| 3 | no error-free reference code on a wire |
+| 4 | an end code of the reference search error-free on a wire |
+| 5 | forwarded clock lost (receive die only) |
+
+In the error state the sequencer sets every code to mid-scale (64 for pull-up, pull-down, termination
+and reference, and 16 for the trim) and quiets the transmitter. The trim output goes to 16 even when the
+error arrives in the middle of the trim. A comparator that never changes its answer drives one run to 63
+and the swapped run to 0, whose sum 63 looks plausible, so each run is checked for an end code on its
+own. A comparator stuck in one swap state only leaves the other run in the middle, and that check
+catches it too. A stopped clk125 cannot be caught by logic clocked from it. The other die's time-out
+catches it, and the external reset that stops a divider also resets the logic asynchronously.
+
 ### Reference search
 
 For each code the search waits 16 cycles for the reference to settle, then asks the receive clock domain
@@ -93,87 +155,153 @@ acknowledge is high, when they hold still. An end code (0 or 127) that is error-
 error, never an edge, because the eye may reach beyond the range. Above the eye the slicer returns all
 zeros, the lock-up state of PRBS7, which the checker counts as errors.
 
-### Errors and safe codes
+### Receive gearbox timing
 
-In the error state the sequencer sets every code to mid-scale (64, and 16 for the trim) and quiets the
-transmitter. A comparator that never changes its answer drives one run to 63 and the swapped run to 0,
-whose sum 63 looks plausible, so each run is checked for an end code on its own. A stopped clk125 cannot
-be caught by logic clocked from it. The other die's time-out catches it, and the external reset that stops
-a divider also resets the logic asynchronously.
+`rx_gearbox` loads `pair` on the falling edge of clk250r, and `current` captures it on clk125r. Because
+clk125r is divided from the rising edge of clk250r, a `pair` loaded on that rising edge would change in
+the same edge that clocks its capture, and the testbench would capture the new value where static timing
+times the old one (the review of the trained lane and the drawn core, finding T12). Loaded on the falling
+edge, `pair` has held for half a clk250r cycle (2 ns) when clk125r rises, so the testbench and the flow
+agree on the value. Both paths into and out of `pair` are now half-cycle paths, which the flow times
+without a special constraint, and the hold margin on the capture is 2 ns less the divider's delay. This
+was preferred to declaring clk125r a generated clock with the divider's delay, because it removes the race
+from the testbench as well.
 
 ## Testbench and the training program
 
 `make logic` (part of `make build`) builds `build/logic/train` with Verilator from `rtl/bench/train_tb.sv`.
 It joins two `phy_ctrl` instances, die A transmitting and die B receiving, and models the analog side from
-one folder of tables. The comparators read `zcal_*.hex` at the replica code and `cktrim.hex` at the trim
-code. Every bit that A sends is flipped where the error mask of B's current reference code
-(`vref_mask.hex`) marks its place in the PRBS7 period, found from the seven bits sent before it. The
-receive dividers run from A's clock after 1.1 ns of flight.
+one folder of tables. The clocks are those of the link.
+
+| Clock | Die A (transmit) | Die B (receive) |
+|---|---|---|
+| clk250, clk125 | divided from A's 500 MHz clock, reset by A's reset | divided from B's own 500 MHz clock, a quarter period later, reset by B's reset |
+| clk250r, clk125r | idle, held low | divided from A's 500 MHz clock after 1.1 ns of flight, reset by B's reset |
+
+The forwarded clock runs from power-up, independent of both dies' resets, as the transmit die's clock
+tree runs before its logic leaves reset. Both dies' impedance comparators read `zcal_pu.hex`,
+`zcal_pd.hex` and `zcal_t.hex` at the replica code. Die A's trim comparator is tied low, because it has
+no clock receiver. Die B's trim comparator reads `cktrim.hex` at the trim code. Every bit that A sends is
+flipped where the error mask of B's current reference code (`vref_mask.hex`) marks its place in the PRBS7
+period, found from the seven bits sent before it.
 
 ```
-build/logic/train +tables=DIR [+zcal_only] [+trace=FILE]
+build/logic/train +tables=DIR [options]
 ```
 
-It prints `pu_code`, `pd_code`, `t_code`, `vref_code`, `trim_code`, `cal_time_us` and
-`train_time_us` of die B and `sequencer_error`, and exits non-zero when a die ends in its error state, the
-host times out, a mission word is wrong or a table is missing or garbled. The bench's own options are
-`+stagger_us=N +late=0|1` (die A or B leaves reset N us late), `+rx_phase=0..15` (receive divider phase),
-`+all_zero` (the received bits held at zero), `+wire_spread` (wire w's eye moved by 3 (w mod 5) - 6 codes), `+stop_clk125` (A's reset returns at 3 us and stays, so its
-clk125 stops) and `+stall_b_us=N` (B's clk125 stops at N us with no reset).
+| Option | Effect |
+|---|---|
+| `+tables=DIR` | folder of the five tables |
+| `+zcal_only` | read the three impedance tables only, and stop once B has calibrated |
+| `+trace=FILE` | write B's state and codes to a CSV file at every change |
+| `+stagger_us=N +late=0\|1` | die A (0) or die B (1) leaves reset N us after the other |
+| `+rx_phase=0..15` | phase of B's receive dividers |
+| `+all_zero` | the received bits held at zero |
+| `+wire_spread` | wire w's eye moved by 3 (w mod 5) - 6 codes |
+| `+stop_clk125` | A's reset returns at 3 us and stays, so its clk125 stops |
+| `+stall_b_us=N` | B's clk125 stops at N us with no reset |
+| `+fwd_start_us=N` | the forwarded clock into B starts at N us (default 0) |
+| `+fwd_stop_us=N +fwd_stop_len_us=M` | the forwarded clock into B stops at N us for M us |
+| `+stuck_leg=0..3 +stuck_level=0\|1 +stuck_swap=0\|1\|2` | B's raw comparator output for the pull-up (0), pull-down (1), termination (2) or trim (3) held at the level while the swap is 0, while it is 1, or in both swap states (2, the only choice for the trim) |
+
+The program prints the figures below, one `name = value` a line, and exits non-zero when a die ends in
+its error state, the host times out, a mission word is wrong or a table is missing or garbled.
+
+| Figure | Meaning |
+|---|---|
+| `pu_code`, `pd_code`, `t_code`, `vref_code`, `trim_code`, `vref_code_w0` to `vref_code_w15` | die B's codes |
+| `cal_time_us`, `zcal_time_us` | B's release to the end of its three legs |
+| `clock_check_time_us` | B's time in the forwarded-clock state |
+| `trim_time_us` | B's time in the trim |
+| `vref_time_us` | B's time in the reference search |
+| `rx_bringup_time_us` | B's release to trained, less its wait for the host, so the sum of the four parts above |
+| `rx_ready_time_us` | B's release to the wait state |
+| `host_wait_time_us`, `host_proceed_time_us` | the host's reaction to B's "trimmed" and to its "trained" |
+| `tx_prbs_time_us` | A's release to sending PRBS7 |
+| `train_time_us` | the later release to mission |
+| `host_limit_cycles` | the host time-out of the sequencer |
+| `die_a_trim_starts`, `die_a_receive_clock_edges` | trims started and receive clock edges on die A |
+| `die_a_...`, `die_b_...` | each die's state, error, error state and cause, clock-running and trimmed bits, codes and whether it transmits |
+| `mission_words_checked`, `mission_words_bad`, `frame_offset` | the mission check and wire 0's slip offset |
+| `host_timeout`, `end_time_us`, `sequencer_error` | how the run ended |
 
 ## Logic bench
 
-`python3 benches/logic.py` builds the program if needed, runs the cases below, checks each against a
-Python reference of the same searches, and prints `case_NAME_...` figures, `cases`, `failures` and the
-Icarus reset test's `reset_unknown_outputs`. It trains on `model/tables/typical`, `slow`, `slow_cold` and
-`fast` where they exist. Until then it says so and trains on two table sets of its own, written by
-`tests/cases/logic_tables.py`: ideal legs of 32 to 80 ohm over the code with comparator offsets of a few
-percent, and an eye built from PRBS7 with two post-cursors.
+`python3 benches/logic.py` builds the program if needed, runs the cases below two at a time, checks each
+against a Python reference of the same searches, and prints `case_NAME_...` figures, `cases`, `failures`
+and the Icarus reset test's `reset_unknown_outputs`. It trains on `model/tables/typical`, `slow`,
+`slow_cold` and `fast` where they exist. Until then it says so and trains on two table sets of its own,
+written by `tests/cases/logic_tables.py`: ideal legs of 32 to 80 ohm over the code with comparator
+offsets of a few percent, and an eye built from PRBS7 with two post-cursors. Every case but the training
+runs on the ideal set.
 
 | Case | What it checks |
 |---|---|
-| train on each table set | codes equal the reference on all 16 wires, 64 mission words unshifted |
-| zcal only | the three impedance searches alone |
-| resistor open, resistor short | error in the pull-up state, cause stuck, every code safe, transmitter quiet |
-| eye wider than the range | error in the reference search, cause an end code error-free, once with code 0 clean and once with every code clean |
-| trim stuck | a duty comparator that asks for a higher code at every code ends the trim in the error state |
-| all-zero input | error in the reference search, cause no error-free code |
-| dies 100 us apart, either order | both dies reach mission, codes equal the reference |
-| wire spread | each wire's eye moved by -6 to +6 codes, each wire finds its own middle |
-| framing | mission words unshifted from all 16 receive divider phases, 16 distinct slip offsets |
-| clk125 stopped in reset | A held in reset with safe codes, B's wait times out |
-| clk125 stopped in the search | A's PRBS7 state times out |
-| bad tables | a missing and a garbled table stop the program |
+| `train_CORNER` | codes equal the reference on all 16 wires, 64 mission words unshifted, die A never trims and sees no receive clock edge, and the four parts add up to `rx_bringup_time_us` |
+| `tx_receive_clock_idle` | die A reaches PRBS7 within 10 us of its release with its receive clocks idle, never sees the forwarded clock, keeps trim code 16, and the link reaches mission |
+| `zcal_only` | the three impedance searches alone |
+| `cal_open`, `cal_short` | error in the pull-up state, cause stuck, every code safe, transmitter quiet |
+| `eye_wide`, `eye_whole_range` | error in the reference search, cause an end code error-free, once with code 0 clean and once with every code clean |
+| `trim_stuck` | a duty comparator that asks for a higher code at every code ends the trim in the error state |
+| `all_zero` | error in the reference search, cause no error-free code |
+| `stuck_LEG_levelL_swapS` (18), `stuck_trim_levelL` (2) | B's raw comparator held at 0 or 1, for each leg in swap state 0, 1 or both, and for the trim: error in that leg's state (or the trim), cause stuck, safe codes, within 200 us. The Python reference first confirms that a run ends at 0 or 63 (0 or 31 for the trim) |
+| `stagger_b_late`, `stagger_a_late` | dies 100 us apart in either order, both reach mission, codes equal the reference |
+| `forward_late_b_first`, `forward_late_a_first` | dies 100 us apart in either order with the forwarded clock starting at 50 us, both reach mission. With the receive die first it waits more than 45 us in the forwarded-clock state |
+| `host_window_inside`, `host_window_outside` | the window of each order worked out from an unstaggered run, then the transmit die released first, 1 us inside the window less two host polls and 1 us outside the window, in whole microseconds. Inside reaches mission. Outside ends A in the error state with a time-out in send PRBS7, safe codes, and no host time-out. The transmit-first window must be the shorter |
+| `forward_stop_in_search` | the forwarded clock stopped at 20 us for 10 us ends B in the error state in the reference search with cause 5 and safe codes, within 200 us |
+| `forward_absent` | the forwarded clock never starts (A released 100 us after B): B times out in the forwarded-clock state between 1000 and 1100 us |
+| `wire_spread` | each wire's eye moved by -6 to +6 codes, each wire finds its own middle |
+| `framing` | mission words unshifted from all 16 receive divider phases, 16 distinct slip offsets |
+| `clk125_stopped_in_reset` | A held in reset with safe codes, B's wait times out |
+| `clk125_stopped_in_search` | A's PRBS7 state times out |
+| `bad_tables` | a missing and a garbled table stop the program |
 
-`python3 benches/logic.py --tables DIR` takes the corner folders from DIR in place of `model/tables`.
+The bench takes a few options.
 
-Two runs of the bench are recorded here, both passing every case with 0 failures and 0 unknown outputs of
-the 1110 output bits checked in the reset test. The first used `--tables` on a copy of the model's tables
-generated from the cells of commit ab63c2e, before those tables were in `model/tables` of this branch
-(18 cases). Its codes equal those that the model's own summaries imply at every corner.
+| Option | Effect |
+|---|---|
+| `--tables DIR` | take the corner folders from DIR in place of `model/tables` |
+| `--program PATH` | run this training program and build nothing |
+| `--only GROUP,...` | run only these groups of cases: training, transmit, zcal, failing, stuck, stagger, window, forward, spread, framing, stopped, tables, reset |
+| `--workdir DIR` | write logs and tables here in place of `build/logic/run` |
 
-| Corner | pu | pd | t | vref | trim | Calibration | To mission |
+`tests/test_logic_fault.py` builds a copy of the RTL with `tests/faults/zcal_stuck_sum.patch`, which
+flags a stuck search on the summed code only, and runs the stuck cases against it with
+`--program` and `--only stuck` in the same way. The unpatched copy must pass them and the patched copy
+must fail.
+
+## Results
+
+The run below is the logic bench of the CI run on CICOMMIT, on the model tables that `make model-tables`
+wrote from the cells of commit 6059bc2 (the trim table from the clock path). It ran 45 cases with 0
+failures, and the reset test found 0 unknown outputs of the 1110 output bits checked.
+
+| Corner | pu | pd | t | vref | trim | Calibration | Clock check | Trim | Reference search | Bring-up | To mission |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 46 | 43 | 48 | 39 | 15 | 4.52 us | 0.01 us | 0.62 us | 44.06 us | 49.20 us | 50.5 us |
+| slow | 90 | 75 | 64 | 39 | 14 | 4.52 us | 0.01 us | 0.62 us | 44.06 us | 49.20 us | 50.5 us |
+| slow_cold | 88 | 64 | 59 | 39 | 15 | 4.52 us | 0.01 us | 0.62 us | 44.06 us | 49.20 us | 50.5 us |
+| fast | 22 | 24 | 35 | 38 | 16 | 4.52 us | 0.01 us | 0.62 us | 44.06 us | 49.20 us | 50.5 us |
+
+The same run gave the host windows of 1003.9 us with the transmit die first and 1049.2 us with the
+receive die first, and ran the window cases at 1000 and 1005 us. The bench's own table sets gave the
+codes below, from `python3 benches/logic.py --only training --tables DIR` with DIR an empty folder, on the
+logic of the same commit.
+
+| Table set | pu | pd | t | vref | trim | Bring-up | To mission |
 |---|---|---|---|---|---|---|---|
-| typical | 46 | 43 | 42 | 41 | 11 | 4.52 us | 51.5 us |
-| slow | 90 | 75 | 70 | 42 | 4 | 4.52 us | 51.5 us |
-| slow_cold | 88 | 64 | 57 | 42 | 9 | 4.52 us | 51.5 us |
-| fast | 22 | 24 | 25 | 40 | 17 | 4.52 us | 51.5 us |
-
-The second ran without model tables, so it trained on the bench's own sets (16 cases).
-
-| Table set | pu | pd | t | vref | trim | Calibration | To mission |
-|---|---|---|---|---|---|---|---|
-| own ideal | 50 | 50 | 50 | 53 | 13 | 4.52 us | 51.5 us |
-| own offset | 61 | 41 | 54 | 60 | 21 | 4.52 us | 51.5 us |
+| own ideal | 50 | 50 | 50 | 53 | 13 | 49.20 us | 50.5 us |
+| own offset | 61 | 41 | 54 | 60 | 21 | 49.20 us | 50.5 us |
 
 Calibration and training take the same time at every corner because every search runs a fixed number of
-steps. These are logic bench figures on model tables, not transistor runs.
+steps. The forwarded clock runs from power-up in these cases, so the clock check takes one cycle. These
+are logic bench figures on model tables, not transistor runs.
 
 ![Training trace](img/training_trace.png)
 
-The trace above is die B in the first run's typical case (`+trace` of `build/logic/train` on the model's
-typical tables of cells ab63c2e), drawn by `design/plot_training.py`. While a leg is searched its line
-shows the replica code.
+The trace above is die B in the typical case of the run above (`build/logic/run/trace_typical.csv`, written
+through `+trace` of `build/logic/train` on the model's typical tables), drawn by `design/plot_training.py`.
+The forwarded clock runs from power-up, so the trim follows the termination leg at once. While a leg is searched its line shows the replica code.
 
 ## Reset test
 

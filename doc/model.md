@@ -11,7 +11,7 @@ the sum of the rising and falling step responses at its transitions, so the rise
 their own shapes and delays.
 
 Every input is measured at the corner in use by short ngspice decks that `model/inputs.py` writes and runs
-through `measure/spice.py`. They take 30 to 45 CPU seconds a corner, most of it in the front-end transient.
+through `measure/spice.py`. They take about 50 to 70 CPU seconds a corner, most of it in the front-end and clock-path transients.
 
 | Input | Deck | How it is measured |
 |---|---|---|
@@ -22,6 +22,7 @@ through `measure/spice.py`. They take 30 to 45 CPU seconds a corner, most of it 
 | Receiver offset and sensitivity | `front_end` | DC sweep of the pad through rx_preamp and rx_limit against rx_vref, trip point against the reference and the 10-90% input span of the output |
 | Receiver delay spread (aperture) | `front_end` | delay from each pad crossing of the reference to the rx_limit output crossing, for a 14-bit pattern of long runs and isolated bits whose pad waveform is the model's own at the corner, largest minus smallest |
 | Receiver duty error | `front_end` | high half-period minus low half-period of the rx_limit output for a 1 GHz square wave at 75 mV overdrive |
+| Clock trim table | `clock_sweep`, `clock_transient` | the clock receive path on the model's forwarded clock at the pad: the reference shift of every trim code from a DC sweep, and the duty comparator's input from transients at three codes |
 
 Note that the measured pad capacitance is 0.54 to 0.89 pF, not the 200 fF of pad_esd alone, because the
 switches of the driver and termination segments add their junction and gate capacitance at the pad. The
@@ -60,28 +61,33 @@ replicas are compared through a mirror at vddq/2 and vddq/4. The comparator is g
 which moves the swap = 0 and swap = 1 decisions apart so that the logic's two searches must cancel it.
 `vref_mask.hex` marks the PRBS7 bits that the slicer decides wrongly at each reference code, from the model's
 periodic PRBS7 waveform (neighbours on the same sequence shifted by 42 and 85 bits) sampled at the centre of
-its eye, with the receiver's measured offset and sensitivity. `cktrim.hex` follows a linear model of the
-clock receiver's duty error. The error at the middle code 16 is the measured rx_limit duty error, and each
-code step moves it by 2 ps, so the trim covers about 32 ps either way.
+its eye, with the receiver's measured offset and sensitivity. `cktrim.hex` is the duty comparator's decision
+at every trim code, from the clock receive path (rx_clkref, rx_preamp, rx_limit, rx_clkbuf and rx_cktrim with
+the slicer and deserialiser clock loads of 16 wires) driven by the model's own forwarded clock at the receive
+pad (`model/clock_path.py`, described in `doc/cktrim.md`). Its summary gives the comparator's input at the
+codes that were simulated and its turning point.
 
 ## Figures at each corner
 
-The figures below are model figures from `python3 -m model.tables CORNER` with the model of commit 971e046 and
-the cells last changed in commit 5935818, at the codes that the tables imply.
+The figures below are model figures from the summaries that `make model-tables` (`python3 -m model.tables
+CORNER` at each corner) wrote into `model/tables/` with the model of commit CICOMMIT and the cells last changed
+in commit 6059bc2, at the codes that the tables imply.
 
 | Figure | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
-| Codes pu, pd, t | 46, 43, 42 | 90, 75, 70 | 88, 64, 57 | 22, 24, 25 |
-| Impedances at those codes (ohm) | 50.1, 50.4, 50.4 | 50.6, 50.8, 50.9 | 50.3, 50.6, 50.7 | 49.7, 50.1, 50.1 |
-| Reference code (error-free codes) | 41 (6 to 76) | 42 (7 to 77) | 42 (8 to 76) | 40 (4 to 76) |
-| Clock trim code | 11 | 4 | 9 | 17 |
-| Pad edge rise, fall (ps) | 159, 175 | 207, 210 | 221, 219 | 141, 154 |
-| Pad capacitance, transmit (driver high) and receive (pF) | 0.77, 0.75 | 0.55, 0.67 | 0.54, 0.70 | 0.89, 0.80 |
-| Receiver delay spread (ps) | 16 | 49 | 33 | 23 |
-| Receiver duty error (ps) | -9.4 | -23.9 | -13.6 | +2.2 |
-| Worst-case eye height `model_eye_height_mv` | 136.7 mV | 127.3 mV | 126.2 mV | 145.3 mV |
-| Worst-case eye width `model_eye_width_ui` | 0.86 UI | 0.86 UI | 0.83 UI | 0.85 UI |
-| Width at 1e-12 `model_eye_width_1e12_ui` (estimate) | 0.72 UI | 0.65 UI | 0.65 UI | 0.69 UI |
+| Codes pu, pd, t | 46, 43, 48 | 90, 75, 64 | 88, 64, 59 | 22, 24, 35 |
+| Impedances at those codes (ohm) | 50.1, 50.4, 50.5 | 50.6, 50.8, 50.8 | 50.3, 50.6, 50.7 | 49.7, 50.1, 50.0 |
+| Reference code (error-free codes) | 39 (2 to 76) | 39 (2 to 77) | 39 (2 to 77) | 38 (2 to 75) |
+| Clock trim code | 15 | 14 | 15 | 16 |
+| Clock trim comparator input at the simulated codes (ps) | 8: +75.0, 16: -3.9 | 8: +74.8, 14: +2.2, 16: -22.0 | 8: +75.9, 15: -0.6, 16: -11.6 | 16: +4.5, 17: -5.2, 24: -74.8 |
+| Clock trim turning point (ps) | -2.6 | -2.6 | -2.2 | -2.7 |
+| Pad edge rise, fall (ps) | 167, 181 | 177, 186 | 190, 182 | 160, 174 |
+| Pad capacitance, transmit (driver high) and receive (pF) | 0.77, 0.63 | 0.55, 0.60 | 0.54, 0.60 | 0.89, 0.66 |
+| Receiver delay spread (ps) | 9 | 11 | 12 | 8 |
+| Receiver duty error (ps) | -6.9 | -9.1 | -9.5 | -0.9 |
+| Worst-case eye height `model_eye_height_mv` | 143.6 mV | 136.8 mV | 137.2 mV | 150.1 mV |
+| Worst-case eye width `model_eye_width_ui` | 0.89 UI | 0.90 UI | 0.90 UI | 0.89 UI |
+| Width at 1e-12 `model_eye_width_1e12_ui` (estimate) | 0.77 UI | 0.74 UI | 0.74 UI | 0.76 UI |
 
 The model's pattern eye of the lane's own bits agrees with the schematic lane within 5% at every corner. Each
 comparison ran on the waveforms of `signoff sim signoff/lane.toml lane --corner CORNER` at commit ab63c2e
@@ -96,13 +102,14 @@ in every run, at the codes that the logic found on the corner's model, and print
 | slow_cold | 123.8 mV | 122.3 mV | 1.2% | 0.835 UI | 0.800 UI | 4.4% |
 | fast | 148.7 mV | 148.6 mV | 0.1% | 0.840 UI | 0.805 UI | 4.3% |
 
-The receiver's delay spread is where the model is weakest. The front-end deck gives 16, 49, 33 and 23 ps
-(typical, slow, slow_cold, fast), and at slow the same chain with the real rx_vref and rx_dbuf gives 57 ps at
+The receiver's delay spread is where the model is weakest. On the cells of 5935818 the front-end deck gave 16,
+49, 33 and 23 ps (typical, slow, slow_cold, fast), and at slow the same chain with the real rx_vref and rx_dbuf gives 57 ps at
 the limiter output and 44 ps at the slicer inputs. In the lane runs above, the delay from each pad crossing to
 its slicer-input crossing spreads by 59, 308, 148 and 41 ps. At slow it runs from 635 to 822 ps on rising
 edges and from 831 to 944 ps on falling edges. The front-end deck does not reproduce the spread at the slow
 corners, so the model's 1e-12 width and its reference masks describe the pad and not the slicer inputs there,
-and the lane's two errors at slow have no counterpart in the tables.
+and the lane's two errors at slow had no counterpart in the tables. The present front end gives 9, 11, 12 and
+8 ps (table above), and the lane on the extracted core makes no error at any corner.
 
 ## Calls for the benches
 

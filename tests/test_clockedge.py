@@ -9,7 +9,7 @@ import pytest
 from benches import clockedge, lane_deck
 from benches.lane_deck import UI
 from tests.test_lane import clock_wave
-from tests.test_netlists import blocks_of, configuration, statements
+from tests.test_netlists import blocks_of, configuration, model_decks, statements
 
 PS = 1e-12
 NS = 1e-9
@@ -35,10 +35,10 @@ def test_search_deck_keeps_the_receive_deck_devices():
 
 
 def test_bench_lists_the_blocks_it_simulates():
-    print("clockedge: the cell list of the bench is exactly the blocks that its deck simulates")
+    print("clockedge: the cell list of the bench is exactly the blocks that its deck and its calibration simulate")
     entry = next(item for item in configuration()["bench"] if item["name"] == "clockedge")
     assert entry["command"] == "python3 benches/clockedge.py"
-    assert blocks_of([deck_text()]) == set(entry["cell"])
+    assert blocks_of([deck_text()] + model_decks()) == set(entry["cell"])
 
 
 @pytest.mark.parametrize("code, bits", [(17, [1, 0, 0, 0, 1]), (14, [0, 1, 1, 1, 0])])

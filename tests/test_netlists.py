@@ -8,6 +8,7 @@ import pytest
 
 from benches import lane, lane_deck
 from benches.lane_deck import Timing
+from model import clock_path
 from model import inputs as model_inputs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -101,7 +102,8 @@ def lane_deck_text():
 def model_decks():
     """Texts of the model's block decks, which every mode of lane.py runs to find its codes."""
     return [model_inputs.legs_deck(1.2), model_inputs.pad_deck(CODES, 1.2, {"high": 0.3, "low": 0.0}, 0.07),
-            model_inputs.edge_deck(CODES, 1.2), model_inputs.front_end_deck(CODES, 1.2, 0.07)]
+            model_inputs.edge_deck(CODES, 1.2), model_inputs.front_end_deck(CODES, 1.2, 0.07),
+            clock_path.sweep_deck(["vpad pad 0 0.07"]), clock_path.transient_deck(16, ["vpad pad 0 0.07"])]
 
 
 def bench_decks(mode):

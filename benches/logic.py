@@ -111,9 +111,12 @@ def held_table(table, bits, level, swaps):
 
 
 def reference_vref(masks, all_zero=False):
-    """Middle of the longest error-free run of codes, lower on a tie; None when the search must fail."""
+    """Middle of the longest error-free run of codes, lower on a tie; None when the search must fail.
+
+    An error-free top code fails the search, while an error-free code 0 is taken as the run's lower edge.
+    """
     clean = [not all_zero and mask == 0 for mask in masks]
-    if clean[0] or clean[-1]:
+    if clean[-1]:
         return None, "end_clean"
     best_start, best_length, start, length = 0, 0, 0, 0
     for code, good in enumerate(clean):
@@ -340,7 +343,6 @@ def failing_cases(bench, ideal):
     cases = [
         ("cal_open", ["+tables=" + str(own_tables(bench.workdir, "open"))], CAL_PU, STUCK),
         ("cal_short", ["+tables=" + str(own_tables(bench.workdir, "short"))], CAL_PU, STUCK),
-        ("eye_wide", ["+tables=" + str(own_tables(bench.workdir, "eye_low"))], RX_VREF, END_CLEAN),
         ("eye_whole_range", ["+tables=" + str(own_tables(bench.workdir, "eye_whole"))], RX_VREF, END_CLEAN),
         ("trim_stuck", ["+tables=" + str(own_tables(bench.workdir, "trim_high"))], TRIM, STUCK),
         ("all_zero", ["+tables=" + str(ideal), "+all_zero"], RX_VREF, NO_RANGE),
@@ -350,6 +352,20 @@ def failing_cases(bench, ideal):
         good &= check_early(bench, case, figures)
         finish_case(bench, case, good, figures, ("die_b_error_state", "die_b_error_cause", "end_time_us",
                                                  "die_b_pu_code", "die_b_vref_code"))
+
+
+def low_end_case(bench):
+    """An eye whose error-free codes reach code 0, as a receiver offset can move it: the search keeps code 0 as
+    the lower edge and trains."""
+    case = "eye_low_end"
+    folder = own_tables(bench.workdir, "eye_low")
+    code, figures = bench.run(["+tables=" + str(folder)], case)
+    expected, _ = reference_codes(folder)
+    good = bench.check(case, "code 0 error-free in the table", read_masks(folder / "vref_mask.hex")[0] == 0)
+    good &= bench.check(case, "reference search expected to succeed", expected["vref_outcome"] == "ok")
+    good &= check_mission(bench, case, code, figures)
+    good &= check_codes(bench, case, figures, expected)
+    finish_case(bench, case, good, figures, ("vref_code", "train_time_us"))
 
 
 def stuck_jobs(ideal):
@@ -575,7 +591,7 @@ def run_cases(workdir, program=None, groups=GROUPS, tables=ROOT / "model" / "tab
     # Run the remaining groups on the bench's ideal tables
     steps = {"transmit": lambda: transmit_case(bench, ideal),
              "zcal": lambda: zcal_only_case(bench, sets[0][1]),
-             "failing": lambda: failing_cases(bench, ideal),
+             "failing": lambda: (failing_cases(bench, ideal), low_end_case(bench)),
              "stuck": lambda: stuck_cases(bench, ideal),
              "stagger": lambda: stagger_cases(bench, ideal, expected),
              "window": lambda: window_cases(bench, ideal),

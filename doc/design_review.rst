@@ -60,8 +60,10 @@ marked pending waits for a part that is not built yet, and the same item stands 
        edge the slicer returns all zeros, the lock-up state of PRBS7.
      - serious
      - ``rx_vref`` spans 0 to 0.6 vddq in 7 bits; the checker refuses an all-zero seed and counts seven
-       zeros in a row as an error; an error-free end code is an error.
-     - logic bench cases ``eye_wider_than_range``, ``eye_clean_everywhere`` and ``all_zero_input``
+       zeros in a row as an error; an error-free top code is an error. An error-free code 0 was an error
+       too, until a mismatch sample's offset left code 0 clean (failure note "vref_search: a receiver
+       offset leaves code 0 error-free"); code 0 is ground, so it is now taken as the lower edge.
+     - logic bench cases ``eye_low_end``, ``eye_whole_range`` and ``all_zero``
      - in place
    * - 7
      - A sequencer state that resets the dividers stops its own clock, so its time-out never fires.

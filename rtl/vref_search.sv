@@ -91,7 +91,7 @@ module vref_search #(
                 widths[w*8 +: 8]     <= run_length[w*8 +: 8] + 8'd1;
                 best_start[w*7 +: 7] <= run_length[w*8 +: 8] == 8'd0 ? code : run_start[w*7 +: 7];
               end
-              if (code == 7'd0 || code == 7'd127)
+              if (code == 7'd127)
                 clean_end[w] <= 1'b1;
             end
           end
@@ -109,7 +109,9 @@ module vref_search #(
           end
         end
 
-        // An error-free end code is an error, never an edge
+        // An error-free top code is an error, never an edge. Code 0 is ground, the lowest level that a zero
+        // can take, so an error-free code 0 only means that the receiver's offset has moved the eye's lower
+        // edge below the range, and it is taken as the edge.
         FINISH: begin
           busy <= 1'b0;
           done <= 1'b1;

@@ -102,9 +102,13 @@ def test_reference_vref_takes_the_lower_run_on_a_tie():
     assert logic.reference_vref(masks_with_clean(list(range(10, 20)) + list(range(40, 50)))) == (14, "ok")
 
 
-def test_reference_vref_fails_on_a_clean_end_code():
-    assert logic.reference_vref(masks_with_clean(range(0, 60)))[1] == "end_clean"
+def test_reference_vref_fails_on_a_clean_top_code():
     assert logic.reference_vref(masks_with_clean(range(60, 128)))[1] == "end_clean"
+    assert logic.reference_vref(masks_with_clean(range(0, 128)))[1] == "end_clean"
+
+
+def test_reference_vref_takes_a_clean_code_0_as_the_lower_edge():
+    assert logic.reference_vref(masks_with_clean(range(0, 60))) == (29, "ok")
 
 
 def test_reference_vref_fails_with_no_clean_code():

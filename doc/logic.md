@@ -136,7 +136,7 @@ receiver's termination leg, or the forwarded-clock state times out (ERROR 0xB1).
 | 1 | time-out |
 | 2 | a search ended at an end code (a comparator stuck, or the resistor open or shorted) |
 | 3 | no error-free reference code on a wire |
-| 4 | an end code of the reference search error-free on a wire |
+| 4 | the top code of the reference search (127) error-free on a wire |
 | 5 | forwarded clock lost (receive die only) |
 
 In the error state the sequencer sets every code to mid-scale (64 for pull-up, pull-down, termination
@@ -151,9 +151,13 @@ catches it, and the external reset that stops a divider also resets the logic as
 
 For each code the search waits 16 cycles for the reference to settle, then asks the receive clock domain
 for a 16-cycle error window (256 bits, two PRBS7 periods). The window's flags cross back while its
-acknowledge is high, when they hold still. An end code (0 or 127) that is error-free on any wire is an
-error, never an edge, because the eye may reach beyond the range. Above the eye the slicer returns all
-zeros, the lock-up state of PRBS7, which the checker counts as errors.
+acknowledge is high, when they hold still. Code 127 error-free on any wire is an error, never an edge,
+because the eye may reach beyond the range. Code 0 error-free is taken as the lower edge of the run. Code
+0 is ground, the lowest level that a received zero can take, and the eye's lower edge lies only a few
+millivolts above it, so a receiver offset of a few millivolts toward the ones (well inside the 25 mV that
+the specification allows) leaves code 0 error-free. The centre then lies at most half the offset below the
+eye's own. Above the eye the slicer returns all zeros, the lock-up state of PRBS7, which the checker counts
+as errors.
 
 ### Receive gearbox timing
 
@@ -241,7 +245,8 @@ runs on the ideal set.
 | `tx_receive_clock_idle` | die A reaches PRBS7 within 10 us of its release with its receive clocks idle, never sees the forwarded clock, keeps trim code 16, and the link reaches mission |
 | `zcal_only` | the three impedance searches alone |
 | `cal_open`, `cal_short` | error in the pull-up state, cause stuck, every code safe, transmitter quiet |
-| `eye_wide`, `eye_whole_range` | error in the reference search, cause an end code error-free, once with code 0 clean and once with every code clean |
+| `eye_low_end` | an eye whose error-free codes reach code 0: the search takes code 0 as the lower edge, trains to the middle of the run and reaches mission |
+| `eye_whole_range` | every code clean: error in the reference search, cause the top code error-free |
 | `trim_stuck` | a duty comparator that asks for a higher code at every code ends the trim in the error state |
 | `all_zero` | error in the reference search, cause no error-free code |
 | `stuck_LEG_levelL_swapS` (18), `stuck_trim_levelL` (2) | B's raw comparator held at 0 or 1, for each leg in swap state 0, 1 or both, and for the trim: error in that leg's state (or the trim), cause stuck, safe codes, within 200 us. The Python reference first confirms that a run ends at 0 or 63 (0 or 31 for the trim) |

@@ -292,7 +292,7 @@ which piece of work will carry it.
      - in place: the transmit die reaches send PRBS7 with its receive clock idle and never trims; the receive
        die released 100 us early waits for the forwarded clock that starts at 50 us and trains; a 10 us stop
        of the forwarded clock in the reference search ends in ERROR 0x85 with safe codes (logic bench, CI run
-       on CICOMMIT)
+       on 1fd1513)
    * - T2
      - A raw comparator output stuck at one level gives runs of 63 and 0, whose sum looks plausible, and no
        case of the logic bench sees it.
@@ -302,7 +302,7 @@ which piece of work will carry it.
        ``tests/faults/zcal_stuck_sum.patch``
      - in place: each leg stuck at 0 and at 1 in swap state 0, 1 and both, and the trim stuck at 0 and at 1,
        ends in the error state with cause 2 and safe codes; the planted stuck flag on the sum lets the 18 leg
-       cases reach mission, so the bench fails on it (logic bench, CI run on CICOMMIT)
+       cases reach mission, so the bench fails on it (logic bench, CI run on 1fd1513)
    * - T3
      - The lane's trim code comes from a constant step on the data front end's duty error; ckrx carries 8.5
        to 13 ps of duty and spacing error at three corners against the tree's 4 ps share.
@@ -310,7 +310,9 @@ which piece of work will carry it.
      - Trim table from the clock path at each corner; ckrx duty and ckrxb spacing printed by the lane.
      - rows ``lane_ckrx_duty`` and ``lane_ckrxb_spacing``; the model's trim table from the clock path
        (``model/clock_path.py``, ``doc/cktrim.md``)
-     - in place: LANETRIMFIGURES
+     - in place: ckrx duty error 1.8, 1.5, 0.3 and 1.3 ps and ckrxb spacing error 2.1, 1.6, 0.8 and
+       1.6 ps at trim codes 15, 14, 15 and 16 (typical, slow, slow_cold, fast; extracted lane, CI run on
+       1fd1513), against 4 ps
    * - T4
      - The extracted lane's operating point was not found at typical and slow_cold, nor the launch deck's at
        slow, so the lane's configuration kept the schematics of the three drawn cells.
@@ -348,7 +350,7 @@ which piece of work will carry it.
      - blocks figures ``model_cal_time_us`` and ``model_zcal_time_us``
      - in place: the whole receive bring-up on the model, the three legs, the clock check, the trim and the
        reference search, 49.20 us at every corner, the legs alone 4.52 us (logic bench and blocks bench, CI
-       run on CICOMMIT)
+       run on 1fd1513)
    * - T9
      - The clock spine carries no coupling between its phases.
      - moderate

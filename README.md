@@ -25,8 +25,8 @@ one data wire and the whole forwarded clock path, with the two neighbouring wire
 
 ## Results
 
-Every figure below comes from one CI run (`bash .ci/run` on a clean clone) on commit c6521ee, in which
-`signoff run signoff/lane.toml` ended SIGNOFF OPEN with 61 of 67 rows met and every other row on `signoff/pending`,
+Every figure below comes from one CI run (`bash .ci/run` on a clean clone) on commit 1fd1513, in which
+`signoff run signoff/lane.toml` ended SIGNOFF OPEN with 63 of 69 rows met and every other row on `signoff/pending`,
 and `signoff run signoff/cml_core.toml` ended SIGNOFF PASS. Extracted means that the bench simulates the drawn
 CML clock buffers, divider and final mux as extracted netlists (their wiring capacitance) and every other cell as
 its schematic; this holds for the lane, the transmit blocks and the divider. Schematic means the transistor
@@ -38,15 +38,17 @@ compares the drawn core with its schematic.
 
 | Figure | Limit | typical | slow | slow_cold | fast | Source |
 |---|---|---|---|---|---|---|
-| Codes pu, pd, t, vref, trim found by the logic | | 46, 43, 48, 39, 14 | 90, 75, 64, 39, 14 | 88, 64, 59, 39, 14 | 22, 24, 35, 38, 15 | logic on the model, blocks |
+| Codes pu, pd, t, vref, trim found by the logic | | 46, 43, 48, 39, 15 | 90, 75, 64, 39, 14 | 88, 64, 59, 39, 15 | 22, 24, 35, 38, 16 | logic on the model, blocks |
 | PRBS7 errors in the compared bits | 0 | 0 of 137 | 0 of 131 | 0 of 137 | 0 of 137 | extracted, lane |
-| Eye height at the receive pad | at least 80 mV at slow | 132.8 mV | 126.1 mV | 124.7 mV | 138.9 mV | extracted, lane |
+| Eye height at the receive pad | at least 80 mV at slow | 133.0 mV | 126.1 mV | 124.7 mV | 138.8 mV | extracted, lane |
 | Eye height, same bits | | 145.2 mV | 138.1 mV | 138.2 mV | 152.0 mV | model, lane |
-| Model against transistors, height | within 20% | 9.3% | 9.5% | 10.8% | 9.5% | model and extracted, lane |
-| Eye width at the receive pad | at least 0.6 UI at slow | 0.900 UI | 0.905 UI | 0.900 UI | 0.880 UI | extracted, lane |
+| Model against transistors, height | within 20% | 9.2% | 9.5% | 10.8% | 9.5% | model and extracted, lane |
+| Eye width at the receive pad | at least 0.6 UI at slow | 0.900 UI | 0.905 UI | 0.900 UI | 0.875 UI | extracted, lane |
 | Eye width, same bits | | 0.920 UI | 0.905 UI | 0.915 UI | 0.905 UI | model, lane |
-| Model against transistors, width | within 20% | 2.2% | 0.0% | 1.7% | 2.8% | model and extracted, lane |
-| Slicer clock edge farthest from the opening's centre | at most 50 ps | 28.1 ps | 24.9 ps | 28.3 ps | 30.7 ps | extracted, lane |
+| Model against transistors, width | within 20% | 2.2% | 0.0% | 1.7% | 3.4% | model and extracted, lane |
+| Slicer clock edge farthest from the opening's centre | at most 50 ps | 26.5 ps | 24.9 ps | 31.9 ps | 30.8 ps | extracted, lane |
+| ckrx duty error at the logic's trim code | at most 4 ps (own row) | 1.8 ps | 1.5 ps | 0.3 ps | 1.3 ps | extracted, lane |
+| ckrxb rise after ckrx rise, less one UI | at most 4 ps (own row) | 2.1 ps | 1.6 ps | 0.8 ps | 1.6 ps | extracted, lane |
 | Energy, one wire and a sixteenth of the clock path | at most 15 pJ/bit at typical | 5.64 pJ/bit | 4.49 | 4.54 | 7.05 | extracted, lane |
 | Driver pull-up at the logic's code | 45 to 55 ohm | 50.1 ohm | 50.6 | 50.3 | 49.7 | schematic, blocks |
 | Driver pull-down at the logic's code | 45 to 55 ohm | 50.4 ohm | 50.8 | 50.6 | 50.1 | schematic, blocks |
@@ -56,7 +58,7 @@ compares the drawn core with its schematic.
 | Worst-case eye height | at least 80 mV at slow | 143.6 mV | 136.8 mV | 137.1 mV | 150.1 mV | model, blocks |
 | Worst-case eye width | at least 0.6 UI at slow | 0.89 UI | 0.90 UI | 0.89 UI | 0.89 UI | model, blocks |
 | Eye width at 1e-12 (estimate, 2 ps rms RJ, 2 mV rms noise) | stretch, at least 0.6 UI | 0.77 UI | 0.74 | 0.74 | 0.76 | model, blocks |
-| Calibration time (estimate) | stretch, at most 50 us | 4.5 us | 4.5 | 4.5 | 4.5 | logic on the model |
+| Receive die's bring-up: legs, clock check, trim, reference search (estimate) | stretch, at most 50 us | 49.2 us | 49.2 | 49.2 | 49.2 | logic on the model |
 | Serialiser setup / hold at the mux's retiming latch | at least 150 ps each | 534 / 420 ps | 272 / 667 | 323 / 609 | 711 / 254 | extracted, txblocks |
 | cml_div2 highest input frequency | at least 1.5 GHz at slow, extracted | 3.5 GHz | 3.0 GHz | 3.0 GHz | at least 4.0 GHz | extracted, cml_core divider deck |
 | cml_div2 swing a side, 1 GHz in | | 674.8 mV | 621.7 mV | 658.0 mV | 712.7 mV | extracted, cml_core divider deck |
@@ -65,8 +67,10 @@ Under mismatch at typical (fixed seeds), the zcal bench calibrates the transisto
 (pull-up), 50.06 to 50.51 ohm (pull-down) and 50.07 to 50.51 ohm (termination) over 8 samples, and the offsets
 bench gives a receiver input offset of -10.0 to 8.1 mV at 3 sigma over 10 samples, against 25 mV. With the clock
 receiver's trim searched on each of 8 mismatch samples at slow, the clockedge bench puts the slicer clock edge
-10.4 to 22.9 ps from the data opening's centre, against the 28 ps receive share of the clock budget. The logic bench
-passes all 18 of its cases, and its reset test finds no unknown output.
+10.6 to 22.3 ps from the data opening's centre, against the 28 ps receive share of the clock budget, each sample on
+the codes that the logic found on its own model. The logic bench passes all 45 of its cases (both dies trained with
+only the clocks of their roles, the forwarded clock late or stopped, comparators stuck at either level, the host
+window), and its reset test finds no unknown output.
 
 The lane on the extracted core against the same lane on the schematics of the three drawn cells
 (`signoff sim signoff/lane.toml lane --corner C --schematic` on commit 11645a7, whose cells and benches are those
@@ -86,9 +90,8 @@ fast. The extracted lane costs more CPU time, for its larger netlist and for its
 operating point.
 
 What stays open is listed in `signoff/pending`: the stock OpenROAD flow of the logic, two circuit faults, the
-clock receiver trim's coarse step on the lane's clock (its clock edge under mismatch holds), the lane's CPU time
-(568 to 688 s a corner over the CI runs on c6521ee and 54b427b against 360 s, every ngspice run counted), and the misses at crossed corners
-(`doc/crossed_corners.md`).
+lane's CPU time (592 to 800 s a corner in the CI run on 1fd1513 against 360 s, every ngspice run counted), and the
+misses at crossed corners (`doc/crossed_corners.md`).
 
 ![Eye at the receive pad, typical corner](doc/img/eye_typical.png)
 
@@ -118,11 +121,11 @@ make test
 ```
 
 `bash .ci/run` installs the Python packages, builds the logic, the channel model and the drawn core's GDS, runs
-the tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The closing
-CI runs on commits 54b427b and 0e179f8 took 1723 s and 1810 s of wall time on 8 cores, about the 30-minute aim, of
-which the 425 tests took under a minute; the two configurations run side by side, the drawn core's for about 6
-minutes and the lane's for 27 to 28, and the simulations keep all 8 cores busy for most of that time. The run on
-c6521ee, with the configurations one after the other, took 1794 s.
+the tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The CI run
+on commit 1fd1513 took 1962 s of wall time on 8 cores, over the 30-minute aim, of which the 446 tests took under a
+minute and the lane's configuration 31 minutes, beside the drawn core's. Every bench's calibration now runs two or three
+transients of the clock path for the trim table, and the clockedge bench calibrates each of its mismatch samples,
+against 1723 and 1810 s in the closing runs on 54b427b and 0e179f8 before these were added.
 
 | Target | What it does |
 |---|---|

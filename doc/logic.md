@@ -277,7 +277,7 @@ must fail.
 
 ## Results
 
-The run below is the logic bench of the CI run on CICOMMIT, on the model tables that `make model-tables`
+The run below is the logic bench of the CI run on 1fd1513, on the model tables that `make model-tables`
 wrote from the cells of commit 6059bc2 (the trim table from the clock path). It ran 45 cases with 0
 failures, and the reset test found 0 unknown outputs of the 1110 output bits checked.
 

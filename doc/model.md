@@ -70,7 +70,7 @@ codes that were simulated and its turning point.
 ## Figures at each corner
 
 The figures below are model figures from the summaries that `make model-tables` (`python3 -m model.tables
-CORNER` at each corner) wrote into `model/tables/` with the model of commit CICOMMIT and the cells last changed
+CORNER` at each corner) wrote into `model/tables/` with the model code of commit c30b070 and the cells last changed
 in commit 6059bc2, at the codes that the tables imply.
 
 | Figure | typical | slow | slow_cold | fast |

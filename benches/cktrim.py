@@ -12,9 +12,9 @@ sys.path.insert(0, str(ROOT))
 import numpy as np
 
 from benches import calibrate, logic
-from measure import cktrim, edges, spice, waves, zcal
+from measure import cktrim, edges, spice, waves
 from model import clock_path
-from model.clock_path import MIDDLE, PERIOD, PERIODS, PROBE, SETTLE, SWEPT, bit_expression
+from model.clock_path import MIDDLE, PERIOD, PERIODS, PROBE, bit_expression
 
 EDGE = 60e-12
 LOGIC_PERIOD = 8e-9
@@ -117,18 +117,19 @@ def sweep_deck():
     return clock_path.sweep_deck(bench_drive("vsource source 0 {vddq/2}"))
 
 
+def clock_drive():
+    """The bench's 1 GHz clock with 60 ps edges into the pad."""
+    return bench_drive(f"vsource source 0 pwl({pad_source()})")
+
+
 def transient_deck(code):
     """The clock receive path on the bench's 1 GHz clock at one trim code."""
-    return clock_path.transient_deck(code, bench_drive(f"vsource source 0 pwl({pad_source()})"))
+    return clock_path.transient_deck(code, clock_drive())
 
 
 def clock_errors(code, folder, header, netlist, vdd):
-    """Duty errors of ckrx and ckrxb at one trim code, in seconds."""
-    run = folder / f"code{code}"
-    spice.run(transient_deck(code), run, "transient", header, netlist)
-    data = waves.read(run / "clock.txt")
-    return (cktrim.duty_error(data["time"], data["v(ckrx)"], vdd / 2, SETTLE),
-            cktrim.duty_error(data["time"], data["v(ckrxb)"], vdd / 2, SETTLE))
+    """Duty errors of ckrx and ckrxb at one trim code on the bench's clock, in seconds."""
+    return clock_path.clock_errors(code, clock_drive(), folder, header, netlist, vdd)
 
 
 def main():
@@ -138,15 +139,9 @@ def main():
     folder = workdir / "cktrim"
 
     # threshold shift of every trim code, pad held at the wire's mean
-    spice.run(sweep_deck(), folder, "sweep", header, netlist)
-    sweep = zcal.read_sweep(folder / "sweep.txt", SWEPT)
-    if sweep["v(cref)"].size != cktrim.CODES:
-        raise ValueError(f"the sweep holds {sweep['v(cref)'].size} points, not {cktrim.CODES}")
-    shift = sweep["v(cref)"] - sweep["v(pad)"]
+    shift, lift, threshold = clock_path.reference_sweep(sweep_deck(), folder, "sweep", header, netlist, vdd)
     report("trim_step_mv", (shift[-1] - shift[0]) / (cktrim.CODES - 1) * 1e3)
     report("trim_shift_mid_mv", shift[MIDDLE] * 1e3)
-    lift = float(sweep["v(xprobe.avg)"][MIDDLE] - sweep["v(xprobe.avgb)"][MIDDLE])
-    threshold = cktrim.threshold(lift, vdd, PERIOD)
     report("detector_lift_mv", lift * 1e3)
     report("detector_threshold_ps", threshold * 1e12)
 

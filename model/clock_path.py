@@ -164,6 +164,17 @@ def pad_source(mean, harmonics):
     return f"bpad pad 0 v = {mean:.6f}{terms}"
 
 
+def reference_sweep(deck, folder, name, header, netlist, vdd):
+    """Run a sweep deck: the reference shift of every trim code, the comparator's lift and its turning point."""
+    spice.run(deck, folder, name, header, netlist)
+    sweep = zcal.read_sweep(Path(folder) / "sweep.txt", SWEPT)
+    if sweep["v(cref)"].size != cktrim.CODES:
+        raise ValueError(f"the clock trim sweep holds {sweep['v(cref)'].size} points, not {cktrim.CODES}")
+    shift = sweep["v(cref)"] - sweep["v(pad)"]
+    lift = float(sweep["v(xprobe.avg)"][MIDDLE] - sweep["v(xprobe.avgb)"][MIDDLE])
+    return shift, lift, cktrim.threshold(lift, vdd, PERIOD)
+
+
 def clock_errors(code, drive, folder, header, netlist, vdd):
     """Duty errors of ckrx and ckrxb at one trim code, in seconds."""
     run = Path(folder) / f"code{code}"
@@ -187,13 +198,7 @@ def trim_table(header, netlist, workdir, vdd, response):
     drive = [pad_source(mean, harmonics)]
 
     # reference shift of every code and the comparator's lift
-    spice.run(sweep_deck(hold), workdir / "sweep", "clock_sweep", header, netlist)
-    sweep = zcal.read_sweep(workdir / "sweep" / "sweep.txt", SWEPT)
-    if sweep["v(cref)"].size != cktrim.CODES:
-        raise ValueError(f"the clock trim sweep holds {sweep['v(cref)'].size} points, not {cktrim.CODES}")
-    shift = sweep["v(cref)"] - sweep["v(pad)"]
-    lift = float(sweep["v(xprobe.avg)"][MIDDLE] - sweep["v(xprobe.avgb)"][MIDDLE])
-    threshold = cktrim.threshold(lift, vdd, PERIOD)
+    shift, _, threshold = reference_sweep(sweep_deck(hold), workdir / "sweep", "clock_sweep", header, netlist, vdd)
 
     # comparator input at the middle, half a range toward its zero, and next to the zero
     inputs = {MIDDLE: cktrim.comparator_input(*clock_errors(MIDDLE, drive, workdir, header, netlist, vdd))}
@@ -203,8 +208,7 @@ def trim_table(header, netlist, workdir, vdd, response):
     nearest = int(np.argmin(np.abs(line - threshold)))
     if nearest not in inputs:
         inputs[nearest] = cktrim.comparator_input(*clock_errors(nearest, drive, workdir, header, netlist, vdd))
-    difference = cktrim.interpolate(shift, {code: (shift[code], value) for code, value in inputs.items()})
-    table = cktrim.decisions(threshold, difference)
-    return {"table": [int(value) for value in table], "threshold_s": threshold, "lift_v": lift,
-            "step_v": float((shift[-1] - shift[0]) / (cktrim.CODES - 1)), "inputs_s": dict(sorted(inputs.items())),
-            "pad_mean_v": mean}
+        line = cktrim.interpolate(shift, {code: (shift[code], value) for code, value in inputs.items()})
+    table = cktrim.decisions(threshold, line)
+    return {"table": [int(value) for value in table], "threshold_s": threshold,
+            "step_v": float((shift[-1] - shift[0]) / (cktrim.CODES - 1)), "inputs_s": dict(sorted(inputs.items()))}

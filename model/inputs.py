@@ -286,11 +286,10 @@ def front_end_deck(codes, vdd, reference, pattern_time=(), pattern_values=()):
     return "\n".join(lines) + "\n"
 
 
-def pattern_pad_waveform(partial, codes):
+def pattern_pad_waveform(response):
     """The model's receive-pad waveform of FRONT_END_PATTERN, neighbours quiet, from 0 in FRONT_END_SAMPLE steps."""
     from model import link
 
-    response = link.responses(partial, codes)
     time = np.arange(0.0, len(FRONT_END_PATTERN) * UI, FRONT_END_SAMPLE)
     values = link.waveform(response, time, FRONT_END_PATTERN, 0.0)
     return time, values
@@ -496,7 +495,11 @@ def measure(header, netlist, workdir, corner, codes=None, tables=None):
     # receive front end
     folder = workdir / "front_end"
     result.update({"tables": tables, "vddq": vddq})
-    pattern_time, pattern_values = pattern_pad_waveform(result, chosen)
+    # The pad, edge and leg figures above fix the responses, so the front end and the clock path share them
+    from model import clock_path, link
+
+    response = link.responses(result, chosen)
+    pattern_time, pattern_values = pattern_pad_waveform(response)
     spice.run(front_end_deck(chosen, vdd, rx_high / 2, pattern_time, pattern_values), folder, "front_end",
               header, netlist)
     threshold = sweep_columns(folder / "threshold.txt")
@@ -507,8 +510,5 @@ def measure(header, netlist, workdir, corner, codes=None, tables=None):
     result["vdd"], result["vddq"], result["rext_pct"] = vdd, vddq, rext_pct
 
     # clock receive path on the model's forwarded clock, for the trim table
-    from model import clock_path, link
-
-    result["clock_trim"] = clock_path.trim_table(header, netlist, workdir / "clock_path", vdd,
-                                                 link.responses(result, chosen))
+    result["clock_trim"] = clock_path.trim_table(header, netlist, workdir / "clock_path", vdd, response)
     return result

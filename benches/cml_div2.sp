@@ -20,6 +20,8 @@ xbuf inp inn ckp ckn vdd vss cml_clkbuf
 * spine, 0.85 mm of TopMetal1 each way from the clock pad
 cw_spinebuf_p ckp vss 340f
 cw_spinebuf_n ckn vss 340f
+* coupling of the two strips, 0.075 fF/um over 0.85 mm (drawn pitch, high-capacitance rules)
+cc_spinebuf ckp ckn 64f
 xmux vdd vss ckp ckn mxp mxn vdd vss cml_mux2
 * output wire to the converter, 20 um
 cw_mux_outp mxp vss 4f

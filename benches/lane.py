@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Lane and block benches"""
 
+import argparse
 import shutil
 import subprocess
 import sys
@@ -180,8 +181,8 @@ def stimulus(timing, stop):
     return Stimulus(victim, *neighbours, others=others), words
 
 
-def run_lane(header, netlist, workdir, table, timing, corner, measured):
-    """The whole transistor lane and its figures."""
+def run_lane(header, netlist, workdir, table, timing, corner, measured, max_step=25e-12, trtol=25, ideal=False):
+    """The whole transistor lane and its figures; max_step and trtol set its time step, ideal its rails."""
     timing.stop = timing.ck250_first_rise + (PREAMBLE_WORDS + PRBS_WORDS + 2) * WORD
     sent, words = stimulus(timing, timing.stop)
     folder = workdir / "lane"
@@ -193,7 +194,8 @@ def run_lane(header, netlist, workdir, table, timing, corner, measured):
     nodeset = corner["temp"] < 0
 
     def deck(rails):
-        return lane_deck.lane_deck("transistor lane", table, sent, timing, "channel.spice", words, nodeset=rails)
+        return lane_deck.lane_deck("transistor lane", table, sent, timing, "channel.spice", words, nodeset=rails,
+                                   max_step=max_step, trtol=trtol, ideal=ideal)
 
     for description, text in lane_starts(deck, nodeset, folder / "start", header, netlist):
         print(f"starting the lane {description}", flush=True)
@@ -320,6 +322,7 @@ def measure_lane(data, sent, timing, vdd, vddq, model_eye=None):
         mask = (time >= start - UI) & (time <= start + (COMPARED_BITS + 0.5) * UI)
         opening = eye.measure(time[mask], data["v(rxpad)"][mask], UI, start, pad_bits, vref)
         note("eye_height_mv", opening["height_v"] * 1e3)
+        note("eye_margin_vref_mv", opening["margin_v"] * 1e3)
         note("eye_width_ui", opening["width_ui"])
         window["vref"] = vref
 
@@ -397,7 +400,7 @@ def source_commit():
     return f"{commit}-modified" if changed else commit
 
 
-def main(mode):
+def main(mode, max_step=25e-12, trtol=25, ideal=False):
     header, netlist, name, workdir = spice.environment()
     corner = spice.corner_values(name)
     spice.check_header(header.read_text(), corner)
@@ -416,14 +419,22 @@ def main(mode):
         run_receive(header, netlist, workdir, table, corner["vdd"], corner["vddq"])
     if mode == "lane":
         timing = run_launch(header, netlist, workdir, table, corner["vdd"], corner["vddq"], figures=False)
-        run_lane(header, netlist, workdir, table, timing, corner, measured)
+        if max_step != 25e-12 or trtol != 25:
+            print(f"lane time step: at most {max_step * 1e12:g} ps, trtol {trtol:g}", flush=True)
+        if ideal:
+            print("lane rails: ideal sources, no power network", flush=True)
+        run_lane(header, netlist, workdir, table, timing, corner, measured, max_step, trtol, ideal)
         report("lane_cpu_s", sum(spice.CPU_SECONDS.values()))
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in MODES:
-        sys.exit(f"usage: lane.py {'|'.join(MODES)}")
+    parser = argparse.ArgumentParser(description="transistor benches of the lane")
+    parser.add_argument("mode", choices=MODES)
+    parser.add_argument("--max-step-ps", type=float, default=25.0, help="the lane's largest time step (default 25)")
+    parser.add_argument("--trtol", type=float, default=25.0, help="the lane's trtol (default 25; ngspice's own is 7)")
+    parser.add_argument("--ideal-rails", action="store_true", help="the lane on ideal supplies, without its power network")
+    arguments = parser.parse_args()
     try:
-        main(sys.argv[1])
+        main(arguments.mode, arguments.max_step_ps * 1e-12, arguments.trtol, arguments.ideal_rails)
     except (spice.SimulationError, ValueError, FileNotFoundError, KeyError) as error:
         sys.exit(f"lane.py {sys.argv[1]}: {error}")

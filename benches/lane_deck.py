@@ -143,12 +143,14 @@ def gate_drive(bits, start, period, edge, high):
 
 
 def other_drivers(bits, timing, codes):
-    """The other fifteen drivers' vddq current, from the driver's own leg segments at fifteen times the units.
+    """The other fifteen wires: their drivers' vddq current and their slices' core current.
 
     tx_driver and tx_predrv take no mult, and ngspice replaces rather than multiplies the m of
     devices inside a subcircuit, so the legs are instantiated directly with their units scaled.
     Their gates switch in one pattern of their own from 10 ohm, break before make, and their pads
-    see fifteen pads' capacitance and fifteen 50 ohm lines.
+    see fifteen pads' capacitance and fifteen 50 ohm lines. The slices' core current is the data
+    slice's own, drawn fifteen times from their branch, so every serialiser, converter, pre-driver
+    and gate driver of the bus switches with the victim's bits.
     """
     up_units = REPLICAS * (85 + codes["pu"])
     down_units = REPLICAS * (85 + codes["pd"])
@@ -163,7 +165,9 @@ def other_drivers(bits, timing, codes):
             f"xothers_up vddq_rep others_up others_pad vss_tx tx_driver_up units={up_units}",
             f"xothers_down others_down vdd_rep_tx others_pad vss_tx tx_driver_down units={down_units}",
             f"cothers_pad others_pad vss_tx {REPLICAS * 200e-15:.4g}",
-            f"rothers_line others_pad 0 {50 / REPLICAS:.4g}"]
+            f"rothers_line others_pad 0 {50 / REPLICAS:.4g}",
+            f"* the other {REPLICAS} slices' core current",
+            f"fslices vdd_rep_tx vss_tx vcells {REPLICAS}"]
 
 
 def transmitter(codes):
@@ -181,11 +185,16 @@ def transmitter(codes):
         "cw_spine_in ck1i_n vss 340f",
         "cw_spine_qp ck1q_p vss 340f",
         "cw_spine_qn ck1q_n vss 340f",
+        "* coupling of each spine's two strips, 0.075 fF/um over 0.85 mm (drawn pitch, high-capacitance rules)",
+        "cc_spine_i ck1i_p ck1i_n 64f",
+        "cc_spine_q ck1q_p ck1q_n 64f",
     ]
     lines += [
-        "* the other 15 data muxes' clock inputs draw from their own wires' supply, so they stay out of",
-        "* this wire's energy; the Q buffer's dummies are clock-path power",
-        f"xldi ck1i_p ck1i_n vdd_rep vss cml_ckload mult={REPLICAS}",
+        "* The other data muxes' clock inputs load the spine from a source of their own, because the data",
+        "* slice's whole current, its mux included, is drawn again for the other wires. The Q buffer's",
+        "* dummies are clock-path power.",
+        "vckload vdd_ckload vss {vdd}",
+        f"xldi ck1i_p ck1i_n vdd_ckload vss cml_ckload mult={REPLICAS}",
         f"xldq ck1q_p ck1q_n vdd_txc vss cml_ckload mult={REPLICAS}",
     ]
     lines += [
@@ -205,16 +214,17 @@ def transmitter(codes):
         "cw_ck500i ck500i vss 340f",
         "cw_ck500q ck500q vss 340f",
         "cw_ck250 ck250 vss 340f",
-        f"xlds ck250 ck500i ck500q vdd_rep vss ser_ckload mult={REPLICAS}",
-        "* data wire",
-        "xser d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck500i ck500q rst_tx sq0 sq1 vdd_txd vss ser_cmos8to2",
-        "xmux sq0 sq1 ck1i_p ck1i_n sd_p sd_n vdd_txd vss cml_mux2",
+        f"xlds ck250 ck500i ck500q vdd_ckload vss ser_ckload mult={REPLICAS}",
+        "* data wire, its cells' current probed by vcells",
+        "vcells vdd_txd vdd_cells 0",
+        "xser d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck500i ck500q rst_tx sq0 sq1 vdd_cells vss ser_cmos8to2",
+        "xmux sq0 sq1 ck1i_p ck1i_n sd_p sd_n vdd_cells vss cml_mux2",
         "* mux to converter, 20 um",
         "cw_sdp sd_p vss 4f", "cw_sdn sd_n vss 4f",
-        "xc2cd sd_p sd_n sdc sdcb vdd_txd vss cml2cmos",
-        "xpre sdc pug pdg vdd_txd vss tx_predrv",
-        f"xdrv pug pdg {pu} {pd} txpad vddq_d vdd_txd vss tx_driver",
-        "xpadtx txpad vdd_txd vss pad_esd",
+        "xc2cd sd_p sd_n sdc sdcb vdd_cells vss cml2cmos",
+        "xpre sdc pug pdg vdd_cells vss tx_predrv",
+        f"xdrv pug pdg {pu} {pd} txpad vddq_d vdd_cells vss tx_driver",
+        "xpadtx txpad vdd_cells vss pad_esd",
         "* clock wire: the same path, mux inputs tied to 1 and 0, clocked on Q",
         "xmuxc vdd_txc vss ck1q_p ck1q_n sc_p sc_n vdd_txc vss cml_mux2",
         "cw_scp sc_p vss 4f", "cw_scn sc_n vss 4f",
@@ -292,15 +302,16 @@ DIE_GROUNDS = ("vss_tx", "vss_rx")
 # rail: (supply, die ground, {branch: (wires, decoupling cells a wire)})
 # A slice of 100 um by 300 um holds 44 cells under TopMetal1 (60% of its area): 28 on vdd
 # (16.8 pF) and 16 on vddq (9.6 pF). The clock path holds 64 cells (38 pF) along its spine.
-# Of the 16 vddq cells of a transmit slice, 12 are damped in decap_vddq, which adds no area.
+# Of the 16 vddq cells of a transmit slice, 12 are damped in decap_vddq, and of its 28 vdd cells
+# (and of the clock path's 64) 20 in decap_vdd, which adds no area.
 RAILS = {
-    "vdd_tx": ("vdd", "vss_tx", {"vdd_txd": (1, 28), "vdd_txc": (1, 64), "vdd_rep_tx": (REPLICAS, 28)}),
+    "vdd_tx": ("vdd", "vss_tx", {"vdd_txd": (1, 8), "vdd_txc": (1, 44), "vdd_rep_tx": (REPLICAS, 8)}),
     "vddq_tx": ("vddq", "vss_tx", {"vddq_d": (1, 4), "vddq_c": (1, 4), "vddq_rep": (REPLICAS, 4)}),
     "vdd_rx": ("vdd", "vss_rx", {"vdd_rxd": (1, 28), "vdd_rxc": (1, 64), "vdd_rep_rx": (REPLICAS, 28)}),
     "vddq_rx": ("vddq", "vss_rx", {"vddq_r": (1, 16)}),
 }
 # damped decoupling cell of each wire, by rail
-DAMPED_DECAP = {"vddq_tx": "decap_vddq"}
+DAMPED_DECAP = {"vddq_tx": "decap_vddq", "vdd_tx": "decap_vdd"}
 TRANSMIT_NETS = {"vss": "vss_tx", "vdd_rep": "vdd_rep_tx"}
 RECEIVE_NETS = {"vss": "vss_rx", "vdd_rep": "vdd_rep_rx"}
 
@@ -344,6 +355,19 @@ def power_network(nodeset=True):
     return lines
 
 
+def ideal_rails():
+    """Every branch as a source on its die ground, and both grounds on node 0, each through 1 mohm.
+
+    KLU stops with "out of memory" when the rails are bare sources, hence the 1 mohm.
+    """
+    lines = ["* ideal rails and die grounds, in place of the power network"]
+    lines += [f"rgnd_{ground} {ground} 0 1m" for ground in DIE_GROUNDS]
+    for supply, ground, branches in RAILS.values():
+        for branch in branches:
+            lines += [f"v{branch} {branch}_source {ground} {{{supply}}}", f"r{branch} {branch}_source {branch} 1m"]
+    return lines
+
+
 def on_die(lines, nets):
     """Lines of one die with its own ground and rails: whole net names replaced, comments kept."""
     moved = []
@@ -355,12 +379,12 @@ def on_die(lines, nets):
     return moved
 
 
-def solver():
+def solver(trtol=25):
     """Solver options of the transistor decks."""
     return ["* KLU, because the default Sparse 1.3 solver moved single pad and clock edges by up to 42 ps against",
             "* both KLU and gear integration, which agreed within 6 ps. With trtol 25 in place of 7, KLU stays",
             "* within 4.4 ps of gear and takes 44% fewer iterations than the Sparse deck.",
-            ".option klu trtol=25"]
+            f".option klu trtol={trtol:g}"]
 
 
 def save_and_run(vectors, stop, step, datafile, max_step=25e-12):
@@ -389,11 +413,15 @@ def lane_vectors():
     return vectors
 
 
-def lane_deck(title, codes, stimulus, timing, channel_file, words, step=1e-12, max_step=25e-12, nodeset=True):
-    """Whole transistor lane: victim and clock wires, both dies on their supplies, neighbours as bench sources."""
+def lane_deck(title, codes, stimulus, timing, channel_file, words, step=1e-12, max_step=25e-12, nodeset=True,
+              trtol=25, ideal=False):
+    """Whole transistor lane: victim and clock wires, both dies on their supplies, neighbours as bench sources.
+
+    With ideal, every rail is an ideal source, so that the lane's own supply noise can be taken out.
+    """
     lines = [title, f".include {channel_file}"]
-    lines += solver()
-    lines += power_network(nodeset)
+    lines += solver(trtol)
+    lines += ideal_rails() if ideal else power_network(nodeset)
     lines += clock_sources()
     lines += reset_source("rstin", timing.reset_release)
     lines += word_sources(stimulus.victim, timing, words)

@@ -4,8 +4,9 @@
 * replica of one conducting side at an eighth of the tail current
 * The loop sets its low level to 0.45 vdd, so the swing follows vdd (0.63 to 0.69 V per side at DC).
 xrrep vdd rep vss rppd w=2u l=6.56u b=0
-xmrs rep vdd rtail vss sg13_lv_nmos w=15u l=0.13u ng=2 as=5.3p ad=2.85p ps=31.4u pd=15.76u
-xmrt rtail bias vss vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.92p ad=7.6p ps=62.16u pd=41.52u
+* xmrs in eight fingers of 1.875u, short enough for the current density of its stripes
+xmrs rep vdd rtail vss sg13_lv_nmos w=15u l=0.13u ng=8 as=3.4125p ad=2.85p ps=22.39u pd=18.04u
+xmrt rtail bias vss vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * swing target, 0.55 of vdd
 xrtop vdd target vss rppd w=0.5u l=68.8u b=0
@@ -30,9 +31,11 @@ xrp vdd outn vss rppd w=8u l=3.17u b=0
 xrn vdd outp vss rppd w=8u l=3.17u b=0
 
 * input pair, 120u so that the tail node stays near 0.4 V at slow with 5.8 mA
-xmp outn inp tail vss sg13_lv_nmos w=120u l=0.13u ng=16 as=23.85p ad=22.8p ps=141.3u pd=126.1u
-xmn outp inn tail vss sg13_lv_nmos w=120u l=0.13u ng=16 as=23.85p ad=22.8p ps=141.3u pd=126.1u
+* Fingers of 3.75u, 32 a side, keep each stripe within its current-density limit.
+xmp outn inp tail vss sg13_lv_nmos w=120u l=0.13u ng=32 as=27.3p ad=22.8p ps=164.56u pd=132.16u
+xmn outp inn tail vss sg13_lv_nmos w=120u l=0.13u ng=32 as=27.3p ad=22.8p ps=164.56u pd=132.16u
 
 * tail, about 18 uA/um so that it saturates with the 0.38 V left at slow
-xmt tail bias vss vss sg13_lv_nmos w=320u l=0.5u ng=32 as=61.9p ad=60.8p ps=352.2u pd=332.2u
+* Eight units of four 10u fingers, each unit with its own end sources.
+xmt tail bias vss vss sg13_lv_nmos w=320u l=0.5u ng=32 as=84.8p ad=60.8p ps=496.96u pd=332.16u
 .ends cml_clkbuf

@@ -32,12 +32,47 @@ def stripes(mos):
                    if (p.layer, p.datatype) == kit.LAYER["Metal1"] and p.bounding_box()[1][1] > height - 0.01})
 
 
-def second_vias(mos, x, y, parity, level):
-    """One more Via1 on every source (parity 0) or drain (parity 1) stripe, at height LEVEL."""
-    half = kit.VIA1 / 2
+def cuts(x, y, middle, first, limit):
+    """Via1 cuts at the minimum pitch on the stripe at MIDDLE, centres from FIRST as far as LIMIT."""
+    half, pitch = kit.VIA1 / 2, kit.VIA1 + kit.VIA_SPACE
+    step = pitch if limit >= first else -pitch
+    for index in range(int(abs(limit - first) / pitch + 1e-6) + 1):
+        centre = first + index * step
+        rect(top, "Via1", x + middle - half, y + centre - half, x + middle + half, y + centre + half)
+
+
+def columns(mos, x, y, width, source_top, drain_bottom):
+    """Metal2 strips WIDTH wide with Via1 cuts all along every stripe, the sources' from the bottom up to
+    SOURCE_TOP and the drains' from the top down to DRAIN_BOTTOM."""
+    finger = mos.w / mos.ng
+    edge = kit.VIA1 / 2 + kit.M_ENC_VIA
     for index, middle in enumerate(stripes(mos)):
-        if index % 2 == parity:
-            rect(top, "Via1", x + middle - half, y + level - half, x + middle + half, y + level + half)
+        if index % 2 == 0:
+            rect(top, "Metal2", x + middle - width / 2, y, x + middle + width / 2, y + source_top)
+            cuts(x, y, middle, edge + kit.VIA1 + kit.VIA_SPACE, source_top - edge)
+        else:
+            rect(top, "Metal2", x + middle - width / 2, y + drain_bottom, x + middle + width / 2, y + finger)
+            cuts(x, y, middle, finger - edge - kit.VIA1 - kit.VIA_SPACE, drain_bottom + edge)
+
+
+def band_and_plate(mos, x, y, band_top):
+    """A Metal2 band over the sources' lower ends up to BAND_TOP and a Metal2 plate over the drains' upper
+    ends above it, with Via1 cuts all along each stripe under them.
+
+    Short fingers and cuts along the whole stripe keep the Metal1 stripes and each cut within their
+    current-density limits, which a stripe fed from one cut at its end is not.
+    """
+    finger = mos.w / mos.ng
+    edge = kit.VIA1 / 2 + kit.M_ENC_VIA
+    pitch = kit.VIA1 + kit.VIA_SPACE
+    plate_bottom = band_top + kit.MX_SPACE
+    rect(top, "Metal2", x + mos.source[0], y, x + mos.source[2], y + band_top)
+    rect(top, "Metal2", x + mos.drain[0], y + plate_bottom, x + mos.drain[2], y + finger)
+    for index, middle in enumerate(stripes(mos)):
+        if index % 2 == 0:
+            cuts(x, y, middle, edge + pitch, band_top - edge)
+        else:
+            cuts(x, y, middle, finger - edge - pitch, plate_bottom + edge)
 
 
 def dummy(mos, x, y):
@@ -86,9 +121,7 @@ tail_right = x + tail_dummy.box[2]
 spur_right = tail_right + GAP
 finger = tail.w / tail.ng
 for unit_x in [replica_x] + tail_units:
-    second_vias(tail, unit_x, TAIL_Y, 0, 0.6)
-for unit_x in tail_units:
-    second_vias(tail, unit_x, TAIL_Y, 1, finger - 0.6)
+    columns(tail, unit_x, TAIL_Y, 0.6, finger - 1.1, 1.1)
 
 # join the tail sources to the vss rail on Metal2
 rect(top, "Metal2", tail_left, RAIL - 0.5, tail_right, TAIL_Y + 0.8)
@@ -109,26 +142,30 @@ bias_y = TAIL_Y + 11.25
 rect(top, "Metal1", replica_x + 0.45, gate_y0, replica_x + 0.75, bias_y + 0.4)
 via(top, "Metal1", "Metal3", replica_x + 0.6, bias_y, 1, 2)
 
-# lift the replica drain (rtail) to Metal3
+# lift the replica drain (rtail) to Metal3, on a pad above its drain strap
 rtail_y = TAIL_Y + (tail.drain[1] + tail.drain[3]) / 2
-via(top, "Metal2", "Metal3", replica_x + 2.2, rtail_y, 4, 1)
+rect(top, "Metal2", replica_x + 1.0, TAIL_Y + tail.drain[1], replica_x + 3.8, rtail_y + 1.05)
+via(top, "Metal2", "Metal3", replica_x + 2.4, rtail_y + 0.2, 6, 2)
 
 # place the input pair row: dummy, A B B A A B B A, dummy (A xmp to outn, B xmn to outp, 30 um units)
-pair = kit.Mos("nmos", 30, 0.13, 4)
-pair_dummy = kit.Mos("nmos", 15, 0.13, 2)
+# Fingers of 3.75 um keep each stripe within its current-density limits.
+pair = kit.Mos("nmos", 30, 0.13, 8)
+pair_dummy = kit.Mos("nmos", 15, 0.13, 4)
 order = "ABBAABBA"
-row_width = 2 * pair_dummy.box[2] + len(order) * pair.box[2] + (len(order) + 1) * GAP
+PAIR_GAP = 0.4
+BAND_TOP = 1.52
+row_width = 2 * pair_dummy.box[2] + len(order) * pair.box[2] + (len(order) + 1) * PAIR_GAP
 centre = (tail_units[0] + tail_units[-1] + tail.box[2]) / 2
-x = centre - row_width / 2
+x = (SPUR_LEFT + 1.0 + spur_right) / 2 - row_width / 2
 pair_left = x
 dummy(pair_dummy, x, PAIR_Y)
-x += pair_dummy.box[2] + GAP
+x += pair_dummy.box[2] + PAIR_GAP
 pair_units = []
 for side in order:
     place(pair.cell, x, PAIR_Y)
     pair_units.append((side, x))
-    second_vias(pair, x, PAIR_Y, 0, 0.6)
-    x += pair.box[2] + GAP
+    band_and_plate(pair, x, PAIR_Y, BAND_TOP)
+    x += pair.box[2] + PAIR_GAP
 dummy(pair_dummy, x, PAIR_Y)
 pair_right = x + pair_dummy.box[2]
 
@@ -141,15 +178,15 @@ rect(top, "Metal1", pair_right - 0.2, PAIR_Y + 2.0, spur_right + 1.0, PAIR_Y + 3
 # join the tail drains to the pair sources on a Metal2 band
 first_unit, last_unit = pair_units[0][1], pair_units[-1][1] + pair.box[2]
 rect(top, "Metal2", tail_units[0], TAIL_Y + finger - 0.8, tail_units[-1] + tail.box[2], PAIR_Y - 0.45)
-rect(top, "Metal2", first_unit, PAIR_Y - 0.9, last_unit, PAIR_Y + 0.8)
+rect(top, "Metal2", first_unit, PAIR_Y - 0.9, last_unit, PAIR_Y + BAND_TOP)
 
 # lift drains to the Metal4 output buses and gates to the Metal3 input buses
-BUS = {"A": (PAIR_Y + 9.0, PAIR_Y + 10.5), "B": (PAIR_Y + 11.0, PAIR_Y + 12.5)}
+BUS = {"A": (PAIR_Y + 5.0, PAIR_Y + 7.5), "B": (PAIR_Y + 9.0, PAIR_Y + 11.5)}
 INPUT = {"A": (PAIR_Y + 13.0, PAIR_Y + 13.6), "B": (PAIR_Y + 14.0, PAIR_Y + 14.6)}
 for side, unit_x in pair_units:
     bus_y0, bus_y1 = BUS[side]
     rect(top, "Metal2", unit_x + 1.0, PAIR_Y + pair.drain[1], unit_x + pair.drain[2], bus_y1)
-    via(top, "Metal2", "Metal4", unit_x + 1.66, (bus_y0 + bus_y1) / 2, 2, 2)
+    via(top, "Metal2", "Metal4", unit_x + 2.68, (bus_y0 + bus_y1) / 2, 3, 3)
     input_y0, input_y1 = INPUT[side]
     rect(top, "Metal1", unit_x + 0.45, PAIR_Y + pair.gate[1], unit_x + 0.75, PAIR_Y + 8.4)
     via(top, "Metal1", "Metal2", unit_x + 0.6, PAIR_Y + 8.25)
@@ -178,9 +215,20 @@ STRIP = 5.0
 for name, index, side in (("outn", 1, "A"), ("outp", 2, "B")):
     middle = load_x[index] + 4.0
     kit.pin(top, "TopMetal1", name, middle - STRIP / 2, 0, middle + STRIP / 2, HEIGHT)
-    via(top, "Metal1", "Metal5", middle, LOAD_Y - 0.28, 15, 1)
-    via(top, "Metal5", "TopMetal1", middle, LOAD_Y - 0.28, 5, 1)
-    via(top, "Metal4", "TopMetal1", middle, sum(BUS[side]) / 2, 4, 2)
+
+    # lift the load head to the strip in two rows of cuts
+    for row in (0.28, 0.77):
+        via(top, "Metal1", "Metal5", middle, LOAD_Y - row, 15, 1)
+    for metal in kit.METALS:
+        rect(top, metal, middle - 3.015, LOAD_Y - 0.915, middle + 3.015, LOAD_Y - 0.135)
+    via(top, "Metal5", "TopMetal1", middle, LOAD_Y - 0.7, 5, 2)
+
+    # lift the drain bus in three rows of Via4, 0.49 apart for V4.b1
+    bus_y = sum(BUS[side]) / 2
+    for row in (-0.49, 0.0, 0.49):
+        via(top, "Metal4", "Metal5", middle, bus_y + row, 11, 1)
+    rect(top, "Metal5", middle - 2.2, BUS[side][0] + 0.1, middle + 2.2, BUS[side][1] - 0.1)
+    via(top, "Metal5", "TopMetal1", middle, bus_y, 5, 2)
 
 # place the target divider and ras (cml_clkbuf_bias) as 0.5 um rppd bars
 # The bars are folded into straight segments in series, rtop 4 x 17.2 um, rbot 4 x 14.05 um and
@@ -261,11 +309,13 @@ via(top, "Metal1", "Metal3", TARGET_X, gate_n - 0.07, 1, 2)
 rect(top, "Metal1", TARGET_X - 0.15, gate_n, 18.5, gate_n + 0.26)
 
 # place xmrs (gate on vdd) with its source on the rtail line
-rs = kit.Mos("nmos", 15, 0.13, 2)
-RS_X, RS_Y = 23.3, rtail_y - 0.145
+# It carries the replica's whole current, so its fingers are 1.875 um and its rtail line 1.2 um wide.
+rs = kit.Mos("nmos", 15, 0.13, 8)
+RS_X, RS_Y = 20.8, rtail_y - 0.145
 place(rs.cell, RS_X, RS_Y)
-via(top, "Metal2", "Metal3", RS_X + 0.66, rtail_y, 2, 1)
-rect(top, "Metal3", RS_X + 0.3, rtail_y - 0.145, replica_x + 3.0, rtail_y + 0.145)
+band_and_plate(rs, RS_X, RS_Y, 0.7)
+via(top, "Metal2", "Metal3", RS_X + 2.19, RS_Y + 0.35, 8, 2)
+rect(top, "Metal3", RS_X + 0.3, rtail_y - 0.6, replica_x + 3.8, rtail_y + 0.6)
 rect(top, "Metal1", RS_X + 0.34, RS_Y + rs.gate[1], 26.0, RS_Y + rs.gate[3])
 rect(top, "Metal1", 25.6, RS_Y + rs.gate[1], 26.0, VDD_EDGE)
 
@@ -275,8 +325,12 @@ place(kit.pcell("rppd", w="2u", l="6.56u", b="0"), 23.0, REP_Y)
 rect(top, "Metal1", 23.02, REP_Y + 6.69, 24.98, VDD_EDGE)
 
 # join rep: xmrs drain, the lower head of xrrep and the xma1 gate
-rect(top, "Metal2", RS_X + 0.2, RS_Y + rs.drain[1], RS_X + 1.1, REP_Y - 0.13)
-rect(top, "Via1", RS_X + 0.555, REP_Y - 0.375, RS_X + 0.745, REP_Y - 0.185)
+LINK_X = 23.5
+rect(top, "Metal2", LINK_X - 0.2, RS_Y + rs.drain[1], LINK_X + 1.2, REP_Y - 0.13)
+for row in (0.28, 0.69):
+    via(top, "Metal1", "Metal2", LINK_X + 0.45, REP_Y - row, 4, 1)
+rect(top, "Metal1", LINK_X - 0.4, REP_Y - 0.835, LINK_X + 1.25, REP_Y - 0.13)
+rect(top, "Metal2", LINK_X - 0.4, REP_Y - 0.835, LINK_X + 1.25, REP_Y - 0.13)
 rect(top, "Metal1", 20.84, gate_n, 23.1, gate_n + 0.26)
 
 # label the supplies

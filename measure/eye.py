@@ -17,14 +17,16 @@ def measure(time, values, ui, t0, bits, threshold, points_per_ui=200):
     waveform is folded onto a grid of points_per_ui phases, and bits must hold a bit for each.
     Bits past the end of the waveform are not used.
     At every phase the lowest "one" and the highest "zero" are taken over all UIs, whatever
-    their neighbours. Returns dict(height_v, width_ui, centre_s):
+    their neighbours. Returns dict(height_v, width_ui, centre_s, margin_v):
 
     - height_v is the largest opening (lowest one minus highest zero) over the phases,
     - width_ui is the longest circular run of phases with lowest one > threshold > highest zero,
-    - centre_s is the middle of that run, as a time from the start of the UI.
+    - centre_s is the middle of that run, as a time from the start of the UI,
+    - margin_v is the smaller distance from the threshold to the lowest one and to the highest zero
+      at the centre (the worse of the two grid phases when the centre falls between them).
 
-    A closed eye gives height_v <= 0, width_ui 0 and centre_s NaN. When every phase is open the
-    centre is the phase of the largest opening.
+    A closed eye gives height_v <= 0, width_ui 0, centre_s NaN and margin_v <= 0, the best margin
+    over the phases. When every phase is open the centre is the phase of the largest opening.
     """
     time, values = check_waveform(time, values, "eye waveform")
     ui = _finite(ui, "ui")
@@ -60,15 +62,21 @@ def measure(time, values, ui, t0, bits, threshold, points_per_ui=200):
     opening = lowest_one - highest_zero
     height = float(opening.max())
     is_open = (lowest_one > threshold) & (highest_zero < threshold)
+    margins = np.minimum(lowest_one - threshold, threshold - highest_zero)
     start, length = longest_circular_run(is_open)
     if length == 0:
         centre = math.nan
+        margin = float(margins.max())
     elif length == points_per_ui:
-        centre = float(phases[np.argmax(opening)] * ui)
+        best = int(np.argmax(opening))
+        centre = float(phases[best] * ui)
+        margin = float(margins[best])
     else:
         middle = (start + (length - 1) / 2) % points_per_ui
         centre = middle / points_per_ui * ui
-    return {"height_v": height, "width_ui": length / points_per_ui, "centre_s": centre}
+        nearest = {int(math.floor(middle)), int(math.ceil(middle)) % points_per_ui}
+        margin = float(min(margins[index] for index in nearest))
+    return {"height_v": height, "width_ui": length / points_per_ui, "centre_s": centre, "margin_v": margin}
 
 
 def longest_circular_run(mask):

@@ -85,6 +85,29 @@ def test_clean_square_eye_is_fully_open():
     assert 0 <= result["centre_s"] < UI
 
 
+@pytest.mark.parametrize("threshold, margin", [(0.35, 0.15), (0.6, 0.2), (0.4, 0.2)])
+def test_margin_about_the_threshold(threshold, margin):
+    print(f"measure: square eye from 0.2 to 0.8 V about {threshold} V has {margin} V margin")
+    bits = pattern()
+    picoseconds = np.arange(len(bits) * 500)
+    values = 0.2 + 0.6 * bits[picoseconds // 500]
+    result = eye.measure(picoseconds * 1e-12, values, UI, 0.0, bits, threshold)
+    assert result["margin_v"] == pytest.approx(margin, abs=1e-9)
+    assert result["height_v"] == pytest.approx(0.6, abs=1e-9)
+
+
+def test_margin_at_the_centre_of_an_rc_eye():
+    print("measure: RC eye margin is taken at the open run's centre, not at the widest level")
+    bits = pattern()
+    tau = 0.25 * UI
+    time, values = rc_response(bits, tau)
+    result = eye.measure(time, values, UI, 0.0, bits, 0.3)
+    phase = result["centre_s"] / UI
+    lowest_one = 1 - math.exp(-phase / 0.25)
+    assert result["margin_v"] == pytest.approx(min(lowest_one - 0.3, 0.3 - (1 - lowest_one)), abs=0.01)
+    assert result["margin_v"] < result["height_v"] / 2
+
+
 def test_inverted_bits_close_the_eye():
     print("measure: swapping ones and zeros closes the eye")
     bits = pattern()
@@ -93,6 +116,7 @@ def test_inverted_bits_close_the_eye():
     assert result["height_v"] <= 0
     assert result["width_ui"] == 0
     assert math.isnan(result["centre_s"])
+    assert result["margin_v"] <= 0
 
 
 @pytest.mark.parametrize("threshold", [1.2, -0.2])

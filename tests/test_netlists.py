@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import lane, lane_deck
+from benches import divider, lane, lane_deck
 from benches.lane_deck import Timing
 from model import clock_path
 from model import inputs as model_inputs
@@ -180,12 +180,15 @@ def test_every_listed_cell_has_a_bench():
 
 
 @pytest.mark.parametrize("bench", [bench["name"] for bench in configuration()["bench"]
-                                   if bench.get("command", "").startswith("python3 benches/lane.py")
+                                   if bench.get("command", "").startswith(("python3 benches/lane.py",
+                                                                           "python3 benches/divider.py"))
                                    or "deck" in bench])
 def test_bench_lists_the_blocks_it_simulates(bench):
     print(f"{bench}: the cell list of the bench is exactly the blocks that its decks simulate")
     entry = next(item for item in configuration()["bench"] if item["name"] == bench)
-    if "command" in entry:
+    if entry.get("command") == "python3 benches/divider.py":
+        texts = [divider.deck(frequency, "run.txt") for frequency in divider.FREQUENCIES]
+    elif "command" in entry:
         mode = entry["command"].split()[-1]
         assert entry["command"] == f"python3 benches/lane.py {mode}"
         texts = bench_decks(mode)

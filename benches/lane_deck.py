@@ -148,7 +148,9 @@ def other_drivers(bits, timing, codes):
     tx_driver and tx_predrv take no mult, and ngspice replaces rather than multiplies the m of
     devices inside a subcircuit, so the legs are instantiated directly with their units scaled.
     Their gates switch in one pattern of their own from 10 ohm, break before make, and their pads
-    see fifteen pads' capacitance and fifteen 50 ohm lines. The slices' core current is the data
+    see fifteen pads' capacitance and fifteen 50 ohm lines. The pull-up legs leave out the driver's
+    code devices, about 1 kohm of a unit's 7 kohm, so they pull about 15% harder than the drivers
+    and their vddq current errs high. The slices' core current is the data
     slice's own, drawn fifteen times from their branch, so every serialiser, converter, pre-driver
     and gate driver of the bus switches with the victim's bits.
     """

@@ -1,13 +1,13 @@
 * Segmented N-over-N driver
 .subckt tx_driver_up rail gate pad vss units=1
 xswitch pad gate mid vss sg13_lv_nmos w=0.4u l=0.13u ng=2 as=0.136p ad=0.076p ps=2.16u pd=1.16u m={units} ; about 2.9k a unit at Vgs 1.0 V and Vsb 0.2 V, shared drain on the pad side
-xrail rail mid vss rppd w=0.5u l=6.5u b=0 m={units} ; 3.4k, minimum width for the least pad capacitance
+xrail rail mid vss rppd w=0.5u l=5.85u b=0 m={units} ; 3.1k, minimum width for the least pad capacitance
 .ends
 
 .subckt tx_driver_down gate code pad vss units=1
 xswitch pad gate mid vss sg13_lv_nmos w=0.4u l=0.13u ng=2 as=0.136p ad=0.076p ps=2.16u pd=1.16u m={units} ; as the pull-up switch, so both legs load the pad alike
-xrail mid low vss rppd w=0.5u l=7.6u b=0 m={units} ; 3.9k, longer than the pull-up's because the pull-down switch has full Vgs
-xcode low code vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u m={units} ; 0.25k a unit at full Vgs, behind the rppd so it adds no pad capacitance
+xrail mid low vss rppd w=0.5u l=6.64u b=0 m={units} ; 3.5k, longer than the pull-up's because the pull-down switch has full Vgs
+xcode low code vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u m={units} ; 0.75k a unit at full Vgs, narrow as the pull-up's code devices
 .ends
 
 * One group of both legs, switched as a pair
@@ -42,6 +42,9 @@ xgatedn gatedown downx vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p 
 * steps between the four groups come out near equal. Each tap carries MOS capacitors beside
 * its MIM capacitor. They hold more charge below vdd/2 where thresholds are low, so the
 * fast corner's short rppd and MIM time constant is lengthened and the edge spread narrows.
+* The pull-up taps' MOS capacitors are a tenth wider than the pull-down's. The narrow code
+* devices took most capacitance off the pad at fast, where most bits are off, and the rise
+* there would otherwise come out near 150 ps.
 xladu1 pug tapu1 vss rppd w=0.5u l=1.4u b=0 ; 0.8k
 xladu2 tapu1 tapu2 vss rppd w=0.5u l=1.95u b=0 ; 1.2k
 xladu3 tapu2 tapu3 vss rppd w=0.5u l=2.5u b=0 ; 1.4k
@@ -49,14 +52,14 @@ xladd1 pdg tapd1 vss rppd w=0.5u l=1.4u b=0 ; as the pull-up ladder
 xladd2 tapd1 tapd2 vss rppd w=0.5u l=1.95u b=0 ; as the pull-up ladder
 xladd3 tapd2 tapd3 vss rppd w=0.5u l=2.5u b=0 ; as the pull-up ladder
 xcapu1 tapu1 vss cap_cmim w=1.8u l=1.8u ; 5 fF, the part that does not move with thresholds
-xcapnu1 vss tapu1 vss vss sg13_lv_nmos w=1u l=0.4u ; about 5 fF in inversion, set with the PMOS for the corner spread
-xcappu1 vdd tapu1 vdd vdd sg13_lv_pmos w=1u l=0.4u ; as the NMOS, so rising and falling taps see the same charge
+xcapnu1 vss tapu1 vss vss sg13_lv_nmos w=1.1u l=0.4u ; about 5.5 fF in inversion, set with the PMOS for the corner spread
+xcappu1 vdd tapu1 vdd vdd sg13_lv_pmos w=1.1u l=0.4u ; as the NMOS, so rising and falling taps see the same charge
 xcapu2 tapu2 vss cap_cmim w=1.8u l=1.8u ; 5 fF, the part that does not move with thresholds
-xcapnu2 vss tapu2 vss vss sg13_lv_nmos w=1u l=0.4u ; about 5 fF in inversion, set with the PMOS for the corner spread
-xcappu2 vdd tapu2 vdd vdd sg13_lv_pmos w=1u l=0.4u ; as the NMOS, so rising and falling taps see the same charge
+xcapnu2 vss tapu2 vss vss sg13_lv_nmos w=1.1u l=0.4u ; about 5.5 fF in inversion, set with the PMOS for the corner spread
+xcappu2 vdd tapu2 vdd vdd sg13_lv_pmos w=1.1u l=0.4u ; as the NMOS, so rising and falling taps see the same charge
 xcapu3 tapu3 vss cap_cmim w=1.8u l=1.8u ; 5 fF, the part that does not move with thresholds
-xcapnu3 vss tapu3 vss vss sg13_lv_nmos w=1u l=0.4u ; about 5 fF in inversion, set with the PMOS for the corner spread
-xcappu3 vdd tapu3 vdd vdd sg13_lv_pmos w=1u l=0.4u ; as the NMOS, so rising and falling taps see the same charge
+xcapnu3 vss tapu3 vss vss sg13_lv_nmos w=1.1u l=0.4u ; about 5.5 fF in inversion, set with the PMOS for the corner spread
+xcappu3 vdd tapu3 vdd vdd sg13_lv_pmos w=1.1u l=0.4u ; as the NMOS, so rising and falling taps see the same charge
 xcapd1 tapd1 vss cap_cmim w=1.8u l=1.8u ; 5 fF, the part that does not move with thresholds
 xcapnd1 vss tapd1 vss vss sg13_lv_nmos w=1u l=0.4u ; about 5 fF in inversion, set with the PMOS for the corner spread
 xcappd1 vdd tapd1 vdd vdd sg13_lv_pmos w=1u l=0.4u ; as the NMOS, so rising and falling taps see the same charge
@@ -74,15 +77,17 @@ xgroup2 tapu2 tapd2 gateu2 gated2 vdd vss tx_driver_group
 xgroup3 tapu3 tapd3 gateu3 gated3 vdd vss tx_driver_group
 
 * pull-up code devices at the rail
-* They sit behind the rppd, so their width costs no pad capacitance. Vgs is only vdd - vddq.
-xcub vddq vdd cub vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u m=85 ; always on, so the base matches the code units
-xcu6 vddq pu6 cu6 vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u m=64 ; 0.17k a unit at Vgs 0.8 V and Vsb 0.4 V
-xcu5 vddq pu5 cu5 vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u m=32 ; as bit 6
-xcu4 vddq pu4 cu4 vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u m=16 ; as bit 6
-xcu3 vddq pu3 cu3 vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u m=8 ; as bit 6
-xcu2 vddq pu2 cu2 vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u m=4 ; as bit 6
-xcu1 vddq pu1 cu1 vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u m=2 ; as bit 6
-xcu0 vddq pu0 cu0 vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u m=1 ; as bit 6
+* A bit that is off leaves its switches on, so its devices still load the pad through about 6k a
+* unit, which hides little at 2 GHz. They are kept narrow, with the segment side on the inner
+* diffusion, for the return loss. Vgs is only vdd - vddq.
+xcub cub vdd vddq vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u m=85 ; always on, so the base matches the code units
+xcu6 cu6 pu6 vddq vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u m=64 ; 1.0k a unit at Vgs 0.8 V and Vsb 0.4 V
+xcu5 cu5 pu5 vddq vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u m=32 ; as bit 6
+xcu4 cu4 pu4 vddq vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u m=16 ; as bit 6
+xcu3 cu3 pu3 vddq vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u m=8 ; as bit 6
+xcu2 cu2 pu2 vddq vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u m=4 ; as bit 6
+xcu1 cu1 pu1 vddq vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u m=2 ; as bit 6
+xcu0 cu0 pu0 vddq vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u m=1 ; as bit 6
 
 * pull-up base and code bits over the four groups
 * Every group carries about 53 units of switch, so the four gate drivers see equal loads.

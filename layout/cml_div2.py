@@ -26,10 +26,13 @@ def stack(cell, bottom, top, x, y):
 class Wiring:
     """Metal3 tracks in the channels, joined for each net by one vertical Metal4 trunk."""
 
-    def __init__(self, cell):
+    def __init__(self, cell, cuts=None, widths=None):
         self.cell = cell
         self.pads = defaultdict(list)
         self.reach = defaultdict(list)
+        self.cuts = cuts or {}
+        self.widths = widths or {}
+        self.tracks = {}
 
     def pad(self, net, x, y):
         self.pads[net].append((x, y))
@@ -43,11 +46,13 @@ class Wiring:
                 xs = [x for x, level in pads if abs(level - y) < 1e-6]
                 if column is not None:
                     xs.append(column)
-                    kit.via(self.cell, "Metal3", "Metal4", column, y)
-                kit.rect(self.cell, "Metal3", min(xs) - 0.25, y - HALF, max(xs) + 0.25, y + HALF)
+                    kit.via(self.cell, "Metal3", "Metal4", column, y, self.cuts.get(net, 1), 1)
+                y0, y1 = self.tracks.get((net, y), (y - HALF, y + HALF))
+                kit.rect(self.cell, "Metal3", min(xs) - 0.25, y0, max(xs) + 0.25, y1)
             if column is not None:
                 ys = levels + self.reach[net]
-                kit.rect(self.cell, "Metal4", column - HALF, min(ys) - 0.25, column + HALF, max(ys) + 0.25)
+                half = self.widths.get(net, 2 * HALF) / 2
+                kit.rect(self.cell, "Metal4", column - half, min(ys) - 0.25, column + half, max(ys) + 0.25)
                 spans[net] = (column, min(ys), max(ys))
         return spans
 
@@ -191,7 +196,9 @@ def latch():
     Returns the cell, its height and the Metal4 trunks of the nets that leave it.
     """
     cell = gdstk.Cell("cml_div2_latch")
-    wiring = Wiring(cell)
+
+    # Via3 cuts and trunk widths of the nets that carry a branch current
+    wiring = Wiring(cell, cuts={"tail": 3, "sense": 2, "hold": 2, "qp": 2, "qn": 2}, widths={"tail": 0.7})
     centre = LATCH_WIDTH / 2
     ties = (0.6, LATCH_WIDTH - 0.6)
 
@@ -212,7 +219,16 @@ def latch():
         (SENSE, [None, sense_p, sense_n, sense_n, sense_p, None],
          [("d", "qn"), ("d", "qp"), ("g", "dp"), ("g", "dn")], ("sense",), ties),
     ]
-    top = stack_rows(cell, wiring, rows, centre, RAIL + 0.8)[-1][2]
+    placed = stack_rows(cell, wiring, rows, centre, RAIL + 0.8)
+    top = placed[-1][2]
+
+    # widen the tail's tracks to 0.6 um, the drain track down towards its row, the source tracks up
+    drain_track = placed[0][2] - TRACK
+    wiring.tracks[("tail", round(drain_track, 3))] = (drain_track - 0.45, drain_track + HALF)
+    for _, below, _ in placed[1:]:
+        if "tail" in below:
+            level = below["tail"]
+            wiring.tracks[("tail", round(level, 3))] = (level - HALF, level + 0.45)
 
     # xmfd gate on the strips
     level = [y for net, pads in wiring.pads.items() if net == "vss" for _, y in pads][0]
@@ -230,7 +246,7 @@ def latch():
     for x in (xs[0], xs[3]):
         kit.rect(cell, "Metal1", x - 0.48, bottom - 0.15, x + 0.48, head)
     for x, net in ((xs[1], "qn"), (xs[2], "qp")):
-        stack(cell, "Metal1", "Metal3", x, bottom)
+        kit.via(cell, "Metal1", "Metal3", x, bottom, 2, 1)
         wiring.pad(net, x, bottom)
 
     # vss strips with ptaps

@@ -42,7 +42,9 @@ CKN_X, CKP_X = 44.0, 48.0
 WIDTH = CKP_X + 2.0
 
 PITCH = 1.2            # unit pitch in a pair row
-TRACK0, TRACK_PITCH = 0.3, 0.55
+# Metal4 track centres from the column's left edge; op and on carry a load's current and are 0.5 um wide
+TRACK_X = (0.3, 0.945, 1.59, 2.14, 2.785)
+WIDE = 0.5
 UNIT_X = 3.05         # first unit from the column's left edge
 
 
@@ -72,7 +74,56 @@ def via(cell, bottom, upper, x, y, columns=1, rows=1, grow="up"):
 
 
 def track(cx, k):
-    return cx + TRACK0 + k * TRACK_PITCH
+    return cx + TRACK_X[k]
+
+
+def cut_row(cut, x0, x1, y):
+    """Cuts at the minimum pitch along a strap from X0 to X1, centred on Y."""
+    half, pitch = kit.VIA1 / 2, kit.VIA1 + kit.VIA_SPACE
+    for index in range(int((x1 - x0 - 2 * (half + kit.M_ENC_VIA)) / pitch + 1e-6) + 1):
+        middle = x0 + half + kit.M_ENC_VIA + index * pitch
+        rect(top, cut, middle - half, y - half, middle + half, y + half)
+
+
+def cut_column(cut, x, y0, y1, downward=False):
+    """Cuts at the minimum pitch along a vertical strip from Y0 to Y1, centred on X, from the bottom
+    end, or from the top end when DOWNWARD, so that the end cut sits on the device's own."""
+    half, pitch = kit.VIA1 / 2, kit.VIA1 + kit.VIA_SPACE
+    edge = half + kit.M_ENC_VIA
+    for index in range(int((y1 - y0 - 2 * edge) / pitch + 1e-6) + 1):
+        middle = y1 - edge - index * pitch if downward else y0 + edge + index * pitch
+        rect(top, cut, x - half, middle - half, x + half, middle + half)
+
+
+def stripes(mos):
+    """Centres of the source and drain stripes of a wired MOS, sources first in each pair."""
+    number = kit.LAYER["Via1"][0]
+    return sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
+                   for p in mos.cell.polygons if p.layer == number})
+
+
+def strips(mos, x, y, width, lift=False):
+    """Metal2 strips WIDTH wide over every stripe with Via1 cuts all along, the sources' from the bottom
+    and the drains' from the top, each stopping 0.21 um short of the other strap.
+
+    A stripe fed from one cut at its end carries its fingers' whole current on 0.26 um of Metal1, over
+    the limit for the tails and the replica. LIFT also puts Via2 cuts all along the drain strips.
+    """
+    finger = mos.w / mos.ng
+    source_top, drain_bottom = finger - 0.29 - kit.MX_SPACE, 0.29 + kit.MX_SPACE
+    for index, middle in enumerate(stripes(mos)):
+        if index % 2 == 0:
+            rect(top, "Metal2", x + middle - width / 2, y, x + middle + width / 2, y + source_top)
+            cut_column("Via1", x + middle, y, y + source_top)
+        else:
+            rect(top, "Metal2", x + middle - width / 2, y + drain_bottom, x + middle + width / 2, y + finger)
+            cut_column("Via1", x + middle, y + drain_bottom, y + finger, downward=True)
+            if lift:
+                cut_column("Via2", x + middle, y + drain_bottom, y + finger, downward=True)
+
+
+def wide_line(layer, x, y0, y1):
+    rect(top, layer, x - WIDE / 2, min(y0, y1) - 0.145, x + WIDE / 2, max(y0, y1) + 0.145)
 
 
 # draw the rails and the stages' vss bus, Metal1 under Metal3, with substrate ties under vss
@@ -100,15 +151,16 @@ def pair_row(cx, y, ends, vss_x):
         place(UNIT.cell, x, y)
     gap = (xs[2] + 0.79 + xs[3] + 0.02) / 2
 
-    # join the sources
+    # join the sources, two cuts to Metal3 unless the row's tail plate takes them
     rect(top, "Metal2", xs[1] + 0.02, y, xs[4] + 0.79, y + 0.29)
-    via(top, "Metal2", "Metal3", xs[1] + 0.405, y + 0.145)
-    hline("Metal3", y + 0.145, ends["S"], xs[1] + 0.405)
+    if ends["S"] is not None:
+        via(top, "Metal2", "Metal3", xs[1] + 0.61, y + 0.145, 2, 1)
+        hline("Metal3", y + 0.145, ends["S"], xs[1] + 0.61)
 
-    # take the B drains down the middle gap to Metal3
+    # take the B drains down the middle gap to Metal3 through two cuts
     rect(top, "Metal2", xs[2] + 0.02, y + 3.71, xs[3] + 0.79, y + 4.0)
     vline("Metal2", gap, y + 1.85, y + 3.855)
-    via(top, "Metal2", "Metal3", gap, y + 1.85)
+    via(top, "Metal2", "Metal3", gap, y + 2.055, 1, 2)
     hline("Metal3", y + 1.85, ends["Y"], gap)
 
     # join the A drains on Metal3 over the B pair
@@ -136,11 +188,37 @@ def pair_row(cx, y, ends, vss_x):
 
 
 def tail(x, y):
-    """A 16 um tail: sources down to the vss bus, gate on the bias line."""
+    """A 16 um tail: sources down to the vss bus on Metal1 and Metal2, gate on the bias line."""
     place(TAIL.cell, x, y)
     for offset in (0.15, 1.91, 3.67):
         rect(top, "Metal1", x + offset - 0.13, BUS[1] - 0.1, x + offset + 0.13, y + 0.3)
     via(top, "Metal1", "Metal2", x + 1.91, y + 4.395)
+    strips(TAIL, x, y, 0.6)
+
+    # drop the sources onto the bus, clear of the bus's own via columns and over any pad of theirs nearby
+    left, right = x + TAIL.source[0], x + TAIL.source[2]
+    for column in (3.5 + 4.0 * k for k in range(12)):
+        if left - 0.56 < column < right + 0.56:
+            left, right = min(left, column - 0.35), max(right, column + 0.35)
+    rect(top, "Metal2", left, BUS[0] + 0.1, right, RAIL_Y[1] + 0.555)
+    rect(top, "Metal2", x + TAIL.source[0], BUS[0] + 0.1, x + TAIL.source[2], y + 0.29)
+    pitch = kit.VIA1 + kit.VIA_SPACE
+    for index in range(int((TAIL.source[2] - TAIL.source[0] - 0.29) / pitch) + 1):
+        middle = x + TAIL.source[0] + 0.145 + index * pitch
+        if any(abs(middle - (3.5 + 4.0 * k)) < 0.21 + pitch for k in range(12)):
+            continue
+        for row in (-0.41, 0.0, 0.41):
+            for cut in ("Via1", "Via2"):
+                rect(top, cut, middle - 0.095, RAIL_Y[1] + row - 0.095, middle + 0.095, RAIL_Y[1] + row + 0.095)
+
+
+def tail_plate(tail_x, sources_y, sources_x0, sources_x1):
+    """A Metal3 plate from a tail's drain strap up to the source strap above it, cuts all along both."""
+    drain_x0, drain_x1 = tail_x + TAIL.drain[0], tail_x + TAIL.drain[2]
+    rect(top, "Metal3", min(drain_x0, sources_x0), Y_TAIL + TAIL.drain[1], max(drain_x1, sources_x1),
+         sources_y + 0.29)
+    cut_row("Via2", drain_x0, drain_x1, Y_TAIL + (TAIL.drain[1] + TAIL.drain[3]) / 2)
+    cut_row("Via2", sources_x0, sources_x1, sources_y + 0.145)
 
 
 # Metal4 tracks at the left of each column; op and on are kept apart to keep their coupling low
@@ -165,20 +243,16 @@ def column(cx, clock_drains, pair1_drop, pair2_gates, pair1_low=2.4):
     for y in (Y_TAIL + 1.5, Y_CLOCK + 2.5, Y_PAIR2 + 2.5, Y_PAIR1 + 2.5):
         place(PTAP, vss_x - 0.39, y)
 
-    # place the tail
+    # place the tail and join its drains to the clock pair's sources on a Metal3 plate
     tail_x = cx + 4.55
     tail(tail_x, Y_TAIL)
-    via(top, "Metal2", "Metal3", tail_x + 0.6, Y_TAIL + 3.855)
-    hline("Metal3", Y_TAIL + 3.855, t[TAIL_T], tail_x + 0.6)
-    via(top, "Metal3", "Metal4", t[TAIL_T], Y_TAIL + 3.855)
-    spans[TAIL_T] += [Y_TAIL + 3.855]
+    first, last = cx + UNIT_X + PITCH, cx + UNIT_X + 4 * PITCH
+    tail_plate(tail_x, Y_CLOCK, first + 0.02, last + 0.79)
 
     # drop ckn (Metal5, 2.4 above the row) and ckp (4.95) to the clock pair
     a, b = clock_drains
-    pair_row(cx, Y_CLOCK, {"S": t[TAIL_T], "X": t[a], "Y": t[b], "GA": t[OP_T], "GB": t[ON_T]}, vss_x)
-    for k, y in ((TAIL_T, 0.145), (a, 3.855), (b, 1.85)):
-        via(top, "Metal3", "Metal4", t[k], Y_CLOCK + y)
-        spans[k] += [Y_CLOCK + y]
+    pair_row(cx, Y_CLOCK, {"S": None, "X": t[a], "Y": t[b], "GA": t[OP_T], "GB": t[ON_T]}, vss_x)
+    drops(t, spans, Y_CLOCK, ((a, 3.855), (b, 1.85)))
     via(top, "Metal2", "Metal4", t[OP_T], Y_CLOCK + 4.395)
     vline("Metal4", t[OP_T], Y_CLOCK + 2.4, Y_CLOCK + 4.395)
     via(top, "Metal4", "Metal5", t[OP_T], Y_CLOCK + 2.4)
@@ -188,9 +262,7 @@ def column(cx, clock_drains, pair1_drop, pair2_gates, pair1_low=2.4):
     own = pair2_gates == "own"
     gates = {"GA": t[OP_T], "GB": t[ON_T]} if own else {"GA": t[TAIL_T], "GB": t[HOLD_T]}
     pair_row(cx, Y_PAIR2, {"S": t[HOLD_T], "X": t[ON_T], "Y": t[OP_T], **gates}, vss_x)
-    for k, y in ((HOLD_T, 0.145), (ON_T, 3.855), (OP_T, 1.85)):
-        via(top, "Metal3", "Metal4", t[k], Y_PAIR2 + y)
-        spans[k] += [Y_PAIR2 + y]
+    drops(t, spans, Y_PAIR2, ((HOLD_T, 0.145), (ON_T, 3.855), (OP_T, 1.85)))
     if own:
         via(top, "Metal2", "Metal4", t[OP_T], Y_PAIR2 + 4.395)
         via(top, "Metal3", "Metal4", t[ON_T], Y_PAIR2 + 4.95)
@@ -204,9 +276,7 @@ def column(cx, clock_drains, pair1_drop, pair2_gates, pair1_low=2.4):
 
     # wire the first pair, gates from Metal5
     pair_row(cx, Y_PAIR1, {"S": t[SENSE_T], "X": t[ON_T], "Y": t[OP_T], "GA": t[TAIL_T], "GB": t[HOLD_T]}, vss_x)
-    for k, y in ((SENSE_T, 0.145), (ON_T, 3.855), (OP_T, 1.85)):
-        via(top, "Metal3", "Metal4", t[k], Y_PAIR1 + y)
-        spans[k] += [Y_PAIR1 + y]
+    drops(t, spans, Y_PAIR1, ((SENSE_T, 0.145), (ON_T, 3.855), (OP_T, 1.85)))
     if pair1_drop == "direct":
         via(top, "Metal2", "Metal5", t[TAIL_T], Y_PAIR1 + 4.395)
         via(top, "Metal3", "Metal5", t[HOLD_T], Y_PAIR1 + 4.95)
@@ -225,19 +295,30 @@ def column(cx, clock_drains, pair1_drop, pair2_gates, pair1_low=2.4):
         rect(top, "Metal1", x + 0.02, Y_LOAD + 5.2, x + 0.98, VDD_RAIL[0] + 0.1)
     for x in (lx[0], lx[3]):
         rect(top, "Metal1", x + 0.02, Y_LOAD - 0.43, x + 0.98, Y_LOAD + 5.5)
+    # take each load head to its track on a band 1.1 um tall, four cuts at the head and three at the track
     head = Y_LOAD - 0.28
-    via(top, "Metal1", "Metal2", lx[1] + 0.5, head)
-    hline("Metal2", head, t[OP_T], lx[1] + 0.5)
-    via(top, "Metal2", "Metal4", t[OP_T], head)
-    via(top, "Metal1", "Metal3", lx[2] + 0.5, head)
-    hline("Metal3", head, t[ON_T], lx[2] + 0.5)
-    via(top, "Metal3", "Metal4", t[ON_T], head)
-    spans[OP_T] += [head]
-    spans[ON_T] += [head]
+    via(top, "Metal1", "Metal2", lx[1] + 0.5, head - 0.205, 2, 2)
+    rect(top, "Metal2", t[OP_T] - WIDE / 2, head - 0.555, lx[1] + 0.85, head + 0.555)
+    via(top, "Metal2", "Metal4", t[OP_T], head, 1, 3)
+    via(top, "Metal1", "Metal3", lx[2] + 0.5, head - 0.205, 2, 2)
+    rect(top, "Metal3", t[ON_T] - WIDE / 2, head - 0.555, lx[2] + 0.85, head + 0.555)
+    via(top, "Metal3", "Metal4", t[ON_T], head, 1, 3)
+    spans[OP_T] += [head - 0.41, head + 0.41]
+    spans[ON_T] += [head - 0.41, head + 0.41]
 
     for k, ys in spans.items():
-        vline("Metal4", t[k], min(ys), max(ys))
+        if ys:
+            (wide_line if k in (OP_T, ON_T) else vline)("Metal4", t[k], min(ys), max(ys))
     return t
+
+
+def drops(t, spans, y, joints):
+    """Two Via3 cuts where each row net's Metal3 line meets its track, the second on the side away from
+    the row's other lines."""
+    for k, offset in joints:
+        second = -0.41 if offset > 3.0 else 0.41
+        via(top, "Metal3", "Metal4", t[k], y + offset + second / 2, 1, 2)
+        spans[k] += [y + offset, y + offset + second]
 
 
 # draw latch 0 (sensing on ckn), latch 1 (sensing on ckp) and the selector
@@ -279,27 +360,34 @@ BIAS_Y = Y_TAIL + 4.395
 hline("Metal2", BIAS_Y, COLUMN_X[0] + 4.55 + 1.91, REP_X + 1.91)
 
 # stack the replica branch beside the tails: tail, clock switch, sense device, load
+# The branch carries a whole tail current, so each device's drain stripe is fed all along on Metal2 and
+# Metal3, and each joint is a Metal3 plate with cuts all along the straps.
 tail(REP_X, Y_TAIL)
 rm = REP_X + 1.0
 place(REPLICA.cell, rm, Y_CLOCK)
 place(REPLICA.cell, rm, Y_PAIR2)
 place(LOAD, rm + 0.65, Y_LOAD)
 rect(top, "Metal1", rm + 0.67, Y_LOAD + 5.2, rm + 1.63, VDD_RAIL[0] + 0.1)
-for x, y0, y1 in ((rm + 0.3, Y_TAIL + 3.855, Y_CLOCK + 0.145), (rm + 1.15, Y_CLOCK + 3.855, Y_PAIR2 + 0.145)):
-    via(top, "Metal2", "Metal3", x, y0)
-    vline("Metal3", x, y0, y1)
-    via(top, "Metal2", "Metal3", x, y1)
-rep_x = rm + 1.15
-via(top, "Metal2", "Metal4", rep_x, Y_PAIR2 + 3.855)
-vline("Metal3", rep_x, Y_PAIR2 + 3.855, Y_LOAD - 0.28)
-via(top, "Metal1", "Metal3", rep_x, Y_LOAD - 0.28)
-# tie the replica's switch and sense gates to vdd, which also feeds the band
 for y in (Y_CLOCK, Y_PAIR2):
-    via(top, "Metal1", "Metal4", rm + 0.5, y + 4.4)
-vline("Metal4", rm + 0.5, VDD_BAND, RAIL_Y[2])
-via(top, "Metal3", "Metal4", rm + 0.5, RAIL_Y[2])
-via(top, "Metal2", "Metal4", rm + 0.5, VDD_BAND)
-hline("Metal2", VDD_BAND, INV_X[0] - 0.45, rm + 0.5)
+    strips(REPLICA, rm, y, 0.29, lift=True)
+tail_plate(REP_X, Y_CLOCK, rm + 0.02, rm + REPLICA.source[2])
+plate_x0 = rm + 0.02
+rect(top, "Metal3", plate_x0, Y_CLOCK + 0.5, rm + 1.3, Y_PAIR2 + 0.29)
+cut_row("Via2", rm + 0.02, rm + REPLICA.source[2], Y_PAIR2 + 0.145)
+rep_x = rm + 1.15
+head = Y_LOAD - 0.28
+rect(top, "Metal3", plate_x0, Y_PAIR2 + 0.5, rm + 1.5, head + 0.145)
+via(top, "Metal1", "Metal3", rep_x, head - 0.205, 2, 2)
+via(top, "Metal3", "Metal4", rep_x, Y_PAIR2 + 3.855)
+# tie the replica's switch and sense gates to vdd left of the devices, which also feeds the band
+tie_x = rm - 0.4
+for y in (Y_CLOCK, Y_PAIR2):
+    rect(top, "Metal1", tie_x - 0.145, y + REPLICA.gate[1], rm + REPLICA.gate[2], y + REPLICA.gate[3])
+    via(top, "Metal1", "Metal4", tie_x, y + 4.31)
+vline("Metal4", tie_x, VDD_BAND, RAIL_Y[2])
+via(top, "Metal3", "Metal4", tie_x, RAIL_Y[2])
+via(top, "Metal2", "Metal4", tie_x, VDD_BAND)
+hline("Metal2", VDD_BAND, INV_X[0] - 0.45, tie_x)
 
 # fold the swing target divider and the amplifier's source resistor
 # rtop is folded into four 9.925 um segments, rbot into four 9.175 um and ras into two 7 um. Each

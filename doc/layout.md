@@ -35,6 +35,26 @@ Wires outside the drawn cells stay as estimated loads in the decks, at 0.2 fF/um
 | mux output to its converter | 20 um | 4 fF a side |
 | divider output to its converter | 25 um | 5 fF a side |
 
+The spine's own capacitance comes from its drawn cross-section, two TopMetal1 strips 2 um wide and 2 um apart as in
+the mux, with nothing else under or beside them. Two figures were made. The first is Magic's extraction with the
+kit's nominal capacitance rules, run as `signoff extract` runs it, on a throwaway cell of two such strips 100 um
+long (kept out of the project's configurations). The second is a two-dimensional finite-difference field solution
+of the same cross-section on a 50 nm grid, with the thicknesses and permittivities of the kit's typical
+interconnect stack (TopMetal1 2.0 um thick, its bottom 6.83 um above the silicon under field oxide, oxide of
+permittivity 4.1 around it). The two agree within 7%.
+
+| Spine, per strip | Magic, per um | Field solution, per um | Magic, 0.85 mm | Field solution, 0.85 mm |
+|---|---|---|---|---|
+| ckp to ckn | 0.069 fF | 0.074 fF | 58.9 fF | 63.0 fF |
+| to ground | 0.055 fF | 0.055 fF | 47.1 fF | 46.5 fF |
+
+When ckp and ckn swing against each other, a strip sees its ground capacitance plus twice the coupling, 0.194 fF/um
+or 165 fF for 0.85 mm (Magic), against the deck's 340 fF. The kit's high-capacitance rule variant raises the
+coupling by 9%. The buffer's own strips, 5 um wide and 4.2 um apart over 43.5 um, extract at 0.036 fF/um from outp
+to outn and 0.080 fF/um to ground (the field solution gives 0.047 and 0.078). The mux's 5.1 fF from ckp to ckn
+over its 47 um height (0.109 fF/um) is more than its strips alone, because it also holds the clock drops on Metal5
+and the clock pair's gates.
+
 ## Ports
 
 | Cell | Port | Metal | Edge |
@@ -59,8 +79,9 @@ ends, which raises a bar by at most 1.7%.
 
 | Cell | Devices | Scheme |
 |---|---|---|
-| cml_clkbuf | input pair, 120 um each | 4 units of 30 um a side, A B B A A B B A, dummies at both ends |
+| cml_clkbuf | input pair, 120 um each | 4 units of 30 um a side, each of eight 3.75 um fingers, A B B A A B B A, dummies at both ends |
 | cml_clkbuf | tail, 320 um, and its 40 um replica | one row of 40 um units, replica at one end, dummies |
+| cml_clkbuf | replica's xmrs, 15 um | one unit of eight 1.875 um fingers |
 | cml_clkbuf | loads, 110 ohm | dummy, xrp, xrn, dummy |
 | cml_div2 | sense, hold and clock pairs, 12 um | 6 um units of two fingers, A B B A, dummies |
 | cml_div2 | force device and its partner, 24 um | 12 um units of four fingers, A B B A, dummies |
@@ -82,20 +103,266 @@ CELL.spice, capacitance only). Total is to every other net, including the comple
 
 | Cell | Net | Total | To its complement |
 |---|---|---|---|
-| cml_clkbuf | outp / outn | 41.1 / 38.3 fF | |
-| cml_clkbuf | inp / inn | 16.3 / 17.4 fF | |
-| cml_clkbuf | tail | 77.1 fF | |
-| cml_clkbuf | bias | 51.4 fF | |
-| cml_div2 | i_p / i_n | 26.2 / 25.3 fF | 5.9 fF |
-| cml_div2 | q_p / q_n | 25.2 / 26.0 fF | 5.8 fF |
-| cml_div2 | ckp / ckn | 11.2 / 11.3 fF | 3.9 fF |
-| cml_div2 | master tail | 23.0 fF | |
-| cml_mux2 | ckp / ckn | 14.8 / 18.1 fF | 5.2 fF |
-| cml_mux2 | outp / outn | 12.2 / 10.4 fF | 1.3 fF |
-| cml_mux2 | latch 0 out, l0p / l0n | 16.3 / 13.8 fF | 2.8 fF |
-| cml_mux2 | d0 / d1 | 9.1 / 12.1 fF | |
+| cml_clkbuf | outp / outn | 52.5 / 47.0 fF | 7.4 fF |
+| cml_clkbuf | inp / inn | 21.2 / 24.0 fF | |
+| cml_clkbuf | tail | 135.7 fF | |
+| cml_clkbuf | bias | 55.2 fF | |
+| cml_div2 | i_p / i_n | 26.4 / 25.6 fF | 6.0 fF |
+| cml_div2 | q_p / q_n | 25.4 / 26.2 fF | 5.9 fF |
+| cml_div2 | ckp / ckn | 10.7 / 10.8 fF | 3.2 fF |
+| cml_div2 | master tail | 24.0 fF | |
+| cml_mux2 | ckp / ckn | 14.7 / 18.0 fF | 5.1 fF |
+| cml_mux2 | outp / outn | 13.1 / 11.4 fF | 1.7 fF |
+| cml_mux2 | latch 0 out, l0p / l0n | 17.5 / 15.4 fF | 3.1 fF |
+| cml_mux2 | d0 / d1 | 9.3 / 12.2 fF | |
 
-Total wiring capacitance (signoff's pex figure): 251 fF in cml_clkbuf.
+Total wiring capacitance: 337 fF in cml_clkbuf, 255 fF in cml_div2 and 259 fF in cml_mux2, up from 251, 253 and
+238 fF before the straps and cuts of the current-density section below were drawn. The figures are summed from
+the extracted netlists of `signoff extract` on the drawings of commit DRAWN.
+
+## Current density
+
+Every wire and cut that carries a branch current is compared with the kit's limits on average current (SG13G2
+Process Specification, section 2.15 Maximum Current Densities), which hold for 11 years at 105 C:
+
+| Layer | Limit |
+|---|---|
+| Metal1 | 0.36 mA for widths of 0.16 to 0.36 um, 1 mA/um above |
+| Metal2 to Metal5 | 0.6 mA for widths of 0.2 to 0.3 um, 2 mA/um above |
+| TopMetal1 | 15 mA/um |
+| contact, Via1 to Via4, TopVia1 | 0.3, 0.4 and 1.4 mA a cut |
+| rppd | 1.2 mA/um of width |
+
+The slow corner runs at 125 C, where each limit is taken at half its value. The factor is an estimate from Black's
+law, with a current exponent of 2 and an activation energy of 0.9 eV for the aluminium lines and their tungsten
+cuts, and it is applied to the rppd limit as well. The current of a CML branch flows one way only, so its average
+is held to the limit, and its peak is given for reference. A contact bar, such as an rppd head's, counts as one
+contact for each 0.16 um of its length.
+
+The currents are those of the fast corner, which draws the most (the clock buffer's tail takes 7.23 mA there,
+against 6.14 mA at typical and 5.23 mA at slow), held against the limits at 125 C. The tables below come from one
+run of `python3 design/em_currents.py --corner fast` after `signoff extract signoff/cml_core.toml`, on a copy of
+the working tree as of commit a4b233c with the three drawings described here (extracted). The script runs each cell's
+unit deck on the extracted netlists of the three cells with a 0 V source at each finger and bar, and averages each
+branch over the steady state (5 to 10 ns in the clock buffer's deck, 10 to 20 ns in the divider's, 9 to 25 ns in
+the mux's). It then prints a row for each wire or cut that it lists, from the branch that the row names and the
+row's share of it, with the limits and the margin at 125 C. The mux's and the divider's tails are set by their own
+replicas. The share of one stripe or cut follows from the drawing: the fingers of a device share its current
+evenly, a stripe carries the fingers on both sides of it, cuts along a strap share its current evenly, and where
+cuts run all along a stripe, Metal1 carries only the current of the contacts beyond the last cut.
+
+Every row of the three cells holds at 125 C. The lowest margins are:
+
+| Cell | Lowest margin at 125 C | Where |
+|---|---|---|
+| cml_clkbuf | 1.11 | xmrs's top source cut |
+| cml_mux2 | 1.12 | the replica's source strips, their Via2 cuts and its load bar, and the clock branches' 0.29 um lines |
+| cml_div2 | 1.24 | the sense and hold tracks and trunks |
+
+### Clock buffer
+
+In the first drawing each input pair finger was 7.5 um long, and each drain stripe took two fingers' current to
+Metal2 through one Via1 at its end, 0.45 mA at fast, which is over the limits of the cut and of the 0.26 um Metal1
+stripe at 105 C already. The replica's xmrs took 0.89 mA through one stripe and one cut. The drawing now keeps
+every stripe short or fed all along:
+
+- The input pair's units have eight fingers of 3.75 um. Their sources leave through a Metal2 band over the lower
+  1.5 um of the stripes, with four Via1 cuts a stripe, and their drains through a Metal2 plate over the upper 2 um,
+  with five cuts a stripe.
+- Each unit's drain riser reaches its bus through 3 x 3 cuts of Via2 and of Via3. The Metal4 drain buses are
+  2.5 um wide and 1.5 um apart (1.5 um wide and 0.5 um apart before). Each bus reaches its TopMetal1 strip
+  through 33 Via4 and 10 TopVia1 cuts, and each load head through two rows of 15 cuts on Via1 to Via4 and 10
+  TopVia1 cuts.
+- Every source and drain stripe of the tail and its replica has a 0.6 um Metal2 strip over it, with Via1 cuts at
+  the minimum pitch along its length.
+- The replica's xmrs has eight fingers of 1.875 um with a band and a plate as in the input pair. Its rtail line on
+  Metal3 is 1.2 um wide, rtail changes metal through 12 and 16 cuts, and rep through 8.
+
+| Wire or cut | Drawn | Average / peak, mA | Limit at 105 C, mA | Limit at 125 C, mA | Margin at 125 C |
+|---|---|---|---|---|---|
+| input pair drain stripe, Metal1 below its lowest cut | 0.26 um, 3.75 um finger | 0.113 / 0.296 | 0.36 | 0.18 | 1.59 |
+| input pair drain Via1, lowest of 5 a stripe | 5 cuts | 0.131 / 0.343 | 0.40 | 0.20 | 1.53 |
+| input pair source stripe, Metal1 above its top cut | 0.26 um | 0.138 / 0.362 | 0.36 | 0.18 | 1.30 |
+| input pair source Via1, top of 4 a stripe | 4 cuts | 0.156 / 0.409 | 0.40 | 0.20 | 1.28 |
+| input pair unit drain riser, Via2 and Via3 | 3 x 3 cuts | 0.100 / 0.263 | 0.40 | 0.20 | 1.99 |
+| input pair source band, Metal2, beside the tail plate | 2.42 um | 0.904 / 2.368 | 4.84 | 2.42 | 2.68 |
+| drain bus, Metal4, worst half | 2.5 um | 1.807 / 4.735 | 5.00 | 2.50 | 1.38 |
+| bus to strip, Via4 | 11 x 3 cuts | 0.110 / 0.287 | 0.40 | 0.20 | 1.83 |
+| bus to strip, TopVia1 | 5 x 2 cuts | 0.361 / 0.947 | 1.40 | 0.70 | 1.94 |
+| output strip, TopMetal1 | 5 um | 3.614 / 6.856 | 75.00 | 37.50 | 10.38 |
+| load head to strip, Via1 to Via4 | 15 x 2 cuts each | 0.120 / 0.229 | 0.40 | 0.20 | 1.66 |
+| load head to strip, TopVia1 | 5 x 2 cuts | 0.361 / 0.686 | 1.40 | 0.70 | 1.94 |
+| load head contact bar | 7.86 um, 49 cuts' width | 0.074 / 0.140 | 0.30 | 0.15 | 2.03 |
+| load, rppd | 8 um | 3.614 / 6.856 | 9.60 | 4.80 | 1.33 |
+| tail drain and source strips, Metal2 | 0.6 um | 0.452 / 0.487 | 1.20 | 0.60 | 1.33 |
+| tail stripe, Metal1 beyond the last cut | 0.26 um, 10 um finger | 0.065 / 0.070 | 0.36 | 0.18 | 2.77 |
+| tail Via1, lowest of 22 a stripe | 22 cuts | 0.065 / 0.070 | 0.40 | 0.20 | 3.08 |
+| replica rtail line, Metal3 | 1.2 um | 0.891 / 0.909 | 2.40 | 1.20 | 1.35 |
+| replica rtail, Via2 | 6 x 2 and 8 x 2 cuts | 0.074 / 0.076 | 0.40 | 0.20 | 2.69 |
+| xmrs stripe, Metal1 beyond its cuts | 0.26 um, 1.875 um finger | 0.145 / 0.148 | 0.36 | 0.18 | 1.24 |
+| xmrs Via1, top source cut | 2 cuts a stripe | 0.180 / 0.184 | 0.40 | 0.20 | 1.11 |
+| rep link, Metal2 | 1.4 um | 0.891 / 0.909 | 2.80 | 1.40 | 1.57 |
+| rep head, Via1 | 4 x 2 cuts | 0.111 / 0.114 | 0.40 | 0.20 | 1.80 |
+| replica load, rppd | 2 um | 0.891 / 0.909 | 2.40 | 1.20 | 1.35 |
+
+The drawing passes the kit's DRC with no errors and matches its schematic in LVS (`signoff run
+signoff/cml_core.toml --only drc,lvs`). Its wiring capacitance rises from 251 fF to 337 fF, most of it on the tail
+(135.7 fF against 77.1 fF), where the tail's source and drain strips lie side by side. The outputs gain 11.4 and
+8.7 fF against about 0.9 pF of load a side. The clock buffer keeps its performance, in `signoff sim` on a copy of
+the working tree at commit 4e8d0e8 before and after the change (extracted):
+
+| Figure | Corner | Run | Before | After |
+|---|---|---|---|---|
+| clkbuf_swing_mv | typical | txblocks | 643.0 | 644.4 |
+| cml_clkbuf_delay_ps | typical | txblocks | 88.5 | 88.9 |
+| cml_clkbuf_duty_pct | typical | txblocks | 50.00 | 50.00 |
+| cml_clkbuf_supply_ma | typical | txblocks | 6.92 | 6.94 |
+| clkbuf_swing_mv | slow | unit deck | 592.6 | 594.2 |
+| cml_clkbuf_delay_ps | slow | unit deck | 95.0 | 95.4 |
+| clkbuf_swing_mv | fast | unit deck | 687.0 | 688.4 |
+| cml_clkbuf_delay_ps | fast | unit deck | 83.0 | 83.4 |
+| fmax_ghz (at least 1.5) | slow | divider | 3.0 | 3.0 |
+| swing_mv | slow | divider | 621.7 | 621.6 |
+| iq_spacing_ps | slow | divider | 501.01 | 500.98 |
+
+The txblocks rows are `signoff sim signoff/lane.toml txblocks --corner typical`, the unit deck rows the clock
+buffer's deck as `design/em_currents.py` runs it, and the divider rows `signoff sim signoff/cml_core.toml divider
+--corner slow` with the divider bench of that commit. The comparisons with the schematics below predate this
+change.
+
+### Mux
+
+In the first drawing each tail reached its clock pair through one Via2 and one Via3 cut at each change of metal
+and a 0.29 um Metal3 line and Metal4 track, 0.534 mA at fast, over the limit of a cut at 105 C already. The
+replica carried the same current through single cuts, and each load head reached its track through one cut,
+0.365 mA. The drawing now feeds every stripe that carries a tail along its length and gives every joint several
+cuts:
+
+- Every stripe of the tails has a 0.6 um Metal2 strip over it with Via1 cuts at the minimum pitch along its
+  length. The sources reach the vss bus through a Metal2 plate and at least 24 Via1 and 24 Via2 cuts, and the
+  drains reach the clock pair's sources through a Metal3 plate with 9 Via2 cuts along the tail's drain strap and
+  10 along the pair's source strap. The Metal4 tail track is gone.
+- The replica's switch and sense device have 0.29 um Metal2 strips on every stripe, with Via1 cuts, and Via2 cuts
+  too on the drain strips, under Metal3 plates that join the tail, the two devices and the load head (2 x 2 cuts a
+  level). Their gates are tied to vdd left of the devices, where the vdd line on Metal4 now runs.
+- A row's joined sources and B drains change metal through two cuts, and each Metal3 line meets its track through
+  two Via3 cuts.
+- The op and on tracks are 0.5 um wide. Each load head reaches its track on a Metal2 or Metal3 band 1.11 um tall,
+  through 2 x 2 cuts at the head and three at the track. The five tracks of a column now sit 0.3, 0.945, 1.59,
+  2.14 and 2.785 um from its left edge, so that the wide tracks keep 0.25 um from their neighbours.
+
+The outline, the ports and the three columns are unchanged, and the three stages are drawn alike. The total wiring
+capacitance rises from 237.5 fF to 259.1 fF. The outputs take 13.1 / 11.4 fF (12.2 / 10.4 fF before) with 1.7 fF
+between them, latch 0's outputs 17.5 / 15.4 fF (16.3 / 13.8 fF), and ckp / ckn 14.7 / 18.0 fF (14.8 / 18.1 fF).
+
+| Wire or cut | Drawn | Average / peak, mA | Limit at 105 C, mA | Limit at 125 C, mA | Margin at 125 C |
+|---|---|---|---|---|---|
+| tail and replica stripe, Metal1 beyond its last cut | 0.26 um, 4 um finger | 0.066 / 0.067 | 0.36 | 0.18 | 2.74 |
+| tail and replica Via1, end cut of 8 a stripe | 8 cuts | 0.079 / 0.081 | 0.40 | 0.20 | 2.52 |
+| tail strips, Metal2 | 0.6 um | 0.267 / 0.271 | 1.20 | 0.60 | 2.25 |
+| tail sources to the vss bus, Via1 and Via2 | at least 24 cuts each | 0.022 / 0.023 | 0.40 | 0.20 | 8.99 |
+| tail to the clock pair, Via2 along the drain strap | 9 cuts | 0.059 / 0.060 | 0.40 | 0.20 | 3.37 |
+| tail to the clock pair, Metal3 plate | 3.78 um | 0.534 / 0.542 | 7.56 | 3.78 | 7.08 |
+| clock pair unit, drain stripe | 0.26 um, 1 cut | 0.134 / 0.289 | 0.36 | 0.18 | 1.34 |
+| clock pair unit, drain Via1 | 1 cut | 0.134 / 0.289 | 0.40 | 0.20 | 1.49 |
+| clock pair's drains and a pair's sources, Via2 and Via3 at each change | 2 cuts | 0.134 / 0.289 | 0.40 | 0.20 | 1.49 |
+| the same, Metal3 line and Metal4 track | 0.29 um | 0.269 / 0.578 | 0.60 | 0.30 | 1.12 |
+| input or hold device, B drains' Via2 and each Via3 to op or on | 2 cuts | 0.093 / 0.272 | 0.40 | 0.20 | 2.16 |
+| load head to its band, Via1 to Via3 | 2 x 2 cuts | 0.091 / 0.141 | 0.40 | 0.20 | 2.19 |
+| band to the op or on track, Via2 and Via3 | 3 cuts | 0.122 / 0.188 | 0.40 | 0.20 | 1.64 |
+| band, Metal2 or Metal3 | 1.11 um | 0.365 / 0.565 | 2.22 | 1.11 | 3.04 |
+| op and on tracks, Metal4 | 0.5 um | 0.365 / 0.565 | 1.00 | 0.50 | 1.37 |
+| load, rppd | 1 um | 0.365 / 0.565 | 1.20 | 0.60 | 1.64 |
+| replica switch and sense device, drain stripe, Metal1 beyond its last cut | 0.26 um, 4 um finger | 0.131 / 0.133 | 0.36 | 0.18 | 1.37 |
+| replica switch and sense device, source strip, Metal2 | 0.29 um | 0.267 / 0.270 | 0.60 | 0.30 | 1.12 |
+| replica switch and sense device, Via2 on the source strap | 3 cuts | 0.178 / 0.180 | 0.40 | 0.20 | 1.12 |
+| replica drain strips, Via1 and Via2, end cut of 8 | 8 cuts | 0.159 / 0.160 | 0.40 | 0.20 | 1.26 |
+| replica head, Via1 to Via2 | 2 x 2 cuts | 0.133 / 0.135 | 0.40 | 0.20 | 1.50 |
+| replica joints, Metal3 plates | 1.28 um | 0.534 / 0.539 | 2.56 | 1.28 | 2.40 |
+| replica load, rppd | 1 um | 0.534 / 0.539 | 1.20 | 0.60 | 1.12 |
+| vss and vdd rails, Metal1 and Metal3, from one end | 2 um each | 2.131 / 2.223 | 6.00 | 3.00 | 1.41 |
+
+### Divider
+
+The divider's tail trunk and its tracks were 0.3 um wide and met at one Via3 cut on each track, 0.475 mA at fast,
+and its sense, hold and output trunks and its load heads took 0.24 mA through one cut. The tail's Metal3 tracks are
+now 0.6 um wide and its Metal4 trunk 0.7 um, with three Via3 cuts at each track. The sense, hold and output trunks
+meet each track through two Via3 cuts, and each load head rises to Metal3 through two cuts a level. The latch is
+still one drawing placed twice, so I and Q carry the same metal (i_p / i_n 26.4 / 25.6 fF, q_p / q_n 25.4 / 26.2
+fF, and 5.9 fF between each pair). The outline and ports are unchanged, and the wiring capacitance rises from
+252.9 fF to 255.2 fF.
+
+| Wire or cut | Drawn | Average / peak, mA | Limit at 105 C, mA | Limit at 125 C, mA | Margin at 125 C |
+|---|---|---|---|---|---|
+| tail unit, drain stripe | 0.26 um, 1 cut | 0.119 / 0.122 | 0.36 | 0.18 | 1.51 |
+| tail unit, drain Via1 and riser Via2 | 1 cut | 0.119 / 0.122 | 0.40 | 0.20 | 1.68 |
+| tail tracks, Metal3 | 0.6 um | 0.475 / 0.488 | 1.20 | 0.60 | 1.26 |
+| tail trunk, Metal4 | 0.7 um | 0.475 / 0.488 | 1.40 | 0.70 | 1.47 |
+| tail trunk, Via3 at each track | 3 cuts | 0.158 / 0.163 | 0.40 | 0.20 | 1.26 |
+| clock pair unit, drain stripe | 0.26 um, 1 cut | 0.121 / 0.345 | 0.36 | 0.18 | 1.49 |
+| clock pair unit, drain Via1 and riser Via2 | 1 cut | 0.121 / 0.345 | 0.40 | 0.20 | 1.65 |
+| sense and hold trunks, Via3 at each track | 2 cuts | 0.121 / 0.345 | 0.40 | 0.20 | 1.65 |
+| sense and hold tracks and trunks | 0.3 um | 0.242 / 0.690 | 0.60 | 0.30 | 1.24 |
+| load head to Metal3, a level, and the output trunk's Via3 | 2 cuts | 0.119 / 0.232 | 0.40 | 0.20 | 1.68 |
+| output trunks, Metal4 | 0.3 um | 0.238 / 0.465 | 0.60 | 0.30 | 1.26 |
+| load, rppd | 1 um | 0.238 / 0.465 | 1.20 | 0.60 | 2.52 |
+| vss and vdd rails, Metal1 and Metal3, from one end | 2 um each | 1.070 / 1.094 | 6.00 | 3.00 | 2.80 |
+
+### Performance of the mux and the divider
+
+Both drawings pass the kit's DRC with no errors and match their schematics in LVS (`signoff run
+signoff/cml_core.toml --only drc,lvs,pex`). Their performance is kept, in `signoff sim` on copies of the working
+tree as of commit a4b233c before and after the change (extracted):
+
+| Figure | Corner | Run | Before | After |
+|---|---|---|---|---|
+| fmax_ghz (at least 1.5) | slow | divider | 2.5 | 2.5 |
+| swing_mv | slow | divider | 619.70 | 619.62 |
+| iq_spacing_ps | slow | divider | 501.01 | 501.00 |
+| fmax_ghz (at least 1.5) | typical | divider | 3.0 | 3.0 |
+| swing_mv | typical | divider | 672.53 | 672.47 |
+| iq_spacing_ps | typical | divider | 501.09 | 501.07 |
+| handoff_setup_ps (at least 150) | slow | txblocks | 281.2 | 280.2 |
+| handoff_hold_ps (at least 150) | slow | txblocks | 658.5 | 659.5 |
+| mux_latch_swing_mv (at least 550) | slow | txblocks | 563.1 | 563.3 |
+| cml_mux2_swing_v | slow | txblocks | 0.623 | 0.622 |
+| cml_mux2_ck_to_out_ps | slow | txblocks | 69.95 | 71.49 |
+| cml_mux2_supply_ua | slow | txblocks | 1577.4 | 1577.2 |
+| clkbuf_swing_mv (at least 550) | slow | txblocks | 582.2 | 582.2 |
+| cml_clkbuf_delay_ps | slow | txblocks | 103.8 | 103.8 |
+| cml_clkbuf_duty_pct | slow | txblocks | 50.01 | 50.01 |
+| cml_div2_swing_mv | slow | txblocks | 621.2 | 621.2 |
+| cml_div2_iq_spacing_ps | slow | txblocks | 501.01 | 501.01 |
+
+The divider rows are `signoff sim signoff/cml_core.toml divider --corner slow` and `--corner typical`, and the
+txblocks rows `signoff sim signoff/lane.toml txblocks --corner slow`, which simulates the three drawn cells
+extracted and the other cells as schematics. The mux's clock to output delay grows by 1.5 ps with the 21.6 fF of
+wiring that the wider tracks, bands and plates add. The comparisons with the schematics below predate this change.
+
+### IR drop
+
+The drop along the clock buffer's tail paths (6.1 mA at typical, 7.2 mA at fast), estimated by hand with the kit's
+nominal sheet resistances (Metal1 0.110 ohm/sq, Metal2 to Metal5 0.088 ohm/sq, TopMetal1 0.018 ohm/sq) and cut
+resistances (9 ohm a Via1 to Via4 cut, 2.2 ohm a TopVia1 cut), at the fast corner's currents, with one side
+carrying the whole tail:
+
+| Path | Resistance | Drop |
+|---|---|---|
+| vss rail, Metal1 to Metal3 4 um wide, from the tail to the cell's far end | 0.41 ohm | 2.9 mV |
+| vss rail, taken out at both ends | 0.14 ohm | 1.0 mV |
+| tail source strips and band | | 0.3 mV |
+| tail drain strips and plate to the input pair's sources | | 0.4 mV |
+| load head to the TopMetal1 strip (30 cuts on each of Via1 to Via4, 10 TopVia1) | 1.42 ohm | 10.2 mV |
+| TopMetal1 strip, load to bus | 0.03 ohm | 0.2 mV |
+| strip to the drain bus (10 TopVia1, 33 Via4) | 0.49 ohm | 3.6 mV |
+| drain bus on Metal4 to the farthest unit | | 1.5 mV |
+| unit riser, 9 Via2 and 9 Via3 cuts, and its plate | 2.0 ohm | 3.8 mV |
+
+Between the load and the input pair's drains the drop is about 20 mV, half of the first drawing's. It takes that
+much from the pair's drain voltage. The 1.42 ohm from the load head to the strip adds 1.3% to the 110 ohm load,
+which the capacitance-only extraction leaves out, so the swing at the strip is up to 1.3% above the simulated one.
+The supply rails lose 1 to 3 mV each way. At the kit's high-resistance values (Metal1 0.135 ohm/sq, Metal2 to
+Metal5 0.103 ohm/sq, 20 ohm a Via1 to Via4 cut) the drops that are set by cuts double.
 
 ## Schematic against extracted
 

@@ -2,6 +2,7 @@
 """Lane and block benches"""
 
 import argparse
+import math
 import shutil
 import subprocess
 import sys
@@ -181,7 +182,8 @@ def stimulus(timing, stop):
     return Stimulus(victim, *neighbours, others=others), words
 
 
-def run_lane(header, netlist, workdir, table, timing, corner, measured, max_step=25e-12, trtol=25, ideal=False):
+def run_lane(header, netlist, workdir, table, timing, corner, measured, max_step=lane_deck.LANE_MAX_STEP,
+             trtol=lane_deck.LANE_TRTOL, ideal=False):
     """The whole transistor lane and its figures; max_step and trtol set its time step, ideal its rails."""
     timing.stop = timing.ck250_first_rise + (PREAMBLE_WORDS + PRBS_WORDS + 2) * WORD
     sent, words = stimulus(timing, timing.stop)
@@ -400,7 +402,7 @@ def source_commit():
     return f"{commit}-modified" if changed else commit
 
 
-def main(mode, max_step=25e-12, trtol=25, ideal=False):
+def main(mode, max_step=lane_deck.LANE_MAX_STEP, trtol=lane_deck.LANE_TRTOL, ideal=False):
     header, netlist, name, workdir = spice.environment()
     corner = spice.corner_values(name)
     spice.check_header(header.read_text(), corner)
@@ -419,7 +421,7 @@ def main(mode, max_step=25e-12, trtol=25, ideal=False):
         run_receive(header, netlist, workdir, table, corner["vdd"], corner["vddq"])
     if mode == "lane":
         timing = run_launch(header, netlist, workdir, table, corner["vdd"], corner["vddq"], figures=False)
-        if max_step != 25e-12 or trtol != 25:
+        if not (math.isclose(max_step, lane_deck.LANE_MAX_STEP) and math.isclose(trtol, lane_deck.LANE_TRTOL)):
             print(f"lane time step: at most {max_step * 1e12:g} ps, trtol {trtol:g}", flush=True)
         if ideal:
             print("lane rails: ideal sources, no power network", flush=True)
@@ -430,8 +432,9 @@ def main(mode, max_step=25e-12, trtol=25, ideal=False):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="transistor benches of the lane")
     parser.add_argument("mode", choices=MODES)
-    parser.add_argument("--max-step-ps", type=float, default=25.0, help="the lane's largest time step (default 25)")
-    parser.add_argument("--trtol", type=float, default=25.0, help="the lane's trtol (default 25; ngspice's own is 7)")
+    parser.add_argument("--max-step-ps", type=float, default=lane_deck.LANE_MAX_STEP * 1e12,
+                        help="the lane's largest time step in ps")
+    parser.add_argument("--trtol", type=float, default=lane_deck.LANE_TRTOL, help="the lane's trtol (ngspice's own is 7)")
     parser.add_argument("--ideal-rails", action="store_true", help="the lane on ideal supplies, without its power network")
     arguments = parser.parse_args()
     try:

@@ -415,8 +415,14 @@ def lane_vectors():
     return vectors
 
 
-def lane_deck(title, codes, stimulus, timing, channel_file, words, step=1e-12, max_step=25e-12, nodeset=True,
-              trtol=25, ideal=False):
+# The lane's largest step. At 25 ps the ckrx duty error read 0.5 to 0.8 ps off a 5 ps run, more than a
+# tenth of its margin, and at 10 ps it reads within 0.1 ps (doc/lane_checks.md).
+LANE_MAX_STEP = 10e-12
+LANE_TRTOL = 25
+
+
+def lane_deck(title, codes, stimulus, timing, channel_file, words, step=1e-12, max_step=LANE_MAX_STEP, nodeset=True,
+              trtol=LANE_TRTOL, ideal=False):
     """Whole transistor lane: victim and clock wires, both dies on their supplies, neighbours as bench sources.
 
     With ideal, every rail is an ideal source, so that the lane's own supply noise can be taken out.

@@ -194,8 +194,10 @@ tree and on every divided clock, with 340 fF spine wires. Each is one instance w
 multiplies every device, which loads the tree as 15 copies do at a fifteenth of the simulation cost. In the lane
 each rail reaches the board through bumps, a package plane and capacitor and balls, each die has its own ground
 return, vddq also carries the legs of the other fifteen drivers, and the neighbours have pads and terminations.
-The vddq bank is damped by `decap_vddq`, MIM in series with rppd near the rail's characteristic impedance
-(`doc/failures/lane-driver-rail-resonance.md`).
+The other fifteen transmit slices' core current is the data slice's own cell current drawn fifteen times more
+from their branch of vdd_tx, so every slice of the bus switches with the victim's bits. The vddq bank is damped
+by `decap_vddq` and the transmit core's by `decap_vdd`, MIM in series with rppd near each rail's characteristic
+impedance (`doc/failures/lane-driver-rail-resonance.md`, `doc/failures/lane-core-rail-resonance.md`).
 
 The CML clock buffers, the divider and the final mux are drawn by the gdstk scripts of `layout/` from the kit's
 own device layouts, with every pair in A B B A units between dummies (`doc/layout.md`, plot `doc/layout.png`).
@@ -205,8 +207,8 @@ netlists at every corner, and its planted layout fault (the clock buffer's input
 netlists in the lane, the transmit blocks and the divider bench. A deck whose operating point fails on the
 extracted cells starts again from the operating point of the same deck on the schematics, mapped by name onto the
 extracted nets, and the lane starts that way first (`doc/failures/lane-operating-point-divergence.md`). The
-wires between blocks stay estimated loads in the decks: the clock spine at 340 fF a side and the short routes to
-the converters.
+wires between blocks stay estimated loads in the decks: the clock spine at 340 fF a side with 64 fF between its
+two strips (`doc/layout.md`), and the short routes to the converters.
 
 The logic is described in `doc/logic.md`, the link model in `doc/model.md`. Every design failure met on the way
 has a short note in `doc/failures/`, each row missed after an attempt a record in `doc/attempts/`, and

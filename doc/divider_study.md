@@ -49,15 +49,13 @@ The CMOS curve was made with the first cmos_div2 of 32 transistors. The present 
 output stage; a short run of its own deck at slow and slow_cold divides 1.5 GHz and fails at 2 GHz, so its
 margin at 500 MHz is three rather than four. Rerun `make divider-study` to renew the curve.
 
-## Divider deck
+## Divider bench
 
-benches/divider.sp is the deck that signoff runs at the slow corner. It drives cml_div2 from cml_clkbuf, which carries its spine and the data mux, 15 mux clock input replicas and the reset converter, and it sweeps 1.0, 1.5, 2.0, 2.5, 3.0, 3.5 and 4.0 GHz with the same counting rule as the study. It prints one figure, `fmax_ghz`. It takes about 30 CPU seconds.
-
-| Corner | fmax_ghz |
-|---|---|
-| typical | 4.0 |
-| slow | 3.0 |
-| slow_cold | 3.5 |
-| fast | 4.0 |
-
-At slow the deck gives 3.0 GHz against the study's 4.0 GHz, because the clock buffer's swing falls above 3 GHz with its full load. The replicas stand in for cml_ckload with the clock-pair gates of cml_mux2 until that cell exists.
+The divider row is taken by `benches/divider.py` on the netlist of `benches/divider.sp`, which drives cml_div2
+on ck1g ahead of the clock buffer, beside the buffer's spine with its data mux and 15 mux clock inputs, and loads
+the divider and the reset with the real cml2cmos converters. It sweeps 1.0, 1.5, 2.0, 2.5, 3.0, 3.5 and 4.0 GHz,
+one run each, and stops at the first frequency whose I or Q output misses. A frequency counts only when every
+output period of the 15 counted input periods (after six of settling) lies within 5% of two input periods, so
+a divider out of lock fails (`doc/failures/divider-row-crossing-count.md`). The study above used the former
+crossing count and ideal converter loads, so its curves are not comparable with the bench's figure, which
+`signoff run signoff/cml_core.toml` gives at every corner on the extracted cells (README and datasheet).

@@ -1,0 +1,74 @@
+# Lane checks
+
+The lane deck (`benches/lane_deck.py`, run by `benches/lane.py lane`) is the sign-off's whole transistor link,
+so two of its modelling choices are checked against a run without them: the supply network with the whole bus
+switching, and the time step. Both checks ran on commit a4b233c with the drawn core extracted, outside CI, each
+as `signoff sim signoff/lane.toml lane --corner C` in a copy of that commit whose lane command carried the option
+named below and a longer time-out (`patience = 12`). Each run compares 137 PRBS7 bits at typical and 131 at slow,
+which proves no low error rate.
+
+## Supply noise
+
+In the lane each rail reaches the board through its bumps, package plane and capacitor and balls, and each die
+has its own ground return. vddq carries the legs of the other fifteen drivers. The other fifteen transmit
+slices draw the data slice's own cell current fifteen times more on their branch of vdd_tx, so the whole bus
+switches with the victim's bits on the core rail (`fslices` in the deck). Both transmit rails are damped
+(`decap_vddq`, `decap_vdd`). The option `--ideal-rails` replaces the whole network by a source for each branch
+and ties both die grounds to the channel's reference, each through 1 mohm.
+
+| Figure at typical | Power network | Ideal rails | Cost of the noise |
+|---|---|---|---|
+| bit errors | 0 of 137 | 0 of 137 | |
+| eye height at the receive pad | 134.0 mV | 142.3 mV | 8.3 mV |
+| margin about vref, smaller side | 60.9 mV | 68.2 mV | 7.4 mV |
+| eye width | 0.880 UI | 0.885 UI | 0.005 UI |
+| slicer clock edge from the opening's centre | 28.3 ps | 15.7 ps | 12.6 ps |
+| ckrx duty error at trim code 15 | 1.7 ps | 5.5 ps | |
+| vddq_d noise, peak to peak | 77.8 mV | | |
+| vdd_txd / vdd_txc noise, peak to peak | 41.5 / 41.0 mV | | |
+| transmit die ground bounce | 8.5 mV | | |
+
+The noise of vddq and vdd_tx costs about 8 mV of the eye and 13 ps of the slicer clock's edge at typical, most of
+it through the transmit clock path, whose delay follows vdd_txc and the transmit ground. The trim code comes from
+the model's clock path, which has ideal supplies, and the lane on ideal rails leaves 5.5 ps of duty error at that
+code where the lane on its network leaves 1.7 ps, so the rails also move the forwarded clock's duty by about
+4 ps.
+
+## Time step
+
+The lane's transient takes at most 25 ps a step with `trtol=25`, where ngspice's own default is 7, because the
+lane's 110 ns of transistors cost several CPU minutes a corner. The option `--max-step-ps 5 --trtol 7` runs the
+same deck at a 5 ps cap and the default `trtol`. A figure may move by a tenth of its margin to its limit before
+the step counts as too coarse.
+
+| Figure | Limit | typical, 25 ps | typical, 5 ps | slow, 25 ps | slow, 5 ps | Largest move against a tenth of the margin |
+|---|---|---|---|---|---|---|
+| bit errors | 0 | 0 of 137 | 0 of 137 | 0 of 131 | 0 of 131 | |
+| eye height | at least 80 mV | 133.95 mV | 133.43 mV | 126.14 mV | 126.30 mV | 0.52 against 4.6 mV |
+| margin about vref | | 60.89 mV | 61.31 mV | 58.92 mV | 59.03 mV | |
+| eye width | at least 0.6 UI | 0.880 UI | 0.880 UI | 0.910 UI | 0.915 UI | 0.005 against 0.028 UI |
+| slicer clock edge from the opening's centre | at most 50 ps | 28.30 ps | 28.83 ps | 23.80 ps | 23.85 ps | 0.53 against 2.2 ps |
+| ckrx duty error | at most 4 ps | 1.69 ps | 2.46 ps | 1.19 ps | 0.73 ps | 0.76 against 0.23 ps |
+| ckrxb spacing error | at most 4 ps | 1.97 ps | 1.87 ps | 1.28 ps | 1.44 ps | 0.16 against 0.25 ps |
+| model against transistors, eye height | within 20% | 8.42% | 8.86% | 9.46% | 9.32% | 0.44 against 1.16 points |
+| energy per bit | at most 15 pJ at typical | 5.631 pJ | 5.625 pJ | 4.484 pJ | 4.482 pJ | 0.006 against 0.94 pJ |
+| CPU time of the lane deck's transient | | 413 s | 1427 s | 374 s | 1235 s | |
+
+Every figure but the ckrx duty error stays within a tenth of its margin. The duty error, an average over the
+compared window of ckrx's high time less half its period, moves by 0.76 ps at typical and 0.46 ps at slow, where a
+tenth of its margin is 0.23 ps and 0.28 ps, so the 25 ps step is too coarse for it. Three more runs at typical
+on the same commit show that the step's cap decides, not `trtol`:
+
+| Lane transient | ckrx duty error | Move from the 5 ps run | Slicer clock edge | Eye height | CPU time of the transient |
+|---|---|---|---|---|---|
+| 5 ps, trtol 7 | 2.46 ps | | 28.83 ps | 133.43 mV | 1427 s |
+| 10 ps, trtol 25 | 2.38 ps | 0.08 ps | 28.65 ps | 133.53 mV | 719 s |
+| 15 ps, trtol 25 | 2.23 ps | 0.23 ps | 28.36 ps | 133.34 mV | 562 s |
+| 25 ps, trtol 7 | 0.83 ps | 1.63 ps | 27.91 ps | 133.27 mV | 722 s |
+| 25 ps, trtol 25 | 1.69 ps | 0.76 ps | 28.30 ps | 133.95 mV | 413 s |
+
+The lane now runs at a 10 ps cap with `trtol=25` (`LANE_MAX_STEP` in `benches/lane_deck.py`), which reads every
+figure within a tenth of its margin of the 5 ps run at about 1.7 times the CPU time of the 25 ps transient. The
+other decks of the lane bench (calibration, launch and the operating-point starts) keep their steps. The lane's
+CPU time stays on `signoff/pending` against its own budget, to be met by a cheaper deck rather than a coarser
+step.

@@ -176,6 +176,8 @@ def main():
     parser.add_argument("run", nargs="?", default=str(ROOT / "build/signoff/lane/spec"))
     parser.add_argument("--out", default=str(ROOT / "doc/datasheet.md"))
     parser.add_argument("--commit", help="commit of the run, when its logs do not name one")
+    parser.add_argument("--core", help="spec folder of a signoff run of signoff/cml_core.toml, whose divider "
+                                       "bench gives the divider rows at every corner")
     args = parser.parse_args()
     run = Path(args.run)
     if not run.is_dir():
@@ -183,6 +185,18 @@ def main():
     table = collect(run)
     if not any(table.values()):
         sys.exit(f"no figures found under {run}")
+
+    # take the divider at every corner from the drawn core's run
+    core_note = []
+    if args.core:
+        core = Path(args.core)
+        logs = {corner: log_of(core, "divider", corner) for corner in CORNERS}
+        if not all(logs.values()):
+            sys.exit(f"the drawn core's run under {core} has no divider log at "
+                     f"{', '.join(corner for corner, log in logs.items() if not log)}")
+        for corner, log in logs.items():
+            table[("divider", corner)] = figures(log)
+        core_note = ["The divider rows come from the `signoff run signoff/cml_core.toml` of the same CI run."]
     commit = args.commit or run_commit(run)
     if not commit or commit == "unknown":
         sys.exit(f"the logs under {run} name no single source commit; give it with --commit")
@@ -198,7 +212,7 @@ def main():
              "Model rows come from the project's link model, built from the block runs of the same corner.",
              "The lane simulates about 130 PRBS7 bits a corner, which proves no low error rate; the model's",
              "rate at 1e-12 is an estimate with the jitter and noise stated. The limits are the",
-             "specification's and stand in signoff/lane.limits.toml.", ""]
+             "specification's and stand in signoff/lane.limits.toml.", *core_note, ""]
     logic = table.get(("logic", "typical")) or {}
     windows = [logic.get(name) for name in ("host_limit_us", "host_window_tx_first_us", "host_window_rx_first_us")]
     if any(value is None for value in windows):

@@ -329,20 +329,27 @@ which piece of work will carry it.
        an input stage on an ideal tail.
      - serious
      - Period check on every output period, real ``cml2cmos`` loads.
-     - ``divider_toggle_extracted``
-     - open, with the lane and core repairs
+     - ``divider_toggle_extracted`` and ``divider_toggle`` through ``benches/divider.py``;
+       ``tests/test_divider.py`` (0.5 f passes, 0.45 f and 0.55 f fail)
+     - in place: every I and Q period of the counted window within 5% of two input periods, on the real
+       converters; 3.0, 2.5, 3.0 and 3.5 GHz (typical, slow, slow_cold, fast) (extracted, CI run on 5e671f5), against 1.5 GHz
+       (``doc/failures/divider-row-crossing-count.md``)
    * - T6
      - The eye height is the largest opening at any level, not the opening about the logic's reference.
      - moderate
      - Print the margin about vref beside the eye.
-     - lane figure (to be added)
-     - open, with the lane and core repairs
+     - lane figure ``eye_margin_vref_mv``; tests in ``tests/test_eye.py``
+     - in place: 61.2, 59.5, 58.7 and 63.9 mV about vref against eye heights of 134.4, 126.8, 126.1 and
+       140.6 mV (extracted, CI run on 5e671f5), in the README's table beside the
+       eye height
    * - T7
      - The lane's 25 ps maximum step with ``trtol=25`` gives a 94 ps clock edge about four points.
      - moderate
      - One lane at 5 ps and the default ``trtol`` at typical and slow, compared with CI.
-     - recorded run (to be made)
-     - open, with the lane and core repairs
+     - ``doc/lane_checks.md``; ``LANE_MAX_STEP`` in ``benches/lane_deck.py``
+     - in place: at 5 ps every figure moved by less than a tenth of its margin except the ckrx duty error
+       (0.76 ps at typical against 0.23 ps), so the lane now runs at a 10 ps cap, which reads it within
+       0.08 ps of the 5 ps run (runs on a4b233c)
    * - T8
      - ``model_cal_time_us`` counts the impedance legs only.
      - moderate
@@ -355,15 +362,20 @@ which piece of work will carry it.
      - The clock spine carries no coupling between its phases.
      - moderate
      - Coupling from the drawn pitch of the TopMetal1 strips in the decks.
-     - lane and txblocks decks
-     - open, with the lane and core repairs
+     - ``cc_spine_*`` in the lane, handoff, clock buffer, divider and ``cml_div2`` decks; ``doc/layout.md``
+     - in place: 0.069 fF/um between the strips from an extraction of a drawn spine piece (0.074 from a
+       field solution of the kit's stack), 64 fF over 0.85 mm at the high-capacitance rules
    * - T10
      - The clock buffer's input pair drains carry 0.36 mA average through one Via1 cut and a 0.26 um Metal1
        stripe, at the kit's limits.
      - moderate
      - A current-density table of the drawn cells, and more cuts and width where they fall short.
-     - ``doc/layout.md`` (to be added); DRC and LVS of ``signoff/cml_core.toml``
-     - open, with the lane and core repairs
+     - ``doc/layout.md`` (section Current density, ``design/em_currents.py`` and its tests); DRC and LVS of
+       ``signoff/cml_core.toml``
+     - in place: every wire and cut of the three drawn cells within the kit's limits halved for 125 C at the
+       fast corner's currents, lowest margins 1.11 (clock buffer), 1.12 (mux) and 1.24 (divider); the mux's
+       and divider's tails, which were over the limit at 105 C, were redrawn too; IR drop of the 6 mA paths
+       by hand; DRC and LVS pass (CI run on 5e671f5)
    * - T11
      - The model's committed tables and the code tables of the documents are from older cells, and the
        clockedge bench takes its codes from the committed summaries.
@@ -394,12 +406,19 @@ which piece of work will carry it.
      - The other fifteen transmit slices draw no core current on vdd_tx.
      - moderate
      - Replicas with ``mult`` in the lane.
-     - lane figures ``vdd_txd_noise_mv`` and ``energy_pj_per_bit``
-     - open, with the lane and core repairs
+     - ``fslices`` and ``decap_vdd`` in the lane deck; lane figures ``vdd_txd_noise_mv`` and
+       ``vdd_txc_noise_mv``; ``doc/lane_checks.md``
+     - in place: the data slice's cell current is drawn fifteen times more on the other wires' branch (ngspice
+       passes an instance's ``mult`` into the subcircuits below, which fails for the driver, so a current
+       source stands for the replicas). The core rail then rang near 0.9 GHz (69.5 and 105 mV at typical
+       and fast) and is now damped by ``decap_vdd`` (``doc/failures/lane-core-rail-resonance.md``):
+       vdd_txd noise 39.7, 29.8, 30.6 and 52.6 mV peak to peak, clock edge 28.9, 24.4, 16.9
+       and 25.6 ps (CI run on 5e671f5). The supply noise costs 8.3 mV of eye height, 7.4 mV of
+       margin about vref and 12.6 ps of clock edge at typical against ideal rails (runs on a4b233c)
    * - T15
      - Documents quote runs other than the one named.
      - moderate
      - Every figure names its run.
      - README, datasheet, ``doc/layout.md``, ``signoff/pending``
-     - partly: the lane's figures in the README, the datasheet and ``doc/layout.md`` name their runs; the
-       rest stays with the lane and core repairs
+     - in place: the README and the datasheet quote the CI run on 5e671f5, ``doc/layout.md`` names the run
+       of each table, and the lane CPU row quotes its range over the runs it names

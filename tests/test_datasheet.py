@@ -55,6 +55,22 @@ def test_datasheet_marks_what_was_not_run(tmp_path, monkeypatch):
     assert "| pull-up impedance at the logic's code | ohm | schematic | not run | not run | not run | not run |" in text
 
 
+def test_divider_rows_from_the_drawn_core(tmp_path, monkeypatch):
+    print("datasheet: --core fills the divider at every corner, and a missing corner fails")
+    run = write_run(tmp_path / "run", ["abc1234"] * 4)
+    core = tmp_path / "core"
+    for corner, fmax in zip(datasheet.CORNERS, (3.0, 2.5, 3.5, 4.0)):
+        log = core / "divider" / corner / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(f"fmax_ghz = {fmax}\nswing_mv = 600\n")
+    text = generate(monkeypatch, run, tmp_path / "sheet.md", "--core", str(core))
+    assert "| cml_div2 highest input frequency | GHz | extracted | 3 | 2.5 | 3.5 | 4 |" in text
+    assert "from the `signoff run signoff/cml_core.toml`" in text
+    (core / "divider" / "fast" / "command.log").unlink()
+    with pytest.raises(SystemExit, match="no divider log at fast"):
+        generate(monkeypatch, run, tmp_path / "sheet.md", "--core", str(core))
+
+
 def test_each_row_names_its_source():
     print("datasheet: the benches on the drawn core are extracted, the rest schematic, model rows model")
     assert datasheet.source("lane", "eye height at the receive pad") == "extracted"

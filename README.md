@@ -25,46 +25,48 @@ one data wire and the whole forwarded clock path, with the two neighbouring wire
 
 ## Results
 
-Every figure below comes from one CI run (`bash .ci/run` on a clean clone) on commit 1fd1513, in which
+Every figure below comes from one CI run (`bash .ci/run` on a clean clone) on commit 5e671f5, in which
 `signoff run signoff/lane.toml` ended SIGNOFF OPEN with 63 of 69 rows met and every other row on `signoff/pending`,
 and `signoff run signoff/cml_core.toml` ended SIGNOFF PASS. Extracted means that the bench simulates the drawn
 CML clock buffers, divider and final mux as extracted netlists (their wiring capacitance) and every other cell as
 its schematic; this holds for the lane, the transmit blocks and the divider. Schematic means the transistor
 netlists of `cells/` with estimated wire loads and no layout. Model means the project's link model, built in the
 same bench from the block runs of the same corner. Every bench ran on the codes that the compiled logic found on
-its corner's model. The lane compares 131 to 137 PRBS7 bits a corner with both neighbours switching, which
-proves no low error rate. `doc/datasheet.md` holds the other figures of the same run, and `doc/layout.md`
-compares the drawn core with its schematic.
+its corner's model. The lane compares 131 to 137 PRBS7 bits a corner with both neighbours switching and the
+whole bus drawing its core current, which proves no low error rate. `doc/datasheet.md` holds the other figures
+of the same run, and `doc/layout.md` compares the drawn core with its schematic.
 
 | Figure | Limit | typical | slow | slow_cold | fast | Source |
 |---|---|---|---|---|---|---|
-| Codes pu, pd, t, vref, trim found by the logic | | 46, 43, 48, 39, 15 | 90, 75, 64, 39, 14 | 88, 64, 59, 39, 15 | 22, 24, 35, 38, 16 | logic on the model, blocks |
+| Codes pu, pd, t, vref, trim found by the logic | | 52, 44, 48, 39, 15 | 101, 79, 64, 39, 14 | 101, 64, 59, 39, 15 | 26, 24, 35, 39, 16 | logic on the model, blocks |
 | PRBS7 errors in the compared bits | 0 | 0 of 137 | 0 of 131 | 0 of 137 | 0 of 137 | extracted, lane |
-| Eye height at the receive pad | at least 80 mV at slow | 133.0 mV | 126.1 mV | 124.7 mV | 138.8 mV | extracted, lane |
-| Eye height, same bits | | 145.2 mV | 138.1 mV | 138.2 mV | 152.0 mV | model, lane |
-| Model against transistors, height | within 20% | 9.2% | 9.5% | 10.8% | 9.5% | model and extracted, lane |
-| Eye width at the receive pad | at least 0.6 UI at slow | 0.900 UI | 0.905 UI | 0.900 UI | 0.875 UI | extracted, lane |
-| Eye width, same bits | | 0.920 UI | 0.905 UI | 0.915 UI | 0.905 UI | model, lane |
-| Model against transistors, width | within 20% | 2.2% | 0.0% | 1.7% | 3.4% | model and extracted, lane |
-| Slicer clock edge farthest from the opening's centre | at most 50 ps | 26.5 ps | 24.9 ps | 31.9 ps | 30.8 ps | extracted, lane |
-| ckrx duty error at the logic's trim code | at most 4 ps (own row) | 1.8 ps | 1.5 ps | 0.3 ps | 1.3 ps | extracted, lane |
-| ckrxb rise after ckrx rise, less one UI | at most 4 ps (own row) | 2.1 ps | 1.6 ps | 0.8 ps | 1.6 ps | extracted, lane |
-| Energy, one wire and a sixteenth of the clock path | at most 15 pJ/bit at typical | 5.64 pJ/bit | 4.49 | 4.54 | 7.05 | extracted, lane |
-| Driver pull-up at the logic's code | 45 to 55 ohm | 50.1 ohm | 50.6 | 50.3 | 49.7 | schematic, blocks |
-| Driver pull-down at the logic's code | 45 to 55 ohm | 50.4 ohm | 50.8 | 50.6 | 50.1 | schematic, blocks |
+| Eye height at the receive pad | at least 80 mV at slow | 134.4 mV | 126.8 mV | 126.1 mV | 140.6 mV | extracted, lane |
+| Margin about vref at the opening's centre, smaller side | | 61.2 mV | 59.5 mV | 58.7 mV | 63.9 mV | extracted, lane |
+| Eye height, same bits | | 145.6 mV | 138.3 mV | 137.9 mV | 152.9 mV | model, lane |
+| Model against transistors, height | within 20% | 8.4% | 9.1% | 9.4% | 8.7% | model and extracted, lane |
+| Eye width at the receive pad | at least 0.6 UI at slow | 0.880 UI | 0.915 UI | 0.930 UI | 0.870 UI | extracted, lane |
+| Eye width, same bits | | 0.910 UI | 0.905 UI | 0.945 UI | 0.920 UI | model, lane |
+| Model against transistors, width | within 20% | 3.4% | 1.1% | 1.6% | 5.7% | model and extracted, lane |
+| Slicer clock edge farthest from the opening's centre | at most 50 ps | 28.9 ps | 24.4 ps | 16.9 ps | 25.6 ps | extracted, lane |
+| ckrx duty error at the logic's trim code | at most 4 ps (own row) | 2.5 ps | 1.8 ps | 0.3 ps | 0.3 ps | extracted, lane |
+| ckrxb rise after ckrx rise, less one UI | at most 4 ps (own row) | 2.0 ps | 2.4 ps | 1.8 ps | 0.7 ps | extracted, lane |
+| Transmit core rail noise at the data slice, peak to peak | | 39.7 mV | 29.8 mV | 30.6 mV | 52.6 mV | extracted, lane |
+| Energy, one wire and a sixteenth of the clock path | at most 15 pJ/bit at typical | 5.63 pJ/bit | 4.48 | 4.53 | 7.03 | extracted, lane |
+| Driver pull-up at the logic's code | 45 to 55 ohm | 50.3 ohm | 50.5 | 50.4 | 49.6 | schematic, blocks |
+| Driver pull-down at the logic's code | 45 to 55 ohm | 50.3 ohm | 50.9 | 51.0 | 49.9 | schematic, blocks |
 | Termination at the logic's code | 45 to 55 ohm | 50.5 ohm | 50.8 | 50.7 | 50.0 | schematic, blocks |
-| Return loss, transmit pads, worst level, to 2 GHz | at least 12 dB | 12.8 dB | 14.4 | 13.2 | 12.1 | schematic, blocks |
+| Return loss, transmit pads, worst level, to 2 GHz | at least 12 dB | 14.6 dB | 15.2 | 14.3 | 14.1 | schematic, blocks |
 | Return loss, receive pads, worst level, to 2 GHz | at least 12 dB | 14.6 dB | 15.0 | 15.0 | 14.1 | schematic, blocks |
-| Worst-case eye height | at least 80 mV at slow | 143.6 mV | 136.8 mV | 137.1 mV | 150.1 mV | model, blocks |
-| Worst-case eye width | at least 0.6 UI at slow | 0.89 UI | 0.90 UI | 0.89 UI | 0.89 UI | model, blocks |
-| Eye width at 1e-12 (estimate, 2 ps rms RJ, 2 mV rms noise) | stretch, at least 0.6 UI | 0.77 UI | 0.74 | 0.74 | 0.76 | model, blocks |
+| Worst-case eye height | at least 80 mV at slow | 144.2 mV | 137.3 mV | 137.3 mV | 150.5 mV | model, blocks |
+| Worst-case eye width | at least 0.6 UI at slow | 0.89 UI | 0.90 UI | 0.90 UI | 0.89 UI | model, blocks |
+| Eye width at 1e-12 (estimate, 2 ps rms RJ, 2 mV rms noise) | stretch, at least 0.6 UI | 0.76 UI | 0.75 | 0.74 | 0.77 | model, blocks |
 | Receive die's bring-up: legs, clock check, trim, reference search (estimate) | stretch, at most 50 us | 49.2 us | 49.2 | 49.2 | 49.2 | logic on the model |
-| Serialiser setup / hold at the mux's retiming latch | at least 150 ps each | 534 / 420 ps | 272 / 667 | 323 / 609 | 711 / 254 | extracted, txblocks |
-| cml_div2 highest input frequency | at least 1.5 GHz at slow, extracted | 3.5 GHz | 3.0 GHz | 3.0 GHz | at least 4.0 GHz | extracted, cml_core divider deck |
-| cml_div2 swing a side, 1 GHz in | | 674.8 mV | 621.7 mV | 658.0 mV | 712.7 mV | extracted, cml_core divider deck |
+| Serialiser setup / hold at the mux's retiming latch | at least 150 ps each | 542 / 412 ps | 280 / 660 | 331 / 601 | 719 / 247 | extracted, txblocks |
+| cml_div2 highest input frequency, every output period within 5% | at least 1.5 GHz, extracted | 3.0 GHz | 2.5 GHz | 3.0 GHz | 3.5 GHz | extracted, cml_core divider bench |
+| cml_div2 swing a side, 1 GHz in | | 672.5 mV | 619.6 mV | 655.6 mV | 710.2 mV | extracted, cml_core divider bench |
 
-Under mismatch at typical (fixed seeds), the zcal bench calibrates the transistor replicas to 49.71 to 50.88 ohm
-(pull-up), 50.06 to 50.51 ohm (pull-down) and 50.07 to 50.51 ohm (termination) over 8 samples, and the offsets
+Under mismatch at typical (fixed seeds), the zcal bench calibrates the transistor replicas to 49.95 to 50.70 ohm
+(pull-up), 50.23 to 50.73 ohm (pull-down) and 50.07 to 50.51 ohm (termination) over 8 samples, and the offsets
 bench gives a receiver input offset of -10.0 to 8.1 mV at 3 sigma over 10 samples, against 25 mV. With the clock
 receiver's trim searched on each of 8 mismatch samples at slow, the clockedge bench puts the slicer clock edge
 10.6 to 22.3 ps from the data opening's centre, against the 28 ps receive share of the clock budget, each sample on
@@ -72,25 +74,16 @@ the codes that the logic found on its own model. The logic bench passes all 45 o
 only the clocks of their roles, the forwarded clock late or stopped, comparators stuck at either level, the host
 window), and its reset test finds no unknown output.
 
-The lane on the extracted core against the same lane on the schematics of the three drawn cells
-(`signoff sim signoff/lane.toml lane --corner C --schematic` on commit 11645a7, whose cells and benches are those
-of c6521ee):
-
-| Figure | Corner | Schematic | Extracted |
-|---|---|---|---|
-| PRBS7 errors | typical, slow, slow_cold, fast | 0 of 137, 0 of 131, 0 of 137, 0 of 137 | 0 of 137, 0 of 131, 0 of 137, 0 of 137 |
-| Eye height at the receive pad | typical, slow, slow_cold, fast | 133.1, 126.0, 124.8, 138.8 mV | 132.8, 126.1, 124.7, 138.9 mV |
-| Eye width at the receive pad | typical, slow, slow_cold, fast | 0.895, 0.900, 0.895, 0.885 UI | 0.900, 0.905, 0.900, 0.880 UI |
-| Slicer clock edge from the opening's centre | typical, slow, slow_cold, fast | 27.7, 21.9, 26.3, 26.2 ps | 28.1, 24.9, 28.3, 30.7 ps |
-| Energy per bit | typical, slow, slow_cold, fast | 5.64, 4.50, 4.55, 7.05 pJ | 5.64, 4.49, 4.54, 7.05 pJ |
-| lane_cpu_s | typical, slow, slow_cold, fast | 390, 436, 527, 536 s | 572, 658, 630, 677 s |
-
-The drawn wiring moves the eye height by less than 0.4 mV and the slicer clock edge by 0.4 to 4.5 ps, most at
-fast. The extracted lane costs more CPU time, for its larger netlist and for its start from the schematic's
-operating point.
+The lane on the extracted core was compared with the same lane on the schematics of the three drawn cells
+(`signoff sim signoff/lane.toml lane --corner C --schematic` on commit 11645a7, against the CI run on c6521ee):
+the drawn wiring moved the eye height by less than 0.4 mV and the slicer clock edge by 0.4 to 4.5 ps, most at
+fast, and the extracted lane cost more CPU time, for its larger netlist and its start from the schematic's
+operating point. That comparison predates the bus current, the spine coupling, the 10 ps step and the redrawn
+straps of the three cells. `doc/lane_checks.md` records what the supply noise costs (8.3 mV of eye height and
+12.6 ps of clock edge at typical against ideal rails) and the time-step check behind the 10 ps step.
 
 What stays open is listed in `signoff/pending`: the stock OpenROAD flow of the logic, two circuit faults, the
-lane's CPU time (592 to 800 s a corner in the CI run on 1fd1513 against 360 s, every ngspice run counted), and the
+lane's CPU time (799 to 890 s a corner in the CI run on 5e671f5 against 360 s, every ngspice run counted), and the
 misses at crossed corners (`doc/crossed_corners.md`).
 
 ![Eye at the receive pad, typical corner](doc/img/eye_typical.png)
@@ -121,11 +114,9 @@ make test
 ```
 
 `bash .ci/run` installs the Python packages, builds the logic, the channel model and the drawn core's GDS, runs
-the tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The CI run
-on commit 1fd1513 took 1962 s of wall time on 8 cores, over the 30-minute aim, of which the 446 tests took under a
-minute and the lane's configuration 31 minutes, beside the drawn core's. Every bench's calibration now runs two or three
-transients of the clock path for the trim table, and the clockedge bench calibrates each of its mismatch samples,
-against 1723 and 1810 s in the closing runs on 54b427b and 0e179f8 before these were added.
+the tests and then `signoff run` on every configuration in `signoff/`, side by side, and prints `signoff/pending`.
+The CI run on commit 5e671f5 took 1644 s of wall time on 8 cores with nothing else running, of which the 489
+tests took under a minute and the lane's configuration 26 minutes, beside the drawn core's.
 
 | Target | What it does |
 |---|---|

@@ -37,6 +37,23 @@ design/crossed_corners.py --bench rxblocks --jobs 1` on commit 94cc58d.
 | `rx_pad_to_slicer_skew_ps` | at most 20 ps | 5.4 | 3.8 | 8.9 |
 | `rx_pattern_jitter_ps` | | 21.4 | 14.4 | 14.7 |
 
+After the driver's code devices were narrowed for the transmit return loss, the `blocks` and `txblocks` benches
+ran again at the three crossings, `python3 design/crossed_corners.py --bench blocks` and `--bench txblocks` on
+commit 5e671f5 (schematic):
+
+| Figure | Limit | fast_hot_low | fast_wcs | slow_bcs |
+|---|---|---|---|---|
+| `driver_pullup_ohm`, `driver_pulldown_ohm`, `termination_ohm` | 45 to 55 ohm | 49.6 to 49.9 | 50.6 to 51.0 | 49.5 to 50.0 |
+| `tx_return_loss_db` | at least 12 dB | 14.81 | 14.39 | 14.88 |
+| `rx_return_loss_db` | at least 12 dB | 14.32 | 14.94 | 14.28 |
+| `model_eye_height_mv` | at least 80 mV | 136.8 | 151.8 | 136.6 |
+| `cml2cmos_dcd_ps` | at most 4 ps | 3.04 | 1.98 | 0.69 |
+| `pad_edge_min_ps` | at least 150 ps | 155.6 | 188.8 | **143.9** |
+| `pad_edge_max_ps` | at most 200 ps | 167.7 | **201.1** | 151.9 |
+| `handoff_setup_ps` | at least 150 ps | 650.8 | 751.4 | 378.0 |
+| `clkbuf_swing_mv` | at least 550 mV | 612.7 | 658.2 | 614.7 |
+| `mux_latch_swing_mv` | at least 550 mV | 583.0 | 646.5 | 571.1 |
+
 ## What failed
 
 No block stopped working at a crossing: every deck ran, every hand-off held and no bit was wrong. Figures of four
@@ -50,8 +67,8 @@ mended; the rest stands in `signoff/pending`.
   keeps its setup margin (attempt record "cml2cmos at the crossed corners, attempt 1", which the design now
   carries).
 - The pad edge follows the rppd and MIM of the tap ladders, which its MOS capacitors track only when the
-  devices move the same way: 203.8 ps with fast devices and slow passives, 143.9 ps with slow devices and fast
-  passives, against 150 to 200 ps. The rppd alone moves the edge by about 26 ps between bcs and wcs, so the four
+  devices move the same way: 203.8 ps with fast devices and slow passives (201.1 ps in the rerun), 143.9 ps with
+  slow devices and fast passives, against 150 to 200 ps. The rppd alone moves the edge by about 26 ps between bcs and wcs, so the four
   combinations of devices and passives span about 41 ps of centre, and with the spread between patterns the
   edge cannot fit the window while the groups are staggered by an rppd ladder (failure note "tx_driver: pad edge
   at the crossed corners", attempt records "tx_pad_edge, attempt 1" and "attempt 2").

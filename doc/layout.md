@@ -32,6 +32,7 @@ Wires outside the drawn cells stay as estimated loads in the decks, at 0.2 fF/um
 | Wire | Length | Load |
 |---|---|---|
 | clock spine, each phase | 0.85 mm each way | 340 fF a side |
+| clock spine, between its two strips | 0.85 mm each way | 64 fF |
 | mux output to its converter | 20 um | 4 fF a side |
 | divider output to its converter | 25 um | 5 fF a side |
 
@@ -54,6 +55,11 @@ coupling by 9%. The buffer's own strips, 5 um wide and 4.2 um apart over 43.5 um
 to outn and 0.080 fF/um to ground (the field solution gives 0.047 and 0.078). The mux's 5.1 fF from ckp to ckn
 over its 47 um height (0.109 fF/um) is more than its strips alone, because it also holds the clock drops on Metal5
 and the clock pair's gates.
+
+The decks keep the estimated 340 fF to ground a side, which also stands for the wiring that crosses under
+the spine, and add 64 fF between the two strips of each spine (`cc_spine_*`), the extracted coupling raised by
+the high-capacitance rules' 9% (0.075 fF/um). The lane, the handoff deck, the clock buffer's and the divider's
+unit decks and the divider bench carry it.
 
 ## Ports
 
@@ -118,7 +124,7 @@ CELL.spice, capacitance only). Total is to every other net, including the comple
 
 Total wiring capacitance: 337 fF in cml_clkbuf, 255 fF in cml_div2 and 259 fF in cml_mux2, up from 251, 253 and
 238 fF before the straps and cuts of the current-density section below were drawn. The figures are summed from
-the extracted netlists of `signoff extract` on the drawings of commit DRAWN.
+the extracted netlists of `signoff extract` on the drawings of commit 7f0a416.
 
 ## Current density
 
@@ -372,6 +378,9 @@ Metal5 0.103 ohm/sq, 20 ohm a Via1 to Via4 cut) the drops that are set by cuts d
 signoff/cml_core.toml divider --corner C --schematic` on commit b33968f (the same cells and deck). The divider is
 driven on ck1g from the 50 ohm source, beside the clock buffer and its 16 mux loads, and loaded by the input stages
 of its converters. The sweep stops at 4.0 GHz, so 4.0 means at least 4.0. Swing and I to Q are at 1 GHz in.
+This comparison used the former divider deck, which counted output crossings and loaded the divider with
+input stages on ideal tails. The divider bench now checks every output period and loads the divider with
+the real converters, and its extracted figures at every corner are in the README.
 
 | Figure | Corner | Schematic | Extracted | Difference |
 |---|---|---|---|---|

@@ -277,16 +277,16 @@ must fail.
 
 ## Results
 
-The run below is the logic bench of the CI run on 1fd1513, on the model tables that `make model-tables`
-wrote from the cells of commit 6059bc2 (the trim table from the clock path). It ran 45 cases with 0
+The run below is the logic bench of the CI run on 5e671f5, on the model tables that `make model-tables`
+wrote from the cells of commit 1111b0f (the driver's narrowed code devices). It ran 45 cases with 0
 failures, and the reset test found 0 unknown outputs of the 1110 output bits checked.
 
 | Corner | pu | pd | t | vref | trim | Calibration | Clock check | Trim | Reference search | Bring-up | To mission |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 46 | 43 | 48 | 39 | 15 | 4.52 us | 0.01 us | 0.62 us | 44.06 us | 49.20 us | 50.5 us |
-| slow | 90 | 75 | 64 | 39 | 14 | 4.52 us | 0.01 us | 0.62 us | 44.06 us | 49.20 us | 50.5 us |
-| slow_cold | 88 | 64 | 59 | 39 | 15 | 4.52 us | 0.01 us | 0.62 us | 44.06 us | 49.20 us | 50.5 us |
-| fast | 22 | 24 | 35 | 38 | 16 | 4.52 us | 0.01 us | 0.62 us | 44.06 us | 49.20 us | 50.5 us |
+| typical | 52 | 44 | 48 | 39 | 15 | 4.52 us | 0.01 us | 0.62 us | 44.06 us | 49.20 us | 50.5 us |
+| slow | 101 | 79 | 64 | 39 | 14 | 4.52 us | 0.01 us | 0.62 us | 44.06 us | 49.20 us | 50.5 us |
+| slow_cold | 101 | 64 | 59 | 39 | 15 | 4.52 us | 0.01 us | 0.62 us | 44.06 us | 49.20 us | 50.5 us |
+| fast | 26 | 24 | 35 | 39 | 16 | 4.52 us | 0.01 us | 0.62 us | 44.06 us | 49.20 us | 50.5 us |
 
 The same run gave the host windows of 1003.9 us with the transmit die first and 1049.2 us with the
 receive die first, and ran the window cases at 1000 and 1005 us. The bench's own table sets gave the

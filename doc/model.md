@@ -70,24 +70,24 @@ codes that were simulated and its turning point.
 ## Figures at each corner
 
 The figures below are model figures from the summaries that `make model-tables` (`python3 -m model.tables
-CORNER` at each corner) wrote into `model/tables/` with the model code of commit c30b070 and the cells last changed
-in commit 6059bc2, at the codes that the tables imply.
+CORNER` at each corner) wrote into `model/tables/` on commit 5e671f5, with the cells last changed in commit
+1111b0f (the driver's narrowed code devices), at the codes that the tables imply.
 
 | Figure | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
-| Codes pu, pd, t | 46, 43, 48 | 90, 75, 64 | 88, 64, 59 | 22, 24, 35 |
-| Impedances at those codes (ohm) | 50.1, 50.4, 50.5 | 50.6, 50.8, 50.8 | 50.3, 50.6, 50.7 | 49.7, 50.1, 50.0 |
-| Reference code (error-free codes) | 39 (2 to 76) | 39 (2 to 77) | 39 (2 to 77) | 38 (2 to 75) |
+| Codes pu, pd, t | 52, 44, 48 | 101, 79, 64 | 101, 64, 59 | 26, 24, 35 |
+| Impedances at those codes (ohm) | 50.3, 50.3, 50.5 | 50.5, 50.9, 50.8 | 50.4, 51.0, 50.7 | 49.6, 50.0, 50.0 |
+| Reference code (error-free codes) | 39 (2 to 76) | 39 (2 to 77) | 39 (2 to 77) | 39 (2 to 76) |
 | Clock trim code | 15 | 14 | 15 | 16 |
-| Clock trim comparator input at the simulated codes (ps) | 8: +75.0, 16: -3.9 | 8: +74.8, 14: +2.2, 16: -22.0 | 8: +75.9, 15: -0.6, 16: -11.6 | 16: +4.5, 17: -5.2, 24: -74.8 |
+| Clock trim comparator input at the simulated codes (ps) | 8: +73.9, 16: -4.0 | 8: +72.0, 14: +0.2, 16: -23.7 | 8: +73.5, 15: -1.7, 16: -12.5 | 16: +4.9, 17: -4.5, 24: -71.9 |
 | Clock trim turning point (ps) | -2.6 | -2.6 | -2.2 | -2.7 |
-| Pad edge rise, fall (ps) | 167, 181 | 177, 186 | 190, 182 | 160, 174 |
-| Pad capacitance, transmit (driver high) and receive (pF) | 0.77, 0.63 | 0.55, 0.60 | 0.54, 0.60 | 0.89, 0.66 |
-| Receiver delay spread (ps) | 9 | 11 | 12 | 8 |
-| Receiver duty error (ps) | -6.9 | -9.1 | -9.5 | -0.9 |
-| Worst-case eye height `model_eye_height_mv` | 143.6 mV | 136.8 mV | 137.2 mV | 150.1 mV |
-| Worst-case eye width `model_eye_width_ui` | 0.89 UI | 0.90 UI | 0.90 UI | 0.89 UI |
-| Width at 1e-12 `model_eye_width_1e12_ui` (estimate) | 0.77 UI | 0.74 UI | 0.74 UI | 0.76 UI |
+| Pad edge rise, fall (ps) | 171, 183 | 181, 179 | 189, 177 | 158, 170 |
+| Pad capacitance, transmit (driver high) and receive (pF) | 0.56, 0.63 | 0.44, 0.60 | 0.43, 0.60 | 0.64, 0.66 |
+| Receiver delay spread (ps) | 8 | 10 | 11 | 8 |
+| Receiver duty error (ps) | -7.0 | -9.2 | -9.6 | -0.9 |
+| Worst-case eye height `model_eye_height_mv` | 144.2 mV | 137.3 mV | 137.3 mV | 150.6 mV |
+| Worst-case eye width `model_eye_width_ui` | 0.89 UI | 0.89 UI | 0.90 UI | 0.89 UI |
+| Width at 1e-12 `model_eye_width_1e12_ui` (estimate) | 0.76 UI | 0.75 UI | 0.74 UI | 0.77 UI |
 
 The model's pattern eye of the lane's own bits agrees with the schematic lane within 5% at every corner. Each
 comparison ran on the waveforms of `signoff sim signoff/lane.toml lane --corner CORNER` at commit ab63c2e

@@ -1,7 +1,8 @@
 # Pull-up code devices loading the transmit pad
 
 The transmit return loss was 12.83, 14.40, 13.22 and 12.07 dB at typical, slow, slow_cold and fast, against
-the 12 dB row and the 13 dB that the team aims for. Every case is worst at 2 GHz, the top of the band, and the
+the 12 dB row, with too little margin for the extracted pad wiring or a crossed corner, so 13 dB was
+set as the aim at every corner. Every case is worst at 2 GHz, the top of the band, and the
 driver pulling up is the worst case at every corner but slow, where pulling down is worse by 0.04 dB.
 
 ## Cause

@@ -421,4 +421,6 @@ which piece of work will carry it.
      - Every figure names its run.
      - README, datasheet, ``doc/layout.md``, ``signoff/pending``
      - in place: the README and the datasheet quote the CI run on 5e671f5, ``doc/layout.md`` names the run
-       of each table, and the lane CPU row quotes its range over the runs it names
+       of each table, and the lane CPU row quotes its range over the runs it names. CI runs the two
+       configurations side by side and took 1644 s on 5e671f5 and 2183 s on 25b60bb, the same benches on a
+       slower host, so the 30-minute aim is not held on every host

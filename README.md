@@ -83,7 +83,8 @@ straps of the three cells. `doc/lane_checks.md` records what the supply noise co
 12.6 ps of clock edge at typical against ideal rails) and the time-step check behind the 10 ps step.
 
 What stays open is listed in `signoff/pending`: the stock OpenROAD flow of the logic, two circuit faults, the
-lane's CPU time (799 to 890 s a corner in the CI run on 5e671f5 against 360 s, every ngspice run counted), and the
+lane's CPU time (799 to 1186 s a corner over the CI runs on 5e671f5 and 25b60bb against 360 s, every ngspice
+run counted), and the
 misses at crossed corners (`doc/crossed_corners.md`).
 
 ![Eye at the receive pad, typical corner](doc/img/eye_typical.png)
@@ -116,7 +117,10 @@ make test
 `bash .ci/run` installs the Python packages, builds the logic, the channel model and the drawn core's GDS, runs
 the tests and then `signoff run` on every configuration in `signoff/`, side by side, and prints `signoff/pending`.
 The CI run on commit 5e671f5 took 1644 s of wall time on 8 cores with nothing else running, of which the 489
-tests took under a minute and the lane's configuration 26 minutes, beside the drawn core's.
+tests took under a minute and the lane's configuration 26 minutes, beside the drawn core's. The same benches on
+commit 25b60bb, which changed only documents, took 2183 s, with every deck's CPU time about a third higher
+(`lane_cpu_s` 1073 to 1186 s against 799 to 890 s), so the host's speed moves the wall time by about a quarter,
+and the 30-minute aim held in the first run only.
 
 | Target | What it does |
 |---|---|

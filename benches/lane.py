@@ -440,4 +440,4 @@ if __name__ == "__main__":
     try:
         main(arguments.mode, arguments.max_step_ps * 1e-12, arguments.trtol, arguments.ideal_rails)
     except (spice.SimulationError, ValueError, FileNotFoundError, KeyError) as error:
-        sys.exit(f"lane.py {sys.argv[1]}: {error}")
+        sys.exit(f"lane.py {arguments.mode}: {error}")

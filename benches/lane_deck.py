@@ -11,6 +11,11 @@ CODE_BITS = 7
 REPLICAS = 15
 TRIM_BITS = 5
 
+# The lane's largest step. At 25 ps the ckrx duty error read 0.5 to 0.8 ps off a 5 ps run, more than a
+# tenth of its margin, and at 10 ps it reads within 0.1 ps (doc/lane_checks.md).
+LANE_MAX_STEP = 10e-12
+LANE_TRTOL = 25
+
 # Organic package. Each rail and die ground reaches the package planes through its own group of
 # bumps, and each rail's plane reaches the board through a group of balls behind the package's
 # decoupling capacitors. The ground plane is the channel's reference, node 0.
@@ -381,7 +386,7 @@ def on_die(lines, nets):
     return moved
 
 
-def solver(trtol=25):
+def solver(trtol=LANE_TRTOL):
     """Solver options of the transistor decks."""
     return ["* KLU, because the default Sparse 1.3 solver moved single pad and clock edges by up to 42 ps against",
             "* both KLU and gear integration, which agreed within 6 ps. With trtol 25 in place of 7, KLU stays",
@@ -413,12 +418,6 @@ def lane_vectors():
     vectors += [f"i(v{net})" for net in LANE_SUPPLIES]
     vectors += [f"v({net})" for net in RAIL_NOISE if f"v({net})" not in vectors]
     return vectors
-
-
-# The lane's largest step. At 25 ps the ckrx duty error read 0.5 to 0.8 ps off a 5 ps run, more than a
-# tenth of its margin, and at 10 ps it reads within 0.1 ps (doc/lane_checks.md).
-LANE_MAX_STEP = 10e-12
-LANE_TRTOL = 25
 
 
 def lane_deck(title, codes, stimulus, timing, channel_file, words, step=1e-12, max_step=LANE_MAX_STEP, nodeset=True,

@@ -22,14 +22,26 @@ MISSION_WORDS = 64
 
 # Sequencer states and error causes of bringup_seq
 CAL_PU, CAL_PD, CAL_T, TRIM, TX_PRBS, RX_WAIT, RX_VREF, MISSION, RX_CLOCK = 1, 2, 3, 4, 5, 7, 8, 10, 11
-TIMEOUT, STUCK, NO_RANGE, END_CLEAN, CLOCK_LOST = 1, 2, 3, 4, 5
+TIMEOUT, STUCK, NO_RANGE, END_CLEAN, CLOCK_LOST, NARROW, UNSTEADY, CLOCK_STOPPED = 1, 2, 3, 4, 5, 6, 7, 8
 LEG_STATES = {"pu": CAL_PU, "pd": CAL_PD, "t": CAL_T}
 CYCLE_US = 0.008
 HOST_POLL_US = 1.0
 
+# vref_search's parameters: the 80 mV eye at 1.85 mV a code, and the codes at each edge that noise can turn
+EYE_CODES = 43
+NOISE_CODES = 4
+LEAST_WIDTH = EYE_CODES - 2 * NOISE_CODES
+# Outcomes of the search in the order that the sequencer takes them, with their error causes
+SEARCH_CAUSES = {"no_range": NO_RANGE, "end_clean": END_CLEAN, "narrow": NARROW, "unsteady": UNSTEADY}
+# A trained wire must sit exactly on the centre of its clean run, as the reference finds it
+CENTRE_TOLERANCE = 0
+# A stop or burst this long, from this far into the receive die's search, splits its first sweep
+BURST_US = 5
+STOP_US = 10
+
 # Case groups in the order they run
-GROUPS = ("training", "transmit", "zcal", "failing", "stuck", "stagger", "window", "forward", "spread", "framing",
-          "stopped", "tables", "reset")
+GROUPS = ("training", "transmit", "zcal", "failing", "stuck", "search", "stagger", "window", "forward", "spread",
+          "framing", "stopped", "tables", "reset")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -110,27 +122,62 @@ def held_table(table, bits, level, swaps):
     return [level if index // size in swaps else value for index, value in enumerate(table)]
 
 
-def reference_vref(masks, all_zero=False):
-    """Middle of the longest error-free run of codes, lower on a tie; None when the search must fail.
+def clean_runs(clean):
+    """(start, length) of every run of clean codes, lowest first."""
+    runs, start = [], None
+    for code, good in enumerate(list(clean) + [False]):
+        if good and start is None:
+            start = code
+        if not good and start is not None:
+            runs.append((start, code - start))
+            start = None
+    return runs
 
-    An error-free top code fails the search, while an error-free code 0 is taken as the run's lower edge.
+
+def reference_search(masks, all_zero=False):
+    """The outcome of one sweep and its checks on one wire, as vref_search judges them.
+
+    The run is the longest clean one, the lower on a tie. The sweep fails when code 127 is clean (at once), when
+    the run is narrower than LEAST_WIDTH (no run at all when no code is clean), or when it is unsteady: a
+    second run of NOISE_CODES or more, or a clean code NOISE_CODES beyond either end of the run. A failed sweep
+    other than a clean top code is repeated once, and a table gives the same result twice.
     """
     clean = [not all_zero and mask == 0 for mask in masks]
-    if clean[-1]:
-        return None, "end_clean"
-    best_start, best_length, start, length = 0, 0, 0, 0
-    for code, good in enumerate(clean):
-        if good:
-            if length == 0:
-                start = code
-            length += 1
-            if length > best_length:
-                best_start, best_length = start, length
-        else:
-            length = 0
-    if best_length == 0:
-        return None, "no_range"
-    return best_start + (best_length - 1) // 2, "ok"
+    if len(clean) != 128:
+        raise ValueError(f"{len(clean)} masks, not 128")
+    runs = clean_runs(clean)
+    start, width = max(runs, key=lambda run: (run[1], -run[0])) if runs else (0, 0)
+    below, above = start - NOISE_CODES, start + width - 1 + NOISE_CODES
+    beyond = width > 0 and ((below >= 0 and clean[below]) or (above <= 127 and clean[above]))
+    counted = sum(1 for _, length in runs if length >= NOISE_CODES)
+    if width == 0:
+        outcome = "no_range"
+    elif clean[127]:
+        outcome = "end_clean"
+    elif width < LEAST_WIDTH:
+        outcome = "narrow"
+    elif counted > 1 or beyond:
+        outcome = "unsteady"
+    else:
+        outcome = "ok"
+    return {"outcome": outcome, "start": start, "width": width, "centre": start + (width - 1) // 2,
+            "repeated": outcome not in ("ok", "end_clean")}
+
+
+def reference_vref(masks, all_zero=False):
+    """Middle of the longest error-free run of codes and "ok", or None and the outcome that fails the search."""
+    found = reference_search(masks, all_zero)
+    return (found["centre"] if found["outcome"] == "ok" else None), found["outcome"]
+
+
+def worst_outcome(outcomes):
+    """The outcome that the sequencer reports when wires differ: the first failure in SEARCH_CAUSES order."""
+    for outcome in SEARCH_CAUSES:
+        if outcome in outcomes:
+            return outcome
+    if set(outcomes) != {"ok"}:
+        raise ValueError(f"unknown search outcomes {sorted(set(outcomes))}")
+    return "ok"
 
 
 def wire_spread(wire):
@@ -162,6 +209,7 @@ class Bench:
         self.program = Path(program) if program else ROOT / "build" / "logic" / "train"
         self.failures = 0
         self.cases = 0
+        self.passed = {}
 
     def report(self, name, value):
         text = f"{value:.6g}" if isinstance(value, float) else f"{value}"
@@ -280,6 +328,7 @@ def check_early(bench, case, figures):
 
 def finish_case(bench, case, good, figures, keys):
     bench.cases += 1
+    bench.passed[case] = bool(good)
     for key in keys:
         if key in figures:
             bench.report(f"case_{case}_{key}", figures[key])
@@ -339,19 +388,30 @@ def zcal_only_case(bench, folder):
     finish_case(bench, case, good, figures, ("pu_code", "pd_code", "t_code", "cal_time_us"))
 
 
+def check_runs(bench, case, figures, runs):
+    """The failed leg's two runs, read back from the register that keeps them."""
+    read = [figures.get("die_b_zcal_run0"), figures.get("die_b_zcal_run1")]
+    return bench.check(case, f"register runs {read} against {runs}", read == list(runs))
+
+
 def failing_cases(bench, ideal):
+    open_tables = own_tables(bench.workdir, "open")
+    short_tables = own_tables(bench.workdir, "short")
     cases = [
-        ("cal_open", ["+tables=" + str(own_tables(bench.workdir, "open"))], CAL_PU, STUCK),
-        ("cal_short", ["+tables=" + str(own_tables(bench.workdir, "short"))], CAL_PU, STUCK),
-        ("eye_whole_range", ["+tables=" + str(own_tables(bench.workdir, "eye_whole"))], RX_VREF, END_CLEAN),
-        ("trim_stuck", ["+tables=" + str(own_tables(bench.workdir, "trim_high"))], TRIM, STUCK),
-        ("all_zero", ["+tables=" + str(ideal), "+all_zero"], RX_VREF, NO_RANGE),
+        ("cal_open", ["+tables=" + str(open_tables)], CAL_PU, STUCK, open_tables),
+        ("cal_short", ["+tables=" + str(short_tables)], CAL_PU, STUCK, short_tables),
+        ("eye_whole_range", ["+tables=" + str(own_tables(bench.workdir, "eye_whole"))], RX_VREF, END_CLEAN, None),
+        ("trim_stuck", ["+tables=" + str(own_tables(bench.workdir, "trim_high"))], TRIM, STUCK, None),
+        ("all_zero", ["+tables=" + str(ideal), "+all_zero"], RX_VREF, NO_RANGE, None),
     ]
-    for (case, _, state, cause), (code, figures) in zip(cases, run_jobs(bench, cases)):
+    for (case, _, state, cause, leg_tables), (code, figures) in zip(cases, run_jobs(bench, cases)):
         good = check_error(bench, case, code, figures, "b", state, cause)
         good &= check_early(bench, case, figures)
+        if leg_tables is not None:
+            good &= check_runs(bench, case, figures, search_runs(read_bits(leg_tables / "zcal_pu.hex", 128), 6, True))
         finish_case(bench, case, good, figures, ("die_b_error_state", "die_b_error_cause", "end_time_us",
-                                                 "die_b_pu_code", "die_b_vref_code"))
+                                                 "die_b_pu_code", "die_b_vref_code", "die_b_zcal_run0",
+                                                 "die_b_zcal_run1"))
 
 
 def low_end_case(bench):
@@ -395,19 +455,77 @@ def stuck_cases(bench, ideal):
                            any(run in (0, top) for run in runs))
         good &= check_error(bench, case, code, figures, "b", state, STUCK)
         good &= check_early(bench, case, figures)
+        if state != TRIM:
+            good &= check_runs(bench, case, figures, runs)
         for number, run in enumerate(runs):
             bench.report(f"case_{case}_reference_run{number}", run)
         finish_case(bench, case, good, figures, ("die_b_error_state", "die_b_error_cause", "end_time_us"))
 
 
+def search_jobs(typical, narrow, noisy):
+    """(name, arguments, table folder, eye shift, required outcome, repeat expected) of the search cases, on the
+    typical tables, the own eye of 20 codes and the own eye with clean codes beyond its edges."""
+    stop = [f"+stop_tx_len_us={STOP_US}"]
+    jobs = [(f"eye_down_{down}", ["+tables=" + str(typical), f"+eye_shift={-down}"], typical, -down,
+             "ok" if down == 14 else "narrow", down != 14) for down in (14, 45, 70, 75)]
+    jobs.append(("eye_narrow_40", ["+tables=" + str(narrow)], narrow, 0, "narrow", True))
+    jobs.append(("edge_noise", ["+tables=" + str(noisy)], noisy, 0, "ok", False))
+    jobs += [(f"tx_stop_{at}us", ["+tables=" + str(typical), f"+stop_tx_us={at}"] + stop, typical, 0, "ok", True)
+             for at in (0, 5, 15, 17)]
+    jobs.append(("tx_stop_12us_eye_down_14", ["+tables=" + str(typical), "+stop_tx_us=12", "+eye_shift=-14"] + stop,
+                 typical, -14, "ok", True))
+    return jobs
+
+
+def search_cases(bench, typical):
+    """Eyes moved down, narrow and noisy at the edges, and the transmit die's clk125 stopped for 10 us within the
+    receive die's search. The eyes moved down and the stops use the model's typical tables, whose clean run is
+    codes 2 to 76."""
+    narrow = own_tables(bench.workdir, "eye_narrow")
+    noisy = own_tables(bench.workdir, "edge_noise")
+    if typical is None:
+        for case, *_ in search_jobs(typical, narrow, noisy):
+            bench.check(case, "no model tables of the typical corner to run on", False)
+            finish_case(bench, case, False, {}, ())
+        return
+    jobs = search_jobs(typical, narrow, noisy)
+    for (case, _, folder, shift, required, repeat), (code, figures) in zip(jobs, run_jobs(bench, jobs)):
+        found = reference_search(shifted_masks(read_masks(Path(folder) / "vref_mask.hex"), shift))
+        good = bench.check(case, f"reference outcome {found['outcome']}, not {required}", found["outcome"] == required)
+        if required == "ok":
+            good &= check_mission(bench, case, code, figures)
+            wires = [figures.get(f"vref_code_w{w}") for w in range(WIRES)]
+            good &= bench.check(case, f"vref codes {wires} not within {CENTRE_TOLERANCE} of {found['centre']}",
+                                all(wire is not None and abs(wire - found["centre"]) <= CENTRE_TOLERANCE
+                                    for wire in wires))
+            good &= bench.check(case, f"run {figures.get('vref_width_w0')} codes wide, not {found['width']}",
+                                figures.get("vref_width_w0") == found["width"])
+        else:
+            good &= check_error(bench, case, code, figures, "b", RX_VREF, SEARCH_CAUSES[required])
+            good &= check_early(bench, case, figures)
+        good &= bench.check(case, f"search repeated {figures.get('die_b_search_repeated')}, expected {int(repeat)}",
+                            figures.get("die_b_search_repeated") == int(repeat))
+        figures["reference_centre"] = found["centre"]
+        figures["reference_width"] = found["width"]
+        finish_case(bench, case, good, figures, ("reference_centre", "reference_width", "vref_code", "vref_width_w0",
+                                                 "die_b_search_repeated", "vref_time_us", "die_b_error_cause",
+                                                 "end_time_us"))
+
+
 def stagger_cases(bench, ideal, expected):
-    """Dies released 100 us apart in either order, the forwarded clock from power-up or from 50 us."""
+    """Dies released 100 us apart in either order, the forwarded clock from power-up or from 50 us, and B's
+    oscillator 200 ppm slower than A's or, in the last two, 200 ppm faster."""
     jobs = [("stagger_b_late", ["+tables=" + str(ideal), "+stagger_us=100", "+late=1"]),
             ("stagger_a_late", ["+tables=" + str(ideal), "+stagger_us=100", "+late=0"]),
             ("forward_late_b_first", ["+tables=" + str(ideal), "+stagger_us=100", "+late=0", "+fwd_start_us=50"]),
-            ("forward_late_a_first", ["+tables=" + str(ideal), "+stagger_us=100", "+late=1", "+fwd_start_us=50"])]
-    for (case, _), (code, figures) in zip(jobs, run_jobs(bench, jobs)):
+            ("forward_late_a_first", ["+tables=" + str(ideal), "+stagger_us=100", "+late=1", "+fwd_start_us=50"]),
+            ("oscillator_fast_b_late", ["+tables=" + str(ideal), "+stagger_us=100", "+late=1", "+ppm_b=-200"]),
+            ("oscillator_fast_a_late", ["+tables=" + str(ideal), "+stagger_us=100", "+late=0", "+ppm_b=-200"])]
+    for (case, arguments), (code, figures) in zip(jobs, run_jobs(bench, jobs)):
+        ppm = -200 if "+ppm_b=-200" in arguments else 200
         good = check_mission(bench, case, code, figures)
+        good &= bench.check(case, f"B's oscillator {figures.get('oscillator_b_ppm')} ppm, not {ppm}",
+                            figures.get("oscillator_b_ppm") == ppm)
         good &= check_codes(bench, case, figures, expected)
         if case == "forward_late_b_first":
             # B leaves reset at 0.05 us and must wait in RX_CLOCK until the clock starts at 50 us
@@ -426,31 +544,36 @@ def host_windows(figures):
 
 
 def window_cases(bench, ideal):
-    """Dies released just inside and just outside the shorter host window."""
-    code, figures = bench.run(["+tables=" + str(ideal)], "host_window_base")
+    """Dies released just inside and just outside the shorter host window, the receive die's first sweep split
+    by a burst of errors, so that its bring-up holds the repeated sweep."""
+    burst = [f"+burst_us={BURST_US}", f"+burst_len_us={STOP_US}"]
+    code, figures = bench.run(["+tables=" + str(ideal)] + burst, "host_window_base")
     needed = ("host_limit_cycles", "tx_prbs_time_us", "rx_bringup_time_us", "rx_ready_time_us")
-    if code != 0 or any(key not in figures for key in needed):
+    if code != 0 or any(key not in figures for key in needed) or figures.get("die_b_search_repeated") != 1:
         for case in ("host_window_inside", "host_window_outside"):
-            bench.check(case, f"the unstaggered run gave no window figures (exit {code})", False)
+            bench.check(case, f"the unstaggered run with a split first sweep gave no window figures (exit {code}, "
+                              f"search repeated {figures.get('die_b_search_repeated')})", False)
             finish_case(bench, case, False, {}, ())
         return
     host_limit_us, transmit_first, receive_first = host_windows(figures)
     bench.report("host_limit_us", host_limit_us)
+    bench.report("host_window_rx_bringup_us", figures["rx_bringup_time_us"])
     bench.report("host_window_tx_first_us", transmit_first)
     bench.report("host_window_rx_first_us", receive_first)
 
     # The bench's host polls each microsecond, and it acts twice before the transmitter's time-out
     inside = math.floor(transmit_first - 2 * HOST_POLL_US) - 1
     outside = math.ceil(transmit_first) + 1
-    jobs = [("host_window_inside", ["+tables=" + str(ideal), f"+stagger_us={inside}", "+late=1"]),
-            ("host_window_outside", ["+tables=" + str(ideal), f"+stagger_us={outside}", "+late=1"])]
+    jobs = [("host_window_inside", ["+tables=" + str(ideal), f"+stagger_us={inside}", "+late=1"] + burst),
+            ("host_window_outside", ["+tables=" + str(ideal), f"+stagger_us={outside}", "+late=1"] + burst)]
     results = run_jobs(bench, jobs)
     order = bench.check("host_window_inside", f"transmit-first window {transmit_first:.1f} us is not the shorter",
                         transmit_first < receive_first)
     code, figures = results[0]
     good = order & check_mission(bench, jobs[0][0], code, figures)
+    good &= bench.check(jobs[0][0], "the search did not repeat", figures.get("die_b_search_repeated") == 1)
     figures["stagger_us"] = inside
-    finish_case(bench, jobs[0][0], good, figures, ("stagger_us", "train_time_us", "end_time_us"))
+    finish_case(bench, jobs[0][0], good, figures, ("stagger_us", "vref_time_us", "train_time_us", "end_time_us"))
     code, figures = results[1]
     good = check_error(bench, jobs[1][0], code, figures, "a", TX_PRBS, TIMEOUT)
     figures["stagger_us"] = outside
@@ -480,8 +603,11 @@ def spread_case(bench, ideal, expected):
     case = "wire_spread"
     code, figures = bench.run(["+tables=" + str(ideal), "+wire_spread"], case)
     masks = read_masks(Path(ideal) / "vref_mask.hex")
-    per_wire = [reference_vref(shifted_masks(masks, wire_spread(w)))[0] for w in range(WIRES)]
-    good = check_mission(bench, case, code, figures)
+    found = [reference_vref(shifted_masks(masks, wire_spread(w))) for w in range(WIRES)]
+    per_wire = [centre for centre, _ in found]
+    outcome = worst_outcome([outcome for _, outcome in found])
+    good = bench.check(case, f"reference outcome {outcome}, not ok", outcome == "ok")
+    good &= check_mission(bench, case, code, figures)
     good &= check_codes(bench, case, figures, expected, per_wire=per_wire)
     for w in (0, 4):
         bench.report(f"case_{case}_vref_code_w{w}", figures.get(f"vref_code_w{w}", -1))
@@ -507,10 +633,17 @@ def framing_case(bench, ideal):
 
 def stopped_clock_cases(bench, ideal):
     jobs = [("clk125_stopped_in_reset", ["+tables=" + str(ideal), "+stop_clk125"], "b", RX_WAIT),
-            ("clk125_stopped_in_search", ["+tables=" + str(ideal), "+stall_b_us=20"], "a", TX_PRBS)]
+            ("clk125_stopped_in_search", ["+tables=" + str(ideal), "+stall_b_us=20"], "a", TX_PRBS),
+            ("clk125_rx_stopped_vref_safe", ["+tables=" + str(ideal), "+stall_b_us=30"], "a", TX_PRBS)]
     results = run_jobs(bench, jobs)
     for (case, _, die, state), (code, figures) in zip(jobs, results):
         good = check_error(bench, case, code, figures, die, state, TIMEOUT)
+        if case == "clk125_rx_stopped_vref_safe":
+            # B's logic stands still mid-search, and its own receive clock sets every reference code safe
+            wires = [figures.get(f"vref_code_w{w}") for w in range(WIRES)]
+            good &= bench.check(case, f"die b vref codes {wires} not all safe", wires == [SAFE["vref_code"]] * WIRES)
+            good &= bench.check(case, f"die b in state {figures.get('die_b_state')}, not the reference search",
+                                figures.get("die_b_state") == RX_VREF)
         if die == "b":
             # A's logic stays in reset while its clk125 is stopped: safe codes, quiet transmitter
             good &= bench.check(case, "die a held in reset", figures.get("die_a_state") == 0)
@@ -521,6 +654,13 @@ def stopped_clock_cases(bench, ideal):
                             1000 < figures.get("end_time_us", 0) < 1300)
         finish_case(bench, case, good, figures, (f"die_{die}_error_state", f"die_{die}_error_cause",
                                                  "end_time_us"))
+
+    # B's clk125 stopped for 10 us in the search: safe codes while it stands, and the error state once it runs
+    case = "clk125_rx_stall"
+    code, figures = bench.run(["+tables=" + str(ideal), "+stall_b_us=30", "+stall_b_len_us=10"], case)
+    good = check_error(bench, case, code, figures, "b", RX_VREF, CLOCK_STOPPED)
+    good &= check_early(bench, case, figures)
+    finish_case(bench, case, good, figures, ("die_b_error_state", "die_b_error_cause", "end_time_us"))
 
 
 def bad_table_case(bench, ideal):
@@ -578,6 +718,8 @@ def run_cases(workdir, program=None, groups=GROUPS, tables=ROOT / "model" / "tab
     print(f"progress: running {', '.join(g for g in GROUPS if g in groups)} with {bench.program}", flush=True)
     ideal = own_tables(workdir, "ideal")
     expected, _ = reference_codes(ideal)
+    typical = Path(tables).resolve() / "typical"
+    typical = typical if typical.is_dir() else None
 
     # Train on the model's tables, or on the bench's own
     sets = None
@@ -593,6 +735,7 @@ def run_cases(workdir, program=None, groups=GROUPS, tables=ROOT / "model" / "tab
              "zcal": lambda: zcal_only_case(bench, sets[0][1]),
              "failing": lambda: (failing_cases(bench, ideal), low_end_case(bench)),
              "stuck": lambda: stuck_cases(bench, ideal),
+             "search": lambda: search_cases(bench, typical),
              "stagger": lambda: stagger_cases(bench, ideal, expected),
              "window": lambda: window_cases(bench, ideal),
              "forward": lambda: forward_cases(bench, ideal),

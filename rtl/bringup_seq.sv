@@ -24,6 +24,7 @@ module bringup_seq #(
 
   // forwarded clock and clock-receiver trim loop
   input  logic       clock_running,
+  input  logic       clock_stopped,
   output logic       trim_start,
   input  logic       trim_done,
   input  logic       trim_stuck,
@@ -33,6 +34,8 @@ module bringup_seq #(
   input  logic       vref_done,
   input  logic       vref_no_range,
   input  logic       vref_end_clean,
+  input  logic       vref_narrow,
+  input  logic       vref_unsteady,
 
   // framing
   output logic       frame_enable,
@@ -70,6 +73,9 @@ module bringup_seq #(
   localparam logic [3:0] CAUSE_NO_RANGE  = 4'd3;
   localparam logic [3:0] CAUSE_END_CLEAN = 4'd4;
   localparam logic [3:0] CAUSE_CLOCK     = 4'd5;
+  localparam logic [3:0] CAUSE_NARROW    = 4'd6;
+  localparam logic [3:0] CAUSE_UNSTEADY  = 4'd7;
+  localparam logic [3:0] CAUSE_STOPPED   = 4'd8;
 
   localparam logic [1:0] SEND_IDLE    = 2'd0;
   localparam logic [1:0] SEND_PRBS    = 2'd1;
@@ -130,6 +136,11 @@ module bringup_seq #(
         state       <= FAULT;
       end else if (clock_lost) begin
         error_cause <= {state, CAUSE_CLOCK};
+        state       <= FAULT;
+
+      // The receive clock saw this clock stop, and the reference codes went safe then
+      end else if (clock_stopped && state != FAULT) begin
+        error_cause <= {state, CAUSE_STOPPED};
         state       <= FAULT;
       end else begin
         case (state)
@@ -213,6 +224,12 @@ module bringup_seq #(
               state       <= FAULT;
             end else if (vref_end_clean) begin
               error_cause <= {state, CAUSE_END_CLEAN};
+              state       <= FAULT;
+            end else if (vref_narrow) begin
+              error_cause <= {state, CAUSE_NARROW};
+              state       <= FAULT;
+            end else if (vref_unsteady) begin
+              error_cause <= {state, CAUSE_UNSTEADY};
               state       <= FAULT;
             end else begin
               trained      <= 1'b1;

@@ -1,11 +1,11 @@
-// Forwarded-clock monitor
+// Clock monitor, one clock seen from another
 
 module clock_monitor #(
   parameter int CHANGES = 32,
   parameter int GAP     = 12
 ) (
-  input  logic clk125r,
-  input  logic rst125r_n,
+  input  logic watched,
+  input  logic watched_rst_n,
   input  logic clk,
   input  logic rst_n,
   output logic running
@@ -16,19 +16,19 @@ module clock_monitor #(
   logic [3:0] gap;
   logic [5:0] changes;
 
-  // Count on the forwarded clock; a stopped clock freezes the count
-  always_ff @(posedge clk125r or negedge rst125r_n) begin
-    if (!rst125r_n)
+  // Count on the watched clock; a stopped clock freezes the count
+  always_ff @(posedge watched or negedge watched_rst_n) begin
+    if (!watched_rst_n)
       count <= '0;
     else
       count <= count + 3'd1;
   end
 
-  sync2 #(.WIDTH(1)) to_clk125 (.clk(clk), .rst_n(rst_n), .d(count[2]), .q(marker));
+  sync2 #(.WIDTH(1)) crossing (.clk(clk), .rst_n(rst_n), .d(count[2]), .q(marker));
 
-  // Bit 2 changes every 4 cycles, one more or less where the plesiochronous clk125r slips against clk125
-  // in the synchroniser. A gap of 12 cycles keeps a receive clock of up to twice the period running and
-  // still calls a stop within 15 cycles.
+  // Bit 2 changes every 4 cycles, one more or less where the two plesiochronous clocks slip in the
+  // synchroniser. A gap of 12 cycles keeps a watched clock of up to twice the period running and still
+  // calls a stop within 15 cycles.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       last    <= 1'b0;

@@ -54,14 +54,18 @@ module phy_ctrl #(
   logic [2:0]  control;
   logic        zcal_cmp_sync, trim_cmp_sync;
   logic        zcal_start, zcal_done, zcal_stuck, zcal_busy;
-  logic [5:0]  zcal_trial;
+  logic [5:0]  zcal_trial, zcal_first;
   logic [6:0]  zcal_result;
+  logic [11:0] zcal_runs;
   logic        clock_running;
+  logic        own_running, own_seen, own_stopped, own_stopped_sync;
   logic        trim_start, trim_done, trim_stuck, trim_busy, trimmed;
   logic [4:0]  trim_trial;
   logic [5:0]  trim_result;
+  logic [4:0]  trim_first_unused;
   logic        trim_swap_unused;
-  logic        vref_start, vref_done, vref_no_range, vref_end_clean, vref_busy;
+  logic        vref_start, vref_done, vref_no_range, vref_end_clean, vref_narrow, vref_unsteady, vref_repeated;
+  logic        vref_busy;
   logic        window_request, window_request_sync, window_acknowledge, window_acknowledge_sync;
   logic [WIRES-1:0]   window_failed;
   logic [WIRES*7-1:0] vref_found;
@@ -94,13 +98,14 @@ module phy_ctrl #(
       else
         case (reg_addr[3:0])
           4'h0:    reg_rdata <= {13'd0, control};
-          4'h1:    reg_rdata <= {4'd0, trimmed, clock_running, rx_role, sequencer_error, mission, trained,
-                                 tx_mode == 2'd1, cal_done, state};
+          4'h1:    reg_rdata <= {3'd0, vref_repeated, trimmed, clock_running, rx_role, sequencer_error, mission,
+                                 trained, tx_mode == 2'd1, cal_done, state};
           4'h2:    reg_rdata <= {8'd0, error_cause};
           4'h3:    reg_rdata <= {9'd0, pu_code};
           4'h4:    reg_rdata <= {9'd0, pd_code};
           4'h5:    reg_rdata <= {9'd0, t_code};
           4'h6:    reg_rdata <= {11'd0, trim_code};
+          4'h7:    reg_rdata <= {2'd0, zcal_runs[11:6], 2'd0, zcal_runs[5:0]};
           default: reg_rdata <= '0;
         endcase
     end
@@ -112,7 +117,22 @@ module phy_ctrl #(
 
   // Forwarded clock seen on clk125
   clock_monitor forwarded (
-    .clk125r(clk125r), .rst125r_n(rst125r_n), .clk(clk125), .rst_n(rst125_n), .running(clock_running));
+    .watched(clk125r), .watched_rst_n(rst125r_n), .clk(clk125), .rst_n(rst125_n), .running(clock_running));
+
+  // clk125 seen on the forwarded clock. Logic on a stopped clk125 cannot leave its codes, so the receive clock
+  // sets the reference codes safe once clk125 has run and stopped, and holds them there until reset.
+  clock_monitor own (
+    .watched(clk125), .watched_rst_n(rst125_n), .clk(clk125r), .rst_n(rst125r_n), .running(own_running));
+
+  always_ff @(posedge clk125r or negedge rst125r_n) begin
+    if (!rst125r_n) begin
+      own_seen    <= 1'b0;
+      own_stopped <= 1'b0;
+    end else begin
+      if (own_running) own_seen <= 1'b1;
+      if (own_seen && !own_running) own_stopped <= 1'b1;
+    end
+  end
 
   // Sequencer
   bringup_seq #(.HOST_LIMIT(HOST_LIMIT)) sequencer (
@@ -120,9 +140,10 @@ module phy_ctrl #(
     .rx_go(control[0]), .tx_proceed(control[1]), .tx_mission(control[2]),
     .zcal_start(zcal_start), .leg(zcal_leg), .zcal_done(zcal_done), .zcal_stuck(zcal_stuck),
     .zcal_code(zcal_result),
-    .clock_running(clock_running), .trim_start(trim_start), .trim_done(trim_done), .trim_stuck(trim_stuck),
+    .clock_running(clock_running), .clock_stopped(own_stopped_sync), .trim_start(trim_start),
+    .trim_done(trim_done), .trim_stuck(trim_stuck),
     .vref_start(vref_start), .vref_done(vref_done), .vref_no_range(vref_no_range),
-    .vref_end_clean(vref_end_clean),
+    .vref_end_clean(vref_end_clean), .vref_narrow(vref_narrow), .vref_unsteady(vref_unsteady),
     .frame_enable(frame_enable), .framed(&locked_sync),
     .state(state), .tx_mode(tx_mode), .cal_done(cal_done), .trimmed(trimmed), .trained(trained),
     .mission(mission),
@@ -133,7 +154,15 @@ module phy_ctrl #(
   zcal_loop #(.BITS(6), .TWICE(1'b1)) zcal (
     .clk(clk125), .rst_n(rst125_n), .start(zcal_start), .cmp(zcal_cmp_sync),
     .trial(zcal_trial), .swap(zcal_swap), .busy(zcal_busy), .done(zcal_done), .stuck(zcal_stuck),
-    .code(zcal_result));
+    .code(zcal_result), .first(zcal_first));
+
+  // Keep both runs of the last leg, so that a stuck leg shows which run ended where
+  always_ff @(posedge clk125 or negedge rst125_n) begin
+    if (!rst125_n)
+      zcal_runs <= '0;
+    else if (zcal_done)
+      zcal_runs <= {6'(zcal_result - {1'b0, zcal_first}), zcal_first};
+  end
 
   assign zcal_code = {zcal_trial, 1'b0};
   assign pu_code   = pu_set;
@@ -144,7 +173,7 @@ module phy_ctrl #(
   zcal_loop #(.BITS(5), .TWICE(1'b0)) trim (
     .clk(clk125), .rst_n(rst125_n), .start(trim_start), .cmp(trim_cmp_sync),
     .trial(trim_trial), .swap(trim_swap_unused), .busy(trim_busy), .done(trim_done),
-    .stuck(trim_stuck), .code(trim_result));
+    .stuck(trim_stuck), .code(trim_result), .first(trim_first_unused));
 
   // The error state may arrive mid-search, so it overrides the trial code too
   assign trim_code = sequencer_error ? SAFE_TRIM :
@@ -155,9 +184,10 @@ module phy_ctrl #(
   vref_search #(.WIRES(WIRES), .SAFE(SAFE_VREF)) search (
     .clk(clk125), .rst_n(rst125_n), .start(vref_start), .acknowledge(window_acknowledge_sync),
     .failed(window_failed), .request(window_request), .busy(vref_busy), .done(vref_done),
-    .no_range(vref_no_range), .end_clean(vref_end_clean), .codes(vref_found), .widths(vref_width));
+    .no_range(vref_no_range), .end_clean(vref_end_clean), .narrow(vref_narrow), .unsteady(vref_unsteady),
+    .repeated(vref_repeated), .codes(vref_found), .widths(vref_width));
 
-  assign vref_code = sequencer_error ? {WIRES{SAFE_VREF}} : vref_found;
+  assign vref_code = sequencer_error || own_stopped ? {WIRES{SAFE_VREF}} : vref_found;
 
   // Transmit words
   for (genvar w = 0; w < WIRES; w++) begin : generators
@@ -197,9 +227,9 @@ module phy_ctrl #(
     .clk(clk125r), .rst_n(rst125r_n), .d({window_request, frame_enable, mission}),
     .q({window_request_sync, frame_enable_sync, mission_sync}));
 
-  sync2 #(.WIDTH(WIRES+1)) from_receive (
-    .clk(clk125), .rst_n(rst125_n), .d({window_acknowledge, locked}),
-    .q({window_acknowledge_sync, locked_sync}));
+  sync2 #(.WIDTH(WIRES+2)) from_receive (
+    .clk(clk125), .rst_n(rst125_n), .d({window_acknowledge, locked, own_stopped}),
+    .q({window_acknowledge_sync, locked_sync, own_stopped_sync}));
 
   error_window #(.WIRES(WIRES)) window (
     .clk(clk125r), .rst_n(rst125r_n), .request(window_request_sync), .errors(check_errors),

@@ -14,7 +14,8 @@ module zcal_loop #(
   output logic            busy,
   output logic            done,
   output logic            stuck,
-  output logic [BITS:0]   code
+  output logic [BITS:0]   code,
+  output logic [BITS-1:0] first
 );
 
   localparam logic [BITS-1:0] ONE = {{(BITS-1){1'b0}}, 1'b1};
@@ -22,7 +23,6 @@ module zcal_loop #(
   localparam logic [BITS-1:0] MSB = ONE << (BITS - 1);
 
   logic [BITS-1:0] result;
-  logic [BITS-1:0] first;
   logic [BITS-1:0] kept;
   logic [3:0]      position;
   logic [4:0]      pause;

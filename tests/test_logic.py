@@ -1,5 +1,7 @@
 """Tests of the logic bench's parsing and reference searches"""
 
+import sys
+
 import pytest
 
 from benches import logic
@@ -86,20 +88,53 @@ def masks_with_clean(codes):
     return [0 if code in codes else 1 << (code % 127) for code in range(128)]
 
 
+def test_search_parameters_give_a_run_of_35_codes():
+    # 80 mV at 1.85 mV a code, less 4 codes of edge noise at each end
+    assert logic.EYE_CODES == round(80 / 1.85)
+    assert logic.LEAST_WIDTH == 35
+
+
 def test_reference_vref_takes_the_middle_of_the_clean_run():
     code, outcome = logic.reference_vref(masks_with_clean(range(20, 91)))
     assert (code, outcome) == (55, "ok")
 
 
-def test_reference_vref_takes_the_longer_run_in_either_order():
-    first = masks_with_clean(list(range(10, 20)) + list(range(40, 80)))
-    second = masks_with_clean(list(range(10, 50)) + list(range(70, 80)))
-    assert logic.reference_vref(first) == (59, "ok")
-    assert logic.reference_vref(second) == (29, "ok")
+def test_reference_vref_takes_the_lower_middle_of_an_even_run():
+    assert logic.reference_vref(masks_with_clean(range(20, 90))) == (54, "ok")
 
 
-def test_reference_vref_takes_the_lower_run_on_a_tie():
-    assert logic.reference_vref(masks_with_clean(list(range(10, 20)) + list(range(40, 50)))) == (14, "ok")
+def test_reference_vref_ignores_a_short_run_on_either_side():
+    # Runs under 4 codes are edge noise, wherever they lie against the main run
+    assert logic.reference_vref(masks_with_clean(list(range(10, 13)) + list(range(40, 90)))) == (64, "ok")
+    assert logic.reference_vref(masks_with_clean(list(range(40, 90)) + list(range(95, 98)))) == (64, "ok")
+
+
+def test_reference_vref_counts_a_second_run_of_4_codes():
+    assert logic.reference_vref(masks_with_clean(list(range(10, 50)) + list(range(60, 64)))) == (None, "unsteady")
+    assert logic.reference_vref(masks_with_clean(list(range(10, 14)) + list(range(40, 80)))) == (None, "unsteady")
+    assert logic.reference_vref(masks_with_clean(list(range(10, 50)) + list(range(60, 63)))) == (29, "ok")
+
+
+def test_reference_vref_takes_the_longest_run_in_either_order():
+    first = logic.reference_search(masks_with_clean(list(range(10, 13)) + list(range(40, 80))))
+    second = logic.reference_search(masks_with_clean(list(range(10, 50)) + list(range(70, 73))))
+    assert (first["start"], first["width"]) == (40, 40)
+    assert (second["start"], second["width"]) == (10, 40)
+
+
+def test_reference_vref_measures_4_codes_beyond_each_end():
+    run = list(range(40, 80))
+    assert logic.reference_vref(masks_with_clean(run + [36])) == (None, "unsteady")
+    assert logic.reference_vref(masks_with_clean(run + [83])) == (None, "unsteady")
+    # Closer in is edge noise, and further out a lone code is noise too
+    assert logic.reference_vref(masks_with_clean(run + [37, 82])) == (59, "ok")
+    assert logic.reference_vref(masks_with_clean(run + [35, 84])) == (59, "ok")
+
+
+def test_reference_vref_needs_35_codes():
+    assert logic.reference_vref(masks_with_clean(range(40, 75))) == (57, "ok")
+    assert logic.reference_vref(masks_with_clean(range(40, 74))) == (None, "narrow")
+    assert logic.reference_vref(masks_with_clean(range(30, 32))) == (None, "narrow")
 
 
 def test_reference_vref_fails_on_a_clean_top_code():
@@ -107,13 +142,53 @@ def test_reference_vref_fails_on_a_clean_top_code():
     assert logic.reference_vref(masks_with_clean(range(0, 128)))[1] == "end_clean"
 
 
-def test_reference_vref_takes_a_clean_code_0_as_the_lower_edge():
+def test_reference_vref_takes_a_clean_code_0_as_the_lower_edge_of_a_wide_run():
     assert logic.reference_vref(masks_with_clean(range(0, 60))) == (29, "ok")
+    assert logic.reference_vref(masks_with_clean(range(0, 34))) == (None, "narrow")
+    assert logic.reference_vref(masks_with_clean(range(0, 2))) == (None, "narrow")
 
 
 def test_reference_vref_fails_with_no_clean_code():
     assert logic.reference_vref(masks_with_clean([])) == (None, "no_range")
     assert logic.reference_vref(masks_with_clean(range(20, 90)), all_zero=True) == (None, "no_range")
+
+
+def test_reference_search_repeats_every_failure_but_a_clean_top_code():
+    assert not logic.reference_search(masks_with_clean(range(20, 91)))["repeated"]
+    assert not logic.reference_search(masks_with_clean(range(60, 128)))["repeated"]
+    assert logic.reference_search(masks_with_clean(range(30, 50)))["repeated"]
+    assert logic.reference_search(masks_with_clean([]))["repeated"]
+
+
+def test_reference_search_refuses_a_short_table():
+    with pytest.raises(ValueError, match="127 masks"):
+        logic.reference_search(masks_with_clean(range(20, 91))[:127])
+
+
+def test_worst_outcome_follows_the_sequencer_in_either_order():
+    assert logic.worst_outcome(["ok", "narrow", "unsteady"]) == "narrow"
+    assert logic.worst_outcome(["unsteady", "narrow", "ok"]) == "narrow"
+    assert logic.worst_outcome(["end_clean", "no_range"]) == "no_range"
+    assert logic.worst_outcome(["ok"] * 16) == "ok"
+    with pytest.raises(ValueError):
+        logic.worst_outcome(["ok", "nothing"])
+
+
+def test_search_cases_get_the_outcomes_that_they_require(tmp_path):
+    typical = logic.ROOT / "model" / "tables" / "typical"
+    own = logic.ROOT / "tests" / "cases"
+    sys.path.insert(0, str(own))
+    import logic_tables
+    narrow = logic_tables.write_case(tmp_path / "eye_narrow", "eye_narrow")
+    noisy = logic_tables.write_case(tmp_path / "edge_noise", "edge_noise")
+    jobs = logic.search_jobs(typical, narrow, noisy)
+    names = [job[0] for job in jobs]
+    print(f"search cases: {', '.join(names)}")
+    assert names == ["eye_down_14", "eye_down_45", "eye_down_70", "eye_down_75", "eye_narrow_40", "edge_noise",
+                     "tx_stop_0us", "tx_stop_5us", "tx_stop_15us", "tx_stop_17us", "tx_stop_12us_eye_down_14"]
+    for name, _, folder, shift, required, _ in jobs:
+        masks = logic.shifted_masks(logic.read_masks(folder / "vref_mask.hex"), shift)
+        assert logic.reference_search(masks)["outcome"] == required, name
 
 
 def test_shifted_masks_move_the_eye_up_and_down():

@@ -92,3 +92,26 @@ def test_every_stuck_case_ends_a_run_at_an_end_code(tmp_path):
         # A comparator held in one swap state leaves the other run in the middle
         if name.endswith(("swap0", "swap1")):
             assert sum(runs) not in (0, 2 * top), name
+
+
+def clean_codes(masks):
+    return [code for code, mask in enumerate(masks) if mask == 0]
+
+
+def test_narrow_eye_is_clean_from_31_to_50(tmp_path):
+    folder = logic_tables.write_case(tmp_path / "eye_narrow", "eye_narrow")
+    assert clean_codes(logic.read_masks(folder / "vref_mask.hex")) == list(range(31, 51))
+
+
+def test_edge_noise_cleans_one_code_two_beyond_each_edge(tmp_path):
+    ideal = logic.read_masks(logic_tables.write_case(tmp_path / "ideal", "ideal") / "vref_mask.hex")
+    noisy = logic.read_masks(logic_tables.write_case(tmp_path / "edge_noise", "edge_noise") / "vref_mask.hex")
+    low, high = clean_codes(ideal)[0], clean_codes(ideal)[-1]
+    assert clean_codes(noisy) == [low - 2] + clean_codes(ideal) + [high + 2]
+    assert logic.reference_vref(noisy) == logic.reference_vref(ideal)
+
+
+def test_clean_beyond_refuses_a_run_at_the_range_end():
+    masks = [0 if code < 50 else 1 for code in range(128)]
+    with pytest.raises(ValueError, match="no clean code 2 beyond"):
+        logic_tables.clean_beyond(masks, 2)

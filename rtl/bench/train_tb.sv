@@ -11,9 +11,10 @@ module train_tb;
 
   // Options
   string tables, trace_name;
-  int    zcal_only, all_zero, stop_clk125, stagger_ns, late_die, rx_phase, stall_b_ns;
-  int    stuck_leg, stuck_level, stuck_swap;
+  int    zcal_only, all_zero, stop_clk125, stagger_ns, late_die, rx_phase, stall_b_ns, stall_b_length_ns;
+  int    stuck_leg, stuck_level, stuck_swap, eye_shift;
   real   forward_start_ns, forward_stop_ns, forward_stop_length_ns;
+  real   stop_tx_ns, stop_tx_length_ns, burst_ns, burst_length_ns;
   int    wire_shift [0:15];
   int    trace_fd;
 
@@ -30,7 +31,7 @@ module train_tb;
   logic rst_b_n = 1'b1;
   logic clk250_a = 1'b0, clk125_a = 1'b0, clk250_b = 1'b0, clk125_b = 1'b0;
   logic clk250r_a = 1'b0, clk125r_a = 1'b0, clk250r_b = 1'b0, clk125r_b = 1'b0;
-  logic stall_b = 1'b0;
+  logic stall_a = 1'b0, stall_b = 1'b0, burst_on = 1'b0;
 
   // Die ports
   logic [4:0]          addr_a, addr_b;
@@ -67,18 +68,32 @@ module train_tb;
     .trim_code(trim_b), .vref_code(vref_b), .state(state_b), .sequencer_error(error_b),
     .mission(mission_b));
 
-  // 500 MHz from the 1 GHz clock of each die, B's a quarter period behind
+  // 500 MHz from the 1 GHz clock of each die
   always #1 ck500 = ~ck500;
+
+  // B's own oscillator runs ppm_b slower than A's (faster when negative), starting a quarter period behind.
+  // Each edge is placed from the start, so the rounding of the delays to 1 ps never adds up.
+  real ppm_b;
   initial begin
+    real half_period, next_edge;
+    longint edges;
+    if (!$value$plusargs("ppm_b=%f", ppm_b)) ppm_b = 200.0;
+    half_period = 1.0 + ppm_b * 1.0e-6;
+    edges = 0;
     #0.5;
-    forever #1 ck500b = ~ck500b;
+    forever begin
+      ck500b = ~ck500b;
+      edges++;
+      next_edge = 0.5 + half_period * edges;
+      #(next_edge - $realtime);
+    end
   end
 
-  // Transmit dividers, reset only by each die's external reset
+  // Transmit dividers, reset only by each die's external reset; a stop holds A's clk125 still
   always @(posedge ck500 or negedge rst_a_n)
     if (!rst_a_n) clk250_a <= 1'b0; else clk250_a <= #0.2 ~clk250_a;
   always @(posedge clk250_a or negedge rst_a_n)
-    if (!rst_a_n) clk125_a <= 1'b0; else clk125_a <= #0.2 ~clk125_a;
+    if (!rst_a_n) clk125_a <= 1'b0; else if (!stall_a) clk125_a <= #0.2 ~clk125_a;
 
   // A stall holds B's clk125 still while its divider keeps its reset released
   always @(posedge ck500b or negedge rst_b_n)
@@ -126,7 +141,7 @@ module train_tb;
         received = sent;
         if (sent_history[w] != 7'd0 && eye_mask[code][period_index[sent_history[w]]])
           received = ~sent;
-        if (all_zero != 0)
+        if (all_zero != 0 || burst_on)
           received = 1'b0;
         sent_history[w] = {sent_history[w][5:0], sent};
         line[w]         = {received, line[w][15:1]};
@@ -340,6 +355,17 @@ module train_tb;
     if (!$value$plusargs("rx_phase=%d", rx_phase)) rx_phase = 0;
     if (!$value$plusargs("stall_b_us=%d", stall_b_ns)) stall_b_ns = 0;
     stall_b_ns = stall_b_ns * 1000;
+    if (!$value$plusargs("stall_b_len_us=%d", stall_b_length_ns)) stall_b_length_ns = 0;
+    stall_b_length_ns = stall_b_length_ns * 1000;
+    if (!$value$plusargs("stop_tx_us=%f", stop_tx_ns)) stop_tx_ns = -1.0;
+    if (!$value$plusargs("stop_tx_len_us=%f", stop_tx_length_ns)) stop_tx_length_ns = 10.0;
+    if (!$value$plusargs("burst_us=%f", burst_ns)) burst_ns = -1.0;
+    if (!$value$plusargs("burst_len_us=%f", burst_length_ns)) burst_length_ns = 10.0;
+    stop_tx_ns        = stop_tx_ns * 1000.0;
+    stop_tx_length_ns = stop_tx_length_ns * 1000.0;
+    burst_ns          = burst_ns * 1000.0;
+    burst_length_ns   = burst_length_ns * 1000.0;
+    if (!$value$plusargs("eye_shift=%d", eye_shift)) eye_shift = 0;
     if (!$value$plusargs("fwd_start_us=%f", forward_start_ns)) forward_start_ns = 0.0;
     if (!$value$plusargs("fwd_stop_us=%f", forward_stop_ns)) forward_stop_ns = 0.0;
     if (!$value$plusargs("fwd_stop_len_us=%f", forward_stop_length_ns)) forward_stop_length_ns = 0.0;
@@ -353,7 +379,7 @@ module train_tb;
         stuck_swap > 2 || (stuck_leg == 3 && stuck_swap != 2))
       $fatal(2, "option error: +stuck_leg=0..3 +stuck_level=0|1 +stuck_swap=0..2, and the trim has no swap");
     for (int w = 0; w < WIRES; w++)
-      wire_shift[w] = $test$plusargs("wire_spread") ? (w % 5) * 3 - 6 : 0;
+      wire_shift[w] = eye_shift + ($test$plusargs("wire_spread") ? (w % 5) * 3 - 6 : 0);
     for (int s = 0; s < 16; s++) begin
       entered_a[s] = -1.0;
       entered_b[s] = -1.0;
@@ -426,6 +452,39 @@ module train_tb;
           #(stall_b_ns);
           stall_b = 1'b1;
           $display("progress: B's clk125 stopped at %.1f us", $realtime / 1000.0);
+          if (stall_b_length_ns != 0) begin
+            #(stall_b_length_ns);
+            stall_b = 1'b0;
+            $display("progress: B's clk125 runs again at %.1f us", $realtime / 1000.0);
+          end
+        end
+      join_none
+    end
+
+    // Stop A's clk125, or hold the received bits at zero, for a while from a time into B's reference search
+    if (stop_tx_ns >= 0.0) begin
+      fork
+        begin
+          wait (state_b == 4'(RX_VREF));
+          #(stop_tx_ns);
+          stall_a = 1'b1;
+          $display("progress: A's clk125 stopped at %.2f us", $realtime / 1000.0);
+          #(stop_tx_length_ns);
+          stall_a = 1'b0;
+          $display("progress: A's clk125 runs again at %.2f us", $realtime / 1000.0);
+        end
+      join_none
+    end
+    if (burst_ns >= 0.0) begin
+      fork
+        begin
+          wait (state_b == 4'(RX_VREF));
+          #(burst_ns);
+          burst_on = 1'b1;
+          $display("progress: received bits held at zero from %.2f us", $realtime / 1000.0);
+          #(burst_length_ns);
+          burst_on = 1'b0;
+          $display("progress: received bits free again at %.2f us", $realtime / 1000.0);
         end
       join_none
     end
@@ -496,6 +555,7 @@ module train_tb;
       $display("trim_code = %0d", trim_b);
       for (int w = 0; w < WIRES; w++)
         $display("vref_code_w%0d = %0d", w, vref_b[w*7 +: 7]);
+      $display("vref_width_w0 = %0d", die_b.vref_width[7:0]);
     end
   endtask
 
@@ -527,22 +587,27 @@ module train_tb;
     if (proceed_ns > 0.0 && entered_b[RX_FRAME] > 0.0)
       $display("host_proceed_time_us = %.3f", (proceed_ns - entered_b[RX_FRAME]) / 1000.0);
     $display("host_limit_cycles = %0d", die_b.sequencer.HOST_LIMIT);
+    $display("oscillator_b_ppm = %g", ppm_b);
     $display("die_a_trim_starts = %0d", trim_starts_a);
     $display("die_a_receive_clock_edges = %0d", receive_edges_a);
   endtask
 
   task automatic report_die(input int die);
-    logic [15:0] status, cause;
+    logic [15:0] status, cause, runs;
     string name;
     name = die == 0 ? "a" : "b";
     host_read(die, 5'h01, status);
     host_read(die, 5'h02, cause);
+    host_read(die, 5'h07, runs);
     $display("die_%s_state = %0d", name, die == 0 ? state_a : state_b);
     $display("die_%s_error = %0d", name, die == 0 ? error_a : error_b);
     $display("die_%s_error_state = %0d", name, cause[7:4]);
     $display("die_%s_error_cause = %0d", name, cause[3:0]);
     $display("die_%s_clock_running = %0d", name, status[10]);
     $display("die_%s_trimmed = %0d", name, status[11]);
+    $display("die_%s_search_repeated = %0d", name, status[12]);
+    $display("die_%s_zcal_run0 = %0d", name, runs[5:0]);
+    $display("die_%s_zcal_run1 = %0d", name, runs[13:8]);
     $display("die_%s_pu_code = %0d", name, die == 0 ? pu_a : pu_b);
     $display("die_%s_pd_code = %0d", name, die == 0 ? pd_a : pd_b);
     $display("die_%s_t_code = %0d", name, die == 0 ? t_a : t_b);

@@ -15,6 +15,9 @@ ZMAX = 80.0
 TARGET = 50.0
 VDDQ = 0.4
 VREF_SPAN = 0.6
+STEP = VREF_SPAN * VDDQ / 127.0
+# Eye opening as a share of the swing: the lowest one (0.8) less the highest zero (0.15 + 0.05)
+OPENING = 0.6
 
 # Own table sets: comparator offset and resistor error per leg, trim crossing, eye swing and shift in volts
 CASES = {
@@ -32,6 +35,11 @@ CASES = {
                   "shift": -0.1},
     "trim_high": {"offsets": (0.03, -0.02, 0.01), "resistors": (0.0, 0.0, 0.0), "trim": 40.0, "swing": 0.19,
                   "shift": 0.005},
+    # Clean codes 31 to 50 exactly: the highest zero sits at code 30.5 and the lowest one at code 50.5
+    "eye_narrow": {"offsets": (0.03, -0.02, 0.01), "resistors": (0.0, 0.0, 0.0), "trim": 13.4,
+                   "swing": 20 * STEP / OPENING, "shift": 30.5 * STEP - 0.2 * 20 * STEP / OPENING},
+    "edge_noise": {"offsets": (0.03, -0.02, 0.01), "resistors": (0.0, 0.0, 0.0), "trim": 13.4, "swing": 0.19,
+                   "shift": 0.005, "edge_clean": 2},
 }
 
 
@@ -85,6 +93,23 @@ def eye_mask(swing, shift):
     return masks
 
 
+def clean_beyond(masks, distance):
+    """The masks with one code clean at distance codes below and above the longest clean run."""
+    best_start, best_length, start = 0, 0, None
+    for code, mask in enumerate(list(masks) + [1]):
+        if mask == 0 and start is None:
+            start = code
+        if mask != 0 and start is not None:
+            if code - start > best_length:
+                best_start, best_length = start, code - start
+            start = None
+    low, high = best_start - distance, best_start + best_length - 1 + distance
+    if best_length == 0 or low < 0 or high > 127:
+        raise ValueError(f"no clean code {distance} beyond both ends of the run at {best_start}, "
+                         f"{best_length} codes long")
+    return [0 if code in (low, high) else mask for code, mask in enumerate(masks)]
+
+
 def write_case(folder, name):
     """Write the five tables of one own case into folder."""
     if name not in CASES:
@@ -100,6 +125,8 @@ def write_case(folder, name):
         (folder / f"zcal_{leg}.hex").write_text("".join(f"{value:x}\n" for value in values))
     (folder / "cktrim.hex").write_text("".join(f"{value:x}\n" for value in trim_decisions(spec["trim"])))
     masks = eye_mask(spec["swing"], spec["shift"])
+    if "edge_clean" in spec:
+        masks = clean_beyond(masks, spec["edge_clean"])
     (folder / "vref_mask.hex").write_text("".join(f"{mask:032x}\n" for mask in masks))
     return folder
 

@@ -23,6 +23,8 @@ FIGURES_GHZ = 1.0
 FIGURE_STEP = 10e-12
 # cells that load the divider and have no layout, taken from cells/ where signoff's netlist has none
 LOADS = ("cml2cmos",)
+# vectors that the lock check reads, the divider's outputs and their ck500 converters
+VECTORS = tuple(name for plus, minus, _ in divider.OUTPUTS.values() for name in (plus, minus))
 
 
 def report(name, value):
@@ -56,7 +58,7 @@ def deck(frequency, datafile, includes=()):
              "set wr_singlescale",
              "set wr_vecnames",
              f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-             f"wrdata {datafile} v(ip) v(in) v(qp) v(qn)"]
+             f"wrdata {datafile} {' '.join(VECTORS)}"]
     if frequency == FIGURES_GHZ:
         lines += ["let di = v(ip) - v(in)",
                   "let dq = v(qp) - v(qn)",
@@ -85,7 +87,8 @@ def main():
         print(f"load from the schematic: {line.split()[-1]}", flush=True)
 
     # sweep the input clock up to the first frequency that the divider does not halve
-    # Each frequency is a run of its own, and the sweep stops at the first failure.
+    # Each frequency is a run of its own, and the sweep stops at the first failure. The divider's I and
+    # Q and both ck500 converters must all lock.
     fmax = 0.0
     figures = {}
     for frequency in FREQUENCIES:
@@ -96,8 +99,10 @@ def main():
         start, stop = window(frequency)
         checks = divider.outputs(folder / f"{run}.txt", frequency * 1e9, start, stop)
         for output, check in checks.items():
-            print(f"{frequency:g} GHz, {output.upper()}: {'divides' if check.passed else 'fails'}, {check.reason}",
-                  flush=True)
+            print(f"{frequency:g} GHz, {output}: {'locked' if check.passed else 'fails'}, {check.reason}", flush=True)
+            if not check.passed:
+                print(f"  worst period {check.worst:.2%}, grid {check.drift:.2%}, swing {check.swing * 1e3:.4g} mV",
+                      flush=True)
         if not all(check.passed for check in checks.values()):
             break
         fmax = frequency

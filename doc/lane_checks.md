@@ -57,7 +57,7 @@ the step counts as too coarse.
 Every figure but the ckrx duty error stays within a tenth of its margin. The duty error, an average over the
 compared window of ckrx's high time less half its period, moves by 0.76 ps at typical and 0.46 ps at slow, where a
 tenth of its margin is 0.23 ps and 0.28 ps, so the 25 ps step is too coarse for it. Three more runs at typical
-on the same commit show that the step's cap decides, not `trtol`:
+on the same commit vary the cap and `trtol` apart:
 
 | Lane transient | ckrx duty error | Move from the 5 ps run | Slicer clock edge | Eye height | CPU time of the transient |
 |---|---|---|---|---|---|
@@ -67,8 +67,49 @@ on the same commit show that the step's cap decides, not `trtol`:
 | 25 ps, trtol 7 | 0.83 ps | 1.63 ps | 27.91 ps | 133.27 mV | 722 s |
 | 25 ps, trtol 25 | 1.69 ps | 0.76 ps | 28.30 ps | 133.95 mV | 413 s |
 
-The lane now runs at a 10 ps cap with `trtol=25` (`LANE_MAX_STEP` in `benches/lane_deck.py`), which reads every
-figure within a tenth of its margin of the 5 ps run at about 1.7 times the CPU time of the 25 ps transient. The
-other decks of the lane bench (calibration, launch and the operating-point starts) keep their steps. The lane's
-CPU time stays on `signoff/pending` against its own budget, to be met by a cheaper deck rather than a coarser
-step.
+Both settings move the duty error. At trtol 25 it closes on the 5 ps run as the cap falls from 25 to 10 ps,
+and at the 25 ps cap `trtol` alone moves it by 0.86 ps. No run took a 10 ps cap with `trtol=7`, so the table
+does not show how much `trtol` still moves the duty error at 10 ps. It shows only that the pair of a 10 ps cap
+and `trtol=25` reads the duty error within 0.08 ps of the 5 ps run at typical, where a tenth of its margin at
+2.38 ps is 0.16 ps.
+
+The lane now runs at a 10 ps cap with `trtol=25` (`LANE_MAX_STEP` and `LANE_TRTOL` in `benches/lane_deck.py`),
+which costs about 1.7 times the CPU time of the 25 ps transient. The pair was then run at slow on commit
+fa852e1, once as the CI runs the lane and once at a 5 ps cap with `trtol=7`. Both runs are
+`signoff sim CONFIG lane --corner slow` in a clean clone of that commit, the second on a copy of
+`signoff/lane.toml` whose lane command adds `--max-step-ps 5 --trtol 7` and whose time-out is longer
+(`patience = 12`). The drawn core is extracted and every other cell is its schematic. The table gives every
+figure that the lane prints, under its printed name, and a tenth of the margin of the 10 ps run.
+
+| Figure at slow | Limit | 10 ps, trtol 25 | 5 ps, trtol 7 | Move | Tenth of the margin |
+|---|---|---|---|---|---|
+| `bit_errors` of `bits_compared` | 0 | 0 of 131 | 0 of 131 | | |
+| `startup_bits` | at most 60 UI | 40.156 UI | 40.155 UI | 0.001 UI | 2.0 UI |
+| `eye_height_mv` | at least 80 mV | 126.76 mV | 126.85 mV | 0.09 mV | 4.7 mV |
+| `eye_margin_vref_mv` | | 59.52 mV | 59.50 mV | 0.03 mV | |
+| `eye_width_ui` | at least 0.6 UI | 0.915 UI | 0.915 UI | 0 | 0.032 UI |
+| `model_pattern_eye_height_mv` | | 138.29 mV | 138.29 mV | 0.00 mV | |
+| `model_pattern_eye_width_ui` | | 0.905 UI | 0.905 UI | 0 | |
+| `eye_height_model_err_pct` | at most 20% | 9.10% | 9.02% | 0.08 points | 1.09 points |
+| `eye_width_model_err_pct` | at most 20% | 1.09% | 1.09% | 0 | 1.89 points |
+| `clock_offset_ckrx_ps` | | 24.44 ps | 24.47 ps | 0.03 ps | |
+| `clock_offset_ckrxb_ps` | | 16.89 ps | 16.86 ps | 0.03 ps | |
+| `clock_offset_ps` | at most 50 ps | 24.44 ps | 24.47 ps | 0.03 ps | 2.6 ps |
+| `ckrx_duty_error_ps` | at most 4 ps | 1.77 ps | 1.69 ps | 0.08 ps | 0.22 ps |
+| `ckrxb_spacing_error_ps` | at most 4 ps | 2.39 ps | 2.40 ps | 0.01 ps | 0.16 ps |
+| `energy_pj_per_bit` | at most 15 pJ at typical | 4.483 pJ | 4.483 pJ | 0.000 pJ | 1.05 pJ |
+| `vddq_d_noise_mv` | | 76.93 mV | 76.97 mV | 0.04 mV | |
+| `vdd_txd_noise_mv` | | 29.85 mV | 29.88 mV | 0.03 mV | |
+| `vdd_txc_noise_mv` | | 30.13 mV | 30.12 mV | 0.02 mV | |
+| `vdd_rxd_noise_mv` | | 11.02 mV | 11.02 mV | 0.00 mV | |
+| `vdd_rxc_noise_mv` | | 10.87 mV | 10.86 mV | 0.01 mV | |
+| `vss_tx_noise_mv` | | 7.93 mV | 7.90 mV | 0.03 mV | |
+| `vss_rx_noise_mv` | | 4.01 mV | 3.89 mV | 0.12 mV | |
+| `lane_cpu_s` | | 881 s | 1338 s | | |
+| CPU time of the lane deck's transient | | 677 s | 1127 s | | |
+
+At slow the 10 ps cap with `trtol=25` also reads every figure within a tenth of its margin of the 5 ps run.
+The duty error moves by 0.08 ps against 0.22 ps, the same move as at typical. The pair was not run at
+slow_cold or fast. The other decks of the lane bench (calibration, launch and the operating-point starts) keep
+their steps. The lane's CPU time stays on `signoff/pending` against its own budget, to be met by a cheaper deck
+rather than a coarser step.

@@ -21,8 +21,8 @@ LEAST_PERIODS = 6
 # of cml2cmos at slow), so a smaller output leaves ck500 to the converter's own gain and offset.
 LEAST_SWING = 0.6
 # least differential peak-to-peak swing of a converter's CMOS output in each of its periods
-# The serialisers take ck500 as a CMOS clock, so each side must come within about 0.2 V of both rails
-# at the slow corner's 1.14 V.
+# The serialisers take one side of ck500 as a CMOS clock, so both sides must toggle. One side stuck while
+# the other swings from rail to rail reads at most vdd (1.32 V at fast) and crosses zero on the grid.
 LEAST_CONVERTER_SWING = 1.5
 # differential outputs as the bench writes them, with the least swing of each
 OUTPUTS = {"i": ("v(ip)", "v(in)", LEAST_SWING),

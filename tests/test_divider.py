@@ -342,6 +342,25 @@ def test_file_with_one_weak_output_fails_that_output(tmp_path, name, least):
     assert checks[name].reason.startswith("swing")
 
 
+@pytest.mark.parametrize("stuck", ["v(ck500i)", "v(ck500ib)"])
+def test_converter_with_one_side_stuck_fails(tmp_path, stuck):
+    print(f"outputs: {stuck} held low while its partner swings from rail to rail at 1.32 V fails")
+    start, stop = window()
+    path = write_outputs(tmp_path / "run.txt", 2 * GHZ, stop + 1e-9, swings={"ck500i": 2.64})
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index(stuck)
+    rows = []
+    for line in lines[1:]:
+        fields = line.split()
+        fields[column] = "0"
+        rows.append(" ".join(fields))
+    path.write_text("\n".join([lines[0], *rows]) + "\n")
+    check = divider.outputs(path, 2 * GHZ, start, stop)["ck500i"]
+    assert not check.passed
+    assert check.reason.startswith("swing")
+    assert check.swing == pytest.approx(1.32, rel=1e-3)
+
+
 def test_converter_needs_more_swing_than_the_divider():
     print("outputs: a converter's output at the divider's least swing fails")
     assert divider.LEAST_CONVERTER_SWING > divider.LEAST_SWING

@@ -14,8 +14,9 @@ xdut inp inn ckp ckn vdd_b vss cml_clkbuf
 * spine, 0.85 mm of TopMetal1 each way from the clock pad
 cw_spinedut_p ckp vss 340f
 cw_spinedut_n ckn vss 340f
-* coupling of the two strips, 0.075 fF/um over 0.85 mm (drawn pitch, high-capacitance rules)
-cc_spinedut ckp ckn 64f
+* coupling of the two strips, 0.075 fF/um over 1.7 mm less the 16 muxes' 47.4 um, which their
+* own wiring holds (drawn pitch, high-capacitance rules)
+cc_spinedut ckp ckn 71f
 
 * divider with its converters and the data mux, held in reset and at a fixed word
 xdiv ckp ckn vdd dip din dqp dqn vdd vss cml_div2

@@ -20,8 +20,9 @@ xbuf inp inn ckp ckn vdd vss cml_clkbuf
 * spine, 0.85 mm of TopMetal1 each way from the clock pad
 cw_spinebuf_p ckp vss 340f
 cw_spinebuf_n ckn vss 340f
-* coupling of the two strips, 0.075 fF/um over 0.85 mm (drawn pitch, high-capacitance rules)
-cc_spinebuf ckp ckn 64f
+* coupling of the two strips, 0.075 fF/um over 1.7 mm less the 16 muxes' 47.4 um, which their
+* own wiring holds (drawn pitch, high-capacitance rules)
+cc_spinebuf ckp ckn 71f
 xmux vdd vss ckp ckn mxp mxn vdd vss cml_mux2
 * output wire to the converter, 20 um
 cw_mux_outp mxp vss 4f

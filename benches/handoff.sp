@@ -17,14 +17,16 @@ xckbi ckip ckin ck1i_p ck1i_n vdd vss cml_clkbuf
 * spine, 0.85 mm of TopMetal1 each way from the clock pad
 cw_spineckbi_p ck1i_p vss 340f
 cw_spineckbi_n ck1i_n vss 340f
-* coupling of the two strips, 0.075 fF/um over 0.85 mm (drawn pitch, high-capacitance rules)
-cc_spineckbi ck1i_p ck1i_n 64f
+* coupling of the two strips, 0.075 fF/um over 1.7 mm less the 16 muxes' 47.4 um, which their
+* own wiring holds (drawn pitch, high-capacitance rules)
+cc_spineckbi ck1i_p ck1i_n 71f
 xckbq ckqp ckqn ck1q_p ck1q_n vdd vss cml_clkbuf
 * spine, 0.85 mm of TopMetal1 each way from the clock pad
 cw_spineckbq_p ck1q_p vss 340f
 cw_spineckbq_n ck1q_n vss 340f
-* coupling of the two strips, 0.075 fF/um over 0.85 mm (drawn pitch, high-capacitance rules)
-cc_spineckbq ck1q_p ck1q_n 64f
+* coupling of the two strips, 0.075 fF/um over 1.7 mm less the 16 muxes' 47.4 um, which their
+* own wiring holds (drawn pitch, high-capacitance rules)
+cc_spineckbq ck1q_p ck1q_n 71f
 xldi ck1i_p ck1i_n vdd vss cml_ckload mult=15
 xldq ck1q_p ck1q_n vdd vss cml_ckload mult=15
 xmuxc vdd vss ck1q_p ck1q_n sc_p sc_n vdd vss cml_mux2

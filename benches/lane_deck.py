@@ -192,9 +192,10 @@ def transmitter(codes):
         "cw_spine_in ck1i_n vss 340f",
         "cw_spine_qp ck1q_p vss 340f",
         "cw_spine_qn ck1q_n vss 340f",
-        "* coupling of each spine's two strips, 0.075 fF/um over 0.85 mm (drawn pitch, high-capacitance rules)",
-        "cc_spine_i ck1i_p ck1i_n 64f",
-        "cc_spine_q ck1q_p ck1q_n 64f",
+        "* coupling of each spine's two strips, 0.075 fF/um over 1.7 mm less the 16 muxes' 47.4 um, which",
+        "* their own wiring holds (drawn pitch, high-capacitance rules)",
+        "cc_spine_i ck1i_p ck1i_n 71f",
+        "cc_spine_q ck1q_p ck1q_n 71f",
     ]
     lines += [
         "* The other data muxes' clock inputs load the spine from a source of their own, because the data",

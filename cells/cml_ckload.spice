@@ -11,6 +11,14 @@ xbias bias vdd vss cml_bias tail_w={tail_w} tail_l={tail_l} mult={mult}
 xpair0 ckn ckp bias vdd vss cml_ckload_pair tail_w={tail_w} tail_l={tail_l} mult={mult}
 xpair1 ckp ckn bias vdd vss cml_ckload_pair tail_w={tail_w} tail_l={tail_l} mult={mult}
 xpairs ckp ckn bias vdd vss cml_ckload_pair tail_w={tail_w} tail_l={tail_l} mult={mult}
+
+* clock wiring of the drawn mux
+* From the extracted cml_mux2 (signoff extract signoff/cml_core.toml, drawing of commit 7f0a416): ckp 14.7 fF and
+* ckn 18.0 fF in all, 5.1 fF of it between them. The rest goes to vss, because most of it faces the mux's
+* tails, rails and sense nodes.
+cw_ckp ckp vss {9.58f*mult}
+cw_ckn ckn vss {12.90f*mult}
+cw_ckpn ckp ckn {5.13f*mult}
 .ends cml_ckload
 
 .subckt cml_ckload_pair cka ckb bias vdd vss tail_w=0 tail_l=0 mult=1

@@ -1,7 +1,7 @@
 * CML clock buffer
 
 .subckt cml_clkbuf_bias bias vdd vss
-* replica of one conducting side at an eighth of the tail current
+* replica of one conducting side at a twelfth of the tail current
 * The loop sets its low level to 0.45 vdd, so the swing follows vdd (0.63 to 0.69 V per side at DC).
 xrrep vdd rep vss rppd w=2u l=6.56u b=0
 * xmrs in eight fingers of 1.875u, short enough for the current density of its stripes
@@ -26,16 +26,16 @@ xcb bias vss cap_cmim w=8u l=8u
 .subckt cml_clkbuf inp inn outp outn vdd vss
 xbias bias vdd vss cml_clkbuf_bias
 
-* loads, 110 ohm for about 100 ps into 0.9 pF a side
-xrp vdd outn vss rppd w=8u l=3.17u b=0
-xrn vdd outp vss rppd w=8u l=3.17u b=0
+* loads, 73 ohm, so that the swing settles into the 1.7 mm spine and its 16 mux clock pairs at slow
+xrp vdd outn vss rppd w=12u l=3.17u b=0
+xrn vdd outp vss rppd w=12u l=3.17u b=0
 
-* input pair, 120u so that the tail node stays near 0.4 V at slow with 5.8 mA
-* Fingers of 3.75u, 32 a side, keep each stripe within its current-density limit.
-xmp outn inp tail vss sg13_lv_nmos w=120u l=0.13u ng=32 as=27.3p ad=22.8p ps=164.56u pd=132.16u
-xmn outp inn tail vss sg13_lv_nmos w=120u l=0.13u ng=32 as=27.3p ad=22.8p ps=164.56u pd=132.16u
+* input pair, 180u, twelve times xmrs, so that the tail node stays near 0.4 V at slow with 8.6 mA
+* Fingers of 3.75u, 48 a side, keep each stripe within its current-density limit.
+xmp outn inp tail vss sg13_lv_nmos w=180u l=0.13u ng=48 as=40.95p ad=34.2p ps=246.84u pd=198.24u
+xmn outp inn tail vss sg13_lv_nmos w=180u l=0.13u ng=48 as=40.95p ad=34.2p ps=246.84u pd=198.24u
 
-* tail, about 18 uA/um so that it saturates with the 0.38 V left at slow
-* Eight units of four 10u fingers, each unit with its own end sources.
-xmt tail bias vss vss sg13_lv_nmos w=320u l=0.5u ng=32 as=84.8p ad=60.8p ps=496.96u pd=332.16u
+* tail, twelve replica units, about 18 uA/um so that it saturates with the 0.38 V left at slow
+* Twelve units of four 10u fingers, each unit with its own end sources.
+xmt tail bias vss vss sg13_lv_nmos w=480u l=0.5u ng=48 as=127.2p ad=91.2p ps=745.44u pd=498.24u
 .ends cml_clkbuf

@@ -26,6 +26,9 @@ BANDS = {"Metal1": (0.16, 0.36, 0.36, 1.0), "Metal2": (0.20, 0.30, 0.60, 2.0),
          "Metal5": (0.20, 0.30, 0.60, 2.0), "TopMetal1": (1.64, 0.0, 0.0, 15.0), "rppd": (0.5, 0.0, 0.0, 1.2)}
 CUTS = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4}
 
+# nominal sheet resistance of each metal (ohm/sq), which sets a rail's share on each of its layers
+SHEET = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088, "TopMetal1": 0.018}
+
 # Black's law with a current exponent of 2 and 0.9 eV halves each limit from 105 C to 125 C
 HOT = 0.5
 
@@ -42,28 +45,28 @@ DIV_CLOCK = r"nmos x\w+_(sense|hold) \S+ x\w+_tail"
 # all along carries on Metal1 only the contacts beyond its last cut.
 JOINTS = [
     ("cml_clkbuf", "input pair drain stripe, Metal1 below its lowest cut", "0.26 um, 3.75 um finger",
-     r"nmos out[pn] in[pn] tail", 0.0313, "Metal1", 0.26),
+     r"nmos out[pn] in[pn] tail", 0.0209, "Metal1", 0.26),
     ("cml_clkbuf", "input pair drain Via1, lowest of 5 a stripe", "5 cuts",
-     r"nmos out[pn] in[pn] tail", 0.0362, "Via1", 1),
+     r"nmos out[pn] in[pn] tail", 0.0241, "Via1", 1),
     ("cml_clkbuf", "input pair source stripe, Metal1 above its top cut", "0.26 um",
-     r"nmos out[pn] in[pn] tail", 0.0382, "Metal1", 0.26),
+     r"nmos out[pn] in[pn] tail", 0.0255, "Metal1", 0.26),
     ("cml_clkbuf", "input pair source Via1, top of 4 a stripe", "4 cuts",
-     r"nmos out[pn] in[pn] tail", 0.0432, "Via1", 1),
+     r"nmos out[pn] in[pn] tail", 0.0288, "Via1", 1),
     ("cml_clkbuf", "input pair unit drain riser, Via2 and Via3", "3 x 3 cuts",
-     r"nmos out[pn] in[pn] tail", 0.25, "Via2", 9),
+     r"nmos out[pn] in[pn] tail", 1 / 6, "Via2", 9),
     ("cml_clkbuf", "input pair source band, Metal2, beside the tail plate", "2.42 um",
      r"nmos out[pn] in[pn] tail", 0.25, "Metal2", 2.42),
-    ("cml_clkbuf", "drain bus, Metal4, worst half", "2.5 um", r"nmos out[pn] in[pn] tail", 0.5, "Metal4", 2.5),
-    ("cml_clkbuf", "bus to strip, Via4", "11 x 3 cuts", r"nmos out[pn] in[pn] tail", 1.0, "Via4", 33),
+    ("cml_clkbuf", "drain bus, Metal4, worst half", "3.4 um", r"nmos out[pn] in[pn] tail", 0.5, "Metal4", 3.4),
+    ("cml_clkbuf", "bus to strip, Via4", "11 x 4 cuts", r"nmos out[pn] in[pn] tail", 1.0, "Via4", 44),
     ("cml_clkbuf", "bus to strip, TopVia1", "5 x 2 cuts", r"nmos out[pn] in[pn] tail", 1.0, "TopVia1", 10),
     ("cml_clkbuf", "output strip, TopMetal1", "5 um", LOAD, 1.0, "TopMetal1", 5.0),
-    ("cml_clkbuf", "load head to strip, Via1 to Via4", "15 x 2 cuts each", LOAD, 1.0, "Via1", 30),
+    ("cml_clkbuf", "load head to strip, Via1 to Via4", "22 x 2 cuts each", LOAD, 1.0, "Via1", 44),
     ("cml_clkbuf", "load head to strip, TopVia1", "5 x 2 cuts", LOAD, 1.0, "TopVia1", 10),
-    ("cml_clkbuf", "load head contact bar", "7.86 um, 49 cuts' width", LOAD, 1.0, "Cont", 49),
-    ("cml_clkbuf", "load, rppd", "8 um", LOAD, 1.0, "rppd", 8.0),
-    ("cml_clkbuf", "tail drain and source strips, Metal2", "0.6 um", TAIL, 0.0625, "Metal2", 0.6),
-    ("cml_clkbuf", "tail stripe, Metal1 beyond the last cut", "0.26 um, 10 um finger", TAIL, 0.009, "Metal1", 0.26),
-    ("cml_clkbuf", "tail Via1, lowest of 22 a stripe", "22 cuts", TAIL, 0.009, "Via1", 1),
+    ("cml_clkbuf", "load head contact bar", "11.86 um, 74 cuts' width", LOAD, 1.0, "Cont", 74),
+    ("cml_clkbuf", "load, rppd", "12 um", LOAD, 1.0, "rppd", 12.0),
+    ("cml_clkbuf", "tail drain and source strips, Metal2", "0.6 um", TAIL, 2 / 48, "Metal2", 0.6),
+    ("cml_clkbuf", "tail stripe, Metal1 beyond the last cut", "0.26 um, 10 um finger", TAIL, 0.006, "Metal1", 0.26),
+    ("cml_clkbuf", "tail Via1, lowest of 22 a stripe", "22 cuts", TAIL, 0.006, "Via1", 1),
     ("cml_clkbuf", "replica rtail line, Metal3", "1.2 um", REPLICA, 1.0, "Metal3", 1.2),
     ("cml_clkbuf", "replica rtail, Via2", "6 x 2 and 8 x 2 cuts", REPLICA, 1.0, "Via2", 12),
     ("cml_clkbuf", "xmrs stripe, Metal1 beyond its cuts", "0.26 um, 1.875 um finger", REPLICA, 0.1627, "Metal1", 0.26),
@@ -71,6 +74,8 @@ JOINTS = [
     ("cml_clkbuf", "rep link, Metal2", "1.4 um", REPLICA, 1.0, "Metal2", 1.4),
     ("cml_clkbuf", "rep head, Via1", "4 x 2 cuts", REPLICA, 1.0, "Via1", 8),
     ("cml_clkbuf", "replica load, rppd", "2 um", REPLICA, 1.0, "rppd", 2.0),
+    ("cml_clkbuf", "vss and vdd rails, Metal1 to Metal5, from one end", "5 um each", "+" + TAIL, 1.0,
+     "Metal1+Metal2+Metal3+Metal4+Metal5", 5.0),
 
     ("cml_mux2", "tail and replica stripe, Metal1 beyond its last cut", "0.26 um, 4 um finger",
      TAIL, 0.5 * 0.985 / 4, "Metal1", 0.26),
@@ -191,13 +196,25 @@ def branches(probes, figures):
     return found
 
 
+def shares(layers, size):
+    """Share of a current on each of parallel wires SIZE um wide, by their sheet conductance."""
+    unknown = [layer for layer in layers if layer not in SHEET]
+    if unknown:
+        raise ValueError(f"no sheet resistance for {', '.join(unknown)}")
+    conductance = {layer: size / SHEET[layer] for layer in layers}
+    total = sum(conductance.values())
+    return {layer: value / total for layer, value in conductance.items()}
+
+
 def limit(layer, size):
     """Average current limit at 105 C in mA: SIZE is a wire's width in um, or a number of cuts.
 
     Layers joined by "+" are parallel wires of the same width, such as a rail on Metal1 under Metal3.
+    The current divides by sheet conductance, so the stack reaches its limit when its first layer does.
     """
     if "+" in layer:
-        return sum(limit(part, size) for part in layer.split("+"))
+        parts = layer.split("+")
+        return min(limit(part, size) / share for part, share in shares(parts, size).items())
     if layer in CUTS:
         if size < 1 or size != int(size):
             raise ValueError(f"{layer}: {size} is no number of cuts")

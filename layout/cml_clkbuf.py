@@ -12,10 +12,11 @@ from kit import rect, via  # noqa: E402
 top = gdstk.Cell("cml_clkbuf")
 
 # floorplan (um)
-WIDTH, HEIGHT = 78.0, 43.5
-RAIL = 4.0
+WIDTH, HEIGHT = 96.0, 45.5
+RAIL = 5.0
 GAP = 0.8
-TAIL_Y, PAIR_Y, LOAD_Y = 5.5, 19.0, 35.0
+TAIL_Y, PAIR_Y, LOAD_Y = 6.5, 20.0, 36.0
+UNITS = 12
 SPUR_LEFT, TAIL_X = 26.8, 28.6
 VDD_EDGE = HEIGHT - RAIL + 0.1
 
@@ -86,22 +87,22 @@ def ptap(x, y):
 
 
 def rail(y0, y1):
-    """A supply rail on Metal1 to Metal3."""
-    for metal in ("Metal1", "Metal2", "Metal3"):
+    """A supply rail on Metal1 to Metal5."""
+    for metal in kit.METALS:
         rect(top, metal, 0, y0, WIDTH, y1)
     # space the via rows 0.49 apart, because arrays over 3 by 3 need the wider V1.b1 space one way
     columns = int((WIDTH - 1.0) / 0.41)
     for row in range(int((y1 - y0 - 0.6) / 0.49)):
-        via(top, "Metal1", "Metal3", WIDTH / 2, y0 + 0.5 + row * 0.49, columns, 1)
+        via(top, "Metal1", "Metal5", WIDTH / 2, y0 + 0.5 + row * 0.49, columns, 1)
 
 
 # draw the rails, substrate ties under vss
 rail(0, RAIL)
 rail(HEIGHT - RAIL, HEIGHT)
-for index in range(12):
+for index in range(15):
     ptap(3.0 + 6.5 * index, RAIL / 2)
 
-# place the tail row: dummy, replica xmrt, xmt as 8 units of 40 um (ng 4), dummy
+# place the tail row: dummy, replica xmrt, xmt as 12 units of 40 um (ng 4), dummy
 tail = kit.Mos("nmos", 40, 0.5, 4)
 tail_dummy = kit.Mos("nmos", 20, 0.5, 2)
 x = TAIL_X
@@ -112,7 +113,7 @@ replica_x = x
 place(tail.cell, x, TAIL_Y)
 x += tail.box[2] + GAP
 tail_units = []
-for index in range(8):
+for index in range(UNITS):
     place(tail.cell, x, TAIL_Y)
     tail_units.append(x)
     x += tail.box[2] + GAP
@@ -147,11 +148,11 @@ rtail_y = TAIL_Y + (tail.drain[1] + tail.drain[3]) / 2
 rect(top, "Metal2", replica_x + 1.0, TAIL_Y + tail.drain[1], replica_x + 3.8, rtail_y + 1.05)
 via(top, "Metal2", "Metal3", replica_x + 2.4, rtail_y + 0.2, 6, 2)
 
-# place the input pair row: dummy, A B B A A B B A, dummy (A xmp to outn, B xmn to outp, 30 um units)
+# place the input pair row: dummy, A B B A A B B A A B B A, dummy (A xmp to outn, B xmn to outp, 30 um units)
 # Fingers of 3.75 um keep each stripe within its current-density limits.
 pair = kit.Mos("nmos", 30, 0.13, 8)
 pair_dummy = kit.Mos("nmos", 15, 0.13, 4)
-order = "ABBAABBA"
+order = "ABBA" * (UNITS // 4)
 PAIR_GAP = 0.4
 BAND_TOP = 1.52
 row_width = 2 * pair_dummy.box[2] + len(order) * pair.box[2] + (len(order) + 1) * PAIR_GAP
@@ -181,7 +182,7 @@ rect(top, "Metal2", tail_units[0], TAIL_Y + finger - 0.8, tail_units[-1] + tail.
 rect(top, "Metal2", first_unit, PAIR_Y - 0.9, last_unit, PAIR_Y + BAND_TOP)
 
 # lift drains to the Metal4 output buses and gates to the Metal3 input buses
-BUS = {"A": (PAIR_Y + 5.0, PAIR_Y + 7.5), "B": (PAIR_Y + 9.0, PAIR_Y + 11.5)}
+BUS = {"A": (PAIR_Y + 4.8, PAIR_Y + 8.2), "B": (PAIR_Y + 9.1, PAIR_Y + 12.5)}
 INPUT = {"A": (PAIR_Y + 13.0, PAIR_Y + 13.6), "B": (PAIR_Y + 14.0, PAIR_Y + 14.6)}
 for side, unit_x in pair_units:
     bus_y0, bus_y1 = BUS[side]
@@ -198,34 +199,36 @@ kit.pin(top, "Metal3", "inp", first_unit, INPUT["A"][0], WIDTH, INPUT["A"][1])
 kit.pin(top, "Metal3", "inn", first_unit, INPUT["B"][0], WIDTH, INPUT["B"][1])
 
 # place the loads: dummy, xrp (outn), xrn (outp), dummy
-load = kit.pcell("rppd", w="8u", l="3.17u", b="0")
-pitch = 9.2
-load_x = [centre - 1.5 * pitch - 4.0 + index * pitch for index in range(4)]
+LOAD_W = 12.0
+load = kit.pcell("rppd", w=f"{LOAD_W:g}u", l="3.17u", b="0")
+pitch = LOAD_W + 1.2
+load_x = [centre - 1.5 * pitch - LOAD_W / 2 + index * pitch for index in range(4)]
 for index, left in enumerate(load_x):
     place(load, left, LOAD_Y)
-    rect(top, "Metal1", left + 0.02, LOAD_Y + 3.3, left + 7.98, VDD_EDGE)
+    rect(top, "Metal1", left + 0.02, LOAD_Y + 3.3, left + LOAD_W - 0.02, VDD_EDGE)
     if index in (0, 3):
         # tie both heads of a dummy to vdd along its outer side
-        edge = left - 0.6 if index == 0 else left + 7.7
+        edge = left - 0.6 if index == 0 else left + LOAD_W - 0.3
         rect(top, "Metal1", edge, LOAD_Y - 0.43, edge + 0.9, LOAD_Y + 3.6)
-        rect(top, "Metal1", min(edge, left + 0.02), LOAD_Y - 0.43, max(edge + 0.6, left + 7.98), LOAD_Y - 0.13)
+        rect(top, "Metal1", min(edge, left + 0.02), LOAD_Y - 0.43, max(edge + 0.6, left + LOAD_W - 0.02),
+             LOAD_Y - 0.13)
 
 # draw the spine strips over the loads, fed from the load heads and the drain buses
 STRIP = 5.0
 for name, index, side in (("outn", 1, "A"), ("outp", 2, "B")):
-    middle = load_x[index] + 4.0
+    middle = load_x[index] + LOAD_W / 2
     kit.pin(top, "TopMetal1", name, middle - STRIP / 2, 0, middle + STRIP / 2, HEIGHT)
 
     # lift the load head to the strip in two rows of cuts
     for row in (0.28, 0.77):
-        via(top, "Metal1", "Metal5", middle, LOAD_Y - row, 15, 1)
+        via(top, "Metal1", "Metal5", middle, LOAD_Y - row, 22, 1)
     for metal in kit.METALS:
-        rect(top, metal, middle - 3.015, LOAD_Y - 0.915, middle + 3.015, LOAD_Y - 0.135)
+        rect(top, metal, middle - 4.45, LOAD_Y - 0.915, middle + 4.45, LOAD_Y - 0.135)
     via(top, "Metal5", "TopMetal1", middle, LOAD_Y - 0.7, 5, 2)
 
-    # lift the drain bus in three rows of Via4, 0.49 apart for V4.b1
+    # lift the drain bus in four rows of Via4, 0.49 apart for V4.b1
     bus_y = sum(BUS[side]) / 2
-    for row in (-0.49, 0.0, 0.49):
+    for row in (-0.735, -0.245, 0.245, 0.735):
         via(top, "Metal4", "Metal5", middle, bus_y + row, 11, 1)
     rect(top, "Metal5", middle - 2.2, BUS[side][0] + 0.1, middle + 2.2, BUS[side][1] - 0.1)
     via(top, "Metal5", "TopMetal1", middle, bus_y, 5, 2)
@@ -233,7 +236,7 @@ for name, index, side in (("outn", 1, "A"), ("outp", 2, "B")):
 # place the target divider and ras (cml_clkbuf_bias) as 0.5 um rppd bars
 # The bars are folded into straight segments in series, rtop 4 x 17.2 um, rbot 4 x 14.05 um and
 # ras 2 x 12.4 um, and each segment adds the kit's two head resistances.
-BAR_TOP = 24.0
+BAR_TOP = 25.0
 bars = [17.2] * 4 + [14.05] * 4 + [12.4] * 2
 bar_x = [1.0 + 1.5 * index for index in range(len(bars))]
 for left, length in zip(bar_x, bars):
@@ -258,29 +261,28 @@ rect(top, "Metal1", bar_x[0] + 0.02, BAR_TOP + 0.13, bar_x[0] + 0.48, VDD_EDGE)
 # tie rbot and ras to vss on Metal5, which also joins the MIM's bottom plate to the rail
 for index in (7, 9):
     via(top, "Metal1", "Metal5", bar_x[index] + 0.25, HEAD, 2, 1)
-rect(top, "Metal5", 0.5, 1.0, 15.5, 26.6)
-via(top, "Metal3", "Metal5", 8.0, 1.0, 30, 2)
+rect(top, "Metal5", 0.5, 1.0, 15.5, 27.6)
 
 # place xcb, its top plate (bias) out on TopMetal1
-place(kit.pcell("cmim", w="8u", l="8u"), 1.6, 27.0)
-rect(top, "TopMetal1", 9.0, 30.0, 12.2, 32.0)
-via(top, "Metal3", "TopMetal1", 11.5, 31.0, 2, 1)
+place(kit.pcell("cmim", w="8u", l="8u"), 1.6, 28.0)
+rect(top, "TopMetal1", 9.0, 31.0, 12.2, 33.0)
+via(top, "Metal3", "TopMetal1", 11.5, 32.0, 2, 1)
 BIAS_X = 17.3
-rect(top, "Metal3", 11.3, 30.85, BIAS_X + 0.15, 31.15)
+rect(top, "Metal3", 11.3, 31.85, BIAS_X + 0.15, 32.15)
 
 # place the error amplifier: xma2 and xmp2 (bias) at x 18, xma1 and xmp1 (amirror) at x 20.5
 amp = kit.Mos("nmos", 2, 0.5, 1)
 mirror = kit.Mos("pmos", 2, 0.5, 1)
-AMP_Y, MIRROR_Y = 25.655, 31.535
+AMP_Y, MIRROR_Y = 26.655, 32.535
 for left in (18.0, 20.5):
     place(amp.cell, left, AMP_Y)
     # flip the PMOS so that its sources face the vdd rail
     place(mirror.cell, left, MIRROR_Y, reflect=True)
     rect(top, "Metal2", left + 0.02, AMP_Y + amp.drain[1], left + 1.16, MIRROR_Y - mirror.drain[1])
     rect(top, "Metal2", left + 0.02, MIRROR_Y - 0.29, left + 1.16, VDD_EDGE)
-rect(top, "NWell", 17.4, 28.9, 22.3, 33.9)
-place(kit.pcell("ntap1", w="1u", l="1u"), 19.35, 32.3)
-rect(top, "Metal1", 19.43, 32.33, 20.27, VDD_EDGE)
+rect(top, "NWell", 17.4, 29.9, 22.3, 34.9)
+place(kit.pcell("ntap1", w="1u", l="1u"), 19.35, 33.3)
+rect(top, "Metal1", 19.43, 33.33, 20.27, VDD_EDGE)
 
 # join the mirror gates to the amirror drains
 gate_p = MIRROR_Y - mirror.gate[3]
@@ -288,9 +290,9 @@ rect(top, "Metal1", 18.34, gate_p, 21.34, gate_p + 0.26)
 rect(top, "Via1", 20.995, gate_p + 0.035, 21.185, gate_p + 0.225)
 
 # run bias from the xma2 drain and the MIM down to the tail gates on Metal3
-rect(top, "Metal2", BIAS_X - 0.15, 28.5, 18.3, 28.8)
-via(top, "Metal2", "Metal3", BIAS_X, 28.65, 1, 2)
-rect(top, "Metal3", BIAS_X - 0.15, bias_y - 0.15, BIAS_X + 0.15, 31.15)
+rect(top, "Metal2", BIAS_X - 0.15, 29.5, 18.3, 29.8)
+via(top, "Metal2", "Metal3", BIAS_X, 29.65, 1, 2)
+rect(top, "Metal3", BIAS_X - 0.15, bias_y - 0.15, BIAS_X + 0.15, 32.15)
 rect(top, "Metal3", BIAS_X - 0.15, bias_y - 0.15, replica_x + 0.75, bias_y + 0.15)
 
 # join the amplifier sources (asource) to the top of ras
@@ -300,10 +302,10 @@ rect(top, "Metal2", bar_x[8], AMP_Y, 21.66, AMP_Y + 0.29)
 
 # run target from the rtop-rbot junction to the xma2 gate on Metal3
 TARGET_X = 16.5
-rect(top, "Metal1", bar_x[4] + 0.1, BAR_TOP + 0.13, bar_x[4] + 0.4, 25.15)
-via(top, "Metal1", "Metal3", bar_x[4] + 0.25, 25.0, 2, 1)
-rect(top, "Metal3", bar_x[4] + 0.1, 24.85, TARGET_X + 0.15, 25.15)
-rect(top, "Metal3", TARGET_X - 0.15, 24.85, TARGET_X + 0.15, 28.1)
+rect(top, "Metal1", bar_x[4] + 0.1, BAR_TOP + 0.13, bar_x[4] + 0.4, 26.15)
+via(top, "Metal1", "Metal3", bar_x[4] + 0.25, 26.0, 2, 1)
+rect(top, "Metal3", bar_x[4] + 0.1, 25.85, TARGET_X + 0.15, 26.15)
+rect(top, "Metal3", TARGET_X - 0.15, 25.85, TARGET_X + 0.15, 29.1)
 gate_n = AMP_Y + amp.gate[1]
 via(top, "Metal1", "Metal3", TARGET_X, gate_n - 0.07, 1, 2)
 rect(top, "Metal1", TARGET_X - 0.15, gate_n, 18.5, gate_n + 0.26)

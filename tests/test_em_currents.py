@@ -83,7 +83,58 @@ def test_limits_in_each_band():
     assert em.limit("Via2", 3) == pytest.approx(1.2)
     assert em.limit("Cont", 49) == pytest.approx(14.7)
     assert em.limit("TopVia1", 10) == pytest.approx(14.0)
-    assert em.limit("Metal1+Metal3", 2.0) == pytest.approx(6.0)
+    assert em.limit("Metal1+Metal3", 2.0) == pytest.approx(4.5)
+
+
+def test_rail_current_shared_by_sheet_conductance():
+    print("Metal1 (0.110 ohm/sq) under Metal3 (0.088 ohm/sq), 2 um each: Metal1 takes 44.4% and binds at 4.5 mA")
+    shares = em.shares(["Metal1", "Metal3"], 2.0)
+    assert shares["Metal1"] == pytest.approx(0.088 / 0.198)
+    assert shares["Metal3"] == pytest.approx(0.110 / 0.198)
+    assert em.limit("Metal1+Metal3", 2.0) == pytest.approx(2.0 * 0.198 / 0.088)
+    assert em.limit("Metal3+Metal1", 2.0) == pytest.approx(4.5)
+
+
+def test_the_layer_that_binds_first_sets_the_limit():
+    print("TopMetal1 over Metal5, 2 um each: Metal5 takes 17% of the current and binds at 23.6 mA")
+    assert em.shares(["TopMetal1", "Metal5"], 2.0)["Metal5"] == pytest.approx(0.018 / 0.106)
+    assert em.limit("TopMetal1+Metal5", 2.0) == pytest.approx(4.0 * 0.106 / 0.018)
+    assert em.limit("Metal5+TopMetal1", 2.0) == pytest.approx(4.0 * 0.106 / 0.018)
+
+
+def test_three_layer_rail_from_one_end():
+    print("8.16 mA on Metal1 to Metal3, 4 um each: Metal1 carries 28.6%, 2.33 mA against 2.0 mA at 125 C")
+    assert em.shares(["Metal1", "Metal2", "Metal3"], 4.0)["Metal1"] == pytest.approx(0.2857, abs=1e-4)
+    margin = em.hot(em.limit("Metal1+Metal2+Metal3", 4.0)) / 8.16
+    print(f"margin {margin:.3f}")
+    assert margin == pytest.approx(0.858, abs=1e-3)
+    assert em.hot(em.limit("Metal1+Metal2+Metal3+Metal4+Metal5", 5.0)) == pytest.approx(15.0)
+
+
+def test_a_layer_without_sheet_resistance_fails():
+    print("a stack with a layer of no known sheet resistance has no limit")
+    with pytest.raises(ValueError, match="rppd"):
+        em.limit("Metal1+rppd", 2.0)
+
+
+def test_clock_buffer_rails_carry_the_tail_and_replica():
+    print("the clock buffer's rail row adds its tail's and its replica's current")
+    found = {("sg13_lv_nmos", "tail", "bias", "vss"): [10.0e-3, 10.2e-3, 9.8e-3, 48],
+             ("sg13_lv_nmos", "xbias_rtail", "bias", "vss"): [0.9e-3, 0.92e-3, 0.88e-3, 4],
+             ("sg13_lv_nmos", "outp", "inn", "tail"): [5.0e-3, 9.0e-3, 1.0e-3, 48],
+             ("rppd", "vdd", "outp", "vss"): [5.0e-3, 9.0e-3, 1.0e-3, 1],
+             ("rppd", "vdd", "xbias_rep", "vss"): [0.9e-3, 0.92e-3, 0.88e-3, 1]}
+    rows = {wire: row for wire, *row in em.joints("cml_clkbuf", found) if "rails" in wire}
+    drawn, average, peak, cold, warm, margin = rows["vss and vdd rails, Metal1 to Metal5, from one end"]
+    assert average == pytest.approx(10.9)
+    assert warm == pytest.approx(15.0)
+    assert margin == pytest.approx(15.0 / 10.9)
+
+
+def test_every_drawn_cell_has_a_rail_row():
+    print("each drawn cell's table holds its vss and vdd rails")
+    for cell in em.DRAWN:
+        assert any(name == cell and "rails" in wire for name, wire, *_ in em.JOINTS), cell
 
 
 def test_limits_halve_at_125_c():

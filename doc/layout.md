@@ -9,7 +9,7 @@ PCells, read in by `layout/kit.py`), with contacts, wires and labelled pins by c
 
 | Cell | Size | Area | Where it sits |
 |---|---|---|---|
-| cml_clkbuf | 78.0 x 43.5 um | 3393 um² | clock slice, beside the clock pad, one for I and one for Q |
+| cml_clkbuf | 96.0 x 45.5 um | 4368 um² | clock slice, beside the clock pad, one for I and one for Q |
 | cml_div2 | 70.0 x 44.2 um | 3091 um² | clock slice, beside the Q buffer |
 | cml_mux2 | 50.0 x 47.4 um | 2370 um² | every transmit slice, and the clock wire's slice |
 
@@ -32,7 +32,7 @@ Wires outside the drawn cells stay as estimated loads in the decks, at 0.2 fF/um
 | Wire | Length | Load |
 |---|---|---|
 | clock spine, each phase | 0.85 mm each way | 340 fF a side |
-| clock spine, between its two strips | 0.85 mm each way | 64 fF |
+| clock spine, between its two strips | 1.7 mm less the 16 muxes' strips | 71 fF |
 | mux output to its converter | 20 um | 4 fF a side |
 | divider output to its converter | 25 um | 5 fF a side |
 
@@ -44,22 +44,34 @@ of the same cross-section on a 50 nm grid, with the thicknesses and permittiviti
 interconnect stack (TopMetal1 2.0 um thick, its bottom 6.83 um above the silicon under field oxide, oxide of
 permittivity 4.1 around it). The two agree within 7%.
 
-| Spine, per strip | Magic, per um | Field solution, per um | Magic, 0.85 mm | Field solution, 0.85 mm |
+| Spine, per strip | Magic, per um | Field solution, per um | Magic, 1.7 mm | Field solution, 1.7 mm |
 |---|---|---|---|---|
-| ckp to ckn | 0.069 fF | 0.074 fF | 58.9 fF | 63.0 fF |
-| to ground | 0.055 fF | 0.055 fF | 47.1 fF | 46.5 fF |
+| ckp to ckn | 0.069 fF | 0.074 fF | 117.3 fF | 125.8 fF |
+| to ground | 0.055 fF | 0.055 fF | 93.5 fF | 93.5 fF |
 
 When ckp and ckn swing against each other, a strip sees its ground capacitance plus twice the coupling, 0.194 fF/um
-or 165 fF for 0.85 mm (Magic), against the deck's 340 fF. The kit's high-capacitance rule variant raises the
+or 330 fF for the spine's 1.7 mm (Magic), against the deck's 340 fF to ground. The kit's high-capacitance rule variant raises the
 coupling by 9%. The buffer's own strips, 5 um wide and 4.2 um apart over 43.5 um, extract at 0.036 fF/um from outp
 to outn and 0.080 fF/um to ground (the field solution gives 0.047 and 0.078). The mux's 5.1 fF from ckp to ckn
 over its 47 um height (0.109 fF/um) is more than its strips alone, because it also holds the clock drops on Metal5
 and the clock pair's gates.
 
-The decks keep the estimated 340 fF to ground a side, which also stands for the wiring that crosses under
-the spine, and add 64 fF between the two strips of each spine (`cc_spine_*`), the extracted coupling raised by
-the high-capacitance rules' 9% (0.075 fF/um). The lane, the handoff deck, the clock buffer's and the divider's
-unit decks and the divider bench carry it.
+The decks keep the estimated 340 fF to ground a side over the whole 1.7 mm, which also stands for the wiring
+that crosses under the spine. Between the two strips of each spine they add 71 fF (`cc_spine_*`), the extracted
+coupling raised by the high-capacitance rules' 9% (0.075 fF/um) over the 1.7 mm less the 16 muxes' 47.4 um of
+strip, which the mux's own extracted wiring holds. The fifteen mux clock loads beside the one simulated mux are
+`cml_ckload` replicas with the drawn mux's clock wiring, taken from its extraction (`signoff extract
+signoff/cml_core.toml cml_mux2`, drawing of commit 7f0a416) and multiplied with the replica:
+
+| Replica capacitor | Per mux |
+|---|---|
+| ckp to vss | 9.58 fF |
+| ckn to vss | 12.90 fF |
+| ckp to ckn | 5.13 fF |
+
+The lane, the handoff deck and the clock buffer's and the divider's unit decks load each spine this way. The
+divider bench loads it with fifteen extracted muxes in one instance, which carry the same wiring. Every deck puts
+16 mux clock inputs on each spine.
 
 ## Ports
 
@@ -73,7 +85,8 @@ unit decks and the divider bench carry it.
 | cml_mux2 | d0, d1 | Metal2 | west |
 | cml_mux2 | ckp, ckn | TopMetal1, 2 um strips | full height, east |
 | cml_mux2 | outp, outn | Metal2 | east |
-| all | vdd, vss | Metal3 over Metal1 rails | top and bottom |
+| cml_div2, cml_mux2 | vdd, vss | Metal3 over Metal1 rails | top and bottom |
+| cml_clkbuf | vdd, vss | Metal3, rails on Metal1 to Metal5 | top and bottom |
 
 ## Matching
 
@@ -85,10 +98,10 @@ ends, which raises a bar by at most 1.7%.
 
 | Cell | Devices | Scheme |
 |---|---|---|
-| cml_clkbuf | input pair, 120 um each | 4 units of 30 um a side, each of eight 3.75 um fingers, A B B A A B B A, dummies at both ends |
-| cml_clkbuf | tail, 320 um, and its 40 um replica | one row of 40 um units, replica at one end, dummies |
+| cml_clkbuf | input pair, 180 um each | 6 units of 30 um a side, each of eight 3.75 um fingers, A B B A A B B A A B B A, dummies at both ends |
+| cml_clkbuf | tail, 480 um, and its 40 um replica | one row of twelve 40 um units, replica at one end, dummies |
 | cml_clkbuf | replica's xmrs, 15 um | one unit of eight 1.875 um fingers |
-| cml_clkbuf | loads, 110 ohm | dummy, xrp, xrn, dummy |
+| cml_clkbuf | loads, 73 ohm, 12 um bars | dummy, xrp, xrn, dummy |
 | cml_div2 | sense, hold and clock pairs, 12 um | 6 um units of two fingers, A B B A, dummies |
 | cml_div2 | force device and its partner, 24 um | 12 um units of four fingers, A B B A, dummies |
 | cml_div2 | tail, 10.4 um | eight 1.3 um fingers in four units, each a copy of the replica's two-finger unit |
@@ -109,10 +122,10 @@ CELL.spice, capacitance only). Total is to every other net, including the comple
 
 | Cell | Net | Total | To its complement |
 |---|---|---|---|
-| cml_clkbuf | outp / outn | 52.5 / 47.0 fF | 7.4 fF |
-| cml_clkbuf | inp / inn | 21.2 / 24.0 fF | |
-| cml_clkbuf | tail | 135.7 fF | |
-| cml_clkbuf | bias | 55.2 fF | |
+| cml_clkbuf | outp / outn | 83.5 / 71.9 fF | 10.6 fF |
+| cml_clkbuf | inp / inn | 33.0 / 36.7 fF | 7.5 fF |
+| cml_clkbuf | tail | 202.7 fF | |
+| cml_clkbuf | bias | 77.0 fF | |
 | cml_div2 | i_p / i_n | 26.4 / 25.6 fF | 6.0 fF |
 | cml_div2 | q_p / q_n | 25.4 / 26.2 fF | 5.9 fF |
 | cml_div2 | ckp / ckn | 10.7 / 10.8 fF | 3.2 fF |
@@ -122,9 +135,9 @@ CELL.spice, capacitance only). Total is to every other net, including the comple
 | cml_mux2 | latch 0 out, l0p / l0n | 17.5 / 15.4 fF | 3.1 fF |
 | cml_mux2 | d0 / d1 | 9.3 / 12.2 fF | |
 
-Total wiring capacitance: 337 fF in cml_clkbuf, 255 fF in cml_div2 and 259 fF in cml_mux2, up from 251, 253 and
-238 fF before the straps and cuts of the current-density section below were drawn. The figures are summed from
-the extracted netlists of `signoff extract` on the drawings of commit 7f0a416.
+Total wiring capacitance: 484 fF in cml_clkbuf, 255 fF in cml_div2 and 259 fF in cml_mux2. The clock buffer's
+figures come from its drawing of commit 041bb8b, the others from the drawings of commit 7f0a416, all summed from
+the extracted netlists of `signoff extract`.
 
 ## Current density
 
@@ -145,96 +158,78 @@ cuts, and it is applied to the rppd limit as well. The current of a CML branch f
 is held to the limit, and its peak is given for reference. A contact bar, such as an rppd head's, counts as one
 contact for each 0.16 um of its length.
 
-The currents are those of the fast corner, which draws the most (the clock buffer's tail takes 7.23 mA there,
-against 6.14 mA at typical and 5.23 mA at slow), held against the limits at 125 C. The tables below come from one
-run of `python3 design/em_currents.py --corner fast` after `signoff extract signoff/cml_core.toml`, on a copy of
-the working tree as of commit a4b233c with the three drawings described here (extracted). The script runs each cell's
+The currents are those of the fast corner, which draws the most (the clock buffer's tail takes 10.82 mA there,
+and the whole cell 11.75 mA against 8.57 mA at slow), held against the limits at 125 C. The tables below come from
+one run of `python3 design/em_currents.py --corner fast` after `signoff extract signoff/cml_core.toml`, on the
+working tree of commit 041bb8b with the three drawings described here (extracted). The script runs each cell's
 unit deck on the extracted netlists of the three cells with a 0 V source at each finger and bar, and averages each
 branch over the steady state (5 to 10 ns in the clock buffer's deck, 10 to 20 ns in the divider's, 9 to 25 ns in
 the mux's). It then prints a row for each wire or cut that it lists, from the branch that the row names and the
 row's share of it, with the limits and the margin at 125 C. The mux's and the divider's tails are set by their own
 replicas. The share of one stripe or cut follows from the drawing: the fingers of a device share its current
 evenly, a stripe carries the fingers on both sides of it, cuts along a strap share its current evenly, and where
-cuts run all along a stripe, Metal1 carries only the current of the contacts beyond the last cut.
+cuts run all along a stripe, Metal1 carries only the current of the contacts beyond the last cut. A rail on
+several layers shares its current among them by their sheet conductance (Metal1 0.110 ohm/sq, Metal2 to Metal5
+0.088 ohm/sq, the kit's nominal values), and its limit is the current at which its first layer reaches its own.
 
 Every row of the three cells holds at 125 C. The lowest margins are:
 
 | Cell | Lowest margin at 125 C | Where |
 |---|---|---|
-| cml_clkbuf | 1.11 | xmrs's top source cut |
-| cml_mux2 | 1.12 | the replica's source strips, their Via2 cuts and its load bar, and the clock branches' 0.29 um lines |
+| cml_clkbuf | 1.11 | xmrs's top source cut (the rails 1.28) |
+| cml_mux2 | 1.06 | the vss and vdd rails, Metal1's share of them taken out at one end |
 | cml_div2 | 1.24 | the sense and hold tracks and trunks |
 
 ### Clock buffer
 
-In the first drawing each input pair finger was 7.5 um long, and each drain stripe took two fingers' current to
-Metal2 through one Via1 at its end, 0.45 mA at fast, which is over the limits of the cut and of the 0.26 um Metal1
-stripe at 105 C already. The replica's xmrs took 0.89 mA through one stripe and one cut. The drawing now keeps
-every stripe short or fed all along:
+The tail, the input pair and the loads are sized to twelve times the replica, and the cell draws the current of
+the fast corner through these stripes, cuts and rails:
 
-- The input pair's units have eight fingers of 3.75 um. Their sources leave through a Metal2 band over the lower
-  1.5 um of the stripes, with four Via1 cuts a stripe, and their drains through a Metal2 plate over the upper 2 um,
-  with five cuts a stripe.
+- The input pair's twelve units have eight fingers of 3.75 um. Their sources leave through a Metal2 band over the
+  lower 1.5 um of the stripes, with four Via1 cuts a stripe, and their drains through a Metal2 plate over the
+  upper 2 um, with five cuts a stripe.
 - Each unit's drain riser reaches its bus through 3 x 3 cuts of Via2 and of Via3. The Metal4 drain buses are
-  2.5 um wide and 1.5 um apart (1.5 um wide and 0.5 um apart before). Each bus reaches its TopMetal1 strip
-  through 33 Via4 and 10 TopVia1 cuts, and each load head through two rows of 15 cuts on Via1 to Via4 and 10
-  TopVia1 cuts.
+  3.4 um wide and 0.9 um apart. Each bus reaches its TopMetal1 strip through 44 Via4 and 10 TopVia1 cuts, and
+  each 12 um load head through two rows of 22 cuts on Via1 to Via4 and 10 TopVia1 cuts.
 - Every source and drain stripe of the tail and its replica has a 0.6 um Metal2 strip over it, with Via1 cuts at
   the minimum pitch along its length.
 - The replica's xmrs has eight fingers of 1.875 um with a band and a plate as in the input pair. Its rtail line on
   Metal3 is 1.2 um wide, rtail changes metal through 12 and 16 cuts, and rep through 8.
+- The vss and vdd rails are 5 um wide on each of Metal1 to Metal5, joined by rows of cuts along their length.
+  Their current divides among the layers by sheet conductance, so Metal1 takes 16.7% of it. On Metal1 to Metal3
+  alone, 4 um wide as first drawn, Metal1 took 28.6%, which is over its limit at 125 C at this cell's current.
 
 | Wire or cut | Drawn | Average / peak, mA | Limit at 105 C, mA | Limit at 125 C, mA | Margin at 125 C |
 |---|---|---|---|---|---|
-| input pair drain stripe, Metal1 below its lowest cut | 0.26 um, 3.75 um finger | 0.113 / 0.296 | 0.36 | 0.18 | 1.59 |
-| input pair drain Via1, lowest of 5 a stripe | 5 cuts | 0.131 / 0.343 | 0.40 | 0.20 | 1.53 |
-| input pair source stripe, Metal1 above its top cut | 0.26 um | 0.138 / 0.362 | 0.36 | 0.18 | 1.30 |
-| input pair source Via1, top of 4 a stripe | 4 cuts | 0.156 / 0.409 | 0.40 | 0.20 | 1.28 |
-| input pair unit drain riser, Via2 and Via3 | 3 x 3 cuts | 0.100 / 0.263 | 0.40 | 0.20 | 1.99 |
-| input pair source band, Metal2, beside the tail plate | 2.42 um | 0.904 / 2.368 | 4.84 | 2.42 | 2.68 |
-| drain bus, Metal4, worst half | 2.5 um | 1.807 / 4.735 | 5.00 | 2.50 | 1.38 |
-| bus to strip, Via4 | 11 x 3 cuts | 0.110 / 0.287 | 0.40 | 0.20 | 1.83 |
-| bus to strip, TopVia1 | 5 x 2 cuts | 0.361 / 0.947 | 1.40 | 0.70 | 1.94 |
-| output strip, TopMetal1 | 5 um | 3.614 / 6.856 | 75.00 | 37.50 | 10.38 |
-| load head to strip, Via1 to Via4 | 15 x 2 cuts each | 0.120 / 0.229 | 0.40 | 0.20 | 1.66 |
-| load head to strip, TopVia1 | 5 x 2 cuts | 0.361 / 0.686 | 1.40 | 0.70 | 1.94 |
-| load head contact bar | 7.86 um, 49 cuts' width | 0.074 / 0.140 | 0.30 | 0.15 | 2.03 |
-| load, rppd | 8 um | 3.614 / 6.856 | 9.60 | 4.80 | 1.33 |
-| tail drain and source strips, Metal2 | 0.6 um | 0.452 / 0.487 | 1.20 | 0.60 | 1.33 |
-| tail stripe, Metal1 beyond the last cut | 0.26 um, 10 um finger | 0.065 / 0.070 | 0.36 | 0.18 | 2.77 |
-| tail Via1, lowest of 22 a stripe | 22 cuts | 0.065 / 0.070 | 0.40 | 0.20 | 3.08 |
-| replica rtail line, Metal3 | 1.2 um | 0.891 / 0.909 | 2.40 | 1.20 | 1.35 |
+| input pair drain stripe, Metal1 below its lowest cut | 0.26 um, 3.75 um finger | 0.113 / 0.275 | 0.36 | 0.18 | 1.59 |
+| input pair drain Via1, lowest of 5 a stripe | 5 cuts | 0.131 / 0.317 | 0.40 | 0.20 | 1.53 |
+| input pair source stripe, Metal1 above its top cut | 0.26 um | 0.138 / 0.336 | 0.36 | 0.18 | 1.30 |
+| input pair source Via1, top of 4 a stripe | 4 cuts | 0.156 / 0.379 | 0.40 | 0.20 | 1.28 |
+| input pair unit drain riser, Via2 and Via3 | 3 x 3 cuts | 0.100 / 0.244 | 0.40 | 0.20 | 1.99 |
+| input pair source band, Metal2, beside the tail plate | 2.42 um | 1.354 / 3.291 | 4.84 | 2.42 | 1.79 |
+| drain bus, Metal4, worst half | 3.4 um | 2.707 / 6.583 | 6.80 | 3.40 | 1.26 |
+| bus to strip, Via4 | 11 x 4 cuts | 0.123 / 0.299 | 0.40 | 0.20 | 1.63 |
+| bus to strip, TopVia1 | 5 x 2 cuts | 0.541 / 1.317 | 1.40 | 0.70 | 1.29 |
+| output strip, TopMetal1 | 5 um | 5.415 / 10.427 | 75.00 | 37.50 | 6.93 |
+| load head to strip, Via1 to Via4 | 22 x 2 cuts each | 0.123 / 0.237 | 0.40 | 0.20 | 1.63 |
+| load head to strip, TopVia1 | 5 x 2 cuts | 0.541 / 1.043 | 1.40 | 0.70 | 1.29 |
+| load head contact bar | 11.86 um, 74 cuts' width | 0.073 / 0.141 | 0.30 | 0.15 | 2.05 |
+| load, rppd | 12 um | 5.415 / 10.427 | 14.40 | 7.20 | 1.33 |
+| tail drain and source strips, Metal2 | 0.6 um | 0.451 / 0.478 | 1.20 | 0.60 | 1.33 |
+| tail stripe, Metal1 beyond the last cut | 0.26 um, 10 um finger | 0.065 / 0.069 | 0.36 | 0.18 | 2.77 |
+| tail Via1, lowest of 22 a stripe | 22 cuts | 0.065 / 0.069 | 0.40 | 0.20 | 3.08 |
+| replica rtail line, Metal3 | 1.2 um | 0.892 / 0.913 | 2.40 | 1.20 | 1.34 |
 | replica rtail, Via2 | 6 x 2 and 8 x 2 cuts | 0.074 / 0.076 | 0.40 | 0.20 | 2.69 |
-| xmrs stripe, Metal1 beyond its cuts | 0.26 um, 1.875 um finger | 0.145 / 0.148 | 0.36 | 0.18 | 1.24 |
+| xmrs stripe, Metal1 beyond its cuts | 0.26 um, 1.875 um finger | 0.145 / 0.149 | 0.36 | 0.18 | 1.24 |
 | xmrs Via1, top source cut | 2 cuts a stripe | 0.180 / 0.184 | 0.40 | 0.20 | 1.11 |
-| rep link, Metal2 | 1.4 um | 0.891 / 0.909 | 2.80 | 1.40 | 1.57 |
-| rep head, Via1 | 4 x 2 cuts | 0.111 / 0.114 | 0.40 | 0.20 | 1.80 |
-| replica load, rppd | 2 um | 0.891 / 0.909 | 2.40 | 1.20 | 1.35 |
+| rep link, Metal2 | 1.4 um | 0.892 / 0.913 | 2.80 | 1.40 | 1.57 |
+| rep head, Via1 | 4 x 2 cuts | 0.112 / 0.114 | 0.40 | 0.20 | 1.79 |
+| replica load, rppd | 2 um | 0.892 / 0.913 | 2.40 | 1.20 | 1.34 |
+| vss and vdd rails, Metal1 to Metal5, from one end | 5 um each | 11.715 / 12.402 | 30.00 | 15.00 | 1.28 |
 
-The drawing passes the kit's DRC with no errors and matches its schematic in LVS (`signoff run
-signoff/cml_core.toml --only drc,lvs`). Its wiring capacitance rises from 251 fF to 337 fF, most of it on the tail
-(135.7 fF against 77.1 fF), where the tail's source and drain strips lie side by side. The outputs gain 11.4 and
-8.7 fF against about 0.9 pF of load a side. The clock buffer keeps its performance, in `signoff sim` on a copy of
-the working tree at commit 4e8d0e8 before and after the change (extracted):
-
-| Figure | Corner | Run | Before | After |
-|---|---|---|---|---|
-| clkbuf_swing_mv | typical | txblocks | 643.0 | 644.4 |
-| cml_clkbuf_delay_ps | typical | txblocks | 88.5 | 88.9 |
-| cml_clkbuf_duty_pct | typical | txblocks | 50.00 | 50.00 |
-| cml_clkbuf_supply_ma | typical | txblocks | 6.92 | 6.94 |
-| clkbuf_swing_mv | slow | unit deck | 592.6 | 594.2 |
-| cml_clkbuf_delay_ps | slow | unit deck | 95.0 | 95.4 |
-| clkbuf_swing_mv | fast | unit deck | 687.0 | 688.4 |
-| cml_clkbuf_delay_ps | fast | unit deck | 83.0 | 83.4 |
-| fmax_ghz (at least 1.5) | slow | divider | 3.0 | 3.0 |
-| swing_mv | slow | divider | 621.7 | 621.6 |
-| iq_spacing_ps | slow | divider | 501.01 | 500.98 |
-
-The txblocks rows are `signoff sim signoff/lane.toml txblocks --corner typical`, the unit deck rows the clock
-buffer's deck as `design/em_currents.py` runs it, and the divider rows `signoff sim signoff/cml_core.toml divider
---corner slow` with the divider bench of that commit. The comparisons with the schematics below predate this
-change.
+The rail row holds the whole cell current taken out at one end of the rail. The drawing passes the kit's DRC with
+no errors and matches its schematic in LVS (`signoff run signoff/cml_core.toml --only drc,lvs` on the working
+tree of commit 041bb8b).
 
 ### Mux
 
@@ -286,7 +281,10 @@ between them, latch 0's outputs 17.5 / 15.4 fF (16.3 / 13.8 fF), and ckp / ckn 1
 | replica head, Via1 to Via2 | 2 x 2 cuts | 0.133 / 0.135 | 0.40 | 0.20 | 1.50 |
 | replica joints, Metal3 plates | 1.28 um | 0.534 / 0.539 | 2.56 | 1.28 | 2.40 |
 | replica load, rppd | 1 um | 0.534 / 0.539 | 1.20 | 0.60 | 1.12 |
-| vss and vdd rails, Metal1 and Metal3, from one end | 2 um each | 2.131 / 2.223 | 6.00 | 3.00 | 1.41 |
+| vss and vdd rails, Metal1 and Metal3, from one end | 2 um each | 2.131 / 2.223 | 4.50 | 2.25 | 1.06 |
+
+The rail row takes the three tails' current out at one end of the rails. Metal1 carries 44% of it by sheet
+conductance, which leaves the row the cell's lowest margin.
 
 ### Divider
 
@@ -300,19 +298,19 @@ fF, and 5.9 fF between each pair). The outline and ports are unchanged, and the 
 
 | Wire or cut | Drawn | Average / peak, mA | Limit at 105 C, mA | Limit at 125 C, mA | Margin at 125 C |
 |---|---|---|---|---|---|
-| tail unit, drain stripe | 0.26 um, 1 cut | 0.119 / 0.122 | 0.36 | 0.18 | 1.51 |
-| tail unit, drain Via1 and riser Via2 | 1 cut | 0.119 / 0.122 | 0.40 | 0.20 | 1.68 |
-| tail tracks, Metal3 | 0.6 um | 0.475 / 0.488 | 1.20 | 0.60 | 1.26 |
-| tail trunk, Metal4 | 0.7 um | 0.475 / 0.488 | 1.40 | 0.70 | 1.47 |
-| tail trunk, Via3 at each track | 3 cuts | 0.158 / 0.163 | 0.40 | 0.20 | 1.26 |
-| clock pair unit, drain stripe | 0.26 um, 1 cut | 0.121 / 0.345 | 0.36 | 0.18 | 1.49 |
-| clock pair unit, drain Via1 and riser Via2 | 1 cut | 0.121 / 0.345 | 0.40 | 0.20 | 1.65 |
-| sense and hold trunks, Via3 at each track | 2 cuts | 0.121 / 0.345 | 0.40 | 0.20 | 1.65 |
-| sense and hold tracks and trunks | 0.3 um | 0.242 / 0.690 | 0.60 | 0.30 | 1.24 |
+| tail unit, drain stripe | 0.26 um, 1 cut | 0.119 / 0.121 | 0.36 | 0.18 | 1.52 |
+| tail unit, drain Via1 and riser Via2 | 1 cut | 0.119 / 0.121 | 0.40 | 0.20 | 1.68 |
+| tail tracks, Metal3 | 0.6 um | 0.475 / 0.485 | 1.20 | 0.60 | 1.26 |
+| tail trunk, Metal4 | 0.7 um | 0.475 / 0.485 | 1.40 | 0.70 | 1.47 |
+| tail trunk, Via3 at each track | 3 cuts | 0.158 / 0.162 | 0.40 | 0.20 | 1.26 |
+| clock pair unit, drain stripe | 0.26 um, 1 cut | 0.121 / 0.320 | 0.36 | 0.18 | 1.49 |
+| clock pair unit, drain Via1 and riser Via2 | 1 cut | 0.121 / 0.320 | 0.40 | 0.20 | 1.66 |
+| sense and hold trunks, Via3 at each track | 2 cuts | 0.121 / 0.320 | 0.40 | 0.20 | 1.66 |
+| sense and hold tracks and trunks | 0.3 um | 0.242 / 0.639 | 0.60 | 0.30 | 1.24 |
 | load head to Metal3, a level, and the output trunk's Via3 | 2 cuts | 0.119 / 0.232 | 0.40 | 0.20 | 1.68 |
 | output trunks, Metal4 | 0.3 um | 0.238 / 0.465 | 0.60 | 0.30 | 1.26 |
 | load, rppd | 1 um | 0.238 / 0.465 | 1.20 | 0.60 | 2.52 |
-| vss and vdd rails, Metal1 and Metal3, from one end | 2 um each | 1.070 / 1.094 | 6.00 | 3.00 | 2.80 |
+| vss and vdd rails, Metal1 and Metal3, from one end | 2 um each | 1.070 / 1.088 | 4.50 | 2.25 | 2.10 |
 
 ### Performance of the mux and the divider
 
@@ -347,28 +345,28 @@ wiring that the wider tracks, bands and plates add. The comparisons with the sch
 
 ### IR drop
 
-The drop along the clock buffer's tail paths (6.1 mA at typical, 7.2 mA at fast), estimated by hand with the kit's
-nominal sheet resistances (Metal1 0.110 ohm/sq, Metal2 to Metal5 0.088 ohm/sq, TopMetal1 0.018 ohm/sq) and cut
-resistances (9 ohm a Via1 to Via4 cut, 2.2 ohm a TopVia1 cut), at the fast corner's currents, with one side
-carrying the whole tail:
+The drop along the clock buffer's tail paths (10.8 mA at fast), estimated by hand with the kit's nominal sheet
+resistances (Metal1 0.110 ohm/sq, Metal2 to Metal5 0.088 ohm/sq, TopMetal1 0.018 ohm/sq) and cut resistances
+(9 ohm a Via1 to Via4 cut, 2.2 ohm a TopVia1 cut), at the fast corner's currents, with one side carrying the
+whole tail, on the drawing of commit 041bb8b:
 
 | Path | Resistance | Drop |
 |---|---|---|
-| vss rail, Metal1 to Metal3 4 um wide, from the tail to the cell's far end | 0.41 ohm | 2.9 mV |
-| vss rail, taken out at both ends | 0.14 ohm | 1.0 mV |
+| vss rail, Metal1 to Metal5 5 um wide, from the tail's centre to the cell's far end | 0.23 ohm | 2.5 mV |
+| vss rail, taken out at both ends | 0.08 ohm | 0.9 mV |
 | tail source strips and band | | 0.3 mV |
 | tail drain strips and plate to the input pair's sources | | 0.4 mV |
-| load head to the TopMetal1 strip (30 cuts on each of Via1 to Via4, 10 TopVia1) | 1.42 ohm | 10.2 mV |
-| TopMetal1 strip, load to bus | 0.03 ohm | 0.2 mV |
-| strip to the drain bus (10 TopVia1, 33 Via4) | 0.49 ohm | 3.6 mV |
-| drain bus on Metal4 to the farthest unit | | 1.5 mV |
-| unit riser, 9 Via2 and 9 Via3 cuts, and its plate | 2.0 ohm | 3.8 mV |
+| load head to the TopMetal1 strip (44 cuts on each of Via1 to Via4, 10 TopVia1) | 1.04 ohm | 11.2 mV |
+| TopMetal1 strip, load to bus | 0.03 ohm | 0.3 mV |
+| strip to the drain bus (10 TopVia1, 44 Via4) | 0.43 ohm | 4.6 mV |
+| drain bus on Metal4 to the farthest unit | 0.81 ohm | 2.2 mV |
+| unit riser, 9 Via2 and 9 Via3 cuts, and its plate | 2.0 ohm | 3.6 mV |
 
-Between the load and the input pair's drains the drop is about 20 mV, half of the first drawing's. It takes that
-much from the pair's drain voltage. The 1.42 ohm from the load head to the strip adds 1.3% to the 110 ohm load,
-which the capacitance-only extraction leaves out, so the swing at the strip is up to 1.3% above the simulated one.
-The supply rails lose 1 to 3 mV each way. At the kit's high-resistance values (Metal1 0.135 ohm/sq, Metal2 to
-Metal5 0.103 ohm/sq, 20 ohm a Via1 to Via4 cut) the drops that are set by cuts double.
+Between the load and the input pair's drains the drop is about 22 mV, and it takes that much from the pair's
+drain voltage. The 1.04 ohm from the load head to the strip adds 1.4% to the 73 ohm load, which the
+capacitance-only extraction leaves out, so the swing at the strip is up to 1.4% above the simulated one. The
+supply rails lose 1 to 3 mV each way. At the kit's high-resistance values (Metal1 0.135 ohm/sq, Metal2 to Metal5
+0.103 ohm/sq, 20 ohm a Via1 to Via4 cut) the drops that are set by cuts double.
 
 ## Schematic against extracted
 

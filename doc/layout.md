@@ -50,11 +50,12 @@ permittivity 4.1 around it). The two agree within 7%.
 | to ground | 0.055 fF | 0.055 fF | 93.5 fF | 93.5 fF |
 
 When ckp and ckn swing against each other, a strip sees its ground capacitance plus twice the coupling, 0.194 fF/um
-or 330 fF for the spine's 1.7 mm (Magic), against the deck's 340 fF to ground. The kit's high-capacitance rule variant raises the
-coupling by 9%. The buffer's own strips, 5 um wide and 4.2 um apart over 43.5 um, extract at 0.036 fF/um from outp
-to outn and 0.080 fF/um to ground (the field solution gives 0.047 and 0.078). The mux's 5.1 fF from ckp to ckn
-over its 47 um height (0.109 fF/um) is more than its strips alone, because it also holds the clock drops on Metal5
-and the clock pair's gates.
+or 330 fF for the spine's 1.7 mm (Magic), against the deck's 340 fF to ground. The kit's high-capacitance rule
+variant raises the coupling by 9%. In the former drawing the buffer's own strips, 5 um wide and 4.2 um apart over 43.5 um,
+extracted at 0.036 fF/um from outp to outn and 0.080 fF/um to ground (the field solution gives 0.047 and 0.078).
+They now sit 8.2 um apart over 45.5 um. The mux's 5.1 fF
+from ckp to ckn over its 47 um height (0.109 fF/um) is more than its strips alone, because it also holds the clock
+drops on Metal5 and the clock pair's gates.
 
 The decks keep the estimated 340 fF to ground a side over the whole 1.7 mm, which also stands for the wiring
 that crosses under the spine. Between the two strips of each spine they add 71 fF (`cc_spine_*`), the extracted
@@ -368,6 +369,43 @@ capacitance-only extraction leaves out, so the swing at the strip is up to 1.4% 
 supply rails lose 1 to 3 mV each way. At the kit's high-resistance values (Metal1 0.135 ohm/sq, Metal2 to Metal5
 0.103 ohm/sq, 20 ohm a Via1 to Via4 cut) the drops that are set by cuts double.
 
+## Clock buffer on the loaded spine
+
+Each spine now carries its whole coupling and the drawn mux's clock wiring (see the floorplan above), and the
+clock buffer is sized to keep its swing there (failure note "cml_clkbuf: swing under margin with the spine
+loaded as drawn"). The transmit blocks hold every row at every corner in `signoff sim signoff/lane.toml txblocks
+--corner C` on commit 041bb8b (fast on 94b7808, with the same cells and decks), which simulates the three drawn
+cells extracted:
+
+| Figure | Limit | typical | slow | slow_cold | fast |
+|---|---|---|---|---|---|
+| clkbuf_swing_mv | at least 550 | 652.9 | 606.6 | 614.9 | 697.2 |
+| cml_clkbuf_delay_ps | | 84.7 | 91.5 | 90.0 | 78.8 |
+| cml_clkbuf_duty_pct | | 49.99 | 49.99 | 50.00 | 49.99 |
+| cml_clkbuf_supply_ma | | 10.01 | 8.57 | 8.60 | 11.75 |
+| launch_offset_err_ps | at most 10 | 5.38 | 4.59 | 4.77 | 2.92 |
+| handoff_setup_ps | at least 150 | 530.7 | 268.3 | 320.3 | 707.6 |
+| handoff_hold_ps | at least 150 | 422.9 | 670.8 | 612.0 | 257.7 |
+| handoff_bit_errors | 0 | 0 | 0 | 0 | 0 |
+| cml2cmos_dcd_ps | at most 4 | 0.81 | 1.99 | 1.48 | 3.52 |
+| mux_latch_swing_mv | at least 550 | 606.6 | 563.3 | 567.8 | 648.1 |
+
+`signoff run signoff/cml_core.toml` on the working tree of commit 94b7808 ends in SIGNOFF PASS, with zero DRC
+errors, an LVS match for the three cells and the planted label fault caught. Its divider bench, behind the
+redrawn buffer on its loaded spine (extracted), gives:
+
+| Figure | Limit | typical | slow | slow_cold | fast |
+|---|---|---|---|---|---|
+| fmax_ghz | at least 1.5 | 3.0 | 2.5 | 3.0 | 3.5 |
+| swing_mv | | 672.9 | 620.2 | 657.1 | 710.5 |
+| iq_spacing_ps | | 501.03 | 501.04 | 501.15 | 500.93 |
+
+The CI run on commit 5e671f5, with the former buffer on the lighter spine, gave the same highest frequencies and
+631, 582, 592 and 677 mV of clock buffer swing. At slow the buffer's delay falls by 12 ps from 103.8 ps, which moves
+about as much of the hand-off's margin from setup to hold. The two buffers draw about 6 mA more at typical, which
+adds an estimated 0.23 pJ/bit to the energy of one wire and a sixteenth of the clock path (5.63 pJ/bit in that CI
+run). The lane itself was not run on this change.
+
 ## Schematic against extracted
 
 ### Divider
@@ -437,5 +475,5 @@ at the study's current, sent 13 and 9 wrong bits at slow and slow_cold.
 The notes in `doc/failures/` give the cause and fix of each failure met while drawing and returning the cells to
 the lane: `cml_mux2-layout-rules.md`, `cml_mux2-layout-coupling.md`, `cml_div2-output-wiring.md`,
 `cml_div2-tail-fingers.md`, `cml_div2-handoff-delay.md`, `cml_div2-handoff-fast-operating-point.md`,
-`ser_cmos8to2-handoff-drawn-mux.md`, `deck-wire-loads-one-node-off.md`, and the section on the drawn core in
-`lane-operating-point-divergence.md`.
+`ser_cmos8to2-handoff-drawn-mux.md`, `deck-wire-loads-one-node-off.md`, `cml_clkbuf-spine-loaded-as-drawn.md`,
+and the section on the drawn core in `lane-operating-point-divergence.md`.

@@ -5,7 +5,7 @@ CORNER ?= typical
 # pytest workers; every test runs in its own temporary folder
 TEST_JOBS ?= 4
 
-.PHONY: all deps build logic test tables divider-study codes plots layout blocks txblocks rxblocks lane signoff clean \
+.PHONY: all deps build logic test tables divider-study codes plots layout blocks lane signoff clean \
 	model-tables bathtub
 
 all: build test
@@ -59,7 +59,7 @@ model-tables:
 bathtub:
 	$(PYTHON) -m model.plot_bathtub --corner slow
 
-blocks txblocks rxblocks lane: deps build
+blocks lane: deps build
 	signoff sim signoff/lane.toml $@ --corner $(CORNER)
 
 signoff:

@@ -41,7 +41,8 @@ xld ckp ckn vdd vss cml_ckload mult=15
 xc2c ckp ckn ckrs ckrsb vdd vss cml2cmos
 
 .control
-tran 1p 10n
+* Cap the step at 5 ps. It reads the swing 2 to 4 mV below a 1 ps run at a third of the cost.
+tran 1p 10n 0 5p
 let mid = v(vdd)[0] - 0.275
 let diff = v(ckp) - v(ckn)
 meas tran high max v(ckp) from=5n to=10n

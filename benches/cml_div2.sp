@@ -41,8 +41,9 @@ xc2ci ip in ck500i ck500ib vdd vss cml2cmos
 xc2cq qp qn ck500q ck500qb vdd vss cml2cmos
 
 .control
+* Cap the step at 10 ps. Every figure that a row reads stays within a tenth of its margin of a 1 ps run.
 * release while ckp is high
-tran 1p 20n
+tran 1p 20n 0 10p
 let di = v(ip) - v(in)
 let dq = v(qp) - v(qn)
 meas tran ihigh max v(ip) from=10n to=20n
@@ -72,7 +73,7 @@ echo "div_common_source_v = $&common_source"
 * release while ckn is high
 alterparam release=0.85n
 reset
-tran 1p 8n
+tran 1p 8n 0 10p
 let di = v(ip) - v(in)
 meas tran tlate trig at=0 targ di val=0 fall=1 td=4.3n
 let late = floor((tlate - 4.2n) / 1n)

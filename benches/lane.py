@@ -38,6 +38,9 @@ GROUPS = {
     "rxblocks": ("rx_vref", "rx_clkref", "rx_preamp", "rx_limit", "rx_threshold", "rx_clkbuf", "rx_dbuf",
                  "rx_skew", "rx_slicer", "des2to8"),
 }
+# The blocks bench runs all three groups on one calibration, because each calibration costs about a
+# minute of CPU a corner; the transmit and receive groups stay modes of their own for development.
+BLOCKS = ("blocks", "txblocks", "rxblocks")
 MODES = (*GROUPS, "lane")
 # return-loss decks, the figure of their worst case, and the cases each deck writes
 RETURN_LOSS = {"return_loss_tx": ("tx_return_loss", ("data_high", "data_low", "clock_high", "clock_low")),
@@ -410,15 +413,15 @@ def main(mode, max_step=lane_deck.LANE_MAX_STEP, trtol=lane_deck.LANE_TRTOL, ide
     print(f"source commit: {source_commit()}", flush=True)
     print(f"{mode} at {name}: vdd {corner['vdd']} V, vddq {corner['vddq']} V, from {corner['source']}; "
           f"codes pu {table['pu']} pd {table['pd']} t {table['t']} vref {table['vref']}", flush=True)
-    if mode in GROUPS:
-        run_unit_decks(header, netlist, workdir, table, GROUPS[mode])
-    if mode == "blocks":
-        run_return_loss(header, netlist, workdir, table)
-        report_model(measured, table, trained)
-    if mode == "txblocks":
-        run_launch(header, netlist, workdir, table, corner["vdd"], corner["vddq"])
-    if mode == "rxblocks":
-        run_receive(header, netlist, workdir, table, corner["vdd"], corner["vddq"])
+    for group in (BLOCKS if mode == "blocks" else (mode,) if mode in GROUPS else ()):
+        run_unit_decks(header, netlist, workdir, table, GROUPS[group])
+        if group == "blocks":
+            run_return_loss(header, netlist, workdir, table)
+            report_model(measured, table, trained)
+        if group == "txblocks":
+            run_launch(header, netlist, workdir, table, corner["vdd"], corner["vddq"])
+        if group == "rxblocks":
+            run_receive(header, netlist, workdir, table, corner["vdd"], corner["vddq"])
     if mode == "lane":
         timing = run_launch(header, netlist, workdir, table, corner["vdd"], corner["vddq"], figures=False)
         if not (math.isclose(max_step, lane_deck.LANE_MAX_STEP) and math.isclose(trtol, lane_deck.LANE_TRTOL)):

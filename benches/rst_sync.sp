@@ -34,7 +34,8 @@ xd125 vss rst c125 c125b vdd vss cmos_div2
 cw_rst rst vss 40f
 
 .control
-tran 2p 16n
+* Cap the step at 10 ps. Every figure that a row reads stays within a tenth of its margin of a 2 ps run.
+tran 2p 16n 0 10p
 let half = v(vdd)[0] / 2
 meas tran tin trig at=0 targ v(rstin) val=$&half rise=1
 meas tran tout trig at=0 targ v(rst) val=$&half rise=1 td=3.3n

@@ -41,7 +41,8 @@ xsync ckrx rstin rst vdd 0 rst_sync
 xdiv500 ckrx rst ck500r ck500rb vdd 0 cmos_div2
 
 .control
-tran 2p 5.5n
+* Cap the step at 10 ps. Every figure that a row reads stays within a tenth of its margin of a 2 ps run.
+tran 2p 5.5n 0 10p
 let half = v(vdd)[0]/2
 
 * insertion delay, in to ckrx

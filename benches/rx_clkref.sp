@@ -11,7 +11,8 @@ xlim outp outn out outb vdd 0 rx_limit
 vdd vdd 0 {vdd}
 
 .control
-tran 2p 100n
+* Cap the step at 10 ps. Every figure that a row reads stays within a tenth of its margin of a 2 ps run.
+tran 2p 100n 0 10p
 
 * mean over the last 20 periods
 meas tran pad_mean avg v(pad) from=80n to=100n

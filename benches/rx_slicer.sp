@@ -59,7 +59,8 @@ cw_de de 0 10f
 cw_do do 0 10f
 
 .control
-tran 2p 11n
+* Cap the step at 10 ps. Every figure that a row reads stays within a tenth of its margin of a 2 ps run.
+tran 2p 11n 0 10p
 let half = v(vdd)[0]/2
 
 * expected decisions of the even slicer, the odd slicer takes the complement

@@ -66,7 +66,8 @@ xpad pad vdd_esd 0 pad_esd
 rline pad 0 50
 
 .control
-tran 1p 28n
+* Cap the step at 5 ps. It reads each pad edge within 0.3 ps of a 1 ps run at a sixth of the cost.
+tran 1p 28n 0 5p
 
 * settled levels at the ends of the long runs
 meas tran high avg v(pad) from=3.6n to=4.5n

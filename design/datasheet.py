@@ -12,7 +12,9 @@ sys.path.insert(0, str(ROOT))
 from measure.spice import FIGURE  # noqa: E402
 
 CORNERS = ("typical", "slow", "slow_cold", "fast")
-BENCHES = ("blocks", "txblocks", "rxblocks", "lane", "divider", "cktrim", "logic")
+BENCHES = ("blocks", "lane", "divider", "cktrim", "logic")
+# groups of decks that the blocks bench runs, named apart so that each row keeps its source
+GROUP_BENCH = {"txblocks": "blocks", "rxblocks": "blocks"}
 SOURCE = re.compile(r"^source commit: (\S+)\s*$", re.MULTILINE)
 # benches that simulate the drawn cml_clkbuf, cml_div2 and cml_mux2 as extracted netlists
 EXTRACTED = ("lane", "txblocks", "divider")
@@ -114,7 +116,7 @@ error causes are listed in doc/logic.md.
 The model's bring-up time below is the receive die's time from its release to trained on the logic bench
 around the corner's model tables: the three legs, the forwarded-clock check, the trim and the reference
 search. It assumes that the forwarded clock already runs and leaves out the time that the die waits for
-the host. Every search runs a fixed number of steps, so it is the same at every corner.
+the host. A search that is not repeated runs a fixed number of steps, so it is the same at every corner.
 """
 
 
@@ -223,8 +225,8 @@ def main():
         lines += [f"## {title}", "", "| Figure | Unit | Source | " + " | ".join(CORNERS) + " |",
                   "|---|---|---|" + "---|" * len(CORNERS)]
         for bench, name, text, unit in rows:
-            values = ["not run" if table[(bench, corner)] is None else cell(table[(bench, corner)].get(name))
-                      for corner in CORNERS]
+            found = {corner: table[(GROUP_BENCH.get(bench, bench), corner)] for corner in CORNERS}
+            values = ["not run" if found[corner] is None else cell(found[corner].get(name)) for corner in CORNERS]
             lines.append(f"| {text} | {unit} | {source(bench, text)} | " + " | ".join(values) + " |")
         lines.append("")
     Path(args.out).write_text("\n".join(lines))

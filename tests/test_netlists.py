@@ -110,12 +110,13 @@ def bench_decks(mode):
     """Texts of every deck that `lane.py MODE` runs."""
     table = CODES
     texts = model_decks()
-    texts += [(ROOT / "benches" / f"{name}.sp").read_text() for name in lane.GROUPS.get(mode, ())]
+    groups = lane.BLOCKS if mode == "blocks" else (mode,)
+    texts += [(ROOT / "benches" / f"{name}.sp").read_text() for group in groups for name in lane.GROUPS.get(group, ())]
     if mode == "blocks":
         texts += [(ROOT / "benches" / f"{name}.sp").read_text() for name in lane.RETURN_LOSS]
-    if mode in ("txblocks", "lane"):
+    if mode in ("blocks", "txblocks", "lane"):
         texts.append(lane_deck.launch_deck("transmitter launch", table)[0])
-    if mode == "rxblocks":
+    if mode in ("blocks", "rxblocks"):
         texts.append(lane_deck.receive_deck("receiver on PRBS7", table, [0, 1] * 80, "channel.spice", 1e-9, 40e-9))
     if mode == "lane":
         texts.append(lane_deck_text())
@@ -203,11 +204,14 @@ def test_bench_lists_the_blocks_it_simulates(bench):
                                              f"extra {sorted(set(entry['cell']) - simulated)}")
 
 
-def test_every_mode_is_a_bench():
-    print("lane.py: each of its modes is a command bench of signoff/lane.toml")
+def test_every_group_runs_in_a_bench():
+    print("lane.py: blocks and lane are command benches, and the blocks bench runs every group of decks")
     commands = {item.get("command") for item in configuration()["bench"]}
-    for mode in lane.MODES:
+    for mode in ("blocks", "lane"):
         assert f"python3 benches/lane.py {mode}" in commands
+    assert set(lane.BLOCKS) == set(lane.GROUPS)
+    for group in lane.BLOCKS[1:]:
+        assert f"python3 benches/lane.py {group}" not in commands
 
 
 def test_lane_deck_puts_each_die_on_its_own_rails():

@@ -27,8 +27,6 @@ ALIGN_BITS = 32
 NEIGHBOUR_PHASES = (42, 85)
 OTHERS_PHASE = 21
 LAUNCH_STOP = 30e-9
-# the lane needs only the ck250 phase and the launch grid, so its launch deck stops early
-LANE_LAUNCH_STOP = 20e-9
 VREF_FULL_SCALE = 0.6
 # unit decks of each command bench; signoff runs the benches side by side
 GROUPS = {
@@ -38,8 +36,10 @@ GROUPS = {
     "rxblocks": ("rx_vref", "rx_clkref", "rx_preamp", "rx_limit", "rx_threshold", "rx_clkbuf", "rx_dbuf",
                  "rx_skew", "rx_slicer", "des2to8"),
 }
-# The blocks bench runs all three groups on one calibration, because each calibration costs about a
-# minute of CPU a corner; the transmit and receive groups stay modes of their own for development.
+# The blocks bench runs the unit decks of all three groups on one calibration, because each
+# calibration costs about a minute of CPU a corner. The launch figures and the receive timing come from
+# the lane, which runs the same launch deck and carries the same receive nets. The transmit and receive
+# groups stay modes of their own for development, with their launch and receive decks.
 BLOCKS = ("blocks", "txblocks", "rxblocks")
 MODES = (*GROUPS, "lane")
 # return-loss decks, the figure of their worst case, and the cases each deck writes
@@ -97,10 +97,9 @@ def run_return_loss(header, netlist, workdir, table):
         report(f"{figure}_db", figures[worst])
 
 
-def run_launch(header, netlist, workdir, table, vdd, vddq, figures=True):
-    """Transmitter alone: ck250 phase and launch grid, and with figures the launch offset and ck250."""
-    stop = LAUNCH_STOP if figures else LANE_LAUNCH_STOP
-    text, timing = lane_deck.launch_deck("transmitter launch", table, stop=stop)
+def run_launch(header, netlist, workdir, table, vdd, vddq):
+    """Transmitter alone: ck250 phase and launch grid, the launch offset and ck250."""
+    text, timing = lane_deck.launch_deck("transmitter launch", table, stop=LAUNCH_STOP)
     spice.run_started(text, workdir / "launch", "launch", header, netlist)
     data = waves.read(workdir / "launch" / "launch.txt")
     time = data["time"]
@@ -119,15 +118,14 @@ def run_launch(header, netlist, workdir, table, vdd, vddq, figures=True):
         raise ValueError(f"{len(data_pad)} data pad crossings after {first_word:.4g} s, at least 8 are needed")
     grid = edges.phase(data_pad, UI)
 
-    if figures:
-        settled = timing.reset_release + 12e-9
-        frequency, duty = edges.duty_cycle(time, data["v(ck250)"], vdd / 2, settled)
-        report("ck250_freq_mhz", frequency / 1e6)
-        report("ck250_duty_pct", duty)
-        clock_pad = edges.crossings(time, data["v(txpadc)"], vddq / 4, "both")
-        launch = skew.launch_offset(data_pad[data_pad > settled], clock_pad[clock_pad > settled], UI)
-        report("launch_offset_ps", launch["mean_s"] * 1e12)
-        report("launch_offset_err_ps", abs(launch["mean_s"] - UI / 2) * 1e12)
+    settled = timing.reset_release + 12e-9
+    frequency, duty = edges.duty_cycle(time, data["v(ck250)"], vdd / 2, settled)
+    report("ck250_freq_mhz", frequency / 1e6)
+    report("ck250_duty_pct", duty)
+    clock_pad = edges.crossings(time, data["v(txpadc)"], vddq / 4, "both")
+    launch = skew.launch_offset(data_pad[data_pad > settled], clock_pad[clock_pad > settled], UI)
+    report("launch_offset_ps", launch["mean_s"] * 1e12)
+    report("launch_offset_err_ps", abs(launch["mean_s"] - UI / 2) * 1e12)
     return Timing(reset_release=timing.reset_release, ck250_first_rise=float(ck250[0]), tx_grid=grid)
 
 
@@ -155,21 +153,26 @@ def run_receive(header, netlist, workdir, table, vdd, vddq):
     pad = pad[(pad >= window) & (pad < window + 127 * UI)]
     slicer = slicer[(slicer >= window + 2e-9) & (slicer < window + 2e-9 + 127 * UI)]
 
-    # time both against their own clock edges
-    at_pad = jitter.pattern_jitter(pad, padc, UI)
-    at_slicer = jitter.pattern_jitter(slicer, ckrx, UI)
-    report("rx_crossings_compared", slicer.size)
-    report("pad_pattern_jitter_ps", at_pad["peak_to_peak_s"] * 1e12)
-    report("rx_pattern_jitter_ps", at_slicer["peak_to_peak_s"] * 1e12)
-    report("rx_added_jitter_ps", (at_slicer["peak_to_peak_s"] - at_pad["peak_to_peak_s"]) * 1e12)
-    skew_s = jitter.skew(at_slicer["mean_s"], at_pad["mean_s"], UI)
-    report("rx_pad_to_slicer_skew_ps", abs(skew_s) * 1e12)
+    for name, value in receive_timing(pad, padc, slicer, ckrx).items():
+        report(name, value)
 
     # report the tail currents of both front ends
     for cell, name in (("xpa", "rx_preamp"), ("xlim", "rx_limit"), ("xpac", "rx_preamp_clock"),
                        ("xlimc", "rx_limit_clock")):
         current = data[f"@n.{cell}.xmtail.nsg13_lv_pmos[ids]"][settled]
         report(f"{name}_tail_ua", abs(float(np.mean(current))) * 1e6)
+
+
+def receive_timing(pad, padc, slicer, ckrx):
+    """Pattern jitter at the data pad against the clock pad and at the slicer inputs against ckrx, and the
+    skew between the two, from crossings over one PRBS7 period."""
+    at_pad = jitter.pattern_jitter(pad, padc, UI)
+    at_slicer = jitter.pattern_jitter(slicer, ckrx, UI)
+    return {"rx_crossings_compared": slicer.size,
+            "pad_pattern_jitter_ps": at_pad["peak_to_peak_s"] * 1e12,
+            "rx_pattern_jitter_ps": at_slicer["peak_to_peak_s"] * 1e12,
+            "rx_added_jitter_ps": (at_slicer["peak_to_peak_s"] - at_pad["peak_to_peak_s"]) * 1e12,
+            "rx_pad_to_slicer_skew_ps": abs(jitter.skew(at_slicer["mean_s"], at_pad["mean_s"], UI)) * 1e12}
 
 
 def stimulus(timing, stop):
@@ -353,6 +356,18 @@ def measure_lane(data, sent, timing, vdd, vddq, model_eye=None):
         note("ckrx_duty_error_ps", abs(duty) * 1e12)
         note("ckrxb_spacing_error_ps", abs(spacing) * 1e12)
 
+    def receive_skew():
+        start = window["rx"]
+        cref = float(np.mean(data["v(cref)"][time > timing.ck250_first_rise]))
+        pad = edges.crossings(time, data["v(rxpad)"], window["vref"], "both")
+        padc = edges.crossings(time, data["v(rxpadc)"], cref, "rise")
+        slicer = edges.crossings(time, data["v(sl)"] - data["v(slb)"], 0.0, "both")
+        ckrx = edges.crossings(time, data["v(ckrx)"], vdd / 2, "rise")
+        pad = pad[(pad >= start) & (pad < start + COMPARED_BITS * UI)]
+        slicer = slicer[(slicer >= start) & (slicer < start + COMPARED_BITS * UI)]
+        for name, value in receive_timing(pad, padc, slicer, ckrx).items():
+            note(name, value)
+
     def supply_energy():
         start = window["tx"]
         domains = supply_domains(data, vdd, vddq)
@@ -370,7 +385,7 @@ def measure_lane(data, sent, timing, vdd, vddq, model_eye=None):
 
     # each group stands alone, so that one closed measurement does not hide the others
     for group in (received_bits, transmit_window, pad_eye, model_agreement, clock_edges, slicer_clocks,
-                  supply_energy, supply_noise):
+                  receive_skew, supply_energy, supply_noise):
         try:
             group()
         except (ValueError, KeyError) as error:
@@ -418,12 +433,12 @@ def main(mode, max_step=lane_deck.LANE_MAX_STEP, trtol=lane_deck.LANE_TRTOL, ide
         if group == "blocks":
             run_return_loss(header, netlist, workdir, table)
             report_model(measured, table, trained)
-        if group == "txblocks":
+        if mode == "txblocks":
             run_launch(header, netlist, workdir, table, corner["vdd"], corner["vddq"])
-        if group == "rxblocks":
+        if mode == "rxblocks":
             run_receive(header, netlist, workdir, table, corner["vdd"], corner["vddq"])
     if mode == "lane":
-        timing = run_launch(header, netlist, workdir, table, corner["vdd"], corner["vddq"], figures=False)
+        timing = run_launch(header, netlist, workdir, table, corner["vdd"], corner["vddq"])
         if not (math.isclose(max_step, lane_deck.LANE_MAX_STEP) and math.isclose(trtol, lane_deck.LANE_TRTOL)):
             print(f"lane time step: at most {max_step * 1e12:g} ps, trtol {trtol:g}", flush=True)
         if ideal:

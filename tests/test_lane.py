@@ -58,6 +58,9 @@ def synthetic_lane(order="lsb_first", flip=None, ckrx_offset=10 * PS, ckrxb_offs
     data["v(txpad)"] = bit_wave(time, victim, tx_start, 100 * PS, 0.0, 0.2)
     data["v(rxpad)"] = bit_wave(time, victim, rx_start, 100 * PS, 0.0, 0.15, rise_shift=30 * PS, fall_shift=-30 * PS)
     data["v(vref)"] = np.full_like(time, 0.075)
+    # forwarded clock at the receive pad, rising midway between data crossings every other UI
+    data["v(rxpadc)"] = 0.15 / VDD * clock_wave(time, rx_start + UI / 2 + np.arange(0, 2 * int(STOP / UI), 2) * UI, UI)
+    data["v(cref)"] = np.full_like(time, 0.075)
     slicer = bit_wave(time, victim, rx_start + SLICER_DELAY, 50 * PS, -0.3, 0.3,
                       rise_shift=20 * PS, fall_shift=-20 * PS)
     data["v(sl)"] = VDD / 2 + slicer
@@ -128,6 +131,29 @@ def test_measure_lane_known_answer(capsys):
     # the rail and its ground move together, so 10 and 4 mV swings leave 12 mV peak to peak
     assert figures["vddq_d_noise_mv"] == pytest.approx(12.0, abs=0.1)
     assert figures["vss_tx_noise_mv"] == pytest.approx(8.0, abs=0.1)
+    # pad crossings 30 ps either side of the clock pad's midpoints, slicer crossings 20 ps either side of
+    # 260 ps after ckrx, so the slicer sits 10 ps early against the pad
+    assert figures["pad_pattern_jitter_ps"] == pytest.approx(60.0, abs=1.0)
+    assert figures["rx_pattern_jitter_ps"] == pytest.approx(40.0, abs=1.0)
+    assert figures["rx_added_jitter_ps"] == pytest.approx(-20.0, abs=1.5)
+    assert figures["rx_pad_to_slicer_skew_ps"] == pytest.approx(10.0, abs=1.0)
+
+
+@pytest.mark.parametrize("ckrx, skew", [(-40, 40), (40, 40), (0, 0)])
+def test_measure_lane_receive_skew_either_sign(ckrx, skew):
+    print(f"measure_lane: ckrx {ckrx} ps from the opening's centre gives a pad-to-slicer skew of {skew} ps")
+    data, sent, timing = synthetic_lane(ckrx_offset=ckrx * PS)
+    figures = lane.measure_lane(data, sent, timing, VDD, VDDQ)
+    assert figures["rx_pad_to_slicer_skew_ps"] == pytest.approx(skew, abs=1.0)
+
+
+def test_measure_lane_without_clock_pad_names_the_group(capsys):
+    print("measure_lane: a missing clock pad leaves the receive skew out and says so")
+    data, sent, timing = synthetic_lane()
+    del data["v(rxpadc)"]
+    figures = lane.measure_lane(data, sent, timing, VDD, VDDQ)
+    assert "rx_pad_to_slicer_skew_ps" not in figures
+    assert "not measured (receive_skew)" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("ckrx, ckrxb, worst", [(-40, 15, 40), (15, -40, 40), (45, 0, 45), (0, 45, 45)])

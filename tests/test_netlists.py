@@ -114,9 +114,9 @@ def bench_decks(mode):
     texts += [(ROOT / "benches" / f"{name}.sp").read_text() for group in groups for name in lane.GROUPS.get(group, ())]
     if mode == "blocks":
         texts += [(ROOT / "benches" / f"{name}.sp").read_text() for name in lane.RETURN_LOSS]
-    if mode in ("blocks", "txblocks", "lane"):
+    if mode in ("txblocks", "lane"):
         texts.append(lane_deck.launch_deck("transmitter launch", table)[0])
-    if mode in ("blocks", "rxblocks"):
+    if mode == "rxblocks":
         texts.append(lane_deck.receive_deck("receiver on PRBS7", table, [0, 1] * 80, "channel.spice", 1e-9, 40e-9))
     if mode == "lane":
         texts.append(lane_deck_text())

@@ -303,6 +303,204 @@ def without_shorted_devices(netlist_text):
     return "\n".join(kept) + "\n"
 
 
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*", re.IGNORECASE)
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+               "f": 1e-15, "a": 1e-18, "mil": 25.4e-6}
+JUNCTION_SIZES = ("as", "ad", "ps", "pd")
+SWAPPED_SIZES = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
+# The kit subtracts the gate edge (the finger's width and up to 30 nm) from each perimeter and clips at zero.
+PERIMETER_MARGIN = 0.1e-6
+# The kit computes every junction size from w and ng when as is at most this.
+DEFAULT_AREA = 1e-50
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix, or None where the text is no number."""
+    match = SPICE_NUMBER.fullmatch(text)
+    if not match:
+        return None
+    return float(match.group(1)) * SPICE_SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def mos_statement(text):
+    """Name, drain, gate, source, bulk, model and parameters of a kit MOS line; anything else raises."""
+    fields = text.split()
+    parameters = {}
+    order = []
+    head = []
+    for field in fields:
+        if "=" not in field:
+            if parameters:
+                raise ValueError(f"a word after the parameters: {text!r}")
+            head.append(field)
+            continue
+        key, _, value = field.partition("=")
+        key = key.lower()
+        if not key or not value or key in parameters:
+            raise ValueError(f"a parameter without a name or value, or given twice: {text!r}")
+        parameters[key] = value
+        order.append(key)
+    if len(head) != 6 or head[0][0] not in "xX" or head[5].lower() not in MOS_MODELS:
+        raise ValueError(f"not a kit MOS instance with four nets: {text!r}")
+    for key in (*JUNCTION_SIZES, "m", "w", "ng"):
+        if key in parameters and spice_number(parameters[key]) is None:
+            raise ValueError(f"{key} is no number: {text!r}")
+    return head, parameters, order
+
+
+def merged_fingers(netlist_text, cells):
+    """The netlist with the parallel identical MOS fingers of the named subcircuits merged into one device each,
+    and the MOS count of each of those subcircuits before and after, by name.
+
+    Fingers merge where model, gate, bulk, the unordered drain and source pair and every parameter but the
+    junction sizes and m agree. The merged device takes the sum of m and the m-weighted mean of each junction
+    size, a finger written with drain and source swapped giving its as to ad and so on.
+    """
+    # PSP's junction charge and current are linear in areas and perimeters at a given bias, and the kit
+    # gives no length-of-diffusion parameters, so the merged device is the same circuit. Only fingers
+    # whose perimeters clear the gate edge merge, because the kit clips the perimeter less the width
+    # at zero, and a finger with as of zero keeps its orientation, because the kit then draws the sizes
+    # itself and puts the larger ones on the source side for an even ng.
+    cells = {name.lower() for name in cells}
+    lines = netlist_text.splitlines()
+    statements = []
+    index = 0
+    while index < len(lines):
+        end = index + 1
+        while end < len(lines) and lines[end].startswith("+"):
+            end += 1
+        statements.append(lines[index:end])
+        index = end
+
+    # group the fingers of each named subcircuit
+    current = None
+    counts = {}
+    groups = {}
+    for position, statement in enumerate(statements):
+        fields = statement[0].split()
+        keyword = fields[0].lower() if fields else ""
+        if keyword == ".subckt":
+            current = fields[1].lower() if fields[1].lower() in cells else None
+            if current is not None:
+                counts[current] = [0, 0]
+            continue
+        if keyword == ".ends":
+            current = None
+            continue
+        if current is None or not fields or keyword.startswith(("*", ".")):
+            continue
+        text = " ".join([statement[0].partition(";")[0]] + [line[1:].partition(";")[0] for line in statement[1:]])
+        words = {word.lower() for word in text.split()}
+        if not words & set(MOS_MODELS):
+            continue
+        head, parameters, order = mos_statement(text)
+        counts[current][0] += 1
+        drain, gate, source, bulk = (net.lower() for net in head[1:5])
+        sizes = {key: spice_number(parameters.get(key, "0")) for key in JUNCTION_SIZES}
+        multiplier = spice_number(parameters.get("m", "1"))
+        width = spice_number(parameters.get("w", "0.35u"))
+        fingers = spice_number(parameters.get("ng", "1"))
+        others = tuple(sorted((key, spice_number(value) if spice_number(value) is not None else value.lower())
+                              for key, value in parameters.items() if key not in (*JUNCTION_SIZES, "m")))
+        clear = min(sizes["ps"], sizes["pd"]) - width >= fingers * PERIMETER_MARGIN
+        if sizes["as"] <= DEFAULT_AREA:
+            key = (current, "default", head[5].lower(), gate, bulk, drain, source, others)
+        elif clear:
+            key = (current, "drawn", head[5].lower(), gate, bulk, frozenset((drain, source)), others)
+        else:
+            key = (current, "alone", position)
+        group = groups.setdefault(key, [])
+        if not group:
+            counts[current][1] += 1
+        group.append((position, head, parameters, order, sizes, multiplier, drain))
+
+    # write each group as one device where its first finger stood
+    replaced = {}
+    dropped = set()
+    for group in groups.values():
+        if len(group) == 1:
+            continue
+        position, head, parameters, order, _, _, drain = group[0]
+        total = sum(finger[5] for finger in group)
+        means = dict.fromkeys(JUNCTION_SIZES, 0.0)
+        for _, _, _, _, sizes, multiplier, finger_drain in group:
+            swapped = finger_drain != drain
+            for size, value in sizes.items():
+                means[SWAPPED_SIZES[size] if swapped else size] += multiplier * value / total
+        values = dict(parameters)
+        values.update({size: f"{value:.12g}" for size, value in means.items()})
+        values["m"] = f"{total:.12g}"
+        keys = order + [key for key in (*JUNCTION_SIZES, "m") if key not in order]
+        replaced[position] = " ".join(head) + " " + " ".join(f"{key}={values[key]}" for key in keys)
+        dropped.update(finger[0] for finger in group[1:])
+
+    kept = []
+    for position, statement in enumerate(statements):
+        if position in dropped:
+            continue
+        kept.extend([replaced[position]] if position in replaced else statement)
+    return "\n".join(kept) + "\n", {cell: tuple(count) for cell, count in counts.items()}
+
+
+MISMATCH_SECTION = re.compile(r"^\s*\.lib\s+\S+\s+\S+(_mismatch|_mm|_stat)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def draws_mismatch(header_text, environ=None):
+    """True where a run draws mismatch: signoff gives it a sample's seed, or its header loads a mismatch section."""
+    environ = os.environ if environ is None else environ
+    return bool(environ.get("SIGNOFF_SEED")) or bool(MISMATCH_SECTION.search(header_text))
+
+
+# merged text and MOS counts of each netlist file, by path, modification time, size and header
+_MERGED = {}
+
+
+def drawn_netlist(netlist, header, workdir):
+    """The netlist that a deck includes: NETLIST itself, or a copy in workdir with the parallel fingers of
+    its drawn cells merged (merged_fingers).
+
+    A run that draws mismatch keeps every finger, because the kit draws each instance's mismatch on its
+    own and scales it by the instance's m, so one merged device does not vary as its fingers do.
+    """
+    netlist = Path(netlist)
+    cells = netlist_cells(netlist)
+    drawn = drawn_cells(cells, schematic_cells())
+    if not drawn:
+        return netlist
+
+    # keep every finger under mismatch
+    header_text = Path(header).read_text()
+    status = netlist.stat()
+    key = (str(netlist.resolve()), status.st_mtime_ns, status.st_size, draws_mismatch(header_text))
+    if key[-1]:
+        if key not in _MERGED:
+            print(f"keeping every finger of {', '.join(drawn)}, because the run draws mismatch", flush=True)
+            _MERGED[key] = None
+        return netlist
+
+    # merge once for each netlist
+    if key not in _MERGED:
+        text, counts = merged_fingers(netlist.read_text(), drawn)
+        print("merged the parallel fingers of the drawn cells: " +
+              ", ".join(f"{cell} {before} to {after} devices" for cell, (before, after) in counts.items()),
+              flush=True)
+        _MERGED[key] = text
+    merged = Path(workdir) / "merged_cells.spice"
+    merged.write_text(_MERGED[key])
+    return merged
+
+
+# subcircuits() of the cells' schematics
+_SCHEMATIC = {}
+
+
+def schematic_cells():
+    """subcircuits() of every cell of cells/, read once."""
+    if not _SCHEMATIC:
+        _SCHEMATIC.update(subcircuits("\n".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice")))))
+    return _SCHEMATIC
+
+
 RPPD_SHEET = 260.0      # ohm per square, the kit's typical
 RPPD_HEAD = 35e-6       # ohm m at each end
 
@@ -344,7 +542,7 @@ def run(deck_text, workdir, name, header, netlist, extra="", may_fail=()):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / f"{name}.sp"
-    deck.write_text(compose(deck_text, header, netlist, extra))
+    deck.write_text(compose(deck_text, header, drawn_netlist(netlist, header, workdir), extra))
     print(f"running {name} in {workdir}", flush=True)
     started = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -359,8 +359,8 @@ def merged_fingers(netlist_text, cells):
     # PSP's junction charge and current are linear in areas and perimeters at a given bias, and the kit
     # gives no length-of-diffusion parameters, so the merged device is the same circuit. Only fingers
     # whose perimeters clear the gate edge merge, because the kit clips the perimeter less the width
-    # at zero, and a finger with as of zero keeps its orientation, because the kit then draws the sizes
-    # itself and puts the larger ones on the source side for an even ng.
+    # at zero, and a finger with as of zero keeps its orientation, because the kit then computes the
+    # sizes itself, unequal between the sides for an even ng.
     cells = {name.lower() for name in cells}
     lines = netlist_text.splitlines()
     statements = []

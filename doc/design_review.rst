@@ -424,3 +424,177 @@ which piece of work will carry it.
        of each table, and the lane CPU row quotes its range over the runs it names. CI runs the two
        configurations side by side and took 1644 s on 5e671f5 and 2183 s on 25b60bb, the same benches on a
        slower host, so the 30-minute aim is not held on every host
+
+
+Review of the lane on the drawn core and the two-die bring-up
+-------------------------------------------------------------
+
+The lane at commit fa852e1 (the extracted core in the lane, both dies brought up by role, the trim table from the
+clock path, the transmit bus current and damped core rail, the divider checked period by period) was reviewed by
+reading its RTL, cells, layout scripts, decks and measurement code, by rerunning single benches and decks, by a
+second two-die logic bench with independent oscillators, and by recounting the figures of a clean-clone CI run.
+The architecture's reference search and clock edge budget were then amended (D1 to D5) and the amendment read
+once more. Each row names the case, the fix and the run or case that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - E1
+     - The receive die carries one slice's current. With the other fifteen slices drawn on its rails, the
+       slicer clock edge is 55.4 ps at typical and 59.3 ps at fast against 50 ps, and vdd_rxc rings 116 mV
+       peak to peak near 0.64 GHz on two bumps and undamped MIM.
+     - serious
+     - The other fifteen receive slices' cell current is drawn fifteen times more on their branch of vdd_rx,
+       the receive die has the bumps of sixteen slices and damped ``decap_vdd`` on its core rail
+       (``doc/failures/lane-receive-rail-resonance.md``), and the lane prints the receive rails' noise beside
+       the transmit rails'.
+     - ``clock_edge_offset`` at every corner on the extracted core; lane figures ``vdd_rxd_noise_mv``,
+       ``vdd_rxc_noise_mv``, ``vss_rx_noise_mv``; ``tests/test_receive_bus.py``; ``doc/lane_checks.md``
+     - RESULT_E1
+   * - E2
+     - An error-free code 0 lets any receiver offset train: an eye moved 75 codes down trains at vref 0 on a
+       run of 2 codes, with the threshold 1.8 mV from the eye's top.
+     - serious
+     - Every wire's run must be at least 35 codes wide (the 80 mV eye at 1.85 mV a code, 43 codes, less 4
+       codes at each edge for noisy decisions); a narrower run ends in the error state with cause 6 after
+       one repeat (``doc/failures/vref_search-narrow-and-split-runs.md``).
+     - logic bench cases ``eye_down_14``, ``eye_down_45``, ``eye_down_70``, ``eye_down_75``,
+       ``eye_narrow_40``; ``tests/test_logic_search_fault.py`` with ``tests/faults/vref_width_any.patch``
+     - in place: the eye 14 codes down trains at 31; 45, 70 and 75 codes down and the 20-code eye at code 40
+       end in cause 6 with safe codes after the repeat (logic bench, 60 cases, 0 failures, on a6309c9 and in
+       the closing CI run)
+   * - E3
+     - The spine's strips couple over half its length and the fifteen mux loads carry no wiring, so the clock
+       buffer's swing at slow falls from 582 mV to between 543 and 560 mV when the spine is loaded as drawn.
+     - serious
+     - 71 fF between the strips (0.075 fF/um over 1.7 mm less the muxes' own strips) and the extracted
+       mux's clock wiring in every replica, in the lane, hand-off, unit and divider decks; the clock buffer
+       takes 1.5 times the current into 73 ohm loads, redrawn at 96 by 45.5 um with Metal1 to Metal5 rails
+       (``doc/failures/cml_clkbuf-spine-loaded-as-drawn.md``).
+     - ``clkbuf_swing`` at every corner on the extracted cells; ``tests/test_deck_wire_loads.py``; DRC and
+       LVS of ``signoff/cml_core.toml``
+     - RESULT_E3
+   * - E4
+     - The divider check passes outputs at 0.48 to 0.525 f and an output of 1 uV, because it judges each
+       period alone.
+     - moderate
+     - Every rising crossing against a grid of two input periods from the first one, a least swing in every
+       period, and the converters' ck500 I and Q judged the same way
+       (``doc/failures/divider-lock-and-converters.md``).
+     - ``divider_toggle`` and ``divider_toggle_extracted``; ``tests/test_divider.py`` (0.48, 0.49, 0.51, 0.52 f
+       and 1 uV fail)
+     - RESULT_E4
+   * - E5
+     - The current table has no rail rows for the clock buffer and adds the layers' limits, where current
+       divides by sheet conductance; the buffer's Metal1 rail reaches 0.86 of its limit fed from one end.
+     - moderate
+     - Rail rows for every drawn cell with current shared by sheet conductance; the redrawn buffer's rails
+       are 5 um on Metal1 to Metal5.
+     - ``design/em_currents.py`` and ``tests/test_em_currents.py``; ``doc/layout.md``
+     - in place: every row within the kit's limits halved for 125 C at the fast corner's currents; the
+       clock buffer's rails 1.28 at 11.7 mA, the mux's 1.06, the divider's 2.10 (``design/em_currents.py
+       --corner fast`` on 041bb8b)
+   * - E6
+     - A 10 us stop of the transmit die's clock during the sweep splits the run, and the search trains on one
+       part, 26 mV off centre.
+     - moderate
+     - Runs under 4 codes are ignored and the edges come from the longest run; each wire is measured again 4
+       codes beyond both ends, and a clean code there, a second run of 4 codes or more, or a narrow run
+       repeats the sweep once, after which the result stands or ends in cause 6 or 7.
+     - logic bench cases ``tx_stop_0us``, ``tx_stop_5us``, ``tx_stop_15us``, ``tx_stop_17us``,
+       ``tx_stop_12us_eye_down_14``, ``edge_noise``; ``tests/faults/vref_no_recheck.patch``
+     - in place: each stop repeats the sweep and trains at the centre (39, or 31 on the moved eye); one clean
+       code two codes beyond each edge trains at the main run's centre without a repeat (logic bench)
+   * - E7
+     - CI costs 15,566 CPU s, which two cores cannot finish in two hours once the flow is added.
+     - moderate
+     - Profile of every bench and of a lane time step (``doc/ci_cost.md``); the drawn cells' parallel
+       fingers simulated as one device each, exactly; one calibration a corner for the block decks; the
+       launch deck and the receive timing taken from the lane; unit decks' step caps where every row's
+       figure stays within a tenth of its margin.
+     - the CPU time of the closing CI run in the README; ``signoff/pending`` ``ci-cpu-time`` and
+       ``lane-cpu-time``
+     - RESULT_E7
+   * - E8
+     - The logic bench clocks die B from die A's oscillator.
+     - minor
+     - Die B has its own oscillator, 200 ppm slow by default.
+     - logic bench cases ``stagger_*`` and ``oscillator_fast_b_late``, ``oscillator_fast_a_late`` (200 ppm
+       fast)
+     - in place: both reset orders reach mission with either offset (logic bench)
+   * - E9
+     - The error register reads 0x12 for an open resistor, a shorted one and a stuck comparator alike.
+     - minor
+     - Register RUNS (0x07) holds the straight and swapped runs of the last leg searched.
+     - logic bench cases ``cal_open``, ``cal_short`` and ``stuck_*``
+     - in place: open reads 0 and 0, shorted 63 and 63, each stuck case its own pair (logic bench)
+   * - E10
+     - A receive die whose clk125 stops for good freezes mid-search with its reference codes at the sweep code.
+     - minor
+     - A monitor in the forwarded clock's domain forces every reference code to 64 once clk125 has run and
+       stops, and a clk125 that runs again ends in the error state with cause 8.
+     - logic bench cases ``clk125_rx_stopped_vref_safe`` and ``clk125_rx_stall``
+     - in place: all 16 reference codes read 64 after the stop; a 10 us stall ends in cause 8 with safe codes
+       (logic bench). The trim code is not forced
+   * - E11
+     - The model tables' note names two older commits while every summary names cells of 1111b0f.
+     - minor
+     - The note says that the tables were made from the cells of 1111b0f.
+     - ``model/tables/README.md``
+     - in place
+   * - E12
+     - The step record says that the cap decides and not ``trtol``, while its table shows ``trtol`` alone
+       moving the duty error by 0.86 ps, and the 10 ps cap was checked at typical only.
+     - minor
+     - The record claims only what its table shows, and the pair of a 10 ps cap with ``trtol=25`` and a
+       5 ps cap with ``trtol=7`` was run at slow.
+     - ``doc/lane_checks.md``, section Time step
+     - in place: at slow on fa852e1 every figure moved by less than a tenth of its margin, the ckrx duty
+       error by 0.08 ps against 0.22 ps
+   * - D1
+     - With 2 mV rms of noise at the edges, repeating every sweep that shows more than one run would end 42%
+       of healthy dies in error.
+     - serious
+     - Runs under 4 codes are ignored and the edges come from the longest run.
+     - logic bench case ``edge_noise``
+     - in place: trains at the main run's centre, no repeat (logic bench)
+   * - D2
+     - A 10 us stop that covers one end of the run leaves one shorter run, so nothing repeats.
+     - serious
+     - Each wire is measured again 4 codes beyond both ends of its run, and a clean result repeats the sweep.
+     - logic bench cases ``tx_stop_0us`` and ``tx_stop_17us``, and ``tx_stop_12us_eye_down_14``
+     - in place: each repeats and trains at the centre (logic bench)
+   * - D3
+     - A width test at code 0 alone leaves a 2-code run elsewhere trainable, and a 70 mV eye refused or
+       trained by the sign of its offset.
+     - serious
+     - Every chosen run must reach the 80 mV eye less 4 codes at each edge, at any position.
+     - logic bench cases ``eye_narrow_40``, ``eye_down_45``, ``eye_down_70``, ``eye_down_75`` and
+       ``eye_down_14``
+     - in place, as E2
+   * - D4
+     - The clock edge budget has no line for the supplies, and mismatch is judged only on quiet rails.
+     - serious
+     - A line for each die's rails in the budget; the project's row ``lane_clock_edge_mismatch`` holds the
+       lane's clock edge at slow, with the whole bus on both dies, to 50 ps less the receive path's mismatch
+       spread (the worst of the clockedge bench's 8 samples, 22.3 ps, less its run without mismatch,
+       12.9 ps), 40.6 ps.
+     - ``lane_clock_edge_mismatch``; ``doc/lane_checks.md`` and ``doc/cktrim.md``
+     - RESULT_D4
+   * - D5
+     - A repeated sweep adds 44.1 us to the receive die's bring-up, so the transmit-first host window
+       shrinks.
+     - moderate
+     - The window is stated from a bring-up with the repeat: 958.4 us with the transmit die released first,
+       1049.2 us with the receive die first.
+     - logic bench cases ``host_window_inside`` and ``host_window_outside``, run with a split first sweep;
+       ``doc/logic.md`` and the datasheet's bring-up section
+     - in place: 955 us apart reaches mission after a repeated search, 960 us apart ends in a time-out
+       (logic bench)

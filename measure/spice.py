@@ -343,9 +343,14 @@ def mos_statement(text):
     if len(head) != 6 or head[0][0] not in "xX" or head[5].lower() not in MOS_MODELS:
         raise ValueError(f"not a kit MOS instance with four nets: {text!r}")
     for key in (*JUNCTION_SIZES, "m", "w", "ng"):
-        if key in parameters and spice_number(parameters[key]) is None:
+        if key in parameters and spice_number(parameters[key]) is None and not is_expression(parameters[key]):
             raise ValueError(f"{key} is no number: {text!r}")
     return head, parameters, order
+
+
+def is_expression(text):
+    """True for a SPICE parameter expression in braces."""
+    return text.startswith("{") and text.endswith("}")
 
 
 def merged_fingers(netlist_text, cells):
@@ -395,6 +400,12 @@ def merged_fingers(netlist_text, cells):
             continue
         head, parameters, order = mos_statement(text)
         counts[current][0] += 1
+
+        # keep a device sized by expressions as it is, as in a schematic that a deck's start copies
+        if any(is_expression(value) for value in parameters.values()):
+            groups[(current, "alone", position)] = [None]
+            counts[current][1] += 1
+            continue
         drain, gate, source, bulk = (net.lower() for net in head[1:5])
         sizes = {key: spice_number(parameters.get(key, "0")) for key in JUNCTION_SIZES}
         multiplier = spice_number(parameters.get("m", "1"))

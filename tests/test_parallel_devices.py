@@ -103,7 +103,6 @@ def test_continued_finger_merges():
                                      "X1 d g s b sg13_lv_nmos ad=4p pd=10u as=3p ps w=3u l=0.13u",
                                      "X1 d g s b sg13_lv_nmos ad=4p pd=10u as=3p ps=8u w=3u l=0.13u 1",
                                      "X1 d g s b sg13_lv_nmos ad=4p pd=10u as=three ps=8u w=3u l=0.13u",
-                                     "X1 d g s b sg13_lv_nmos ad=4p pd=10u as=3p ps=8u m={k} w=3u l=0.13u",
                                      "M1 d g s b sg13_lv_nmos ad=4p pd=10u as=3p ps=8u w=3u l=0.13u"])
 def test_garbled_finger_raises(garbled):
     netlist = PAIR.replace("X1 d g s b sg13_lv_nmos ad=4p pd=10u as=3p ps=8u w=3u l=0.13u", garbled)
@@ -112,6 +111,14 @@ def test_garbled_finger_raises(garbled):
     with pytest.raises(ValueError):
         spice.merged_fingers(netlist, ["pair"])
     assert spice.merged_fingers(netlist, ["other"])[0] == netlist
+
+
+def test_fingers_sized_by_expressions_stay_as_drawn():
+    print("fingers sized by parameter expressions, as in a schematic, stay as they are")
+    netlist = PAIR.replace("as=1p ps=4u", "as={k*3p} ps=8u").replace("as=3p ps=8u", "as={k*3p} ps=8u")
+    assert netlist.count("{k*3p}") == 2
+    text, counts = spice.merged_fingers(netlist, ["pair"])
+    assert counts == {"pair": (2, 2)} and text == netlist
 
 
 def test_fingers_whose_perimeter_does_not_clear_the_width_stay_apart():

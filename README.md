@@ -126,9 +126,7 @@ and the 30-minute aim held in the first run only.
 |---|---|
 | `make test` | the measurement, netlist and model tests (pytest on `TEST_JOBS` workers, 4 by default) |
 | `make lane CORNER=typical` | the transistor lane at one corner, through signoff |
-| `make blocks CORNER=slow` | the impedance and return-loss decks at one corner, through signoff |
-| `make txblocks CORNER=slow` | the transmit block decks and the launch deck at one corner |
-| `make rxblocks CORNER=slow` | the receive block decks and the receive skew deck at one corner |
+| `make blocks CORNER=slow` | every block deck (driver, termination, return loss, transmit and receive blocks) at one corner, through signoff |
 | `make deps` | installs the Python packages of `requirements.txt` |
 | `make tables` | the gm/ID and delay tables of `design/tables/` (recorded, not run in CI) |
 | `make divider-study` | the CMOS and CML divider study and its plot (recorded, not run in CI) |
@@ -139,11 +137,12 @@ and the 30-minute aim held in the first run only.
 | `make layout` | draws the CML core into `build/gds/` (part of `make build`) |
 | `make plots` | the channel-loss plot, the eye plot from the last lane run and the layout plot |
 
-Signoff runs the `blocks`, `txblocks`, `rxblocks` and `lane` benches side by side, with `zcal`, `offsets`,
-`cktrim`, `clockedge`, `divider` and `logic`. The `blocks` bench keeps what the locked rows need (the driver and
-termination impedances, both return losses and the model's eyes). The lane prints
-`lane_cpu_s`, the CPU time of every ngspice run that it makes (calibration, launch deck and lane deck, a failed
-operating point included), so its cost can be followed from run to run.
+Signoff runs the `blocks` and `lane` benches side by side, with `zcal`, `offsets`, `cktrim`, `clockedge`,
+`divider` and `logic`. The `blocks` bench runs every block deck on one calibration a corner, and the lane runs
+the transmitter's launch deck and takes the launch offset and the receive pattern jitter and skew from its own
+waveforms, so no deck runs twice in a corner (`doc/ci_cost.md`). The lane prints `lane_cpu_s`, the CPU time of
+every ngspice run that it makes (calibration, launch deck and lane deck, a failed operating point included),
+so its cost can be followed from run to run.
 
 ## Design
 
@@ -190,20 +189,23 @@ multiplies every device, which loads the tree as 15 copies do at a fifteenth of 
 each rail reaches the board through bumps, a package plane and capacitor and balls, each die has its own ground
 return, vddq also carries the legs of the other fifteen drivers, and the neighbours have pads and terminations.
 The other fifteen transmit slices' core current is the data slice's own cell current drawn fifteen times more
-from their branch of vdd_tx, so every slice of the bus switches with the victim's bits. The vddq bank is damped
-by `decap_vddq` and the transmit core's by `decap_vdd`, MIM in series with rppd near each rail's characteristic
-impedance (`doc/failures/lane-driver-rail-resonance.md`, `doc/failures/lane-core-rail-resonance.md`).
+from their branch of vdd_tx, so every slice of the bus switches with the victim's bits, and the receive die
+draws its other fifteen slices' current (front ends, rx_dbuf, slicers, deserialiser and reference) the same
+way from vdd_rx. Each die has the bumps that sixteen slices bring. The vddq bank is damped by `decap_vddq`
+and both dies' core rails by `decap_vdd`, MIM in series with rppd near each rail's characteristic impedance (`doc/failures/lane-driver-rail-resonance.md`, `doc/failures/lane-core-rail-resonance.md`).
 
 The CML clock buffers, the divider and the final mux are drawn by the gdstk scripts of `layout/` from the kit's
 own device layouts, with every pair in A B B A units between dummies (`doc/layout.md`, plot `doc/layout.png`).
 `signoff/cml_core.toml` holds them to zero DRC errors, an LVS match and the divider row on their extracted
 netlists at every corner, and its planted layout fault (the clock buffer's input labels swapped,
 `tests/faults/clkbuf_inputs_swapped.patch`) must fail LVS. The lane's configuration simulates the same extracted
-netlists in the lane, the transmit blocks and the divider bench. A deck whose operating point fails on the
+netlists in the lane, the block decks and the divider bench, with each cell's parallel fingers as one device
+of the same total size, which is the same circuit for the kit's models (`doc/ci_cost.md`). A deck whose operating point fails on the
 extracted cells starts again from the operating point of the same deck on the schematics, mapped by name onto the
 extracted nets, and the lane starts that way first (`doc/failures/lane-operating-point-divergence.md`). The
-wires between blocks stay estimated loads in the decks: the clock spine at 340 fF a side with 64 fF between its
-two strips (`doc/layout.md`), and the short routes to the converters.
+wires between blocks stay estimated loads in the decks: the clock spine at 340 fF a side with 71 fF between its
+two strips over its whole 1.7 mm, each of the fifteen replica mux loads with the drawn mux's clock wiring
+(`doc/layout.md`), and the short routes to the converters.
 
 The logic is described in `doc/logic.md`, the link model in `doc/model.md`. Every design failure met on the way
 has a short note in `doc/failures/`, each row missed after an attempt a record in `doc/attempts/`, and

@@ -207,7 +207,17 @@ def run_lane(header, netlist, workdir, table, timing, corner, measured, max_step
 
     for description, text in lane_starts(deck, nodeset, folder / "start", header, netlist):
         print(f"starting the lane {description}", flush=True)
-        if spice.converged(text, folder, "lane", header, netlist) is not None:
+        try:
+            result = spice.converged(text, folder, "lane", header, netlist)
+        except spice.SimulationError:
+            # Run a transient that stopped on a vanishing time step once more at half the largest step,
+            # which only tightens it, because the slow lane stopped so 0.7 ns before its end once.
+            if not spice.step_too_small(folder / "lane.log"):
+                raise
+            print("the lane's transient stopped on a time step too small; running it again at half its largest step",
+                  flush=True)
+            result = spice.converged(spice.halved_step(text), folder, "lane", header, netlist)
+        if result is not None:
             break
     else:
         raise spice.SimulationError("lane: no operating point from any start")

@@ -542,6 +542,25 @@ def nominal_resistors(netlist_text):
     return "\n".join(kept) + "\n"
 
 
+def step_too_small(log_path):
+    """True when a run's log says that its transient stopped on a time step too small."""
+    return "Timestep too small" in Path(log_path).read_text()
+
+
+TRANSIENT = re.compile(r"^(\s*tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(\s*)$", re.MULTILINE)
+
+
+def halved_step(deck_text):
+    """The deck with the largest step of its one transient halved; a deck without exactly one raises."""
+    found = TRANSIENT.findall(deck_text)
+    if len(found) != 1:
+        raise ValueError(f"the deck holds {len(found)} transients with a largest step, not one")
+    largest = spice_number(found[0][1])
+    if largest is None or largest <= 0:
+        raise ValueError(f"the transient's largest step {found[0][1]!r} is no positive number")
+    return TRANSIENT.sub(lambda match: f"{match.group(1)}{largest / 2:.4g}{match.group(3)}", deck_text)
+
+
 def operating_point_failed(log_path):
     """True when a run's log says that its operating point could not be found."""
     text = Path(log_path).read_text()

@@ -129,3 +129,29 @@ def test_cpu_time_adds_up_every_run_of_a_name(tmp_path, monkeypatch):
     with pytest.raises(spice.SimulationError):
         spice.run("title\n.end\n", tmp_path, "lane", "h.spice", str(netlist))
     assert spice.CPU_SECONDS == {"other": 7.0, "lane": pytest.approx(8.0)}
+
+
+def test_halved_step_halves_the_largest_step():
+    print("halved_step: a 10 ps cap becomes 5 ps, and the rest of the deck stays")
+    deck = "lane\n.control\nsave v(a)\ntran 1.000e-12 9.3709e-08 0 1.000e-11\nwrdata lane.txt v(a)\n.endc\n.end\n"
+    halved = spice.halved_step(deck)
+    assert "tran 1.000e-12 9.3709e-08 0 5e-12\n" in halved
+    assert halved.replace("0 5e-12", "0 1.000e-11") == deck
+
+
+@pytest.mark.parametrize("control", ["tran 1p 10n\n", "tran 1p 10n 0 10p\ntran 1p 5n 0 10p\n", "tran 1p 10n 0 ten\n"])
+def test_halved_step_needs_one_capped_transient(control):
+    print(f"halved_step: {control!r} raises")
+    with pytest.raises(ValueError):
+        spice.halved_step(f"deck\n.control\n{control}.endc\n.end\n")
+
+
+def test_step_too_small_reads_the_log(tmp_path):
+    print("step_too_small: ngspice's own words are found, a clean log is not")
+    log = tmp_path / "lane.log"
+    log.write_text('doAnalyses: TRAN:  Timestep too small; time = 9.3045e-08, timestep = 1.25e-23: trouble with node "x"\n')
+    assert spice.step_too_small(log)
+    log.write_text("No. of Data Rows : 9367\n")
+    assert not spice.step_too_small(log)
+    with pytest.raises(FileNotFoundError):
+        spice.step_too_small(tmp_path / "absent.log")

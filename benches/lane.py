@@ -39,6 +39,8 @@ GROUPS = {
                  "rx_skew", "rx_slicer", "des2to8"),
 }
 MODES = (*GROUPS, "lane")
+# die ground of each die that --ideal-rails can name
+IDEAL_DIES = {"transmit": "vss_tx", "receive": "vss_rx"}
 # return-loss decks, the figure of their worst case, and the cases each deck writes
 RETURN_LOSS = {"return_loss_tx": ("tx_return_loss", ("data_high", "data_low", "clock_high", "clock_low")),
                "return_loss_rx": ("rx_return_loss", ("data_low", "data_mid", "data_high",
@@ -183,8 +185,9 @@ def stimulus(timing, stop):
 
 
 def run_lane(header, netlist, workdir, table, timing, corner, measured, max_step=lane_deck.LANE_MAX_STEP,
-             trtol=lane_deck.LANE_TRTOL, ideal=False):
-    """The whole transistor lane and its figures; max_step and trtol set its time step, ideal its rails."""
+             trtol=lane_deck.LANE_TRTOL, ideal=()):
+    """The whole transistor lane and its figures; max_step and trtol set its time step, ideal the grounds of
+    the dies on ideal rails."""
     timing.stop = timing.ck250_first_rise + (PREAMBLE_WORDS + PRBS_WORDS + 2) * WORD
     sent, words = stimulus(timing, timing.stop)
     folder = workdir / "lane"
@@ -402,7 +405,7 @@ def source_commit():
     return f"{commit}-modified" if changed else commit
 
 
-def main(mode, max_step=lane_deck.LANE_MAX_STEP, trtol=lane_deck.LANE_TRTOL, ideal=False):
+def main(mode, max_step=lane_deck.LANE_MAX_STEP, trtol=lane_deck.LANE_TRTOL, ideal=()):
     header, netlist, name, workdir = spice.environment()
     corner = spice.corner_values(name)
     spice.check_header(header.read_text(), corner)
@@ -424,7 +427,8 @@ def main(mode, max_step=lane_deck.LANE_MAX_STEP, trtol=lane_deck.LANE_TRTOL, ide
         if not (math.isclose(max_step, lane_deck.LANE_MAX_STEP) and math.isclose(trtol, lane_deck.LANE_TRTOL)):
             print(f"lane time step: at most {max_step * 1e12:g} ps, trtol {trtol:g}", flush=True)
         if ideal:
-            print("lane rails: ideal sources, no power network", flush=True)
+            dies = " and ".join(die for die, ground in IDEAL_DIES.items() if ground in ideal)
+            print(f"lane rails: ideal sources on the {dies} die, no power network there", flush=True)
         run_lane(header, netlist, workdir, table, timing, corner, measured, max_step, trtol, ideal)
         report("lane_cpu_s", sum(spice.CPU_SECONDS.values()))
 
@@ -435,9 +439,16 @@ if __name__ == "__main__":
     parser.add_argument("--max-step-ps", type=float, default=lane_deck.LANE_MAX_STEP * 1e12,
                         help="the lane's largest time step in ps")
     parser.add_argument("--trtol", type=float, default=lane_deck.LANE_TRTOL, help="the lane's trtol (ngspice's own is 7)")
-    parser.add_argument("--ideal-rails", action="store_true", help="the lane on ideal supplies, without its power network")
+    parser.add_argument("--ideal-rails", nargs="?", const="both", choices=("both", *IDEAL_DIES),
+                        help="the lane on ideal supplies, on both dies or on the one named, without its power network")
     arguments = parser.parse_args()
+    if arguments.ideal_rails is None:
+        grounds = ()
+    elif arguments.ideal_rails == "both":
+        grounds = tuple(IDEAL_DIES.values())
+    else:
+        grounds = (IDEAL_DIES[arguments.ideal_rails],)
     try:
-        main(arguments.mode, arguments.max_step_ps * 1e-12, arguments.trtol, arguments.ideal_rails)
+        main(arguments.mode, arguments.max_step_ps * 1e-12, arguments.trtol, grounds)
     except (spice.SimulationError, ValueError, FileNotFoundError, KeyError) as error:
         sys.exit(f"lane.py {arguments.mode}: {error}")

@@ -9,6 +9,7 @@ CLOCK_EDGE = 60e-12
 
 CODE_BITS = 7
 REPLICAS = 15
+COPY_RAMP = 1e-9
 TRIM_BITS = 5
 
 # The lane's largest step. At 25 ps the ckrx duty error read 0.5 to 0.8 ps off a 5 ps run, more than a
@@ -249,16 +250,17 @@ def receiver(codes):
     termc = tie(code_bits(codes["t"]), "vdd_rxc")
     vref = tie(code_bits(codes["vref"]), "vdd_rxd")
     lines = [
-        "* data wire",
+        "* data wire, its cells' core current probed by vcells_rx",
         "xpadrx rxpad vdd_rxd vss pad_esd",
         f"xterm rxpad {term} vdd_rxd vss rx_term",
-        f"xvref {vref} vref vddq_r vdd_rxd vss rx_vref",
-        "xpa rxpad vref pa_p pa_n vdd_rxd vss rx_preamp",
-        "xlim pa_p pa_n lo lob vdd_rxd vss rx_limit",
-        "xdbuf lo lob sl slb vdd_rxd vss rx_dbuf",
-        "xsle sl slb ckrx de deb vdd_rxd vss rx_slicer",
-        "xslo sl slb ckrxb do dob vdd_rxd vss rx_slicer",
-        "xdes de do ckrx ck500r ck250r rst_rx r0 r1 r2 r3 r4 r5 r6 r7 vdd_rxd vss des2to8",
+        "vcells_rx vdd_rxd vdd_cells_rx 0",
+        f"xvref {vref} vref vddq_r vdd_cells_rx vss rx_vref",
+        "xpa rxpad vref pa_p pa_n vdd_cells_rx vss rx_preamp",
+        "xlim pa_p pa_n lo lob vdd_cells_rx vss rx_limit",
+        "xdbuf lo lob sl slb vdd_cells_rx vss rx_dbuf",
+        "xsle sl slb ckrx de deb vdd_cells_rx vss rx_slicer",
+        "xslo sl slb ckrxb do dob vdd_cells_rx vss rx_slicer",
+        "xdes de do ckrx ck500r ck250r rst_rx r0 r1 r2 r3 r4 r5 r6 r7 vdd_cells_rx vss des2to8",
         "* clock wire",
         "xpadrxc rxpadc vdd_rxc vss pad_esd",
         f"xtermc rxpadc {termc} vdd_rxc vss rx_term",
@@ -269,10 +271,12 @@ def receiver(codes):
         "xtree lc lcb ckrx ckrxb vdd_rxc vss rx_clkbuf",
     ]
     lines += [
-        "* the other 15 wires' slicer and deserialiser clock inputs, one instance each",
-        f"xlde ckrx vdd_rep vss rx_ckload mult={REPLICAS}",
-        f"xldo ckrxb vdd_rep vss rx_ckload mult={REPLICAS}",
-        f"xldd ckrx ck500r ck250r vdd_rep vss des_ckload mult={REPLICAS}",
+        "* The other wires' slicer and deserialiser clock inputs load the tree from a source of their own,",
+        "* because the data slice's whole current, its clock inputs included, is drawn again for them.",
+        "vckload_rx vdd_ckload_rx vss {vdd}",
+        f"xlde ckrx vdd_ckload_rx vss rx_ckload mult={REPLICAS}",
+        f"xldo ckrxb vdd_ckload_rx vss rx_ckload mult={REPLICAS}",
+        f"xldd ckrx ck500r ck250r vdd_ckload_rx vss des_ckload mult={REPLICAS}",
     ]
     lines += [
         "* receive reset release and dividers on ckrx",
@@ -285,6 +289,19 @@ def receiver(codes):
         "cw_ck250r ck250r vss 340f",
     ]
     return lines
+
+
+def other_receivers():
+    """The other fifteen receive slices' core current, the data slice's own drawn fifteen times more.
+
+    Every preamplifier, limiter, rx_dbuf, slicer pair, deserialiser and reference of the bus then
+    switches with the victim's bits on the receive die's core rail, as the transmit slices do. The
+    reference strings' steady 60 uA each from vddq is left out.
+    """
+    return [f"* the other {REPLICAS} receive slices' core current",
+            "* The copy ramps in over the first nanosecond, long before the reset release, because with the",
+            "* copy in place the lane's operating point failed even from a converged nodeset.",
+            f"bslices_rx vdd_rep vss i={REPLICAS}*i(vcells_rx)*min(1,time/{COPY_RAMP:g})"]
 
 
 SUPPLIES = {"vdd_txc": "vdd", "vdd_txd": "vdd", "vddq_d": "vddq", "vddq_c": "vddq",
@@ -323,18 +340,19 @@ TRANSMIT_NETS = {"vss": "vss_tx", "vdd_rep": "vdd_rep_tx"}
 RECEIVE_NETS = {"vss": "vss_rx", "vdd_rep": "vdd_rep_rx"}
 
 
-def power_network(nodeset=True):
+def power_network(nodeset=True, grounds=DIE_GROUNDS):
     """Board supplies, package, on-die grid and MIM decoupling, one ground return a die.
 
     Each branch draws through a zero-volt probe named after it, so that i(vBRANCH) is that
-    branch's current, drawn from the rail as from a supply.
+    branch's current, drawn from the rail as from a supply. Only the dies of grounds are built.
     """
     capacitance, inductance, resistance = PACKAGE_DECAP
+    rails = {rail: entry for rail, entry in RAILS.items() if entry[1] in grounds}
     lines = ["* die grounds, each through its own bumps to the package ground plane"]
-    for ground in DIE_GROUNDS:
+    for ground in grounds:
         lines += [f"lbump_{ground} 0 {ground}_bump {BUMP[0] / BUMP_COUNTS[ground]:.4g}",
                   f"rbump_{ground} {ground}_bump {ground} {BUMP[1] / BUMP_COUNTS[ground]:.4g}"]
-    for rail, (supply, ground, branches) in RAILS.items():
+    for rail, (supply, ground, branches) in rails.items():
         lines += [f"* {rail}: board source, balls, package plane and decoupling, bumps, grid strap of each branch",
                   f"vboard_{rail} {rail}_board 0 {{{supply}}}",
                   f"lball_{rail} {rail}_board {rail}_ball {BALLS[0]:.4g}",
@@ -355,21 +373,23 @@ def power_network(nodeset=True):
     # the fast lane's gmin and source stepping fail on the latches with some decoupling counts.
     if not nodeset:
         return lines
-    levels = {ground: "0" for ground in DIE_GROUNDS}
-    for rail, (supply, ground, branches) in RAILS.items():
+    levels = {ground: "0" for ground in grounds}
+    for rail, (supply, ground, branches) in rails.items():
         levels.update({net: f"{{{supply}}}" for net in (rail, *branches)})
     lines.append(".nodeset " + " ".join(f"v({net})={level}" for net, level in levels.items()))
     return lines
 
 
-def ideal_rails():
-    """Every branch as a source on its die ground, and both grounds on node 0, each through 1 mohm.
+def ideal_rails(grounds=DIE_GROUNDS):
+    """Every branch as a source on its die ground, and the grounds on node 0, each through 1 mohm.
 
     KLU stops with "out of memory" when the rails are bare sources, hence the 1 mohm.
     """
     lines = ["* ideal rails and die grounds, in place of the power network"]
-    lines += [f"rgnd_{ground} {ground} 0 1m" for ground in DIE_GROUNDS]
+    lines += [f"rgnd_{ground} {ground} 0 1m" for ground in grounds]
     for supply, ground, branches in RAILS.values():
+        if ground not in grounds:
+            continue
         for branch in branches:
             lines += [f"v{branch} {branch}_source {ground} {{{supply}}}", f"r{branch} {branch}_source {branch} 1m"]
     return lines
@@ -409,7 +429,7 @@ LANE_VECTORS = ("v(txpad)", "v(txpadc)", "v(rxpad)", "v(rxpadc)", "v(vref)", "v(
                 "v(ckrx)", "v(ckrxb)", "v(ck250)", "v(ck250r)", "v(de)", "v(do)")
 # rail and ground pairs whose noise the lane prints
 RAIL_NOISE = {"vddq_d": "vss_tx", "vdd_txd": "vss_tx", "vdd_txc": "vss_tx", "vdd_rxd": "vss_rx",
-              "vdd_rxc": "vss_rx", "vss_tx": "0", "vss_rx": "0"}
+              "vdd_rxc": "vss_rx", "vddq_r": "vss_rx", "vss_tx": "0", "vss_rx": "0"}
 
 
 def lane_vectors():
@@ -421,14 +441,22 @@ def lane_vectors():
 
 
 def lane_deck(title, codes, stimulus, timing, channel_file, words, step=1e-12, max_step=LANE_MAX_STEP, nodeset=True,
-              trtol=LANE_TRTOL, ideal=False):
+              trtol=LANE_TRTOL, ideal=()):
     """Whole transistor lane: victim and clock wires, both dies on their supplies, neighbours as bench sources.
 
-    With ideal, every rail is an ideal source, so that the lane's own supply noise can be taken out.
+    The dies whose grounds are in ideal sit on ideal sources, so that their own supply noise can be
+    taken out, and the others on the power network.
     """
+    unknown = set(ideal) - set(DIE_GROUNDS)
+    if unknown:
+        raise ValueError(f"no die has the ground {', '.join(sorted(unknown))}")
     lines = [title, f".include {channel_file}"]
     lines += solver(trtol)
-    lines += ideal_rails() if ideal else power_network(nodeset)
+    if ideal:
+        lines += ideal_rails(tuple(ideal))
+    networked = tuple(ground for ground in DIE_GROUNDS if ground not in ideal)
+    if networked:
+        lines += power_network(nodeset, networked)
     lines += clock_sources()
     lines += reset_source("rstin", timing.reset_release)
     lines += word_sources(stimulus.victim, timing, words)
@@ -439,6 +467,7 @@ def lane_deck(title, codes, stimulus, timing, channel_file, words, step=1e-12, m
               "xchanc txpadc rxpadc channel1"]
     lines += neighbour_sources(stimulus, timing, codes)
     lines += on_die(receiver(codes), RECEIVE_NETS)
+    lines += on_die(other_receivers(), RECEIVE_NETS)
     lines += save_and_run(lane_vectors(), timing.stop, step, "lane.txt", max_step)
     lines.append(".end")
     return "\n".join(lines) + "\n"

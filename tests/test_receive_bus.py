@@ -1,0 +1,126 @@
+"""Receive bus tests"""
+
+import numpy as np
+import pytest
+
+from benches import lane, lane_deck
+from measure import energy
+from benches.lane_deck import REPLICAS, UI, Timing
+
+CODES = {"pu": 52, "pd": 44, "t": 48, "vref": 39, "trim": 15}
+VDD, VDDQ = 1.2, 0.4
+DATA_CELLS = {"xvref": "rx_vref", "xpa": "rx_preamp", "xlim": "rx_limit", "xdbuf": "rx_dbuf",
+              "xsle": "rx_slicer", "xslo": "rx_slicer", "xdes": "des2to8"}
+CLOCK_LOADS = ("xlde", "xldo", "xldd")
+
+
+def stimulus():
+    timing = Timing(reset_release=5e-9, ck250_first_rise=8.7e-9, tx_grid=0.2e-9, stop=96e-9)
+    sent, words = lane.stimulus(timing, timing.stop)
+    return sent, timing, "channel.spice", words
+
+
+def deck(ideal=()):
+    return lane_deck.lane_deck("transistor lane", CODES, *stimulus(), ideal=ideal)
+
+
+def instances(text):
+    """Each statement of the deck by its name, as tokens."""
+    found = {}
+    for line in text.splitlines():
+        if line and not line.startswith(("*", ".", "+")):
+            tokens = line.split()
+            found[tokens[0]] = tokens
+    return found
+
+
+def die_rails(ground):
+    return [rail for rail, (_, rail_ground, _) in lane_deck.RAILS.items() if rail_ground == ground]
+
+
+def test_receive_slice_current_is_drawn_fifteen_times():
+    print("lane deck: the receive slice's core current is copied fifteen times on the other wires' branch")
+    found = instances(deck())
+    assert found["bslices_rx"] == ["bslices_rx", "vdd_rep_rx", "vss_rx", f"i={REPLICAS}*i(vcells_rx)*min(1,time/1e-09)"]
+    assert found["vcells_rx"][1:] == ["vdd_rxd", "vdd_cells_rx", "0"]
+    # the transmit side keeps its own copy
+    assert found["fslices"] == ["fslices", "vdd_rep_tx", "vss_tx", "vcells", str(REPLICAS)]
+
+
+def test_receive_copy_ramps_in_before_reset_release():
+    print("lane deck: the receive copy is off at the operating point and whole from 1 ns, before the 5 ns reset release")
+    assert lane_deck.COPY_RAMP == pytest.approx(1e-9)
+    assert lane_deck.COPY_RAMP < Timing().reset_release / 2
+    expression = instances(deck())["bslices_rx"][3].partition("=")[2]
+    for time, share in ((0.0, 0.0), (0.25e-9, 0.25), (1e-9, 1.0), (5e-9, 1.0)):
+        value = eval(expression.replace("i(vcells_rx)", "0.002"), {"min": min, "time": time})
+        assert value == pytest.approx(REPLICAS * 0.002 * share, abs=1e-12), time
+
+
+def test_receive_data_cells_sit_behind_the_probe():
+    print("lane deck: every receive data cell is on the probed net, the pad, termination and clock path are not")
+    found = instances(deck())
+    for name, cell in DATA_CELLS.items():
+        tokens = found[name]
+        assert tokens[-1] == cell
+        assert tokens[-3:-1] == ["vdd_cells_rx", "vss_rx"], name
+    assert found["xvref"][-4] == "vddq_r"
+    assert found["xpadrx"][-3:-1] == ["vdd_rxd", "vss_rx"]
+    assert found["xterm"][-3:-1] == ["vdd_rxd", "vss_rx"]
+    for name in ("xpac", "xlimc", "xtree", "xtrim", "xrstrx", "xdr500"):
+        assert found[name][-3:-1] == ["vdd_rxc", "vss_rx"], name
+    users = [name for name, tokens in found.items() if "vdd_cells_rx" in tokens[1:]]
+    assert sorted(users) == sorted([*DATA_CELLS, "vcells_rx"])
+
+
+def test_clock_loads_draw_from_their_own_source():
+    print("lane deck: the other wires' slicer and deserialiser clock loads are off the copied branch")
+    found = instances(deck())
+    assert found["vckload_rx"][1:] == ["vdd_ckload_rx", "vss_rx", "{vdd}"]
+    for name in CLOCK_LOADS:
+        assert "vdd_ckload_rx" in found[name] and "vdd_rep_rx" not in found[name], name
+        assert f"mult={REPLICAS}" in found[name]
+
+
+def test_ideal_rails_of_one_die():
+    print("lane deck: ideal rails on the receive die leave the transmit die on its network")
+    found = instances(deck(ideal=("vss_rx",)))
+    assert "rgnd_vss_rx" in found and "rgnd_vss_tx" not in found
+    assert "lbump_vss_tx" in found and "lbump_vss_rx" not in found
+    assert found["vvdd_rxd"][1:] == ["vdd_rxd_source", "vss_rx", "{vdd}"]
+    assert found["vvdd_txd"][1:] == ["vdd_txd_strap", "vdd_tx", "0"]
+    both = instances(deck(ideal=lane_deck.DIE_GROUNDS))
+    assert not [name for name in both if name.startswith(("lbump", "vboard"))]
+    with pytest.raises(ValueError, match="no die has the ground vss"):
+        deck(ideal=("vss",))
+
+
+def supply_currents(milliamps):
+    time = np.linspace(0, 200 * UI, 2001)
+    data = {"time": time}
+    for net in lane_deck.LANE_SUPPLIES:
+        data[f"i(v{net})"] = np.full(time.size, -milliamps.get(net, 1.0) * 1e-3)
+    return data
+
+
+def energy_per_bit(data):
+    return energy.per_bit(data["time"], lane.supply_domains(data, VDD, VDDQ), 10 * UI, 137 * UI, 127)
+
+
+def test_other_receive_slices_stay_out_of_the_energy():
+    print("supply_domains: fifteen times the slice's current on the receive copy branch leaves the energy per bit alone")
+    base = energy_per_bit(supply_currents({}))
+    loaded = energy_per_bit(supply_currents({"vdd_rep_rx": 34.0}))
+    assert loaded == pytest.approx(base, rel=1e-12)
+    # 1 mA more on the data slice's core branch adds 1.2 V x 1 mA x one UI
+    busier = energy_per_bit(supply_currents({"vdd_rxd": 2.0}))
+    assert busier - base == pytest.approx(VDD * 1e-3 * UI, rel=1e-6)
+    assert "vdd_rep_rx" in lane_deck.OTHER_SUPPLIES
+
+
+def test_missing_receive_copy_current_fails():
+    print("supply_domains: a lane without the receive copies' current raises")
+    data = supply_currents({})
+    del data["i(vvdd_rep_rx)"]
+    with pytest.raises(ValueError, match="no current for supply vdd_rep_rx"):
+        lane.supply_domains(data, VDD, VDDQ)

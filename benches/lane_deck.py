@@ -23,12 +23,16 @@ LANE_TRTOL = 25
 BALLS = (300e-12, 20e-3)
 PACKAGE_DECAP = (100e-9, 100e-12, 20e-3)
 # One bump with its microvia to the package plane, and the bumps of each group. A 100 um by 300 um
-# slice holds two bump sites beside its signal bump at the 100 um pitch, so the transmit die's
-# sixteen slices give 32: half to vss_tx, which returns the drivers' and the clock chain's current,
-# and a quarter each to vdd_tx and vddq_tx. Like bumps are taken to divide the group's inductance,
-# which ignores their mutual inductance at 100 um. The receive die keeps two bumps a group.
+# slice holds two bump sites beside its signal bump at the 100 um pitch, so each die's sixteen
+# slices give 32. On the transmit die half go to vss_tx, which returns the drivers' and the clock
+# chain's current, and a quarter each to vdd_tx and vddq_tx. On the receive die vss_rx also takes
+# half, because it returns the core current and the sixteen terminations' current. vddq_rx feeds
+# only the reference strings, about 1 mA of steady current, so two bumps serve it, and the other
+# fourteen go to vdd_rx, which carries every preamplifier, limiter, slicer and deserialiser of the
+# bus and the clock receiver. Like bumps are taken to divide the group's inductance, which ignores
+# their mutual inductance at 100 um.
 BUMP = (100e-12, 20e-3)
-BUMP_COUNTS = {"vss_tx": 16, "vss_rx": 2, "vdd_tx": 8, "vddq_tx": 8, "vdd_rx": 2, "vddq_rx": 2}
+BUMP_COUNTS = {"vss_tx": 16, "vss_rx": 16, "vdd_tx": 8, "vddq_tx": 8, "vdd_rx": 14, "vddq_rx": 2}
 # On-die grid: the strap from a slice to the rail's bumps; wires in parallel divide it
 GRID_RESISTANCE = 0.3
 # MIM decoupling in cap_cmim cells of 20 um by 20 um, 0.6 pF each
@@ -326,16 +330,16 @@ DIE_GROUNDS = ("vss_tx", "vss_rx")
 # rail: (supply, die ground, {branch: (wires, decoupling cells a wire)})
 # A slice of 100 um by 300 um holds 44 cells under TopMetal1 (60% of its area): 28 on vdd
 # (16.8 pF) and 16 on vddq (9.6 pF). The clock path holds 64 cells (38 pF) along its spine.
-# Of the 16 vddq cells of a transmit slice, 12 are damped in decap_vddq, and of its 28 vdd cells
-# (and of the clock path's 64) 20 in decap_vdd, which adds no area.
+# Of the 16 vddq cells of a transmit slice, 12 are damped in decap_vddq, and of the 28 vdd cells of
+# a slice on either die (and of each clock path's 64) 20 in decap_vdd, which adds no area.
 RAILS = {
     "vdd_tx": ("vdd", "vss_tx", {"vdd_txd": (1, 8), "vdd_txc": (1, 44), "vdd_rep_tx": (REPLICAS, 8)}),
     "vddq_tx": ("vddq", "vss_tx", {"vddq_d": (1, 4), "vddq_c": (1, 4), "vddq_rep": (REPLICAS, 4)}),
-    "vdd_rx": ("vdd", "vss_rx", {"vdd_rxd": (1, 28), "vdd_rxc": (1, 64), "vdd_rep_rx": (REPLICAS, 28)}),
+    "vdd_rx": ("vdd", "vss_rx", {"vdd_rxd": (1, 8), "vdd_rxc": (1, 44), "vdd_rep_rx": (REPLICAS, 8)}),
     "vddq_rx": ("vddq", "vss_rx", {"vddq_r": (1, 16)}),
 }
 # damped decoupling cell of each wire, by rail
-DAMPED_DECAP = {"vddq_tx": "decap_vddq", "vdd_tx": "decap_vdd"}
+DAMPED_DECAP = {"vddq_tx": "decap_vddq", "vdd_tx": "decap_vdd", "vdd_rx": "decap_vdd"}
 TRANSMIT_NETS = {"vss": "vss_tx", "vdd_rep": "vdd_rep_tx"}
 RECEIVE_NETS = {"vss": "vss_rx", "vdd_rep": "vdd_rep_rx"}
 

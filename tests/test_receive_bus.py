@@ -82,6 +82,27 @@ def test_clock_loads_draw_from_their_own_source():
         assert f"mult={REPLICAS}" in found[name]
 
 
+def test_each_die_has_the_bump_sites_of_sixteen_slices():
+    print("bump counts: 32 sites a die, half of them on the die's ground")
+    for ground in lane_deck.DIE_GROUNDS:
+        rails = die_rails(ground)
+        assert sum(lane_deck.BUMP_COUNTS[name] for name in (ground, *rails)) == 32, ground
+        assert lane_deck.BUMP_COUNTS[ground] == 16
+    assert lane_deck.BUMP_COUNTS["vdd_rx"] > lane_deck.BUMP_COUNTS["vddq_rx"]
+
+
+def test_both_core_rails_are_damped_on_every_branch():
+    print("lane deck: every branch of vdd_tx and vdd_rx holds decap_vdd for its number of wires")
+    found = instances(deck())
+    for rail in ("vdd_tx", "vdd_rx"):
+        _, ground, branches = lane_deck.RAILS[rail]
+        for branch, (wires, cells) in branches.items():
+            assert found[f"xdamped_{branch}"] == [f"xdamped_{branch}", branch, ground, "decap_vdd", f"slices={wires}"]
+            assert found[f"xdecap_{branch}"][-1] == f"m={wires * cells}"
+            # 20 of a slice's 28 MIM cells, and of the clock path's 64, are in the damped cell
+            assert cells + 20 == (64 if branch.endswith("c") else 28), branch
+
+
 def test_ideal_rails_of_one_die():
     print("lane deck: ideal rails on the receive die leave the transmit die on its network")
     found = instances(deck(ideal=("vss_rx",)))

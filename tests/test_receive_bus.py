@@ -1,5 +1,8 @@
 """Receive bus tests"""
 
+import tomllib
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -7,6 +10,7 @@ from benches import lane, lane_deck
 from measure import energy
 from benches.lane_deck import REPLICAS, UI, Timing
 
+ROOT = Path(__file__).resolve().parent.parent
 CODES = {"pu": 52, "pd": 44, "t": 48, "vref": 39, "trim": 15}
 VDD, VDDQ = 1.2, 0.4
 DATA_CELLS = {"xvref": "rx_vref", "xpa": "rx_preamp", "xlim": "rx_limit", "xdbuf": "rx_dbuf",
@@ -145,3 +149,16 @@ def test_missing_receive_copy_current_fails():
     del data["i(vvdd_rep_rx)"]
     with pytest.raises(ValueError, match="no current for supply vdd_rep_rx"):
         lane.supply_domains(data, VDD, VDDQ)
+
+
+def test_mismatch_row_holds_the_lane_below_the_clock_edge_limit():
+    print("lane.toml: the lane's clock edge at slow is held to 50 ps less the clockedge bench's spread of 9.4 ps")
+    configuration = tomllib.loads((ROOT / "signoff" / "lane.toml").read_text())
+    limits = tomllib.loads((ROOT / "signoff" / "lane.limits.toml").read_text())
+    locked = next(row for row in limits["spec"] if row["name"] == "clock_edge_offset")
+    row = next(row for row in configuration["spec"] if row["name"] == "lane_clock_edge_mismatch")
+    assert row["figure"] == locked["figure"] == "lane.clock_offset_ps"
+    assert row["corners"] == ["slow"] and row["reason"]
+    worst_sample, nominal = 22.3, 12.9
+    assert row["max"] == pytest.approx(locked["max"] - (worst_sample - nominal), abs=1e-9)
+    assert row["max"] < locked["max"]

@@ -225,24 +225,26 @@ def lane_starts(deck, nodeset, folder, header, netlist):
     its rppd resistors as ideal resistors of their typical value, the lane with a short transient
     operating point (whose end is near the operating point though the package has not settled), and
     the lane without its shorted dummies (which carry no current, so every other node has the same
-    operating point). Each of those is solved with the rails' nodeset chosen by corner and then with
-    the other choice.
+    operating point). Each of those is solved with the rails' nodeset and then without it, and the
+    lane is started from every one that converges until the lane converges too.
     """
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(folder.parent / "channel.spice", folder / "channel.spice")
     cells = spice.netlist_cells(netlist)
     text = Path(netlist).read_text()
 
+    # Solve the easier decks with the rails' nodeset first at every corner. At typical the extracted
+    # lane with the receive die's damped rail failed from the schematics' point without it and
+    # converged from the point with it, while at slow only the point without it exists.
     def nodeset_from(name, source, optran=False):
-        for rails in (nodeset, not nodeset):
+        for rails in (True, False):
             lane = deck(rails)
             print(f"solving the lane's operating point with {name}, {'with' if rails else 'without'} the rails' "
                   f"nodeset", flush=True)
             voltages = spice.converged(spice.operating_point_deck(lane, optran), folder, "start", header, source)
             if voltages is not None:
-                yield (f"from the operating point with {name}",
+                yield (f"from the operating point with {name}, {'with' if rails else 'without'} the rails' nodeset",
                        spice.with_nodeset(deck(False), spice.mapped_nodeset(voltages, lane, cells)))
-                return
 
     schematic, nominal_schematic = spice.schematic_netlists(folder)
     if spice.drawn_cells(cells, spice.netlist_cells(schematic)):

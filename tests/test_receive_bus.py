@@ -162,3 +162,34 @@ def test_mismatch_row_holds_the_lane_below_the_clock_edge_limit():
     worst_sample, nominal = 22.3, 12.9
     assert row["max"] == pytest.approx(locked["max"] - (worst_sample - nominal), abs=1e-9)
     assert row["max"] < locked["max"]
+
+
+def test_starts_try_both_schematic_points_before_the_lane_own_starts(tmp_path, monkeypatch):
+    print("lane_starts: the schematics' point with the rails' nodeset comes first, then the one without it")
+    (tmp_path / "channel.spice").write_text("* channel\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    solved = []
+
+    def fake_deck(rails):
+        return f"lane rails={rails}\n.control\n.endc\n"
+
+    def converged(text, folder, name, header, source):
+        solved.append((text.splitlines()[0], source))
+        return {"n1": 0.6}
+
+    monkeypatch.setattr(lane.spice, "netlist_cells", lambda path: {})
+    monkeypatch.setattr(lane.spice, "schematic_netlists", lambda folder: ("schematic.spice", "nominal.spice"))
+    monkeypatch.setattr(lane.spice, "drawn_cells", lambda cells, schematic: ["cml_mux2"])
+    monkeypatch.setattr(lane.spice, "operating_point_deck", lambda text, optran=False: text)
+    monkeypatch.setattr(lane.spice, "converged", converged)
+    monkeypatch.setattr(lane.spice, "mapped_nodeset", lambda voltages, text, cells: [f".nodeset v(from)={len(solved)}"])
+    starts = lane.lane_starts(fake_deck, False, tmp_path / "start", "header.spice", netlist)
+    first, second, third = next(starts), next(starts), next(starts)
+    assert solved[:2] == [("lane rails=True", "schematic.spice"), ("lane rails=False", "schematic.spice")]
+    assert first[0] == "from the operating point with the schematics, with the rails' nodeset"
+    assert second[0] == "from the operating point with the schematics, without the rails' nodeset"
+    # every lane starts without the rails' nodeset, from the point it was given
+    assert first[1].startswith("lane rails=False\n") and ".nodeset v(from)=1" in first[1]
+    assert ".nodeset v(from)=2" in second[1]
+    assert third[0].startswith("from the operating point with the schematics' rppd as ideal resistors, with")

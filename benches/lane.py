@@ -198,9 +198,9 @@ def run_lane(header, netlist, workdir, table, timing, corner, measured, max_step
     # converged, and a failed operating point is solved once more with the other choice.
     nodeset = corner["temp"] < 0
 
-    def deck(rails):
+    def deck(rails, copy_ramp=True):
         return lane_deck.lane_deck("transistor lane", table, sent, timing, "channel.spice", words, nodeset=rails,
-                                   max_step=max_step, trtol=trtol, ideal=ideal)
+                                   max_step=max_step, trtol=trtol, ideal=ideal, copy_ramp=copy_ramp)
 
     for description, text in lane_starts(deck, nodeset, folder / "start", header, netlist):
         print(f"starting the lane {description}", flush=True)
@@ -225,26 +225,31 @@ def lane_starts(deck, nodeset, folder, header, netlist):
     its rppd resistors as ideal resistors of their typical value, the lane with a short transient
     operating point (whose end is near the operating point though the package has not settled), and
     the lane without its shorted dummies (which carry no current, so every other node has the same
-    operating point). Each of those is solved with the rails' nodeset and then without it, and the
-    lane is started from every one that converges until the lane converges too.
+    operating point). Each of those is solved with the rails' nodeset and then without it, first with
+    the receive copy ramped in as the lane has it and then with the copy whole from the start, and
+    the lane is started from every one that converges until the lane converges too.
     """
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(folder.parent / "channel.spice", folder / "channel.spice")
     cells = spice.netlist_cells(netlist)
     text = Path(netlist).read_text()
 
-    # Solve the easier decks with the rails' nodeset first at every corner. At typical the extracted
-    # lane with the receive die's damped rail failed from the schematics' point without it and
-    # converged from the point with it, while at slow only the point without it exists.
+    # Solve the easier decks with the rails' nodeset first at every corner, and with the receive copy
+    # whole from the start last. With the receive die's damped rail the extracted lane at typical
+    # failed from the schematics' point without the rails' nodeset and converged from the point with
+    # it, at slow only the point without it exists, and at slow_cold only the points with the whole
+    # copy exist.
     def nodeset_from(name, source, optran=False):
-        for rails in (True, False):
-            lane = deck(rails)
-            print(f"solving the lane's operating point with {name}, {'with' if rails else 'without'} the rails' "
-                  f"nodeset", flush=True)
-            voltages = spice.converged(spice.operating_point_deck(lane, optran), folder, "start", header, source)
-            if voltages is not None:
-                yield (f"from the operating point with {name}, {'with' if rails else 'without'} the rails' nodeset",
-                       spice.with_nodeset(deck(False), spice.mapped_nodeset(voltages, lane, cells)))
+        for copy_ramp in (True, False):
+            for rails in (True, False):
+                lane = deck(rails, copy_ramp)
+                label = (f"{'with' if rails else 'without'} the rails' nodeset"
+                         f"{'' if copy_ramp else ', the receive copy whole'}")
+                print(f"solving the lane's operating point with {name}, {label}", flush=True)
+                voltages = spice.converged(spice.operating_point_deck(lane, optran), folder, "start", header, source)
+                if voltages is not None:
+                    yield (f"from the operating point with {name}, {label}",
+                           spice.with_nodeset(deck(False), spice.mapped_nodeset(voltages, lane, cells)))
 
     schematic, nominal_schematic = spice.schematic_netlists(folder)
     if spice.drawn_cells(cells, spice.netlist_cells(schematic)):

@@ -295,17 +295,19 @@ def receiver(codes):
     return lines
 
 
-def other_receivers():
+def other_receivers(ramp=True):
     """The other fifteen receive slices' core current, the data slice's own drawn fifteen times more.
 
     Every preamplifier, limiter, rx_dbuf, slicer pair, deserialiser and reference of the bus then
     switches with the victim's bits on the receive die's core rail, as the transmit slices do. The
-    reference strings' steady 60 uA each from vddq is left out.
+    reference strings' steady 60 uA each from vddq is left out. Without ramp the copy is whole from
+    the start, which only an operating point for a nodeset may want.
     """
+    share = f"*min(1,time/{COPY_RAMP:g})" if ramp else ""
     return [f"* the other {REPLICAS} receive slices' core current",
             "* The copy ramps in over the first nanosecond, long before the reset release, because with the",
-            "* copy in place the lane's operating point failed even from a converged nodeset.",
-            f"bslices_rx vdd_rep vss i={REPLICAS}*i(vcells_rx)*min(1,time/{COPY_RAMP:g})"]
+            "* copy in place the lane's operating point failed at typical even from a converged nodeset.",
+            f"bslices_rx vdd_rep vss i={REPLICAS}*i(vcells_rx){share}"]
 
 
 SUPPLIES = {"vdd_txc": "vdd", "vdd_txd": "vdd", "vddq_d": "vddq", "vddq_c": "vddq",
@@ -445,11 +447,12 @@ def lane_vectors():
 
 
 def lane_deck(title, codes, stimulus, timing, channel_file, words, step=1e-12, max_step=LANE_MAX_STEP, nodeset=True,
-              trtol=LANE_TRTOL, ideal=()):
+              trtol=LANE_TRTOL, ideal=(), copy_ramp=True):
     """Whole transistor lane: victim and clock wires, both dies on their supplies, neighbours as bench sources.
 
     The dies whose grounds are in ideal sit on ideal sources, so that their own supply noise can be
-    taken out, and the others on the power network.
+    taken out, and the others on the power network. copy_ramp=False leaves the receive copy whole
+    from the start.
     """
     unknown = set(ideal) - set(DIE_GROUNDS)
     if unknown:
@@ -471,7 +474,7 @@ def lane_deck(title, codes, stimulus, timing, channel_file, words, step=1e-12, m
               "xchanc txpadc rxpadc channel1"]
     lines += neighbour_sources(stimulus, timing, codes)
     lines += on_die(receiver(codes), RECEIVE_NETS)
-    lines += on_die(other_receivers(), RECEIVE_NETS)
+    lines += on_die(other_receivers(copy_ramp), RECEIVE_NETS)
     lines += save_and_run(lane_vectors(), timing.stop, step, "lane.txt", max_step)
     lines.append(".end")
     return "\n".join(lines) + "\n"

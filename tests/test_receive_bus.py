@@ -164,15 +164,15 @@ def test_mismatch_row_holds_the_lane_below_the_clock_edge_limit():
     assert row["max"] < locked["max"]
 
 
-def test_starts_try_both_schematic_points_before_the_lane_own_starts(tmp_path, monkeypatch):
-    print("lane_starts: the schematics' point with the rails' nodeset comes first, then the one without it")
+def test_starts_try_every_schematic_point_before_the_lane_own_starts(tmp_path, monkeypatch):
+    print("lane_starts: the schematics' points with and without the rails' nodeset, ramped copy first, whole copy last")
     (tmp_path / "channel.spice").write_text("* channel\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* cells\n")
     solved = []
 
-    def fake_deck(rails):
-        return f"lane rails={rails}\n.control\n.endc\n"
+    def fake_deck(rails, copy_ramp=True):
+        return f"lane rails={rails} ramp={copy_ramp}\n.control\n.endc\n"
 
     def converged(text, folder, name, header, source):
         solved.append((text.splitlines()[0], source))
@@ -185,11 +185,25 @@ def test_starts_try_both_schematic_points_before_the_lane_own_starts(tmp_path, m
     monkeypatch.setattr(lane.spice, "converged", converged)
     monkeypatch.setattr(lane.spice, "mapped_nodeset", lambda voltages, text, cells: [f".nodeset v(from)={len(solved)}"])
     starts = lane.lane_starts(fake_deck, False, tmp_path / "start", "header.spice", netlist)
-    first, second, third = next(starts), next(starts), next(starts)
-    assert solved[:2] == [("lane rails=True", "schematic.spice"), ("lane rails=False", "schematic.spice")]
-    assert first[0] == "from the operating point with the schematics, with the rails' nodeset"
-    assert second[0] == "from the operating point with the schematics, without the rails' nodeset"
-    # every lane starts without the rails' nodeset, from the point it was given
-    assert first[1].startswith("lane rails=False\n") and ".nodeset v(from)=1" in first[1]
-    assert ".nodeset v(from)=2" in second[1]
-    assert third[0].startswith("from the operating point with the schematics' rppd as ideal resistors, with")
+    found = [next(starts) for _ in range(5)]
+    assert solved[:4] == [("lane rails=True ramp=True", "schematic.spice"),
+                          ("lane rails=False ramp=True", "schematic.spice"),
+                          ("lane rails=True ramp=False", "schematic.spice"),
+                          ("lane rails=False ramp=False", "schematic.spice")]
+    assert found[0][0] == "from the operating point with the schematics, with the rails' nodeset"
+    assert found[3][0] == ("from the operating point with the schematics, without the rails' nodeset, "
+                           "the receive copy whole")
+    # every lane runs with the ramped copy and without the rails' nodeset, from the point it was given
+    for number, (_, text) in enumerate(found[:4], start=1):
+        assert text.startswith("lane rails=False ramp=True\n") and f".nodeset v(from)={number}" in text
+    assert found[4][0].startswith("from the operating point with the schematics' rppd as ideal resistors, with")
+
+
+def test_whole_copy_differs_only_in_its_ramp():
+    print("lane deck: copy_ramp=False drops the ramp of the receive copy and nothing else")
+    ramped = deck().splitlines()
+    whole = lane_deck.lane_deck("transistor lane", CODES, *stimulus(), copy_ramp=False).splitlines()
+    changed = [(a, b) for a, b in zip(ramped, whole) if a != b]
+    assert len(ramped) == len(whole)
+    assert changed == [(f"bslices_rx vdd_rep_rx vss_rx i={REPLICAS}*i(vcells_rx)*min(1,time/1e-09)",
+                        f"bslices_rx vdd_rep_rx vss_rx i={REPLICAS}*i(vcells_rx)")]

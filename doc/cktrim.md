@@ -139,3 +139,17 @@ calibration, and the 8 samples at slow put the slicer clock edge 10.6 to 22.3 ps
 (trim codes 12 to 18), with spacing errors of -2.6 to 9.3 ps. Sample 2 trained only once the reference
 search took an error-free code 0 as its lower edge (failure note "vref_search: a receiver offset leaves code
 0 error-free").
+
+### Mismatch with the bus current
+
+The receive deck of this bench has ideal supplies, so mismatch meets the bus current in the lane instead. The
+project row `lane_clock_edge_mismatch` holds the lane's `clock_offset_ps` at slow, with the whole bus on both
+dies' rails, to 50 ps less the receive path's mismatch spread at slow. The spread is the worst of the 8
+samples less the same bench without mismatch: 22.3 ps in the CI run on 5e671f5 less 12.9 ps (trim code 14,
+`signoff sim signoff/lane.toml clockedge --corner slow --samples 0` on a871dfd, schematic), which is 9.4 ps, so
+the row's limit is 40.6 ps. The devices of the receive deck and their order have not changed since 5e671f5, so
+each sample draws the same mismatch on both commits.
+
+The clock edge budget also carries a line for each die's rails, measured in the lane against ideal rails at
+typical ("Lane checks", section "Clock edge budget"). The transmit rails cost 12.6 ps, and the receive rails,
+damped and carrying sixteen slices' current, moved the edge 1.2 ps toward the opening's centre.

@@ -1,20 +1,42 @@
 # Lane checks
 
-The lane deck (`benches/lane_deck.py`, run by `benches/lane.py lane`) is the sign-off's whole transistor link,
-so two of its modelling choices are checked against a run without them: the supply network with the whole bus
-switching, and the time step. Both checks ran on commit a4b233c with the drawn core extracted, outside CI, each
-as `signoff sim signoff/lane.toml lane --corner C` in a copy of that commit whose lane command carried the option
-named below and a longer time-out (`patience = 12`). Each run compares 137 PRBS7 bits at typical and 131 at slow,
-which proves no low error rate.
+The lane deck (`benches/lane_deck.py`, run by `benches/lane.py lane`) is the sign-off's whole transistor link, so
+two of its modelling choices are checked against a run without them: the supply network with the whole bus
+switching, and the time step. The transmit rails and the time step were checked on commit a4b233c with the drawn
+core extracted, outside CI, each as `signoff sim signoff/lane.toml lane --corner C` in a copy of that commit whose
+lane command carried the option named below and a longer time-out (`patience = 12`). Each run compares 137 PRBS7
+bits at typical and 131 at slow, which proves no low error rate.
 
 ## Supply noise
 
 In the lane each rail reaches the board through its bumps, package plane and capacitor and balls, and each die
-has its own ground return. vddq carries the legs of the other fifteen drivers. The other fifteen transmit
-slices draw the data slice's own cell current fifteen times more on their branch of vdd_tx, so the whole bus
-switches with the victim's bits on the core rail (`fslices` in the deck). Both transmit rails are damped
-(`decap_vddq`, `decap_vdd`). The option `--ideal-rails` replaces the whole network by a source for each branch
-and ties both die grounds to the channel's reference, each through 1 mohm.
+has its own ground return. vddq carries the legs of the other fifteen drivers. The other fifteen slices of each
+die draw their data slice's own cell current fifteen times more on a branch of the die's core rail (`fslices` on
+vdd_tx, `bslices_rx` on vdd_rx), so the whole bus switches with the victim's bits on both dies. On the receive
+die the copy takes the preamplifier, limiter, rx_dbuf, both slicers, the deserialiser and the reference's
+switch drivers, and leaves out the pad and the termination, whose current returns through the channel. The
+other wires' slicer and deserialiser clock inputs load the tree from a source of their own, because the copy
+already holds the data slice's clock inputs. Both core rails and vddq_tx are damped (`decap_vdd`,
+`decap_vddq`).
+
+Each die has 32 bump sites beside its sixteen signal bumps. Each bump is taken as 100 pH and 20 mohm.
+
+| Rail | Bumps | What sets the count |
+|---|---|---|
+| vss_tx | 16 | the drivers' and the clock chain's return |
+| vdd_tx | 8 | the serialisers, converters, pre-drivers and clock chain |
+| vddq_tx | 8 | the drivers' legs |
+| vss_rx | 16 | the core current and the sixteen terminations' return |
+| vdd_rx | 14 | every receive slice and the clock receiver |
+| vddq_rx | 2 | the reference strings, about 1 mA of steady current |
+
+The option `--ideal-rails` replaces the whole network by a source for each branch and ties both die grounds to
+the channel's reference, each through 1 mohm. `--ideal-rails transmit` and `--ideal-rails receive` do that for
+one die and leave the other on its network.
+
+### Transmit rails
+
+This check ran on commit a4b233c, when the receive die still carried one slice's current.
 
 | Figure at typical | Power network | Ideal rails | Cost of the noise |
 |---|---|---|---|
@@ -33,6 +55,71 @@ it through the transmit clock path, whose delay follows vdd_txc and the transmit
 the model's clock path, which has ideal supplies, and the lane on ideal rails leaves 5.5 ps of duty error at that
 code where the lane on its network leaves 1.7 ps, so the rails also move the forwarded clock's duty by about
 4 ps.
+
+### Receive rails
+
+With the whole bus on the receive die and its former network (two bumps a rail, 307 pF of plain MIM on vdd_rx),
+the receive core rail rang at 0.68 GHz and the slicer clock edge missed its row (failure note "Receive core
+rail resonance with the whole bus"). The table compares the lane on its network with the same lane whose
+receive die alone sits on ideal rails (`--ideal-rails receive`), both at typical on the extracted core.
+
+| Figure at typical | Power network | Receive die on ideal rails | Former receive network |
+|---|---|---|---|
+| bit errors | 0 of 137 | 0 of 137 | 0 of 137 |
+| eye height at the receive pad | 134.4 mV | 133.9 mV | 125.7 mV |
+| margin about vref, smaller side | 61.0 mV | 61.3 mV | 55.2 mV |
+| eye width | 0.870 UI | 0.875 UI | 0.880 UI |
+| slicer clock edge from the opening's centre | 26.0 ps | 27.2 ps | 55.9 ps |
+| ckrx duty error at trim code 15 | 2.6 ps | 3.4 ps | 2.7 ps |
+| vdd_rxd / vdd_rxc noise, peak to peak | 63.7 / 60.3 mV | | 116.7 / 116.6 mV |
+| vddq_r noise, peak to peak | 8.4 mV | | 39.1 mV |
+| receive die ground bounce | 4.6 mV | | 35.2 mV |
+| energy per bit | 5.623 pJ | 5.631 pJ | 5.624 pJ |
+
+The network column is the lane on 4695356, the ideal column `--ideal-rails receive` on a871dfd (the same deck
+with its receive rails replaced), and the last column the lane on 492902c, which drew the bus current on the
+former network. Each is one `signoff sim` run of the lane bench with a longer time-out (`patience = 3`).
+
+With its damped rail the receive die's noise no longer costs clock edge at typical. The edge lies 1.2 ps
+closer to the opening's centre on the network than on ideal receive rails, and the eye is 0.4 mV taller, where
+the former network cost 28.7 ps of edge and 8.2 mV of eye. The receive copies stay out of the energy per bit,
+which counts one wire and a sixteenth of the clock path, so it moved by less than 0.01 pJ.
+
+## Clock edge budget
+
+The plan's clock edge budget ("caelum-bridge architecture", section "Link budget at the slow corner") adds its
+lines to 44 ps against the 50 ps limit. Each die's rails and the receive path's mismatch take a line beside
+them:
+
+| Line | Amount | Run |
+|---|---|---|
+| transmit launch | 10 ps | plan |
+| rx_dbuf against rx_clkbuf | 15 ps | plan |
+| the two front-end copies | 5 ps | plan |
+| duty-cycle error of cml2cmos, rx_limit and the tree | 12 ps | plan |
+| crosstalk on the shielded clock wire | 2 ps | plan |
+| transmit rails against ideal rails, typical | 12.6 ps | lane, a4b233c, extracted core |
+| receive rails against ideal rails, typical | -1.2 ps, toward the centre | lane, 4695356 against a871dfd, extracted core |
+| receive path's mismatch spread, slow | 9.4 ps | clockedge, worst of 8 samples (CI run on 5e671f5) less the run without mismatch (a871dfd), schematic |
+
+The lines do not simply add, because the lane measures them together. The row `clock_edge_offset` holds the
+lane's slicer clock edge, which holds every line but mismatch, to 50 ps at every corner, with the whole bus on
+both dies. The project row `lane_clock_edge_mismatch` holds the same figure at slow to 50 ps less the mismatch
+spread, 40.6 ps, so that the lane's edge and the receive path's mismatch together stay within 50 ps. The row
+`clock_edge_mismatch` keeps the receive path's own share, 28 ps, in each mismatch sample on quiet rails.
+
+The lane on 4695356 at the four corners (`signoff sim signoff/lane.toml lane --corner C` with `patience = 3`,
+extracted core) keeps both rows with room:
+
+| Corner | Slicer clock edge (ckrx, ckrxb) | `clock_edge_offset` | `lane_clock_edge_mismatch` | vdd_rxd / vdd_rxc noise | vdd_txd / vdd_txc noise |
+|---|---|---|---|---|---|
+| typical | 26.0 ps (26.0, 22.2) | at most 50 ps | | 63.7 / 60.3 mV | 39.7 / 38.9 mV |
+| slow | 18.2 ps (18.2, 11.5) | at most 50 ps | at most 40.6 ps | 51.6 / 49.3 mV | 29.9 / 30.1 mV |
+| slow_cold | 21.3 ps (21.3, 17.1) | at most 50 ps | | 52.2 / 49.3 mV | 30.6 / 30.7 mV |
+| fast | 22.2 ps (22.2, 16.9) | at most 50 ps | | 80.6 / 75.5 mV | 52.6 / 50.3 mV |
+
+The receive core rail's noise is now mostly the bus's switching at 2.0 GHz, where the spectrum of vdd_rxc less
+vss_rx peaks at typical and fast, and no longer a ring.
 
 ## Time step
 

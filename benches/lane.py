@@ -42,6 +42,8 @@ GROUPS = {
 # groups stay modes of their own for development, with their launch and receive decks.
 BLOCKS = ("blocks", "txblocks", "rxblocks")
 MODES = (*GROUPS, "lane")
+# die ground of each die that --ideal-rails can name
+IDEAL_DIES = {"transmit": "vss_tx", "receive": "vss_rx"}
 # return-loss decks, the figure of their worst case, and the cases each deck writes
 RETURN_LOSS = {"return_loss_tx": ("tx_return_loss", ("data_high", "data_low", "clock_high", "clock_low")),
                "return_loss_rx": ("rx_return_loss", ("data_low", "data_mid", "data_high",
@@ -189,8 +191,9 @@ def stimulus(timing, stop):
 
 
 def run_lane(header, netlist, workdir, table, timing, corner, measured, max_step=lane_deck.LANE_MAX_STEP,
-             trtol=lane_deck.LANE_TRTOL, ideal=False):
-    """The whole transistor lane and its figures; max_step and trtol set its time step, ideal its rails."""
+             trtol=lane_deck.LANE_TRTOL, ideal=()):
+    """The whole transistor lane and its figures; max_step and trtol set its time step, ideal the grounds of
+    the dies on ideal rails."""
     timing.stop = timing.ck250_first_rise + (PREAMBLE_WORDS + PRBS_WORDS + 2) * WORD
     sent, words = stimulus(timing, timing.stop)
     folder = workdir / "lane"
@@ -201,9 +204,9 @@ def run_lane(header, netlist, workdir, table, timing, corner, measured, max_step
     # converged, and a failed operating point is solved once more with the other choice.
     nodeset = corner["temp"] < 0
 
-    def deck(rails):
+    def deck(rails, copy_ramp=True):
         return lane_deck.lane_deck("transistor lane", table, sent, timing, "channel.spice", words, nodeset=rails,
-                                   max_step=max_step, trtol=trtol, ideal=ideal)
+                                   max_step=max_step, trtol=trtol, ideal=ideal, copy_ramp=copy_ramp)
 
     for description, text in lane_starts(deck, nodeset, folder / "start", header, netlist):
         print(f"starting the lane {description}", flush=True)
@@ -238,24 +241,31 @@ def lane_starts(deck, nodeset, folder, header, netlist):
     its rppd resistors as ideal resistors of their typical value, the lane with a short transient
     operating point (whose end is near the operating point though the package has not settled), and
     the lane without its shorted dummies (which carry no current, so every other node has the same
-    operating point). Each of those is solved with the rails' nodeset chosen by corner and then with
-    the other choice.
+    operating point). Each of those is solved with the rails' nodeset and then without it, first with
+    the receive copy ramped in as the lane has it and then with the copy whole from the start, and
+    the lane is started from every one that converges until the lane converges too.
     """
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(folder.parent / "channel.spice", folder / "channel.spice")
     cells = spice.netlist_cells(netlist)
     text = Path(netlist).read_text()
 
+    # Solve the easier decks with the rails' nodeset first at every corner, and with the receive copy
+    # whole from the start last. With the receive die's damped rail the extracted lane at typical
+    # failed from the schematics' point without the rails' nodeset and converged from the point with
+    # it, at slow only the point without it exists, and at slow_cold only the points with the whole
+    # copy exist.
     def nodeset_from(name, source, optran=False):
-        for rails in (nodeset, not nodeset):
-            lane = deck(rails)
-            print(f"solving the lane's operating point with {name}, {'with' if rails else 'without'} the rails' "
-                  f"nodeset", flush=True)
-            voltages = spice.converged(spice.operating_point_deck(lane, optran), folder, "start", header, source)
-            if voltages is not None:
-                yield (f"from the operating point with {name}",
-                       spice.with_nodeset(deck(False), spice.mapped_nodeset(voltages, lane, cells)))
-                return
+        for copy_ramp in (True, False):
+            for rails in (True, False):
+                lane = deck(rails, copy_ramp)
+                label = (f"{'with' if rails else 'without'} the rails' nodeset"
+                         f"{'' if copy_ramp else ', the receive copy whole'}")
+                print(f"solving the lane's operating point with {name}, {label}", flush=True)
+                voltages = spice.converged(spice.operating_point_deck(lane, optran), folder, "start", header, source)
+                if voltages is not None:
+                    yield (f"from the operating point with {name}, {label}",
+                           spice.with_nodeset(deck(False), spice.mapped_nodeset(voltages, lane, cells)))
 
     schematic, nominal_schematic = spice.schematic_netlists(folder)
     if spice.drawn_cells(cells, spice.netlist_cells(schematic)):
@@ -430,7 +440,7 @@ def source_commit():
     return f"{commit}-modified" if changed else commit
 
 
-def main(mode, max_step=lane_deck.LANE_MAX_STEP, trtol=lane_deck.LANE_TRTOL, ideal=False):
+def main(mode, max_step=lane_deck.LANE_MAX_STEP, trtol=lane_deck.LANE_TRTOL, ideal=()):
     header, netlist, name, workdir = spice.environment()
     corner = spice.corner_values(name)
     spice.check_header(header.read_text(), corner)
@@ -452,7 +462,8 @@ def main(mode, max_step=lane_deck.LANE_MAX_STEP, trtol=lane_deck.LANE_TRTOL, ide
         if not (math.isclose(max_step, lane_deck.LANE_MAX_STEP) and math.isclose(trtol, lane_deck.LANE_TRTOL)):
             print(f"lane time step: at most {max_step * 1e12:g} ps, trtol {trtol:g}", flush=True)
         if ideal:
-            print("lane rails: ideal sources, no power network", flush=True)
+            dies = " and ".join(die for die, ground in IDEAL_DIES.items() if ground in ideal)
+            print(f"lane rails: ideal sources on the {dies} die, no power network there", flush=True)
         run_lane(header, netlist, workdir, table, timing, corner, measured, max_step, trtol, ideal)
         report("lane_cpu_s", sum(spice.CPU_SECONDS.values()))
 
@@ -463,9 +474,16 @@ if __name__ == "__main__":
     parser.add_argument("--max-step-ps", type=float, default=lane_deck.LANE_MAX_STEP * 1e12,
                         help="the lane's largest time step in ps")
     parser.add_argument("--trtol", type=float, default=lane_deck.LANE_TRTOL, help="the lane's trtol (ngspice's own is 7)")
-    parser.add_argument("--ideal-rails", action="store_true", help="the lane on ideal supplies, without its power network")
+    parser.add_argument("--ideal-rails", nargs="?", const="both", choices=("both", *IDEAL_DIES),
+                        help="the lane on ideal supplies, on both dies or on the one named, without its power network")
     arguments = parser.parse_args()
+    if arguments.ideal_rails is None:
+        grounds = ()
+    elif arguments.ideal_rails == "both":
+        grounds = tuple(IDEAL_DIES.values())
+    else:
+        grounds = (IDEAL_DIES[arguments.ideal_rails],)
     try:
-        main(arguments.mode, arguments.max_step_ps * 1e-12, arguments.trtol, arguments.ideal_rails)
+        main(arguments.mode, arguments.max_step_ps * 1e-12, arguments.trtol, grounds)
     except (spice.SimulationError, ValueError, FileNotFoundError, KeyError) as error:
         sys.exit(f"lane.py {arguments.mode}: {error}")

@@ -25,18 +25,19 @@ def build_copy(folder, patch=None):
     return program
 
 
-def run_stuck(program, workdir):
+def run_group(program, workdir, group):
+    """One group of the logic bench's cases on a built training program, in a new folder."""
     workdir.mkdir()
-    print(f"running the stuck cases with {program}", flush=True)
-    return logic.run_cases(workdir, program, ("stuck",))
+    print(f"running the {group} cases with {program}", flush=True)
+    return logic.run_cases(workdir, program, (group,))
 
 
 def test_stuck_cases_catch_a_flag_on_the_sum(tmp_path):
     # Pass the unpatched copy first, so that a failing patched copy owes it to the planted bug
-    clean = run_stuck(build_copy(tmp_path / "clean"), tmp_path / "clean_run")
+    clean = run_group(build_copy(tmp_path / "clean"), tmp_path / "clean_run", "stuck")
     assert clean.cases == STUCK_CASES
     assert clean.failures == 0
 
-    patched = run_stuck(build_copy(tmp_path / "patched", PATCH), tmp_path / "patched_run")
+    patched = run_group(build_copy(tmp_path / "patched", PATCH), tmp_path / "patched_run", "stuck")
     assert patched.cases == STUCK_CASES
     assert patched.failures > 0

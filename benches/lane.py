@@ -28,6 +28,8 @@ NEIGHBOUR_PHASES = (42, 85)
 OTHERS_PHASE = 21
 LAUNCH_STOP = 30e-9
 VREF_FULL_SCALE = 0.6
+# the lane deck's output step, within which a transient counts as having reached its stop
+LAST_STEP = 1e-12
 # unit decks of each command bench; signoff runs the benches side by side
 GROUPS = {
     "blocks": ("tx_driver", "rx_term"),
@@ -212,14 +214,8 @@ def run_lane(header, netlist, workdir, table, timing, corner, measured, max_step
         print(f"starting the lane {description}", flush=True)
         try:
             result = spice.converged(text, folder, "lane", header, netlist)
-        except spice.SimulationError:
-            # Run a transient that stopped on a vanishing time step once more at half the largest step,
-            # which only tightens it, because the slow lane stopped so 0.7 ns before its end once.
-            if not spice.step_too_small(folder / "lane.log"):
-                raise
-            print("the lane's transient stopped on a time step too small; running it again at half its largest step",
-                  flush=True)
-            result = spice.converged(spice.halved_step(text), folder, "lane", header, netlist)
+        except spice.SimulationError as error:
+            result = after_step_too_small(error, text, folder, header, netlist, timing.stop)
         if result is not None:
             break
     else:
@@ -229,6 +225,26 @@ def run_lane(header, netlist, workdir, table, timing, corner, measured, max_step
         return link.compare_lane(measured, table, sent, timing, victim_start, threshold, height_mv, width_ui)
 
     return measure_lane(waves.read(folder / "lane.txt"), sent, timing, corner["vdd"], corner["vddq"], model_eye)
+
+
+def after_step_too_small(error, text, folder, header, netlist, stop):
+    """The lane's result after ngspice stopped its transient on a time step too small; any other failure raises.
+
+    At slow the transient reached its stop time and then failed on a last step of 1e-23 s, with every
+    point written, so a run that stopped within an output step of its end is complete. A run that
+    stopped earlier runs once more at half the largest step, which only tightens it.
+    """
+    stopped = spice.step_too_small(folder / "lane.log")
+    if stopped is None:
+        raise error
+    written = waves.read(folder / "lane.txt")["time"][-1] if (folder / "lane.txt").exists() else 0.0
+    if abs(stopped - stop) <= LAST_STEP and written >= stop - LAST_STEP:
+        print(f"the lane's transient stopped on a time step too small at its stop time, {stop:.6g} s, with every "
+              f"point written", flush=True)
+        return {}
+    print(f"the lane's transient stopped on a time step too small at {stopped:.6g} s, before its stop at "
+          f"{stop:.6g} s; running it again at half its largest step", flush=True)
+    return spice.converged(spice.halved_step(text), folder, "lane", header, netlist)
 
 
 def lane_starts(deck, nodeset, folder, header, netlist):

@@ -542,9 +542,13 @@ def nominal_resistors(netlist_text):
     return "\n".join(kept) + "\n"
 
 
+STEP_TOO_SMALL = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+
+
 def step_too_small(log_path):
-    """True when a run's log says that its transient stopped on a time step too small."""
-    return "Timestep too small" in Path(log_path).read_text()
+    """The time at which a run's transient stopped on a time step too small, or None where it did not."""
+    found = STEP_TOO_SMALL.search(Path(log_path).read_text())
+    return float(found.group(1)) if found else None
 
 
 TRANSIENT = re.compile(r"^(\s*tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(\s*)$", re.MULTILINE)

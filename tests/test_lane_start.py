@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from benches import lane
 from measure import spice
 
 NETLIST = """* cml_div2, extracted
@@ -169,3 +170,39 @@ def test_other_failures_are_not_taken_for_an_operating_point(tmp_path, monkeypat
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(spice.SimulationError, match="tpd"):
         spice.run_started(START_DECK, tmp_path, "cml_div2", "h.spice", netlist)
+
+
+STOP = 93.045e-9
+LANE_DECK = "lane\n.control\ntran 1.000e-12 9.3045e-08 0 1.000e-11\nwrdata lane.txt v(a)\n.endc\n.end\n"
+
+
+def stopped_run(folder, stopped_at, written_to):
+    """A lane folder whose log says that the transient stopped at stopped_at and whose waveform ends at written_to."""
+    folder.mkdir(exist_ok=True)
+    (folder / "lane.log").write_text(f"doAnalyses: TRAN:  Timestep too small; time = {stopped_at:.5g}, "
+                                     f"timestep = 1.25e-23: trouble with node \"vddq_tx_ball\"\n")
+    (folder / "lane.txt").write_text(" time v(a)\n 0.0 0.1\n" + f" {written_to:.7e} 0.2\n")
+
+
+def test_a_transient_stopped_at_its_end_is_complete(tmp_path, monkeypatch):
+    print("after_step_too_small: a run that failed on its last step at the stop time is taken as it is")
+    stopped_run(tmp_path, STOP, STOP)
+    monkeypatch.setattr(lane.spice, "converged", lambda *args, **kwargs: pytest.fail("ran the lane again"))
+    assert lane.after_step_too_small(lane.spice.SimulationError("x"), LANE_DECK, tmp_path, "h", "n", STOP) == {}
+
+
+@pytest.mark.parametrize("stopped_at, written_to", [(STOP - 5e-9, STOP - 5e-9), (STOP, STOP - 5e-9)])
+def test_a_transient_stopped_early_runs_again_at_half_the_step(tmp_path, monkeypatch, stopped_at, written_to):
+    print(f"after_step_too_small: stopped at {stopped_at:.4g} s, written to {written_to:.4g} s: run again at 5 ps")
+    stopped_run(tmp_path, stopped_at, written_to)
+    decks = []
+    monkeypatch.setattr(lane.spice, "converged", lambda text, *args, **kwargs: decks.append(text) or {"ran": 1})
+    assert lane.after_step_too_small(lane.spice.SimulationError("x"), LANE_DECK, tmp_path, "h", "n", STOP) == {"ran": 1}
+    assert len(decks) == 1 and "tran 1.000e-12 9.3045e-08 0 5e-12" in decks[0]
+
+
+def test_any_other_failure_is_raised(tmp_path):
+    print("after_step_too_small: a failure that is no vanishing step raises the original error")
+    tmp_path.joinpath("lane.log").write_text("Error: no such vector\n")
+    with pytest.raises(lane.spice.SimulationError, match="original"):
+        lane.after_step_too_small(lane.spice.SimulationError("original"), LANE_DECK, tmp_path, "h", "n", STOP)

@@ -93,7 +93,7 @@ measured with the same function from 25 ns to the end of each run.
 
 ## Clock edge under mismatch
 
-`python3 benches/clockedge.py` (bench `clockedge`) runs the receive deck of the `rxblocks` bench: PRBS7 through the channel to the data pad and the forwarded clock through its own channel to the clock pad, both wires through pad_esd, rx_term and their front ends, rx_dbuf, both slicers, rx_clkbuf with the slicer and deserialiser clock loads, and the trim cell on the clock reference. It searches the trim code and then measures the slicer clock edges at that code, both in one ngspice run.
+`python3 benches/clockedge.py` (bench `clockedge`) runs the receiver deck of `benches/lane_deck.py` (`receive_deck`, which the `rxblocks` mode of the lane script also runs): PRBS7 through the channel to the data pad and the forwarded clock through its own channel to the clock pad, both wires through pad_esd, rx_term and their front ends, rx_dbuf, both slicers, rx_clkbuf with the slicer and deserialiser clock loads, and the trim cell on the clock reference. It searches the trim code and then measures the slicer clock edges at that code, both in one ngspice run.
 
 The search and the measurement must share one run, because the kit draws each device's mismatch in the order of the deck's devices, from the seed that signoff's header sets (`.option seed`, with the `mos_ss_mismatch`, `res_wcs_mismatch` and `cap_wcs_mismatch` model sections under `samples`). Two decks with the same seed give a device the same mismatch only while every mismatched device ahead of it is the same and in the same order. In a test deck at slow with seed 1, one NMOS drew 14.95 uA alone and 17.43 uA behind a second NMOS, while a source or a plain resistor ahead of it changed nothing. The same deck run twice draws the same mismatch, and so does a run after `alterparam` and `reset`.
 

@@ -54,8 +54,10 @@ margin at 500 MHz is three rather than four. Rerun `make divider-study` to renew
 The divider row is taken by `benches/divider.py` on the netlist of `benches/divider.sp`, which drives cml_div2
 on ck1g ahead of the clock buffer, beside the buffer's spine with its data mux and 15 mux clock inputs, and loads
 the divider and the reset with the real cml2cmos converters. It sweeps 1.0, 1.5, 2.0, 2.5, 3.0, 3.5 and 4.0 GHz,
-one run each, and stops at the first frequency whose I or Q output misses. A frequency counts only when every
-output period of the 15 counted input periods (after six of settling) lies within 5% of two input periods, so
-a divider out of lock fails (`doc/failures/divider-row-crossing-count.md`). The study above used the former
+one run each, and stops at the first frequency whose I or Q output misses. A frequency counts only when, over
+the 15 counted input periods (after six of settling), every rising crossing of I, Q and the converters' ck500 I
+and Q lies within 5% of an output period of a grid of two input periods laid from the first, every period lies
+within 5% of two input periods, and every period swings at least its least amount, so a divider out of lock
+fails (`doc/failures/divider-lock-and-converters.md`). The study above used the former
 crossing count and ideal converter loads, so its curves are not comparable with the bench's figure, which
 `signoff run signoff/cml_core.toml` gives at every corner on the extracted cells (README and datasheet).

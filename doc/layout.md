@@ -415,8 +415,10 @@ signoff/cml_core.toml divider --corner C --schematic` on commit b33968f (the sam
 driven on ck1g from the 50 ohm source, beside the clock buffer and its 16 mux loads, and loaded by the input stages
 of its converters. The sweep stops at 4.0 GHz, so 4.0 means at least 4.0. Swing and I to Q are at 1 GHz in.
 This comparison used the former divider deck, which counted output crossings and loaded the divider with
-input stages on ideal tails. The divider bench now checks every output period and loads the divider with
-the real converters, and its extracted figures at every corner are in the README.
+input stages on ideal tails. The divider bench now loads the divider with the real converters and counts a
+frequency only when the divider's I and Q and the converters' ck500 I and Q each stay on a grid of two input
+periods with a least swing in every period (`doc/failures/divider-lock-and-converters.md`), and its extracted
+figures at every corner are in the README.
 
 | Figure | Corner | Schematic | Extracted | Difference |
 |---|---|---|---|---|

@@ -110,8 +110,8 @@ clock runs, trims its clock receiver and waits for the host. The host must then:
 
 Every waiting state ends in the error state after {limit} us, so the two dies must leave reset close
 enough together for the host to act in time. With the transmit die released first the window is {tx} us,
-and with the receive die first {rx} us, both less the host's own reaction times. Registers, states and
-error causes are listed in doc/logic.md.
+and with the receive die first {rx} us, both from a bring-up whose reference search repeats its sweep once and
+both less the host's own reaction times. Registers, states and error causes are listed in doc/logic.md.
 
 The model's bring-up time below is the receive die's time from its release to trained on the logic bench
 around the corner's model tables: the three legs, the forwarded-clock check, the trim and the reference

@@ -457,7 +457,10 @@ once more. Each row names the case, the fix and the run or case that covers it.
        the transmit rails'.
      - ``clock_edge_offset`` at every corner on the extracted core; lane figures ``vdd_rxd_noise_mv``,
        ``vdd_rxc_noise_mv``, ``vss_rx_noise_mv``; ``tests/test_receive_bus.py``; ``doc/lane_checks.md``
-     - RESULT_E1
+     - in place: 0 errors at every corner, the slicer clock edge 25.5, 20.7, 17.2 and 22.3 ps (typical,
+       slow, slow_cold, fast), the receive core rail's noise at the data slice 63.4, 51.8, 52.6 and 80.4 mV peak
+       to peak, the bus's own switching with no ring (extracted core, CI run on ae3f997); the case reproduced at
+       55.9 ps on 492902c
    * - E2
      - An error-free code 0 lets any receiver offset train: an eye moved 75 codes down trains at vref 0 on a
        run of 2 codes, with the threshold 1.8 mV from the eye's top.
@@ -480,7 +483,9 @@ once more. Each row names the case, the fix and the run or case that covers it.
        (``doc/failures/cml_clkbuf-spine-loaded-as-drawn.md``).
      - ``clkbuf_swing`` at every corner on the extracted cells; ``tests/test_deck_wire_loads.py``; DRC and
        LVS of ``signoff/cml_core.toml``
-     - RESULT_E3
+     - in place: ``clkbuf_swing`` 651.9, 602.3, 612.4 and 696.9 mV (typical, slow, slow_cold, fast;
+       extracted, CI run on ae3f997), at least 580 mV at slow and slow_cold; DRC 0 and the LVS match of the
+       redrawn cell in the same run's SIGNOFF PASS of the drawn core
    * - E4
      - The divider check passes outputs at 0.48 to 0.525 f and an output of 1 uV, because it judges each
        period alone.
@@ -490,7 +495,9 @@ once more. Each row names the case, the fix and the run or case that covers it.
        (``doc/failures/divider-lock-and-converters.md``).
      - ``divider_toggle`` and ``divider_toggle_extracted``; ``tests/test_divider.py`` (0.48, 0.49, 0.51, 0.52 f
        and 1 uV fail)
-     - RESULT_E4
+     - in place: the divider and its converters lock to 2.5, 2.0, 2.0 and 3.5 GHz (typical, slow,
+       slow_cold, fast; extracted, drawn core's divider bench, CI run on ae3f997), against 1.5 GHz; the ck500
+       converters on their spines set the limit where it fell
    * - E5
      - The current table has no rail rows for the clock buffer and adds the layers' limits, where current
        divides by sheet conductance; the buffer's Metal1 rail reaches 0.86 of its limit fed from one end.
@@ -521,7 +528,9 @@ once more. Each row names the case, the fix and the run or case that covers it.
        figure stays within a tenth of its margin.
      - the CPU time of the closing CI run in the README; ``signoff/pending`` ``ci-cpu-time`` and
        ``lane-cpu-time``
-     - RESULT_E7
+     - in place: the CI run on ae3f997 took 7,353 CPU s (user and system of ``bash .ci/run``,
+       ``/usr/bin/time -v``) and 1085 s of wall time on 8 cores, against 9,000 s; the lane's 604 to 712 CPU s a
+       corner stays pending against its 6-minute budget
    * - E8
      - The logic bench clocks die B from die A's oscillator.
      - minor
@@ -587,7 +596,9 @@ once more. Each row names the case, the fix and the run or case that covers it.
        spread (the worst of the clockedge bench's 8 samples, 22.3 ps, less its run without mismatch,
        12.9 ps), 40.6 ps.
      - ``lane_clock_edge_mismatch``; ``doc/lane_checks.md`` and ``doc/cktrim.md``
-     - RESULT_D4
+     - in place: the lane's clock edge at slow is 20.7 ps against 40.6 ps (extracted core, CI run on
+       ae3f997); against ideal rails at typical the transmit rails cost 12.6 ps (a4b233c) and the damped receive
+       rails moved the edge 1.2 ps toward the centre (a871dfd and 4695356)
    * - D5
      - A repeated sweep adds 44.1 us to the receive die's bring-up, so the transmit-first host window
        shrinks.

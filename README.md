@@ -25,67 +25,75 @@ one data wire and the whole forwarded clock path, with the two neighbouring wire
 
 ## Results
 
-Every figure below comes from one CI run (`bash .ci/run` on a clean clone) on commit 5e671f5, in which
-`signoff run signoff/lane.toml` ended SIGNOFF OPEN with 63 of 69 rows met and every other row on `signoff/pending`,
-and `signoff run signoff/cml_core.toml` ended SIGNOFF PASS. Extracted means that the bench simulates the drawn
-CML clock buffers, divider and final mux as extracted netlists (their wiring capacitance) and every other cell as
-its schematic; this holds for the lane, the transmit blocks and the divider. Schematic means the transistor
-netlists of `cells/` with estimated wire loads and no layout. Model means the project's link model, built in the
-same bench from the block runs of the same corner. Every bench ran on the codes that the compiled logic found on
-its corner's model. The lane compares 131 to 137 PRBS7 bits a corner with both neighbours switching and the
-whole bus drawing its core current, which proves no low error rate. `doc/datasheet.md` holds the other figures
-of the same run, and `doc/layout.md` compares the drawn core with its schematic.
+Every figure below comes from one CI run (`bash .ci/run` on a clean clone) on commit ae3f997, in which
+`signoff run signoff/lane.toml` ended SIGNOFF OPEN with 64 of 70 rows met and the six rows of the logic's flow,
+which is not built yet, on `signoff/pending`, and `signoff run signoff/cml_core.toml` ended SIGNOFF PASS.
+Extracted means that the bench simulates the drawn CML clock buffers, divider and final mux as extracted
+netlists (their wiring capacitance) and every other cell as its schematic; this holds for the lane, the block
+decks of the drawn cells and the divider. Schematic means the transistor netlists of `cells/` with estimated wire
+loads and no layout. Model means the project's link model, built in the same bench from the block runs of the
+same corner. Every bench ran on the codes that the compiled logic found on its corner's model. The lane compares
+131 to 137 PRBS7 bits a corner with both neighbours switching and the whole bus drawing its core current on both
+dies, which proves no low error rate. `doc/datasheet.md` holds the other figures of the same run, and
+`doc/layout.md` compares the drawn core with its schematic.
 
 | Figure | Limit | typical | slow | slow_cold | fast | Source |
 |---|---|---|---|---|---|---|
-| Codes pu, pd, t, vref, trim found by the logic | | 52, 44, 48, 39, 15 | 101, 79, 64, 39, 14 | 101, 64, 59, 39, 15 | 26, 24, 35, 39, 16 | logic on the model, blocks |
+| Codes pu, pd, t, vref, trim found by the logic |  | 52, 44, 48, 39, 15 | 101, 79, 64, 39, 14 | 101, 64, 59, 39, 15 | 26, 24, 35, 39, 16 | logic on the model, blocks |
 | PRBS7 errors in the compared bits | 0 | 0 of 137 | 0 of 131 | 0 of 137 | 0 of 137 | extracted, lane |
-| Eye height at the receive pad | at least 80 mV at slow | 134.4 mV | 126.8 mV | 126.1 mV | 140.6 mV | extracted, lane |
-| Margin about vref at the opening's centre, smaller side | | 61.2 mV | 59.5 mV | 58.7 mV | 63.9 mV | extracted, lane |
-| Eye height, same bits | | 145.6 mV | 138.3 mV | 137.9 mV | 152.9 mV | model, lane |
-| Model against transistors, height | within 20% | 8.4% | 9.1% | 9.4% | 8.7% | model and extracted, lane |
-| Eye width at the receive pad | at least 0.6 UI at slow | 0.880 UI | 0.915 UI | 0.930 UI | 0.870 UI | extracted, lane |
-| Eye width, same bits | | 0.910 UI | 0.905 UI | 0.945 UI | 0.920 UI | model, lane |
-| Model against transistors, width | within 20% | 3.4% | 1.1% | 1.6% | 5.7% | model and extracted, lane |
-| Slicer clock edge farthest from the opening's centre | at most 50 ps | 28.9 ps | 24.4 ps | 16.9 ps | 25.6 ps | extracted, lane |
-| ckrx duty error at the logic's trim code | at most 4 ps (own row) | 2.5 ps | 1.8 ps | 0.3 ps | 0.3 ps | extracted, lane |
-| ckrxb rise after ckrx rise, less one UI | at most 4 ps (own row) | 2.0 ps | 2.4 ps | 1.8 ps | 0.7 ps | extracted, lane |
-| Transmit core rail noise at the data slice, peak to peak | | 39.7 mV | 29.8 mV | 30.6 mV | 52.6 mV | extracted, lane |
-| Energy, one wire and a sixteenth of the clock path | at most 15 pJ/bit at typical | 5.63 pJ/bit | 4.48 | 4.53 | 7.03 | extracted, lane |
-| Driver pull-up at the logic's code | 45 to 55 ohm | 50.3 ohm | 50.5 | 50.4 | 49.6 | schematic, blocks |
-| Driver pull-down at the logic's code | 45 to 55 ohm | 50.3 ohm | 50.9 | 51.0 | 49.9 | schematic, blocks |
-| Termination at the logic's code | 45 to 55 ohm | 50.5 ohm | 50.8 | 50.7 | 50.0 | schematic, blocks |
-| Return loss, transmit pads, worst level, to 2 GHz | at least 12 dB | 14.6 dB | 15.2 | 14.3 | 14.1 | schematic, blocks |
-| Return loss, receive pads, worst level, to 2 GHz | at least 12 dB | 14.6 dB | 15.0 | 15.0 | 14.1 | schematic, blocks |
+| Eye height at the receive pad | at least 80 mV at slow | 134.4 mV | 126.7 mV | 126.8 mV | 141.1 mV | extracted, lane |
+| Margin about vref at the opening's centre, smaller side |  | 60.9 mV | 59.6 mV | 59.0 mV | 63.6 mV | extracted, lane |
+| Eye height, same bits |  | 145.6 mV | 138.3 mV | 137.9 mV | 152.9 mV | model, lane |
+| Model against transistors, height | within 20% | 8.3% | 9.2% | 8.7% | 8.3% | model and extracted, lane |
+| Eye width at the receive pad | at least 0.6 UI at slow | 0.880 UI | 0.900 UI | 0.925 UI | 0.875 UI | extracted, lane |
+| Eye width, same bits |  | 0.910 UI | 0.905 UI | 0.945 UI | 0.920 UI | model, lane |
+| Model against transistors, width | within 20% | 3.4% | 0.6% | 2.2% | 5.1% | model and extracted, lane |
+| Slicer clock edge farthest from the opening's centre | at most 50 ps (40.6 ps at slow, own row) | 25.5 ps | 20.7 ps | 17.2 ps | 22.3 ps | extracted, lane |
+| ckrx duty error at the logic's trim code | at most 4 ps (own row) | 2.7 ps | 0.4 ps | 1.1 ps | 1.9 ps | extracted, lane |
+| ckrxb rise after ckrx rise, less one UI | at most 4 ps (own row) | 1.8 ps | 1.1 ps | 1.0 ps | 0.5 ps | extracted, lane |
+| Core rail noise at the data slice, transmit / receive, peak to peak |  | 39.2 / 63.4 mV | 29.2 / 51.8 mV | 29.8 / 52.6 mV | 51.6 / 80.4 mV | extracted, lane |
+| Receive clock path's rail noise, peak to peak |  | 60.0 mV | 49.6 mV | 49.8 mV | 75.7 mV | extracted, lane |
+| Energy, one wire and a sixteenth of the clock path | at most 15 pJ/bit at typical | 5.85 pJ/bit | 4.66 pJ/bit | 4.71 pJ/bit | 7.30 pJ/bit | extracted, lane |
+| Driver pull-up at the logic's code | 45 to 55 ohm | 50.3 ohm | 50.5 ohm | 50.4 ohm | 49.6 ohm | schematic, blocks |
+| Driver pull-down at the logic's code | 45 to 55 ohm | 50.3 ohm | 50.9 ohm | 51.0 ohm | 49.9 ohm | schematic, blocks |
+| Termination at the logic's code | 45 to 55 ohm | 50.5 ohm | 50.8 ohm | 50.7 ohm | 50.0 ohm | schematic, blocks |
+| Return loss, transmit pads, worst level, to 2 GHz | at least 12 dB | 14.6 dB | 15.2 dB | 14.3 dB | 14.1 dB | schematic, blocks |
+| Return loss, receive pads, worst level, to 2 GHz | at least 12 dB | 14.6 dB | 15.0 dB | 15.0 dB | 14.1 dB | schematic, blocks |
 | Worst-case eye height | at least 80 mV at slow | 144.2 mV | 137.3 mV | 137.3 mV | 150.5 mV | model, blocks |
 | Worst-case eye width | at least 0.6 UI at slow | 0.89 UI | 0.90 UI | 0.90 UI | 0.89 UI | model, blocks |
-| Eye width at 1e-12 (estimate, 2 ps rms RJ, 2 mV rms noise) | stretch, at least 0.6 UI | 0.76 UI | 0.75 | 0.74 | 0.77 | model, blocks |
-| Receive die's bring-up: legs, clock check, trim, reference search (estimate) | stretch, at most 50 us | 49.2 us | 49.2 | 49.2 | 49.2 | logic on the model |
-| Serialiser setup / hold at the mux's retiming latch | at least 150 ps each | 542 / 412 ps | 280 / 660 | 331 / 601 | 719 / 247 | extracted, txblocks |
-| cml_div2 highest input frequency, every output period within 5% | at least 1.5 GHz, extracted | 3.0 GHz | 2.5 GHz | 3.0 GHz | 3.5 GHz | extracted, cml_core divider bench |
-| cml_div2 swing a side, 1 GHz in | | 672.5 mV | 619.6 mV | 655.6 mV | 710.2 mV | extracted, cml_core divider bench |
+| Eye width at 1e-12 (estimate, 2 ps rms RJ, 2 mV rms noise) | stretch, at least 0.6 UI | 0.76 UI | 0.75 UI | 0.74 UI | 0.77 UI | model, blocks |
+| Receive die's bring-up: legs, clock check, trim, reference search (estimate) | stretch, at most 50 us | 49.56 us | 49.56 us | 49.56 us | 49.56 us | logic on the model, blocks |
+| Clock buffer swing a side into the spine loaded as drawn | at least 550 mV (own row) | 651.9 mV | 602.3 mV | 612.4 mV | 696.9 mV | extracted, blocks |
+| Serialiser setup / hold at the mux's retiming latch | at least 150 ps each (own rows) | 531 / 423 ps | 268 / 671 ps | 320 / 612 ps | 708 / 258 ps | extracted, blocks |
+| cml_div2 highest input frequency, locked with its converters | at least 1.5 GHz | 2.5 GHz | 2.0 GHz | 2.0 GHz | 3.5 GHz | extracted, cml_core divider bench |
+| cml_div2 swing a side, 1 GHz in |  | 672.9 mV | 620.2 mV | 657.0 mV | 710.5 mV | extracted, cml_core divider bench |
+| CPU time of the lane's decks (`lane_cpu_s`) |  | 712 s | 647 s | 604 s | 620 s | lane |
+
+At slow the lane's transient stopped on ngspice's last step at its stop time with every point written, which the
+bench takes as complete and says so in its log (`doc/failures/lane-last-step.md`).
 
 Under mismatch at typical (fixed seeds), the zcal bench calibrates the transistor replicas to 49.95 to 50.70 ohm
 (pull-up), 50.23 to 50.73 ohm (pull-down) and 50.07 to 50.51 ohm (termination) over 8 samples, and the offsets
 bench gives a receiver input offset of -10.0 to 8.1 mV at 3 sigma over 10 samples, against 25 mV. With the clock
 receiver's trim searched on each of 8 mismatch samples at slow, the clockedge bench puts the slicer clock edge
-10.6 to 22.3 ps from the data opening's centre, against the 28 ps receive share of the clock budget, each sample on
-the codes that the logic found on its own model. The logic bench passes all 45 of its cases (both dies trained with
-only the clocks of their roles, the forwarded clock late or stopped, comparators stuck at either level, the host
-window), and its reset test finds no unknown output.
+10.6 to 22.3 ps from the data opening's centre, against the 28 ps receive share of the clock budget, each sample
+on the codes that the logic found on its own model. That bench has quiet rails, so the project's row
+`lane_clock_edge_mismatch` holds the lane's clock edge at slow, with the whole bus on both dies, to 50 ps less
+the mismatch spread (22.3 ps less 12.9 ps without mismatch), 40.6 ps (`doc/cktrim.md`). The logic bench passes
+all 60 of its cases (both dies trained with only the clocks of their roles and their own oscillators, the
+forwarded clock late or stopped, comparators stuck at either level, eyes moved, narrowed or split in the
+reference search, the host window with a repeated search), and its reset test finds no unknown output.
 
 The lane on the extracted core was compared with the same lane on the schematics of the three drawn cells
 (`signoff sim signoff/lane.toml lane --corner C --schematic` on commit 11645a7, against the CI run on c6521ee):
 the drawn wiring moved the eye height by less than 0.4 mV and the slicer clock edge by 0.4 to 4.5 ps, most at
-fast, and the extracted lane cost more CPU time, for its larger netlist and its start from the schematic's
-operating point. That comparison predates the bus current, the spine coupling, the 10 ps step and the redrawn
-straps of the three cells. `doc/lane_checks.md` records what the supply noise costs (8.3 mV of eye height and
-12.6 ps of clock edge at typical against ideal rails) and the time-step check behind the 10 ps step.
+fast. That comparison predates the bus current, the spine loaded as drawn, the 10 ps step and the redrawn
+cells. `doc/lane_checks.md` records what each die's supply noise costs against ideal rails (12.6 ps of clock edge
+at typical for the transmit rails, none for the damped receive rails) and the time-step checks behind the 10 ps
+step.
 
 What stays open is listed in `signoff/pending`: the stock OpenROAD flow of the logic, two circuit faults, the
-lane's CPU time (799 to 1186 s a corner over the CI runs on 5e671f5 and 25b60bb against 360 s, every ngspice
-run counted), and the
-misses at crossed corners (`doc/crossed_corners.md`).
+lane's CPU time against its 6-minute budget, and the misses at crossed corners (`doc/crossed_corners.md`).
 
 ![Eye at the receive pad, typical corner](doc/img/eye_typical.png)
 
@@ -115,12 +123,11 @@ make test
 ```
 
 `bash .ci/run` installs the Python packages, builds the logic, the channel model and the drawn core's GDS, runs
-the tests and then `signoff run` on every configuration in `signoff/`, side by side, and prints `signoff/pending`.
-The CI run on commit 5e671f5 took 1644 s of wall time on 8 cores with nothing else running, of which the 489
-tests took under a minute and the lane's configuration 26 minutes, beside the drawn core's. The same benches on
-commit 25b60bb, which changed only documents, took 2183 s, with every deck's CPU time about a third higher
-(`lane_cpu_s` 1073 to 1186 s against 799 to 890 s), so the host's speed moves the wall time by about a quarter,
-and the 30-minute aim held in the first run only.
+the tests and then `signoff run` on every configuration in `signoff/`, side by side, prints `signoff/pending` and
+its own CPU time. The CI run on commit ae3f997 took 1085 s of wall time on 8 cores with nothing else running and
+7,353 CPU s in all (7,244 s user and 109 s system of `bash .ci/run`, measured with `/usr/bin/time -v`), against
+9,000 s before the logic's flow and 12,000 s with it, so that a host of two cores finishes CI within two hours.
+The 602 tests took 99 s of its wall time. `doc/ci_cost.md` gives where the time goes and what was cut to get there.
 
 | Target | What it does |
 |---|---|

@@ -96,8 +96,29 @@ Three decks keep their step: at 10 ps `cml2cmos` moved its duty error by 0.061 p
 0.048 ps, `rx_limit` its duty error by 0.22 ps at fast against 0.080 ps, and `rx_dbuf` its duty error, which
 no row reads, by 0.65 ps.
 
+## The closing run
+
+The clean-clone CI run on ae3f997, on 8 cores with nothing else running, took 1085 s of wall time and 7,353 CPU s
+(7,244 s user and 109 s system of `bash .ci/run`, `/usr/bin/time -v`), within the 9,000 s that two cores can
+finish in two hours with the flow still to come. Its ngspice runs took 6,847 s:
+
+| Bench | CPU time | Largest decks |
+|---|---|---|
+| lane | 2,584 s | lane deck 465 to 539 s a corner (`lane_cpu_s` 604 to 712 s with calibration, launch and start) |
+| blocks | 1,492 s | hand-off 331 s, calibration, `rx_vref`, `des2to8`, `cmos_div2` |
+| clockedge | 1,338 s | the search and PRBS7 deck and the calibration of each of 8 samples |
+| zcal | 604 s | replica sweep of 8 samples |
+| divider (drawn core) | 325 s | 4 corners |
+| cktrim | 313 s | 4 corners and 8 samples |
+| offsets | 139 s | 10 samples |
+| divider (lane) | 52 s | slow |
+
+The tests, the builds, the logic bench with its planted fault, and the Python of every bench took the other
+506 s.
+
 ## What stays
 
-The lane's transient, at about 750 CPU s a corner, is most of what remains, and each of its time points costs
-what 1,600 device evaluations cost. The clockedge bench calibrates each of its eight samples, and the zcal
-bench sweeps each sample's replicas over every code. The closing run's figures are in the README.
+The lane's transient, at 465 to 539 CPU s a corner, is most of what remains, and each of its time points costs
+what about 1,600 MOS devices cost once the drawn cells' fingers are merged. The clockedge bench calibrates each
+of its eight samples, and the zcal bench sweeps each sample's replicas over every code. The lane stays above its
+6-minute budget (`lane-cpu-time` in `signoff/pending`).

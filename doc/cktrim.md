@@ -76,15 +76,15 @@ The lane prints the duty error of ckrx (high time less half the period) and the 
 slicer clocks (ckrxb's rise after ckrx's rise, less one UI) over its compared window, both as absolute
 values, at the code that the logic found on the model's table. The rows `lane_ckrx_duty` and
 `lane_ckrxb_spacing` hold them to the tree's 4 ps share of the clock edge budget. The figures below are from
-the lane bench of the CI run on 5e671f5, on the extracted core, with the whole bus's core current and the
-lane's 10 ps step (`doc/lane_checks.md`).
+the lane bench of the CI run on ae3f997, on the extracted core, with the whole bus's core current on both dies
+and the lane's 10 ps step (`doc/lane_checks.md`).
 
 | Corner | Trim code | ckrx duty error (ps) | ckrxb spacing error (ps) | Clock edge offset (ps) |
 |---|---|---|---|---|
-| typical | 15 | 2.47 | 1.99 | 28.9 |
-| slow | 14 | 1.77 | 2.39 | 24.4 |
-| slow_cold | 15 | 0.33 | 1.78 | 16.9 |
-| fast | 16 | 0.33 | 0.67 | 25.6 |
+| typical | 15 | 2.69 | 1.82 | 25.5 |
+| slow | 14 | 0.36 | 1.07 | 20.7 |
+| slow_cold | 15 | 1.15 | 1.03 | 17.2 |
+| fast | 16 | 1.86 | 0.48 | 22.3 |
 
 With the earlier table, a constant 5.3 ps a code on the data front end's duty error, the lane ran codes 14,
 14, 14 and 15 (CI run on c67ea91), and its waveforms give a ckrx duty error of 12.4, 1.7, 12.4 and 8.5 ps
@@ -134,7 +134,7 @@ The figures are from the schematic. The corner rows are from `signoff sim -j 1 s
 
 Every sample and every corner holds the 28 ps, the worst at 18.7 ps. The trim is still coarse in this deck. One code moves the comparator's input by about 10 ps at typical and 11 ps at slow, against 5.3 and 7.4 ps of ckrx duty in the `cktrim` bench. Here the clock reaches the pad through the channel, where the `cktrim` bench drives it with 60 ps edges through 50 ohm. The lift of about 2.6 ps is therefore a quarter of a step, and the search ends anywhere from 2.6 ps below zero to most of a step above it. In sample 8 the input at code 14 was -0.1 ps, so the search kept code 13 at +11.6 ps. On top of that, ckrxb rose 6.8 ps after ckrx fell in that sample, a skew that the duty comparator does not see. Its spacing error came to 11.8 ps, which the slicer edges split, so its clock edge stayed at 12.0 ps. At slow_cold and fast without mismatch the input at the code above the found one was -1.3 and -0.2 ps, so the search again kept a code most of a step above zero, and ckrx was left 10.9 and 10.3 ps off. With the data running, that duty error is also larger than the trial's input suggests (at fast 10.3 ps against about 4.5 ps at code 15 without the lift), and the two have not been separated. Failure note "rx_cktrim: a coarse step and an unseen skew on the lane's clock" describes the cause, and the attempt records "clock_trim, attempt 1" (half the DAC unit) and "clock_trim, attempt 2" (a latch on the two rises) what was tried. Neither was kept.
 
-In the CI run on 5e671f5 the bench takes its termination and reference codes from each sample's own
+In the CI runs on 5e671f5 and ae3f997 the bench takes its termination and reference codes from each sample's own
 calibration, and the 8 samples at slow put the slicer clock edge 10.6 to 22.3 ps from the opening's centre
 (trim codes 12 to 18), with spacing errors of -2.6 to 9.3 ps. Sample 2 trained only once the reference
 search took an error-free code 0 as its lower edge (failure note "vref_search: a receiver offset leaves code

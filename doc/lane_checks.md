@@ -2,10 +2,12 @@
 
 The lane deck (`benches/lane_deck.py`, run by `benches/lane.py lane`) is the sign-off's whole transistor link, so
 two of its modelling choices are checked against a run without them: the supply network with the whole bus
-switching, and the time step. The transmit rails and the time step were checked on commit a4b233c with the drawn
-core extracted, outside CI, each as `signoff sim signoff/lane.toml lane --corner C` in a copy of that commit whose
-lane command carried the option named below and a longer time-out (`patience = 12`). Each run compares 137 PRBS7
-bits at typical and 131 at slow, which proves no low error rate.
+switching, and the time step. The transmit rails and the time step at typical were checked on commit a4b233c,
+the time step at slow on fa852e1 and the receive rails on a871dfd, each with the drawn core extracted, outside CI,
+as `signoff sim signoff/lane.toml lane --corner C` in a copy of its commit whose lane command carried the option
+named below and a longer time-out. Each run compares 137 PRBS7 bits at typical and 131 at slow, which proves no
+low error rate. These runs predate the merged fingers of the drawn cells (`doc/ci_cost.md`), which leave the
+circuit as it was.
 
 ## Supply noise
 

@@ -526,8 +526,8 @@ once more. Each row names the case, the fix and the run or case that covers it.
        fingers simulated as one device each, exactly; one calibration a corner for the block decks; the
        launch deck and the receive timing taken from the lane; unit decks' step caps where every row's
        figure stays within a tenth of its margin.
-     - the CPU time of the closing CI run in the README; ``signoff/pending`` ``ci-cpu-time`` and
-       ``lane-cpu-time``
+     - the CPU time of the closing CI run in the README and ``doc/ci_cost.md``; ``lane-cpu-time`` in
+       ``signoff/pending``
      - in place: the CI run on ae3f997 took 7,353 CPU s (user and system of ``bash .ci/run``,
        ``/usr/bin/time -v``) and 1085 s of wall time on 8 cores, against 9,000 s; the lane's 604 to 712 CPU s a
        corner stays pending against its 6-minute budget

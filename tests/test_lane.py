@@ -139,6 +139,31 @@ def test_measure_lane_known_answer(capsys):
     assert figures["rx_pad_to_slicer_skew_ps"] == pytest.approx(10.0, abs=1.0)
 
 
+def test_measure_lane_energy_by_branch():
+    print("measure_lane: each branch's energy carries its rail and share, and the branches add up to the total")
+    data, sent, timing = synthetic_lane()
+    data["i(vvdd_txc)"] = np.full_like(data["time"], -3e-3)
+    figures = lane.measure_lane(data, sent, timing, VDD, VDDQ)
+    # 1 mA over one UI is 0.6 pJ at 1.2 V and 0.2 pJ at 0.4 V; the clock path is charged a sixteenth
+    assert figures["energy_vdd_txd_pj_per_bit"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["energy_vddq_d_pj_per_bit"] == pytest.approx(0.2, rel=1e-3)
+    assert figures["energy_vdd_rxd_pj_per_bit"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["energy_vddq_c_pj_per_bit"] == pytest.approx(0.2 / 16, rel=1e-3)
+    assert figures["energy_vdd_txc_pj_per_bit"] == pytest.approx(3 * 0.6 / 16, rel=1e-3)
+    branches = [name for name in figures if name.startswith("energy_") and name != "energy_pj_per_bit"]
+    assert len(branches) == len(lane_deck.DATA_SUPPLIES) + len(lane_deck.CLOCK_SUPPLIES)
+    assert sum(figures[name] for name in branches) == pytest.approx(figures["energy_pj_per_bit"], rel=1e-9)
+
+
+def test_measure_lane_without_a_supply_current_names_the_group(capsys):
+    print("measure_lane: a branch without its current leaves every energy figure out and says so")
+    data, sent, timing = synthetic_lane()
+    del data["i(vvddq_r)"]
+    figures = lane.measure_lane(data, sent, timing, VDD, VDDQ)
+    assert not [name for name in figures if name.startswith("energy_")]
+    assert "not measured (supply_energy)" in capsys.readouterr().out
+
+
 @pytest.mark.parametrize("ckrx, skew", [(-40, 40), (40, 40), (0, 0)])
 def test_measure_lane_receive_skew_either_sign(ckrx, skew):
     print(f"measure_lane: ckrx {ckrx} ps from the opening's centre gives a pad-to-slicer skew of {skew} ps")

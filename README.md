@@ -34,8 +34,9 @@ decks of the drawn cells and the divider. Schematic means the transistor netlist
 loads and no layout. Model means the project's link model, built in the same bench from the block runs of the
 same corner. Every bench ran on the codes that the compiled logic found on its corner's model. The lane compares
 131 to 137 PRBS7 bits a corner with both neighbours switching and the whole bus drawing its core current on both
-dies, which proves no low error rate. `doc/datasheet.md` holds the other figures of the same run, and
-`doc/layout.md` compares the drawn core with its schematic.
+dies, which proves no low error rate. `doc/datasheet.md` is the datasheet for users of the IP, which
+`design/datasheet.py` generates from the logs of a CI run that it names, and `doc/layout.md` compares the drawn
+core with its schematic.
 
 | Figure | Limit | typical | slow | slow_cold | fast | Source |
 |---|---|---|---|---|---|---|

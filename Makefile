@@ -1,12 +1,14 @@
 # caelum-bridge
 
 PYTHON ?= python3
+# the Python that has the klayout module
+PYTHON_EXE ?= python3
 CORNER ?= typical
 # pytest workers; every test runs in its own temporary folder
 TEST_JOBS ?= 4
 
 .PHONY: all deps build logic test tables divider-study codes plots layout blocks lane signoff clean \
-	model-tables bathtub
+	model-tables bathtub flow
 
 all: build test
 
@@ -52,12 +54,17 @@ plots:
 	$(PYTHON) -m model.plot_channel
 	$(PYTHON) design/plot_eye.py
 	$(PYTHON) layout/plot.py
+	$(PYTHON_EXE) flow/plot.py
 
 model-tables:
 	for corner in typical slow slow_cold fast; do $(PYTHON) -m model.tables $$corner || exit 1; done
 
 bathtub:
 	$(PYTHON) -m model.plot_bathtub --corner slow
+
+# the logic of one die through the stock OpenROAD flow, into build/flow
+flow:
+	bash flow/run.sh finish
 
 blocks lane: deps build
 	signoff sim signoff/lane.toml $@ --corner $(CORNER)

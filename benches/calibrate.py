@@ -4,6 +4,7 @@ import subprocess
 from pathlib import Path
 
 from measure import spice
+from model import rates
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "build" / "logic" / "train"
@@ -32,8 +33,8 @@ def train(folder, zcal_only=False, program=LOGIC):
     return figures
 
 
-def corner_codes(header, netlist, workdir, corner):
-    """Codes that the logic finds on the model of this corner, and the model's inputs at those codes.
+def corner_codes(header, netlist, workdir, corner, rate=rates.DEFAULT):
+    """Codes that the logic finds on the model of this corner at a bit rate, and the model's inputs at those codes.
 
     The model's block decks run first at the leg codes that the logic's zcal search reaches on the leg
     sweep, the logic trains on the tables built from them, and the decks run again when the logic's
@@ -50,11 +51,11 @@ def corner_codes(header, netlist, workdir, corner):
     search = {leg: tables.zcal_code(table) for leg, table in zcal.items()}
 
     # measure the model there and train the logic on it
-    measured = inputs.measure(header, netlist, workdir / "model", corner, search, sweep)
+    measured = inputs.measure(header, netlist, workdir / "model", corner, search, sweep, rate)
     folder = tables.write(tables.build(measured), workdir / "tables")
     figures = train(folder)
     codes = {code: int(figures[f"{code}_code"]) for code in CODES}
     print("codes from the logic: " + ", ".join(f"{code} {value}" for code, value in codes.items()), flush=True)
     if any(codes[code] != measured["codes"][code] for code in ("pu", "pd", "t", "vref")):
-        measured = inputs.measure(header, netlist, workdir / "model_at_codes", corner, codes, measured["tables"])
+        measured = inputs.measure(header, netlist, workdir / "model_at_codes", corner, codes, measured["tables"], rate)
     return codes, measured, figures

@@ -14,9 +14,9 @@ sys.path.insert(0, str(ROOT))
 import numpy as np
 
 from benches import calibrate, lane_deck
-from benches.lane_deck import UI, WORD, Stimulus, Timing
+from benches.lane_deck import UI, Stimulus, Timing
 from measure import bits, cktrim, edges, energy, eye, jitter, prbs, retloss, skew, spice, waves
-from model import channel, link
+from model import channel, link, rates
 
 PREAMBLE_WORDS = 2
 PRBS_WORDS = 17
@@ -56,9 +56,9 @@ def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def codes(header, netlist, workdir, corner):
-    """Codes that the logic finds on this corner's model, and the model's inputs at those codes."""
-    table, measured, trained = calibrate.corner_codes(header, netlist, workdir / "calibration", corner)
+def codes(header, netlist, workdir, corner, rate=rates.DEFAULT):
+    """Codes that the logic finds on this corner's model at a bit rate, and the model's inputs at those codes."""
+    table, measured, trained = calibrate.corner_codes(header, netlist, workdir / "calibration", corner, rate)
     return table, measured, trained
 
 
@@ -67,11 +67,16 @@ def code_params(table):
             f"vref_code={table['vref']} trim_code={table['trim']}\n")
 
 
-def report_model(measured, table, trained):
-    """The model's worst-case and statistical eyes at the logic's codes, and its calibration time."""
+def report_eyes(measured, table):
+    """The model's worst-case and statistical eyes at the logic's codes."""
     for key, value in link.report(measured, table).items():
         report(key, value)
     print(link.assumptions(), flush=True)
+
+
+def report_model(measured, table, trained):
+    """The model's eyes at the logic's codes, and its calibration time."""
+    report_eyes(measured, table)
     report("model_cal_time_us", trained["rx_bringup_time_us"])
     report("model_zcal_time_us", trained["cal_time_us"])
     for code in calibrate.CODES:
@@ -101,9 +106,9 @@ def run_return_loss(header, netlist, workdir, table):
         report(f"{figure}_db", figures[worst])
 
 
-def run_launch(header, netlist, workdir, table, vdd, vddq):
+def run_launch(header, netlist, workdir, table, vdd, vddq, ui=UI):
     """Transmitter alone: ck250 phase and launch grid, the launch offset and ck250."""
-    text, timing = lane_deck.launch_deck("transmitter launch", table, stop=LAUNCH_STOP)
+    text, timing = lane_deck.launch_deck("transmitter launch", table, stop=LAUNCH_STOP, ui=ui)
     spice.run_started(text, workdir / "launch", "launch", header, netlist)
     data = waves.read(workdir / "launch" / "launch.txt")
     time = data["time"]
@@ -115,33 +120,33 @@ def run_launch(header, netlist, workdir, table, vdd, vddq):
         raise ValueError("ck250 does not run after reset release")
 
     # take the launch grid from the data pad once the first word is out
-    first_word = ck250[0] + lane_deck.WORD
+    first_word = ck250[0] + timing.word
     data_pad = edges.crossings(time, data["v(txpad)"], vddq / 4, "both")
     data_pad = data_pad[data_pad > first_word]
     if len(data_pad) < 8:
         raise ValueError(f"{len(data_pad)} data pad crossings after {first_word:.4g} s, at least 8 are needed")
-    grid = edges.phase(data_pad, UI)
+    grid = edges.phase(data_pad, ui)
 
     settled = timing.reset_release + 12e-9
     frequency, duty = edges.duty_cycle(time, data["v(ck250)"], vdd / 2, settled)
     report("ck250_freq_mhz", frequency / 1e6)
     report("ck250_duty_pct", duty)
     clock_pad = edges.crossings(time, data["v(txpadc)"], vddq / 4, "both")
-    launch = skew.launch_offset(data_pad[data_pad > settled], clock_pad[clock_pad > settled], UI)
+    launch = skew.launch_offset(data_pad[data_pad > settled], clock_pad[clock_pad > settled], ui)
     report("launch_offset_ps", launch["mean_s"] * 1e12)
-    report("launch_offset_err_ps", abs(launch["mean_s"] - UI / 2) * 1e12)
-    return Timing(reset_release=timing.reset_release, ck250_first_rise=float(ck250[0]), tx_grid=grid)
+    report("launch_offset_err_ps", abs(launch["mean_s"] - ui / 2) * 1e12)
+    return Timing(reset_release=timing.reset_release, ck250_first_rise=float(ck250[0]), tx_grid=grid, ui=ui)
 
 
-def run_receive(header, netlist, workdir, table, vdd, vddq):
+def run_receive(header, netlist, workdir, table, vdd, vddq, ui=UI):
     """Receiver alone on PRBS7 through the channel: pattern jitter, skew and bias at the slicer inputs."""
     start, window = 1e-9, 8e-9
-    stop = window + 127 * UI + 2.5e-9
-    sent = prbs.prbs7(int((stop - start) / UI) + 2).tolist()
+    stop = window + 127 * ui + 2.5e-9
+    sent = prbs.prbs7(int((stop - start) / ui) + 2).tolist()
     folder = workdir / "receive"
     folder.mkdir(parents=True, exist_ok=True)
     channel.write_channels(folder / "channel.spice")
-    text = lane_deck.receive_deck("receiver on PRBS7", table, sent, "channel.spice", start, stop)
+    text = lane_deck.receive_deck("receiver on PRBS7", table, sent, "channel.spice", start, stop, ui=ui)
     spice.run(text, folder, "receive", header, netlist)
     data = waves.read(folder / "receive.txt")
     time = data["time"]
@@ -154,10 +159,10 @@ def run_receive(header, netlist, workdir, table, vdd, vddq):
     padc = edges.crossings(time, data["v(rxpadc)"], cref, "rise")
     slicer = edges.crossings(time, data["v(sl)"] - data["v(slb)"], 0.0, "both")
     ckrx = edges.crossings(time, data["v(ckrx)"], vdd / 2, "rise")
-    pad = pad[(pad >= window) & (pad < window + 127 * UI)]
-    slicer = slicer[(slicer >= window + 2e-9) & (slicer < window + 2e-9 + 127 * UI)]
+    pad = pad[(pad >= window) & (pad < window + 127 * ui)]
+    slicer = slicer[(slicer >= window + 2e-9) & (slicer < window + 2e-9 + 127 * ui)]
 
-    for name, value in receive_timing(pad, padc, slicer, ckrx).items():
+    for name, value in receive_timing(pad, padc, slicer, ckrx, ui).items():
         report(name, value)
 
     # report the tail currents of both front ends
@@ -167,16 +172,16 @@ def run_receive(header, netlist, workdir, table, vdd, vddq):
         report(f"{name}_tail_ua", abs(float(np.mean(current))) * 1e6)
 
 
-def receive_timing(pad, padc, slicer, ckrx):
+def receive_timing(pad, padc, slicer, ckrx, ui=UI):
     """Pattern jitter at the data pad against the clock pad and at the slicer inputs against ckrx, and the
     skew between the two, from crossings over one PRBS7 period."""
-    at_pad = jitter.pattern_jitter(pad, padc, UI)
-    at_slicer = jitter.pattern_jitter(slicer, ckrx, UI)
+    at_pad = jitter.pattern_jitter(pad, padc, ui)
+    at_slicer = jitter.pattern_jitter(slicer, ckrx, ui)
     return {"rx_crossings_compared": slicer.size,
             "pad_pattern_jitter_ps": at_pad["peak_to_peak_s"] * 1e12,
             "rx_pattern_jitter_ps": at_slicer["peak_to_peak_s"] * 1e12,
             "rx_added_jitter_ps": (at_slicer["peak_to_peak_s"] - at_pad["peak_to_peak_s"]) * 1e12,
-            "rx_pad_to_slicer_skew_ps": abs(jitter.skew(at_slicer["mean_s"], at_pad["mean_s"], UI)) * 1e12}
+            "rx_pad_to_slicer_skew_ps": abs(jitter.skew(at_slicer["mean_s"], at_pad["mean_s"], ui)) * 1e12}
 
 
 def stimulus(timing, stop):
@@ -185,7 +190,7 @@ def stimulus(timing, stop):
     preamble = [1, 1, 0, 0] * (2 * PREAMBLE_WORDS)
     sequence = prbs.prbs7(8 * (PRBS_WORDS + FLUSH_WORDS)).tolist()
     victim = preamble + sequence
-    count = int(stop / UI) + 4
+    count = int(stop / timing.ui) + 4
     period = prbs.prbs7(127).tolist()
     neighbours = [[period[(k + phase) % 127] for k in range(count)] for phase in NEIGHBOUR_PHASES]
     others = [period[(k + OTHERS_PHASE) % 127] for k in range(count)]
@@ -196,7 +201,7 @@ def run_lane(header, netlist, workdir, table, timing, corner, measured, max_step
              trtol=lane_deck.LANE_TRTOL, ideal=()):
     """The whole transistor lane and its figures; max_step and trtol set its time step, ideal the grounds of
     the dies on ideal rails."""
-    timing.stop = timing.ck250_first_rise + (PREAMBLE_WORDS + PRBS_WORDS + 2) * WORD
+    timing.stop = timing.ck250_first_rise + (PREAMBLE_WORDS + PRBS_WORDS + 2) * timing.word
     sent, words = stimulus(timing, timing.stop)
     folder = workdir / "lane"
     folder.mkdir(parents=True, exist_ok=True)
@@ -336,6 +341,7 @@ def measure_lane(data, sent, timing, vdd, vddq, model_eye=None):
     of the same bits and its agreement with the transistor eye.
     """
     time = data["time"]
+    ui = timing.ui
     first = 8 * PREAMBLE_WORDS
     window = {}
     figures = {}
@@ -357,14 +363,14 @@ def measure_lane(data, sent, timing, vdd, vddq, model_eye=None):
 
     def transmit_window():
         window["tx"], _ = pad_window(time, data["v(txpad)"], vddq / 4, sent.victim, first, timing)
-        note("startup_bits", window["tx"] / UI)
+        note("startup_bits", window["tx"] / ui)
 
     def pad_eye():
         vref = float(np.mean(data["v(vref)"][time > timing.ck250_first_rise]))
         start, pad_bits = pad_window(time, data["v(rxpad)"], vref, sent.victim, first, timing)
         window["rx"] = start
-        mask = (time >= start - UI) & (time <= start + (COMPARED_BITS + 0.5) * UI)
-        opening = eye.measure(time[mask], data["v(rxpad)"][mask], UI, start, pad_bits, vref)
+        mask = (time >= start - ui) & (time <= start + (COMPARED_BITS + 0.5) * ui)
+        opening = eye.measure(time[mask], data["v(rxpad)"][mask], ui, start, pad_bits, vref)
         note("eye_height_mv", opening["height_v"] * 1e3)
         note("eye_margin_vref_mv", opening["margin_v"] * 1e3)
         note("eye_width_ui", opening["width_ui"])
@@ -373,22 +379,22 @@ def measure_lane(data, sent, timing, vdd, vddq, model_eye=None):
     def model_agreement():
         if model_eye is None:
             return
-        figures_model = model_eye(window["tx"] - first * UI, window["vref"], figures["eye_height_mv"],
+        figures_model = model_eye(window["tx"] - first * ui, window["vref"], figures["eye_height_mv"],
                                   figures["eye_width_ui"])
         for name, value in figures_model.items():
             note(name, value)
 
     def clock_edges():
-        start, stop = window["rx"], window["rx"] + COMPARED_BITS * UI + 1e-9
+        start, stop = window["rx"], window["rx"] + COMPARED_BITS * ui + 1e-9
         clocks = {clock: data[f"v({clock})"] for clock in ("ckrx", "ckrxb")}
-        result, _ = skew.slicer_offsets(time, data["v(sl)"] - data["v(slb)"], clocks, vdd / 2, start, stop, UI)
+        result, _ = skew.slicer_offsets(time, data["v(sl)"] - data["v(slb)"], clocks, vdd / 2, start, stop, ui)
         for clock, offset in result["slicers"].items():
             note(f"clock_offset_{clock}_ps", offset["worst_s"] * 1e12)
         note("clock_offset_ps", result["worst_s"] * 1e12)
 
     def slicer_clocks():
-        start, stop = window["rx"], window["rx"] + COMPARED_BITS * UI + 1e-9
-        duty, spacing = cktrim.slicer_clock_errors(time, data["v(ckrx)"], data["v(ckrxb)"], vdd / 2, start, stop, UI)
+        start, stop = window["rx"], window["rx"] + COMPARED_BITS * ui + 1e-9
+        duty, spacing = cktrim.slicer_clock_errors(time, data["v(ckrx)"], data["v(ckrxb)"], vdd / 2, start, stop, ui)
         note("ckrx_duty_error_ps", abs(duty) * 1e12)
         note("ckrxb_spacing_error_ps", abs(spacing) * 1e12)
 
@@ -399,20 +405,20 @@ def measure_lane(data, sent, timing, vdd, vddq, model_eye=None):
         padc = edges.crossings(time, data["v(rxpadc)"], cref, "rise")
         slicer = edges.crossings(time, data["v(sl)"] - data["v(slb)"], 0.0, "both")
         ckrx = edges.crossings(time, data["v(ckrx)"], vdd / 2, "rise")
-        pad = pad[(pad >= start) & (pad < start + COMPARED_BITS * UI)]
-        slicer = slicer[(slicer >= start) & (slicer < start + COMPARED_BITS * UI)]
-        for name, value in receive_timing(pad, padc, slicer, ckrx).items():
+        pad = pad[(pad >= start) & (pad < start + COMPARED_BITS * ui)]
+        slicer = slicer[(slicer >= start) & (slicer < start + COMPARED_BITS * ui)]
+        for name, value in receive_timing(pad, padc, slicer, ckrx, ui).items():
             note(name, value)
 
     def supply_energy():
         start = window["tx"]
         domains = supply_domains(data, vdd, vddq)
-        note("energy_pj_per_bit", energy.per_bit(time, domains, start, start + COMPARED_BITS * UI,
+        note("energy_pj_per_bit", energy.per_bit(time, domains, start, start + COMPARED_BITS * ui,
                                                  COMPARED_BITS) * 1e12)
 
     def supply_noise():
         start = window["tx"]
-        inside = (time >= start) & (time <= start + COMPARED_BITS * UI)
+        inside = (time >= start) & (time <= start + COMPARED_BITS * ui)
         for rail, ground in lane_deck.RAIL_NOISE.items():
             level = data[f"v({rail})"] - (data[f"v({ground})"] if ground != "0" else 0.0)
             if not inside.any():
@@ -433,9 +439,10 @@ def pad_window(time, values, threshold, sent, first, timing):
     """Start of the compared bits at a pad, and those bits, found by sampling at the pad's own centres."""
     crossings = edges.crossings(time, values, threshold, "both")
     crossings = crossings[crossings > timing.reset_release]
-    phase = edges.phase(crossings, UI)
-    boundaries = phase + UI * np.arange(np.ceil((timing.reset_release - phase) / UI), (time[-1] - phase) // UI - 1)
-    decisions = bits.sample(time, values, boundaries + UI / 2, threshold)
+    ui = timing.ui
+    phase = edges.phase(crossings, ui)
+    boundaries = phase + ui * np.arange(np.ceil((timing.reset_release - phase) / ui), (time[-1] - phase) // ui - 1)
+    decisions = bits.sample(time, values, boundaries + ui / 2, threshold)
     located = bits.locate(decisions, sent, first, COMPARED_BITS)
     if located["errors"] > COMPARED_BITS // 4:
         raise ValueError(f"the sent bits are not at the pad: the best window has {located['errors']} errors "
@@ -456,12 +463,17 @@ def source_commit():
     return f"{commit}-modified" if changed else commit
 
 
-def main(mode, max_step=lane_deck.LANE_MAX_STEP, trtol=lane_deck.LANE_TRTOL, ideal=()):
+def main(mode, max_step=lane_deck.LANE_MAX_STEP, trtol=lane_deck.LANE_TRTOL, ideal=(), rate=rates.DEFAULT):
+    if rate != rates.DEFAULT and mode != "lane":
+        raise ValueError(f"the block decks run at {rates.DEFAULT.name} Gb/s only, so {mode} takes no other rate")
     header, netlist, name, workdir = spice.environment()
     corner = spice.corner_values(name)
     spice.check_header(header.read_text(), corner)
-    table, measured, trained = codes(header, netlist, workdir, corner)
+    table, measured, trained = codes(header, netlist, workdir, corner, rate)
     print(f"source commit: {source_commit()}", flush=True)
+    if rate != rates.DEFAULT:
+        print(f"bit rate {rate.name} Gb/s: UI {rate.ui * 1e12:g} ps, forwarded clock {1e-9 / rate.period:g} GHz, "
+              f"logic clocks {1e-6 / (16 * rate.ui):g} and {1e-6 / (8 * rate.ui):g} MHz", flush=True)
     print(f"{mode} at {name}: vdd {corner['vdd']} V, vddq {corner['vddq']} V, from {corner['source']}; "
           f"codes pu {table['pu']} pd {table['pd']} t {table['t']} vref {table['vref']}", flush=True)
     for group in (BLOCKS if mode == "blocks" else (mode,) if mode in GROUPS else ()):
@@ -474,7 +486,13 @@ def main(mode, max_step=lane_deck.LANE_MAX_STEP, trtol=lane_deck.LANE_TRTOL, ide
         if mode == "rxblocks":
             run_receive(header, netlist, workdir, table, corner["vdd"], corner["vddq"])
     if mode == "lane":
-        timing = run_launch(header, netlist, workdir, table, corner["vdd"], corner["vddq"])
+        # No block bench runs at another rate, so the lane prints the model's eyes at that rate itself.
+        # The logic's bring-up time is left out, because its bench clocks the logic at 2 Gb/s.
+        if rate != rates.DEFAULT:
+            report_eyes(measured, table)
+            for code in calibrate.CODES:
+                report(f"{code}_code", table[code])
+        timing = run_launch(header, netlist, workdir, table, corner["vdd"], corner["vddq"], rate.ui)
         if not (math.isclose(max_step, lane_deck.LANE_MAX_STEP) and math.isclose(trtol, lane_deck.LANE_TRTOL)):
             print(f"lane time step: at most {max_step * 1e12:g} ps, trtol {trtol:g}", flush=True)
         if ideal:
@@ -492,6 +510,8 @@ if __name__ == "__main__":
     parser.add_argument("--trtol", type=float, default=lane_deck.LANE_TRTOL, help="the lane's trtol (ngspice's own is 7)")
     parser.add_argument("--ideal-rails", nargs="?", const="both", choices=("both", *IDEAL_DIES),
                         help="the lane on ideal supplies, on both dies or on the one named, without its power network")
+    parser.add_argument("--rate", choices=tuple(rates.RATES), default=rates.DEFAULT.name,
+                        help="bit rate a wire in Gb/s (the lane mode only)")
     arguments = parser.parse_args()
     if arguments.ideal_rails is None:
         grounds = ()
@@ -500,6 +520,6 @@ if __name__ == "__main__":
     else:
         grounds = (IDEAL_DIES[arguments.ideal_rails],)
     try:
-        main(arguments.mode, arguments.max_step_ps * 1e-12, arguments.trtol, grounds)
+        main(arguments.mode, arguments.max_step_ps * 1e-12, arguments.trtol, grounds, rates.rate(arguments.rate))
     except (spice.SimulationError, ValueError, FileNotFoundError, KeyError) as error:
         sys.exit(f"lane.py {arguments.mode}: {error}")

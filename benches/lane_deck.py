@@ -2,7 +2,9 @@
 
 from dataclasses import dataclass, field
 
-UI = 500e-12
+from model import rates
+
+UI = rates.DEFAULT.ui
 PERIOD = 2 * UI
 WORD = 8 * UI
 CLOCK_EDGE = 60e-12
@@ -41,12 +43,17 @@ DECAP_CELL = "cap_cmim w=20u l=20u"
 
 @dataclass
 class Timing:
-    """Bench instants, from the launch deck of the same corner."""
+    """Bench instants, from the launch deck of the same corner, and the unit interval."""
     reset_release: float = 5e-9
     ck250_first_rise: float = 12e-9
     tx_grid: float = 0.0
     edge: float = 175e-12
     stop: float = 110e-9
+    ui: float = UI
+
+    @property
+    def word(self):
+        return 8 * self.ui
 
 
 @dataclass
@@ -96,15 +103,16 @@ def bit_source(name, plus, minus, text):
     return f"b{name} {plus} {minus} v=pwl(time, {', '.join(values)})"
 
 
-def clock_sources():
-    """Bench ck1g I and Q, CML levels through 50 ohm, each crossing mid-swing where a 60 ps edge would."""
-    lines = ["* bench 1 GHz quadrature clock, CML levels through 50 ohm",
+def clock_sources(ui=UI):
+    """Bench ck1g I and Q (1 GHz at 2 Gb/s), CML levels through 50 ohm, each crossing mid-swing where a 60 ps edge would."""
+    period = 2 * ui
+    lines = [f"* bench {1e-9 / period:g} GHz quadrature clock, CML levels through 50 ohm",
              "* Sine waves rather than pulses, because every corner of a pulse is a time-step breakpoint, and",
              "* sixteen a nanosecond cost the lane an eighth of its CPU time."]
-    phases = {"ckip": 0.0, "ckin": UI, "ckqp": UI / 2, "ckqn": 1.5 * UI}
+    phases = {"ckip": 0.0, "ckin": ui, "ckqp": ui / 2, "ckqn": 1.5 * ui}
     for net, delay in phases.items():
-        phase = -360 * (delay + CLOCK_EDGE / 2) / PERIOD
-        lines.append(f"v{net} {net}_s 0 sin({{vdd-0.275}} 0.275 {1 / PERIOD:.6g} 0 0 {phase:.4f})")
+        phase = -360 * (delay + CLOCK_EDGE / 2) / period
+        lines.append(f"v{net} {net}_s 0 sin({{vdd-0.275}} 0.275 {1 / period:.6g} 0 0 {phase:.4f})")
         lines.append(f"r{net} {net}_s {net} 50")
     return lines
 
@@ -118,10 +126,10 @@ def reset_source(net, release):
 def word_sources(bits, timing, words):
     """Bench stand-in for the transmit gearbox: d0..d7, changing midway between ck250 rises."""
     lines = ["* bench words on d0..d7 (the gearbox's place), CMOS levels through 100 ohm"]
-    change = timing.ck250_first_rise - WORD / 2
+    change = timing.ck250_first_rise - timing.word / 2
     for lane_bit in range(8):
         column = [bits[8 * word + lane_bit] for word in range(words)]
-        text = pwl_bits(column, change, WORD, 100e-12, 0, "{vdd}")
+        text = pwl_bits(column, change, timing.word, 100e-12, 0, "{vdd}")
         lines.append(bit_source(f"d{lane_bit}", f"d{lane_bit}_s", "0", text))
         lines.append(f"rd{lane_bit} d{lane_bit}_s d{lane_bit} 100")
     return lines
@@ -132,7 +140,7 @@ def neighbour_sources(stimulus, timing, codes):
     term = tie(code_bits(codes["t"]), "vdd_rep_rx", "vss_rx")
     lines = ["* neighbours: 50 ohm Thevenin sources, 0 to vddq, driver's edge, on the other wires' rails"]
     for name, bits in (("na", stimulus.neighbour_a), ("nb", stimulus.neighbour_b)):
-        text = pwl_bits(bits, timing.tx_grid, UI, timing.edge / 0.8, 0, "{vddq}")
+        text = pwl_bits(bits, timing.tx_grid, timing.ui, timing.edge / 0.8, 0, "{vddq}")
         lines += [bit_source(name, f"{name}_s", "vss_tx", text),
                   f"r{name}_near {name}_s {name}_near 50",
                   f"xpad_{name}_near {name}_near vdd_rep_tx vss_tx pad_esd",
@@ -167,8 +175,8 @@ def other_drivers(bits, timing, codes):
     up_units = REPLICAS * (85 + codes["pu"])
     down_units = REPLICAS * (85 + codes["pd"])
     edge = timing.edge / 0.8
-    up = gate_drive(bits, timing.tx_grid, UI, edge, "{vdd}")
-    down = gate_drive([1 - bit for bit in bits], timing.tx_grid, UI, edge, "{vdd}")
+    up = gate_drive(bits, timing.tx_grid, timing.ui, edge, "{vdd}")
+    down = gate_drive([1 - bit for bit in bits], timing.tx_grid, timing.ui, edge, "{vdd}")
     return [f"* the other {REPLICAS} drivers, switching together",
             bit_source("others_up", "others_up_s", "vss_tx", up),
             "rothers_up others_up_s others_up 10",
@@ -465,7 +473,7 @@ def lane_deck(title, codes, stimulus, timing, channel_file, words, step=1e-12, m
     networked = tuple(ground for ground in DIE_GROUNDS if ground not in ideal)
     if networked:
         lines += power_network(nodeset, networked)
-    lines += clock_sources()
+    lines += clock_sources(timing.ui)
     lines += reset_source("rstin", timing.reset_release)
     lines += word_sources(stimulus.victim, timing, words)
     lines += on_die(transmitter(codes), TRANSMIT_NETS)
@@ -481,14 +489,14 @@ def lane_deck(title, codes, stimulus, timing, channel_file, words, step=1e-12, m
     return "\n".join(lines) + "\n"
 
 
-def launch_deck(title, codes, stop=30e-9, release=5e-9):
+def launch_deck(title, codes, stop=30e-9, release=5e-9, ui=UI):
     """Transmitter alone into 50 ohm loads: clock chain phase and launch grid."""
-    timing = Timing(reset_release=release)
+    timing = Timing(reset_release=release, ui=ui)
     pattern = [0, 1] * 4
     lines = [title]
     lines += solver()
     lines += supplies()
-    lines += clock_sources()
+    lines += clock_sources(ui)
     lines += reset_source("rstin", release)
     lines += ["* static word 01010101, so that the data wire toggles every UI"]
     for lane_bit, bit in enumerate(pattern):
@@ -504,7 +512,7 @@ def launch_deck(title, codes, stop=30e-9, release=5e-9):
     return "\n".join(lines) + "\n", timing
 
 
-def receive_deck(title, codes, bits, channel_file, start, stop, edge=175e-12):
+def receive_deck(title, codes, bits, channel_file, start, stop, edge=175e-12, ui=UI):
     """Receiver alone: PRBS data through the channel at the data pad, the forwarded clock at the clock pad.
 
     Both wires are driven at the transmit end by 50 ohm sources from 0 to vddq with linear edges of
@@ -516,10 +524,10 @@ def receive_deck(title, codes, bits, channel_file, start, stop, edge=175e-12):
     lines += supplies()
     lines += ["* data and forwarded clock at the transmit end, 50 ohm Thevenin sources"]
     lines += ["* Both start at mid-level, so that the clock reference begins at the clock wire's mean."]
-    count = int((stop - start) / UI) + 2
+    count = int((stop - start) / ui) + 2
     clock = [(index + 1) % 2 for index in range(count)]
-    for net, pattern, first in (("txpad", bits, start), ("txpadc", clock, start + UI / 2)):
-        text = pwl_bits(pattern, first, UI, edge / 0.8, 0, "{vddq}").split(" ", 2)[2]
+    for net, pattern, first in (("txpad", bits, start), ("txpadc", clock, start + ui / 2)):
+        text = pwl_bits(pattern, first, ui, edge / 0.8, 0, "{vddq}").split(" ", 2)[2]
         lines += [f"v{net} {net}_s 0 pwl(0 {{vddq/2}} {first:.4e} {{vddq/2}} {text})",
                   f"r{net} {net}_s {net} 50"]
 

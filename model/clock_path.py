@@ -89,8 +89,8 @@ def sweep_deck(drive):
     return "\n".join(lines) + "\n"
 
 
-def transient_deck(code, drive, periods=PERIODS):
-    """The clock receive path on a 1 GHz clock at one trim code."""
+def transient_deck(code, drive, periods=PERIODS, period=PERIOD):
+    """The clock receive path on the forwarded clock (1 GHz at 2 Gb/s) at one trim code."""
     lines = ["clock trim transient",
              f".param trim_code={code}",
              "",
@@ -108,7 +108,7 @@ def transient_deck(code, drive, periods=PERIODS):
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
-              f"tran 1p {PERIOD * (periods + 0.5):.4e} 0 {MAX_STEP:.0e}",
+              f"tran 1p {period * (periods + 0.5):.4e} 0 {MAX_STEP:.0e}",
               "wrdata clock.txt v(ckrx) v(ckrxb) v(cref)",
               ".endc",
               ".end"]
@@ -132,10 +132,11 @@ def pad_clock(response):
     """
     from model import link
 
-    count = int(round(PERIOD / SAMPLE))
+    ui = link.unit_interval(response)
+    period = 2 * ui
+    count = int(round(period / SAMPLE))
     time = np.arange(count) * SAMPLE
-    values = link.waveform(response, LEAD_BITS * link.UI + time, [index % 2 for index in range(LEAD_BITS + 4)],
-                           0.0)
+    values = link.waveform(response, LEAD_BITS * ui + time, [index % 2 for index in range(LEAD_BITS + 4)], 0.0)
     if not np.all(np.isfinite(values)) or values.max() - values.min() < 0.05:
         raise ValueError("the model's clock at the receive pad does not swing 50 mV")
     mean = float(values.mean())
@@ -149,7 +150,7 @@ def pad_clock(response):
 
     # keep the harmonics that carry its edges
     spectrum = np.fft.rfft(values) / count
-    harmonics = [(index / PERIOD, 2 * abs(spectrum[index]), float(np.angle(spectrum[index])))
+    harmonics = [(index / period, 2 * abs(spectrum[index]), float(np.angle(spectrum[index])))
                  for index in range(1, HARMONICS + 1)]
     error = np.abs(harmonic_waveform(mean, harmonics, time) - values).max()
     if error > HARMONIC_ERROR:
@@ -164,7 +165,7 @@ def pad_source(mean, harmonics):
     return f"bpad pad 0 v = {mean:.6f}{terms}"
 
 
-def reference_sweep(deck, folder, name, header, netlist, vdd):
+def reference_sweep(deck, folder, name, header, netlist, vdd, period=PERIOD):
     """Run a sweep deck: the reference shift of every trim code, the comparator's lift and its turning point."""
     spice.run(deck, folder, name, header, netlist)
     sweep = zcal.read_sweep(Path(folder) / "sweep.txt", SWEPT)
@@ -172,13 +173,18 @@ def reference_sweep(deck, folder, name, header, netlist, vdd):
         raise ValueError(f"the clock trim sweep holds {sweep['v(cref)'].size} points, not {cktrim.CODES}")
     shift = sweep["v(cref)"] - sweep["v(pad)"]
     lift = float(sweep["v(xprobe.avg)"][MIDDLE] - sweep["v(xprobe.avgb)"][MIDDLE])
-    return shift, lift, cktrim.threshold(lift, vdd, PERIOD)
+    return shift, lift, cktrim.threshold(lift, vdd, period)
 
 
-def clock_errors(code, drive, folder, header, netlist, vdd):
+def periods_of(period):
+    """Clock periods of a transient that lasts as long as PERIODS of the 1 GHz clock, so that it settles as far."""
+    return int(round(PERIODS * PERIOD / period))
+
+
+def clock_errors(code, drive, folder, header, netlist, vdd, period=PERIOD):
     """Duty errors of ckrx and ckrxb at one trim code, in seconds."""
     run = Path(folder) / f"code{code}"
-    spice.run(transient_deck(code, drive), run, "clock_transient", header, netlist)
+    spice.run(transient_deck(code, drive, periods_of(period), period), run, "clock_transient", header, netlist)
     data = waves.read(run / "clock.txt")
     return (cktrim.duty_error(data["time"], data["v(ckrx)"], vdd / 2, SETTLE),
             cktrim.duty_error(data["time"], data["v(ckrxb)"], vdd / 2, SETTLE))
@@ -192,22 +198,29 @@ def trim_table(header, netlist, workdir, vdd, response):
     through the comparator's input against that shift, and a third transient at the code nearest
     the line's zero pins the input where the search will end.
     """
+    from model import link
+
     workdir = Path(workdir)
+    period = 2 * link.unit_interval(response)
     mean, harmonics = pad_clock(response)
     hold = [f"vpad pad 0 {mean:.5f}"]
     drive = [pad_source(mean, harmonics)]
 
     # reference shift of every code and the comparator's lift
-    shift, _, threshold = reference_sweep(sweep_deck(hold), workdir / "sweep", "clock_sweep", header, netlist, vdd)
+    shift, _, threshold = reference_sweep(sweep_deck(hold), workdir / "sweep", "clock_sweep", header, netlist, vdd,
+                                          period)
 
     # comparator input at the middle, half a range toward its zero, and next to the zero
-    inputs = {MIDDLE: cktrim.comparator_input(*clock_errors(MIDDLE, drive, workdir, header, netlist, vdd))}
+    def comparator(code):
+        return cktrim.comparator_input(*clock_errors(code, drive, workdir, header, netlist, vdd, period))
+
+    inputs = {MIDDLE: comparator(MIDDLE)}
     probe = MIDDLE + PROBE if inputs[MIDDLE] > threshold else MIDDLE - PROBE
-    inputs[probe] = cktrim.comparator_input(*clock_errors(probe, drive, workdir, header, netlist, vdd))
+    inputs[probe] = comparator(probe)
     line = cktrim.interpolate(shift, {code: (shift[code], value) for code, value in inputs.items()})
     nearest = int(np.argmin(np.abs(line - threshold)))
     if nearest not in inputs:
-        inputs[nearest] = cktrim.comparator_input(*clock_errors(nearest, drive, workdir, header, netlist, vdd))
+        inputs[nearest] = comparator(nearest)
         line = cktrim.interpolate(shift, {code: (shift[code], value) for code, value in inputs.items()})
     table = cktrim.decisions(threshold, line)
     return {"table": [int(value) for value in table], "threshold_s": threshold,

@@ -6,10 +6,11 @@ from pathlib import Path
 import numpy as np
 
 from measure import edges, spice, waves
+from model import rates
 
 CODES = 128
 BITS = 7
-UI = 500e-12
+UI = rates.DEFAULT.ui
 TARGET_OHM = 50.0
 VREF_FULL_SCALE = 0.6
 LEGS = ("pu", "pd", "t")
@@ -20,8 +21,9 @@ EDGE_MAX_STEP = 4e-12
 # driver input: three zeros, seven ones, seven zeros, one one
 EDGE_PATTERN = [0] * 3 + [1] * 7 + [0] * 7 + [1]
 EDGE_START = 1e-9
-# receive front end: a 1 GHz square wave for the duty error, then a pattern of long runs and
-# isolated bits at the pad as the model predicts it, for the delay spread
+# receive front end: three periods of a square wave at the clock's frequency (1 GHz at 2 Gb/s) for
+# the duty error, then a pattern of long runs and isolated bits at the pad as the model predicts it,
+# for the delay spread
 FRONT_END_LARGE_MV = 75.0
 FRONT_END_PERIOD = 1e-9
 FRONT_END_SECTION = 3e-9
@@ -165,7 +167,7 @@ def nearest_code(values, target):
 
 
 def pad_deck(codes, vdd, tx_level, rx_level, frequency=1e9):
-    """Small-signal admittance of both pads at their codes: driver high, driver low, receiver."""
+    """Small-signal admittance of both pads at their codes (driver high, driver low, receiver), at the clock's frequency."""
     lines = ["Pad admittance at the codes in use",
              "vdd vdd 0 {vdd}",
              "vddq vddq 0 {vddq}"]
@@ -210,15 +212,15 @@ def pwl(bits, start, ui, edge, low, high):
     return " ".join(f"{instant:.5e} {high if bit else low}" for instant, bit in points)
 
 
-def edge_deck(codes, vdd):
+def edge_deck(codes, vdd, ui=UI):
     """Pre-driver, driver and pad into 50 ohm, fed long runs as cml2cmos would."""
-    stop = EDGE_START + len(EDGE_PATTERN) * UI
+    stop = EDGE_START + len(EDGE_PATTERN) * ui
     lines = ["Driver pad edge at the codes in use",
              "vdd vdd 0 {vdd}",
              "vddq vddq 0 {vddq}"]
     lines += static_bits("pu", codes["pu"], vdd)
     lines += static_bits("pd", codes["pd"], vdd)
-    lines += [f"vin source 0 pwl({pwl(EDGE_PATTERN, EDGE_START, UI, 30e-12, 0, vdd)})",
+    lines += [f"vin source 0 pwl({pwl(EDGE_PATTERN, EDGE_START, ui, 30e-12, 0, vdd)})",
               "rin source in 100",
               "xpre in pug pdg vdd 0 tx_predrv",
               f"xdrv pug pdg {pins('pu')} {pins('pd')} pad vddq vdd 0 tx_driver",
@@ -233,25 +235,32 @@ def edge_deck(codes, vdd):
     return "\n".join(lines) + "\n"
 
 
-def front_end_deck(codes, vdd, reference, pattern_time=(), pattern_values=()):
+def front_end_section(period):
+    """Length of the square wave ahead of the pad waveform: three clock periods."""
+    return FRONT_END_SECTION * period / FRONT_END_PERIOD
+
+
+def front_end_deck(codes, vdd, reference, pattern_time=(), pattern_values=(), period=FRONT_END_PERIOD):
     """rx_preamp and rx_limit behind a 50 ohm pad: a square wave, then a pad waveform; and a DC sweep of the threshold.
 
-    The pad waveform (pattern_time from 0, pattern_values in volts) follows the square wave. The
+    The square wave has the forwarded clock's period and the pad waveform (pattern_time from 0,
+    pattern_values in volts) follows it. The
     transient feeds a quiet reference through 1k and 1 pF and loads the limiter with an inverter
     pair, as the rx_limit deck does, because rx_vref's decoder and rx_dbuf would triple the run
     time and the delay spread is made in the front end.
     """
     large = FRONT_END_LARGE_MV / 1e3
-    half = FRONT_END_PERIOD / 2
+    half = period / 2
+    section = front_end_section(period)
     points = [(0.0, 2 * (reference - large))]
-    for cycle in range(int(round(FRONT_END_SECTION / FRONT_END_PERIOD))):
-        begin = cycle * FRONT_END_PERIOD
+    for cycle in range(int(round(section / period))):
+        begin = cycle * period
         low, high = 2 * (reference - large), 2 * (reference + large)
         points += [(begin + 0.1e-9, low), (begin + 0.1e-9 + FRONT_END_EDGE / 0.8, high),
                    (begin + 0.1e-9 + half, high), (begin + 0.1e-9 + half + FRONT_END_EDGE / 0.8, low)]
     for instant, value in zip(pattern_time, pattern_values):
-        points.append((FRONT_END_SECTION + FRONT_END_PERIOD / 2 + instant, 2 * value))
-    stop = points[-1][0] + FRONT_END_PERIOD / 2
+        points.append((section + period / 2 + instant, 2 * value))
+    stop = points[-1][0] + period / 2
     lines = ["Receive front end: threshold, duty error and delay spread",
              "vdd vdd 0 {vdd}",
              "vddq vddq 0 {vddq}"]
@@ -290,7 +299,7 @@ def pattern_pad_waveform(response):
     """The model's receive-pad waveform of FRONT_END_PATTERN, neighbours quiet, from 0 in FRONT_END_SAMPLE steps."""
     from model import link
 
-    time = np.arange(0.0, len(FRONT_END_PATTERN) * UI, FRONT_END_SAMPLE)
+    time = np.arange(0.0, len(FRONT_END_PATTERN) * link.unit_interval(response), FRONT_END_SAMPLE)
     values = link.waveform(response, time, FRONT_END_PATTERN, 0.0)
     return time, values
 
@@ -313,7 +322,7 @@ def sweep_columns(path):
     return {name: table[:, column] for column, name in enumerate(names)}
 
 
-def edge_shapes(time, source, pad, vdd):
+def edge_shapes(time, source, pad, vdd, ui=UI):
     """Normalised rising and falling pad edges, their 10-90% times and the pad levels into 50 ohm.
 
     Each shape runs from 0 to 1 on a uniform grid of EDGE_STEP and starts at its input crossing
@@ -336,7 +345,7 @@ def edge_shapes(time, source, pad, vdd):
 
     # take the first edge each way, each after a long run
     middle = (low + high) / 2
-    grid = np.arange(0, 6 * UI, EDGE_STEP)
+    grid = np.arange(0, 6 * ui, EDGE_STEP)
     shapes, delays = {}, {}
     for name, instant in (("rise", inputs_rise[0]), ("fall", inputs_fall[0])):
         values = np.interp(instant - 100e-12 + grid, time, pad)
@@ -357,7 +366,7 @@ def edge_shapes(time, source, pad, vdd):
             "tx_high_50_v": high, "tx_low_50_v": low}
 
 
-def front_end_figures(threshold_data, front_data, vdd):
+def front_end_figures(threshold_data, front_data, vdd, period=FRONT_END_PERIOD):
     """Static threshold error and sensitivity, delay spread against overdrive, and the output duty error."""
     pad, out, outb, vref = threshold_data[1:]
     difference = out - outb
@@ -375,14 +384,15 @@ def front_end_figures(threshold_data, front_data, vdd):
 
     # delay from each pad crossing of the reference to the limiter output crossing vdd/2
     delays = {"rise": [], "fall": []}
-    begin = FRONT_END_SECTION + FRONT_END_PERIOD / 2
+    section = front_end_section(period)
+    begin = section + period / 2
     for direction in ("rise", "fall"):
         pads = edges.crossings(time, pad_t - vref_t, 0.0, direction)
-        pads = pads[(pads > begin) & (pads < time[-1] - FRONT_END_PERIOD / 2)]
+        pads = pads[(pads > begin) & (pads < time[-1] - period / 2)]
         outs = edges.crossings(time, out_t, vdd / 2, direction)
         for instant in pads:
             later = outs[outs > instant]
-            if len(later) == 0 or later[0] - instant > FRONT_END_PERIOD:
+            if len(later) == 0 or later[0] - instant > period:
                 raise ValueError(f"the limiter misses the {direction} pad edge at {instant * 1e9:.2f} ns")
             delays[direction].append(later[0] - instant)
     if min(len(values) for values in delays.values()) < 3:
@@ -393,7 +403,7 @@ def front_end_figures(threshold_data, front_data, vdd):
     result["rx_aperture_ps"] = (max(every) - min(every)) * 1e12
 
     # duty error of the output at the large overdrive, high half-period minus low half-period
-    begin, end = FRONT_END_PERIOD / 2, FRONT_END_SECTION + FRONT_END_PERIOD / 2
+    begin, end = period / 2, section + period / 2
     rises = edges.crossings(time, out_t, vdd / 2, "rise")
     falls = edges.crossings(time, out_t, vdd / 2, "fall")
     rises = rises[(rises > begin) & (rises < end)]
@@ -403,7 +413,7 @@ def front_end_figures(threshold_data, front_data, vdd):
         highs.append(fall - instant)
     if not highs:
         raise ValueError("the limiter output has no whole period")
-    result["rx_duty_error_ps"] = (2 * float(np.mean(highs)) - FRONT_END_PERIOD) * 1e12 / 2
+    result["rx_duty_error_ps"] = (2 * float(np.mean(highs)) - period) * 1e12 / 2
     return result
 
 
@@ -445,8 +455,8 @@ def sweep(header, netlist, workdir, vdd, vddq):
         return sweep_tables(figures, vddq)
 
 
-def measure(header, netlist, workdir, corner, codes=None, tables=None):
-    """Model inputs at one corner from the leg sweep, the pad admittances, the pad edge and the front end.
+def measure(header, netlist, workdir, corner, codes=None, tables=None, rate=rates.DEFAULT):
+    """Model inputs at one corner and bit rate from the leg sweep, the pad admittances, the pad edge and the front end.
 
     corner holds vdd, vddq, rext_pct, temp and process. codes (pu, pd, t and optionally vref) set the
     operating point of the edge, pad and front-end decks; by default each leg is at the code nearest
@@ -457,7 +467,7 @@ def measure(header, netlist, workdir, corner, codes=None, tables=None):
     vdd, vddq = float(corner["vdd"]), float(corner["vddq"])
     rext_pct = float(corner.get("rext_pct", 0.0))
     result = {"corner": {key: corner[key] for key in ("vdd", "vddq", "rext_pct", "temp", "process")
-                         if key in corner}}
+                         if key in corner}, "ui_s": rate.ui}
 
     # sweep every code of every leg and of rx_vref
     if tables is None:
@@ -478,7 +488,8 @@ def measure(header, netlist, workdir, corner, codes=None, tables=None):
           flush=True)
 
     # pad admittances
-    figures = spice.run(pad_deck(chosen, vdd, tx_level, rx_high / 2), workdir / "pads", "pads", header, netlist)
+    figures = spice.run(pad_deck(chosen, vdd, tx_level, rx_high / 2, 1 / rate.period), workdir / "pads", "pads",
+                        header, netlist)
     for name in ("tx_high", "tx_low", "rx"):
         capacitance = figures.get(f"pad_{name}_c")
         if capacitance is None or not 50e-15 < capacitance < 3e-12:
@@ -488,9 +499,9 @@ def measure(header, netlist, workdir, corner, codes=None, tables=None):
 
     # driver pad edge
     folder = workdir / "edge"
-    spice.run(edge_deck(chosen, vdd), folder, "edge", header, netlist)
+    spice.run(edge_deck(chosen, vdd, rate.ui), folder, "edge", header, netlist)
     data = waves.read(folder / "edge.txt")
-    result.update(edge_shapes(data["time"], data["v(in)"], data["v(pad)"], vdd))
+    result.update(edge_shapes(data["time"], data["v(in)"], data["v(pad)"], vdd, rate.ui))
 
     # receive front end
     folder = workdir / "front_end"
@@ -500,13 +511,13 @@ def measure(header, netlist, workdir, corner, codes=None, tables=None):
 
     response = link.responses(result, chosen)
     pattern_time, pattern_values = pattern_pad_waveform(response)
-    spice.run(front_end_deck(chosen, vdd, rx_high / 2, pattern_time, pattern_values), folder, "front_end",
-              header, netlist)
+    spice.run(front_end_deck(chosen, vdd, rx_high / 2, pattern_time, pattern_values, rate.period), folder,
+              "front_end", header, netlist)
     threshold = sweep_columns(folder / "threshold.txt")
     front = waves.read(folder / "front_end.txt")
     threshold_columns = [None] + [threshold[name] for name in ("v(pads)", "v(outs)", "v(outbs)", "v(vrefs)")]
     front_columns = [front["time"]] + [front[name] for name in ("v(pad)", "v(vref)", "v(out)", "v(outb)")]
-    result.update(front_end_figures(threshold_columns, front_columns, vdd))
+    result.update(front_end_figures(threshold_columns, front_columns, vdd, rate.period))
     result["vdd"], result["vddq"], result["rext_pct"] = vdd, vddq, rext_pct
 
     # clock receive path on the model's forwarded clock, for the trim table

@@ -8,9 +8,9 @@ from scipy.special import erfc
 
 from measure import bits as bit_tools
 from measure import edges, eye, prbs
-from model import channel
+from model import channel, rates
 
-UI = 500e-12
+UI = rates.DEFAULT.ui
 STEP = 2.5e-12
 POINTS = 8192
 NETWORK_LIMIT = 40e9
@@ -130,7 +130,12 @@ def responses(inputs, codes, neighbour_edge=NEIGHBOUR_EDGE):
             "a": inputs["vddq"] * step_response(transfer["ain"], ramp),
             "b": inputs["vddq"] * step_response(transfer["bin"], ramp),
             "neighbour_origin": len(ramp) * STEP / 2,
-            "high": levels(inputs, codes), "step": STEP}
+            "high": levels(inputs, codes), "step": STEP, "ui": inputs.get("ui_s", UI)}
+
+
+def unit_interval(response):
+    """UI of the rate that a response's inputs were measured at; 2 Gb/s for a response made by hand."""
+    return response.get("ui", UI)
 
 
 def _shifted(step_values, origin, instants):
@@ -145,29 +150,30 @@ def waveform(response, time, victim, victim_start, neighbours=(), neighbour_star
     Bit k of a list occupies [start + k*UI, start + (k+1)*UI); each list holds its first bit before
     its start. neighbours is (bits_a, bits_b).
     """
+    ui = unit_interval(response)
     time = np.asarray(time, dtype=float)
     victim = np.asarray(victim, dtype=int)
     result = np.full(time.shape, float(victim[0]) * response["high"])
     for index in np.flatnonzero(np.diff(victim)) + 1:
         kind = "rise" if victim[index] > victim[index - 1] else "fall"
         sign = 1.0 if kind == "rise" else -1.0
-        result += sign * _shifted(response[kind], response["origin"], time - victim_start - index * UI)
+        result += sign * _shifted(response[kind], response["origin"], time - victim_start - index * ui)
     for name, pattern in zip(("a", "b"), neighbours):
         pattern = np.asarray(pattern, dtype=int)
         for index in np.flatnonzero(np.diff(pattern)) + 1:
             sign = float(pattern[index] - pattern[index - 1])
             result += sign * _shifted(response[name], response["neighbour_origin"],
-                                      time - neighbour_start - index * UI)
+                                      time - neighbour_start - index * ui)
     return result
 
 
-def pad_window(time, values, threshold, sent, first, reset_release):
+def pad_window(time, values, threshold, sent, first, reset_release, ui=UI):
     """Start of the compared bits at a pad and those bits, found as the transistor lane finds them."""
     crossings = edges.crossings(time, values, threshold, "both")
     crossings = crossings[crossings > reset_release]
-    phase = edges.phase(crossings, UI)
-    boundaries = phase + UI * np.arange(np.ceil((reset_release - phase) / UI), (time[-1] - phase) // UI - 1)
-    decisions = bit_tools.sample(time, values, boundaries + UI / 2, threshold)
+    phase = edges.phase(crossings, ui)
+    boundaries = phase + ui * np.arange(np.ceil((reset_release - phase) / ui), (time[-1] - phase) // ui - 1)
+    decisions = bit_tools.sample(time, values, boundaries + ui / 2, threshold)
     located = bit_tools.locate(decisions, sent, first, 127)
     return float(boundaries[located["start"]]), np.asarray(sent[first:first + 127])
 
@@ -184,13 +190,16 @@ def pattern_eye(inputs, codes, sent, timing, victim_start, threshold, first=16):
 
 def response_eye(response, sent, timing, victim_start, threshold, first=16):
     """Pattern waveform and eye of the lane's bits through given step responses."""
+    ui = unit_interval(response)
+    if not math.isclose(getattr(timing, "ui", ui), ui):
+        raise ValueError(f"the lane ran at a UI of {timing.ui * 1e12:g} ps and the model's inputs at {ui * 1e12:g} ps")
     time = np.arange(0.0, timing.stop, STEP)
     values = waveform(response, time, sent.victim, victim_start,
                       (sent.neighbour_a, sent.neighbour_b), timing.tx_grid)
-    start, pad_bits = pad_window(time, values, threshold, sent.victim, first, timing.reset_release)
+    start, pad_bits = pad_window(time, values, threshold, sent.victim, first, timing.reset_release, ui)
     # strictly below 128 UIs, so a grid point on the last boundary adds no 128th UI
-    mask = (time >= start - UI) & (time < start + 128 * UI)
-    opening = eye.measure(time[mask], values[mask], UI, start, pad_bits, threshold)
+    mask = (time >= start - ui) & (time < start + 128 * ui)
+    opening = eye.measure(time[mask], values[mask], ui, start, pad_bits, threshold)
     return {"time": time, "values": values, "height_mv": opening["height_v"] * 1e3,
             "width_ui": opening["width_ui"], "centre_s": opening["centre_s"], "start_s": start}
 
@@ -224,10 +233,11 @@ def victim_levels(response, phases, before=POSTCURSORS, after=PRECURSORS):
     Returns (patterns, values) with values shaped (patterns, phases). The bit before the oldest is
     taken equal to it, so the oldest bit carries no transition.
     """
+    ui = unit_interval(response)
     patterns = pattern_matrix(before, after)
     offsets = np.arange(-before, after + 1)
-    rise = np.array([_shifted(response["rise"], response["origin"], phases - k * UI) for k in offsets])
-    fall = np.array([_shifted(response["fall"], response["origin"], phases - k * UI) for k in offsets])
+    rise = np.array([_shifted(response["rise"], response["origin"], phases - k * ui) for k in offsets])
+    fall = np.array([_shifted(response["fall"], response["origin"], phases - k * ui) for k in offsets])
     change = np.diff(patterns, axis=1, prepend=patterns[:, :1]).astype(float)
     values = patterns[:, :1] * response["high"] + np.clip(change, 0, None) @ rise + np.clip(change, None, 0) @ fall
     return patterns, values
@@ -235,14 +245,15 @@ def victim_levels(response, phases, before=POSTCURSORS, after=PRECURSORS):
 
 def crosstalk_bounds(response, phases, name, skews=NEIGHBOUR_SKEWS, span=NEIGHBOUR_SPAN):
     """Most negative and most positive crosstalk of one neighbour at each phase, over its patterns and skews."""
+    ui = unit_interval(response)
     low = np.zeros(len(phases))
     high = np.zeros(len(phases))
     for index, skew in enumerate(skews):
         pulses = []
         for k in range(span[0], span[1] + 1):
-            instants = phases - k * UI - skew
+            instants = phases - k * ui - skew
             pulses.append(_shifted(response[name], response["neighbour_origin"], instants)
-                          - _shifted(response[name], response["neighbour_origin"], instants - UI))
+                          - _shifted(response[name], response["neighbour_origin"], instants - ui))
         pulses = np.array(pulses)
         down = np.clip(pulses, None, 0).sum(axis=0)
         up = np.clip(pulses, 0, None).sum(axis=0)
@@ -254,7 +265,7 @@ def crosstalk_bounds(response, phases, name, skews=NEIGHBOUR_SKEWS, span=NEIGHBO
 def worst_case(response, points=PHASES):
     """Peak-distortion eye at the receive pad: worst victim patterns, both neighbours at their worst."""
     start = cursor_window(response)
-    phases = start + np.arange(points) / points * UI
+    phases = start + np.arange(points) / points * unit_interval(response)
     patterns, values = victim_levels(response, phases)
     cursor = patterns[:, POSTCURSORS] == 1
     down_a, up_a = crosstalk_bounds(response, phases, "a")
@@ -310,7 +321,7 @@ def periodic_waveform(response, victim_period, neighbour_phases=(42, 85), period
     victim = [victim_period[k % len(victim_period)] for k in range(count)]
     neighbours = [[victim_period[(k + phase) % len(victim_period)] for k in range(count)]
                   for phase in neighbour_phases]
-    time = np.arange(0.0, count * UI, STEP)
+    time = np.arange(0.0, count * unit_interval(response), STEP)
     values = waveform(response, time, victim, 0.0, neighbours, 0.0)
     return time, values, victim
 
@@ -318,16 +329,17 @@ def periodic_waveform(response, victim_period, neighbour_phases=(42, 85), period
 def decision_samples(inputs, codes, neighbour_phases=(42, 85)):
     """Receive-pad voltage of each PRBS7 bit at the centre of its own eye, with that centre."""
     response = responses(inputs, codes)
+    ui = unit_interval(response)
     period = prbs.prbs7(prbs.PERIOD).tolist()
     time, values, victim = periodic_waveform(response, period, neighbour_phases)
     delay = cursor_window(response)
     first = (len(victim) // len(period) - 2) * len(period)
-    start = first * UI + delay
+    start = first * ui + delay
     threshold = response["high"] / 2
-    opening = eye.measure(time, values, UI, start, victim[first:], threshold)
+    opening = eye.measure(time, values, ui, start, victim[first:], threshold)
     if not opening["width_ui"] > 0:
         raise ValueError("the PRBS7 pattern eye is closed at the mid-level, so it has no decision point")
-    instants = start + (np.arange(len(period)) * UI) + opening["centre_s"]
+    instants = start + (np.arange(len(period)) * ui) + opening["centre_s"]
     samples = np.interp(instants, time, values)
     return np.array(period), samples, opening
 

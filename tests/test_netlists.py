@@ -8,7 +8,7 @@ import pytest
 
 from benches import divider, lane, lane_deck
 from benches.lane_deck import Timing
-from model import clock_path
+from model import clock_path, rates
 from model import inputs as model_inputs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -93,8 +93,8 @@ def blocks_of(deck_texts):
 CODES = {"pu": 46, "pd": 44, "t": 49, "vref": 41, "trim": 16}
 
 
-def lane_deck_text():
-    timing = Timing(reset_release=5e-9, ck250_first_rise=8.7e-9, tx_grid=0.2e-9, stop=96e-9)
+def lane_deck_text(ui=lane_deck.UI):
+    timing = Timing(reset_release=5e-9, ck250_first_rise=8.7e-9, tx_grid=0.2e-9, stop=96e-9, ui=ui)
     sent, words = lane.stimulus(timing, timing.stop)
     return lane_deck.lane_deck("transistor lane", CODES, sent, timing, "channel.spice", words)
 
@@ -106,8 +106,8 @@ def model_decks():
             clock_path.sweep_deck(["vpad pad 0 0.07"]), clock_path.transient_deck(16, ["vpad pad 0 0.07"])]
 
 
-def bench_decks(mode):
-    """Texts of every deck that `lane.py MODE` runs."""
+def bench_decks(mode, ui=lane_deck.UI):
+    """Texts of every deck that `lane.py MODE` runs at the bit rate of a UI."""
     table = CODES
     texts = model_decks()
     groups = lane.BLOCKS if mode == "blocks" else (mode,)
@@ -115,11 +115,11 @@ def bench_decks(mode):
     if mode == "blocks":
         texts += [(ROOT / "benches" / f"{name}.sp").read_text() for name in lane.RETURN_LOSS]
     if mode in ("txblocks", "lane"):
-        texts.append(lane_deck.launch_deck("transmitter launch", table)[0])
+        texts.append(lane_deck.launch_deck("transmitter launch", table, ui=ui)[0])
     if mode == "rxblocks":
         texts.append(lane_deck.receive_deck("receiver on PRBS7", table, [0, 1] * 80, "channel.spice", 1e-9, 40e-9))
     if mode == "lane":
-        texts.append(lane_deck_text())
+        texts.append(lane_deck_text(ui))
     return texts
 
 
@@ -190,9 +190,10 @@ def test_bench_lists_the_blocks_it_simulates(bench):
     if entry.get("command") == "python3 benches/divider.py":
         texts = [divider.deck(frequency, "run.txt") for frequency in divider.FREQUENCIES]
     elif "command" in entry:
-        mode = entry["command"].split()[-1]
-        assert entry["command"] == f"python3 benches/lane.py {mode}"
-        texts = bench_decks(mode)
+        words = entry["command"].split()
+        mode, options = words[2], words[3:]
+        assert words[:2] == ["python3", "benches/lane.py"] and options in ([], ["--rate", words[-1]])
+        texts = bench_decks(mode, rates.rate(words[-1]).ui if options else lane_deck.UI)
     else:
         # signoff needs each listed cell of a deck bench instantiated by the deck itself
         texts = [(ROOT / entry["deck"]).read_text()]

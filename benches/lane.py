@@ -210,10 +210,12 @@ def run_lane(header, netlist, workdir, table, timing, corner, measured, max_step
     # slow with some codes, so the first run takes the nodeset only at the cold corners, where it
     # converged, and a failed operating point is solved once more with the other choice.
     nodeset = corner["temp"] < 0
+    other_rate = not math.isclose(timing.ui, UI)
+    vectors = lane_deck.CLOCK_PATH_VECTORS if other_rate else ()
 
     def deck(rails, copy_ramp=True):
         return lane_deck.lane_deck("transistor lane", table, sent, timing, "channel.spice", words, nodeset=rails,
-                                   max_step=max_step, trtol=trtol, ideal=ideal, copy_ramp=copy_ramp)
+                                   max_step=max_step, trtol=trtol, ideal=ideal, copy_ramp=copy_ramp, vectors=vectors)
 
     for description, text in lane_starts(deck, nodeset, folder / "start", header, netlist):
         print(f"starting the lane {description}", flush=True)
@@ -229,7 +231,67 @@ def run_lane(header, netlist, workdir, table, timing, corner, measured, max_step
     def model_eye(victim_start, threshold, height_mv, width_ui):
         return link.compare_lane(measured, table, sent, timing, victim_start, threshold, height_mv, width_ui)
 
-    return measure_lane(waves.read(folder / "lane.txt"), sent, timing, corner["vdd"], corner["vddq"], model_eye)
+    data = waves.read(folder / "lane.txt")
+    figures = measure_lane(data, sent, timing, corner["vdd"], corner["vddq"], model_eye)
+    if other_rate:
+        figures.update(measure_clock_path(data, timing, corner["vdd"]))
+    return figures
+
+
+def measure_clock_path(data, timing, vdd):
+    """Clock path figures that the block decks give at 2 Gb/s, from the lane at another rate.
+
+    The clock buffer's swing a side on the spine, cml_div2 and its converters' outputs (ck500 I and Q),
+    the serialiser's words against the CML latches that retime them, and ck500r against the ckrx
+    rises that retime it in the deserialiser. Latch 0 of cml_mux2 closes as ck1g I rises and latch 1 as
+    it falls. A figure that cannot be measured is left out and named.
+    """
+    time = data["time"]
+    start, stop = timing.ck250_first_rise + timing.word, timing.stop - timing.word
+    figures = {}
+
+    def note(name, value):
+        figures[name] = float(value)
+        report(name, value)
+
+    def clock_buffer():
+        inside = (time >= start) & (time <= stop)
+        if inside.sum() < 2:
+            raise ValueError("no samples inside the measured window")
+        sides = [data[f"v(ck1i_{side})"][inside] for side in ("p", "n")]
+        note("clkbuf_swing_mv", min(float(side.max() - side.min()) for side in sides) * 1e3)
+
+    def divider():
+        for phase in ("i", "q"):
+            frequency, duty = edges.duty_cycle(time, data[f"v(ck500{phase})"], vdd / 2, start)
+            note(f"ck500{phase}_freq_mhz", frequency / 1e6)
+            note(f"ck500{phase}_duty_pct", duty)
+
+    def mux_handoff():
+        clock = data["v(ck1i_p)"] - data["v(ck1i_n)"]
+        worst = {}
+        for latch, direction in ((0, "rise"), (1, "fall")):
+            closes = edges.crossings(time, clock, 0.0, direction)
+            changes = edges.crossings(time, data[f"v(sq{latch})"], vdd / 2, "both")
+            found = skew.margins(changes[(changes >= start) & (changes <= stop)], closes)
+            for key in ("setup_s", "hold_s"):
+                worst[key] = min(worst.get(key, found[key]), found[key])
+        note("handoff_setup_ps", worst["setup_s"] * 1e12)
+        note("handoff_hold_ps", worst["hold_s"] * 1e12)
+
+    def deserialiser():
+        rises = edges.crossings(time, data["v(ckrx)"], vdd / 2, "rise")
+        changes = edges.crossings(time, data["v(ck500r)"], vdd / 2, "both")
+        found = skew.margins(changes[(changes >= start) & (changes <= stop)], rises)
+        note("handoff_des_ck500r_setup_ps", found["setup_s"] * 1e12)
+        note("handoff_des_ck500r_hold_ps", found["hold_s"] * 1e12)
+
+    for group in (clock_buffer, divider, mux_handoff, deserialiser):
+        try:
+            group()
+        except (ValueError, KeyError) as error:
+            print(f"not measured ({group.__name__}): {error}", flush=True)
+    return figures
 
 
 def after_step_too_small(error, text, folder, header, netlist, stop):

@@ -174,7 +174,9 @@ def other_drivers(bits, timing, codes):
     """
     up_units = REPLICAS * (85 + codes["pu"])
     down_units = REPLICAS * (85 + codes["pd"])
-    edge = timing.edge / 0.8
+    # Hold the gate ramp within 0.45 UI, so that a leg that turns on for one bit turns fully on before it
+    # turns off. The 219 ps ramp of a 175 ps edge fits at 2 Gb/s and not at 2.5 Gb/s.
+    edge = min(timing.edge / 0.8, 0.45 * timing.ui)
     up = gate_drive(bits, timing.tx_grid, timing.ui, edge, "{vdd}")
     down = gate_drive([1 - bit for bit in bits], timing.tx_grid, timing.ui, edge, "{vdd}")
     return [f"* the other {REPLICAS} drivers, switching together",
@@ -447,21 +449,25 @@ RAIL_NOISE = {"vddq_d": "vss_tx", "vdd_txd": "vss_tx", "vdd_txc": "vss_tx", "vdd
               "vdd_rxc": "vss_rx", "vddq_r": "vss_rx", "vss_tx": "0", "vss_rx": "0"}
 
 
-def lane_vectors():
-    """Every vector that measure_lane reads."""
+# clock path nets that the block decks measure at 2 Gb/s, saved by the lane at other rates
+CLOCK_PATH_VECTORS = ("v(ck1i_p)", "v(ck1i_n)", "v(sq0)", "v(sq1)", "v(ck500i)", "v(ck500q)", "v(ck500r)")
+
+
+def lane_vectors(extra=()):
+    """Every vector that measure_lane reads, and the extra ones."""
     vectors = list(LANE_VECTORS) + [f"v(r{n})" for n in range(8)]
     vectors += [f"i(v{net})" for net in LANE_SUPPLIES]
     vectors += [f"v({net})" for net in RAIL_NOISE if f"v({net})" not in vectors]
-    return vectors
+    return vectors + [vector for vector in extra if vector not in vectors]
 
 
 def lane_deck(title, codes, stimulus, timing, channel_file, words, step=1e-12, max_step=LANE_MAX_STEP, nodeset=True,
-              trtol=LANE_TRTOL, ideal=(), copy_ramp=True):
+              trtol=LANE_TRTOL, ideal=(), copy_ramp=True, vectors=()):
     """Whole transistor lane: victim and clock wires, both dies on their supplies, neighbours as bench sources.
 
     The dies whose grounds are in ideal sit on ideal sources, so that their own supply noise can be
     taken out, and the others on the power network. copy_ramp=False leaves the receive copy whole
-    from the start.
+    from the start. vectors are saved beside those that measure_lane reads.
     """
     unknown = set(ideal) - set(DIE_GROUNDS)
     if unknown:
@@ -484,7 +490,7 @@ def lane_deck(title, codes, stimulus, timing, channel_file, words, step=1e-12, m
     lines += neighbour_sources(stimulus, timing, codes)
     lines += on_die(receiver(codes), RECEIVE_NETS)
     lines += on_die(other_receivers(copy_ramp), RECEIVE_NETS)
-    lines += save_and_run(lane_vectors(), timing.stop, step, "lane.txt", max_step)
+    lines += save_and_run(lane_vectors(vectors), timing.stop, step, "lane.txt", max_step)
     lines.append(".end")
     return "\n".join(lines) + "\n"
 

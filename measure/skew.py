@@ -131,6 +131,25 @@ def delay(in_edges, out_edges):
     return float(np.mean(delays))
 
 
+def margins(changes, samples):
+    """Smallest setup and hold of data changes against the instants that sample the data, in seconds.
+
+    Hold is a change's time after the sample before it and setup the time left to the sample after
+    it. A change with no sample on one side is left out, and at least MINIMUM_EDGES changes must
+    have both.
+    """
+    changes = _times(changes, "data changes", minimum=1)
+    samples = _times(samples, "sampling instants", minimum=2)
+    after = np.searchsorted(samples, changes, side="right")
+    inside = (after > 0) & (after < samples.size)
+    if inside.sum() < MINIMUM_EDGES:
+        raise ValueError(f"{int(inside.sum())} data changes lie between sampling instants, "
+                         f"at least {MINIMUM_EDGES} are needed")
+    hold = changes[inside] - samples[after[inside] - 1]
+    setup = samples[after[inside]] - changes[inside]
+    return {"setup_s": float(setup.min()), "hold_s": float(hold.min()), "changes": int(inside.sum())}
+
+
 def _times(values, label, minimum=MINIMUM_EDGES):
     try:
         times = np.asarray(values, dtype=float)

@@ -20,13 +20,13 @@ SLICER_DELAY = 600 * PS
 LATENCY_BITS = 20
 
 
-def bit_wave(time, bits, start, edge, low, high, rise_shift=0.0, fall_shift=0.0):
+def bit_wave(time, bits, start, edge, low, high, rise_shift=0.0, fall_shift=0.0, ui=UI):
     """Linear-edged waveform of bits from start, each edge centred on its boundary plus a shift."""
     points_t, points_v = [time[0]], [low]
     previous = 0
     for index, bit in enumerate(bits):
         if bit != previous:
-            centre = start + index * UI + (rise_shift if bit else fall_shift)
+            centre = start + index * ui + (rise_shift if bit else fall_shift)
             points_t += [centre - edge / 2, centre + edge / 2]
             points_v += [high if previous else low, high if bit else low]
         previous = bit
@@ -44,40 +44,40 @@ def clock_wave(time, rises, high_time):
     return VDD * level
 
 
-def synthetic_lane(order="lsb_first", flip=None, ckrx_offset=10 * PS, ckrxb_offset=-30 * PS, shift_ui=0):
+def synthetic_lane(order="lsb_first", flip=None, ckrx_offset=10 * PS, ckrxb_offset=-30 * PS, shift_ui=0, ui=UI):
     """Waveforms of a lane whose figures are known, with the stimulus and timing that made them."""
-    timing = Timing(reset_release=5 * NS, ck250_first_rise=8.5 * NS, tx_grid=0.0, stop=STOP)
+    timing = Timing(reset_release=5 * NS, ck250_first_rise=8.5 * NS, tx_grid=0.0, stop=STOP, ui=ui)
     sent, _ = lane.stimulus(timing, STOP)
     victim = np.array(sent.victim)
     time = np.arange(0.0, STOP + STEP / 2, STEP)
-    tx_start = TX_START + shift_ui * UI
+    tx_start = 20 * NS - 8 * lane.PREAMBLE_WORDS * ui + shift_ui * ui
     rx_start = tx_start + CHANNEL_DELAY
     data = {"time": time}
 
     # pads, reference and slicer inputs
-    data["v(txpad)"] = bit_wave(time, victim, tx_start, 100 * PS, 0.0, 0.2)
-    data["v(rxpad)"] = bit_wave(time, victim, rx_start, 100 * PS, 0.0, 0.15, rise_shift=30 * PS, fall_shift=-30 * PS)
+    data["v(txpad)"] = bit_wave(time, victim, tx_start, 100 * PS, 0.0, 0.2, ui=ui)
+    data["v(rxpad)"] = bit_wave(time, victim, rx_start, 100 * PS, 0.0, 0.15, rise_shift=30 * PS, fall_shift=-30 * PS, ui=ui)
     data["v(vref)"] = np.full_like(time, 0.075)
-    # forwarded clock at the receive pad, rising midway between data crossings every other UI
-    data["v(rxpadc)"] = 0.15 / VDD * clock_wave(time, rx_start + UI / 2 + np.arange(0, 2 * int(STOP / UI), 2) * UI, UI)
+    # forwarded clock at the receive pad, rising midway between data crossings every other ui
+    data["v(rxpadc)"] = 0.15 / VDD * clock_wave(time, rx_start + ui / 2 + np.arange(0, 2 * int(STOP / ui), 2) * ui, ui)
     data["v(cref)"] = np.full_like(time, 0.075)
     slicer = bit_wave(time, victim, rx_start + SLICER_DELAY, 50 * PS, -0.3, 0.3,
-                      rise_shift=20 * PS, fall_shift=-20 * PS)
+                      rise_shift=20 * PS, fall_shift=-20 * PS, ui=ui)
     data["v(sl)"] = VDD / 2 + slicer
     data["v(slb)"] = VDD / 2 - slicer
 
     # slicer clocks at the centre of the opening, which is 250 ps after the crossings
-    centre = rx_start + SLICER_DELAY + UI / 2
-    count = int((STOP - centre) / UI) - 1
-    even = centre + np.arange(0, count, 2) * UI + ckrx_offset
-    odd = centre + np.arange(1, count, 2) * UI + ckrxb_offset
-    data["v(ckrx)"] = clock_wave(time, even, UI)
-    data["v(ckrxb)"] = clock_wave(time, odd, UI)
+    centre = rx_start + SLICER_DELAY + ui / 2
+    count = int((STOP - centre) / ui) - 1
+    even = centre + np.arange(0, count, 2) * ui + ckrx_offset
+    odd = centre + np.arange(1, count, 2) * ui + ckrxb_offset
+    data["v(ckrx)"] = clock_wave(time, even, ui)
+    data["v(ckrxb)"] = clock_wave(time, odd, ui)
 
     # deserialised words, settled 1 ns before each ck250r rise
-    strobes = np.arange(10 * NS, STOP - NS, WORD)
-    data["v(ck250r)"] = clock_wave(time, strobes, WORD / 2)
-    data["v(ck250)"] = clock_wave(time, np.arange(timing.ck250_first_rise, STOP, WORD), WORD / 2)
+    strobes = np.arange(10 * NS, STOP - NS, 8 * ui)
+    data["v(ck250r)"] = clock_wave(time, strobes, 8 * ui / 2)
+    data["v(ck250)"] = clock_wave(time, np.arange(timing.ck250_first_rise, STOP, 8 * ui), 8 * ui / 2)
     received = np.zeros((strobes.size, 8), dtype=int)
     for word in range(strobes.size):
         for n in range(8):
@@ -103,12 +103,12 @@ def synthetic_lane(order="lsb_first", flip=None, ckrx_offset=10 * PS, ckrxb_offs
     return data, sent, timing
 
 
-def energy_per_bit():
+def energy_per_bit(ui=UI):
     """Energy that 1 mA on every branch charges to one wire per bit, in pJ."""
     volts = {"vdd": VDD, "vddq": VDDQ}
     power = sum(volts[lane_deck.LANE_SUPPLIES[net]] * 1e-3 for net in lane_deck.DATA_SUPPLIES)
     power += sum(volts[lane_deck.LANE_SUPPLIES[net]] * 1e-3 / 16 for net in lane_deck.CLOCK_SUPPLIES)
-    return power * UI * 1e12
+    return power * ui * 1e12
 
 
 def test_measure_lane_known_answer(capsys):

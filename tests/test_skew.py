@@ -213,3 +213,50 @@ def test_slicer_offsets_window_without_clock_fails():
     clocks = {"ckrx": clock_wave(time, 350 * PS + 2 * UI * np.arange(6), UI)}
     with pytest.raises(ValueError, match="clock edges"):
         skew.slicer_offsets(time, slicer, clocks, 0.6, 5.9e-9, 6e-9, UI)
+
+
+def test_margins_known_answer():
+    print("margins: samples every 800 ps, changes 300 ps after each, one 250 ps after: hold 250 ps, setup 500 ps")
+    samples = np.arange(10) * 800 * PS
+    changes = samples[:-1] + 300 * PS
+    changes[4] -= 50 * PS
+    result = skew.margins(changes, samples)
+    assert result["hold_s"] == pytest.approx(250 * PS, abs=0.01 * PS)
+    assert result["setup_s"] == pytest.approx(500 * PS, abs=0.01 * PS)
+    assert result["changes"] == 9
+
+
+@pytest.mark.parametrize("shifts, setup, hold", [([-100, 40, 0, 0, 0], 160, 100),
+                                                 ([0, 0, 0, 40, -100], 160, 100),
+                                                 ([100, -40, 0, 0, 0], 100, 160)])
+def test_margins_take_the_worst_of_each_side(shifts, setup, hold):
+    print(f"margins: changes 200 ps after samples 400 ps apart, moved by {shifts} ps, give setup {setup} ps "
+          f"and hold {hold} ps")
+    samples = np.arange(6) * 400 * PS
+    changes = samples[:5] + 200 * PS + np.array(shifts) * PS
+    result = skew.margins(changes, samples)
+    assert result["setup_s"] == pytest.approx(setup * PS, abs=0.01 * PS)
+    assert result["hold_s"] == pytest.approx(hold * PS, abs=0.01 * PS)
+
+
+def test_margins_leave_out_changes_outside_the_samples():
+    print("margins: changes before the first sample and after the last are left out")
+    samples = np.arange(1, 7) * 400 * PS
+    changes = np.concatenate([[50 * PS], samples[:-1] + 150 * PS, [samples[-1] + 10 * PS]])
+    result = skew.margins(changes, samples)
+    assert result["changes"] == 5
+    assert result["hold_s"] == pytest.approx(150 * PS, abs=0.01 * PS)
+    assert result["setup_s"] == pytest.approx(250 * PS, abs=0.01 * PS)
+
+
+def test_margins_refuse_too_few_or_garbled_instants():
+    print("margins: too few changes between samples, unordered or NaN instants fail")
+    samples = np.arange(6) * 400 * PS
+    with pytest.raises(ValueError, match="at least"):
+        skew.margins([100 * PS, 500 * PS], samples)
+    with pytest.raises(ValueError, match="increasing"):
+        skew.margins([900 * PS, 100 * PS, 500 * PS, 1300 * PS], samples)
+    with pytest.raises(ValueError, match="NaN"):
+        skew.margins([100 * PS, np.nan, 900 * PS, 1300 * PS], samples)
+    with pytest.raises(ValueError, match="sampling instants"):
+        skew.margins([100 * PS], [])

@@ -262,3 +262,14 @@ def test_prbs_stimulus_at_400_ps():
     sent, words = lane.stimulus(timing, timing.stop)
     assert len(sent.neighbour_a) == int(timing.stop / FAST.ui) + 4
     assert sent.victim[16:16 + 127] == prbs.prbs7(127).tolist()
+
+
+def test_divider_phase_trial_moves_the_divider_and_its_reset():
+    print("lane deck: the divider phase trial clocks cml_div2 and its reset converter on inverted I, and nothing else")
+    built = lane_deck.transmitter(two_gbps_texts.CODES)
+    trial = lane_deck.transmitter(two_gbps_texts.CODES, "i")
+    changed = [(before, after) for before, after in zip(built, trial) if before != after]
+    assert [after.split()[:3] for _, after in changed] == [["xc2crs", "ckin", "ckip"], ["xdiv", "ckin", "ckip"]]
+    assert [before.split()[:3] for before, _ in changed] == [["xc2crs", "ckqn", "ckqp"], ["xdiv", "ckqn", "ckqp"]]
+    with pytest.raises(KeyError):
+        lane_deck.transmitter(two_gbps_texts.CODES, "nokit")

@@ -17,16 +17,26 @@ through `measure/spice.py`. They take about 50 to 70 CPU seconds a corner, most 
 |---|---|---|
 | Pull-up, pull-down and termination impedance at every code | `legs` | operating points of each leg with the pad forced, pull-up (vddq - V)/I and pull-down V/I at vddq/2, termination V/I at vddq/4. Code 0 and each bit alone give every code by superposition of the independent segments, and codes 42, 85 and 127 must agree with the sum within 0.2% (otherwise all 128 codes are swept) |
 | rx_vref level at every code | `legs` | eleven codes from 0 to 127, interpolated between |
-| Pad capacitance, both pads | `pads` | imaginary part of the pad admittance at 1 GHz, driver held high and held low, receiver with termination and preamplifier |
+| Pad capacitance, both pads | `pads` | imaginary part of the pad admittance at the forwarded clock's frequency (1 GHz at 2 Gb/s), driver held high and held low, receiver with termination and preamplifier |
 | Pad edge and its shape | `edge` | tx_predrv, tx_driver and pad_esd into 50 ohm, first rising and falling edge after seven equal bits |
 | Receiver offset and sensitivity | `front_end` | DC sweep of the pad through rx_preamp and rx_limit against rx_vref, trip point against the reference and the 10-90% input span of the output |
 | Receiver delay spread (aperture) | `front_end` | delay from each pad crossing of the reference to the rx_limit output crossing, for a 14-bit pattern of long runs and isolated bits whose pad waveform is the model's own at the corner, largest minus smallest |
-| Receiver duty error | `front_end` | high half-period minus low half-period of the rx_limit output for a 1 GHz square wave at 75 mV overdrive |
+| Receiver duty error | `front_end` | high half-period minus low half-period of the rx_limit output for a square wave at the clock's frequency (1 GHz at 2 Gb/s) and 75 mV overdrive |
 | Clock trim table | `clock_sweep`, `clock_transient` | the clock receive path on the model's forwarded clock at the pad: the reference shift of every trim code from a DC sweep, and the duty comparator's input from transients at three codes |
 
 Note that the measured pad capacitance is 0.54 to 0.89 pF, not the 200 fF of pad_esd alone, because the
 switches of the driver and termination segments add their junction and gate capacitance at the pad. The
 model uses the measured values.
+
+## Bit rate
+
+The model runs at 2 Gb/s unless it is given another rate (`model/rates.py`, 2 and 2.5 Gb/s). `inputs.measure`
+takes the rate and stores its UI with the inputs (`ui_s`), and the step responses carry it on, so the eyes, the
+decision samples and the clock trim table of those inputs are all at that rate. At another rate the edge deck
+drives the pre-driver with bits of that UI, the pads' admittance is taken at the forwarded clock's frequency,
+the front end's square wave has the clock's period, and the clock path runs on the model's forwarded clock at
+that frequency for about as long as 18 periods at 1 GHz. Inputs that carry no UI, as in the tests, are taken
+at 2 Gb/s.
 
 ## Eyes
 

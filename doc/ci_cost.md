@@ -122,3 +122,10 @@ The lane's transient, at 465 to 539 CPU s a corner, is most of what remains, and
 what about 1,600 MOS devices cost once the drawn cells' fingers are merged. The clockedge bench calibrates each
 of its eight samples, and the zcal bench sweeps each sample's replicas over every code. The lane stays above its
 6-minute budget (`lane-cpu-time` in `signoff/pending`).
+
+## The 2.5 Gb/s lane
+
+The `lane25` bench runs only at typical and slow, where its rows are. Its decks took 596 and 659 CPU s
+(`lane_cpu_s`, `signoff sim` on 9b470c5 on a shared host), of which the lane deck's transient took 448 s at each
+corner. Its transient stops at 76 ns where the 2 Gb/s lane's stops near 93 ns, because the same words take a fifth
+less time, so it costs less a corner than the 2 Gb/s lane, and it adds about 1,260 CPU s to a CI run. Its cost is not yet measured inside a whole CI run.

@@ -92,8 +92,14 @@ cells. `doc/lane_checks.md` records what each die's supply noise costs against i
 at typical for the transmit rails, none for the damped receive rails) and the time-step checks behind the 10 ps
 step.
 
+The same lane also runs at 2.5 Gb/s with a 1.25 GHz forwarded clock (bench `lane25`, `python3 benches/lane.py
+lane --rate 2.5`, at typical and slow), on codes that the logic finds on the model at that rate. At typical it
+meets every row of the mode, and at slow the serialiser's words reach the CML latches on their closing edges
+(`doc/rate_2g5.md`).
+
 What stays open is listed in `signoff/pending`: the stock OpenROAD flow of the logic, two circuit faults, the
-lane's CPU time against its 6-minute budget, and the misses at crossed corners (`doc/crossed_corners.md`).
+lane's CPU time against its 6-minute budget, the misses at crossed corners (`doc/crossed_corners.md`), and the
+2.5 Gb/s lane's errors at slow.
 
 ![Eye at the receive pad, typical corner](doc/img/eye_typical.png)
 

@@ -110,4 +110,7 @@ so it adds about 1,260 s to a CI run.
 ## Pending
 
 `rate25_prbs_errors` and `rate25_model_eye_width_agreement` miss at slow and stand on `signoff/pending`. Every
-other row of the mode is met at both corners.
+other row of the mode is met at both corners. A trial that clocks the divider and its reset release on inverted
+ck1g I, half a UI earlier (`python3 benches/lane.py lane --rate 2.5 --divider-phase i`), met every row at both
+corners, with 0 errors in 137 and 131 bits and 187.0 ps of setup at slow (failure note "Serialiser hand-off at
+2.5 Gb/s and slow"). The mode needs a circuit that selects that phase by rate, which is not built.

@@ -32,7 +32,25 @@ the 550 mV that the project's row `clkbuf_swing` holds at 1 GHz. Its loads' time
 The lane's trial option `--divider-phase i` clocks cml_div2 and the converter of its reset release on inverted
 ck1g I, half a UI (200 ps) earlier than the inverted Q of the design.
 
-TRIAL
+ck1g I, half a UI (200 ps) earlier than the inverted Q of the design. It ran as `signoff sim signoff/lane.toml
+lane25 --corner C` in clean clones of 4e065c5 whose lane25 command added `--divider-phase i` (drawn core
+extracted):
+
+| Figure | typical | slow |
+|---|---|---|
+| bit errors of bits compared | 0 of 137 | 0 of 131 |
+| CML latch hand-off, setup and hold | 467.6 ps, 263.4 ps | 187.0 ps, 519.6 ps |
+| eye height and width at the receive pad | 127.7 mV, 0.820 UI | 119.8 mV, 0.830 UI |
+| model against transistors, height and width | 9.3%, 4.9% | 9.9%, 6.0% |
+| slicer clock edge from the opening's centre | 22.3 ps | 44.2 ps |
+| energy per bit | 4.96 pJ | 3.96 pJ |
+| clock buffer swing a side | 578.0 mV | 522.9 mV |
+| CPU time of the bench's decks | 754 s | 736 s |
+
+With the divider half a UI earlier every row of the mode is met at both corners, which confirms the cause. The
+slicer clock edge at slow keeps only 5.8 ps to its 50 ps limit, and no mismatch was drawn at this rate. The
+trial's launch decks took 171 and 181 CPU s against 55 and 62 s with the design's phase, which takes its CPU
+time over 750 s a corner.
 
 ## What is left
 

@@ -530,6 +530,8 @@ def main(mode, max_step=lane_deck.LANE_MAX_STEP, trtol=lane_deck.LANE_TRTOL, ide
          divider="q"):
     if rate != rates.DEFAULT and mode != "lane":
         raise ValueError(f"the block decks run at {rates.DEFAULT.name} Gb/s only, so {mode} takes no other rate")
+    if divider != "q" and mode != "lane":
+        raise ValueError(f"only the lane takes another divider phase, not {mode}")
     header, netlist, name, workdir = spice.environment()
     corner = spice.corner_values(name)
     spice.check_header(header.read_text(), corner)

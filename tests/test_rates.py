@@ -273,3 +273,9 @@ def test_divider_phase_trial_moves_the_divider_and_its_reset():
     assert [before.split()[:3] for before, _ in changed] == [["xc2crs", "ckqn", "ckqp"], ["xdiv", "ckqn", "ckqp"]]
     with pytest.raises(KeyError):
         lane_deck.transmitter(two_gbps_texts.CODES, "nokit")
+
+
+def test_block_modes_take_no_divider_trial():
+    print("lane.py: the block modes refuse the divider phase trial")
+    with pytest.raises(ValueError, match="divider phase"):
+        lane.main("txblocks", divider="i")

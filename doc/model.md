@@ -125,7 +125,7 @@ and the lane's two errors at slow had no counterpart in the tables. The present 
 
 | Call | Returns |
 |---|---|
-| `inputs.measure(header, netlist, workdir, corner, codes=None)` | the measured inputs as a plain dict; `corner` holds vdd, vddq, rext_pct, temp and process, and `codes` the operating point (pu, pd, t and vref) |
+| `inputs.measure(header, netlist, workdir, corner, codes=None, tables=None, rate=rates.DEFAULT)` | the measured inputs as a plain dict; `corner` holds vdd, vddq, rext_pct, temp and process, `codes` the operating point (pu, pd, t and vref), and `rate` the bit rate, whose UI the inputs carry as `ui_s` |
 | `link.report(inputs, codes)` | `model_eye_height_mv`, `model_eye_width_ui` and `model_eye_width_1e12_ui` at the given impedance codes; `link.assumptions()` gives the line that states the jitter and noise assumed |
 | `link.compare_lane(inputs, codes, sent, timing, victim_start, threshold, height_mv, width_ui)` | the pattern eye of the lane's `Stimulus` and `Timing`, and `eye_height_model_err_pct` and `eye_width_model_err_pct` against the transistor eye |
 | `tables.build(inputs)`, `tables.write(built, folder)` | the five tables of one corner and the codes that the logic's searches reach on them |

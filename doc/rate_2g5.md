@@ -2,9 +2,9 @@
 
 The 2.5 Gb/s mode runs the same circuits as the 2 Gb/s link with a forwarded clock of 1.25 GHz, so the UI is
 400 ps, ck500 runs at 625 MHz, ck250 at 312.5 MHz and ck125 at 156.25 MHz. The codes come from the same logic,
-trained on the model's tables at 2.5 Gb/s. The bit rate is a parameter of the model (`model/rates.py`, described in "Link
-model", section "Bit rate") and of the lane's benches, and 2 Gb/s stays the default. At 2 Gb/s every
-deck that the lane bench and the model write is the same text as before the rate became a parameter, and the
+trained on the model's tables at 2.5 Gb/s. The bit rate is a parameter of the model (`model/rates.py`,
+described in "Link model", section "Bit rate") and of the lane's benches, and 2 Gb/s stays the default. At
+2 Gb/s every deck that the lane bench and the model write is the same text as before the rate became a parameter, and the
 model's figures are the same numbers (`tests/two_gbps_texts.py` wrote them before and after the change, and
 `tests/test_rates.py` holds the digests of the transistor and block decks).
 
@@ -26,8 +26,8 @@ deserialiser's ck500r margins. Other modes of `lane.py` refuse another rate.
 At 2.5 Gb/s the model's inputs are measured at the rate: the driver's edge deck on 400 ps bits, the pads'
 admittance at 1.25 GHz, the front end's square wave at 1.25 GHz and its pattern at 400 ps, and the clock path's
 trim table on the model's forwarded clock at 1.25 GHz. The logic bench still clocks the logic as at 2 Gb/s. Its
-searches are counts of steps, so the codes do not depend on its clock, but its bring-up time would shrink by a
-fifth, and the 2.5 Gb/s bench does not print it.
+searches decide step by step on the tables, so the codes do not depend on its clock, but its bring-up time would
+shrink by a fifth, and the 2.5 Gb/s bench does not print it.
 
 The other drivers' gate ramps are held within 0.45 UI, because at 400 ps a bit the 219 ps ramps that follow a
 175 ps pad edge overlapped. At 2 Gb/s the ramp is unchanged.
@@ -35,8 +35,8 @@ The other drivers' gate ramps are held within 0.45 UI, because at 400 ps a bit t
 ## Rows
 
 The rows are the project's own and hold the limits of the specification's 2 Gb/s rows. They name only the
-typical and slow corners, so `signoff run` runs the bench at those two corners (signoff runs a bench at the
-corners its rows name).
+typical and slow corners, and signoff runs a bench only at the corners that its rows name, so `signoff run` runs
+lane25 at those two.
 
 | Row | Figure | Limit | Corners |
 |---|---|---|---|

@@ -8,6 +8,11 @@ described in "Link model", section "Bit rate") and of the lane's benches, and 2 
 model's figures are the same numbers (`tests/two_gbps_texts.py` wrote them before and after the change, and
 `tests/test_rates.py` holds the digests of the transistor and block decks).
 
+The 2 Gb/s lane at typical was run again after the change (`signoff sim signoff/lane.toml lane --corner typical`
+on 5f83207, extracted core). Every figure it prints agrees with the CI run on ae3f997, whose circuits and benches
+are the same, to the three digits of the datasheet: 0 errors in 137 bits, 134.4 mV and 0.880 UI at the pad,
+25.5 ps of slicer clock edge, 8.33% and 3.41% against the model, 5.85 pJ a bit and 41.7 UI of start-up.
+
 ## Running it
 
 The bench `lane25` runs `python3 benches/lane.py lane --rate 2.5`:

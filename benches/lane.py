@@ -14,9 +14,9 @@ sys.path.insert(0, str(ROOT))
 import numpy as np
 
 from benches import calibrate, lane_deck
-from benches.lane_deck import UI, WORD, Stimulus, Timing
+from benches.lane_deck import UI, Stimulus, Timing
 from measure import bits, cktrim, edges, energy, eye, jitter, prbs, retloss, skew, spice, waves
-from model import channel, link
+from model import channel, link, rates
 
 PREAMBLE_WORDS = 2
 PRBS_WORDS = 17
@@ -56,9 +56,9 @@ def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def codes(header, netlist, workdir, corner):
-    """Codes that the logic finds on this corner's model, and the model's inputs at those codes."""
-    table, measured, trained = calibrate.corner_codes(header, netlist, workdir / "calibration", corner)
+def codes(header, netlist, workdir, corner, rate=rates.DEFAULT):
+    """Codes that the logic finds on this corner's model at a bit rate, and the model's inputs at those codes."""
+    table, measured, trained = calibrate.corner_codes(header, netlist, workdir / "calibration", corner, rate)
     return table, measured, trained
 
 
@@ -67,11 +67,16 @@ def code_params(table):
             f"vref_code={table['vref']} trim_code={table['trim']}\n")
 
 
-def report_model(measured, table, trained):
-    """The model's worst-case and statistical eyes at the logic's codes, and its calibration time."""
+def report_eyes(measured, table):
+    """The model's worst-case and statistical eyes at the logic's codes."""
     for key, value in link.report(measured, table).items():
         report(key, value)
     print(link.assumptions(), flush=True)
+
+
+def report_model(measured, table, trained):
+    """The model's eyes at the logic's codes, and its calibration time."""
+    report_eyes(measured, table)
     report("model_cal_time_us", trained["rx_bringup_time_us"])
     report("model_zcal_time_us", trained["cal_time_us"])
     for code in calibrate.CODES:
@@ -101,9 +106,9 @@ def run_return_loss(header, netlist, workdir, table):
         report(f"{figure}_db", figures[worst])
 
 
-def run_launch(header, netlist, workdir, table, vdd, vddq):
+def run_launch(header, netlist, workdir, table, vdd, vddq, ui=UI, divider="q"):
     """Transmitter alone: ck250 phase and launch grid, the launch offset and ck250."""
-    text, timing = lane_deck.launch_deck("transmitter launch", table, stop=LAUNCH_STOP)
+    text, timing = lane_deck.launch_deck("transmitter launch", table, stop=LAUNCH_STOP, ui=ui, divider=divider)
     spice.run_started(text, workdir / "launch", "launch", header, netlist)
     data = waves.read(workdir / "launch" / "launch.txt")
     time = data["time"]
@@ -115,33 +120,33 @@ def run_launch(header, netlist, workdir, table, vdd, vddq):
         raise ValueError("ck250 does not run after reset release")
 
     # take the launch grid from the data pad once the first word is out
-    first_word = ck250[0] + lane_deck.WORD
+    first_word = ck250[0] + timing.word
     data_pad = edges.crossings(time, data["v(txpad)"], vddq / 4, "both")
     data_pad = data_pad[data_pad > first_word]
     if len(data_pad) < 8:
         raise ValueError(f"{len(data_pad)} data pad crossings after {first_word:.4g} s, at least 8 are needed")
-    grid = edges.phase(data_pad, UI)
+    grid = edges.phase(data_pad, ui)
 
     settled = timing.reset_release + 12e-9
     frequency, duty = edges.duty_cycle(time, data["v(ck250)"], vdd / 2, settled)
     report("ck250_freq_mhz", frequency / 1e6)
     report("ck250_duty_pct", duty)
     clock_pad = edges.crossings(time, data["v(txpadc)"], vddq / 4, "both")
-    launch = skew.launch_offset(data_pad[data_pad > settled], clock_pad[clock_pad > settled], UI)
+    launch = skew.launch_offset(data_pad[data_pad > settled], clock_pad[clock_pad > settled], ui)
     report("launch_offset_ps", launch["mean_s"] * 1e12)
-    report("launch_offset_err_ps", abs(launch["mean_s"] - UI / 2) * 1e12)
-    return Timing(reset_release=timing.reset_release, ck250_first_rise=float(ck250[0]), tx_grid=grid)
+    report("launch_offset_err_ps", abs(launch["mean_s"] - ui / 2) * 1e12)
+    return Timing(reset_release=timing.reset_release, ck250_first_rise=float(ck250[0]), tx_grid=grid, ui=ui)
 
 
-def run_receive(header, netlist, workdir, table, vdd, vddq):
+def run_receive(header, netlist, workdir, table, vdd, vddq, ui=UI):
     """Receiver alone on PRBS7 through the channel: pattern jitter, skew and bias at the slicer inputs."""
     start, window = 1e-9, 8e-9
-    stop = window + 127 * UI + 2.5e-9
-    sent = prbs.prbs7(int((stop - start) / UI) + 2).tolist()
+    stop = window + 127 * ui + 2.5e-9
+    sent = prbs.prbs7(int((stop - start) / ui) + 2).tolist()
     folder = workdir / "receive"
     folder.mkdir(parents=True, exist_ok=True)
     channel.write_channels(folder / "channel.spice")
-    text = lane_deck.receive_deck("receiver on PRBS7", table, sent, "channel.spice", start, stop)
+    text = lane_deck.receive_deck("receiver on PRBS7", table, sent, "channel.spice", start, stop, ui=ui)
     spice.run(text, folder, "receive", header, netlist)
     data = waves.read(folder / "receive.txt")
     time = data["time"]
@@ -154,10 +159,10 @@ def run_receive(header, netlist, workdir, table, vdd, vddq):
     padc = edges.crossings(time, data["v(rxpadc)"], cref, "rise")
     slicer = edges.crossings(time, data["v(sl)"] - data["v(slb)"], 0.0, "both")
     ckrx = edges.crossings(time, data["v(ckrx)"], vdd / 2, "rise")
-    pad = pad[(pad >= window) & (pad < window + 127 * UI)]
-    slicer = slicer[(slicer >= window + 2e-9) & (slicer < window + 2e-9 + 127 * UI)]
+    pad = pad[(pad >= window) & (pad < window + 127 * ui)]
+    slicer = slicer[(slicer >= window + 2e-9) & (slicer < window + 2e-9 + 127 * ui)]
 
-    for name, value in receive_timing(pad, padc, slicer, ckrx).items():
+    for name, value in receive_timing(pad, padc, slicer, ckrx, ui).items():
         report(name, value)
 
     # report the tail currents of both front ends
@@ -167,16 +172,16 @@ def run_receive(header, netlist, workdir, table, vdd, vddq):
         report(f"{name}_tail_ua", abs(float(np.mean(current))) * 1e6)
 
 
-def receive_timing(pad, padc, slicer, ckrx):
+def receive_timing(pad, padc, slicer, ckrx, ui=UI):
     """Pattern jitter at the data pad against the clock pad and at the slicer inputs against ckrx, and the
     skew between the two, from crossings over one PRBS7 period."""
-    at_pad = jitter.pattern_jitter(pad, padc, UI)
-    at_slicer = jitter.pattern_jitter(slicer, ckrx, UI)
+    at_pad = jitter.pattern_jitter(pad, padc, ui)
+    at_slicer = jitter.pattern_jitter(slicer, ckrx, ui)
     return {"rx_crossings_compared": slicer.size,
             "pad_pattern_jitter_ps": at_pad["peak_to_peak_s"] * 1e12,
             "rx_pattern_jitter_ps": at_slicer["peak_to_peak_s"] * 1e12,
             "rx_added_jitter_ps": (at_slicer["peak_to_peak_s"] - at_pad["peak_to_peak_s"]) * 1e12,
-            "rx_pad_to_slicer_skew_ps": abs(jitter.skew(at_slicer["mean_s"], at_pad["mean_s"], UI)) * 1e12}
+            "rx_pad_to_slicer_skew_ps": abs(jitter.skew(at_slicer["mean_s"], at_pad["mean_s"], ui)) * 1e12}
 
 
 def stimulus(timing, stop):
@@ -185,7 +190,7 @@ def stimulus(timing, stop):
     preamble = [1, 1, 0, 0] * (2 * PREAMBLE_WORDS)
     sequence = prbs.prbs7(8 * (PRBS_WORDS + FLUSH_WORDS)).tolist()
     victim = preamble + sequence
-    count = int(stop / UI) + 4
+    count = int(stop / timing.ui) + 4
     period = prbs.prbs7(127).tolist()
     neighbours = [[period[(k + phase) % 127] for k in range(count)] for phase in NEIGHBOUR_PHASES]
     others = [period[(k + OTHERS_PHASE) % 127] for k in range(count)]
@@ -193,10 +198,10 @@ def stimulus(timing, stop):
 
 
 def run_lane(header, netlist, workdir, table, timing, corner, measured, max_step=lane_deck.LANE_MAX_STEP,
-             trtol=lane_deck.LANE_TRTOL, ideal=()):
+             trtol=lane_deck.LANE_TRTOL, ideal=(), divider="q"):
     """The whole transistor lane and its figures; max_step and trtol set its time step, ideal the grounds of
-    the dies on ideal rails."""
-    timing.stop = timing.ck250_first_rise + (PREAMBLE_WORDS + PRBS_WORDS + 2) * WORD
+    the dies on ideal rails, divider the ck1g phase of the transmit divider."""
+    timing.stop = timing.ck250_first_rise + (PREAMBLE_WORDS + PRBS_WORDS + 2) * timing.word
     sent, words = stimulus(timing, timing.stop)
     folder = workdir / "lane"
     folder.mkdir(parents=True, exist_ok=True)
@@ -205,10 +210,13 @@ def run_lane(header, netlist, workdir, table, timing, corner, measured, max_step
     # slow with some codes, so the first run takes the nodeset only at the cold corners, where it
     # converged, and a failed operating point is solved once more with the other choice.
     nodeset = corner["temp"] < 0
+    other_rate = not math.isclose(timing.ui, UI)
+    vectors = lane_deck.CLOCK_PATH_VECTORS if other_rate else ()
 
     def deck(rails, copy_ramp=True):
         return lane_deck.lane_deck("transistor lane", table, sent, timing, "channel.spice", words, nodeset=rails,
-                                   max_step=max_step, trtol=trtol, ideal=ideal, copy_ramp=copy_ramp)
+                                   max_step=max_step, trtol=trtol, ideal=ideal, copy_ramp=copy_ramp, vectors=vectors,
+                                   divider=divider)
 
     for description, text in lane_starts(deck, nodeset, folder / "start", header, netlist):
         print(f"starting the lane {description}", flush=True)
@@ -224,7 +232,67 @@ def run_lane(header, netlist, workdir, table, timing, corner, measured, max_step
     def model_eye(victim_start, threshold, height_mv, width_ui):
         return link.compare_lane(measured, table, sent, timing, victim_start, threshold, height_mv, width_ui)
 
-    return measure_lane(waves.read(folder / "lane.txt"), sent, timing, corner["vdd"], corner["vddq"], model_eye)
+    data = waves.read(folder / "lane.txt")
+    figures = measure_lane(data, sent, timing, corner["vdd"], corner["vddq"], model_eye)
+    if other_rate:
+        figures.update(measure_clock_path(data, timing, corner["vdd"]))
+    return figures
+
+
+def measure_clock_path(data, timing, vdd):
+    """Clock path figures that the block decks give at 2 Gb/s, from the lane at another rate.
+
+    The clock buffer's swing a side on the spine, cml_div2 and its converters' outputs (ck500 I and Q),
+    the serialiser's words against the CML latches that retime them, and ck500r against the ckrx
+    rises that retime it in the deserialiser. Latch 0 of cml_mux2 closes as ck1g I rises and latch 1 as
+    it falls. A figure that cannot be measured is left out and named.
+    """
+    time = data["time"]
+    start, stop = timing.ck250_first_rise + timing.word, timing.stop - timing.word
+    figures = {}
+
+    def note(name, value):
+        figures[name] = float(value)
+        report(name, value)
+
+    def clock_buffer():
+        inside = (time >= start) & (time <= stop)
+        if inside.sum() < 2:
+            raise ValueError("no samples inside the measured window")
+        sides = [data[f"v(ck1i_{side})"][inside] for side in ("p", "n")]
+        note("clkbuf_swing_mv", min(float(side.max() - side.min()) for side in sides) * 1e3)
+
+    def divider_outputs():
+        for phase in ("i", "q"):
+            frequency, duty = edges.duty_cycle(time, data[f"v(ck500{phase})"], vdd / 2, start)
+            note(f"ck500{phase}_freq_mhz", frequency / 1e6)
+            note(f"ck500{phase}_duty_pct", duty)
+
+    def mux_handoff():
+        clock = data["v(ck1i_p)"] - data["v(ck1i_n)"]
+        worst = {}
+        for latch, direction in ((0, "rise"), (1, "fall")):
+            closes = edges.crossings(time, clock, 0.0, direction)
+            changes = edges.crossings(time, data[f"v(sq{latch})"], vdd / 2, "both")
+            found = skew.margins(changes[(changes >= start) & (changes <= stop)], closes)
+            for key in ("setup_s", "hold_s"):
+                worst[key] = min(worst.get(key, found[key]), found[key])
+        note("handoff_setup_ps", worst["setup_s"] * 1e12)
+        note("handoff_hold_ps", worst["hold_s"] * 1e12)
+
+    def deserialiser():
+        rises = edges.crossings(time, data["v(ckrx)"], vdd / 2, "rise")
+        changes = edges.crossings(time, data["v(ck500r)"], vdd / 2, "both")
+        found = skew.margins(changes[(changes >= start) & (changes <= stop)], rises)
+        note("handoff_des_ck500r_setup_ps", found["setup_s"] * 1e12)
+        note("handoff_des_ck500r_hold_ps", found["hold_s"] * 1e12)
+
+    for group in (clock_buffer, divider_outputs, mux_handoff, deserialiser):
+        try:
+            group()
+        except (ValueError, KeyError) as error:
+            print(f"not measured ({group.__name__}): {error}", flush=True)
+    return figures
 
 
 def after_step_too_small(error, text, folder, header, netlist, stop):
@@ -336,6 +404,7 @@ def measure_lane(data, sent, timing, vdd, vddq, model_eye=None):
     of the same bits and its agreement with the transistor eye.
     """
     time = data["time"]
+    ui = timing.ui
     first = 8 * PREAMBLE_WORDS
     window = {}
     figures = {}
@@ -357,14 +426,14 @@ def measure_lane(data, sent, timing, vdd, vddq, model_eye=None):
 
     def transmit_window():
         window["tx"], _ = pad_window(time, data["v(txpad)"], vddq / 4, sent.victim, first, timing)
-        note("startup_bits", window["tx"] / UI)
+        note("startup_bits", window["tx"] / ui)
 
     def pad_eye():
         vref = float(np.mean(data["v(vref)"][time > timing.ck250_first_rise]))
         start, pad_bits = pad_window(time, data["v(rxpad)"], vref, sent.victim, first, timing)
         window["rx"] = start
-        mask = (time >= start - UI) & (time <= start + (COMPARED_BITS + 0.5) * UI)
-        opening = eye.measure(time[mask], data["v(rxpad)"][mask], UI, start, pad_bits, vref)
+        mask = (time >= start - ui) & (time <= start + (COMPARED_BITS + 0.5) * ui)
+        opening = eye.measure(time[mask], data["v(rxpad)"][mask], ui, start, pad_bits, vref)
         note("eye_height_mv", opening["height_v"] * 1e3)
         note("eye_margin_vref_mv", opening["margin_v"] * 1e3)
         note("eye_width_ui", opening["width_ui"])
@@ -373,22 +442,22 @@ def measure_lane(data, sent, timing, vdd, vddq, model_eye=None):
     def model_agreement():
         if model_eye is None:
             return
-        figures_model = model_eye(window["tx"] - first * UI, window["vref"], figures["eye_height_mv"],
+        figures_model = model_eye(window["tx"] - first * ui, window["vref"], figures["eye_height_mv"],
                                   figures["eye_width_ui"])
         for name, value in figures_model.items():
             note(name, value)
 
     def clock_edges():
-        start, stop = window["rx"], window["rx"] + COMPARED_BITS * UI + 1e-9
+        start, stop = window["rx"], window["rx"] + COMPARED_BITS * ui + 1e-9
         clocks = {clock: data[f"v({clock})"] for clock in ("ckrx", "ckrxb")}
-        result, _ = skew.slicer_offsets(time, data["v(sl)"] - data["v(slb)"], clocks, vdd / 2, start, stop, UI)
+        result, _ = skew.slicer_offsets(time, data["v(sl)"] - data["v(slb)"], clocks, vdd / 2, start, stop, ui)
         for clock, offset in result["slicers"].items():
             note(f"clock_offset_{clock}_ps", offset["worst_s"] * 1e12)
         note("clock_offset_ps", result["worst_s"] * 1e12)
 
     def slicer_clocks():
-        start, stop = window["rx"], window["rx"] + COMPARED_BITS * UI + 1e-9
-        duty, spacing = cktrim.slicer_clock_errors(time, data["v(ckrx)"], data["v(ckrxb)"], vdd / 2, start, stop, UI)
+        start, stop = window["rx"], window["rx"] + COMPARED_BITS * ui + 1e-9
+        duty, spacing = cktrim.slicer_clock_errors(time, data["v(ckrx)"], data["v(ckrxb)"], vdd / 2, start, stop, ui)
         note("ckrx_duty_error_ps", abs(duty) * 1e12)
         note("ckrxb_spacing_error_ps", abs(spacing) * 1e12)
 
@@ -399,22 +468,22 @@ def measure_lane(data, sent, timing, vdd, vddq, model_eye=None):
         padc = edges.crossings(time, data["v(rxpadc)"], cref, "rise")
         slicer = edges.crossings(time, data["v(sl)"] - data["v(slb)"], 0.0, "both")
         ckrx = edges.crossings(time, data["v(ckrx)"], vdd / 2, "rise")
-        pad = pad[(pad >= start) & (pad < start + COMPARED_BITS * UI)]
-        slicer = slicer[(slicer >= start) & (slicer < start + COMPARED_BITS * UI)]
-        for name, value in receive_timing(pad, padc, slicer, ckrx).items():
+        pad = pad[(pad >= start) & (pad < start + COMPARED_BITS * ui)]
+        slicer = slicer[(slicer >= start) & (slicer < start + COMPARED_BITS * ui)]
+        for name, value in receive_timing(pad, padc, slicer, ckrx, ui).items():
             note(name, value)
 
     def supply_energy():
         start = window["tx"]
         domains = supply_domains(data, vdd, vddq)
-        note("energy_pj_per_bit", energy.per_bit(time, domains, start, start + COMPARED_BITS * UI,
+        note("energy_pj_per_bit", energy.per_bit(time, domains, start, start + COMPARED_BITS * ui,
                                                  COMPARED_BITS) * 1e12)
         for net, joules in energy.per_supply(time, domains, start, start + COMPARED_BITS * UI).items():
             note(f"energy_{net}_pj_per_bit", joules / COMPARED_BITS * 1e12)
 
     def supply_noise():
         start = window["tx"]
-        inside = (time >= start) & (time <= start + COMPARED_BITS * UI)
+        inside = (time >= start) & (time <= start + COMPARED_BITS * ui)
         for rail, ground in lane_deck.RAIL_NOISE.items():
             level = data[f"v({rail})"] - (data[f"v({ground})"] if ground != "0" else 0.0)
             if not inside.any():
@@ -435,9 +504,10 @@ def pad_window(time, values, threshold, sent, first, timing):
     """Start of the compared bits at a pad, and those bits, found by sampling at the pad's own centres."""
     crossings = edges.crossings(time, values, threshold, "both")
     crossings = crossings[crossings > timing.reset_release]
-    phase = edges.phase(crossings, UI)
-    boundaries = phase + UI * np.arange(np.ceil((timing.reset_release - phase) / UI), (time[-1] - phase) // UI - 1)
-    decisions = bits.sample(time, values, boundaries + UI / 2, threshold)
+    ui = timing.ui
+    phase = edges.phase(crossings, ui)
+    boundaries = phase + ui * np.arange(np.ceil((timing.reset_release - phase) / ui), (time[-1] - phase) // ui - 1)
+    decisions = bits.sample(time, values, boundaries + ui / 2, threshold)
     located = bits.locate(decisions, sent, first, COMPARED_BITS)
     if located["errors"] > COMPARED_BITS // 4:
         raise ValueError(f"the sent bits are not at the pad: the best window has {located['errors']} errors "
@@ -458,12 +528,20 @@ def source_commit():
     return f"{commit}-modified" if changed else commit
 
 
-def main(mode, max_step=lane_deck.LANE_MAX_STEP, trtol=lane_deck.LANE_TRTOL, ideal=()):
+def main(mode, max_step=lane_deck.LANE_MAX_STEP, trtol=lane_deck.LANE_TRTOL, ideal=(), rate=rates.DEFAULT,
+         divider="q"):
+    if rate != rates.DEFAULT and mode != "lane":
+        raise ValueError(f"the block decks run at {rates.DEFAULT.name} Gb/s only, so {mode} takes no other rate")
+    if divider != "q" and mode != "lane":
+        raise ValueError(f"only the lane takes another divider phase, not {mode}")
     header, netlist, name, workdir = spice.environment()
     corner = spice.corner_values(name)
     spice.check_header(header.read_text(), corner)
-    table, measured, trained = codes(header, netlist, workdir, corner)
+    table, measured, trained = codes(header, netlist, workdir, corner, rate)
     print(f"source commit: {source_commit()}", flush=True)
+    if rate != rates.DEFAULT:
+        print(f"bit rate {rate.name} Gb/s: UI {rate.ui * 1e12:g} ps, forwarded clock {1e-9 / rate.period:g} GHz, "
+              f"logic clocks {1e-6 / (16 * rate.ui):g} and {1e-6 / (8 * rate.ui):g} MHz", flush=True)
     print(f"{mode} at {name}: vdd {corner['vdd']} V, vddq {corner['vddq']} V, from {corner['source']}; "
           f"codes pu {table['pu']} pd {table['pd']} t {table['t']} vref {table['vref']}", flush=True)
     for group in (BLOCKS if mode == "blocks" else (mode,) if mode in GROUPS else ()):
@@ -476,13 +554,21 @@ def main(mode, max_step=lane_deck.LANE_MAX_STEP, trtol=lane_deck.LANE_TRTOL, ide
         if mode == "rxblocks":
             run_receive(header, netlist, workdir, table, corner["vdd"], corner["vddq"])
     if mode == "lane":
-        timing = run_launch(header, netlist, workdir, table, corner["vdd"], corner["vddq"])
+        # No block bench runs at another rate, so the lane prints the model's eyes at that rate itself.
+        # The logic's bring-up time is left out, because its bench clocks the logic at 2 Gb/s.
+        if rate != rates.DEFAULT:
+            report_eyes(measured, table)
+            for code in calibrate.CODES:
+                report(f"{code}_code", table[code])
+        if divider != "q":
+            print(f"transmit divider and its reset release on ck1g {divider.upper()}, inverted", flush=True)
+        timing = run_launch(header, netlist, workdir, table, corner["vdd"], corner["vddq"], rate.ui, divider)
         if not (math.isclose(max_step, lane_deck.LANE_MAX_STEP) and math.isclose(trtol, lane_deck.LANE_TRTOL)):
             print(f"lane time step: at most {max_step * 1e12:g} ps, trtol {trtol:g}", flush=True)
         if ideal:
             dies = " and ".join(die for die, ground in IDEAL_DIES.items() if ground in ideal)
             print(f"lane rails: ideal sources on the {dies} die, no power network there", flush=True)
-        run_lane(header, netlist, workdir, table, timing, corner, measured, max_step, trtol, ideal)
+        run_lane(header, netlist, workdir, table, timing, corner, measured, max_step, trtol, ideal, divider)
         report("lane_cpu_s", sum(spice.CPU_SECONDS.values()))
 
 
@@ -494,6 +580,10 @@ if __name__ == "__main__":
     parser.add_argument("--trtol", type=float, default=lane_deck.LANE_TRTOL, help="the lane's trtol (ngspice's own is 7)")
     parser.add_argument("--ideal-rails", nargs="?", const="both", choices=("both", *IDEAL_DIES),
                         help="the lane on ideal supplies, on both dies or on the one named, without its power network")
+    parser.add_argument("--rate", choices=tuple(rates.RATES), default=rates.DEFAULT.name,
+                        help="bit rate a wire in Gb/s (the lane mode only)")
+    parser.add_argument("--divider-phase", choices=tuple(lane_deck.DIVIDER_CLOCKS), default="q",
+                        help="ck1g phase, inverted, of the transmit divider and its reset release (q as built)")
     arguments = parser.parse_args()
     if arguments.ideal_rails is None:
         grounds = ()
@@ -502,6 +592,7 @@ if __name__ == "__main__":
     else:
         grounds = (IDEAL_DIES[arguments.ideal_rails],)
     try:
-        main(arguments.mode, arguments.max_step_ps * 1e-12, arguments.trtol, grounds)
+        main(arguments.mode, arguments.max_step_ps * 1e-12, arguments.trtol, grounds, rates.rate(arguments.rate),
+             arguments.divider_phase)
     except (spice.SimulationError, ValueError, FileNotFoundError, KeyError) as error:
         sys.exit(f"lane.py {arguments.mode}: {error}")

@@ -2,7 +2,9 @@
 
 from dataclasses import dataclass, field
 
-UI = 500e-12
+from model import rates
+
+UI = rates.DEFAULT.ui
 PERIOD = 2 * UI
 WORD = 8 * UI
 CLOCK_EDGE = 60e-12
@@ -41,12 +43,17 @@ DECAP_CELL = "cap_cmim w=20u l=20u"
 
 @dataclass
 class Timing:
-    """Bench instants, from the launch deck of the same corner."""
+    """Bench instants, from the launch deck of the same corner, and the unit interval."""
     reset_release: float = 5e-9
     ck250_first_rise: float = 12e-9
     tx_grid: float = 0.0
     edge: float = 175e-12
     stop: float = 110e-9
+    ui: float = UI
+
+    @property
+    def word(self):
+        return 8 * self.ui
 
 
 @dataclass
@@ -96,15 +103,16 @@ def bit_source(name, plus, minus, text):
     return f"b{name} {plus} {minus} v=pwl(time, {', '.join(values)})"
 
 
-def clock_sources():
-    """Bench ck1g I and Q, CML levels through 50 ohm, each crossing mid-swing where a 60 ps edge would."""
-    lines = ["* bench 1 GHz quadrature clock, CML levels through 50 ohm",
+def clock_sources(ui=UI):
+    """Bench ck1g I and Q (1 GHz at 2 Gb/s), CML levels through 50 ohm, each crossing mid-swing where a 60 ps edge would."""
+    period = 2 * ui
+    lines = [f"* bench {1e-9 / period:g} GHz quadrature clock, CML levels through 50 ohm",
              "* Sine waves rather than pulses, because every corner of a pulse is a time-step breakpoint, and",
              "* sixteen a nanosecond cost the lane an eighth of its CPU time."]
-    phases = {"ckip": 0.0, "ckin": UI, "ckqp": UI / 2, "ckqn": 1.5 * UI}
+    phases = {"ckip": 0.0, "ckin": ui, "ckqp": ui / 2, "ckqn": 1.5 * ui}
     for net, delay in phases.items():
-        phase = -360 * (delay + CLOCK_EDGE / 2) / PERIOD
-        lines.append(f"v{net} {net}_s 0 sin({{vdd-0.275}} 0.275 {1 / PERIOD:.6g} 0 0 {phase:.4f})")
+        phase = -360 * (delay + CLOCK_EDGE / 2) / period
+        lines.append(f"v{net} {net}_s 0 sin({{vdd-0.275}} 0.275 {1 / period:.6g} 0 0 {phase:.4f})")
         lines.append(f"r{net} {net}_s {net} 50")
     return lines
 
@@ -118,10 +126,10 @@ def reset_source(net, release):
 def word_sources(bits, timing, words):
     """Bench stand-in for the transmit gearbox: d0..d7, changing midway between ck250 rises."""
     lines = ["* bench words on d0..d7 (the gearbox's place), CMOS levels through 100 ohm"]
-    change = timing.ck250_first_rise - WORD / 2
+    change = timing.ck250_first_rise - timing.word / 2
     for lane_bit in range(8):
         column = [bits[8 * word + lane_bit] for word in range(words)]
-        text = pwl_bits(column, change, WORD, 100e-12, 0, "{vdd}")
+        text = pwl_bits(column, change, timing.word, 100e-12, 0, "{vdd}")
         lines.append(bit_source(f"d{lane_bit}", f"d{lane_bit}_s", "0", text))
         lines.append(f"rd{lane_bit} d{lane_bit}_s d{lane_bit} 100")
     return lines
@@ -132,7 +140,7 @@ def neighbour_sources(stimulus, timing, codes):
     term = tie(code_bits(codes["t"]), "vdd_rep_rx", "vss_rx")
     lines = ["* neighbours: 50 ohm Thevenin sources, 0 to vddq, driver's edge, on the other wires' rails"]
     for name, bits in (("na", stimulus.neighbour_a), ("nb", stimulus.neighbour_b)):
-        text = pwl_bits(bits, timing.tx_grid, UI, timing.edge / 0.8, 0, "{vddq}")
+        text = pwl_bits(bits, timing.tx_grid, timing.ui, timing.edge / 0.8, 0, "{vddq}")
         lines += [bit_source(name, f"{name}_s", "vss_tx", text),
                   f"r{name}_near {name}_s {name}_near 50",
                   f"xpad_{name}_near {name}_near vdd_rep_tx vss_tx pad_esd",
@@ -166,9 +174,11 @@ def other_drivers(bits, timing, codes):
     """
     up_units = REPLICAS * (85 + codes["pu"])
     down_units = REPLICAS * (85 + codes["pd"])
-    edge = timing.edge / 0.8
-    up = gate_drive(bits, timing.tx_grid, UI, edge, "{vdd}")
-    down = gate_drive([1 - bit for bit in bits], timing.tx_grid, UI, edge, "{vdd}")
+    # Hold the gate ramp within 0.45 UI, so that a leg that turns on for one bit turns fully on before it
+    # turns off. The 219 ps ramp of a 175 ps edge fits at 2 Gb/s and not at 2.5 Gb/s.
+    edge = min(timing.edge / 0.8, 0.45 * timing.ui)
+    up = gate_drive(bits, timing.tx_grid, timing.ui, edge, "{vdd}")
+    down = gate_drive([1 - bit for bit in bits], timing.tx_grid, timing.ui, edge, "{vdd}")
     return [f"* the other {REPLICAS} drivers, switching together",
             bit_source("others_up", "others_up_s", "vss_tx", up),
             "rothers_up others_up_s others_up 10",
@@ -182,8 +192,14 @@ def other_drivers(bits, timing, codes):
             f"fslices vdd_rep_tx vss_tx vcells {REPLICAS}"]
 
 
-def transmitter(codes):
+# ck1g phase, as (inp, inn), that clocks the divider and its reset release: inverted Q as built, or
+# inverted I, half a UI earlier, as a trial of the hand-off at other rates
+DIVIDER_CLOCKS = {"q": ("ckqn", "ckqp"), "i": ("ckin", "ckip")}
+
+
+def transmitter(codes, divider="q"):
     """Transmit die: clock chain, serialiser, data and clock wires up to the pads."""
+    clock = " ".join(DIVIDER_CLOCKS[divider])
     pu = tie(code_bits(codes["pu"]), "vdd_txd")
     pd = tie(code_bits(codes["pd"]), "vdd_txd")
     puc = tie(code_bits(codes["pu"]), "vdd_txc")
@@ -212,11 +228,11 @@ def transmitter(codes):
     ]
     lines += [
         "* reset release on a CMOS copy of the divider's clock",
-        "xc2crs ckqn ckqp ckrs ckrsb vdd_txc vss cml2cmos",
+        f"xc2crs {clock} ckrs ckrsb vdd_txc vss cml2cmos",
         "xrsttx ckrs rstin rst_tx vdd_txc vss rst_sync",
         "* divider chain on the inverted Q phase, which centres q0 and q1 on the mux latches",
         "* The divider takes ck1g Q ahead of its buffer, so that the buffer's delay stays out of the launch.",
-        "xdiv ckqn ckqp rst_tx d5i_p d5i_n d5q_p d5q_n vdd_txc vss cml_div2",
+        f"xdiv {clock} rst_tx d5i_p d5i_n d5q_p d5q_n vdd_txc vss cml_div2",
         "* divider to converters, 25 um each",
         "cw_d5ip d5i_p vss 5f", "cw_d5in d5i_n vss 5f", "cw_d5qp d5q_p vss 5f", "cw_d5qn d5q_n vss 5f",
         "xc2ci d5i_p d5i_n ck500i ck500ib vdd_txc vss cml2cmos drive=6 stage=3",
@@ -439,21 +455,26 @@ RAIL_NOISE = {"vddq_d": "vss_tx", "vdd_txd": "vss_tx", "vdd_txc": "vss_tx", "vdd
               "vdd_rxc": "vss_rx", "vddq_r": "vss_rx", "vss_tx": "0", "vss_rx": "0"}
 
 
-def lane_vectors():
-    """Every vector that measure_lane reads."""
+# clock path nets that the block decks measure at 2 Gb/s, saved by the lane at other rates
+CLOCK_PATH_VECTORS = ("v(ck1i_p)", "v(ck1i_n)", "v(sq0)", "v(sq1)", "v(ck500i)", "v(ck500q)", "v(ck500r)")
+
+
+def lane_vectors(extra=()):
+    """Every vector that measure_lane reads, and the extra ones."""
     vectors = list(LANE_VECTORS) + [f"v(r{n})" for n in range(8)]
     vectors += [f"i(v{net})" for net in LANE_SUPPLIES]
     vectors += [f"v({net})" for net in RAIL_NOISE if f"v({net})" not in vectors]
-    return vectors
+    return vectors + [vector for vector in extra if vector not in vectors]
 
 
 def lane_deck(title, codes, stimulus, timing, channel_file, words, step=1e-12, max_step=LANE_MAX_STEP, nodeset=True,
-              trtol=LANE_TRTOL, ideal=(), copy_ramp=True):
+              trtol=LANE_TRTOL, ideal=(), copy_ramp=True, vectors=(), divider="q"):
     """Whole transistor lane: victim and clock wires, both dies on their supplies, neighbours as bench sources.
 
     The dies whose grounds are in ideal sit on ideal sources, so that their own supply noise can be
     taken out, and the others on the power network. copy_ramp=False leaves the receive copy whole
-    from the start.
+    from the start. vectors are saved beside those that measure_lane reads, and divider names the
+    ck1g phase of the divider (DIVIDER_CLOCKS).
     """
     unknown = set(ideal) - set(DIE_GROUNDS)
     if unknown:
@@ -465,10 +486,10 @@ def lane_deck(title, codes, stimulus, timing, channel_file, words, step=1e-12, m
     networked = tuple(ground for ground in DIE_GROUNDS if ground not in ideal)
     if networked:
         lines += power_network(nodeset, networked)
-    lines += clock_sources()
+    lines += clock_sources(timing.ui)
     lines += reset_source("rstin", timing.reset_release)
     lines += word_sources(stimulus.victim, timing, words)
-    lines += on_die(transmitter(codes), TRANSMIT_NETS)
+    lines += on_die(transmitter(codes, divider), TRANSMIT_NETS)
     lines += other_drivers(stimulus.others, timing, codes)
     lines += ["* package: victim between two switching neighbours, clock wire between ground wires",
               "xchan txpad na_near nb_near rxpad na_far nb_far channel3",
@@ -476,26 +497,26 @@ def lane_deck(title, codes, stimulus, timing, channel_file, words, step=1e-12, m
     lines += neighbour_sources(stimulus, timing, codes)
     lines += on_die(receiver(codes), RECEIVE_NETS)
     lines += on_die(other_receivers(copy_ramp), RECEIVE_NETS)
-    lines += save_and_run(lane_vectors(), timing.stop, step, "lane.txt", max_step)
+    lines += save_and_run(lane_vectors(vectors), timing.stop, step, "lane.txt", max_step)
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-def launch_deck(title, codes, stop=30e-9, release=5e-9):
+def launch_deck(title, codes, stop=30e-9, release=5e-9, ui=UI, divider="q"):
     """Transmitter alone into 50 ohm loads: clock chain phase and launch grid."""
-    timing = Timing(reset_release=release)
+    timing = Timing(reset_release=release, ui=ui)
     pattern = [0, 1] * 4
     lines = [title]
     lines += solver()
     lines += supplies()
-    lines += clock_sources()
+    lines += clock_sources(ui)
     lines += reset_source("rstin", release)
     lines += ["* static word 01010101, so that the data wire toggles every UI"]
     for lane_bit, bit in enumerate(pattern):
         level = "{vdd}" if bit else "0"
         lines.append(f"vd{lane_bit} d{lane_bit}_s 0 {level}")
         lines.append(f"rd{lane_bit} d{lane_bit}_s d{lane_bit} 100")
-    lines += transmitter(codes)
+    lines += transmitter(codes, divider)
     lines += ["* 50 ohm line loads in place of the channel", "rload txpad 0 50", "rloadc txpadc 0 50"]
     vectors = ["v(txpad)", "v(txpadc)", "v(ck250)", "v(ck125)", "v(ck500i)", "v(ck500q)", "v(ckrs)",
                "v(rst_tx)", "v(sq0)", "v(sq1)", "v(ck1i_p)", "v(ck1i_n)", "v(pug)", "v(pdg)"]
@@ -504,7 +525,7 @@ def launch_deck(title, codes, stop=30e-9, release=5e-9):
     return "\n".join(lines) + "\n", timing
 
 
-def receive_deck(title, codes, bits, channel_file, start, stop, edge=175e-12):
+def receive_deck(title, codes, bits, channel_file, start, stop, edge=175e-12, ui=UI):
     """Receiver alone: PRBS data through the channel at the data pad, the forwarded clock at the clock pad.
 
     Both wires are driven at the transmit end by 50 ohm sources from 0 to vddq with linear edges of
@@ -516,10 +537,10 @@ def receive_deck(title, codes, bits, channel_file, start, stop, edge=175e-12):
     lines += supplies()
     lines += ["* data and forwarded clock at the transmit end, 50 ohm Thevenin sources"]
     lines += ["* Both start at mid-level, so that the clock reference begins at the clock wire's mean."]
-    count = int((stop - start) / UI) + 2
+    count = int((stop - start) / ui) + 2
     clock = [(index + 1) % 2 for index in range(count)]
-    for net, pattern, first in (("txpad", bits, start), ("txpadc", clock, start + UI / 2)):
-        text = pwl_bits(pattern, first, UI, edge / 0.8, 0, "{vddq}").split(" ", 2)[2]
+    for net, pattern, first in (("txpad", bits, start), ("txpadc", clock, start + ui / 2)):
+        text = pwl_bits(pattern, first, ui, edge / 0.8, 0, "{vddq}").split(" ", 2)[2]
         lines += [f"v{net} {net}_s 0 pwl(0 {{vddq/2}} {first:.4e} {{vddq/2}} {text})",
                   f"r{net} {net}_s {net} 50"]
 

@@ -13,8 +13,12 @@ export SDC_FILE           = $(PROJECT_DIR)/flow/phy_ctrl.sdc
 export CORNERS = slow fast
 
 # Floorplan
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+# The detailed router's full passes cost least with room between cells, because every Metal1 pin needs a
+# Via1 whose Metal2 pad clashes with a pad on the next track
+export CORE_UTILIZATION = 20
+export PLACE_DENSITY    = 0.35
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 # Pins go on the top and bottom edges, where no via stack of the power ring meets them, spread
 # four tracks apart so that no stretch of edge crowds
 export PLACE_PINS_ARGS  = -exclude left:* -exclude right:* -min_distance 4 -min_distance_in_tracks
@@ -25,7 +29,13 @@ export FASTROUTE_TCL = $(PROJECT_DIR)/flow/fastroute.tcl
 
 # Clock tree within the Liberty fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 200
+
+# Time the ports against the built tree: the constraints are read again after the tree, and only then
+# is timing repaired
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(PROJECT_DIR)/flow/post_cts.tcl
+export PHY_CTRL_SDC           = $(PROJECT_DIR)/flow/phy_ctrl.sdc
 
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05

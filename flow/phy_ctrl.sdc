@@ -36,23 +36,32 @@ set_false_path -hold -from $receive -to $transmit
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
-set register_inputs [get_ports {reg_addr* reg_write reg_wdata* tx_data* zcal_cmp trim_cmp}]
-set_input_delay -clock clk125 -max 2.0 $register_inputs
-set_input_delay -clock clk125 -min 0.0 $register_inputs
+# Port budgets count from the mean clock arrival at this block's registers, because the host logic and the
+# analog blocks at the ports are clocked from the same nets. Before the tree is built the words below are
+# only the clock, and the flow reads this file again once the tree stands.
+source /opt/signoff/sdc.tcl
+set at125  [at_mean_arrival clk125]
+set at250  [at_mean_arrival clk250]
+set at125r [at_mean_arrival clk125r]
+set at250r [at_mean_arrival clk250r]
 
-set_input_delay -clock clk250r -max 1.0 [get_ports rx_beats*]
-set_input_delay -clock clk250r -min 0.0 [get_ports rx_beats*]
+set register_inputs [get_ports {reg_addr* reg_write reg_wdata* tx_data* zcal_cmp trim_cmp}]
+set_input_delay {*}$at125 -max 2.0 $register_inputs
+set_input_delay {*}$at125 -min 0.0 $register_inputs
+
+set_input_delay {*}$at250r -max 1.0 [get_ports rx_beats*]
+set_input_delay {*}$at250r -min 0.0 [get_ports rx_beats*]
 
 set code_outputs [get_ports {reg_rdata* zcal_leg* zcal_swap zcal_code* pu_code* pd_code* t_code* trim_code*
                              vref_code* state* sequencer_error mission}]
-set_output_delay -clock clk125 -max 2.0 $code_outputs
-set_output_delay -clock clk125 -min 0.0 $code_outputs
+set_output_delay {*}$at125 -max 2.0 $code_outputs
+set_output_delay {*}$at125 -min 0.0 $code_outputs
 
-set_output_delay -clock clk250 -max 1.0 [get_ports tx_beats*]
-set_output_delay -clock clk250 -min 0.0 [get_ports tx_beats*]
+set_output_delay {*}$at250 -max 1.0 [get_ports tx_beats*]
+set_output_delay {*}$at250 -min 0.0 [get_ports tx_beats*]
 
-set_output_delay -clock clk125r -max 2.0 [get_ports {rx_data* rx_valid}]
-set_output_delay -clock clk125r -min 0.0 [get_ports {rx_data* rx_valid}]
+set_output_delay {*}$at125r -max 2.0 [get_ports {rx_data* rx_valid}]
+set_output_delay {*}$at125r -min 0.0 [get_ports {rx_data* rx_valid}]
 
 # rst_n reaches only the asynchronous clears of reset_hold and the AND that asserts each domain's reset,
 # and every release is timed from reset_hold's own register

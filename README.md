@@ -92,8 +92,9 @@ cells. `doc/lane_checks.md` records what each die's supply noise costs against i
 at typical for the transmit rails, none for the damped receive rails) and the time-step checks behind the 10 ps
 step.
 
-What stays open is listed in `signoff/pending`: the stock OpenROAD flow of the logic, two circuit faults, the
-lane's CPU time against its 6-minute budget, and the misses at crossed corners (`doc/crossed_corners.md`).
+What stays open is listed in `signoff/pending`: the stock OpenROAD flow of the logic, the lane's CPU time
+against its 6-minute budget, and the misses at crossed corners (`doc/crossed_corners.md`). The planted faults
+and the rows that catch them are listed in `doc/lane_checks.md`.
 
 ![Eye at the receive pad, typical corner](doc/img/eye_typical.png)
 

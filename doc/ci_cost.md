@@ -122,3 +122,17 @@ The lane's transient, at 465 to 539 CPU s a corner, is most of what remains, and
 what about 1,600 MOS devices cost once the drawn cells' fingers are merged. The clockedge bench calibrates each
 of its eight samples, and the zcal bench sweeps each sample's replicas over every code. The lane stays above its
 6-minute budget (`lane-cpu-time` in `signoff/pending`).
+
+## Planted faults
+
+CI runs every `[[fault]]` of `signoff/lane.toml`, each on a copy of the project, and reruns only the bench of the
+row that the fault names, at that row's corners and samples. In `signoff run signoff/lane.toml --only faults` on
+f9604a1 the ngspice runs of the ladder fault (the blocks bench at slow) took 448 CPU s and those of the
+preamplifier fault (the offsets bench's 10 samples) 162 CPU s. The same benches under `signoff sim` with each
+patch applied took 503 and 141 CPU s in all. The logic fault rebuilds the logic and reruns the logic bench.
+
+With `--only faults` the check also runs the whole specification on a clean copy as its reference, because no
+spec check ran beside it. That run took 7,325 CPU s of ngspice and had not finished the clockedge bench after its
+60 minutes on a shared host, so the check ended in an error. The whole command took 7,723 CPU s (7,647 s user and
+77 s system, `/usr/bin/time -v`) and 61 minutes of wall time.
+

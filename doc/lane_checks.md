@@ -202,3 +202,44 @@ The duty error moves by 0.08 ps against 0.22 ps, the same move as at typical. Th
 slow_cold or fast. The other decks of the lane bench (calibration, launch and the operating-point starts) keep
 their steps. The lane's CPU time stays on `signoff/pending` against its own budget, to be met by a cheaper deck
 rather than a coarser step.
+
+## Planted faults
+
+Each `[[fault]]` of `signoff/lane.toml` applies a patch from `tests/faults/` to a copy of the project and reruns
+the bench of the row that it names, at that row's corners and samples. The fault is caught only when that row
+fails. Each patch begins with a note that it is a deliberate test bug. The two circuit faults are aimed at short
+runs (the blocks bench at slow alone, and the ten mismatch samples of the offsets bench) because CI runs every
+fault.
+
+| Patch | Slip | Row | Without the fault | With the fault |
+|---|---|---|---|---|
+| `logic_swap_sum.patch` | the impedance loop adds one to the sum of its two searches | `logic_failures`, at most 0 | 0 of 60 cases | 59 checks |
+| `tx_ladder_rhigh.patch` | the first section of both tap ladders of `tx_driver` drawn as rhigh in place of rppd | `model_eye_height_slow`, at least 80 mV (model) | 137.35 mV | 72.8 mV |
+| `preamp_ref_fingers.patch` | the reference device of `rx_preamp`'s input pair drawn with 12 fingers where the input device has 16 | `rx_offset`, within 25 mV at 3 sigma (schematic) | -9.99 to 8.08 mV | 11.12 to 30.42 mV |
+
+The ladder fault reaches its row only through the link model. The section measures 4.76 kohm at slow where the
+rppd measures 0.93 kohm, so the three later driver groups switch late. The model takes its pulse response from
+the edge deck of the pre-driver, driver and pad into 50 ohm, where the pad edge from 10 to 90% grows from 181 and
+179 ps to 464 and 451 ps at slow. The model's worst-case eye then falls from 137.35 to 72.8 mV, and its width from
+0.90 to 0.85 UI. The ladder carries no leg current, so the calibrated impedances stay at 50.5 and 50.9 ohm. The
+driver's own pad-edge rows of the same bench fail as well. Slower slips of the same ladder (its first section ten
+times as long, or a whole ladder of rhigh) left the model's front-end deck unable to follow the isolated bits of
+its pattern, and the bench stopped before it printed the eye, which is no catch.
+
+The finger fault makes the pair a quarter narrower on its reference side, which moves the receiver's offset by
+21.7 mV before mismatch (the offsets deck run outside signoff at typical on 42227e2). Under the offsets bench's mismatch the offset at 3 sigma spans 11.12 to 30.42 mV,
+where the limit is 25 mV.
+
+The figures come from these runs. Every cell that the three rows read is simulated as its schematic.
+
+- `signoff run signoff/lane.toml --only faults` on f9604a1. Each fault's own run failed its row with the figure
+  in the table (the logic fault fails 59 checks). The check's reference run of the clean copy printed 137.35 mV
+  and 0.90 UI for the model at slow, 0 failures in 60 logic cases and the same ten offsets as below, but it
+  had not finished the clockedge bench after its 60 minutes on a shared host, so the check itself ended in an
+  error and this run is no proof that the faults are caught.
+- `signoff sim signoff/lane.toml blocks --corner slow` on 42227e2 with the ladder patch applied, which printed
+  the same 72.8 mV. The edge times come from the model decks run outside signoff (`python3 -m model.tables
+  slow`) on the same commit with and without the patch, and the section's resistance from an operating point
+  of the two resistors alone.
+- `signoff sim signoff/lane.toml offsets --corner typical` on 42227e2, 10 samples, without and with the finger
+  patch.

@@ -98,9 +98,10 @@ lane --rate 2.5`, at typical and slow), on codes that the logic finds on the mod
 meets every row of the mode, and at slow the serialiser's words reach the CML latches on their closing edges
 (`doc/rate_2g5.md`).
 
-What stays open is listed in `signoff/pending`: the stock OpenROAD flow of the logic, two circuit faults, the
+What stays open is listed in `signoff/pending`: the stock OpenROAD flow of the logic, the
 lane's CPU time against its 6-minute budget, the misses at crossed corners (`doc/crossed_corners.md`), and the
 2.5 Gb/s lane's errors at slow.
+The planted faults and the rows that catch them are listed in `doc/lane_checks.md`.
 
 ![Eye at the receive pad, typical corner](doc/img/eye_typical.png)
 

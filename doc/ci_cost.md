@@ -129,3 +129,17 @@ The `lane25` bench runs only at typical and slow, where its rows are. Its decks 
 (`lane_cpu_s`, `signoff sim` on 9b470c5 on a shared host), of which the lane deck's transient took 448 s at each
 corner. Its transient stops at 76 ns where the 2 Gb/s lane's stops near 93 ns, because the same words take a fifth
 less time, so it costs less a corner than the 2 Gb/s lane, and it adds about 1,260 CPU s to a CI run. Its cost is not yet measured inside a whole CI run.
+
+## Planted faults
+
+CI runs every `[[fault]]` of `signoff/lane.toml`, each on a copy of the project, and reruns only the bench of the
+row that the fault names, at that row's corners and samples. In `signoff run signoff/lane.toml --only faults` on
+f9604a1 the ngspice runs of the ladder fault (the blocks bench at slow) took 448 CPU s and those of the
+preamplifier fault (the offsets bench's 10 samples) 162 CPU s. The same benches under `signoff sim` with each
+patch applied took 503 and 141 CPU s in all. The logic fault rebuilds the logic and reruns the logic bench.
+
+With `--only faults` the check also runs the whole specification on a clean copy as its reference, because no
+spec check ran beside it. That run took 7,325 CPU s of ngspice and had not finished the clockedge bench after its
+60 minutes on a shared host, so the check ended in an error. The whole command took 7,723 CPU s (7,647 s user and
+77 s system, `/usr/bin/time -v`) and 61 minutes of wall time.
+

@@ -38,12 +38,15 @@ def main():
         violations = flow.route_violations(work / "logs" / PLATFORM_RUN / "5_2_route.json")
         derate = flow.derate_pct(work / "results" / PLATFORM_RUN / "6_final.sdc")
         slacks = flow.slacks(work / "reports" / PLATFORM_RUN / "corners.rpt")
+        sizes = flow.sizes(work / "logs" / PLATFORM_RUN / "6_report.json")
     except flow.FlowReportError as error:
         sys.exit(f"flow: {error}")
 
     report("route_violations", violations)
     report("derate_pct", derate)
     for name, value in slacks.items():
+        report(name, value)
+    for name, value in sizes.items():
         report(name, value)
     report("flow_cpu_s", used.ru_utime + used.ru_stime)
 

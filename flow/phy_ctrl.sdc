@@ -6,18 +6,24 @@ current_design phy_ctrl
 create_clock -name clk250 -period 4.0 [get_ports clk250]
 create_clock -name clk125 -period 8.0 [get_ports clk125]
 
-# clk125 is divided from the rising edge of clk250 by cmos_div2 and its buffer, so it lags clk250
-set_clock_latency -source -early 0.05 [get_clocks clk125]
-set_clock_latency -source -late 0.60 [get_clocks clk125]
+# clk125 is divided from the rising edge of clk250 by cmos_div2 and its buffer, so it lags clk250 by 0.05 to
+# 0.6 ns. The latency takes the middle of that range and the inter-clock uncertainty the rest, so that paths
+# within one clock keep no spread of their own.
+set_clock_latency -source 0.30 [get_clocks clk125]
 
 # Receive clocks from the forwarded clock, divided the same way
 create_clock -name clk250r -period 4.0 [get_ports clk250r]
 create_clock -name clk125r -period 8.0 [get_ports clk125r]
-set_clock_latency -source -early 0.05 [get_clocks clk125r]
-set_clock_latency -source -late 0.60 [get_clocks clk125r]
+set_clock_latency -source 0.30 [get_clocks clk125r]
 
 set_clock_uncertainty -setup 0.10 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
+foreach {fast slow} {clk250 clk125 clk250r clk125r} {
+  set_clock_uncertainty -from [get_clocks $fast] -to [get_clocks $slow] -setup 0.35
+  set_clock_uncertainty -from [get_clocks $fast] -to [get_clocks $slow] -hold 0.30
+  set_clock_uncertainty -from [get_clocks $slow] -to [get_clocks $fast] -setup 0.35
+  set_clock_uncertainty -from [get_clocks $slow] -to [get_clocks $fast] -hold 0.30
+}
 
 # On-chip variation
 set_timing_derate -early 0.95

@@ -14,7 +14,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", default=str(RESULTS / "6_final.gds"))
     parser.add_argument("--out", default="doc/img/logic_layout.png")
-    parser.add_argument("--pixels", type=int, default=1000)
+    parser.add_argument("--pixels", type=int, default=700)
     args = parser.parse_args()
 
     # Draw every level of the routed die with the platform's layer colours
@@ -25,6 +25,7 @@ def main():
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     view.load_layer_props(os.path.join(os.environ["FLOW_HOME"], "platforms", "ihp-sg13g2", "sg13g2.lyp"))
+    view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
     view.save_image_with_options(args.out, args.pixels, args.pixels, 0, 0, 0, db.DBox(), False)

@@ -21,6 +21,9 @@ import re
 from pathlib import Path
 
 ROUTE_KEY = "detailedroute__route__drc_errors"
+# the final report's size figures, by the name that the bench prints
+SIZES = {"die_area_um2": "finish__design__die__area", "cell_area_um2": "finish__design__instance__area__stdcell",
+         "cells": "finish__design__instance__count__stdcell"}
 SLACKS = ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns")
 DELAYS = ("cell_delay", "net_delay")
 PATHS = ("data", "clock")
@@ -40,18 +43,34 @@ def _text(path):
     return path.read_text()
 
 
-def route_violations(path):
-    """Violation markers that the detailed router left."""
+def _metrics(path):
     try:
-        metrics = json.loads(_text(path))
+        return json.loads(_text(path))
     except json.JSONDecodeError as error:
         raise FlowReportError(f"{path}: not JSON ({error})") from error
+
+
+def route_violations(path):
+    """Violation markers that the detailed router left."""
+    metrics = _metrics(path)
     if ROUTE_KEY not in metrics:
         raise FlowReportError(f"{path}: no {ROUTE_KEY}")
     count = metrics[ROUTE_KEY]
     if isinstance(count, bool) or not isinstance(count, int) or count < 0:
         raise FlowReportError(f"{path}: {ROUTE_KEY} is {count!r}, not a count")
     return count
+
+
+def sizes(path):
+    """Die area, cell area and cell count from the final report's metrics."""
+    metrics = _metrics(path)
+    found = {}
+    for name, key in SIZES.items():
+        value = metrics.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise FlowReportError(f"{path}: {key} is {value!r}")
+        found[name] = float(value)
+    return found
 
 
 def derates(text):
@@ -103,7 +122,8 @@ def derate_pct(path):
                     margins.append(100.0 * (1.0 - factor))
                 else:
                     margins.append(100.0 * (factor - 1.0))
-    return min(margins)
+    # factors are written to four decimals, so a margin is exact to a millionth of a percent
+    return round(min(margins), 6)
 
 
 def slacks(path):

@@ -94,3 +94,20 @@ def test_route_violations_refuse_a_garbled_report(tmp_path, text):
 def test_route_violations_need_the_report(tmp_path):
     with pytest.raises(flow.FlowReportError):
         flow.route_violations(tmp_path / "route.json")
+
+
+def test_sizes_known_answer(tmp_path):
+    path = write(tmp_path / "report.json", json.dumps({"finish__design__die__area": 1724720.0,
+                                                       "finish__design__instance__area__stdcell": 382577,
+                                                       "finish__design__instance__count__stdcell": 20782}))
+    assert flow.sizes(path) == {"die_area_um2": 1724720.0, "cell_area_um2": 382577.0, "cells": 20782.0}
+
+
+@pytest.mark.parametrize("text", ["{\"finish__design__die__area\": 1.0, \"finish__design__instance__area__stdcell\": 2.0}",
+                                  "{\"finish__design__die__area\": 1.0, \"finish__design__instance__area__stdcell\": 2.0, "
+                                  "\"finish__design__instance__count__stdcell\": \"many\"}",
+                                  "{\"finish__design__die__area\": 0, \"finish__design__instance__area__stdcell\": 2.0, "
+                                  "\"finish__design__instance__count__stdcell\": 3}"])
+def test_sizes_refuse_a_garbled_report(tmp_path, text):
+    with pytest.raises(flow.FlowReportError):
+        flow.sizes(write(tmp_path / "report.json", text))

@@ -396,6 +396,59 @@ The forwarded clock runs from power-up, so the trim follows the termination leg 
 searched its line shows the replica code. After the sweep the reference is measured once at code 80, 4
 codes above the run, before it settles at 39.
 
+## Place and route
+
+`phy_ctrl` goes through the stock OpenROAD flow for IHP SG13G2 from one script, `flow/run.sh` (`make flow`),
+with its settings in `flow/config.mk` and its constraints in `flow/phy_ctrl.sdc`. Yosys reads the SystemVerilog
+through its built-in slang front end. Every step loads the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C)
+Liberty of the kit's cells together, so that repair sees slow setup and fast hold at once, and the script ends
+with `flow/report.tcl`, which times the routed block at each corner on its extracted parasitics and writes
+`corners.rpt`. The `flow` bench runs the script and prints the figures that the specification's flow rows
+read from the flow's own reports: the detailed router's violation count (`5_2_route.json`), the derate that
+the final constraints hold (`6_final.sdc`) and the worst setup and hold slack at each corner (`corners.rpt`).
+
+### Constraints
+
+| Clock | Period | Source latency | Ports timed on it |
+|---|---|---|---|
+| `clk250` | 4 ns | 0 | `tx_beats` (out, 1 ns) |
+| `clk125` | 8 ns | 0.3 ns | register port, `tx_data`, comparators (in, 2 ns), codes and status (out, 2 ns) |
+| `clk250r` | 4 ns | 0 | `rx_beats` (in, 1 ns) |
+| `clk125r` | 8 ns | 0.3 ns | `rx_data`, `rx_valid` (out, 2 ns) |
+
+clk125 is divided from clk250 by `cmos_div2` and its buffer, so it lags clk250 by 0.05 to 0.6 ns. Its source
+latency takes the middle of that range and an inter-clock uncertainty of 0.35 ns (setup) and 0.3 ns (hold)
+takes the rest, so paths inside one clock carry no spread of their own. The receive pair is treated the same
+way. Every clock has 0.1 ns of setup and 0.05 ns of hold uncertainty, and every cell and net delay is derated
+by 5% early and late. Paths between the transmit and the receive pair pass two-stage synchronisers or a
+handshake, so each keeps a bound of 4 ns with no hold check. `rst_n` reaches only the asynchronous clears of
+`reset_hold` and the gates that assert each domain's reset, and `rx_role` is a strap, so both are false
+paths.
+
+Port budgets count from the mean clock arrival at the block's own registers, because the host logic and the
+analog blocks at the ports hang on the same clock nets. The constraints source the sign-off tool's
+`sdc.tcl` for this, and the flow reads them again once the clock tree is built (`flow/post_cts.tcl`), before
+it repairs timing. Before that, the budgets count from the clock port, and the first version of these
+constraints, which gave clk125 its 0.05 to 0.6 ns as early and late latency, charged the whole spread to every
+clk125 path. The flow then put about 1,500 hold buffers on the output ports and missed fast hold by 54 ps.
+
+### Floorplan and routing
+
+The detailed router's first three passes route every net, and on this kit each pass cost 8 to 12 CPU minutes
+of the 37 that the router took at 30% utilisation. Every cell pin is on Metal1 and needs a Via1 whose Metal2
+pad clashes with a pad on the next track, so most of the router's violations were Metal2 shorts and spacing
+between neighbouring cells. The block is therefore placed at 20% utilisation with two sites of padding beside
+each cell, which also cut the pin-access step from about 150 s to about 13 s. Pins sit on the top and bottom
+edges only, four tracks apart, clear of the via stacks where the power rails meet the ring on the left and
+right. Routing tracks follow the cells' grid (0.48 um across, 0.42 um up, Metal1 to Metal5) and global routing
+keeps 30% of each layer spare. The clock tree takes clusters of at most 8 sinks, the Liberty fanout limit, and a
+buffer every 200 um.
+
+![Routed logic](img/logic_layout.png)
+
+The picture is the routed block of a development run of the script on commit 6c1630c with the constraints of
+9c4943a (`make flow` into a separate folder), drawn by `flow/plot.py` from the flow's GDS.
+
 ## Reset test
 
 `rtl/bench/reset_tb.sv` runs in Icarus. It asserts reset with every clock stopped and counts output bits

@@ -282,3 +282,21 @@ def test_unknown_ui_has_no_divider_clock():
     print("lane deck: a UI of 450 ps is no rate of the link, so the transmitter is not written")
     with pytest.raises(ValueError, match="no bit rate has a UI of 450 ps"):
         lane_deck.transmitter(two_gbps_texts.CODES, 450 * PS)
+
+
+@pytest.mark.parametrize("ui, first", [(lane_deck.UI, False), (FAST.ui, True)])
+def test_launch_starts_from_the_schematics_where_the_selector_passes_i(tmp_path, monkeypatch, ui, first):
+    print(f"launch at a {ui / PS:.0f} ps UI: the schematics' operating point comes first: {first}")
+    asked = {}
+
+    class Stop(Exception):
+        pass
+
+    def run_started(text, workdir, name, header, netlist, schematic_first=False):
+        asked["first"] = schematic_first
+        raise Stop
+
+    monkeypatch.setattr(lane.spice, "run_started", run_started)
+    with pytest.raises(Stop):
+        lane.run_launch("h.spice", "n.spice", tmp_path, two_gbps_texts.CODES, VDD, VDDQ, ui)
+    assert asked["first"] is first

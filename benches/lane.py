@@ -109,9 +109,10 @@ def run_return_loss(header, netlist, workdir, table):
 def run_launch(header, netlist, workdir, table, vdd, vddq, ui=UI):
     """Transmitter alone: ck250 phase and launch grid, the launch offset and ck250."""
     text, timing = lane_deck.launch_deck("transmitter launch", table, stop=LAUNCH_STOP, ui=ui)
-    # Start from the schematics' operating point where the selector passes ck1g I. The bench's I starts
-    # 14 degrees from its crossing, so the divider's loop starts half steered, and Newton on the extracted
-    # cells gave up only after 744 CPU s at slow.
+    # Start from the schematics' operating point where the selector passes ck1g I. At 2.5 Gb/s and slow the
+    # extracted deck's own operating point failed after 744 CPU s, and the start from the schematics took
+    # 77 s. The bench's I starts 14 degrees from its crossing, so the divider's clock is barely steered at
+    # the operating point.
     passes_i = lane_deck.rate_select(ui) != lane_deck.RATE_SELECT[rates.DEFAULT.name]
     spice.run_started(text, workdir / "launch", "launch", header, netlist, schematic_first=passes_i)
     data = waves.read(workdir / "launch" / "launch.txt")

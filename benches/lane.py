@@ -482,7 +482,7 @@ def measure_lane(data, sent, timing, vdd, vddq, model_eye=None):
         domains = supply_domains(data, vdd, vddq)
         note("energy_pj_per_bit", energy.per_bit(time, domains, start, start + COMPARED_BITS * ui,
                                                  COMPARED_BITS) * 1e12)
-        for net, joules in energy.per_supply(time, domains, start, start + COMPARED_BITS * UI).items():
+        for net, joules in energy.per_supply(time, domains, start, start + COMPARED_BITS * ui).items():
             note(f"energy_{net}_pj_per_bit", joules / COMPARED_BITS * 1e12)
 
     def supply_noise():

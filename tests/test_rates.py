@@ -124,6 +124,9 @@ def test_measure_lane_at_400_ps():
     assert figures["clock_offset_ps"] == pytest.approx(30.0, abs=1.0)
     assert figures["ckrxb_spacing_error_ps"] == pytest.approx(40.0, abs=0.5)
     assert figures["energy_pj_per_bit"] == pytest.approx(energy_per_bit(FAST.ui), rel=1e-3)
+    print("measure_lane at 2.5 Gb/s: the supplies' shares cover the same 127 bits as the total")
+    shares = sum(value for name, value in figures.items() if name.startswith("energy_v"))
+    assert shares == pytest.approx(figures["energy_pj_per_bit"], rel=1e-3)
 
 
 def clock_path_waves(swing_p=0.6, swing_n=0.55, q_after=(150 * PS, 250 * PS), ck500r_after=300 * PS):

@@ -35,17 +35,15 @@ cw_muxc_outp sc_p vss 4f
 cw_muxc_outn sc_n vss 4f
 xc2cc sc_p sc_n scc sccb vdd vss cml2cmos
 
-* divider clock selector at 2 Gb/s, mode pin low: inverted ck1g Q ahead of its buffer
-xsel ckqn ckqp ckin ckip vss ckd_p ckd_n vdd vss cml_clksel
-
 * reset released on a CMOS copy of the divider's clock
 vrst srst 0 pwl(0 {vdd} 1.75n {vdd} 1.85n 0)
 rrst srst rstin 100
-xc2crs ckd_p ckd_n ckrs ckrsb vdd vss cml2cmos
+xc2crs ckqn ckqp ckrs ckrsb vdd vss cml2cmos
 xsync ckrs rstin rst vdd vss rst_sync
 
-* divider chain, ck500 I and Q and ck250 on their 1.7 mm spines with 15 other serialisers' clock inputs
-xdiv ckd_p ckd_n rst d5i_p d5i_n d5q_p d5q_n vdd vss cml_div2
+* divider chain on the inverted Q phase of ck1g ahead of its buffer, ck500 I and Q and ck250 on their 1.7 mm spines with 15
+* other serialisers' clock inputs
+xdiv ckqn ckqp rst d5i_p d5i_n d5q_p d5q_n vdd vss cml_div2
 * wires to the converters, 25 um each
 cw_div_ip d5i_p vss 5f
 cw_div_in d5i_n vss 5f

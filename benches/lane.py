@@ -106,15 +106,10 @@ def run_return_loss(header, netlist, workdir, table):
         report(f"{figure}_db", figures[worst])
 
 
-def run_launch(header, netlist, workdir, table, vdd, vddq, ui=UI):
+def run_launch(header, netlist, workdir, table, vdd, vddq, ui=UI, divider="q"):
     """Transmitter alone: ck250 phase and launch grid, the launch offset and ck250."""
-    text, timing = lane_deck.launch_deck("transmitter launch", table, stop=LAUNCH_STOP, ui=ui)
-    # Start from the schematics' operating point where the selector passes ck1g I. At 2.5 Gb/s and slow the
-    # extracted deck's own operating point failed after 744 CPU s, and the start from the schematics took
-    # 77 s. The bench's I starts 14 degrees from its crossing, so the divider's clock is barely steered at
-    # the operating point.
-    passes_i = lane_deck.rate_select(ui) != lane_deck.RATE_SELECT[rates.DEFAULT.name]
-    spice.run_started(text, workdir / "launch", "launch", header, netlist, schematic_first=passes_i)
+    text, timing = lane_deck.launch_deck("transmitter launch", table, stop=LAUNCH_STOP, ui=ui, divider=divider)
+    spice.run_started(text, workdir / "launch", "launch", header, netlist)
     data = waves.read(workdir / "launch" / "launch.txt")
     time = data["time"]
 
@@ -203,9 +198,9 @@ def stimulus(timing, stop):
 
 
 def run_lane(header, netlist, workdir, table, timing, corner, measured, max_step=lane_deck.LANE_MAX_STEP,
-             trtol=lane_deck.LANE_TRTOL, ideal=()):
+             trtol=lane_deck.LANE_TRTOL, ideal=(), divider="q"):
     """The whole transistor lane and its figures; max_step and trtol set its time step, ideal the grounds of
-    the dies on ideal rails."""
+    the dies on ideal rails, divider the ck1g phase of the transmit divider."""
     timing.stop = timing.ck250_first_rise + (PREAMBLE_WORDS + PRBS_WORDS + 2) * timing.word
     sent, words = stimulus(timing, timing.stop)
     folder = workdir / "lane"
@@ -220,7 +215,8 @@ def run_lane(header, netlist, workdir, table, timing, corner, measured, max_step
 
     def deck(rails, copy_ramp=True):
         return lane_deck.lane_deck("transistor lane", table, sent, timing, "channel.spice", words, nodeset=rails,
-                                   max_step=max_step, trtol=trtol, ideal=ideal, copy_ramp=copy_ramp, vectors=vectors)
+                                   max_step=max_step, trtol=trtol, ideal=ideal, copy_ramp=copy_ramp, vectors=vectors,
+                                   divider=divider)
 
     for description, text in lane_starts(deck, nodeset, folder / "start", header, netlist):
         print(f"starting the lane {description}", flush=True)
@@ -532,9 +528,12 @@ def source_commit():
     return f"{commit}-modified" if changed else commit
 
 
-def main(mode, max_step=lane_deck.LANE_MAX_STEP, trtol=lane_deck.LANE_TRTOL, ideal=(), rate=rates.DEFAULT):
+def main(mode, max_step=lane_deck.LANE_MAX_STEP, trtol=lane_deck.LANE_TRTOL, ideal=(), rate=rates.DEFAULT,
+         divider="q"):
     if rate != rates.DEFAULT and mode != "lane":
         raise ValueError(f"the block decks run at {rates.DEFAULT.name} Gb/s only, so {mode} takes no other rate")
+    if divider != "q" and mode != "lane":
+        raise ValueError(f"only the lane takes another divider phase, not {mode}")
     header, netlist, name, workdir = spice.environment()
     corner = spice.corner_values(name)
     spice.check_header(header.read_text(), corner)
@@ -543,8 +542,6 @@ def main(mode, max_step=lane_deck.LANE_MAX_STEP, trtol=lane_deck.LANE_TRTOL, ide
     if rate != rates.DEFAULT:
         print(f"bit rate {rate.name} Gb/s: UI {rate.ui * 1e12:g} ps, forwarded clock {1e-9 / rate.period:g} GHz, "
               f"logic clocks {1e-6 / (16 * rate.ui):g} and {1e-6 / (8 * rate.ui):g} MHz", flush=True)
-    if mode == "lane":
-        print(f"divider clock selector: mode pin on {lane_deck.rate_select(rate.ui)}", flush=True)
     print(f"{mode} at {name}: vdd {corner['vdd']} V, vddq {corner['vddq']} V, from {corner['source']}; "
           f"codes pu {table['pu']} pd {table['pd']} t {table['t']} vref {table['vref']}", flush=True)
     for group in (BLOCKS if mode == "blocks" else (mode,) if mode in GROUPS else ()):
@@ -563,13 +560,15 @@ def main(mode, max_step=lane_deck.LANE_MAX_STEP, trtol=lane_deck.LANE_TRTOL, ide
             report_eyes(measured, table)
             for code in calibrate.CODES:
                 report(f"{code}_code", table[code])
-        timing = run_launch(header, netlist, workdir, table, corner["vdd"], corner["vddq"], rate.ui)
+        if divider != "q":
+            print(f"transmit divider and its reset release on ck1g {divider.upper()}, inverted", flush=True)
+        timing = run_launch(header, netlist, workdir, table, corner["vdd"], corner["vddq"], rate.ui, divider)
         if not (math.isclose(max_step, lane_deck.LANE_MAX_STEP) and math.isclose(trtol, lane_deck.LANE_TRTOL)):
             print(f"lane time step: at most {max_step * 1e12:g} ps, trtol {trtol:g}", flush=True)
         if ideal:
             dies = " and ".join(die for die, ground in IDEAL_DIES.items() if ground in ideal)
             print(f"lane rails: ideal sources on the {dies} die, no power network there", flush=True)
-        run_lane(header, netlist, workdir, table, timing, corner, measured, max_step, trtol, ideal)
+        run_lane(header, netlist, workdir, table, timing, corner, measured, max_step, trtol, ideal, divider)
         report("lane_cpu_s", sum(spice.CPU_SECONDS.values()))
 
 
@@ -583,6 +582,8 @@ if __name__ == "__main__":
                         help="the lane on ideal supplies, on both dies or on the one named, without its power network")
     parser.add_argument("--rate", choices=tuple(rates.RATES), default=rates.DEFAULT.name,
                         help="bit rate a wire in Gb/s (the lane mode only)")
+    parser.add_argument("--divider-phase", choices=tuple(lane_deck.DIVIDER_CLOCKS), default="q",
+                        help="ck1g phase, inverted, of the transmit divider and its reset release (q as built)")
     arguments = parser.parse_args()
     if arguments.ideal_rails is None:
         grounds = ()
@@ -591,6 +592,7 @@ if __name__ == "__main__":
     else:
         grounds = (IDEAL_DIES[arguments.ideal_rails],)
     try:
-        main(arguments.mode, arguments.max_step_ps * 1e-12, arguments.trtol, grounds, rates.rate(arguments.rate))
+        main(arguments.mode, arguments.max_step_ps * 1e-12, arguments.trtol, grounds, rates.rate(arguments.rate),
+             arguments.divider_phase)
     except (spice.SimulationError, ValueError, FileNotFoundError, KeyError) as error:
         sys.exit(f"lane.py {arguments.mode}: {error}")

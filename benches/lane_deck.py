@@ -1,6 +1,5 @@
 """Transistor lane deck writer"""
 
-import math
 from dataclasses import dataclass, field
 
 from model import rates
@@ -193,23 +192,14 @@ def other_drivers(bits, timing, codes):
             f"fslices vdd_rep_tx vss_tx vcells {REPLICAS}"]
 
 
-# Level of the clock selector's mode pin at each rate. Low passes inverted ck1g Q to the divider, as at
-# 2 Gb/s. High passes inverted ck1g I, half a UI earlier, because at 2.5 Gb/s the words would otherwise
-# reach the mux latches on their closing edges at slow.
-RATE_SELECT = {"2": "vss", "2.5": "vdd_txc"}
+# ck1g phase, as (inp, inn), that clocks the divider and its reset release: inverted Q as built, or
+# inverted I, half a UI earlier, as a trial of the hand-off at other rates
+DIVIDER_CLOCKS = {"q": ("ckqn", "ckqp"), "i": ("ckin", "ckip")}
 
 
-def rate_select(ui):
-    """The selector's mode pin for the rate of a UI; a UI of no rate fails."""
-    for name, level in RATE_SELECT.items():
-        if math.isclose(rates.rate(name).ui, ui, rel_tol=1e-6):
-            return level
-    raise ValueError(f"no bit rate has a UI of {ui * 1e12:g} ps")
-
-
-def transmitter(codes, ui=UI):
-    """Transmit die at the rate of a UI: clock chain, serialiser, data and clock wires up to the pads."""
-    select = rate_select(ui)
+def transmitter(codes, divider="q"):
+    """Transmit die: clock chain, serialiser, data and clock wires up to the pads."""
+    clock = " ".join(DIVIDER_CLOCKS[divider])
     pu = tie(code_bits(codes["pu"]), "vdd_txd")
     pd = tie(code_bits(codes["pd"]), "vdd_txd")
     puc = tie(code_bits(codes["pu"]), "vdd_txc")
@@ -237,14 +227,12 @@ def transmitter(codes, ui=UI):
         f"xldq ck1q_p ck1q_n vdd_txc vss cml_ckload mult={REPLICAS}",
     ]
     lines += [
-        "* divider clock by rate, inverted Q at 2 Gb/s and inverted I at 2.5 Gb/s, which centres q0 and q1",
-        "* on the mux latches. The selector takes ck1g ahead of the buffers, so that their delay stays out",
-        "* of the launch.",
-        f"xsel ckqn ckqp ckin ckip {select} ckd_p ckd_n vdd_txc vss cml_clksel",
         "* reset release on a CMOS copy of the divider's clock",
-        "xc2crs ckd_p ckd_n ckrs ckrsb vdd_txc vss cml2cmos",
+        f"xc2crs {clock} ckrs ckrsb vdd_txc vss cml2cmos",
         "xrsttx ckrs rstin rst_tx vdd_txc vss rst_sync",
-        "xdiv ckd_p ckd_n rst_tx d5i_p d5i_n d5q_p d5q_n vdd_txc vss cml_div2",
+        "* divider chain on the inverted Q phase, which centres q0 and q1 on the mux latches",
+        "* The divider takes ck1g Q ahead of its buffer, so that the buffer's delay stays out of the launch.",
+        f"xdiv {clock} rst_tx d5i_p d5i_n d5q_p d5q_n vdd_txc vss cml_div2",
         "* divider to converters, 25 um each",
         "cw_d5ip d5i_p vss 5f", "cw_d5in d5i_n vss 5f", "cw_d5qp d5q_p vss 5f", "cw_d5qn d5q_n vss 5f",
         "xc2ci d5i_p d5i_n ck500i ck500ib vdd_txc vss cml2cmos drive=6 stage=3",
@@ -480,12 +468,13 @@ def lane_vectors(extra=()):
 
 
 def lane_deck(title, codes, stimulus, timing, channel_file, words, step=1e-12, max_step=LANE_MAX_STEP, nodeset=True,
-              trtol=LANE_TRTOL, ideal=(), copy_ramp=True, vectors=()):
+              trtol=LANE_TRTOL, ideal=(), copy_ramp=True, vectors=(), divider="q"):
     """Whole transistor lane: victim and clock wires, both dies on their supplies, neighbours as bench sources.
 
     The dies whose grounds are in ideal sit on ideal sources, so that their own supply noise can be
     taken out, and the others on the power network. copy_ramp=False leaves the receive copy whole
-    from the start. vectors are saved beside those that measure_lane reads.
+    from the start. vectors are saved beside those that measure_lane reads, and divider names the
+    ck1g phase of the divider (DIVIDER_CLOCKS).
     """
     unknown = set(ideal) - set(DIE_GROUNDS)
     if unknown:
@@ -500,7 +489,7 @@ def lane_deck(title, codes, stimulus, timing, channel_file, words, step=1e-12, m
     lines += clock_sources(timing.ui)
     lines += reset_source("rstin", timing.reset_release)
     lines += word_sources(stimulus.victim, timing, words)
-    lines += on_die(transmitter(codes, timing.ui), TRANSMIT_NETS)
+    lines += on_die(transmitter(codes, divider), TRANSMIT_NETS)
     lines += other_drivers(stimulus.others, timing, codes)
     lines += ["* package: victim between two switching neighbours, clock wire between ground wires",
               "xchan txpad na_near nb_near rxpad na_far nb_far channel3",
@@ -513,7 +502,7 @@ def lane_deck(title, codes, stimulus, timing, channel_file, words, step=1e-12, m
     return "\n".join(lines) + "\n"
 
 
-def launch_deck(title, codes, stop=30e-9, release=5e-9, ui=UI):
+def launch_deck(title, codes, stop=30e-9, release=5e-9, ui=UI, divider="q"):
     """Transmitter alone into 50 ohm loads: clock chain phase and launch grid."""
     timing = Timing(reset_release=release, ui=ui)
     pattern = [0, 1] * 4
@@ -527,7 +516,7 @@ def launch_deck(title, codes, stop=30e-9, release=5e-9, ui=UI):
         level = "{vdd}" if bit else "0"
         lines.append(f"vd{lane_bit} d{lane_bit}_s 0 {level}")
         lines.append(f"rd{lane_bit} d{lane_bit}_s d{lane_bit} 100")
-    lines += transmitter(codes, ui)
+    lines += transmitter(codes, divider)
     lines += ["* 50 ohm line loads in place of the channel", "rload txpad 0 50", "rloadc txpadc 0 50"]
     vectors = ["v(txpad)", "v(txpadc)", "v(ck250)", "v(ck125)", "v(ck500i)", "v(ck500q)", "v(ckrs)",
                "v(rst_tx)", "v(sq0)", "v(sq1)", "v(ck1i_p)", "v(ck1i_n)", "v(pug)", "v(pdg)"]

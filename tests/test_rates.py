@@ -16,13 +16,12 @@ PS = 1e-12
 NS = 1e-9
 FAST = rates.rate("2.5")
 
-# Digests of the 2 Gb/s decks. The receive and model decks are as they were written before the bit rate
-# became a parameter, and the lane and launch decks as renewed when the divider's clock selector was added.
-# A deliberate change of one of these decks must renew its digest.
+# Digests of the 2 Gb/s decks as they were written before the bit rate became a parameter. A deliberate
+# change of one of these decks must renew its digest.
 TWO_GBPS_DIGESTS = {
-    "lane": "72a76667c3311a62869fb398dd03180df5447da589b0caf4fb738398c5b2b5f7",
-    "lane_ideal": "deff789ac3816e6f20f966e2cd89a19b9cae0227df54060aa15bec7d23ec8648",
-    "launch": "b6d54819254e25f140b8bd2887d70b9cc42a9be01718dd2187c0c49848df07c0",
+    "lane": "042d3446785aefddf77b16c5644733bf0ec11c4d1ea0c7b61e7d88b4831b7504",
+    "lane_ideal": "c209c69ba28018c41bbcf70814a17501dc3a701b56c16a9190e5c6ab27aaa447",
+    "launch": "c4404cb9076e61b191d2440388991b373cffa1b601f105177ca0b9eba7f52f05",
     "receive": "13cf72e50a571ab118a281d49943ddb25b79de1a0eca07edcabd7934e12a8c3f",
     "legs": "26f385cd22624e3d4a2d257264bfcc0a902ef09dc85c85eb29109883057971b0",
     "pads": "1ca98cc807cf056c985d8552c4390c0f423ccb3f3ef83ec9ed5988f51af8ca70",
@@ -268,38 +267,18 @@ def test_prbs_stimulus_at_400_ps():
     assert sent.victim[16:16 + 127] == prbs.prbs7(127).tolist()
 
 
-def selector_lines(ui):
-    return [line.split() for line in lane_deck.transmitter(two_gbps_texts.CODES, ui)
-            if line.split()[0] in ("xsel", "xc2crs", "xdiv")]
+def test_divider_phase_trial_moves_the_divider_and_its_reset():
+    print("lane deck: the divider phase trial clocks cml_div2 and its reset converter on inverted I, and nothing else")
+    built = lane_deck.transmitter(two_gbps_texts.CODES)
+    trial = lane_deck.transmitter(two_gbps_texts.CODES, "i")
+    changed = [(before, after) for before, after in zip(built, trial) if before != after]
+    assert [after.split()[:3] for _, after in changed] == [["xc2crs", "ckin", "ckip"], ["xdiv", "ckin", "ckip"]]
+    assert [before.split()[:3] for before, _ in changed] == [["xc2crs", "ckqn", "ckqp"], ["xdiv", "ckqn", "ckqp"]]
+    with pytest.raises(KeyError):
+        lane_deck.transmitter(two_gbps_texts.CODES, "nokit")
 
 
-def test_rate_selects_the_divider_clock():
-    print("lane deck: the selector passes inverted Q at 2 Gb/s (mode pin low) and inverted I at 2.5 Gb/s (high)")
-    for ui, level in ((lane_deck.UI, "vss"), (FAST.ui, "vdd_txc")):
-        selector, converter, divider = selector_lines(ui)
-        assert selector[1:6] == ["ckqn", "ckqp", "ckin", "ckip", level] and selector[-1] == "cml_clksel"
-        assert converter[1:3] == selector[6:8] and divider[1:3] == selector[6:8]
-
-
-def test_unknown_ui_has_no_divider_clock():
-    print("lane deck: a UI of 450 ps is no rate of the link, so the transmitter is not written")
-    with pytest.raises(ValueError, match="no bit rate has a UI of 450 ps"):
-        lane_deck.transmitter(two_gbps_texts.CODES, 450 * PS)
-
-
-@pytest.mark.parametrize("ui, first", [(lane_deck.UI, False), (FAST.ui, True)])
-def test_launch_starts_from_the_schematics_where_the_selector_passes_i(tmp_path, monkeypatch, ui, first):
-    print(f"launch at a {ui / PS:.0f} ps UI: the schematics' operating point comes first: {first}")
-    asked = {}
-
-    class Stop(Exception):
-        pass
-
-    def run_started(text, workdir, name, header, netlist, schematic_first=False):
-        asked["first"] = schematic_first
-        raise Stop
-
-    monkeypatch.setattr(lane.spice, "run_started", run_started)
-    with pytest.raises(Stop):
-        lane.run_launch("h.spice", "n.spice", tmp_path, two_gbps_texts.CODES, VDD, VDDQ, ui)
-    assert asked["first"] is first
+def test_block_modes_take_no_divider_trial():
+    print("lane.py: the block modes refuse the divider phase trial")
+    with pytest.raises(ValueError, match="divider phase"):
+        lane.main("txblocks", divider="i")

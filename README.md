@@ -9,11 +9,11 @@ one data wire and the whole forwarded clock path, with the two neighbouring wire
  TX die
  8b@250M ─► ser_cmos8to2 ─q0,q1@1G─► cml_mux2 ► cml2cmos ► tx_predrv ► tx_driver ► pad_esd ═══ data wire
              ▲ck250 ▲ck500 I,Q        ▲ck1g I                          (pu, pd codes from zcal and the logic)
- ck1g I ─┬──► cml_clkbuf ─► 16 data mux clock inputs, spine
- ck1g Q ─┼┬─► cml_clkbuf ─┬► cml_mux2 (1,0) ► cml2cmos ► tx_predrv ► tx_driver ► pad_esd ═══ clock wire
-         ││               └► 16 dummy mux clock inputs, dummy spine
-         └┴► cml_clksel (rate) ► cml_div2 ─I,Q► cml2cmos ×2 ─ck500 I,Q─► cmos_div2 ─ck250─► cmos_div2 ─ck125
-             inverted Q at 2 Gb/s, inverted I at 2.5 Gb/s; rst_sync releases every divider on the same phase
+ ck1g I ► cml_clkbuf ─► 16 data mux clock inputs, spine
+ ck1g Q ┬► cml_clkbuf ─┬► cml_mux2 (1,0) ► cml2cmos ► tx_predrv ► tx_driver ► pad_esd ═══ clock wire
+        │              └► 16 dummy mux clock inputs, dummy spine
+        └► (inverted) cml_div2 ─I,Q► cml2cmos ×2 ─ck500 I,Q─► cmos_div2 ─ck250─► cmos_div2 ─ck125
+           rst_sync releases every divider on the same phase
 
  RX die
  data wire ═► pad_esd ─┬ rx_term (code)
@@ -168,14 +168,11 @@ tail at 0.20 mA a latch. Static CMOS divides 1.5 to 2.0 GHz at slow, which serve
 below, while the first divide-by-two, the final 2:1 mux and the clock buffers stay CML. The drawn `cml_div2`
 runs at twice that tail current with half the load resistance, because its drawn output wiring (about 26 fF a
 side) would otherwise delay the serialiser's launch at slow past the mux's setup margin
-(`doc/failures/cml_div2-handoff-delay.md`). Its clock comes from `cml_clksel`, a CML selector of three
-`cml_mux2` selector units (two input pairs into one load, the tail steered by a static mode pin) that takes ck1g I
-and Q ahead of their buffers, so the buffers' 80 to 93 ps stay out of the serialiser's launch. At 2 Gb/s (mode
-pin low) it passes inverted Q, which puts the serialiser's data edges in the middle of the CML retiming latch's
-open phase at every corner. At 2.5 Gb/s (mode pin high) it passes inverted I, half a UI earlier, because the delay
-from the divider's clock to the words does not shrink with the UI (failure note "Serialiser hand-off at 2.5 Gb/s
-and slow"). Each buffer drives 16 mux clock inputs, and each phase carries one selector pair ahead of its buffer,
-so the I and Q loads stay equal.
+(`doc/failures/cml_div2-handoff-delay.md`). It takes ck1g Q ahead of the Q buffer, so the buffer's 80 to 93 ps
+stay out of the serialiser's launch, and runs on its inverted phase, so that the serialiser's data edges land in the middle of the
+CML retiming latch's open phase at every corner. Each buffer drives 16 mux clock inputs, so the I and Q loads stay
+equal; the divider and the reset converter load ck1g Q ahead of its buffer by about 40 fF, which delays Q by about
+2 ps through the 50 ohm source.
 
 The driver is a source-series-terminated N-over-N stage on the 0.4 V rail. Each leg is an always-on base of
 85 units and seven binary code segments of 1 to 64 units, each an rppd resistor in series with an NMOS switch, so

@@ -118,4 +118,10 @@ so it adds about 1,260 s to a CI run.
 other row of the mode is met at both corners. A trial that clocks the divider and its reset release on inverted
 ck1g I, half a UI earlier (`python3 benches/lane.py lane --rate 2.5 --divider-phase i`), met every row at both
 corners, with 0 errors in 137 and 131 bits and 187.0 ps of setup at slow (failure note "Serialiser hand-off at
-2.5 Gb/s and slow"). The mode needs a circuit that selects that phase by rate, which is not built.
+2.5 Gb/s and slow").
+
+A CML clock selector that passed that phase by rate (attempt 2, commit 65161b4) met every row at typical but
+lost one isolated bit in 131 at slow, because its 37 ps left the words only 137.3 ps of setup at the mux latches.
+Over the four corners the words change within about 530 ps of the 0.8 ns period, so no fixed phase leaves the
+150 ps each side that the latch needs, and the selector was taken back out. The mode needs the phase chosen per
+part as well as by rate (same failure note, section "What is left").

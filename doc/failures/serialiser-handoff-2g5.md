@@ -30,8 +30,6 @@ the 550 mV that the project's row `clkbuf_swing` holds at 1 GHz. Its loads' time
 ## Trial: the divider on inverted I
 
 The lane's trial option `--divider-phase i` clocks cml_div2 and the converter of its reset release on inverted
-ck1g I, half a UI (200 ps) earlier than the inverted Q of the design.
-
 ck1g I, half a UI (200 ps) earlier than the inverted Q of the design. It ran as `signoff sim signoff/lane.toml
 lane25 --corner C` in clean clones of 4e065c5 whose lane25 command added `--divider-phase i` (drawn core
 extracted):
@@ -52,9 +50,79 @@ slicer clock edge at slow keeps only 5.8 ps to its 50 ps limit, and no mismatch 
 trial's launch decks took 171 and 181 CPU s against 55 and 62 s with the design's phase, which takes its CPU
 time over 750 s a corner.
 
+## Attempt 2: a clock selector by rate
+
+`cml_clksel` chose the divider's clock by rate (commit 65161b4). It is three units of the branch of the cml_mux2
+selector: two input pairs of 24 um into one pair of 460 ohm rppd loads, a steering pair whose gates sit on a
+static mode pin and its complement, and a 1.26 mA tail (at typical) under `cml_bias` with mult=3, so the swing
+is the mux's 0.58 V a side. Pair a takes inverted ck1g Q and pair b inverted ck1g I, both ahead of the clock
+buffers, and the output drives cml_div2 and the converter of its reset release. The lane and launch decks tied
+the mode pin low at 2 Gb/s and high at 2.5 Gb/s, and the hand-off deck tied it low.
+
+The selector's output crossed 36.7 ps after its input at slow (30.1 ps at fast), in scratch decks with the
+extracted divider that were not committed. Four units gave 33.2 ps and six 29.8 ps, because the pairs' own
+drains are about half the load. A selector of CMOS transmission gates was no faster (40 to 56 ps at slow for
+PMOS of 8 to 64 um), because the gates' channel charge loads both the 50 ohm source and the divider.
+
+At 2 Gb/s the selector moves the words about 30 to 40 ps later against the mux latches, and every hand-off row
+stays met. The runs are `signoff sim signoff/lane.toml blocks --corner C` on 65161b4 in clean clones (hand-off
+deck, drawn cells extracted):
+
+| Corner | Setup, hold with the selector | Setup, hold in the CI run on ae3f997 | Bit errors |
+|---|---|---|---|
+| typical | 500.7 ps, 453.7 ps | 531 ps, 423 ps | 0 |
+| slow | 228.7 ps, 707.8 ps | 268 ps, 671 ps | 0 |
+| slow_cold | 283.4 ps, 648.5 ps | 320 ps, 612 ps | 0 |
+| fast | 680.4 ps, 285.5 ps | 708 ps, 258 ps | 0 |
+
+At 2.5 Gb/s the same commit ran `signoff sim signoff/lane.toml lane25 --corner C` in clean clones (drawn core
+extracted):
+
+| Figure | typical | slow |
+|---|---|---|
+| bit errors of bits compared | 0 of 137 | 1 of 131 |
+| CML latch hand-off, setup and hold | 422.7 ps, 306.0 ps | 137.3 ps, 566.0 ps |
+| eye height and width at the receive pad | 127.5 mV, 0.840 UI | -12.5 mV, 0 UI |
+| model against transistors, height and width | 9.4%, 2.4% | not measured, the eye is closed |
+| slicer clock edge from the opening's centre | 22.4 ps | 28.7 ps |
+| energy per bit | 5.04 pJ | 4.01 pJ |
+| clock buffer swing a side (`clkbuf_swing_mv`) | 576.6 mV | 523.8 mV |
+| CPU time of the bench's decks (`lane_cpu_s`) | 667 s | 1,468 s |
+
+At slow the selector's delay took the setup from the trial's 187.0 ps to 137.3 ps. q0 and q1 held the right bit
+at every closing edge, but one isolated 0 (the pattern 1 1 0 1 1) never reached the transmit pad: q1 changed
+145 ps before the closing edge of the latch that sends it, and the latch's output could not finish its swing
+before the selector of cml_mux2 passed it, so the pulse that was left was too short for the pre-driver and the
+driver. The one lost bit closes the pad eye, so the eye rows at slow, which the built design meets, also fail.
+The CML latch therefore needs about the plan's 150 ps of setup at slow to pass a 400 ps bit whole. The
+selector was taken back out (commit c38c2cf), and the record is "rate25_prbs_errors, attempt 2".
+
+At slow the launch deck's operating point on the extracted cells failed after 744 CPU s, and the start from the
+schematics' operating point then took 77 s. The bench's ck1g I starts 14 degrees from its crossing, so the
+divider's clock is barely steered at the operating point when the selector passes I.
+
+## The window at 2.5 Gb/s
+
+The delay from the divider's clock to the words grows by about 260 ps from typical to slow, and the hand-off
+deck at 2 Gb/s puts fast's words about 165 ps earlier than typical's. With the 80 to 110 ps that the pattern
+spreads them, the words change within about 530 ps of the 0.8 ns period over the four corners, which leaves
+about 135 ps each side for the best fixed phase. The selector's 37 ps on the inverted I phase puts the words
+close to that best phase, and it still leaves 137 ps of setup at slow, which lost a bit. For typical and slow
+alone, a phase about 40 ps earlier than inverted I would leave about 225 ps each side, but a stage ahead of the
+divider can only make the phase later. The four phases of ck1g are 200 ps apart at 1.25 GHz, and their edges are
+too fast to interpolate between them.
+
+## The clock buffer's swing
+
+The selector loads the bench's 50 ohm ck1g sources ahead of the buffers, not the spine, so the buffer's swing at
+1.25 GHz and slow stays where it was (523.8 mV with the selector against 522.6 mV), below the 0.55 V that a CML
+latch needs. Neither attempt changes the drawn buffer.
+
 ## What is left
 
-The rows `rate25_prbs_errors` and `rate25_model_eye_width_agreement` stay on `signoff/pending` at slow. A mend
-needs the divider's clock phase chosen by rate (a CML clock selector ahead of cml_div2 and its reset
-converter, set with the mode), or a retiming of the words closer to the latch clock. Neither is built, and the
-2 Gb/s circuits are unchanged.
+The rows `rate25_prbs_errors` and `rate25_model_eye_width_agreement` stay on `signoff/pending` at slow, and the
+2 Gb/s circuits are as built. Because no fixed phase leaves 150 ps each side over the corners, a mend needs the
+phase chosen per part as well as by rate, for example a four-input selector set from a register field at
+bring-up, or a selection on the mux side of the hand-off, where a stage's delay moves the latch clock later and
+so works for the setup at slow. A selector on the mux side must drive the clock buffers' 180 um input pairs,
+and both buffers need one, so that the forwarded clock keeps its half UI.

@@ -75,6 +75,21 @@ deck, drawn cells extracted):
 | slow_cold | 283.4 ps, 648.5 ps | 320 ps, 612 ps | 0 |
 | fast | 680.4 ps, 285.5 ps | 708 ps, 258 ps | 0 |
 
+The 2 Gb/s lane with the selector (`signoff sim signoff/lane.toml lane --corner C` on ccc3ede in clean clones,
+drawn core extracted, against the CI run on ae3f997) kept every row:
+
+| Figure | typical | slow | CI run, typical and slow |
+|---|---|---|---|
+| bit errors of bits compared | 0 of 137 | 0 of 131 | 0 of 137, 0 of 131 |
+| eye height and width at the receive pad | 134.4 mV, 0.900 UI | 126.7 mV, 0.895 UI | 134.4 mV, 0.880 UI and 126.7 mV, 0.900 UI |
+| model against transistors, height and width | 8.4%, 1.1% | 9.2%, 1.1% | 8.3%, 3.4% and 9.2%, 0.6% |
+| slicer clock edge from the opening's centre | 21.8 ps | 23.0 ps | 25.5 ps and 20.7 ps |
+| launch offset error at the transmit pads | 3.8 ps | 3.3 ps | |
+| energy per bit | 5.94 pJ | 4.74 pJ | 5.85 pJ and 4.66 pJ |
+| CPU time of the bench's decks (`lane_cpu_s`) | 773 s | 862 s | 712 s and 647 s |
+
+At slow the launch deck's own operating point failed there too (55 CPU s) before the start from the schematics.
+
 At 2.5 Gb/s the same commit ran `signoff sim signoff/lane.toml lane25 --corner C` in clean clones (drawn core
 extracted):
 

@@ -60,8 +60,8 @@ buffers, and the output drives cml_div2 and the converter of its reset release. 
 the mode pin low at 2 Gb/s and high at 2.5 Gb/s, and the hand-off deck tied it low.
 
 The selector's output crossed 36.7 ps after its input at slow (30.1 ps at fast), in scratch decks with the
-extracted divider that were not committed. Four units gave 33.2 ps and six 29.8 ps, because the pairs' own
-drains are about half the load. A selector of CMOS transmission gates was no faster (40 to 56 ps at slow for
+extracted divider that were not committed. Four units gave 33.2 ps, six 29.8 ps and three with 4 um pairs 29.4 ps,
+because the pairs' own drains are about half the load. A selector of CMOS transmission gates was no faster (40 to 56 ps at slow for
 PMOS of 8 to 64 um), because the gates' channel charge loads both the 50 ohm source and the divider.
 
 At 2 Gb/s the selector moves the words about 30 to 40 ps later against the mux latches, and every hand-off row

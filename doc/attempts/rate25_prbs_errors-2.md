@@ -15,7 +15,8 @@ reached the CML latches 137.3 ps before their closing edges (`handoff_setup_ps =
 pattern 1 1 0 1 1) was lost between the latch and the transmit pad, although q0 and q1 carried the right bits at
 every closing edge, so the pad eye closed (`eye_height_mv = -12.5312`, `eye_width_ui = 0`) and both model
 agreement rows had nothing to compare. The same commit at typical met every row of the mode, with 0 errors in
-137 bits and 422.7 ps of setup and 306.0 ps of hold.
+137 bits and 422.7 ps of setup and 306.0 ps of hold. The lane at slow ran again on ccc3ede, which starts the
+launch deck from the schematics' operating point, with the same figures in 712 CPU s against 1,468 s.
 
 The selector's delay moves the words later at both rates. At 2.5 Gb/s and slow it took the setup below what the
 latch needs to pass a 400 ps bit whole, so the design was taken back out (commit c38c2cf). The cause and the

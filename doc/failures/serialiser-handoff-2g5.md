@@ -114,7 +114,9 @@ selector was taken back out (commit c38c2cf), and the record is "rate25_prbs_err
 
 At slow the launch deck's operating point on the extracted cells failed after 744 CPU s, and the start from the
 schematics' operating point then took 77 s. The bench's ck1g I starts 14 degrees from its crossing, so the
-divider's clock is barely steered at the operating point when the selector passes I.
+divider's clock is barely steered at the operating point when the selector passes I. Commit ccc3ede started the
+launch from the schematics' operating point whenever the selector passes I, and the same lane at slow gave the
+same figures in 712 CPU s (62 s for the launch).
 
 ## The window at 2.5 Gb/s
 

@@ -60,11 +60,12 @@ buffers, and the output drives cml_div2 and the converter of its reset release. 
 the mode pin low at 2 Gb/s and high at 2.5 Gb/s, and the hand-off deck tied it low.
 
 The selector's output crossed 36.7 ps after its input at slow (30.1 ps at fast), in scratch decks with the
-extracted divider that were not committed. Four units gave 33.2 ps, six 29.8 ps and three with 4 um pairs 29.4 ps,
-because the pairs' own drains are about half the load. A selector of CMOS transmission gates was no faster (40 to 56 ps at slow for
-PMOS of 8 to 64 um), because the gates' channel charge loads both the 50 ohm source and the divider.
+extracted divider that were not committed. Four units gave 33.2 ps, six 29.8 ps and three with 4 um pairs
+29.4 ps, because the pairs' own drains are about half the load. A selector of CMOS transmission gates was no
+faster (40 to 56 ps at slow for PMOS of 8 to 64 um), because the gates' channel charge loads both the 50 ohm
+source and the divider.
 
-At 2 Gb/s the selector moves the words about 30 to 40 ps later against the mux latches, and every hand-off row
+At 2 Gb/s the selector moves the words 28 to 40 ps later against the mux latches, and every hand-off row
 stays met. The runs are `signoff sim signoff/lane.toml blocks --corner C` on 65161b4 in clean clones (hand-off
 deck, drawn cells extracted):
 
@@ -106,10 +107,11 @@ extracted):
 
 At slow the selector's delay took the setup from the trial's 187.0 ps to 137.3 ps. q0 and q1 held the right bit
 at every closing edge, but one isolated 0 (the pattern 1 1 0 1 1) never reached the transmit pad: q1 changed
-145 ps before the closing edge of the latch that sends it, and the latch's output could not finish its swing
-before the selector of cml_mux2 passed it, so the pulse that was left was too short for the pre-driver and the
-driver. The one lost bit closes the pad eye, so the eye rows at slow, which the built design meets, also fail.
-The CML latch therefore needs about the plan's 150 ps of setup at slow to pass a 400 ps bit whole. The
+145 ps before the closing edge of the latch that sends it. The mux's inner nodes were not saved. The likely
+cause is that the latch's output had not finished its swing when the selector of cml_mux2 passed it, so the
+pulse that was left was too short for the converter, the pre-driver and the driver. The one lost bit closes the
+pad eye, so the eye rows at slow, which the built design meets, also fail. The CML latch appears to need about
+the plan's 150 ps of setup at slow to pass a 400 ps bit whole. The
 selector was taken back out (commit c38c2cf), and the record is "rate25_prbs_errors, attempt 2".
 
 At slow the launch deck's operating point on the extracted cells failed after 744 CPU s, and the start from the

@@ -150,7 +150,8 @@ The 602 tests took 99 s of its wall time. `doc/ci_cost.md` gives where the time 
 | `make model-tables` | regenerates the model's committed tables of every corner for the logic bench |
 | `make bathtub` | the model's bathtub plot at slow |
 | `make layout` | draws the CML core into `build/gds/` (part of `make build`) |
-| `make plots` | the channel-loss plot, the eye plot from the last lane run and the layout plot |
+| `make flow` | the logic through the stock OpenROAD flow into `build/flow/` (`flow/run.sh`), about 37 CPU minutes on two threads |
+| `make plots` | the channel-loss plot, the eye plot from the last lane run, the layout plot and the routed logic's plot (after `make flow`) |
 
 Signoff runs the `blocks` and `lane` benches side by side, with `zcal`, `offsets`, `cktrim`, `clockedge`,
 `divider` and `logic`. The `blocks` bench runs every block deck on one calibration a corner, and the lane runs
@@ -234,6 +235,7 @@ has a short note in `doc/failures/`, each row missed after an attempt a record i
 | `layout/` | the gdstk scripts of the drawn CML core, the kit's devices for them and the layout plot |
 | `benches/` | unit decks, the lane, block, calibration, offset, trim and logic benches |
 | `rtl/` | the synthesisable SystemVerilog of the logic, with its testbenches in `rtl/bench/` |
+| `flow/` | the stock OpenROAD flow's script, settings and constraints for the logic, its timing report and plot |
 | `measure/` | the measurements that turn waveforms into figures, with the deck runner |
 | `model/` | the channel model and the link model (inputs, pulse responses, eyes, the logic's tables) |
 | `design/` | sizing tables, the divider study, the code sweep, the crossed corners and the plot scripts |

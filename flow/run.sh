@@ -16,5 +16,5 @@ make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_
 if [ "$target" = finish ]; then
   echo "flow: timing report at slow and fast"
   FLOW_RESULTS="$work/results/ihp-sg13g2/phy_ctrl/base" FLOW_PLATFORM="$FLOW_HOME/platforms/ihp-sg13g2" \
-    openroad -no_init -exit "$root/flow/report.tcl" | tee "$work/reports/ihp-sg13g2/phy_ctrl/base/corners.rpt"
+    openroad -no_init -exit "$root/flow/report.tcl" > "$work/reports/ihp-sg13g2/phy_ctrl/base/corners.rpt"
 fi

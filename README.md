@@ -25,18 +25,19 @@ one data wire and the whole forwarded clock path, with the two neighbouring wire
 
 ## Results
 
-Every figure below comes from one CI run (`bash .ci/run` on a clean clone) on commit ae3f997, in which
-`signoff run signoff/lane.toml` ended SIGNOFF OPEN with 64 of 70 rows met and the six rows of the logic's flow,
-which is not built yet, on `signoff/pending`, and `signoff run signoff/cml_core.toml` ended SIGNOFF PASS.
+Every figure below comes from one CI run (`bash .ci/run` on a clean clone) on commit 9c4943a, in which
+`signoff run signoff/lane.toml` ended SIGNOFF OPEN with 78 of 80 rows met and the two rows of the 2.5 Gb/s mode
+at slow on `signoff/pending`, and `signoff run signoff/cml_core.toml` ended SIGNOFF PASS. The same commit's
+figures equal those of the earlier CI run on ae3f997 in every row of the 2 Gb/s lane and its blocks, because the
+circuits and benches did not change between them.
 Extracted means that the bench simulates the drawn CML clock buffers, divider and final mux as extracted
 netlists (their wiring capacitance) and every other cell as its schematic; this holds for the lane, the block
 decks of the drawn cells and the divider. Schematic means the transistor netlists of `cells/` with estimated wire
 loads and no layout. Model means the project's link model, built in the same bench from the block runs of the
 same corner. Every bench ran on the codes that the compiled logic found on its corner's model. The lane compares
 131 to 137 PRBS7 bits a corner with both neighbours switching and the whole bus drawing its core current on both
-dies, which proves no low error rate. `doc/datasheet.md` is the datasheet for users of the IP, which
-`design/datasheet.py` generates from the logs of a CI run that it names, and `doc/layout.md` compares the drawn
-core with its schematic.
+dies, which proves no low error rate. `doc/datasheet.md` holds the other figures of the same run, and
+`doc/layout.md` compares the drawn core with its schematic.
 
 | Figure | Limit | typical | slow | slow_cold | fast | Source |
 |---|---|---|---|---|---|---|
@@ -68,7 +69,7 @@ core with its schematic.
 | Serialiser setup / hold at the mux's retiming latch | at least 150 ps each (own rows) | 531 / 423 ps | 268 / 671 ps | 320 / 612 ps | 708 / 258 ps | extracted, blocks |
 | cml_div2 highest input frequency, locked with its converters | at least 1.5 GHz | 2.5 GHz | 2.0 GHz | 2.0 GHz | 3.5 GHz | extracted, cml_core divider bench |
 | cml_div2 swing a side, 1 GHz in |  | 672.9 mV | 620.2 mV | 657.0 mV | 710.5 mV | extracted, cml_core divider bench |
-| CPU time of the lane's decks (`lane_cpu_s`) |  | 712 s | 647 s | 604 s | 620 s | lane |
+| CPU time of the lane's decks (`lane_cpu_s`, on a host shared with other simulations) |  | 882 s | 801 s | 757 s | 776 s | lane |
 
 At slow the lane's transient stopped on ngspice's last step at its stop time with every point written, which the
 bench takes as complete and says so in its log (`doc/failures/lane-last-step.md`).
@@ -93,15 +94,54 @@ cells. `doc/lane_checks.md` records what each die's supply noise costs against i
 at typical for the transmit rails, none for the damped receive rails) and the time-step checks behind the 10 ps
 step.
 
-The same lane also runs at 2.5 Gb/s with a 1.25 GHz forwarded clock (bench `lane25`, `python3 benches/lane.py
-lane --rate 2.5`, at typical and slow), on codes that the logic finds on the model at that rate. At typical it
-meets every row of the mode, and at slow the serialiser's words reach the CML latches on their closing edges
-(`doc/rate_2g5.md`).
+### 2.5 Gb/s
 
-What stays open is listed in `signoff/pending`: the stock OpenROAD flow of the logic, the
-lane's CPU time against its 6-minute budget, the misses at crossed corners (`doc/crossed_corners.md`), and the
-2.5 Gb/s lane's errors at slow.
-The planted faults and the rows that catch them are listed in `doc/lane_checks.md`.
+The same lane runs at 2.5 Gb/s with a 1.25 GHz forwarded clock (bench `lane25`, `python3 benches/lane.py lane
+--rate 2.5`), judged at typical and slow by the project's own rows, on codes that the logic found on the model at
+that rate (same CI run on 9c4943a, extracted core). At typical every row of the mode is met. At slow the
+serialiser's words reach the CML latches of `cml_mux2` on their closing edges, because the divider's delay to
+the words does not shrink with the UI, so the lane sends 2 wrong bits in 129 (`doc/rate_2g5.md`,
+`doc/failures/serialiser-handoff-2g5.md`, attempts in `doc/attempts/rate25_prbs_errors-*.md`).
+
+| Figure | Limit | typical | slow | Source |
+|---|---|---|---|---|
+| PRBS7 errors in the compared bits | 0 | 0 of 137 | 2 of 129 | extracted, lane25 |
+| Eye height at the receive pad | at least 80 mV at slow | 127.2 mV | 114.7 mV | extracted, lane25 |
+| Eye width at the receive pad | at least 0.6 UI at slow | 0.850 UI | 0.675 UI | extracted, lane25 |
+| Model against transistors, height / width | within 20% | 9.6% / 1.2% | 14.8% / 30.4% | model and extracted, lane25 |
+| Slicer clock edge farthest from the opening's centre | at most 50 ps | 23.7 ps | 45.5 ps | extracted, lane25 |
+| Energy, one wire and a sixteenth of the clock path | at most 15 pJ/bit at typical | 4.95 pJ/bit | 3.96 pJ/bit | extracted, lane25 |
+| Worst-case eye height / width | at least 80 mV / 0.6 UI at slow | 134.8 mV / 0.86 UI | 128.5 mV / 0.88 UI | model, lane25 |
+| Serialiser setup / hold at the mux's retiming latch |  | 260 / 459 ps | 1 / 0 ps | extracted, lane25 |
+| Clock buffer swing a side |  | 576.5 mV | 522.6 mV | extracted, lane25 |
+| CPU time of the bench's decks |  | 683 s | 740 s | lane25 |
+
+### Logic place and route
+
+The logic of one die (`phy_ctrl`) goes through the stock OpenROAD flow for SG13G2 from one script
+(`flow/run.sh`, `doc/logic.md`, section "Place and route"), at 125 and 250 MHz on the kit's slow and fast
+Liberty with a 5% derate. The figures are those of the same CI run's `flow` bench, read from the flow's own
+reports.
+
+| Figure | Limit | Value |
+|---|---|---|
+| Routing violations after detailed routing | 0 | 0 |
+| Derate held by the final constraints, early and late, cells and nets | at least 5% | 5% |
+| Worst setup / hold slack, slow (1.08 V, 125 C) | at least 0 | 0.210 / 0.198 ns |
+| Worst setup / hold slack, fast (1.32 V, -40 C) | at least 0 | 0.665 / 0.047 ns |
+| Cells, cell area, die area |  | 20,782, 0.383 mm2, 1.72 mm2 |
+| CPU time of the flow (two threads) |  | 2,327 s |
+
+![Routed logic](doc/img/logic_layout.png)
+
+### Open items
+
+What stays open is listed in `signoff/pending`: the two rows of the 2.5 Gb/s mode at slow (after three
+attempts), the lane's CPU time against its 6-minute budget, and the misses at crossed corners
+(`doc/crossed_corners.md`). The planted faults and the rows that catch them are listed in
+`doc/lane_checks.md`: a tap ladder of the driver drawn in rhigh (caught by the model's worst-case eye at slow), a
+preamplifier reference device with too few fingers (caught by the receiver's offset under mismatch), a logic
+slip (caught by the logic bench), and swapped clock buffer input labels in the drawn core (caught by LVS).
 
 ![Eye at the receive pad, typical corner](doc/img/eye_typical.png)
 

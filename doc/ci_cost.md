@@ -128,7 +128,8 @@ of its eight samples, and the zcal bench sweeps each sample's replicas over ever
 The `lane25` bench runs only at typical and slow, where its rows are. Its decks took 596 and 659 CPU s
 (`lane_cpu_s`, `signoff sim` on 9b470c5 on a shared host), of which the lane deck's transient took 448 s at each
 corner. Its transient stops at 76 ns where the 2 Gb/s lane's stops near 93 ns, because the same words take a fifth
-less time, so it costs less a corner than the 2 Gb/s lane, and it adds about 1,260 CPU s to a CI run. Its cost is not yet measured inside a whole CI run.
+less time, so it costs less a corner than the 2 Gb/s lane, and it adds about 1,260 CPU s to a CI run. In the CI run
+on 9c4943a, on a shared host, it took 1,425 CPU s.
 
 ## Planted faults
 
@@ -143,3 +144,28 @@ spec check ran beside it. That run took 7,325 CPU s of ngspice and had not finis
 60 minutes on a shared host, so the check ended in an error. The whole command took 7,723 CPU s (7,647 s user and
 77 s system, `/usr/bin/time -v`) and 61 minutes of wall time.
 
+
+## With the flow
+
+The clean-clone CI run on 9c4943a adds the logic's flow, the 2.5 Gb/s lane and the two circuit faults. It ran
+on 8 cores beside two to three simulations of other work, took 2,918 s of wall time and 13,681 CPU s (13,477 s
+user and 204 s system), and every bench's CPU time was 20 to 40% above the quiet run on ae3f997 for the same
+decks (the 2 Gb/s lane's `lane_cpu_s` 757 to 882 s a corner against 604 to 712 s). Its commands took:
+
+| Bench | CPU time |
+|---|---|
+| lane | 3,214 s |
+| flow | 2,327 s, of which detailed routing 1,659 s and global routing 141 s |
+| blocks | 2,046 s |
+| clockedge | 1,856 s |
+| lane25 | 1,425 s (`lane_cpu_s` 683 and 740 s) |
+| zcal | 665 s |
+| faults | 604 s (ladder fault 453 s, preamplifier fault 151 s) |
+| cktrim | 362 s |
+| divider (drawn core) | 352 s |
+| offsets | 144 s |
+| divider (lane) | 52 s |
+
+The flow's cost is set by the detailed router's first three passes, which reroute every net
+("Flow: the detailed router's cost" in `doc/failures/`). The whole figure against the 12,000 s budget is taken
+from a run on a quiet host, below.

@@ -79,7 +79,8 @@ marked pending waits for a part that is not built yet, and the same item stands 
      - Every leg is compared with the off-die resistor in one step, with pin swap and a 7-bit sum.
      - ``driver_pullup_z``, ``driver_pulldown_z``, ``termination_z``; the zcal bench's mismatch rows
        (8 samples)
-     - in place (mismatch rows); pending (corner rows, until every bench takes the logic's codes)
+     - in place: the mismatch rows, and the corner rows on the logic's codes (49.6 to 51.0 ohm in the CI run
+       on 9c4943a)
    * - 9
      - A StrongARM comparator at 0.19 to 0.21 V common mode is in weak inversion, so calibration
        decisions are random.
@@ -93,7 +94,7 @@ marked pending waits for a part that is not built yet, and the same item stands 
      - ``tx_predrv`` holds the pad edge at 150 to 200 ps, calibration within 6%, neighbours on the
        victim's UI grid, ground wires beside the clock wire.
      - ``eye_height_slow``, ``model_eye_height_slow``; blocks figure ``tx_pad_edge_ps``
-     - partly pending (model)
+     - in place: 126.7 mV on transistors and 137.3 mV in the model at slow (CI run on 9c4943a)
    * - 11
      - The clock-edge budget left out the duty-cycle error of ``cml2cmos``, ``rx_limit`` and the tree.
      - serious
@@ -142,8 +143,8 @@ marked pending waits for a part that is not built yet, and the same item stands 
      - cktrim bench: ``clock_trim_duty`` at every corner and ``clock_trim_duty_mismatch`` over 8
        samples; clockedge bench: ``clock_edge_mismatch``, the receive path's slicer edge with the trim
        searched on each of 8 mismatch samples at slow, against the 28 ps receive share of the clock budget
-     - in place: 10.4 to 22.9 ps over the 8 samples; the trim's residual duty error on the lane's clock
-       stays above the tree's 4 ps share (pending ``clock-receiver-trim``)
+     - in place: 10.6 to 22.3 ps over the 8 samples; the trim's residual duty error on the lane's clock is
+       0.4 to 2.7 ps against the tree's 4 ps share (rows ``lane_ckrx_duty``, CI run on 9c4943a)
 
 Review of the first lane
 ------------------------

@@ -12,15 +12,19 @@ rcin scin ckin 50
 rcqp scqp ckqp 50
 rcqn scqn ckqn 50
 
+* mux clock selectors at 2 Gb/s, mode pin low: I to the data mux's buffer, Q to the clock mux's
+xseli ckip ckin ckqp ckqn vss cksi_p cksi_n vdd vss cml_clksel
+xselq ckqp ckqn ckin ckip vss cksq_p cksq_n vdd vss cml_clksel
+
 * clock buffers with the loads they have in the lane
-xckbi ckip ckin ck1i_p ck1i_n vdd vss cml_clkbuf
+xckbi cksi_p cksi_n ck1i_p ck1i_n vdd vss cml_clkbuf
 * spine, 0.85 mm of TopMetal1 each way from the clock pad
 cw_spineckbi_p ck1i_p vss 340f
 cw_spineckbi_n ck1i_n vss 340f
 * coupling of the two strips, 0.075 fF/um over 1.7 mm less the 16 muxes' 47.4 um, which their
 * own wiring holds (drawn pitch, high-capacitance rules)
 cc_spineckbi ck1i_p ck1i_n 71f
-xckbq ckqp ckqn ck1q_p ck1q_n vdd vss cml_clkbuf
+xckbq cksq_p cksq_n ck1q_p ck1q_n vdd vss cml_clkbuf
 * spine, 0.85 mm of TopMetal1 each way from the clock pad
 cw_spineckbq_p ck1q_p vss 340f
 cw_spineckbq_n ck1q_n vss 340f

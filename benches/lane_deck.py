@@ -1,5 +1,6 @@
 """Transistor lane deck writer"""
 
+import math
 from dataclasses import dataclass, field
 
 from model import rates
@@ -197,17 +198,36 @@ def other_drivers(bits, timing, codes):
 DIVIDER_CLOCKS = {"q": ("ckqn", "ckqp"), "i": ("ckin", "ckip")}
 
 
-def transmitter(codes, divider="q"):
-    """Transmit die: clock chain, serialiser, data and clock wires up to the pads."""
+# Level of the clock selectors' mode pin at each rate. Low passes ck1g I to the data muxes' buffer and
+# Q to the clock mux's, as at 2 Gb/s. High passes Q and inverted I, half a UI later, because at 2.5 Gb/s
+# and slow the words would otherwise reach the mux latches on their closing edges.
+RATE_SELECT = {"2": "vss", "2.5": "vdd_txc"}
+
+
+def rate_select(ui):
+    """The selectors' mode pin for the rate of a UI; a UI of no rate fails."""
+    for name, level in RATE_SELECT.items():
+        if math.isclose(rates.rate(name).ui, ui, rel_tol=1e-6):
+            return level
+    raise ValueError(f"no bit rate has a UI of {ui * 1e12:g} ps")
+
+
+def transmitter(codes, divider="q", ui=UI):
+    """Transmit die at the rate of a UI: clock chain, serialiser, data and clock wires up to the pads."""
     clock = " ".join(DIVIDER_CLOCKS[divider])
+    select = rate_select(ui)
     pu = tie(code_bits(codes["pu"]), "vdd_txd")
     pd = tie(code_bits(codes["pd"]), "vdd_txd")
     puc = tie(code_bits(codes["pu"]), "vdd_txc")
     pdc = tie(code_bits(codes["pd"]), "vdd_txc")
     lines = [
+        "* select the mux clocks by rate, I and Q at 2 Gb/s, Q and inverted I at 2.5 Gb/s",
+        "* Both buffers take a selector, so that the clock wire keeps its half UI after the data.",
+        f"xseli ckip ckin ckqp ckqn {select} cksi_p cksi_n vdd_txc vss cml_clksel",
+        f"xselq ckqp ckqn ckin ckip {select} cksq_p cksq_n vdd_txc vss cml_clksel",
         "* transmit clock buffers, each with 16 mux clock inputs: I the data muxes, Q the clock mux and dummies",
-        "xckbi ckip ckin ck1i_p ck1i_n vdd_txc vss cml_clkbuf",
-        "xckbq ckqp ckqn ck1q_p ck1q_n vdd_txc vss cml_clkbuf",
+        "xckbi cksi_p cksi_n ck1i_p ck1i_n vdd_txc vss cml_clkbuf",
+        "xckbq cksq_p cksq_n ck1q_p ck1q_n vdd_txc vss cml_clkbuf",
         "* spines of ck1g I and Q, 0.85 mm of TopMetal1 each way from the clock pad (Q's is a dummy)",
         "cw_spine_ip ck1i_p vss 340f",
         "cw_spine_in ck1i_n vss 340f",
@@ -489,7 +509,7 @@ def lane_deck(title, codes, stimulus, timing, channel_file, words, step=1e-12, m
     lines += clock_sources(timing.ui)
     lines += reset_source("rstin", timing.reset_release)
     lines += word_sources(stimulus.victim, timing, words)
-    lines += on_die(transmitter(codes, divider), TRANSMIT_NETS)
+    lines += on_die(transmitter(codes, divider, timing.ui), TRANSMIT_NETS)
     lines += other_drivers(stimulus.others, timing, codes)
     lines += ["* package: victim between two switching neighbours, clock wire between ground wires",
               "xchan txpad na_near nb_near rxpad na_far nb_far channel3",
@@ -516,7 +536,7 @@ def launch_deck(title, codes, stop=30e-9, release=5e-9, ui=UI, divider="q"):
         level = "{vdd}" if bit else "0"
         lines.append(f"vd{lane_bit} d{lane_bit}_s 0 {level}")
         lines.append(f"rd{lane_bit} d{lane_bit}_s d{lane_bit} 100")
-    lines += transmitter(codes, divider)
+    lines += transmitter(codes, divider, ui)
     lines += ["* 50 ohm line loads in place of the channel", "rload txpad 0 50", "rloadc txpadc 0 50"]
     vectors = ["v(txpad)", "v(txpadc)", "v(ck250)", "v(ck125)", "v(ck500i)", "v(ck500q)", "v(ckrs)",
                "v(rst_tx)", "v(sq0)", "v(sq1)", "v(ck1i_p)", "v(ck1i_n)", "v(pug)", "v(pdg)"]

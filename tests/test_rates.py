@@ -16,12 +16,13 @@ PS = 1e-12
 NS = 1e-9
 FAST = rates.rate("2.5")
 
-# Digests of the 2 Gb/s decks as they were written before the bit rate became a parameter. A deliberate
-# change of one of these decks must renew its digest.
+# Digests of the 2 Gb/s decks. The receive and model decks are as they were written before the bit rate
+# became a parameter, and the lane and launch decks as renewed when the mux clock selectors were added.
+# A deliberate change of one of these decks must renew its digest.
 TWO_GBPS_DIGESTS = {
-    "lane": "042d3446785aefddf77b16c5644733bf0ec11c4d1ea0c7b61e7d88b4831b7504",
-    "lane_ideal": "c209c69ba28018c41bbcf70814a17501dc3a701b56c16a9190e5c6ab27aaa447",
-    "launch": "c4404cb9076e61b191d2440388991b373cffa1b601f105177ca0b9eba7f52f05",
+    "lane": "3a24f15891748f6dfb0a41c4dad89a6ffbf6f8ae8951949d2f80a959f1b64fc3",
+    "lane_ideal": "78203bddc60de57a4c60cd1840e4ba4c8e1230a424ca233e8b91a54297bb6459",
+    "launch": "5875056b157487985e3efb8d3f0b607eea2dc10a62e7bb70bc7e376c9167e06e",
     "receive": "13cf72e50a571ab118a281d49943ddb25b79de1a0eca07edcabd7934e12a8c3f",
     "legs": "26f385cd22624e3d4a2d257264bfcc0a902ef09dc85c85eb29109883057971b0",
     "pads": "1ca98cc807cf056c985d8552c4390c0f423ccb3f3ef83ec9ed5988f51af8ca70",
@@ -282,3 +283,24 @@ def test_block_modes_take_no_divider_trial():
     print("lane.py: the block modes refuse the divider phase trial")
     with pytest.raises(ValueError, match="divider phase"):
         lane.main("txblocks", divider="i")
+
+
+def selector_lines(ui):
+    return {line.split()[0]: line.split() for line in lane_deck.transmitter(two_gbps_texts.CODES, "q", ui)
+            if line.split()[0] in ("xseli", "xselq", "xckbi", "xckbq", "xdiv")}
+
+
+def test_rate_selects_the_mux_clocks():
+    print("lane deck: the selectors pass I and Q at 2 Gb/s (mode pin low) and Q and inverted I at 2.5 Gb/s (high)")
+    for ui, level in ((lane_deck.UI, "vss"), (FAST.ui, "vdd_txc")):
+        lines = selector_lines(ui)
+        assert lines["xseli"][1:6] == ["ckip", "ckin", "ckqp", "ckqn", level]
+        assert lines["xselq"][1:6] == ["ckqp", "ckqn", "ckin", "ckip", level]
+        assert lines["xckbi"][1:3] == lines["xseli"][6:8] and lines["xckbq"][1:3] == lines["xselq"][6:8]
+        assert lines["xdiv"][1:3] == ["ckqn", "ckqp"]
+
+
+def test_unknown_ui_has_no_mux_clock():
+    print("lane deck: a UI of 450 ps is no rate of the link, so the transmitter is not written")
+    with pytest.raises(ValueError, match="no bit rate has a UI of 450 ps"):
+        lane_deck.transmitter(two_gbps_texts.CODES, "q", 450 * PS)

@@ -109,7 +109,10 @@ def run_return_loss(header, netlist, workdir, table):
 def run_launch(header, netlist, workdir, table, vdd, vddq, ui=UI, divider="q"):
     """Transmitter alone: ck250 phase and launch grid, the launch offset and ck250."""
     text, timing = lane_deck.launch_deck("transmitter launch", table, stop=LAUNCH_STOP, ui=ui, divider=divider)
-    spice.run_started(text, workdir / "launch", "launch", header, netlist)
+    # Start from the schematics' operating point. The bench's ck1g I starts 14 degrees from its crossing,
+    # and with the mux clock selector ahead of the buffer, Newton on the extracted core spent more than
+    # 1,100 CPU s on it at 2 Gb/s and typical.
+    spice.run_started(text, workdir / "launch", "launch", header, netlist, schematic_first=True)
     data = waves.read(workdir / "launch" / "launch.txt")
     time = data["time"]
 

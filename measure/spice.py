@@ -684,16 +684,18 @@ def mapped_nodeset(voltages, deck_text, cells):
     return nodeset_lines(mapped, fixed_nodes(deck_text))
 
 
-def run_started(deck_text, workdir, name, header, netlist, extra="", may_fail=()):
+def run_started(deck_text, workdir, name, header, netlist, extra="", may_fail=(), schematic_first=False):
     """Run a deck; where its operating point fails, run it again from the operating point of the same
-    deck on the cells' schematics, and then on the schematics with ideal resistors.
+    deck on the cells' schematics, and then on the schematics with ideal resistors. schematic_first
+    tries those starts before the deck's own.
 
     An extracted cell can stop Newton's iteration where its schematic converges, and the schematic's
     node voltages, mapped by name onto the extracted nets, start it within a few millivolts.
     """
-    figures = converged(deck_text, workdir, name, header, netlist, extra, may_fail)
-    if figures is not None:
-        return figures
+    if not schematic_first:
+        figures = converged(deck_text, workdir, name, header, netlist, extra, may_fail)
+        if figures is not None:
+            return figures
     folder = Path(workdir) / "start"
     for cells in schematic_netlists(folder):
         print(f"{name}: starting from the operating point on {cells.name}", flush=True)
@@ -702,6 +704,11 @@ def run_started(deck_text, workdir, name, header, netlist, extra="", may_fail=()
             continue
         lines = mapped_nodeset(voltages, deck_text, netlist_cells(netlist))
         figures = converged(deck_text, workdir, name, header, netlist, extra + "\n".join(lines) + "\n", may_fail)
+        if figures is not None:
+            return figures
+    if schematic_first:
+        print(f"{name}: starting from its own operating point", flush=True)
+        figures = converged(deck_text, workdir, name, header, netlist, extra, may_fail)
         if figures is not None:
             return figures
     raise SimulationError(f"{name}: no operating point from any start")

@@ -159,6 +159,44 @@ def test_failed_operating_point_is_run_again_from_the_schematic(tmp_path, monkey
     assert calls[2][2].startswith(".param a=1\n.nodeset v(xdiv.q)=0.75")
 
 
+def test_schematic_start_comes_first_when_asked(tmp_path, monkeypatch):
+    netlist = tmp_path / "extracted.spice"
+    netlist.write_text(NETLIST)
+    calls = []
+
+    def run(deck_text, workdir, name, header, cells, extra="", may_fail=()):
+        calls.append((name, Path(cells).name, extra))
+        (Path(workdir) / f"{name}.log").write_text("done\n")
+        return {"xdiv.q": 0.75} if name == "start" else {"swing_mv": 550.0}
+
+    monkeypatch.setattr(spice, "run", run)
+    figures = spice.run_started(START_DECK, tmp_path, "launch", "h.spice", netlist, schematic_first=True)
+    print("schematic first: the operating point on the schematics, then the deck from it, and no bare start")
+    assert figures == {"swing_mv": 550.0}
+    assert [call[:2] for call in calls] == [("start", "schematic.spice"), ("launch", "extracted.spice")]
+    assert calls[1][2].startswith(".nodeset v(xdiv.q)=0.75")
+
+
+def test_schematic_first_falls_back_to_the_deck_own_start(tmp_path, monkeypatch):
+    netlist = tmp_path / "extracted.spice"
+    netlist.write_text(NETLIST)
+    calls = []
+
+    def run(deck_text, workdir, name, header, cells, extra="", may_fail=()):
+        calls.append((name, Path(cells).name))
+        failed = name == "start"
+        (Path(workdir) / f"{name}.log").write_text("Transient op failed\n" if failed else "done\n")
+        if failed:
+            raise spice.SimulationError("ngspice exited 1")
+        return {"swing_mv": 550.0}
+
+    monkeypatch.setattr(spice, "run", run)
+    figures = spice.run_started(START_DECK, tmp_path, "launch", "h.spice", netlist, schematic_first=True)
+    print("schematic first: both schematic starts fail, so the deck runs from its own start last")
+    assert figures == {"swing_mv": 550.0}
+    assert calls == [("start", "schematic.spice"), ("start", "nominal_schematic.spice"), ("launch", "extracted.spice")]
+
+
 def test_other_failures_are_not_taken_for_an_operating_point(tmp_path, monkeypatch):
     netlist = tmp_path / "extracted.spice"
     netlist.write_text(NETLIST)

@@ -9,11 +9,11 @@ one data wire and the whole forwarded clock path, with the two neighbouring wire
  TX die
  8b@250M ─► ser_cmos8to2 ─q0,q1@1G─► cml_mux2 ► cml2cmos ► tx_predrv ► tx_driver ► pad_esd ═══ data wire
              ▲ck250 ▲ck500 I,Q        ▲ck1g I                          (pu, pd codes from zcal and the logic)
- ck1g I ► cml_clkbuf ─► 16 data mux clock inputs, spine
- ck1g Q ┬► cml_clkbuf ─┬► cml_mux2 (1,0) ► cml2cmos ► tx_predrv ► tx_driver ► pad_esd ═══ clock wire
-        │              └► 16 dummy mux clock inputs, dummy spine
-        └► (inverted) cml_div2 ─I,Q► cml2cmos ×2 ─ck500 I,Q─► cmos_div2 ─ck250─► cmos_div2 ─ck125
-           rst_sync releases every divider on the same phase
+ ck1g I, Q ► cml_clksel (rate: I or Q) ► cml_clkbuf ─► 16 data mux clock inputs, spine
+ ck1g Q, I ► cml_clksel (rate: Q or /I) ► cml_clkbuf ─┬► cml_mux2 (1,0) ► cml2cmos ► tx_predrv ► tx_driver ► pad_esd ═══ clock wire
+                                                       └► 16 dummy mux clock inputs, dummy spine
+ ck1g Q ► (inverted) cml_div2 ─I,Q► cml2cmos ×2 ─ck500 I,Q─► cmos_div2 ─ck250─► cmos_div2 ─ck125
+          rst_sync releases every divider on the same phase
 
  RX die
  data wire ═► pad_esd ─┬ rx_term (code)
@@ -94,13 +94,11 @@ at typical for the transmit rails, none for the damped receive rails) and the ti
 step.
 
 The same lane also runs at 2.5 Gb/s with a 1.25 GHz forwarded clock (bench `lane25`, `python3 benches/lane.py
-lane --rate 2.5`, at typical and slow), on codes that the logic finds on the model at that rate. At typical it
-meets every row of the mode, and at slow the serialiser's words reach the CML latches on their closing edges
-(`doc/rate_2g5.md`).
+lane --rate 2.5`, at typical and slow), on codes that the logic finds on the model at that rate. At typical
+and slow it meets every row of the mode, with the mux clocks selected by rate (`doc/rate_2g5.md`).
 
 What stays open is listed in `signoff/pending`: the stock OpenROAD flow of the logic, the
-lane's CPU time against its 6-minute budget, the misses at crossed corners (`doc/crossed_corners.md`), and the
-2.5 Gb/s lane's errors at slow.
+lane's CPU time against its 6-minute budget, and the misses at crossed corners (`doc/crossed_corners.md`).
 The planted faults and the rows that catch them are listed in `doc/lane_checks.md`.
 
 ![Eye at the receive pad, typical corner](doc/img/eye_typical.png)
@@ -174,6 +172,13 @@ stay out of the serialiser's launch, and runs on its inverted phase, so that the
 CML retiming latch's open phase at every corner. Each buffer drives 16 mux clock inputs, so the I and Q loads stay
 equal; the divider and the reset converter load ck1g Q ahead of its buffer by about 40 fF, which delays Q by about
 2 ps through the 50 ohm source.
+
+Each clock buffer takes its phase from a `cml_clksel`, twelve units of the `cml_mux2` selector's branch with its
+tail steered by a static mode pin. At 2 Gb/s (pin low) the data muxes run on ck1g I and the clock mux on Q. At
+2.5 Gb/s (pin high) they run on Q and inverted I, half a UI later, because the delay from the divider's clock to
+the serialiser's words does not shrink with the UI (failure note "Serialiser hand-off at 2.5 Gb/s and slow").
+The selectors add 36 to 40 ps ahead of both buffers, so the clock wire keeps its half UI and the latches gain
+setup at slow.
 
 The driver is a source-series-terminated N-over-N stage on the 0.4 V rail. Each leg is an always-on base of
 85 units and seven binary code segments of 1 to 64 units, each an rppd resistor in series with an NMOS switch, so

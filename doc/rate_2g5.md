@@ -109,19 +109,33 @@ they were right.
 The bench was not run at slow_cold or fast, and no row holds those corners. The block decks, the mismatch
 benches (offsets, zcal, cktrim, clockedge) and the return loss were not run at 2.5 Gb/s; the return loss decks
 sweep to 2 GHz, above the 1.25 GHz Nyquist frequency. The logic was not timed at 156.25 and 312.5 MHz, because
-the flow is not built yet. The bench costs 596 and 659 CPU s at typical and slow, within about 750 s a corner,
-so it adds about 1,260 s to a CI run.
+the flow is not built yet. The bench costs 754 and 767 CPU s at typical and slow with the mux clock selectors
+(596 and 659 s on 9b470c5), so it adds about 1,520 s to a CI run. The selector `cml_clksel` has no layout, and
+the lane simulates its schematic.
 
-## Pending
+## Mux clock selectors
 
-`rate25_prbs_errors` and `rate25_model_eye_width_agreement` miss at slow and stand on `signoff/pending`. Every
-other row of the mode is met at both corners. A trial that clocks the divider and its reset release on inverted
-ck1g I, half a UI earlier (`python3 benches/lane.py lane --rate 2.5 --divider-phase i`), met every row at both
-corners, with 0 errors in 137 and 131 bits and 187.0 ps of setup at slow (failure note "Serialiser hand-off at
-2.5 Gb/s and slow").
+Since commit 66bd72b a `cml_clksel` ahead of each transmit clock buffer chooses the mux clocks by rate: ck1g I
+for the data muxes and Q for the clock mux at 2 Gb/s, Q and inverted I, half a UI later, at 2.5 Gb/s. The figures
+above are from 9b470c5, before the selectors. With them, `signoff sim signoff/lane.toml lane25 --corner C` on
+66bd72b in clean clones (drawn core extracted, the selector as its schematic) met every row of the mode:
 
-A CML clock selector that passed that phase by rate (attempt 2, commit 65161b4) met every row at typical but
-lost one isolated bit in 131 at slow, because its 37 ps left the words only 137.3 ps of setup at the mux latches.
-Over the four corners the words change within about 530 ps of the 0.8 ns period, so no fixed phase leaves the
-150 ps each side that the latch needs, and the selector was taken back out. The mode needs the phase chosen per
-part as well as by rate (same failure note, section "What is left").
+| Figure | typical | slow |
+|---|---|---|
+| bit errors of bits compared | 0 of 135 | 0 of 133 |
+| eye height and width at the receive pad | 127.9 mV, 0.815 UI | 120.3 mV, 0.845 UI |
+| model against transistors, height and width | 9.2%, 5.5% | 9.4%, 4.7% |
+| slicer clock edge from the opening's centre | 28.4 ps | 26.2 ps |
+| energy per bit | 5.62 pJ | 4.49 pJ |
+| CML latch hand-off, setup and hold | 504.4 ps, 225.7 ps | 227.3 ps, 477.9 ps |
+| clock buffer swing a side (`clkbuf_swing_mv`) | 605.4 mV | 538.7 mV |
+| CPU time of the bench's decks (`lane_cpu_s`) | 754 s | 767 s |
+
+The clock buffer's swing at slow is still below 0.55 V a side, and the latches still resolve. These runs started
+the transmitter's launch deck from its own operating point, and since c881808 it starts from the schematics'.
+The 2 Gb/s runs with the selectors (blocks and lane at slow, the lane at typical unfinished) are in
+"rate25_prbs_errors, attempt 3". The two earlier attempts, the divider on inverted I
+as a trial and a selector ahead of the divider, are in the failure note "Serialiser hand-off at 2.5 Gb/s and
+slow", together with the reason why the mode holds at typical and slow only: over the four corners the words
+change within about 530 ps of the 0.8 ns period, so a mode judged at fast as well would need the phase chosen
+per part.

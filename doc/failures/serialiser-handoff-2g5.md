@@ -137,11 +137,46 @@ The selector loads the bench's 50 ohm ck1g sources ahead of the buffers, not the
 1.25 GHz and slow stays where it was (523.8 mV with the selector against 522.6 mV), below the 0.55 V that a CML
 latch needs. Neither attempt changes the drawn buffer.
 
+## Attempt 3: selectors ahead of the clock buffers
+
+Commit 66bd72b selects the mux clocks by rate instead of the divider's clock. A `cml_clksel` of twelve mux
+selector units (115 ohm loads, a 5 mA tail at typical) sits ahead of each transmit clock buffer. The data muxes'
+selector passes ck1g I at 2 Gb/s and Q at 2.5 Gb/s, the clock mux's passes Q and inverted I, and the divider
+stays on inverted Q. At 2.5 Gb/s the latch clock moves half a UI later against the words, as the divider on
+inverted I moved the words half a UI earlier, and the selector's 36 to 40 ps add to the setup at slow instead of
+taking from it. The design and its figures are in "rate25_prbs_errors, attempt 3".
+
+`signoff sim signoff/lane.toml lane25 --corner C` on 66bd72b in clean clones (drawn core extracted, the selector
+as its schematic):
+
+| Figure | typical | slow |
+|---|---|---|
+| bit errors of bits compared | 0 of 135 | 0 of 133 |
+| CML latch hand-off, setup and hold | 504.4 ps, 225.7 ps | 227.3 ps, 477.9 ps |
+| eye height and width at the receive pad | 127.9 mV, 0.815 UI | 120.3 mV, 0.845 UI |
+| model against transistors, height and width | 9.2%, 5.5% | 9.4%, 4.7% |
+| slicer clock edge from the opening's centre | 28.4 ps | 26.2 ps |
+| clock buffer swing a side (`clkbuf_swing_mv`) | 605.4 mV | 538.7 mV |
+| CPU time of the bench's decks (`lane_cpu_s`) | 754 s | 767 s |
+
+Every row of the mode is met at typical and slow, with more than 225 ps each side of the hand-off at both.
+The selector's faster edges raise the clock buffer's swing at slow from 522.6 to 538.7 mV, which stays below
+0.55 V, so the second shortfall is smaller but not gone.
+
+At 2 Gb/s the selectors pass I and Q and move the latch clocks about 40 ps later against the words. On af970d2
+the blocks bench at slow gave 321.2 ps of setup and 619.0 ps of hold in the hand-off deck (268 and 671 ps in the
+CI run on ae3f997) and met its 34 rows, and the 2 Gb/s lane at slow met its 16 rows with 0 errors in 131 bits.
+The 2 Gb/s lane at typical did not finish within the time box. Its launch deck first stalled on its own
+operating point, and commit c881808 starts that deck from the schematics' operating point. Slow_cold and fast
+were not run at either rate.
+
 ## What is left
 
-The rows `rate25_prbs_errors` and `rate25_model_eye_width_agreement` stay on `signoff/pending` at slow, and the
-2 Gb/s circuits are as built. Because no fixed phase leaves 150 ps each side over the corners, a mend needs the
-phase chosen per part as well as by rate, for example a four-input selector set from a register field at
-bring-up, or a selection on the mux side of the hand-off, where a stage's delay moves the latch clock later and
-so works for the setup at slow. A selector on the mux side must drive the clock buffers' 180 um input pairs,
-and both buffers need one, so that the forwarded clock keeps its half UI.
+The mode's rows name typical and slow only, and both are met with the selectors. The window over the four
+corners still limits the mode. With the phase that 66bd72b selects, the words at fast would change about 165 ps
+earlier than at typical (from the 2 Gb/s hand-off deck), which would leave about 60 ps of hold against the
+150 ps budget. No fixed or rate-selected phase can hold 150 ps each side at all four corners, because the words'
+change spreads over about 530 ps of the 0.8 ns period and leaves about 270 ps for both sides together. A 2.5 Gb/s
+mode judged at fast or slow_cold as well would need the phase chosen per part, for example a third selector
+input set from a register at bring-up, and a way to find the phase on the part. Neither was built, and the mode
+was not run at fast or slow_cold.

@@ -133,7 +133,7 @@ above are from 9b470c5, before the selectors. With them, `signoff sim signoff/la
 
 The clock buffer's swing at slow is still below 0.55 V a side, and the latches still resolve. These runs started
 the transmitter's launch deck from its own operating point, and since c881808 it starts from the schematics'.
-The 2 Gb/s runs with the selectors (blocks and lane at slow, the lane at typical unfinished) are in
+The 2 Gb/s runs with the selectors (blocks at slow, the lane at typical and slow) are in
 "rate25_prbs_errors, attempt 3". The two earlier attempts, the divider on inverted I
 as a trial and a selector ahead of the divider, are in the failure note "Serialiser hand-off at 2.5 Gb/s and
 slow", together with the reason why the mode holds at typical and slow only: over the four corners the words

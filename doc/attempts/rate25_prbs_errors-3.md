@@ -71,25 +71,38 @@ Both met every row they print at slow (34 rows of blocks, 16 of the lane).
 | lane, start-up before the first compared bit | 40.2 UI | |
 | lane, CPU time of the bench's decks (`lane_cpu_s`) | 749 s | 647 s |
 
-The selectors add 0.66 pJ a bit at slow. The clock buffer's unit deck
-drives the buffer from the bench's source, so its swing row does not see the selector.
+The selectors add 0.66 pJ a bit at slow. The clock buffer's unit deck drives the buffer from the bench's
+source, so its swing row does not see the selector.
 
 `signoff sim signoff/lane.toml lane --corner typical` on af970d2 did not finish. Its launch deck (the transmitter
-alone into 50 ohm) spent more than 1,100 CPU s on its operating point with the extracted core without converging,
-and it was stopped. At 2 Gb/s the data muxes' selector passes ck1g I, whose bench source starts 14 degrees from its
-crossing. The likely cause, which was not examined, is that the selector's gain ahead of the buffer leaves the
-buffer's input near its balance point at the operating point. The same deck converged in 49 CPU s at 2 Gb/s and
-slow and in 178 s at 2.5 Gb/s and typical. Commit c881808 therefore starts the launch deck from the schematics'
-operating point, as commit 177f2a2 did in attempt 2. The lane at typical on c881808 (clean clone) then ran its
-launch deck in 59 CPU s with a launch offset error of 6.5 ps (at most 10 ps), and its transient was stopped
-unfinished at the end of the time box, so the 2 Gb/s lane at typical gave no bit errors, eye or energy with the
-selectors. The runs at 2.5 Gb/s and at slow above started the launch deck from its own operating point, before
-c881808.
+alone into 50 ohm) spent more than 1,100 CPU s on its operating point with the extracted core without
+converging, and it was stopped. At 2 Gb/s the data muxes' selector passes ck1g I, whose bench source starts
+14 degrees from its crossing. The likely cause, which was not examined, is that the selector's gain ahead of the
+buffer leaves the buffer's input near its balance point at the operating point. The same deck converged in
+49 CPU s at 2 Gb/s and slow and in 178 s at 2.5 Gb/s and typical. Commit c881808 therefore starts the launch
+deck from the schematics' operating point, as commit 177f2a2 did in attempt 2. The runs at 2.5 Gb/s and at slow
+above started the launch deck from its own operating point, before c881808.
+
+The lane at typical on c881808 (clean clone, drawn core extracted) met its 16 rows:
+
+| Figure | typical, with the selectors | typical, CI run on ae3f997 |
+|---|---|---|
+| bit errors of bits compared | 0 of 137 | 0 of 137 |
+| eye height and width at the receive pad | 134.1 mV, 0.875 UI | 134.4 mV, 0.880 UI |
+| model against transistors, height and width | 8.6%, 4.0% | 8.3%, 3.4% |
+| slicer clock edge from the opening's centre | 33.0 ps | 25.5 ps |
+| launch offset error at the transmit pads | 6.5 ps | |
+| energy per bit | 6.67 pJ | 5.85 pJ |
+| start-up before the first compared bit | 41.8 UI | 41.7 UI |
+| CPU time of the bench's decks (`lane_cpu_s`) | 670 s | 712 s |
+
+The launch deck took 59 CPU s from the schematics' start. The slicer clock edge at typical grew by 7.5 ps,
+within the 40.6 ps that the row `lane_clock_edge_mismatch` holds, and the selectors add 0.82 pJ a bit at
+typical.
 
 ## What was not run
 
-The 2 Gb/s lane at typical did not finish (above). Neither rate was run at slow_cold or fast with the
-selectors, and the blocks bench ran at slow only. At 2 Gb/s and fast, the hand-off's hold of 258 ps in the CI
+Neither rate was run at slow_cold or fast with the selectors, and the blocks bench ran at slow only. At 2 Gb/s and fast, the hand-off's hold of 258 ps in the CI
 run on ae3f997 would fall by about the selector's delay, 36 to 40 ps at typical and slow, which would keep it
 above 150 ps, but that was not simulated. The selector's layout, extraction, mismatch and electromigration were
 not done.

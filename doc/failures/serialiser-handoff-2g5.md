@@ -166,9 +166,9 @@ The selector's faster edges raise the clock buffer's swing at slow from 522.6 to
 At 2 Gb/s the selectors pass I and Q and move the latch clocks about 40 ps later against the words. On af970d2
 the blocks bench at slow gave 321.2 ps of setup and 619.0 ps of hold in the hand-off deck (268 and 671 ps in the
 CI run on ae3f997) and met its 34 rows, and the 2 Gb/s lane at slow met its 16 rows with 0 errors in 131 bits.
-The 2 Gb/s lane at typical did not finish within the time box. Its launch deck first stalled on its own
-operating point, and commit c881808 starts that deck from the schematics' operating point. Slow_cold and fast
-were not run at either rate.
+At typical the lane's launch deck stalled on its own operating point for more than 1,100 CPU s, so commit
+c881808 starts that deck from the schematics' operating point, and the lane at typical on c881808 then met its
+16 rows with 0 errors in 137 bits. Slow_cold and fast were not run at either rate.
 
 ## What is left
 

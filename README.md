@@ -25,11 +25,9 @@ one data wire and the whole forwarded clock path, with the two neighbouring wire
 
 ## Results
 
-Every figure below comes from one CI run (`bash .ci/run` on a clean clone) on commit 9c4943a, in which
-`signoff run signoff/lane.toml` ended SIGNOFF OPEN with 78 of 80 rows met and the two rows of the 2.5 Gb/s mode
-at slow on `signoff/pending`, and `signoff run signoff/cml_core.toml` ended SIGNOFF PASS. The same commit's
-figures equal those of the earlier CI run on ae3f997 in every row of the 2 Gb/s lane and its blocks, because the
-circuits and benches did not change between them.
+Every figure below comes from one CI run (`bash .ci/run` on a clean clone) on commit 51b12ee, in which
+`signoff run signoff/lane.toml` ended SIGNOFF PASS with all 80 rows met and its three planted faults caught,
+and `signoff run signoff/cml_core.toml` ended SIGNOFF PASS.
 Extracted means that the bench simulates the drawn CML clock buffers, divider and final mux as extracted
 netlists (their wiring capacitance) and every other cell as its schematic; this holds for the lane, the block
 decks of the drawn cells and the divider. Schematic means the transistor netlists of `cells/` with estimated wire
@@ -43,19 +41,19 @@ dies, which proves no low error rate. `doc/datasheet.md` holds the other figures
 |---|---|---|---|---|---|---|
 | Codes pu, pd, t, vref, trim found by the logic |  | 52, 44, 48, 39, 15 | 101, 79, 64, 39, 14 | 101, 64, 59, 39, 15 | 26, 24, 35, 39, 16 | logic on the model, blocks |
 | PRBS7 errors in the compared bits | 0 | 0 of 137 | 0 of 131 | 0 of 137 | 0 of 137 | extracted, lane |
-| Eye height at the receive pad | at least 80 mV at slow | 134.4 mV | 126.7 mV | 126.8 mV | 141.1 mV | extracted, lane |
-| Margin about vref at the opening's centre, smaller side |  | 60.9 mV | 59.6 mV | 59.0 mV | 63.6 mV | extracted, lane |
-| Eye height, same bits |  | 145.6 mV | 138.3 mV | 137.9 mV | 152.9 mV | model, lane |
-| Model against transistors, height | within 20% | 8.3% | 9.2% | 8.7% | 8.3% | model and extracted, lane |
-| Eye width at the receive pad | at least 0.6 UI at slow | 0.880 UI | 0.900 UI | 0.925 UI | 0.875 UI | extracted, lane |
+| Eye height at the receive pad | at least 80 mV at slow | 134.1 mV | 126.6 mV | 126.8 mV | 141.1 mV | extracted, lane |
+| Margin about vref at the opening's centre, smaller side |  | 60.8 mV | 59.6 mV | 59.1 mV | 63.4 mV | extracted, lane |
+| Eye height, same bits |  | 145.6 mV | 138.3 mV | 137.9 mV | 152.8 mV | model, lane |
+| Model against transistors, height | within 20% | 8.6% | 9.3% | 8.8% | 8.3% | model and extracted, lane |
+| Eye width at the receive pad | at least 0.6 UI at slow | 0.875 UI | 0.905 UI | 0.925 UI | 0.875 UI | extracted, lane |
 | Eye width, same bits |  | 0.910 UI | 0.905 UI | 0.945 UI | 0.920 UI | model, lane |
-| Model against transistors, width | within 20% | 3.4% | 0.6% | 2.2% | 5.1% | model and extracted, lane |
-| Slicer clock edge farthest from the opening's centre | at most 50 ps (40.6 ps at slow, own row) | 25.5 ps | 20.7 ps | 17.2 ps | 22.3 ps | extracted, lane |
-| ckrx duty error at the logic's trim code | at most 4 ps (own row) | 2.7 ps | 0.4 ps | 1.1 ps | 1.9 ps | extracted, lane |
-| ckrxb rise after ckrx rise, less one UI | at most 4 ps (own row) | 1.8 ps | 1.1 ps | 1.0 ps | 0.5 ps | extracted, lane |
-| Core rail noise at the data slice, transmit / receive, peak to peak |  | 39.2 / 63.4 mV | 29.2 / 51.8 mV | 29.8 / 52.6 mV | 51.6 / 80.4 mV | extracted, lane |
-| Receive clock path's rail noise, peak to peak |  | 60.0 mV | 49.6 mV | 49.8 mV | 75.7 mV | extracted, lane |
-| Energy, one wire and a sixteenth of the clock path | at most 15 pJ/bit at typical | 5.85 pJ/bit | 4.66 pJ/bit | 4.71 pJ/bit | 7.30 pJ/bit | extracted, lane |
+| Model against transistors, width | within 20% | 4.0% | 0.0% | 2.2% | 5.1% | model and extracted, lane |
+| Slicer clock edge farthest from the opening's centre | at most 50 ps (40.6 ps at slow, own row) | 33.0 ps | 26.2 ps | 19.5 ps | 25.6 ps | extracted, lane |
+| ckrx duty error at the logic's trim code | at most 4 ps (own row) | 2.7 ps | 0.7 ps | 1.1 ps | 1.8 ps | extracted, lane |
+| ckrxb rise after ckrx rise, less one UI | at most 4 ps (own row) | 1.7 ps | 1.4 ps | 1.1 ps | 0.4 ps | extracted, lane |
+| Core rail noise at the data slice, transmit / receive, peak to peak |  | 40.0 / 65.1 mV | 30.2 / 52.4 mV | 30.7 / 53.4 mV | 52.4 / 81.6 mV | extracted, lane |
+| Receive clock path's rail noise, peak to peak |  | 61.8 mV | 50.1 mV | 50.8 mV | 76.4 mV | extracted, lane |
+| Energy, one wire and a sixteenth of the clock path | at most 15 pJ/bit at typical | 6.67 pJ/bit | 5.32 pJ/bit | 5.38 pJ/bit | 8.32 pJ/bit | extracted, lane |
 | Driver pull-up at the logic's code | 45 to 55 ohm | 50.3 ohm | 50.5 ohm | 50.4 ohm | 49.6 ohm | schematic, blocks |
 | Driver pull-down at the logic's code | 45 to 55 ohm | 50.3 ohm | 50.9 ohm | 51.0 ohm | 49.9 ohm | schematic, blocks |
 | Termination at the logic's code | 45 to 55 ohm | 50.5 ohm | 50.8 ohm | 50.7 ohm | 50.0 ohm | schematic, blocks |
@@ -66,10 +64,10 @@ dies, which proves no low error rate. `doc/datasheet.md` holds the other figures
 | Eye width at 1e-12 (estimate, 2 ps rms RJ, 2 mV rms noise) | stretch, at least 0.6 UI | 0.76 UI | 0.75 UI | 0.74 UI | 0.77 UI | model, blocks |
 | Receive die's bring-up: legs, clock check, trim, reference search (estimate) | stretch, at most 50 us | 49.56 us | 49.56 us | 49.56 us | 49.56 us | logic on the model, blocks |
 | Clock buffer swing a side into the spine loaded as drawn | at least 550 mV (own row) | 651.9 mV | 602.3 mV | 612.4 mV | 696.9 mV | extracted, blocks |
-| Serialiser setup / hold at the mux's retiming latch | at least 150 ps each (own rows) | 531 / 423 ps | 268 / 671 ps | 320 / 612 ps | 708 / 258 ps | extracted, blocks |
+| Serialiser setup / hold at the mux's retiming latch | at least 150 ps each (own rows) | 577 / 377 ps | 321 / 619 ps | 368 / 563 ps | 751 / 215 ps | extracted, blocks |
 | cml_div2 highest input frequency, locked with its converters | at least 1.5 GHz | 2.5 GHz | 2.0 GHz | 2.0 GHz | 3.5 GHz | extracted, cml_core divider bench |
 | cml_div2 swing a side, 1 GHz in |  | 672.9 mV | 620.2 mV | 657.0 mV | 710.5 mV | extracted, cml_core divider bench |
-| CPU time of the lane's decks (`lane_cpu_s`, on a host shared with other simulations) |  | 882 s | 801 s | 757 s | 776 s | lane |
+| CPU time of the lane's decks (`lane_cpu_s`) |  | 429 s | 448 s | 445 s | 590 s | lane |
 
 At slow the lane's transient stopped on ngspice's last step at its stop time with every point written, which the
 bench takes as complete and says so in its log (`doc/failures/lane-last-step.md`).
@@ -98,23 +96,27 @@ step.
 
 The same lane runs at 2.5 Gb/s with a 1.25 GHz forwarded clock (bench `lane25`, `python3 benches/lane.py lane
 --rate 2.5`), judged at typical and slow by the project's own rows, on codes that the logic found on the model at
-that rate (same CI run on 9c4943a, extracted core). At typical every row of the mode is met. At slow the
-serialiser's words reach the CML latches of `cml_mux2` on their closing edges, because the divider's delay to
-the words does not shrink with the UI, so the lane sends 2 wrong bits in 129 (`doc/rate_2g5.md`,
-`doc/failures/serialiser-handoff-2g5.md`, attempts in `doc/attempts/rate25_prbs_errors-*.md`).
+that rate (same CI run on 51b12ee, extracted core). A `cml_clksel` ahead of each transmit clock buffer selects the
+mux clocks by rate: ck1g I and Q at 2 Gb/s, and Q and inverted I at 2.5 Gb/s, so that the latch clocks move half a
+UI later, where the serialiser's words no longer reach the CML latches on their closing edges at slow. Both
+buffers take one, so the forwarded clock keeps its half UI. Every row of the mode is met. The mode is judged at
+typical and slow only: over all four corners the words change within about 530 ps of the 0.8 ns period, so no
+fixed or rate-selected phase leaves 150 ps either side at fast and slow_cold as well, and a per-part phase would be
+needed there (`doc/rate_2g5.md`, `doc/failures/serialiser-handoff-2g5.md`, attempts in
+`doc/attempts/rate25_prbs_errors-*.md`). The selectors cost 0.7 to 1.0 pJ/bit at 2 Gb/s.
 
 | Figure | Limit | typical | slow | Source |
 |---|---|---|---|---|
-| PRBS7 errors in the compared bits | 0 | 0 of 137 | 2 of 129 | extracted, lane25 |
-| Eye height at the receive pad | at least 80 mV at slow | 127.2 mV | 114.7 mV | extracted, lane25 |
-| Eye width at the receive pad | at least 0.6 UI at slow | 0.850 UI | 0.675 UI | extracted, lane25 |
-| Model against transistors, height / width | within 20% | 9.6% / 1.2% | 14.8% / 30.4% | model and extracted, lane25 |
-| Slicer clock edge farthest from the opening's centre | at most 50 ps | 23.7 ps | 45.5 ps | extracted, lane25 |
-| Energy, one wire and a sixteenth of the clock path | at most 15 pJ/bit at typical | 4.95 pJ/bit | 3.96 pJ/bit | extracted, lane25 |
+| PRBS7 errors in the compared bits | 0 | 0 of 135 | 0 of 133 | extracted, lane25 |
+| Eye height at the receive pad | at least 80 mV at slow | 127.9 mV | 120.3 mV | extracted, lane25 |
+| Eye width at the receive pad | at least 0.6 UI at slow | 0.815 UI | 0.845 UI | extracted, lane25 |
+| Model against transistors, height / width | within 20% | 9.2% / 5.5% | 9.4% / 4.7% | model and extracted, lane25 |
+| Slicer clock edge farthest from the opening's centre | at most 50 ps | 28.4 ps | 26.2 ps | extracted, lane25 |
+| Energy, one wire and a sixteenth of the clock path | at most 15 pJ/bit at typical | 5.62 pJ/bit | 4.49 pJ/bit | extracted, lane25 |
 | Worst-case eye height / width | at least 80 mV / 0.6 UI at slow | 134.8 mV / 0.86 UI | 128.5 mV / 0.88 UI | model, lane25 |
-| Serialiser setup / hold at the mux's retiming latch |  | 260 / 459 ps | 1 / 0 ps | extracted, lane25 |
-| Clock buffer swing a side |  | 576.5 mV | 522.6 mV | extracted, lane25 |
-| CPU time of the bench's decks |  | 683 s | 740 s | lane25 |
+| Serialiser setup / hold at the mux's retiming latch |  | 504 / 226 ps | 227 / 478 ps | extracted, lane25 |
+| Clock buffer swing a side |  | 605.4 mV | 538.7 mV | extracted, lane25 |
+| CPU time of the bench's decks |  | 345 s | 435 s | lane25 |
 
 ### Logic place and route
 
@@ -130,17 +132,26 @@ reports.
 | Worst setup / hold slack, slow (1.08 V, 125 C) | at least 0 | 0.210 / 0.198 ns |
 | Worst setup / hold slack, fast (1.32 V, -40 C) | at least 0 | 0.665 / 0.047 ns |
 | Cells, cell area, die area |  | 20,782, 0.383 mm2, 1.72 mm2 |
-| CPU time of the flow (two threads) |  | 2,327 s |
+| CPU time of the flow (two threads) |  | 1,478 s |
 
 ![Routed logic](doc/img/logic_layout.png)
 
 ### Open items
 
-What stays open is listed in `signoff/pending`: the lane's CPU time against its 6-minute budget, and the misses at crossed corners
-(`doc/crossed_corners.md`). The planted faults and the rows that catch them are listed in
-`doc/lane_checks.md`: a tap ladder of the driver drawn in rhigh (caught by the model's worst-case eye at slow), a
-preamplifier reference device with too few fingers (caught by the receiver's offset under mismatch), a logic
-slip (caught by the logic bench), and swapped clock buffer input labels in the drawn core (caught by LVS).
+What stays open is listed in `signoff/pending`: the lane's CPU time against its 6-minute budget (429 to 590 CPU s
+a corner), and the misses at crossed corners (`doc/crossed_corners.md`). Neither is a row of the specification's
+table. The planted faults and the rows that catch them are listed in `doc/lane_checks.md`: a tap ladder of the
+driver drawn in rhigh (caught by the model's worst-case eye at slow), a preamplifier reference device with too
+few fingers (caught by the receiver's offset under mismatch), a logic slip (caught by the logic bench), and
+swapped clock buffer input labels in the drawn core (caught by LVS).
+
+### Release run
+
+`signoff run --release` ran once on each configuration, on commit 0406c54 in a clean clone after `make build`.
+`signoff/cml_core.toml` ended SIGNOFF PASS. `signoff/lane.toml` ended SIGNOFF FAIL, 78 of 80 rows met with its
+three faults caught, because the release allows nothing open and the two rows of the 2.5 Gb/s mode at slow
+(`rate25_prbs_errors` with 2 wrong bits in 129 and `rate25_model_eye_width_agreement` with 30.4%) were then
+pending. The clock selectors merged after it (51b12ee) meet both rows in the CI run above.
 
 ![Eye at the receive pad, typical corner](doc/img/eye_typical.png)
 
@@ -171,10 +182,10 @@ make test
 
 `bash .ci/run` installs the Python packages, builds the logic, the channel model and the drawn core's GDS, runs
 the tests and then `signoff run` on every configuration in `signoff/`, side by side, prints `signoff/pending` and
-its own CPU time. The CI run on commit ae3f997 took 1085 s of wall time on 8 cores with nothing else running and
-7,353 CPU s in all (7,244 s user and 109 s system of `bash .ci/run`, measured with `/usr/bin/time -v`), against
-9,000 s before the logic's flow and 12,000 s with it, so that a host of two cores finishes CI within two hours.
-The 602 tests took 99 s of its wall time. `doc/ci_cost.md` gives where the time goes and what was cut to get there.
+its own CPU time. The CI run on commit 51b12ee took 1691 s of wall time on 8 cores with nothing else running and
+8,118 CPU s in all (7,983 s user and 136 s system of `bash .ci/run`, measured with `/usr/bin/time -v`), against
+the 12,000 s within which a host of two cores finishes CI in two hours. The logic's flow took 1,478 CPU s of it,
+and the 691 tests 64 s of its wall time. `doc/ci_cost.md` gives where the time goes and what was cut to get there.
 
 | Target | What it does |
 |---|---|
@@ -192,8 +203,8 @@ The 602 tests took 99 s of its wall time. `doc/ci_cost.md` gives where the time 
 | `make flow` | the logic through the stock OpenROAD flow into `build/flow/` (`flow/run.sh`), about 37 CPU minutes on two threads |
 | `make plots` | the channel-loss plot, the eye plot from the last lane run, the layout plot and the routed logic's plot (after `make flow`) |
 
-Signoff runs the `blocks` and `lane` benches side by side, with `zcal`, `offsets`, `cktrim`, `clockedge`,
-`divider` and `logic`. The `blocks` bench runs every block deck on one calibration a corner, and the lane runs
+Signoff runs the `blocks` and `lane` benches side by side, with `lane25`, `zcal`, `offsets`, `cktrim`,
+`clockedge`, `divider`, `logic` and `flow`. The `blocks` bench runs every block deck on one calibration a corner, and the lane runs
 the transmitter's launch deck and takes the launch offset and the receive pattern jitter and skew from its own
 waveforms, so no deck runs twice in a corner (`doc/ci_cost.md`). The lane prints `lane_cpu_s`, the CPU time of
 every ngspice run that it makes (calibration, launch deck and lane deck, a failed operating point included),

@@ -169,3 +169,24 @@ decks (the 2 Gb/s lane's `lane_cpu_s` 757 to 882 s a corner against 604 to 712 s
 The flow's cost is set by the detailed router's first three passes, which reroute every net
 ("Flow: the detailed router's cost" in `doc/failures/`). The whole figure against the 12,000 s budget is taken
 from a run on a quiet host, below.
+
+The clean-clone CI run on 51b12ee, on 8 cores with nothing else running, took 1691 s of wall time and 8,118 CPU s
+(7,983 s user and 136 s system of `bash .ci/run`, `/usr/bin/time -v`), against 12,000 s. Its commands took:
+
+| Bench | CPU time |
+|---|---|
+| lane | 1,912 s (`lane_cpu_s` 429, 448, 445 and 590 s) |
+| flow | 1,478 s |
+| blocks | 1,131 s |
+| clockedge | 1,017 s |
+| lane25 | 776 s (`lane_cpu_s` 345 and 435 s) |
+| zcal | 430 s |
+| faults | 390 s (ladder fault 277 s, preamplifier fault 113 s) |
+| cktrim | 223 s |
+| divider (drawn core) | 206 s |
+| offsets | 110 s |
+| divider (lane) | 35 s |
+
+The lane and the 2.5 Gb/s lane are cheaper than in the run on 9c4943a by more than the quiet host explains,
+because their transmitter's launch deck now starts from the schematics' operating point, mapped onto the
+extracted nets, where its own Newton iterations on the extracted core had taken most of its time.

@@ -187,6 +187,5 @@ The clean-clone CI run on 51b12ee, on 8 cores with nothing else running, took 16
 | offsets | 110 s |
 | divider (lane) | 35 s |
 
-The lane and the 2.5 Gb/s lane are cheaper than in the run on 9c4943a by more than the quiet host explains,
-because their transmitter's launch deck now starts from the schematics' operating point, mapped onto the
-extracted nets, where its own Newton iterations on the extracted core had taken most of its time.
+Every bench took about a quarter less CPU time than in the quiet run on ae3f997, the unchanged blocks decks
+included (1,131 s against 1,492 s), so the host moves these figures by that much from run to run.

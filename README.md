@@ -200,7 +200,7 @@ and the 691 tests 64 s of its wall time. `doc/ci_cost.md` gives where the time g
 | `make model-tables` | regenerates the model's committed tables of every corner for the logic bench |
 | `make bathtub` | the model's bathtub plot at slow |
 | `make layout` | draws the CML core into `build/gds/` (part of `make build`) |
-| `make flow` | the logic through the stock OpenROAD flow into `build/flow/` (`flow/run.sh`), about 37 CPU minutes on two threads |
+| `make flow` | the logic through the stock OpenROAD flow into `build/flow/` (`flow/run.sh`), 25 to 39 CPU minutes on two threads |
 | `make plots` | the channel-loss plot, the eye plot from the last lane run, the layout plot and the routed logic's plot (after `make flow`) |
 
 Signoff runs the `blocks` and `lane` benches side by side, with `lane25`, `zcal`, `offsets`, `cktrim`,

@@ -444,6 +444,20 @@ right. Routing tracks follow the cells' grid (0.48 um across, 0.42 um up, Metal1
 keeps 30% of each layer spare. The clock tree takes clusters of at most 8 sinks, the Liberty fanout limit, and a
 buffer every 200 um.
 
+### Results
+
+| Figure | Limit | CI run on 51b12ee |
+|---|---|---|
+| Routing violations | 0 | 0 |
+| Derate, early and late, cells and nets | at least 5% | 5% |
+| Worst setup / hold slack at slow | at least 0 | 0.210 / 0.198 ns |
+| Worst setup / hold slack at fast | at least 0 | 0.665 / 0.047 ns |
+| Cells, cell area, die area | | 20,782, 382,577 um2, 1,724,720 um2 |
+| CPU time of the flow | | 1,478 s |
+
+The flow gave the same figures in the CI runs on 9c4943a and 51b12ee and in the development run on 9c4943a's
+constraints, because its steps run on two threads with fixed settings and the logic did not change.
+
 ![Routed logic](img/logic_layout.png)
 
 The picture is the routed block of a development run of the script on commit 6c1630c with the constraints of

@@ -155,7 +155,7 @@ pending. The clock selectors merged after it (51b12ee) meet both rows in the CI 
 
 ![Eye at the receive pad, typical corner](doc/img/eye_typical.png)
 
-The eye above is the receive pad at typical in the same CI run (extracted core, 106 UI after start-up), drawn by
+The eye above is the receive pad at typical in the same CI run (extracted core, 105 UI after start-up), drawn by
 `design/plot_eye.py`.
 `doc/img/bathtub_slow.png` is the model's bathtub at slow and `doc/img/training_trace.png` the logic's
 training trace (`doc/model.md` and `doc/logic.md` name their runs).

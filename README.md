@@ -147,11 +147,11 @@ swapped clock buffer input labels in the drawn core (caught by LVS).
 
 ### Release run
 
-`signoff run --release` ran once on each configuration, on commit 0406c54 in a clean clone after `make build`.
-`signoff/cml_core.toml` ended SIGNOFF PASS. `signoff/lane.toml` ended SIGNOFF FAIL, 78 of 80 rows met with its
-three faults caught, because the release allows nothing open and the two rows of the 2.5 Gb/s mode at slow
-(`rate25_prbs_errors` with 2 wrong bits in 129 and `rate25_model_eye_width_agreement` with 30.4%) were then
-pending. The clock selectors merged after it (51b12ee) meet both rows in the CI run above.
+`signoff run --release` on each configuration, in a clean clone of commit 51b12ee after `make build`, ended
+SIGNOFF PASS for `signoff/lane.toml` (80 of 80 rows met, three faults caught, the release bars met) and SIGNOFF
+PASS for `signoff/cml_core.toml`. An earlier release run on 0406c54, before the clock selectors, had ended SIGNOFF
+FAIL for the lane on the two rows of the 2.5 Gb/s mode at slow, which were then pending, and SIGNOFF PASS for the
+drawn core.
 
 ![Eye at the receive pad, typical corner](doc/img/eye_typical.png)
 

@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.lane_deck import BALLS, BUMP, BUMP_COUNTS, GRID_RESISTANCE, PACKAGE_DECAP  # noqa: E402
 from measure.spice import FIGURE  # noqa: E402
 
 CORNERS = ("typical", "slow", "slow_cold", "fast")
@@ -62,9 +63,26 @@ rext moves the off-die 1% calibration resistor with the corner.
 
 DIE_RAILS = """Each die has its own rails and ground. In the lane testbench every rail comes from a board source through
 balls, a package plane with its decoupling, bumps and an on-die grid with MIM decoupling, and the other
-fifteen wires draw their current from the same rails. The data slice, the clock path and the other wires
-are fed as separate branches, so each can be read on its own. The table gives the noise, peak to peak over
-the compared bits, of each branch against its die's ground, and of each ground against the package."""
+fifteen wires draw their current from the same rails. The lane's rows hold on that network, whose parts are
+given below. Every rail has its own balls and package capacitor, and each slice reaches the rail's bumps
+through its own strap of the on-die grid.
+
+| Part | Value |
+|---|---|
+| bumps, transmit die | {tx}, beside the signal bumps |
+| bumps, receive die | {rx}, beside the signal bumps |
+| each bump | {bump} |
+| balls, each rail | {balls} |
+| package capacitor, each rail | {package} |
+| on-die grid | {grid:g} ohm strap a slice |
+| decoupling | cap_cmim MIM on every branch, with the damped cells decap_vdd on both core rails and decap_vddq on the transmit driver rail of every slice |
+
+The slicer clock edge depends on the receive core rail. With two bumps a rail and plain MIM decoupling it
+failed its 50 ps limit ("Receive core rail resonance with the whole bus").
+
+The data slice, the clock path and the other wires are fed as separate branches, so each can be read on its
+own. The table gives the noise, peak to peak over the compared bits, of each branch against its die's ground,
+and of each ground against the package."""
 
 NOISE = [
     ("lane", "vddq_d_noise_mv", "transmit die: vddq at the data wire's driver", "mV"),
@@ -145,7 +163,11 @@ Bring-up and Errors and safe codes.
 BRING_UP = """## Bring-up
 
 Each die calibrates its pull-up, pull-down and termination legs against its off-die resistor when it
-leaves reset. The transmit die then sends PRBS7 on every wire. The receive die waits until the forwarded
+leaves reset. The codes are then held. The impedance rows hold at the temperature and supplies at which the
+die left reset. Calibrated at typical and run at 125 C and low supply, the driver's legs fail the 10% window.
+Reset both dies to calibrate again when temperature or supply has moved.
+
+Once calibrated, the transmit die sends PRBS7 on every wire. The receive die waits until the forwarded
 clock runs, trims its clock receiver and waits for the host. You must then:
 
 1. Wait until the transmit die shows "sending PRBS7" and the receive die shows "trimmed", then set the
@@ -153,8 +175,8 @@ clock runs, trims its clock receiver and waits for the host. You must then:
 2. Wait until the receive die shows "trained", then set the transmit die's tx_proceed. The transmit die
    sends the framing word and the receive die aligns every wire.
 3. Wait until the receive die shows "mission", then set the transmit die's tx_mission.
-
-Every waiting state ends in the error state after {limit} us, so the two dies must leave reset close
+"""
+HOST_WINDOW = """Every waiting state ends in the error state after {limit} us, so the two dies must leave reset close
 enough together for you to act in time. With the transmit die released first the window is {tx} us,
 and with the receive die first {rx} us, both from a bring-up whose reference search repeats its sweep once and
 both less your own reaction times (logic bench on the model's tables).
@@ -171,8 +193,8 @@ what this run measured for it at slow. The run measures loss, ISI and crosstalk 
 """
 BUDGET_LINES = [
     ("Swing at the receive pad, impedances 6% apart", "180 mV", "500 ps",
-     "pull-up {blocks.driver_pullup_ohm}, pull-down {blocks.driver_pulldown_ohm}, termination "
-     "{blocks.termination_ohm} ohm at the logic's codes", "schematic, blocks"),
+     "pull-up {blocks.driver_pullup_ohm}, pull-down {blocks.driver_pulldown_ohm} (chords at vddq/2), termination "
+     "{blocks.termination_ohm} (at vddq/4) ohm at the logic's codes", "schematic, blocks"),
     ("Edge and channel loss on the main cursor", "-27 mV", "",
      "pad edge {blocks.pad_edge_min_ps} to {blocks.pad_edge_max_ps} ps (10-90%)", "extracted, blocks"),
     ("ISI of the channel and pads", "-35 mV", "-60 ps",
@@ -238,6 +260,11 @@ ENERGY_LINES = [
     ("vddq_c", "1/16", "clock wire's driver", ""),
     ("vdd_rxc", "1/16", "receive clock path, core", ""),
 ]
+IMPEDANCE = """Every impedance of the tables below is a chord with the pad at vddq/2 (termination at vddq/4), with
+the pull-up taken as (vddq - V)/I and the pull-down and termination as V/I. The legs are not linear. Away
+from that point the chord differs, and the pull-down's is lower with the pad near 0 V.
+"""
+
 NO_SPLIT = "The lane of this run printed no energy by supply branch, so those rows read not measured."
 
 TIMING = """## Calibration and training time
@@ -262,8 +289,8 @@ TIMING_ROWS = [
 ]
 
 TRANSMITTER = [
-    ("blocks", "driver_pullup_ohm", "pull-up impedance at the logic's code", "ohm"),
-    ("blocks", "driver_pulldown_ohm", "pull-down impedance at the logic's code", "ohm"),
+    ("blocks", "driver_pullup_ohm", "pull-up impedance at the logic's code, chord at vddq/2", "ohm"),
+    ("blocks", "driver_pulldown_ohm", "pull-down impedance at the logic's code, chord at vddq/2", "ohm"),
     ("blocks", "tx_return_loss_db", "return loss at the transmit pads to 2 GHz, worst case", "dB"),
     ("txblocks", "pad_edge_min_ps", "pad edge 10-90%, fastest", "ps"),
     ("txblocks", "pad_edge_max_ps", "pad edge 10-90%, slowest", "ps"),
@@ -283,7 +310,7 @@ TRANSMITTER = [
     ("lane", "startup_bits", "start-up before the first compared bit", "UI"),
 ]
 RECEIVER = [
-    ("blocks", "termination_ohm", "termination at the logic's code", "ohm"),
+    ("blocks", "termination_ohm", "termination at the logic's code, chord at vddq/4", "ohm"),
     ("blocks", "rx_return_loss_db", "return loss at the receive pads to 2 GHz, worst case", "dB"),
     ("lane", "rx_pattern_jitter_ps", "pattern jitter at the slicer inputs, peak to peak", "ps"),
     ("lane", "rx_added_jitter_ps", "pattern jitter added by the front end", "ps"),
@@ -301,9 +328,9 @@ RECEIVER = [
 ]
 
 MISMATCH = [
-    ("zcal", "driver_pullup_ohm", "pull-up after calibration", "ohm"),
-    ("zcal", "driver_pulldown_ohm", "pull-down after calibration", "ohm"),
-    ("zcal", "termination_ohm", "termination after calibration", "ohm"),
+    ("zcal", "driver_pullup_ohm", "pull-up after calibration, chord at vddq/2", "ohm"),
+    ("zcal", "driver_pulldown_ohm", "pull-down after calibration, chord at vddq/2", "ohm"),
+    ("zcal", "termination_ohm", "termination after calibration, chord at vddq/4", "ohm"),
     ("offsets", "rx_offset_mv", "receiver input offset, preamplifier to slicer", "mV"),
     ("cktrim", "clock_duty_err_ps", "ckrx duty-cycle error after trim", "ps"),
     ("clockedge", "clock_offset_ps", "slicer clock edge from the opening's centre, trimmed on its own sample", "ps"),
@@ -454,6 +481,12 @@ def spread(samples, bench, name):
             centre - 3 * sigma, centre + 3 * sigma)
 
 
+def bumps(die):
+    """Count of a die's supply bumps, then each rail's share."""
+    own = {rail.removesuffix(f"_{die}"): count for rail, count in BUMP_COUNTS.items() if rail.endswith(f"_{die}")}
+    return f"{sum(own.values())}: " + ", ".join(f"{rail} {count}" for rail, count in own.items())
+
+
 def pending(path):
     """Key and reason of every row of a pending list."""
     rows = []
@@ -536,7 +569,15 @@ def main():
         params = corner.get("params", {})
         lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} V | {params.get('vddq', 0):g} V | "
                      f"{corner['temp']} C | {corner.get('res', 'typical')} | {params.get('rext_pct', 0):+g}% |")
-    lines += ["", DIE_RAILS, ""] + corner_table(table, NOISE, bound)
+
+    # the lane testbench's supply network
+    network = DIE_RAILS.format(
+        tx=bumps("tx"), rx=bumps("rx"), bump=f"{BUMP[0] * 1e12:g} pH and {BUMP[1] * 1e3:g} mohm",
+        balls=f"{BALLS[0] * 1e12:g} pH and {BALLS[1] * 1e3:g} mohm",
+        package=f"{PACKAGE_DECAP[0] * 1e9:g} nF with {PACKAGE_DECAP[1] * 1e12:g} pH and "
+                f"{PACKAGE_DECAP[2] * 1e3:g} mohm",
+        grid=GRID_RESISTANCE)
+    lines += ["", network, ""] + corner_table(table, NOISE, bound)
 
     # ports
     lines += ["## Ports", "", "The analog slice of each die has the ports below. Per-wire ports are repeated on every",
@@ -552,10 +593,12 @@ def main():
     # bring-up
     logic = table.get(("logic", "typical")) or {}
     windows = [logic.get(name) for name in ("host_limit_us", "host_window_tx_first_us", "host_window_rx_first_us")]
+    lines += BRING_UP.split("\n")
     if any(number is None for number in windows):
-        lines += ["## Bring-up", "", "The logic bench of this run printed no host window, so none is given here.", ""]
+        lines += ["The logic bench of this run printed no host window, so none is given here.", ""]
     else:
-        lines += BRING_UP.format(limit=f"{windows[0]:.1f}", tx=f"{windows[1]:.1f}", rx=f"{windows[2]:.1f}").split("\n")
+        window = HOST_WINDOW.format(limit=f"{windows[0]:.1f}", tx=f"{windows[1]:.1f}", rx=f"{windows[2]:.1f}")
+        lines += window.split("\n")
 
     # link and clock budgets
     lines += LINK_BUDGET.rstrip("\n").split("\n")
@@ -597,7 +640,7 @@ def main():
     lines += TIMING.split("\n") + corner_table(table, TIMING_ROWS, bound)
 
     # transmitter, receiver and mismatch
-    lines += ["## Transmitter", ""] + corner_table(table, TRANSMITTER, bound)
+    lines += ["## Transmitter", ""] + IMPEDANCE.split("\n") + corner_table(table, TRANSMITTER, bound)
     lines += ["## Receiver", ""] + corner_table(table, RECEIVER, bound)
     lines += ["## Under mismatch", "", "Mismatch samples use fixed seeds, and every figure here is schematic. The mean",
               "plus and minus 3 sigma is given where the limit holds that statistic.", "",

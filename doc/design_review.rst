@@ -610,3 +610,10 @@ once more. Each row names the case, the fix and the run or case that covers it.
        ``doc/logic.md`` and the datasheet's bring-up section
      - in place: 955 us apart reaches mission after a repeated search, 960 us apart ends in a time-out
        (logic bench)
+   * - S1
+     - The datasheet's impedance rows name no point, and the held calibration and the lane's supply network go
+       unstated.
+     - moderate
+     - Chords at vddq/2 and vddq/4, codes held from reset, the network listed.
+     - datasheet sections Transmitter, Bring-up and Supplies
+     - in place

@@ -59,9 +59,11 @@ def test_figure_lands_in_its_cell(tmp_path, monkeypatch):
     blocks = [f"driver_pullup_ohm = {ohm}\n" for ohm in (50.1, 51.7, 49.3, 48.8)]
     run = write_run(tmp_path / "checkout", blocks=blocks)
     text = generate(monkeypatch, run, tmp_path / "sheet.md")
-    assert row(text, "pull-up impedance at the logic's code") == \
-        "| pull-up impedance at the logic's code | ohm | 45 to 55 | schematic, blocks | 50.1 | 51.7 | 49.3 | 48.8 |"
-    assert "| pull-up 51.7, pull-down not measured, termination not measured ohm at the logic's codes |" in text
+    assert row(text, "pull-up impedance at the logic's code, chord at vddq/2") == \
+        "| pull-up impedance at the logic's code, chord at vddq/2 | ohm | 45 to 55 | schematic, blocks " \
+        "| 50.1 | 51.7 | 49.3 | 48.8 |"
+    assert "| pull-up 51.7, pull-down not measured (chords at vddq/2), termination not measured (at vddq/4) " \
+        "ohm at the logic's codes |" in text
 
 
 def test_logic_bench_figures_by_corner(tmp_path, monkeypatch):
@@ -97,7 +99,7 @@ def test_datasheet_marks_what_was_not_run(tmp_path, monkeypatch):
     text = generate(monkeypatch, run, tmp_path / "sheet.md")
     assert row(text, "eye height at the receive pad").endswith(
         "| not measured | not measured | not measured | not measured |")
-    assert row(text, "pull-up impedance at the logic's code").endswith("| 50 | 50 | 50 | not run |")
+    assert row(text, "pull-up impedance at the logic's code, chord at vddq/2").endswith("| 50 | 50 | 50 | not run |")
 
 
 @pytest.mark.parametrize("bench", ["lane", "blocks", "logic"])
@@ -185,6 +187,27 @@ def test_bring_up_quotes_the_logic_bench_windows(tmp_path, monkeypatch):
     write_log(run / "logic" / "typical", "host_limit_us = 1048.58\n")
     text = generate(monkeypatch, run, tmp_path / "sheet.md")
     assert "printed no host window" in text
+    assert "The codes are then held." in text and "Reset both dies to calibrate again" in text
+
+
+def test_supply_network_is_the_lanes(tmp_path, monkeypatch):
+    print("datasheet: the supply network's bump counts and values are the lane testbench's")
+    run = write_run(tmp_path / "checkout")
+    text = generate(monkeypatch, run, tmp_path / "sheet.md")
+    assert row(text, "bumps, transmit die").startswith("| bumps, transmit die | 32: vss 16, vdd 8, vddq 8,")
+    assert row(text, "bumps, receive die").startswith("| bumps, receive die | 32: vss 16, vdd 14, vddq 2,")
+    assert row(text, "each bump") == "| each bump | 100 pH and 20 mohm |"
+    assert row(text, "balls, each rail") == "| balls, each rail | 300 pH and 20 mohm |"
+    assert row(text, "package capacitor, each rail") == \
+        "| package capacitor, each rail | 100 nF with 100 pH and 20 mohm |"
+    assert row(text, "on-die grid") == "| on-die grid | 0.3 ohm strap a slice |"
+
+
+def test_supply_bumps_by_die(monkeypatch):
+    print("datasheet: each die's bumps are counted from its own rails only")
+    monkeypatch.setattr(datasheet, "BUMP_COUNTS", {"vss_tx": 5, "vdd_rx": 7, "vdd_tx": 3, "vss_rx": 1})
+    assert datasheet.bumps("tx") == "8: vss 5, vdd 3"
+    assert datasheet.bumps("rx") == "8: vdd 7, vss 1"
 
 
 def test_energy_split_when_the_lane_prints_it(tmp_path, monkeypatch):

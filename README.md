@@ -54,9 +54,9 @@ dies, which proves no low error rate. `doc/datasheet.md` holds the other figures
 | Core rail noise at the data slice, transmit / receive, peak to peak |  | 40.0 / 65.1 mV | 30.2 / 52.4 mV | 30.7 / 53.4 mV | 52.4 / 81.6 mV | extracted, lane |
 | Receive clock path's rail noise, peak to peak |  | 61.8 mV | 50.1 mV | 50.8 mV | 76.4 mV | extracted, lane |
 | Energy, one wire and a sixteenth of the clock path | at most 15 pJ/bit at typical | 6.67 pJ/bit | 5.32 pJ/bit | 5.38 pJ/bit | 8.32 pJ/bit | extracted, lane |
-| Driver pull-up at the logic's code | 45 to 55 ohm | 50.3 ohm | 50.5 ohm | 50.4 ohm | 49.6 ohm | schematic, blocks |
-| Driver pull-down at the logic's code | 45 to 55 ohm | 50.3 ohm | 50.9 ohm | 51.0 ohm | 49.9 ohm | schematic, blocks |
-| Termination at the logic's code | 45 to 55 ohm | 50.5 ohm | 50.8 ohm | 50.7 ohm | 50.0 ohm | schematic, blocks |
+| Driver pull-up at the logic's code, chord at vddq/2 | 45 to 55 ohm | 50.3 ohm | 50.5 ohm | 50.4 ohm | 49.6 ohm | schematic, blocks |
+| Driver pull-down at the logic's code, chord at vddq/2 | 45 to 55 ohm | 50.3 ohm | 50.9 ohm | 51.0 ohm | 49.9 ohm | schematic, blocks |
+| Termination at the logic's code, chord at vddq/4 | 45 to 55 ohm | 50.5 ohm | 50.8 ohm | 50.7 ohm | 50.0 ohm | schematic, blocks |
 | Return loss, transmit pads, worst level, to 2 GHz | at least 12 dB | 14.6 dB | 15.2 dB | 14.3 dB | 14.1 dB | schematic, blocks |
 | Return loss, receive pads, worst level, to 2 GHz | at least 12 dB | 14.6 dB | 15.0 dB | 15.0 dB | 14.1 dB | schematic, blocks |
 | Worst-case eye height | at least 80 mV at slow | 144.2 mV | 137.3 mV | 137.3 mV | 150.5 mV | model, blocks |
@@ -68,6 +68,10 @@ dies, which proves no low error rate. `doc/datasheet.md` holds the other figures
 | cml_div2 highest input frequency, locked with its converters | at least 1.5 GHz | 2.5 GHz | 2.0 GHz | 2.0 GHz | 3.5 GHz | extracted, cml_core divider bench |
 | cml_div2 swing a side, 1 GHz in |  | 672.9 mV | 620.2 mV | 657.0 mV | 710.5 mV | extracted, cml_core divider bench |
 | CPU time of the lane's decks (`lane_cpu_s`) |  | 429 s | 448 s | 445 s | 590 s | lane |
+
+The driver and termination figures, here and under mismatch below, are chords with the pad at vddq/2 (termination
+at vddq/4), on codes calibrated at the same corner. The legs are not linear and the codes are held from reset, so
+the datasheet's sections Transmitter and Bring-up say where these figures hold.
 
 At slow the lane's transient stopped on ngspice's last step at its stop time with every point written, which the
 bench takes as complete and says so in its log (`doc/failures/lane-last-step.md`).
@@ -261,11 +265,14 @@ tree and on every divided clock, with 340 fF spine wires. Each is one instance w
 multiplies every device, which loads the tree as 15 copies do at a fifteenth of the simulation cost. In the lane
 each rail reaches the board through bumps, a package plane and capacitor and balls, each die has its own ground
 return, vddq also carries the legs of the other fifteen drivers, and the neighbours have pads and terminations.
-The other fifteen transmit slices' core current is the data slice's own cell current drawn fifteen times more
-from their branch of vdd_tx, so every slice of the bus switches with the victim's bits, and the receive die
-draws its other fifteen slices' current (front ends, rx_dbuf, slicers, deserialiser and reference) the same
-way from vdd_rx. Each die has the bumps that sixteen slices bring. The vddq bank is damped by `decap_vddq`
-and both dies' core rails by `decap_vdd`, MIM in series with rppd near each rail's characteristic impedance (`doc/failures/lane-driver-rail-resonance.md`, `doc/failures/lane-core-rail-resonance.md`).
+The other fifteen transmit slices' core current is the data slice's own cell current drawn fifteen times more from
+their branch of vdd_tx, so every slice of the bus switches with the victim's bits, and the receive die draws its
+other fifteen slices' current (front ends, rx_dbuf, slicers, deserialiser and reference) the same way from vdd_rx.
+Each die has 32 supply bumps beside its signal bumps, 16 vss, 8 vdd and 8 vddq on the transmit die and 16 vss, 14
+vdd and 2 vddq on the receive die. The datasheet's section Supplies lists them with the balls, package capacitors,
+grid straps and decoupling under which the lane's rows hold. The vddq bank is damped by `decap_vddq` and both dies'
+core rails by `decap_vdd`, MIM in series with rppd near each rail's characteristic impedance
+(`doc/failures/lane-driver-rail-resonance.md`, `doc/failures/lane-core-rail-resonance.md`).
 
 The CML clock buffers, the divider and the final mux are drawn by the gdstk scripts of `layout/` from the kit's
 own device layouts, with every pair in A B B A units between dummies (`doc/layout.md`, plot `doc/layout.png`).

@@ -55,9 +55,26 @@ rext moves the off-die 1% calibration resistor with the corner.
 
 Each die has its own rails and ground. In the lane testbench every rail comes from a board source through
 balls, a package plane with its decoupling, bumps and an on-die grid with MIM decoupling, and the other
-fifteen wires draw their current from the same rails. The data slice, the clock path and the other wires
-are fed as separate branches, so each can be read on its own. The table gives the noise, peak to peak over
-the compared bits, of each branch against its die's ground, and of each ground against the package.
+fifteen wires draw their current from the same rails. The lane's rows hold on that network, whose parts are
+given below. Every rail has its own balls and package capacitor, and each slice reaches the rail's bumps
+through its own strap of the on-die grid.
+
+| Part | Value |
+|---|---|
+| bumps, transmit die | 32: vss 16, vdd 8, vddq 8, beside the signal bumps |
+| bumps, receive die | 32: vss 16, vdd 14, vddq 2, beside the signal bumps |
+| each bump | 100 pH and 20 mohm |
+| balls, each rail | 300 pH and 20 mohm |
+| package capacitor, each rail | 100 nF with 100 pH and 20 mohm |
+| on-die grid | 0.3 ohm strap a slice |
+| decoupling | cap_cmim MIM on every branch, with the damped cells decap_vdd on both core rails and decap_vddq on the transmit driver rail of every slice |
+
+The slicer clock edge depends on the receive core rail. With two bumps a rail and plain MIM decoupling it
+failed its 50 ps limit ("Receive core rail resonance with the whole bus").
+
+The data slice, the clock path and the other wires are fed as separate branches, so each can be read on its
+own. The table gives the noise, peak to peak over the compared bits, of each branch against its die's ground,
+and of each ground against the package.
 
 | Figure | Unit | Limit | Source | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|---|---|
@@ -137,7 +154,11 @@ Bring-up and Errors and safe codes.
 ## Bring-up
 
 Each die calibrates its pull-up, pull-down and termination legs against its off-die resistor when it
-leaves reset. The transmit die then sends PRBS7 on every wire. The receive die waits until the forwarded
+leaves reset. The codes are then held. The impedance rows hold at the temperature and supplies at which the
+die left reset. Calibrated at typical and run at 125 C and low supply, the driver's legs fail the 10% window.
+Reset both dies to calibrate again when temperature or supply has moved.
+
+Once calibrated, the transmit die sends PRBS7 on every wire. The receive die waits until the forwarded
 clock runs, trims its clock receiver and waits for the host. You must then:
 
 1. Wait until the transmit die shows "sending PRBS7" and the receive die shows "trimmed", then set the
@@ -159,7 +180,7 @@ what this run measured for it at slow. The run measures loss, ISI and crosstalk 
 
 | Line of the plan | Height | Width | This run at slow | Source |
 |---|---|---|---|---|
-| Swing at the receive pad, impedances 6% apart | 180 mV | 500 ps | pull-up 50.5, pull-down 50.9, termination 50.8 ohm at the logic's codes | schematic, blocks |
+| Swing at the receive pad, impedances 6% apart | 180 mV | 500 ps | pull-up 50.5, pull-down 50.9 (chords at vddq/2), termination 50.8 (at vddq/4) ohm at the logic's codes | schematic, blocks |
 | Edge and channel loss on the main cursor | -27 mV |  | pad edge 176 to 180 ps (10-90%) | extracted, blocks |
 | ISI of the channel and pads | -35 mV | -60 ps | crossings at the receive pad spread over 44.5 ps, with crosstalk and reflections | extracted, lane |
 | Crosstalk, both neighbours, 150-200 ps edges | -25 mV | -30 ps | in the line above and in the eye |  |
@@ -244,10 +265,14 @@ you. A search that is not repeated runs a fixed number of steps, so it takes the
 
 ## Transmitter
 
+Every impedance of the tables below is a chord with the pad at vddq/2 (termination at vddq/4), with
+the pull-up taken as (vddq - V)/I and the pull-down and termination as V/I. The legs are not linear. Away
+from that point the chord differs, and the pull-down's is lower with the pad near 0 V.
+
 | Figure | Unit | Limit | Source | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|---|---|
-| pull-up impedance at the logic's code | ohm | 45 to 55 | schematic, blocks | 50.3 | 50.5 | 50.4 | 49.6 |
-| pull-down impedance at the logic's code | ohm | 45 to 55 | schematic, blocks | 50.3 | 50.9 | 51 | 49.9 |
+| pull-up impedance at the logic's code, chord at vddq/2 | ohm | 45 to 55 | schematic, blocks | 50.3 | 50.5 | 50.4 | 49.6 |
+| pull-down impedance at the logic's code, chord at vddq/2 | ohm | 45 to 55 | schematic, blocks | 50.3 | 50.9 | 51 | 49.9 |
 | return loss at the transmit pads to 2 GHz, worst case | dB | at least 12 | schematic, blocks | 14.6 | 15.2 | 14.3 | 14.1 |
 | pad edge 10-90%, fastest | ps | budget, at least 150 | extracted, blocks | 170 | 176 | 176 | 157 |
 | pad edge 10-90%, slowest | ps | budget, at most 200 | extracted, blocks | 183 | 180 | 190 | 170 |
@@ -270,7 +295,7 @@ you. A search that is not repeated runs a fixed number of steps, so it takes the
 
 | Figure | Unit | Limit | Source | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|---|---|
-| termination at the logic's code | ohm | 45 to 55 | schematic, blocks | 50.5 | 50.8 | 50.7 | 50 |
+| termination at the logic's code, chord at vddq/4 | ohm | 45 to 55 | schematic, blocks | 50.5 | 50.8 | 50.7 | 50 |
 | return loss at the receive pads to 2 GHz, worst case | dB | at least 12 | schematic, blocks | 14.6 | 15 | 15 | 14.1 |
 | pattern jitter at the slicer inputs, peak to peak | ps |  | extracted, lane | 83 | 56 | 66.1 | 78.9 |
 | pattern jitter added by the front end | ps |  | extracted, lane | 15.9 | 11.5 | 22.9 | 11 |
@@ -293,9 +318,9 @@ plus and minus 3 sigma is given where the limit holds that statistic.
 
 | Figure | Unit | Limit | Bench | Corner | Samples | Least | Greatest | 3 sigma about the mean |
 |---|---|---|---|---|---|---|---|---|
-| pull-up after calibration | ohm | 45 to 55 | zcal | typical | 8 | 50 | 50.7 |  |
-| pull-down after calibration | ohm | 45 to 55 | zcal | typical | 8 | 50.2 | 50.7 |  |
-| termination after calibration | ohm | 45 to 55 | zcal | typical | 8 | 50.1 | 50.5 |  |
+| pull-up after calibration, chord at vddq/2 | ohm | 45 to 55 | zcal | typical | 8 | 50 | 50.7 |  |
+| pull-down after calibration, chord at vddq/2 | ohm | 45 to 55 | zcal | typical | 8 | 50.2 | 50.7 |  |
+| termination after calibration, chord at vddq/4 | ohm | 45 to 55 | zcal | typical | 8 | 50.1 | 50.5 |  |
 | receiver input offset, preamplifier to slicer | mV | 3 sigma -25 to 25 | offsets | typical | 10 | -6.35 | 3.47 | -9.99 to 8.08 |
 | ckrx duty-cycle error after trim | ps | budget, at most 4 | cktrim | typical | 8 | 0.483 | 1.4 |  |
 | slicer clock edge from the opening's centre, trimmed on its own sample | ps | budget, at most 28 at slow | clockedge | slow | 8 | 10.6 | 22.3 |  |

@@ -184,12 +184,16 @@ Run the tests:
 make test
 ```
 
-`bash .ci/run` installs the Python packages, builds the logic, the channel model and the drawn core's GDS, runs
-the tests and then `signoff run` on every configuration in `signoff/`, side by side, prints `signoff/pending` and
-its own CPU time. The CI run on commit 51b12ee took 1691 s of wall time on 8 cores with nothing else running and
-8,118 CPU s in all (7,983 s user and 136 s system of `bash .ci/run`, measured with `/usr/bin/time -v`), against
-the 12,000 s within which a host of two cores finishes CI in two hours. The logic's flow took 1,478 CPU s of it,
-and the 691 tests 64 s of its wall time. `doc/ci_cost.md` gives where the time goes and what was cut to get there.
+`bash .ci/run` installs the Python packages, builds the logic, the channel model and the drawn core's GDS, runs the
+tests and then `signoff run` on every configuration in `signoff/`, side by side, prints `signoff/pending` and its
+own CPU time. The CI run on commit 51b12ee took 1691 s of wall time on 8 cores with nothing else running and 8,118
+CPU s in all (7,983 s user and 136 s system of `bash .ci/run`, measured with `/usr/bin/time -v`), against the
+12,000 s within which a host of two cores finishes CI in two hours. The logic's flow took 1,478 CPU s of it, and
+the 691 tests 64 s of its wall time. The clean-clone CI run on f08bed9, which changed documents only, printed the
+same lane figures and ended SIGNOFF PASS on both configurations, but took 2081 s of wall time on 8 cores and 10,062
+CPU s (9,894 s user and 168 s system) with 693 tests, with the lane at 546 to 729 CPU s a corner and the flow at
+1,782 CPU s, about a quarter more than on 51b12ee for the same decks. `doc/ci_cost.md` gives where the time goes
+and what was cut to get there.
 
 | Target | What it does |
 |---|---|

@@ -487,6 +487,10 @@ def bumps(die):
     return f"{sum(own.values())}: " + ", ".join(f"{rail} {count}" for rail, count in own.items())
 
 
+def parasitics(inductance, resistance):
+    return f"{inductance * 1e12:g} pH and {resistance * 1e3:g} mohm"
+
+
 def pending(path):
     """Key and reason of every row of a pending list."""
     rows = []
@@ -572,11 +576,8 @@ def main():
 
     # the lane testbench's supply network
     network = DIE_RAILS.format(
-        tx=bumps("tx"), rx=bumps("rx"), bump=f"{BUMP[0] * 1e12:g} pH and {BUMP[1] * 1e3:g} mohm",
-        balls=f"{BALLS[0] * 1e12:g} pH and {BALLS[1] * 1e3:g} mohm",
-        package=f"{PACKAGE_DECAP[0] * 1e9:g} nF with {PACKAGE_DECAP[1] * 1e12:g} pH and "
-                f"{PACKAGE_DECAP[2] * 1e3:g} mohm",
-        grid=GRID_RESISTANCE)
+        tx=bumps("tx"), rx=bumps("rx"), bump=parasitics(*BUMP), balls=parasitics(*BALLS),
+        package=f"{PACKAGE_DECAP[0] * 1e9:g} nF with {parasitics(*PACKAGE_DECAP[1:])}", grid=GRID_RESISTANCE)
     lines += ["", network, ""] + corner_table(table, NOISE, bound)
 
     # ports

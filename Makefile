@@ -21,7 +21,7 @@ build: deps logic layout
 
 RTL = $(wildcard rtl/*.sv)
 # drawn CML core: one gdstk script a cell, each writes build/gds/CELL.gds
-DRAWN = $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/kit.py layout/plot.py,$(wildcard layout/*.py)))
+DRAWN = $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/kit.py layout/plot.py layout/rules.py,$(wildcard layout/*.py)))
 
 layout: $(DRAWN)
 

@@ -617,3 +617,12 @@ once more. Each row names the case, the fix and the run or case that covers it.
      - Chords at vddq/2 and vddq/4, codes held from reset, the network listed.
      - datasheet sections Transmitter, Bring-up and Supplies
      - in place
+   * - S2
+     - The kit's deck, as signoff runs it, passes 13 M2.e and 6 LU.b misses in cml_clkbuf and 2 M3.e misses in
+       cml_mux2.
+     - serious
+     - Wide plates 0.24 um apart, a row of substrate ties under the clock buffer's input pair, and the project's
+       own check of the wide-line space rules and LU.b.
+     - ``tests/test_layout_rules.py`` (``layout/rules.py`` on each drawn cell); ``doc/layout.md``, section Design
+       rules
+     - in place: no misses in the three cells

@@ -66,7 +66,7 @@ def band_and_plate(mos, x, y, band_top):
     finger = mos.w / mos.ng
     edge = kit.VIA1 / 2 + kit.M_ENC_VIA
     pitch = kit.VIA1 + kit.VIA_SPACE
-    plate_bottom = band_top + kit.MX_SPACE
+    plate_bottom = band_top + kit.MX_WIDE_SPACE
     rect(top, "Metal2", x + mos.source[0], y, x + mos.source[2], y + band_top)
     rect(top, "Metal2", x + mos.drain[0], y + plate_bottom, x + mos.drain[2], y + finger)
     for index, middle in enumerate(stripes(mos)):
@@ -175,6 +175,13 @@ for tie_x in (pair_left - 1.0, pair_right + 1.0):
     ptap(tie_x, PAIR_Y + 2.5)
 rect(top, "Metal1", SPUR_LEFT, PAIR_Y + 2.0, pair_left + 0.2, PAIR_Y + 3.0)
 rect(top, "Metal1", pair_right - 0.2, PAIR_Y + 2.0, spur_right + 1.0, PAIR_Y + 3.0)
+
+# tie the substrate between the tail and pair rows
+# The middle of the pair row is over 20 um from the spurs and the vss rail, the most that LU.b allows.
+TIE_ROW_Y = PAIR_Y - 1.25
+rect(top, "Metal1", SPUR_LEFT, TIE_ROW_Y - 0.25, spur_right + 1.0, TIE_ROW_Y + 0.25)
+for index in range(10):
+    ptap(30.5 + 6.5 * index, TIE_ROW_Y)
 
 # join the tail drains to the pair sources on a Metal2 band
 first_unit, last_unit = pair_units[0][1], pair_units[-1][1] + pair.box[2]

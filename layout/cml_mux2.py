@@ -372,11 +372,11 @@ for y in (Y_CLOCK, Y_PAIR2):
     strips(REPLICA, rm, y, 0.29, lift=True)
 tail_plate(REP_X, Y_CLOCK, rm + 0.02, rm + REPLICA.source[2])
 plate_x0 = rm + 0.02
-rect(top, "Metal3", plate_x0, Y_CLOCK + 0.5, rm + 1.3, Y_PAIR2 + 0.29)
+rect(top, "Metal3", plate_x0, Y_CLOCK + 0.29 + kit.MX_WIDE_SPACE, rm + 1.3, Y_PAIR2 + 0.29)
 cut_row("Via2", rm + 0.02, rm + REPLICA.source[2], Y_PAIR2 + 0.145)
 rep_x = rm + 1.15
 head = Y_LOAD - 0.28
-rect(top, "Metal3", plate_x0, Y_PAIR2 + 0.5, rm + 1.5, head + 0.145)
+rect(top, "Metal3", plate_x0, Y_PAIR2 + 0.29 + kit.MX_WIDE_SPACE, rm + 1.5, head + 0.145)
 via(top, "Metal1", "Metal3", rep_x, head - 0.205, 2, 2)
 via(top, "Metal3", "Metal4", rep_x, Y_PAIR2 + 3.855)
 # tie the replica's switch and sense gates to vdd left of the devices, which also feeds the band

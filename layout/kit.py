@@ -40,6 +40,7 @@ M1_WIDTH = 0.16        # M1.a
 M1_SPACE = 0.18        # M1.b
 MX_WIDTH = 0.20        # M2.a to M5.a
 MX_SPACE = 0.21        # M2.b to M5.b
+MX_WIDE_SPACE = 0.24   # M2.e to M5.e, beside a line over 0.39 wide for a run over 1.0
 TM1_WIDTH = 1.64       # TM1.a
 TM1_SPACE = 1.64       # TM1.b
 

@@ -282,7 +282,9 @@ The CML clock buffers, the divider and the final mux are drawn by the gdstk scri
 own device layouts, with every pair in A B B A units between dummies (`doc/layout.md`, plot `doc/layout.png`).
 `signoff/cml_core.toml` holds them to zero DRC errors, an LVS match and the divider row on their extracted
 netlists at every corner, and its planted layout fault (the clock buffer's input labels swapped,
-`tests/faults/clkbuf_inputs_swapped.patch`) must fail LVS. The lane's configuration simulates the same extracted
+`tests/faults/clkbuf_inputs_swapped.patch`) must fail LVS. The kit's deck checks the wide-line space rules (M1.e to
+M5.e, M1.f to M5.f) and the latch-up rule LU.b only in part, so `layout/rules.py` checks them on each drawing in
+`make test` (`doc/layout.md`). The lane's configuration simulates the same extracted
 netlists in the lane, the block decks and the divider bench, with each cell's parallel fingers as one device
 of the same total size, which is the same circuit for the kit's models (`doc/ci_cost.md`). A deck whose operating point fails on the
 extracted cells starts again from the operating point of the same deck on the schematics, mapped by name onto the
@@ -300,7 +302,7 @@ has a short note in `doc/failures/`, each row missed after an attempt a record i
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block |
-| `layout/` | the gdstk scripts of the drawn CML core, the kit's devices for them and the layout plot |
+| `layout/` | the gdstk scripts of the drawn CML core, the kit's devices for them, the wide-line space and latch-up check and the layout plot |
 | `benches/` | unit decks, the lane, block, calibration, offset, trim and logic benches |
 | `rtl/` | the synthesisable SystemVerilog of the logic, with its testbenches in `rtl/bench/` |
 | `flow/` | the stock OpenROAD flow's script, settings and constraints for the logic, its timing report and plot |

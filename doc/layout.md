@@ -18,6 +18,28 @@ match, extraction, and the divider row on the extracted netlists at the lane's f
 gives the three cells the same layouts, so the lane, the transmit blocks and its own divider bench simulate the
 extracted netlists at every corner, and the tables below compare them with the schematics.
 
+## Design rules
+
+Two families of the kit's rules are checked only in part by its KLayout deck, which signoff runs. The deck
+measures the space beside a wide line between a metal and its own wide part, and on these drawings that found
+none of the 15 places where a wide line came too near another. It holds LU.b as met for an N+ Activ shape that
+reaches the 20 um zone of a tie anywhere. `layout/rules.py` checks every pair of edges and every part of N+ Activ
+against the rules below, and `tests/test_layout_rules.py` draws each cell and runs it in `make test`. After `make
+layout` you can run it on its own with `python3 layout/rules.py build/gds/*.gds`.
+
+| Rule | Layer | Limit | Where it applies |
+|---|---|---|---|
+| M1.e | Metal1 | space at least 0.22 um | beside a line over 0.3 um wide, over a parallel run of more than 1.0 um |
+| M2.e to M5.e | Metal2 to Metal5 | space at least 0.24 um | beside a line over 0.39 um wide, over a parallel run of more than 1.0 um |
+| M1.f to M5.f | Metal1 to Metal5 | space at least 0.6 um | beside a line over 10 um wide, over a parallel run of more than 10 um |
+| LU.b | N+ Activ outside NWell | at most 20 um to a substrate tie | every part of it |
+
+The three cells have no misses. In the clock buffer the source bands and drain plates of the input pair and of
+xmrs are 0.24 um apart. A row of ten substrate ties on a Metal1 line between the tail row and the pair row keeps
+the middle of the pair row, which is over 20 um from the spurs and the vss rail, within 6 um of a tie. In the mux
+the Metal3 plates of the replica branch are 0.24 um apart. The part of N+ Activ farthest from a tie is 10.6 um
+from one in the clock buffer, 9.3 um in the divider and 7.7 um in the mux.
+
 ## Floorplan
 
 Pads sit in one column at 100 um pitch, and each slice is 100 um by 300 um. The two clock buffers sit beside the

@@ -7,9 +7,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-# Activ, pSD, NWell and the metals as (layer, datatype), from the kit's layer map
-ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
-METAL = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0)}
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from kit import LAYER, METALS  # noqa: E402
+
+ACTIV, PSD, NWELL = LAYER["Activ"], LAYER["pSD"], LAYER["NWell"]
+METAL = {name: LAYER[name] for name in METALS}
 
 # (rule, metal, space, width that it applies beside, parallel run), um, from the SG13G2 design rules
 WIDE_SPACE = [("M1.e", "Metal1", 0.22, 0.3, 1.0), ("M1.f", "Metal1", 0.6, 10.0, 10.0)] + [
@@ -66,6 +68,12 @@ def microns(value):
     return int(round(value / DBU))
 
 
+def place(box):
+    """The centre of BOX in um."""
+    centre = box.center()
+    return round(centre.x * DBU, 3), round(centre.y * DBU, 3)
+
+
 def wide_space(metal, space, width, run):
     """Places where METAL comes nearer than SPACE to itself over a parallel run longer than RUN, beside a
     part of it wider than WIDTH that runs alongside for longer than RUN."""
@@ -78,8 +86,7 @@ def wide_space(metal, space, width, run):
     for pair in pairs.each():
         beside = [(db.Edges([edge]) & wide_edges).length() for edge in (pair.first, pair.second)]
         if max(beside) > microns(run):
-            centre = pair.bbox().center()
-            places.append((round(centre.x * DBU, 3), round(centre.y * DBU, 3)))
+            places.append(place(pair.bbox()))
     return sorted(places)
 
 
@@ -98,19 +105,16 @@ def far_from_ties(activ, psd, nwell, distance=TIE_DISTANCE):
     ties = substrate & psd
     reach = ties.minkowski_sum(circle(distance)).merged() if not ties.is_empty() else db.Region()
     far = n_plus - reach
-    places = []
-    for polygon in far.each():
-        centre = polygon.bbox().center()
-        places.append((round(centre.x * DBU, 3), round(centre.y * DBU, 3)))
-    return sorted(places)
+    return sorted(place(polygon.bbox()) for polygon in far.each())
 
 
 def check(path, cell=None):
     """Every miss of the rules above in the layout at PATH, as {rule: [(x, y), ...]}."""
     layout, top = load(path, cell)
+    metals = {name: region(layout, top, layer) for name, layer in METAL.items()}
     misses = {}
     for rule, name, space, width, run in WIDE_SPACE:
-        misses[rule] = wide_space(region(layout, top, METAL[name]), space, width, run)
+        misses[rule] = wide_space(metals[name], space, width, run)
     misses["LU.b"] = far_from_ties(*(region(layout, top, layer) for layer in (ACTIV, PSD, NWELL)))
     return misses
 

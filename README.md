@@ -143,7 +143,7 @@ reports.
 ### Open items
 
 What stays open is listed in `signoff/pending`: the lane's CPU time against its 6-minute budget (429 to 590 CPU s
-a corner on 51b12ee, 618 to 888 CPU s on 8fc332a), and the misses at crossed corners (`doc/crossed_corners.md`). Neither is a row of the specification's
+a corner on 51b12ee, 665 to 909 CPU s on 74d41f3), and the misses at crossed corners (`doc/crossed_corners.md`). Neither is a row of the specification's
 table. The planted faults and the rows that catch them are listed in `doc/lane_checks.md`: a tap ladder of the
 driver drawn in rhigh (caught by the model's worst-case eye at slow), a preamplifier reference device with too
 few fingers (caught by the receiver's offset under mismatch), a logic slip (caught by the logic bench), and
@@ -192,10 +192,12 @@ CPU s in all (7,983 s user and 136 s system of `bash .ci/run`, measured with `/u
 the 691 tests 64 s of its wall time. The clean-clone CI run on f08bed9, which changed documents only, printed the
 same lane figures and ended SIGNOFF PASS on both configurations, but took 2081 s of wall time on 8 cores and 10,062
 CPU s (9,894 s user and 168 s system) with 693 tests, with the lane at 546 to 729 CPU s a corner and the flow at
-1,782 CPU s, about a quarter more than on 51b12ee for the same decks. The clean-clone CI run on 8fc332a, after the
-drawn core's wide-line space and substrate ties (extracted netlists of the same size), ended SIGNOFF PASS on both
-configurations with 716 tests, and took 2323 s of wall time on 8 cores and 11,413 CPU s (11,227 s user and 186 s
-system), with the lane at 618 to 888 CPU s a corner and the unchanged flow at 1,935 CPU s. `doc/ci_cost.md` gives
+1,782 CPU s, about a quarter more than on 51b12ee for the same decks. The clean-clone CI runs after the drawn
+core's wide-line space and substrate ties (extracted netlists of the same size) ended SIGNOFF PASS on both
+configurations with 716 tests. On 8fc332a CI took 2323 s of wall time on 8 cores and 11,413 CPU s (11,227 s user and
+186 s system). On 74d41f3 it took 2415 s and 11,883 CPU s (11,692 s user and 191 s system), with the lane at 665 to
+909 CPU s a corner and the unchanged flow at 2,012 CPU s. That is within the 12,000 s by 117 s only, and the flow's
+36% rise over 51b12ee with the same logic shows how much of it is the host's speed. `doc/ci_cost.md` gives
 where the time goes and what was cut to get there.
 
 | Target | What it does |
